@@ -1,0 +1,376 @@
+"""ngspice 45 through libngspice (ctypes), one library instance per worker process.
+
+How a run works:
+- A *deck* is the full text of a SPICE circuit whose stimulus and load are `.param`s.
+  A worker loads a deck once (`source`), and each point of the deck is simulated by
+  `alterparam NAME=VALUE` for every parameter, `reset`, and the point's `tran` command.
+  So one model load serves many points.
+- Every worker process has its own run folder with a copy of the kit's .spiceinit
+  (libngspice reads .spiceinit from the current folder when it starts) and the deck.
+  PDK=ihp-sg13g2 is set in every worker; ngspice runs with one thread.
+- A point's result (the vectors asked for) is cached under the SHA-256 of the point's
+  full deck text (the deck with the point's parameter values written into its .param
+  line, plus the tran command), of every kit file the deck reads, and of the ngspice
+  library itself.  A second run of the same point reads the cache.
+- A failed run (an error line from ngspice, a time vector that stops before the stop
+  time, a missing vector, a controlled exit of the library) raises SimulationError
+  naming the deck and the point.  Nothing is given a default value.
+
+Two libngspice instances in one process break each other, so every worker is its own
+process (concurrent.futures with the spawn method).
+"""
+from __future__ import annotations
+
+import ctypes
+import ctypes.util
+import hashlib
+import subprocess
+import os
+import re
+import shutil
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures.process import BrokenProcessPool
+from dataclasses import dataclass, field
+from multiprocessing import get_context
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+
+LIBNAME = "libngspice.so.0"
+ERROR_PAT = re.compile(r"(^|\W)(error|fatal|timestep too small|singular matrix|aborted|"
+                       r"unknown model|could not find|can't find|cannot open|no such file)",
+                       re.IGNORECASE)
+# ngspice prints these harmless lines with the word 'error' or 'warning' in them.
+BENIGN_PAT = re.compile(r"(reltol|abstol|^stdout\s*$|trtol|errors? and warnings? will be)", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that did not give a complete result."""
+
+
+@dataclass(frozen=True)
+class Point:
+    """One simulation: parameter values, the tran command and the vectors to return."""
+    label: str                       # names the point in messages, e.g. 'slew=0.0186ns load=0.001pF'
+    params: tuple[tuple[str, float], ...]
+    tran: str                        # e.g. 'tran 1p 12n 0 4.7p'
+    tstop: float                     # seconds; the time vector must reach it
+    vectors: tuple[str, ...]         # e.g. ('time', 'v(q)', 'v(clk)')
+
+
+@dataclass(frozen=True)
+class Deck:
+    name: str                        # names the deck in messages and run folders
+    text: str                        # full deck text; its .param line holds the defaults
+    param_line: str                  # the exact '.param ...' line the points rewrite
+
+
+def point_deck_text(deck: Deck, point: Point) -> str:
+    """The full deck text of one point: the .param line with the point's values, and its tran."""
+    if deck.param_line not in deck.text:
+        raise SimulationError(f"deck {deck.name}: its .param line is not in its text")
+    values = " ".join(f"{k}={v!r}" for k, v in point.params)
+    text = deck.text.replace(deck.param_line, f".param {values}", 1)
+    return text + f"\n* analysis\n.control\n{point.tran}\n.endc\n"
+
+
+# ---------------------------------------------------------------- kit file digests
+_KIT_DIGEST: str | None = None
+
+
+def _included_files(path: Path, seen: set[Path]) -> None:
+    """Every file a model file reads through .include/.lib, recursively (relative to its folder)."""
+    path = path.resolve()
+    if path in seen:
+        return
+    seen.add(path)
+    for line in path.read_text(errors="replace").splitlines():
+        s = line.strip()
+        low = s.lower()
+        if low.startswith(".include") or (low.startswith(".lib") and len(s.split()) >= 2 and not low.startswith(".library")):
+            parts = s.split()
+            if len(parts) < 2:
+                continue
+            name = parts[1].strip("'\"")
+            if low.startswith(".lib") and len(parts) == 2:
+                continue  # '.LIB section' opens a section; it names no file
+            p = Path(name) if os.path.isabs(name) else path.parent / name
+            if p.is_file():
+                _included_files(p, seen)
+
+
+def kit_digest() -> str:
+    """SHA-256 over the kit's .spiceinit, its OSDI models, cornerMOSlv.lib and every file it
+    includes, and the libngspice shared object."""
+    global _KIT_DIGEST
+    if _KIT_DIGEST is None:
+        files: set[Path] = set()
+        _included_files(kit.corner_lib_file(), files)
+        files.add(kit.spiceinit().resolve())
+        osdi = kit.ngspice_dir() / "osdi"
+        files.update(p.resolve() for p in osdi.glob("*.osdi"))
+        h = hashlib.sha256()
+        for p in sorted(files):
+            h.update(str(p.name).encode())
+            h.update(hashlib.sha256(p.read_bytes()).digest())
+        lib = _libngspice_path()
+        h.update(hashlib.sha256(lib.read_bytes()).digest() if lib else LIBNAME.encode())
+        _KIT_DIGEST = h.hexdigest()
+    return _KIT_DIGEST
+
+
+def _libngspice_path() -> Path | None:
+    """The file the dynamic loader gives for libngspice.so.0 (from ldconfig -p), if it can be found."""
+    try:
+        out = subprocess.run(["ldconfig", "-p"], capture_output=True, text=True, timeout=30).stdout
+    except (OSError, subprocess.SubprocessError):
+        return None
+    for line in out.splitlines():
+        if line.strip().startswith(LIBNAME) and "=>" in line:
+            p = Path(line.split("=>")[1].strip())
+            if p.is_file():
+                return p
+    return None
+
+
+def point_key(deck: Deck, point: Point, extra_files: tuple[Path, ...] = ()) -> str:
+    h = hashlib.sha256()
+    h.update(point_deck_text(deck, point).encode())
+    h.update(",".join(point.vectors).encode())
+    h.update(kit_digest().encode())
+    for p in extra_files:
+        h.update(hashlib.sha256(Path(p).read_bytes()).digest())
+    return h.hexdigest()
+
+
+# ---------------------------------------------------------------- the library in one process
+class _VecInfo(ctypes.Structure):
+    _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int), ("v_flags", ctypes.c_short),
+                ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p),
+                ("v_length", ctypes.c_int)]
+
+
+_SendChar = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SendStat = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_Exit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+_BG = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+class NgSpice:
+    """The libngspice instance of this process.  Create it once per process, in its run folder."""
+
+    def __init__(self, run_dir: Path):
+        self.run_dir = Path(run_dir)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        shutil.copy(kit.spiceinit(), self.run_dir / ".spiceinit")
+        os.environ["PDK"] = kit.kit_name()
+        os.environ["OMP_NUM_THREADS"] = "1"
+        os.chdir(self.run_dir)
+        try:
+            self.lib = ctypes.CDLL(LIBNAME)
+        except OSError as e:
+            raise SimulationError(f"cannot load {LIBNAME} (ngspice 45 shared library): {e}") from e
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VecInfo)
+        self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.lines: list[str] = []
+        self.exited = False
+        self._cb = (_SendChar(self._on_char), _SendStat(lambda s, i, u: 0),
+                    _Exit(self._on_exit), _BG(lambda r, i, u: 0))
+        self.lib.ngSpice_Init(self._cb[0], self._cb[1], self._cb[2], None, None, self._cb[3], None)
+        init_text = "\n".join(self.lines)
+        if ERROR_PAT.search(init_text) and "osdi" in init_text.lower():
+            raise SimulationError(f"ngspice could not start with the kit's .spiceinit:\n{init_text[-2000:]}")
+        self.command("set num_threads=1")
+        self.loaded: str | None = None
+        self.solve_seconds = 0.0
+
+    def _on_char(self, s, _id, _u):
+        self.lines.append(s.decode(errors="replace"))
+        return 0
+
+    def _on_exit(self, status, unload, quit_, _id, _u):
+        self.exited = True
+        self.lines.append(f"ngspice asked to exit with status {status}")
+        return 0
+
+    def command(self, cmd: str) -> list[str]:
+        if self.exited:
+            raise SimulationError("libngspice has exited in this process")
+        start = len(self.lines)
+        rc = self.lib.ngSpice_Command(cmd.encode())
+        out = self.lines[start:]
+        if rc != 0 or self.exited:
+            raise SimulationError(f"ngspice command {cmd!r} failed (rc={rc}):\n" + "\n".join(out[-30:]))
+        return out
+
+    @staticmethod
+    def error_lines(out: list[str]) -> list[str]:
+        bad = []
+        for line in out:
+            text = line[7:] if line.startswith(("stdout ", "stderr ")) else line
+            if ERROR_PAT.search(text) and not BENIGN_PAT.search(text):
+                bad.append(text)
+        return bad
+
+    def load(self, deck: Deck) -> None:
+        digest = hashlib.sha256(deck.text.encode()).hexdigest()
+        if self.loaded == digest:
+            return
+        if self.loaded is not None:
+            self.command("remcirc")
+        path = self.run_dir / f"{deck.name}.sp"
+        path.write_text(deck.text)
+        out = self.command(f"source {path}")
+        bad = self.error_lines(out)
+        if bad:
+            self.loaded = None
+            raise SimulationError(f"deck {deck.name} ({path}) did not load:\n" + "\n".join(bad[:20]))
+        self.loaded = digest
+
+    def vector(self, name: str) -> np.ndarray:
+        p = self.lib.ngGet_Vec_Info(name.encode())
+        if not p or not p.contents.v_realdata or p.contents.v_length <= 0:
+            raise SimulationError(f"vector {name!r} is not in the result")
+        v = p.contents
+        return np.ctypeslib.as_array(v.v_realdata, shape=(v.v_length,)).copy()
+
+    def run(self, deck: Deck, point: Point) -> dict[str, np.ndarray]:
+        self.load(deck)
+        where = f"deck {deck.name}, point {point.label}"
+        for k, v in point.params:
+            self.command(f"alterparam {k}={v!r}")
+        out = self.command("reset")
+        t0 = time.perf_counter()
+        out += self.command(point.tran)
+        self.solve_seconds += time.perf_counter() - t0
+        bad = self.error_lines(out)
+        if bad:
+            raise SimulationError(f"ngspice failed on {where}:\n" + "\n".join(bad[:20]))
+        res = {n: self.vector(n) for n in point.vectors}
+        t = res.get("time")
+        if t is None:
+            t = self.vector("time")
+        if len(t) < 3 or abs(t[-1] - point.tstop) > 1e-3 * point.tstop:
+            raise SimulationError(f"ngspice stopped early on {where}: last time {t[-1]:.4g} s, "
+                                  f"stop time {point.tstop:.4g} s")
+        return res
+
+
+# ---------------------------------------------------------------- the worker pool
+_NG: NgSpice | None = None
+
+
+def _worker_init(run_root: str) -> None:
+    global _NG
+    _NG = NgSpice(Path(run_root) / f"worker-{os.getpid()}")
+
+
+def _worker_run(deck: Deck, points: list[Point]) -> tuple[list[dict[str, np.ndarray]], float, float]:
+    assert _NG is not None
+    t0 = time.process_time()
+    s0 = _NG.solve_seconds
+    results = [_NG.run(deck, p) for p in points]
+    return results, time.process_time() - t0, _NG.solve_seconds - s0
+
+
+@dataclass
+class RunStats:
+    points: int = 0
+    cached: int = 0
+    cpu_seconds: float = 0.0       # worker CPU time of the points simulated
+    solve_seconds: float = 0.0     # wall time inside ngspice's tran command, summed over workers
+    wall_seconds: float = 0.0
+    workers: int = 0
+    notes: list[str] = field(default_factory=list)
+
+
+def default_workers() -> int:
+    env = os.environ.get("ETWAVE_WORKERS")
+    if env:
+        return max(1, int(env))
+    return max(1, (os.cpu_count() or 1))
+
+
+def cache_dir() -> Path:
+    env = os.environ.get("ETWAVE_CACHE")
+    return Path(env) if env else Path(__file__).resolve().parent.parent / "build" / "cache"
+
+
+def simulate(jobs: list[tuple[Deck, Point]], run_root: Path, workers: int | None = None,
+             use_cache: bool = True, chunk: int = 3, progress=None,
+             stats: RunStats | None = None) -> list[dict[str, np.ndarray]]:
+    """Simulate every (deck, point), in parallel worker processes; results in the same order.
+
+    progress: a callable(done, total, label) called as points finish (None: print to stderr).
+    """
+    stats = stats if stats is not None else RunStats()
+    t_start = time.perf_counter()
+    results: list[dict[str, np.ndarray] | None] = [None] * len(jobs)
+    cdir = cache_dir()
+    keys = [point_key(d, p) for d, p in jobs]
+    todo: dict[str, list[int]] = {}
+    decks: dict[str, Deck] = {}
+    for i, ((deck, point), key) in enumerate(zip(jobs, keys)):
+        f = cdir / key[:2] / f"{key}.npz"
+        if use_cache and f.is_file():
+            with np.load(f) as z:
+                results[i] = {n: z[_safe(n)] for n in point.vectors}
+            stats.cached += 1
+            continue
+        dh = hashlib.sha256(deck.text.encode()).hexdigest()
+        decks[dh] = deck
+        todo.setdefault(dh, []).append(i)
+    total = len(jobs)
+    done = total - sum(len(v) for v in todo.values())
+    report = progress or _print_progress
+    if done:
+        report(done, total, f"{done} from cache")
+    if todo:
+        n = min(workers or default_workers(), sum(len(v) for v in todo.values()))
+        stats.workers = n
+        batches = []
+        for dh, idx in todo.items():
+            for k in range(0, len(idx), chunk):
+                batches.append((dh, idx[k:k + chunk]))
+        run_root = Path(run_root)
+        run_root.mkdir(parents=True, exist_ok=True)
+        with ProcessPoolExecutor(max_workers=n, mp_context=get_context("spawn"),
+                                 initializer=_worker_init, initargs=(str(run_root),)) as pool:
+            futs = {pool.submit(_worker_run, decks[dh], [jobs[i][1] for i in idx]): idx for dh, idx in batches}
+            for fut in as_completed(futs):
+                idx = futs[fut]
+                try:
+                    res, cpu, solve = fut.result()   # a SimulationError propagates with its deck and point
+                except BrokenProcessPool as e:
+                    d, p = jobs[idx[0]]
+                    raise SimulationError(f"an ngspice worker died on deck {d.name}, points "
+                                          f"{', '.join(jobs[i][1].label for i in idx)}") from e
+                stats.cpu_seconds += cpu
+                stats.solve_seconds += solve
+                for i, r in zip(idx, res):
+                    results[i] = r
+                    key = keys[i]
+                    f = cdir / key[:2] / f"{key}.npz"
+                    f.parent.mkdir(parents=True, exist_ok=True)
+                    tmp = f.with_suffix(".tmp.npz")
+                    np.savez(tmp, **{_safe(k): v for k, v in r.items()})
+                    os.replace(tmp, f)
+                done += len(idx)
+                report(done, total, jobs[idx[-1]][1].label)
+    stats.points += total
+    stats.wall_seconds += time.perf_counter() - t_start
+    assert all(r is not None for r in results)
+    return results  # type: ignore[return-value]
+
+
+def _safe(name: str) -> str:
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def _print_progress(done: int, total: int, label: str) -> None:
+    print(f"  ngspice: {done}/{total} points ({label})", file=sys.stderr, flush=True)

@@ -1,0 +1,3 @@
+junk (x) {
+  a : b;
+}
