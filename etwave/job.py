@@ -186,14 +186,16 @@ def run(out: Path, cell: str = DEFAULT_CELL, corner_name: str = DEFAULT_CORNER,
         if kind == "extracted":
             from . import layout
             net = netlists.extracted(cell, kdir / "netlist")
-            lvs_net = layout.extract(cell, kdir / "netlist" / "lvs", style="lvs")
+            lvs_net = layout.extract(cell, kdir / "netlist" / "lvs", style="lvs").netlist
             lvs = layout.lvs(lvs_net, kit.cdl_netlist(), cell, kdir / "netlist" / "lvs")
             gate_list.append(gate_lvs(lvs))
-            same = layout.same_devices(net, lvs_net)
+            same, why = layout.same_devices(net, lvs_net, cell)
             if not lvs.ok or not same:
-                raise RuntimeError(f"the extracted netlist of {cell} failed LVS or differs from the LVS'd "
-                                   f"netlist: {lvs.reasons}")
-            results["parasitics"] = layout.parasitic_summary(Path(net).read_text())
+                raise RuntimeError(f"the extracted netlist of {cell} failed LVS ({lvs.reasons}) or its devices "
+                                   f"differ from the LVS'd netlist's ({why})")
+            ps = layout.parasitic_summary(net)
+            results["parasitics"] = (f"{ps.count} non-zero capacitors (and {ps.zero_count} written as 0), "
+                                     f"{ps.total_fF:.2f} fF in all")
         else:
             net = netlists.plain(cell, kdir / "netlist")
         log(f"{kind}: characterising CLK->Q on the {len(ref['index_1'])}x{len(ref['index_2'])} grid")

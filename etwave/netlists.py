@@ -39,7 +39,7 @@ def plain(cell: str, outdir: Path) -> Path:
 def extracted(cell: str, outdir: Path) -> Path:
     """The netlist extracted from the kit's layout with parasitic capacitances (Magic)."""
     from . import layout
-    return Path(layout.extract(cell, outdir / "extract", style="sim"))
+    return Path(layout.extract(cell, outdir / "extract", style="sim").netlist)
 
 
 def prepare(cell: str, kind: str, outdir: Path) -> Path:

@@ -332,7 +332,7 @@ def simulate(jobs: list[tuple[Deck, Point]], run_root: Path, workers: int | None
         report(done, total, f"{done} from cache")
     if todo:
         n = min(workers or default_workers(), sum(len(v) for v in todo.values()))
-        stats.workers = n
+        stats.workers = max(stats.workers, n)
         batches = []
         for dh, idx in todo.items():
             for k in range(0, len(idx), chunk):
