@@ -156,10 +156,15 @@ def gate_yosys(kind: str, lib: Path, cell: str, workdir: Path) -> GateResult:
     return g
 
 
-def gate_lvs(result) -> GateResult:
+def gate_lvs(result, same: bool, why: list[str]) -> GateResult:
+    """LVS of the layout against the kit's CDL, and the simulated netlist's devices (type, W, L)
+    against those of the netlist that LVS judged.  A failure is reported, and the job goes on
+    to characterise and judge the netlist, so that every other figure is still measured."""
     g = GateResult("LVS (extracted)")
     g.figures.append(Figure(g.name, "layout against the kit's CDL", 0.0 if result.ok else 1.0, 0.0, result.ok,
                             "; ".join(result.reasons[:5])))
+    g.figures.append(Figure(g.name, "simulated netlist's devices equal the LVS'd netlist's", 0.0 if same else 1.0,
+                            0.0, same, "; ".join(why[:5])))
     return g
 
 
@@ -188,11 +193,8 @@ def run(out: Path, cell: str = DEFAULT_CELL, corner_name: str = DEFAULT_CORNER,
             net = netlists.extracted(cell, kdir / "netlist")
             lvs_net = layout.extract(cell, kdir / "netlist" / "lvs", style="lvs").netlist
             lvs = layout.lvs(lvs_net, kit.cdl_netlist(), cell, kdir / "netlist" / "lvs")
-            gate_list.append(gate_lvs(lvs))
             same, why = layout.same_devices(net, lvs_net, cell)
-            if not lvs.ok or not same:
-                raise RuntimeError(f"the extracted netlist of {cell} failed LVS ({lvs.reasons}) or its devices "
-                                   f"differ from the LVS'd netlist's ({why})")
+            gate_list.append(gate_lvs(lvs, same, why))
             ps = layout.parasitic_summary(net)
             results["parasitics"] = (f"{ps.count} non-zero capacitors (and {ps.zero_count} written as 0), "
                                      f"{ps.total_fF:.2f} fF in all")

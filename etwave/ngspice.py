@@ -251,10 +251,11 @@ class NgSpice:
         bad = self.error_lines(out)
         if bad:
             raise SimulationError(f"ngspice failed on {where}:\n" + "\n".join(bad[:20]))
-        res = {n: self.vector(n) for n in point.vectors}
-        t = res.get("time")
-        if t is None:
-            t = self.vector("time")
+        try:
+            res = {n: self.vector(n) for n in point.vectors}
+            t = res["time"] if "time" in res else self.vector("time")
+        except SimulationError as e:
+            raise SimulationError(f"{e} on {where}") from None
         if len(t) < 3 or abs(t[-1] - point.tstop) > 1e-3 * point.tstop:
             raise SimulationError(f"ngspice stopped early on {where}: last time {t[-1]:.4g} s, "
                                   f"stop time {point.tstop:.4g} s")

@@ -1,0 +1,35 @@
+# etwave: the two set-up commands of README.md are `make sample` and `make test`.
+SHELL := /bin/bash
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV := .venv
+VPY := $(VENV)/bin/python
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+
+.PHONY: setup sample test unmet bench clean
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+setup: $(VENV)/.installed
+	$(VPY) -m etwave.checktools
+
+# The main job on the default sample: sg13g2_dfrbp_1 CLK->Q at typ 1.20 V 25 C.
+sample: setup
+	$(VPY) -m etwave sample --out out/sample
+
+# The tests; the unmet list is printed last whatever they gave (under CI, .ci/run prints it).
+test: setup
+	$(VPY) -m pytest -q -ra tests; status=$$?; \
+	if [ -z "$${CI:-}" ]; then $(VPY) -m etwave.unmet || status=2; fi; exit $$status
+
+unmet: setup
+	$(VPY) -m etwave.unmet
+
+bench: setup
+	$(VPY) -m etwave.bench
+
+clean:
+	rm -rf out build

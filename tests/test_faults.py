@@ -1,0 +1,109 @@
+"""Planted faults (etwave specification, section "Planted faults", and the CI paragraph).
+
+Each fault is a patch in tests/patches/ that says in its first lines that it is a
+deliberate test bug.  A test copies the tracked project files into a temporary folder,
+applies the patch there, runs the sample job on the plain netlist in the copy, and
+asserts that the job finished (no simulator error: results.json is written and the exit
+status is 1, 'a gate failed') and that the expected gate fails on the CLK->Q arc by a
+value outside its tolerance, while the other gates pass.  The copy shares the ngspice
+cache, so only the points that the fault changes are simulated again.
+"""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PATCHES = ROOT / "tests" / "patches"
+
+
+def project_copy(dst: Path) -> Path:
+    out = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, timeout=60)
+    if out.returncode != 0:
+        pytest.fail(f"git ls-files failed in {ROOT}: {out.stderr.decode()}")
+    files = [f for f in out.stdout.decode().split("\0") if f]
+    if "etwave/job.py" not in files:
+        pytest.fail("etwave/job.py is not tracked: the copy would not be the project")
+    for f in files:
+        src = ROOT / f
+        if src.is_file():
+            (dst / f).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(src, dst / f)
+    return dst
+
+
+def apply_patch(copy: Path, name: str) -> None:
+    patch = PATCHES / name
+    head = "\n".join(patch.read_text().splitlines()[:5]).lower()
+    assert "deliberate test bug" in head, f"{name} does not say in its first lines that it is a deliberate test bug"
+    r = subprocess.run(["git", "apply", "--unsafe-paths", "--directory=", str(patch)], cwd=copy,
+                       capture_output=True, text=True, timeout=60)
+    if r.returncode != 0:
+        r = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True, timeout=60)
+    assert r.returncode == 0, f"{name} did not apply: {r.stdout}{r.stderr}"
+
+
+def run_sample(copy: Path, out: Path, kinds: str = "plain") -> tuple[int, dict, str]:
+    env = dict(os.environ)
+    env["ETWAVE_CACHE"] = os.environ.get("ETWAVE_CACHE", str(ROOT / "build" / "cache"))
+    env["PDK"] = "ihp-sg13g2"
+    r = subprocess.run([sys.executable, "-m", "etwave", "sample", "--kinds", kinds, "--out", str(out)],
+                       cwd=copy, env=env, capture_output=True, text=True, timeout=3600)
+    res = out / "results.json"
+    assert res.is_file(), f"the job wrote no results (a crash or simulator error?):\n{r.stderr[-3000:]}"
+    assert "Traceback" not in r.stderr, r.stderr[-3000:]
+    return r.returncode, json.loads(res.read_text()), r.stderr
+
+
+def gate(results: dict, name: str) -> dict:
+    found = [g for g in results["gates"] if g["name"] == name]
+    assert len(found) == 1, f"gate {name} ran {len(found)} times"
+    return found[0]
+
+
+def test_unpatched_copy_passes(tmp_path):
+    """The copy mechanism itself: without a patch, every gate passes in the copy."""
+    copy = project_copy(tmp_path / "proj")
+    rc, res, err = run_sample(copy, tmp_path / "out")
+    assert rc == 0 and res["ok"], [(g["name"], g["problems"]) for g in res["gates"] if not g["ok"]]
+
+
+def test_fault_ecsm_time_unit_x1000(tmp_path):
+    copy = project_copy(tmp_path / "proj")
+    apply_patch(copy, "ecsm_time_unit_x1000.patch")
+    rc, res, err = run_sample(copy, tmp_path / "out")
+    assert rc == 1 and not res["ok"]
+    pb = gate(res, "ECSM playback (plain)")
+    assert not pb["problems"], pb["problems"]
+    for f in pb["figures"]:
+        # crossing times off by about 1000x: far outside the 5% / 2 ps allowance
+        assert not f["ok"] and f["value"] > 100, f
+    for other in ("kit median (plain)", "unseen points (plain)", "OpenSTA (plain)", "Yosys (plain)"):
+        assert gate(res, other)["ok"], f"{other} should not be what catches this fault"
+
+
+def test_fault_nmos_length_doubled(tmp_path):
+    copy = project_copy(tmp_path / "proj")
+    apply_patch(copy, "nmos_length_doubled.patch")
+    rc, res, err = run_sample(copy, tmp_path / "out", kinds="extracted")
+    net = (tmp_path / "out" / "extracted" / "netlist" / "extract" / "sg13g2_dfrbp_1_sim.spice").read_text()
+    pulldown = [l for l in net.splitlines() if "sg13_lv_nmos" in l and {l.split()[1], l.split()[3]} == {"Q", "VSS"}]
+    assert len(pulldown) == 1 and "l=2.6e-07" in pulldown[0], f"the patch did not take effect: {pulldown}"
+    assert rc == 1 and not res["ok"]
+    km = gate(res, "kit median (extracted)")
+    assert not km["problems"], km["problems"]
+    figs = {f["subject"].split()[-1]: f for f in km["figures"]}
+    # Q falling is pulled down by that NMOS: its transition leaves the 10% limit ...
+    assert not figs["fall_transition"]["ok"] and figs["fall_transition"]["value"] > 0.10
+    # ... and Q rising, which that NMOS does not drive, stays inside it
+    assert figs["cell_rise"]["ok"] and figs["rise_transition"]["ok"]
+    # LVS judges the layout (not patched) and passes; the netlist the job simulated no
+    # longer has the LVS'd devices, and that figure fails too.
+    lvs = {f["subject"]: f["ok"] for f in gate(res, "LVS (extracted)")["figures"]}
+    assert lvs == {"layout against the kit's CDL": True, "simulated netlist's devices equal the LVS'd netlist's": False}

@@ -1,0 +1,114 @@
+"""The libngspice runner: one load serves many points (alterparam + reset), results are
+cached under the hash of the point's full deck text and the kit files, a failed run is an
+error naming the deck and the point, and a missing library is a clear error.
+
+The circuit is an RC low-pass driven by a step, whose 50% crossing is R*C*ln 2 exactly:
+an independent check of what the runner returns."""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+import pytest
+
+from etwave import ngspice
+from etwave.measure import crossing_time
+from etwave.ngspice import Deck, Point, RunStats, SimulationError, simulate
+
+RC_DECK = """* etwave test: RC low-pass
+.param r=1k c=1p
+VIN in 0 PWL(0 0 1p 1 1 1)
+R1 in out {r}
+C1 out 0 {c}
+.end
+"""
+
+
+def rc_deck(text=RC_DECK, name="rc"):
+    return Deck(name=name, text=text, param_line=".param r=1k c=1p")
+
+
+def rc_point(r, c, label=None, vectors=("time", "v(out)"), tstop=None):
+    tau = r * c
+    tstop = tstop if tstop is not None else 5 * tau
+    return Point(label=label or f"r={r} c={c}", params=(("r", r), ("c", c)),
+                 tran=f"tran {tau/1000!r} {5*tau!r} 0 {tau/200!r}", tstop=tstop, vectors=vectors)
+
+
+@pytest.fixture
+def cache(tmp_path, monkeypatch):
+    monkeypatch.setenv("ETWAVE_CACHE", str(tmp_path / "cache"))
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    return tmp_path / "cache"
+
+
+def half_time(res):
+    return crossing_time(res["time"], res["v(out)"], 0.5, True)
+
+
+def test_many_points_one_load_and_cache(cache, tmp_path):
+    values = [(1e3, 1e-12), (2e3, 1e-12), (1e3, 3e-12), (5e2, 7e-13)]
+    jobs = [(rc_deck(), rc_point(r, c)) for r, c in values]
+    st = RunStats()
+    res = simulate(jobs, tmp_path / "run1", workers=2, stats=st, progress=lambda *a: None)
+    assert st.cached == 0 and st.points == 4
+    for (r, c), out in zip(values, res):
+        assert half_time(out) == pytest.approx(r * c * math.log(2), rel=5e-3)
+    st2 = RunStats()
+    res2 = simulate(jobs, tmp_path / "run2", workers=2, stats=st2, progress=lambda *a: None)
+    assert st2.cached == 4 and st2.workers == 0
+    for a, b in zip(res, res2):
+        assert np.array_equal(a["v(out)"], b["v(out)"])
+    assert any(cache.rglob("*.npz"))
+
+
+def test_cache_key_follows_the_deck_and_the_point():
+    d = rc_deck()
+    p1, p2 = rc_point(1e3, 1e-12), rc_point(2e3, 1e-12)
+    assert ngspice.point_key(d, p1) == ngspice.point_key(d, rc_point(1e3, 1e-12))
+    assert ngspice.point_key(d, p1) != ngspice.point_key(d, p2)
+    d2 = rc_deck(RC_DECK.replace("C1 out 0 {c}", "C1 out 0 {c}\nC2 out 0 1f"))
+    assert ngspice.point_key(d, p1) != ngspice.point_key(d2, p1)
+
+
+def test_point_deck_text_holds_the_point():
+    text = ngspice.point_deck_text(rc_deck(), rc_point(2e3, 1e-12))
+    assert ".param r=2000.0 c=1e-12" in text and "tran " in text
+    with pytest.raises(SimulationError):
+        ngspice.point_deck_text(Deck("bad", RC_DECK, ".param nothere=1"), rc_point(1e3, 1e-12))
+
+
+def test_bad_deck_names_the_deck(cache, tmp_path):
+    bad = rc_deck(RC_DECK.replace("R1 in out {r}", "X1 in out nosuchsubckt"), name="broken_rc")
+    with pytest.raises(SimulationError, match="broken_rc"):
+        simulate([(bad, rc_point(1e3, 1e-12))], tmp_path / "run", workers=1, progress=lambda *a: None)
+
+
+def test_missing_vector_names_the_point(cache, tmp_path):
+    p = rc_point(1e3, 1e-12, label="the-point", vectors=("time", "v(nothere)"))
+    with pytest.raises(SimulationError, match="the-point"):
+        simulate([(rc_deck(), p)], tmp_path / "run", workers=1, progress=lambda *a: None)
+
+
+def test_early_stop_is_an_error(cache, tmp_path):
+    p = rc_point(1e3, 1e-12, label="short-run", tstop=1e-6)   # the tran stops at 5 ns
+    with pytest.raises(SimulationError, match="short-run"):
+        simulate([(rc_deck(), p)], tmp_path / "run", workers=1, progress=lambda *a: None)
+
+
+def test_missing_library_is_a_clear_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    monkeypatch.setattr(ngspice, "LIBNAME", "libnosuchngspice.so.0")
+    cwd = __import__("os").getcwd()
+    try:
+        with pytest.raises(SimulationError, match="cannot load"):
+            ngspice.NgSpice(tmp_path / "w")
+    finally:
+        __import__("os").chdir(cwd)
+
+
+def test_wrong_kit_is_refused(tmp_path, monkeypatch):
+    from etwave import kit
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(kit.KitError, match="nokit"):
+        ngspice.NgSpice(tmp_path / "w")
