@@ -55,6 +55,8 @@ def worst_point(model, ref, rel: float = UNSEEN_REL, abs_limit: float = UNSEEN_A
 
     ratio <= 1 passes.  Values in seconds (abs_limit is in seconds).  Any non-finite value
     is an error, never a pass."""
+    if np.shape(model) != np.shape(ref):
+        raise ValueError(f"model and reference shapes differ: {np.shape(model)} vs {np.shape(ref)}")
     m = np.asarray(model, dtype=float).ravel()
     r = np.asarray(ref, dtype=float).ravel()
     if m.shape != r.shape or m.size == 0:
@@ -72,6 +74,8 @@ def judge_unseen(model, ref, rel: float = UNSEEN_REL, abs_limit: float = UNSEEN_
 
 
 def median_rel_error(model, ref) -> float:
+    if np.shape(model) != np.shape(ref):
+        raise ValueError(f"model and reference shapes differ: {np.shape(model)} vs {np.shape(ref)}")
     m = np.asarray(model, dtype=float).ravel()
     r = np.asarray(ref, dtype=float).ravel()
     if m.shape != r.shape or m.size == 0:

@@ -58,6 +58,8 @@ def _bracket(axis: np.ndarray, x: float) -> int:
 def interp1(axis: Sequence[float], values: Sequence[float], x: float) -> float:
     ax = np.asarray(axis, dtype=float)
     vals = np.asarray(values, dtype=float)
+    if vals.shape != ax.shape:
+        raise ValueError(f"{vals.shape} values for an axis of {ax.shape}")
     i = _bracket(ax, x)
     f = (x - ax[i]) / (ax[i + 1] - ax[i])
     return float(vals[i] * (1 - f) + vals[i + 1] * f)

@@ -76,3 +76,25 @@ def test_second_run_hits_the_cache(sample, tmp_path):
     n = len(ref["index_1"]) * len(ref["index_2"])
     assert stats.points == n and stats.cached == n and stats.workers == 0
     assert np.allclose(arc.tables["cell_rise"], np.array(sample["tables"]["plain"]["cell_rise"]), rtol=1e-5)
+
+
+def test_written_header_equals_shipped(sample):
+    """Units, thresholds, slew derate, nominal and operating conditions and the default limits
+    of each written file equal the shipped file's (both read at run time)."""
+    from etwave import kit
+    from etwave.corner import get
+    from etwave.liberty import read_header
+    shipped = parse_file(kit.liberty(get(sample["corner"]).kit_lib))
+    hs = read_header(shipped)
+    out = Path(__file__).resolve().parents[1] / "build" / "test-sample"
+    for kind in ("plain", "extracted"):
+        written = parse_file(out / kind / f"{sample['cell']}__{sample['corner']}.lib")
+        hw = read_header(written)
+        for name in libwrite.HEADER_ATTRS:
+            assert [a for a in written.attrs(name)] == [shipped.attrs(name)[-1]], name
+        for field in ("time_unit", "capacitive_load_unit", "voltage_unit", "slew_derate_from_library",
+                      "default_max_transition", "default_max_capacitance", "operating_conditions",
+                      "default_operating_conditions", "nom_voltage", "nom_temperature", "nom_process"):
+            assert getattr(hw, field) == getattr(hs, field), field
+        for rise in (True, False):
+            assert hw.threshold_fractions(rise) == hs.threshold_fractions(rise)
