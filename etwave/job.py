@@ -170,7 +170,7 @@ def gate_lvs(result, same: bool, why: list[str]) -> GateResult:
 
 # ---------------------------------------------------------------- the job
 def run(out: Path, cell: str = DEFAULT_CELL, corner_name: str = DEFAULT_CORNER,
-        kinds=("plain", "extracted"), workers: int | None = None) -> dict:
+        kinds=("plain", "extracted"), workers: int | None = None, command: str = "etwave.job.run()") -> dict:
     t_start = time.perf_counter()
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -182,7 +182,7 @@ def run(out: Path, cell: str = DEFAULT_CELL, corner_name: str = DEFAULT_CORNER,
     ref = kit_arc(shipped, cell)
     stats = RunStats()
     results: dict = {"cell": cell, "corner": corner.name, "commit": git_commit(),
-                     "command": "python -m etwave sample " + " ".join(sys.argv[2:]) if len(sys.argv) > 1 else "",
+                     "command": command,
                      "gates": [], "tables": {}, "unseen_points": UNSEEN_POINTS}
     gate_list: list[GateResult] = []
     for kind in kinds:
@@ -246,7 +246,8 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     if a.cmd == "sample":
         try:
-            res = run(Path(a.out), a.cell, a.corner, tuple(k for k in a.kinds.split(",") if k), a.workers)
+            cmd = "python -m etwave " + " ".join(sys.argv[1:] if argv is None else argv)
+            res = run(Path(a.out), a.cell, a.corner, tuple(k for k in a.kinds.split(",") if k), a.workers, cmd)
         except (kit.KitError, tools.ToolMissingError) as e:
             print(f"etwave: {e}", file=sys.stderr)
             return 2

@@ -5,11 +5,10 @@ from pathlib import Path
 
 
 def _fmt(fig: dict) -> str:
-    if fig["limit"] == 1.0 and fig["gate"].startswith(("unseen", "ECSM", "OpenSTA")) and "arrival" in fig["subject"] or \
-            fig["gate"].startswith(("unseen", "ECSM")) or fig["subject"].endswith("slew"):
-        return f"{fig['value']:.3f} of the allowance"
     if fig["gate"].startswith("kit median"):
         return f"{fig['value']*100:.2f}% (limit {fig['limit']*100:.0f}%)"
+    if fig["limit"] == 1.0:     # a worst point's error over its allowance
+        return f"{fig['value']:.3f} of the allowance"
     return "pass" if fig["ok"] else "FAIL"
 
 
@@ -19,7 +18,7 @@ def write_report(results: dict, path: Path) -> None:
     lines = [
         f"# etwave run: {r['cell']} CLK->Q, corner {r['corner']}",
         "",
-        f"Made by `{r.get('command') or 'python -m etwave sample'}` at commit {r['commit']}.",
+        f"Made by `{r['command']}` at commit {r['commit']}.",
         f"ngspice points: {run.get('points', 0)} ({run.get('cached', 0)} from the cache), "
         f"{run.get('workers', 0)} workers, {run.get('cpu_seconds', 0):.1f} worker CPU s, "
         f"{run.get('solve_seconds', 0):.1f} s inside ngspice's tran command, "

@@ -19,4 +19,4 @@ def sample():
     if os.environ.get("PDK") != "ihp-sg13g2":
         pytest.fail("PDK must be ihp-sg13g2 for the sample job (the Makefile sets it)")
     out = ROOT / "build" / "test-sample"
-    return job.run(out)
+    return job.run(out, command="pytest tests (the session fixture sample in tests/conftest.py)")

@@ -98,3 +98,16 @@ def test_written_header_equals_shipped(sample):
             assert getattr(hw, field) == getattr(hs, field), field
         for rise in (True, False):
             assert hw.threshold_fractions(rise) == hs.threshold_fractions(rise)
+
+
+def test_written_area_equals_the_kits(sample):
+    """The area we write (from the kit's LEF SIZE) against the area in the kit's shipped Liberty,
+    an independent source read at run time."""
+    from etwave import kit
+    from etwave.corner import get
+    shipped = parse_file(kit.liberty(get(sample["corner"]).kit_lib))
+    out = Path(__file__).resolve().parents[1] / "build" / "test-sample"
+    written = parse_file(out / "extracted" / f"{sample['cell']}__{sample['corner']}.lib")
+    a_w = written.cell(sample["cell"]).get("area").as_float()
+    a_s = shipped.cell(sample["cell"]).get("area").as_float()
+    assert a_w == pytest.approx(a_s, rel=1e-5)
