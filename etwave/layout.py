@@ -433,12 +433,17 @@ def place_bulk_nodes(magic_text: str, cell: str, substrate: str, ports: list[str
         params = " ".join(f"{k}={v}" for k, v in d.params.items())
         out.append(f"{d.name} {' '.join(m(n) for n in d.nodes)} {d.model} {params}")
     dropped = 0
+    kept = []
     for c in caps:
         a, b = m(c[1]), m(c[2])
         if a == b:                      # both ends on one node after placement
             dropped += 1
             continue
-        out.append(f"{c[0]} {a} {b} {c[3]}")
+        kept.append((min(a, b), max(a, b), c[3]))
+    # Magic writes the capacitors in an order that changes from run to run; sorted and
+    # numbered anew, the same layout always gives the same netlist text (and cache key).
+    for k, (a, b, v) in enumerate(sorted(kept)):
+        out.append(f"C{k} {a} {b} {v}")
     if dropped:
         out.insert(3, f"* {dropped} capacitor(s) with both ends on one node after renaming left out")
     out += [".ends", ""]

@@ -289,3 +289,12 @@ print v(q) v(qn)
     assert set(vals) == {"q", "qn"}, out
     assert float(vals["q"]) < 0.1 * c.vdd          # reset: Q low
     assert float(vals["qn"]) > 0.9 * c.vdd         # Q_N high
+
+
+def test_sim_extraction_is_the_same_text_every_run(tmp_path, monkeypatch):
+    """Magic orders its capacitors differently from run to run; the prepared netlist must not
+    change (it is part of every deck's cache key)."""
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    texts = [Path(layout.extract("sg13g2_dfrbp_1", tmp_path / f"r{i}", style="sim").netlist).read_text()
+             for i in range(3)]
+    assert texts[0] == texts[1] == texts[2]
