@@ -109,7 +109,7 @@ def gate_unseen(kind: str, written: dict, direct: list[dict], points) -> GateRes
 def gate_playback(kind: str, rows: list[dict]) -> GateResult:
     g = GateResult(f"ECSM playback ({kind})")
     for edge in ("rise", "fall"):
-        names = list(rows[0][f"ref_{edge}"].keys())
+        names = [f"D@{int(lv * 100)}%" for lv in playback.D_LEVELS] + ["Db@50%"]   # every row must have all
         model = [r[f"pwl_{edge}"][n] for r in rows for n in names]
         ref = [r[f"ref_{edge}"][n] for r in rows for n in names]
         labels = [(r["slew"], r["load"], n) for r in rows for n in names]
