@@ -91,12 +91,13 @@ every landing"):
 Planted faults (tests/patches/, applied by tests/test_faults.py to a copy of the project):
 the ECSM time unit scaled by 1000 (caught by the playback gate) and the output pull-down
 NMOS length doubled in the extracted sg13g2_dfrbp_1 netlist (caught by the extracted
-kit-median gate on Q falling).  Doubled in the plain netlist instead, the same fault moves
-the plain median of fall_transition to 17%, inside the plain limit of 25%, so the patch
-targets the netlist the written Liberty is made from.
+kit-median gate on Q falling).  Why the second patch targets the extracted netlist and not
+the plain one is in the issue 2 report in reports/ (a measured run).
 
 The latest figures are in [reports/](reports/), each naming the command and commit that
-made it.
+made it.  [samples/](samples/) holds the Liberty file that `make sample` wrote at commit
+46ed759 from the extracted netlist (the product; kept as a sample to read, not as a
+reference any test compares with).
 
 ## Speed
 
