@@ -50,17 +50,23 @@ def allowance(ref, rel: float = UNSEEN_REL, abs_limit: float = UNSEEN_ABS_S):
     return np.maximum(rel * np.abs(np.asarray(ref, dtype=float)), abs_limit)
 
 
+def _pair(model, ref) -> tuple[np.ndarray, np.ndarray]:
+    """model and ref as flat float arrays; their shapes must be equal and not empty."""
+    if np.shape(model) != np.shape(ref):
+        raise ValueError(f"model and reference shapes differ: {np.shape(model)} vs {np.shape(ref)}")
+    m = np.asarray(model, dtype=float).ravel()
+    r = np.asarray(ref, dtype=float).ravel()
+    if m.size == 0:
+        raise ValueError("no value to judge")
+    return m, r
+
+
 def worst_point(model, ref, rel: float = UNSEEN_REL, abs_limit: float = UNSEEN_ABS_S) -> tuple[int, float]:
     """(index, ratio) of the point whose |model - ref| is largest relative to its allowance.
 
     ratio <= 1 passes.  Values in seconds (abs_limit is in seconds).  Any non-finite value
     is an error, never a pass."""
-    if np.shape(model) != np.shape(ref):
-        raise ValueError(f"model and reference shapes differ: {np.shape(model)} vs {np.shape(ref)}")
-    m = np.asarray(model, dtype=float).ravel()
-    r = np.asarray(ref, dtype=float).ravel()
-    if m.shape != r.shape or m.size == 0:
-        raise ValueError(f"model and reference differ in shape or are empty: {m.shape} vs {r.shape}")
+    m, r = _pair(model, ref)
     if not (np.all(np.isfinite(m)) and np.all(np.isfinite(r))):
         raise ValueError("a model or reference value is not finite")
     ratio = np.abs(m - r) / allowance(r, rel, abs_limit)
@@ -74,12 +80,7 @@ def judge_unseen(model, ref, rel: float = UNSEEN_REL, abs_limit: float = UNSEEN_
 
 
 def median_rel_error(model, ref) -> float:
-    if np.shape(model) != np.shape(ref):
-        raise ValueError(f"model and reference shapes differ: {np.shape(model)} vs {np.shape(ref)}")
-    m = np.asarray(model, dtype=float).ravel()
-    r = np.asarray(ref, dtype=float).ravel()
-    if m.shape != r.shape or m.size == 0:
-        raise ValueError(f"model and reference differ in shape or are empty: {m.shape} vs {r.shape}")
+    m, r = _pair(model, ref)
     if not (np.all(np.isfinite(m)) and np.all(np.isfinite(r))) or np.any(r == 0):
         raise ValueError("a value is not finite, or a reference is zero")
     return float(np.median(np.abs(m - r) / np.abs(r)))
