@@ -66,7 +66,7 @@ def stimulus(slew: float, load: float, header, corner: Corner) -> tuple[dict[str
     slew and load are in library units (time_unit, capacitive_load_unit)."""
     ramp = header.slew_to_ramp(slew, rise=True)
     cl = load * header.capacitive_load_unit
-    settle = 1.0e-9 + cl * 3.0e4           # 30 ns per pF beyond 1 ns: Q settles within it
+    settle = 1.0e-9 + cl * 3.0e4           # 1 ns + 30 ns per pF; measure_clk_to_q checks Q settled
     tc1 = 1.0e-9
     td = tc1 + ramp + 0.5e-9
     tc2 = max(tc1 + ramp + settle, td + 0.3e-9)

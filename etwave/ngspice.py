@@ -182,9 +182,9 @@ class NgSpice:
         self._cb = (_SendChar(self._on_char), _SendStat(lambda s, i, u: 0),
                     _Exit(self._on_exit), _BG(lambda r, i, u: 0))
         self.lib.ngSpice_Init(self._cb[0], self._cb[1], self._cb[2], None, None, self._cb[3], None)
-        init_text = "\n".join(self.lines)
-        if ERROR_PAT.search(init_text) and "osdi" in init_text.lower():
-            raise SimulationError(f"ngspice could not start with the kit's .spiceinit:\n{init_text[-2000:]}")
+        bad = self.error_lines(self.lines)
+        if bad:
+            raise SimulationError("ngspice could not start with the kit's .spiceinit:\n" + "\n".join(bad[:20]))
         self.command("set num_threads=1")
         self.loaded: str | None = None
         self.solve_seconds = 0.0

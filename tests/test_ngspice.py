@@ -112,3 +112,21 @@ def test_wrong_kit_is_refused(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(kit.KitError, match="nokit"):
         ngspice.NgSpice(tmp_path / "w")
+
+
+def test_broken_spiceinit_is_an_error(tmp_path):
+    """A kit whose .spiceinit cannot load its OSDI model stops the worker with the error lines
+    (run in a separate process: libngspice is loaded once per process)."""
+    import os
+    import subprocess
+    import sys
+    fake = tmp_path / "root" / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    fake.mkdir(parents=True)
+    (fake / ".spiceinit").write_text("osdi '/nonexistent/etwave-test.osdi'\n")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(tmp_path / "root"))
+    code = ("from pathlib import Path; from etwave.ngspice import NgSpice\n"
+            f"NgSpice(Path({str(tmp_path / 'w')!r}))\n")
+    r = subprocess.run([sys.executable, "-c", code], env=env, capture_output=True, text=True, timeout=120,
+                       cwd=str(__import__("pathlib").Path(__file__).resolve().parents[1]))
+    assert r.returncode != 0
+    assert "SimulationError" in r.stderr and "spiceinit" in r.stderr, r.stderr[-2000:]
