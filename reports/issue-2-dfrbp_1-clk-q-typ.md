@@ -83,8 +83,9 @@ What the figures say, read from the table above:
 
 ## CI and speed
 
-- `.ci/run` on a clean clone at commit 3a2b131 with an empty HOME and CI=true: 309 tests
-  passed, wall time 184 s (apt-get, venv install and all ngspice runs from an empty cache).
+- `.ci/run` on a clean clone at commit cec0d96 with an empty HOME and CI=true: 521 tests
+  passed, wall time 177 s (apt-get, venv install and all ngspice runs from an empty cache).
+  An earlier run at commit 3a2b131 (309 tests then) took 184 s.
 - `make bench` at commit 46ed759 (49 points of the plain 7x7 grid, empty cache, 8 workers):
   points: 49 simulated with 8 workers on 8 cores, wall 11.5 s
   points per core-second: 0.535
