@@ -34,7 +34,7 @@ parse -> write -> parse of all six shipped corners.
 | U17 | arc | min_pulse_width of CLK and RESET_B | not built | not characterised |
 | U18 | entry | input pin capacitance of CLK, D, RESET_B | not built | not measured, so not written (OpenSTA then takes 0 for the pins) |
 | U19 | entry | internal and leakage power | not built | not characterised |
-| U20 | format | split one file per cell and corner for every cell, and merge with make | not built | only the one written cell file exists; no merge target |
+| U20 | format | split one file per cell and corner for every cell, and merge with make | not built | only the one written cell file exists; no merge target; every per-cell file of a corner is named library etwave_<corner>, and OpenSTA warns (Warning 1140) when two files of one library name are read together, so split and merge must settle the names |
 | U21 | format | subset of a shipped corner by cell as a command | not built | etwave.liberty.subset exists as a function only |
 | U22 | format | SPEF and SDF written and read by OpenSTA | not built | etwave writes neither; OpenSTA's check has the hook for them |
 | U23 | proof | error histograms per arc class | not built | only worst and median figures are reported |
