@@ -48,6 +48,11 @@ class ArcTables:
     ecsm_fall: np.ndarray | None = None
 
 
+def stimulus_text() -> str:
+    """The CLK->Q stimulus sources (decks/clk_stimulus.sp), driven by the parameters of stimulus()."""
+    return (DECKS / "clk_stimulus.sp").read_text().strip()
+
+
 def clk_to_q_deck(cell: str, netlist: Path, corner: Corner, kind: str) -> Deck:
     text = Path(netlist).read_text()
     ports = subckt_ports(text, cell)
@@ -55,7 +60,7 @@ def clk_to_q_deck(cell: str, netlist: Path, corner: Corner, kind: str) -> Deck:
     body = tpl.substitute(cell=cell, kind=kind, corner=corner.name,
                           corner_lib=str(kit.corner_lib_file()), section=corner.mos_section,
                           netlist=text.strip(), vdd=repr(corner.vdd),
-                          temp=repr(corner.temp), ports=" ".join(ports))
+                          temp=repr(corner.temp), ports=" ".join(ports), stimulus=stimulus_text())
     param_line = next(line for line in body.splitlines() if line.startswith(".param vdd="))
     return Deck(name=f"clk_to_q_{cell}_{kind}_{corner.name}", text=body, param_line=param_line)
 

@@ -48,10 +48,9 @@ def kit_arc(shipped, cell: str) -> dict:
         raise KeyError(f"shipped {cell}/Q has {len(t)} rising_edge timing groups from CLK")
     out = {}
     for q in ch.QUANTITIES:
-        g = t[0].find(q)[0]
-        out["index_1"] = g.attrs("index_1")[0].values[0].as_floats()
-        out["index_2"] = g.attrs("index_2")[0].values[0].as_floats()
-        out[q] = np.array([v.as_floats() for v in g.attrs("values")[0].values])
+        i1, i2, out[q] = libwrite.read_table(t[0].find(q)[0])
+        if out.setdefault("index_1", i1) != i1 or out.setdefault("index_2", i2) != i2:
+            raise ValueError(f"shipped {cell}/Q {q} has other indices than its cell_rise")
     return out
 
 

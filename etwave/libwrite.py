@@ -176,6 +176,17 @@ def write_cell_liberty(shipped: Group, corner: Corner, arc: ArcTables, path: Pat
 
 
 # ---------------------------------------------------------------- reading back
+def read_table(g: Group) -> tuple[list[float], list[float], np.ndarray]:
+    """index_1, index_2 and values of a 2-D table group; a values shape that does not match
+    the indices is an error."""
+    i1 = g.attrs("index_1")[0].values[0].as_floats()
+    i2 = g.attrs("index_2")[0].values[0].as_floats()
+    vals = np.array([v.as_floats() for v in g.attrs("values")[0].values])
+    if vals.shape != (len(i1), len(i2)):
+        raise ValueError(f"{g.kind} values {vals.shape} do not match its indices ({len(i1)}, {len(i2)})")
+    return i1, i2, vals
+
+
 def read_arc(path: Path, cell: str, related_pin: str = "CLK", pin: str = "Q") -> dict:
     """The written tables and ECSM waveforms of one arc, read back from a Liberty file.
 
@@ -202,11 +213,10 @@ def read_arc(path: Path, cell: str, related_pin: str = "CLK", pin: str = "Q") ->
         if len(g) != 1:
             raise KeyError(f"{path}: {cell}/{pin} timing has {len(g)} {q} tables")
         g = g[0]
-        i1 = g.attrs("index_1")[0].values[0].as_floats()
-        i2 = g.attrs("index_2")[0].values[0].as_floats()
-        vals = np.array([v.as_floats() for v in g.attrs("values")[0].values])
-        if vals.shape != (len(i1), len(i2)):
-            raise ValueError(f"{path}: {q} values {vals.shape} do not match its indices")
+        try:
+            i1, i2, vals = read_table(g)
+        except ValueError as e:
+            raise ValueError(f"{path}: {e}") from None
         out.setdefault("index_1", i1)
         out.setdefault("index_2", i2)
         if out["index_1"] != i1 or out["index_2"] != i2:

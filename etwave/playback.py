@@ -24,7 +24,7 @@ from string import Template
 import numpy as np
 
 from . import kit, measure
-from .characterise import DECKS, clk_to_q_point
+from .characterise import DECKS, clk_to_q_point, stimulus_text
 from .corner import Corner
 from .netlists import subckt_ports
 from .ngspice import Deck, Point, simulate
@@ -63,9 +63,7 @@ def driver_deck(cell: str, netlist: Path, kind: str, receiver_netlist: Path, cor
     ports = subckt_ports(Path(netlist).read_text(), cell)
     node = {"Q": "DQ", "Q_N": "DQN"}
     drv = "\n".join([
-        "VR RESET_B 0 PWL(0 0 0.2n 0 0.3n {vdd})",
-        "VD D 0 PWL(0 {vdd} {td} {vdd} {td+0.1n} 0)",
-        "VC CLK 0 PWL(0 0 {tc1} 0 {tc1+ramp} {vdd} {tc2} {vdd} {tc2+ramp} 0 {tc3} 0 {tc3+ramp} {vdd})",
+        stimulus_text(),
         f"X1 {' '.join(node.get(p, p) for p in ports)} {cell}",
         "CL DQ 0 {cl}",
     ])

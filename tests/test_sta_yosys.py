@@ -79,28 +79,18 @@ def test_sta_reads_good_library():
     assert tools.STA_DONE in v.output
 
 
-def test_sta_reads_good_library_with_netlist_and_spef():
-    v = tools.sta_read_check([GOOD], [CASES / "one_flop.v", CASES / "one_flop.spef"], top="top")
+@pytest.mark.parametrize("extra", ["one_flop.spef", "one_flop.sdf"])
+def test_sta_reads_good_library_with_netlist_and(extra):
+    v = tools.sta_read_check([GOOD], [CASES / "one_flop.v", CASES / extra], top="top")
     assert v.ok, v.problems
 
 
-def test_sta_spef_naming_unknown_pin_fails():
-    v = tools.sta_read_check([GOOD], [CASES / "one_flop.v", CASES / "one_flop_bad_pin.spef"],
-                             top="top")
+@pytest.mark.parametrize("extra,bad_name", [("one_flop_bad_pin.spef", "ff:QX"),    # SPEF: unknown pin
+                                            ("one_flop_bad_port.sdf", "CLKX")])    # SDF: unknown port
+def test_sta_extra_file_naming_unknown_object_fails(extra, bad_name):
+    v = tools.sta_read_check([GOOD], [CASES / "one_flop.v", CASES / extra], top="top")
     assert not v.ok
-    assert any("Warning" in p and "ff:QX" in p for p in v.problems), v.problems
-
-
-def test_sta_reads_sdf():
-    v = tools.sta_read_check([GOOD], [CASES / "one_flop.v", CASES / "one_flop.sdf"], top="top")
-    assert v.ok, v.problems
-
-
-def test_sta_sdf_naming_unknown_port_fails():
-    v = tools.sta_read_check([GOOD], [CASES / "one_flop.v", CASES / "one_flop_bad_port.sdf"],
-                             top="top")
-    assert not v.ok
-    assert any("Warning" in p and "CLKX" in p for p in v.problems), v.problems
+    assert any("Warning" in p and bad_name in p for p in v.problems), v.problems
 
 
 def test_sta_spef_without_netlist_is_refused():

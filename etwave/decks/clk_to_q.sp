@@ -9,9 +9,7 @@ $netlist
 .temp $temp
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-VR RESET_B 0 PWL(0 0 0.2n 0 0.3n {vdd})
-VD D 0 PWL(0 {vdd} {td} {vdd} {td+0.1n} 0)
-VC CLK 0 PWL(0 0 {tc1} 0 {tc1+ramp} {vdd} {tc2} {vdd} {tc2+ramp} 0 {tc3} 0 {tc3+ramp} {vdd})
+$stimulus
 X1 $ports $cell
 CL Q 0 {cl}
 .end
