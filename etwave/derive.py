@@ -67,7 +67,8 @@ from itertools import product
 from typing import Mapping, Sequence
 
 from .arcs import Arc
-from .logic import CellLogic, Expr, LogicError, Var, assignments, literal
+from .logic import (CellLogic, Expr, LogicError, Var, assignments, is_level_sensitive, literal,
+                    output_value, stable_state, state_space)
 
 
 class DeriveError(LogicError):
@@ -176,9 +177,11 @@ def derive(cell: CellLogic) -> list[Arc]:
     select level 1 before 0, then the unconditional one) and then the clear/preset arcs
     by related pin; then the constraint arcs (see the module docstring)."""
     ff = cell.ff
+    if ff is None and is_level_sensitive(cell):
+        return derive_level(cell)
     if ff is None:
-        raise DeriveError(f"cell {cell.name}: no ff group; derive handles flip-flops only "
-                          f"(latches, clock gates and combinational cells are not derived yet)")
+        raise DeriveError(f"cell {cell.name}: no ff, latch or statetable group; combinational "
+                          f"cells are not derived")
     name = cell.name
     clk, clk_level = _literal(cell, ff.clocked_on, "clocked_on")
     rising = clk_level == 1
@@ -282,3 +285,189 @@ def derive(cell: CellLogic) -> list[Arc]:
         edge = "rising" if _edge(1 - loser_lvl) == "rise" else "falling"
         cons += [Arc(name, winner, loser, f"non_seq_setup_{edge}"), Arc(name, winner, loser, f"non_seq_hold_{edge}")]
     return arcs + cons
+
+
+# ----------------------------------------------------------------------------------------
+# Level-sensitive cells: latch groups and statetables
+
+def _configs(cell: CellLogic) -> list[tuple[dict[str, int], dict[str, int]]]:
+    """Every (input assignment, state) a level-sensitive cell can rest in: for each input
+    assignment (fixed order), the state it settles to from each state of state_space, each
+    once."""
+    out = []
+    for a in assignments(cell.inputs):
+        seen = []
+        for s in state_space(cell):
+            t = stable_state(cell, a, s)
+            if t not in seen:
+                seen.append(t)
+                out.append((dict(a), t))
+    return out
+
+
+def _events(cell: CellLogic):
+    """(output, toggled input, related edge, output edge, inputs before, state before) for
+    every single-input toggle from every configuration that moves an output."""
+    ev = []
+    for a, s in _configs(cell):
+        for x in cell.inputs:
+            b = {**a, x: 1 - a[x]}
+            t = stable_state(cell, b, s)
+            for o in cell.outputs:
+                before, after = output_value(cell, o, a, s), output_value(cell, o, b, t)
+                if before != after:
+                    ev.append((o, x, _edge(b[x]), _edge(after), a, s))
+    return ev
+
+
+def _order(cell: CellLogic, names: Sequence[str]) -> list[dict[str, int]]:
+    """Assignments of ``names`` in the fixed order (names sorted, 0 before 1, the first name
+    most significant), with every assignment that holds a clock_gate_test_pin at 1 after
+    those that hold it at 0 (the test pin's functional level is 0)."""
+    test = set(cell.role("clock_gate_test_pin"))
+    al = list(assignments(sorted(names)))
+    return sorted(al, key=lambda a: sum(a[p] for p in test if p in a))
+
+
+def _level_clear_preset(cell: CellLogic) -> dict[str, str]:
+    """pin -> 'clear' or 'preset' for a latch's asynchronous pins."""
+    out = {}
+    if cell.latch is not None:
+        for kind in ("clear", "preset"):
+            e = getattr(cell.latch, kind)
+            if e is not None:
+                p, _ = _literal(cell, e, kind)
+                out[p] = kind
+    return out
+
+
+def derive_level(cell: CellLogic) -> list[Arc]:
+    """Delay arcs (with stimulus) and constraint arcs (keys only) of a latch or a statetable
+    cell, from toggling each input in every configuration the cell's logic allows (see the
+    module docstring, "Level-sensitive cells")."""
+    name = cell.name
+    try:
+        events = _events(cell)
+    except LogicError as e:
+        raise DeriveError(f"cell {name}: {e}") from None
+    asyncs = _level_clear_preset(cell)
+    arcs: list[Arc] = []
+    for o in cell.outputs:
+        for x in cell.inputs:
+            ev = [e for e in events if e[0] == o and e[1] == x]
+            if not ev:
+                continue
+            if x in asyncs:
+                # one arc per output edge: to low is clear, to high is preset
+                for out_edge, tt in (("fall", "clear"), ("rise", "preset")):
+                    mine = [e for e in ev if e[3] == out_edge]
+                    if not mine:
+                        continue
+                    rels = {e[2] for e in mine}
+                    if len(rels) != 1:
+                        raise DeriveError(f"cell {name}: {x} moves {o} {out_edge} on both its edges")
+                    (rel,) = rels
+                    side = _level_side(cell, x, None, mine, (out_edge,))
+                    arcs.append(Arc(name, o, x, tt, _sense(rel, out_edge), related_edge=rel,
+                                    out_edges=(out_edge,), side_inputs=side))
+                continue
+            rels = {e[2] for e in ev}
+            outs = {e[3] for e in ev}
+            if len(rels) == 2:
+                pairs = {(e[2], e[3]) for e in ev}
+                same = {p for p in pairs if p[0] == p[1]}
+                sense = ("positive_unate" if same == pairs else "negative_unate" if not same
+                         else "non_unate")
+                if sense == "non_unate":
+                    raise DeriveError(f"cell {name}: {x}->{o} is non-unate combinational; derive "
+                                      f"does not handle it")
+                side = _level_side(cell, x, None, ev, ("rise", "fall"))
+                arcs.append(Arc(name, o, x, "combinational", sense, related_edge=None,
+                                out_edges=("rise", "fall"), side_inputs=side))
+            elif outs == {"rise", "fall"}:
+                (rel,) = rels
+                d, side = _level_data(cell, x, ev)
+                arcs.append(Arc(name, o, x, "rising_edge" if rel == "rise" else "falling_edge",
+                                "non_unate", related_edge=rel, out_edges=("rise", "fall"),
+                                data_pin=d, side_inputs=side))
+            else:
+                raise DeriveError(f"cell {name}: {x} moves {o} only {sorted(outs)} on its "
+                                  f"{sorted(rels)} edge; derive does not handle it")
+    return arcs + _level_constraints(cell, asyncs)
+
+
+def _level_side(cell: CellLogic, x: str, d: str | None, ev, out_edges) -> tuple[tuple[str, int], ...]:
+    """The first assignment (in _order) of every input but x and d under which, from some
+    state, toggling x gives each of out_edges."""
+    rest = [p for p in cell.inputs if p not in (x, d)]
+    for a in _order(cell, rest):
+        got = {e[3] for e in ev if all(e[4][p] == v for p, v in a.items())}
+        if set(out_edges) <= got:
+            return tuple(sorted(a.items()))
+    raise DeriveError(f"cell {cell.name}: no side-input levels let {x} give {list(out_edges)}")
+
+
+def _level_data(cell: CellLogic, x: str, ev) -> tuple[str, tuple[tuple[str, int], ...]]:
+    """An edge arc's data pin (the first input, by name, whose level decides the output edge
+    under one assignment of the others) and that assignment."""
+    for d in sorted(p for p in cell.inputs if p != x):
+        rest = [p for p in cell.inputs if p not in (x, d)]
+        for a in _order(cell, rest):
+            mine = [e for e in ev if all(e[4][p] == v for p, v in a.items())]
+            by = {v: {e[3] for e in mine if e[4][d] == v} for v in (0, 1)}
+            if len(by[0]) == 1 and len(by[1]) == 1 and by[0] != by[1]:
+                return d, tuple(sorted(a.items()))
+    raise DeriveError(f"cell {cell.name}: no input decides the output edge of the {x} arc")
+
+
+def _enables(cell: CellLogic, asyncs) -> list[tuple[str, int]]:
+    """(pin, level at which the state can change) of the inputs that open the state: a pin
+    p such that some toggle of another input (not an asynchronous pin) changes the state
+    with p at one level and none does with p at the other.  A latch's enable; a
+    statetable's clock."""
+    found = []
+    changes = []
+    for a, s in _configs(cell):
+        for x in cell.inputs:
+            if x in asyncs:
+                continue
+            b = {**a, x: 1 - a[x]}
+            if stable_state(cell, b, s) != s:
+                changes.append((x, a, b))
+    for p in cell.inputs:
+        lv = set()
+        for x, a, b in changes:
+            if x != p and a[p] == b[p]:
+                lv.add(a[p])
+        if len(lv) == 1:
+            found.append((p, lv.pop()))
+    return found
+
+
+def _level_constraints(cell: CellLogic, asyncs: dict[str, str]) -> list[Arc]:
+    """Keys of the constraint arcs: setup and hold of every input the stored state depends
+    on (other than the enable and the asynchronous pins) against the enable's closing edge;
+    recovery and removal of each asynchronous pin against it; min_pulse_width of the
+    enable and of each asynchronous pin."""
+    name = cell.name
+    ens = [e for e in _enables(cell, asyncs) if e[0] not in asyncs]
+    if len(ens) != 1:
+        raise DeriveError(f"cell {name}: {len(ens)} enabling inputs {ens}; derive handles one")
+    en, open_level = ens[0]
+    sfx = "falling" if open_level == 1 else "rising"     # the edge that closes it
+    data = []
+    for a, s in _configs(cell):
+        for x in cell.inputs:
+            if x in (en, *asyncs) or x in data:
+                continue
+            b = {**a, x: 1 - a[x]}
+            if a[en] == open_level and stable_state(cell, b, s) != s:
+                data.append(x)
+    cons: list[Arc] = []
+    for d in sorted(data):
+        cons += [Arc(name, d, en, f"setup_{sfx}"), Arc(name, d, en, f"hold_{sfx}")]
+    for p in sorted(asyncs):
+        cons += [Arc(name, p, en, f"recovery_{sfx}"), Arc(name, p, en, f"removal_{sfx}")]
+    for p in sorted([en, *asyncs]):
+        cons.append(Arc(name, p, p, "min_pulse_width"))
+    return cons

@@ -36,6 +36,8 @@ from .logic import literal, output_inverted
 from .stimulus import PlanError, plans_for_cell
 
 FLOPS = ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbpq_1", "sg13g2_sdfbbp_1")
+LEVEL_CELLS = ("sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1")   # two latches, a clock gate
+CELLS = FLOPS + LEVEL_CELLS
 DEFAULT_CORNER = "typ_1p20V_25C"
 # The load axis is the kit's (per cell: sg13g2_dfrbpq_2's goes to 0.6 pF, the others' to
 # 0.3 pF) with its first interval [a, b] split in three geometrically: a*r and a*r*r with
@@ -83,10 +85,11 @@ def shipped_timing(shipped, cell: str) -> dict[tuple, object]:
     for pin in shipped.cell(cell).find("pin"):
         for t in pin.find("timing"):
             tt = t.get("timing_type")
-            if tt is None or tt.text not in DELAY_TYPES:
+            ttype = "combinational" if tt is None else tt.text    # Liberty's default timing_type
+            if ttype not in DELAY_TYPES:
                 continue
             w = t.get("when")
-            key = (pin.name, t.get("related_pin").text, tt.text, w.text if w else None)
+            key = (pin.name, t.get("related_pin").text, ttype, w.text if w else None)
             if key in out:
                 raise JobError(f"shipped {cell}: two timing groups {key}")
             out[key] = t
@@ -145,8 +148,10 @@ def pin_states(lg) -> dict[str, pincap.PinState]:
     stored state 0 (set at the start by asserting the clear; a flop without a clear is
     refused)."""
     ff = lg.ff
+    if ff is None and logic.is_level_sensitive(lg):
+        return level_pin_states(lg)
     if ff is None:
-        raise JobError(f"{lg.name}: no ff group; pin states are built for flip-flops only")
+        raise JobError(f"{lg.name}: no ff, latch or statetable group; no pin states")
     clk, active = literal(ff.clocked_on, f"{lg.name} clocked_on")
     levels = {p: 0 for p in lg.inputs}
     levels[clk] = 1 - active
@@ -164,6 +169,52 @@ def pin_states(lg) -> dict[str, pincap.PinState]:
     outs = tuple(lg.outputs)
     desc = ", ".join(f"{p}={v}" for p, v in sorted(levels.items())) + f", state {ff.iq}=0 (set by {cp}={clv})"
     return {p: pincap.PinState(init=init, levels=levels, description=desc, outputs=outs) for p in lg.inputs}
+
+
+def level_pin_states(lg) -> dict[str, pincap.PinState]:
+    """Pin states of a latch or statetable cell, from its logic: the input that opens the
+    state (a latch's enable, a clock gate's clock) at the level where the state holds,
+    clear and preset inactive, every other input at 0, the stored state 0.  The start
+    levels (init) differ from these in the fewest pins such that they decide the state
+    as 0 and moving those pins to their levels, in any order, keeps it 0."""
+    from itertools import combinations, permutations
+    asyncs = derive._level_clear_preset(lg)
+    ens = [e for e in derive._enables(lg, asyncs) if e[0] not in asyncs]
+    if len(ens) != 1:
+        raise JobError(f"{lg.name}: {len(ens)} inputs open the state; pin states need one")
+    en, open_level = ens[0]
+    levels = {p: 0 for p in lg.inputs}
+    levels[en] = 1 - open_level
+    for p, kind in asyncs.items():
+        _, lv = literal(getattr(lg.latch, kind), f"{lg.name} {kind}")
+        levels[p] = 1 - lv
+    zero = logic.state_space(lg)[0]
+    init = None
+    for k in range(len(lg.inputs) + 1):
+        for pins in combinations(lg.inputs, k):
+            cand = {**levels, **{p: 1 - levels[p] for p in pins}}
+            ends = [logic.stable_state(lg, cand, s) for s in logic.state_space(lg)]
+            if any(e != zero for e in ends):
+                continue
+            ok = True
+            for order in permutations(pins):
+                st, cur = dict(zero), dict(cand)
+                for p in order:
+                    cur[p] = levels[p]
+                    st = logic.stable_state(lg, cur, st)
+                ok = ok and st == zero
+            if ok:
+                init = cand
+                break
+        if init is not None:
+            break
+    if init is None:
+        raise JobError(f"{lg.name}: no start levels set the state to 0 for the pin-capacitance runs")
+    desc = (", ".join(f"{p}={v}" for p, v in sorted(levels.items())) + ", state "
+            + ", ".join(f"{n}={v}" for n, v in zero.items()) + " (set by "
+            + ", ".join(f"{p}={init[p]}" for p in sorted(init) if init[p] != levels[p]) + ")")
+    return {p: pincap.PinState(init=init, levels=levels, description=desc, outputs=tuple(lg.outputs))
+            for p in lg.inputs}
 
 
 def flop_spec(lg, arcs) -> stapaths.FlopSpec:
@@ -327,14 +378,17 @@ def observed_sense(pairs) -> str:
 
 
 def observed_type(pairs) -> str:
-    """timing_type from what a simulation showed: one related edge that moved the output both
-    ways is an edge-triggered arc (rising_edge or falling_edge); a related pin that drove the
-    output one way only is clear (to low) or preset (to high)."""
+    """timing_type from what a simulation showed: each related edge moving the output one
+    way, the two edges opposite ways, is combinational; one related edge that moved the
+    output both ways is an edge-triggered arc (rising_edge or falling_edge); a related pin
+    that drove the output one way only is clear (to low) or preset (to high)."""
     pairs = set(pairs)
     if not pairs or not pairs <= {(r, o) for r in ("rise", "fall") for o in ("rise", "fall")}:
         raise ValueError(f"no usable observed edges: {sorted(pairs, key=str)}")
     rel = {r for r, _ in pairs}
     outs = {o for _, o in pairs}
+    if rel == {"rise", "fall"} and len(pairs) == 2 and outs == {"rise", "fall"}:
+        return "combinational"      # each related edge moves the output one way
     if outs == {"rise", "fall"}:
         if len(rel) != 1:
             raise ValueError(f"the output moved both ways on both related edges: {sorted(pairs)}")
@@ -447,17 +501,41 @@ def gate_sta_read(kind: str, libs: dict[str, Path], workdir: Path) -> GateResult
     return g
 
 
-def gate_yosys(kind: str, libs: dict[str, Path], workdir: Path, mappable=None) -> GateResult:
-    """Each file imports one cell; a design of three active-low asynchronous-reset flops maps
-    through dfflibmap to the written cells (all files together), and to each cell of
-    `mappable` (the flops whose next_state is one pin) alone.  The scan flops (a mux
-    next_state) are checked by import count only: dfflibmap cannot map to them."""
+def latch_roles(lg) -> str | None:
+    """'enable' for a latch with an active-high enable and no clear or preset; 'enable_n
+    clear_n' for one with an active-low enable and an active-low clear only; None otherwise
+    (the two kinds the Yosys latch design of tools.latch_design_v needs)."""
+    la = lg.latch
+    if la is None or la.preset is not None:
+        return None
+    _, en = literal(la.enable, f"{lg.name} enable")
+    if la.clear is None:
+        return "enable" if en == 1 else None
+    _, cl = literal(la.clear, f"{lg.name} clear")
+    return "enable_n clear_n" if (en, cl) == (0, 0) else None
+
+
+def gate_yosys(kind: str, libs: dict[str, Path], workdir: Path, mappable=None,
+               latches: dict[str, int] | None = None) -> GateResult:
+    """Each file imports one cell (a statetable cell with -lib: Yosys cannot build its
+    logic; the import check then reads the statetable with etwave.logic, and says so); a
+    design of three active-low asynchronous-reset flops maps through dfflibmap to the
+    written cells (all files together), and to each cell of `mappable` (the flops whose
+    next_state is one pin) alone; with `latches` (cell -> count), a design of a
+    positive-enable latch and a negative-enable latch with an active-low clear maps to
+    those cells, given every written file.  The scan flops (a mux next_state) and the
+    clock gate (a statetable) are checked by import count only: dfflibmap maps neither."""
     g = GateResult(f"Yosys ({kind})")
     try:
         for cell, lib in libs.items():
             v = tools.yosys_import_check(lib, cell, workdir=workdir / cell)
             g.figures.append(Figure(g.name, f"{kind} {cell} imports one cell", 0.0 if v.ok else 1.0, 0.0, v.ok,
-                                    "; ".join(v.problems[:5])))
+                                    "; ".join(v.problems[:5]) or v.detail))
+        if latches:
+            lv = tools.yosys_latch_map_check(list(libs.values()), expect=latches, workdir=workdir / "map_latches")
+            g.figures.append(Figure(g.name, f"{kind} two latches map through dfflibmap to "
+                                    f"{', '.join(sorted(latches))}", 0.0 if lv.ok else 1.0, 0.0, lv.ok,
+                                    "; ".join(lv.problems[:5]) or f"mapped {lv.mapped_cells}"))
         v = tools.yosys_map_check(list(libs.values()), workdir=workdir / "map")
         for cell in mappable or ():
             one = tools.yosys_map_check([libs[cell]], expect={cell: 3}, workdir=workdir / f"map_{cell}")
@@ -567,7 +645,7 @@ class Tables:
     time_unit_s: float
 
 
-def run(out: Path, cells=FLOPS, corner_name: str = DEFAULT_CORNER, kinds=("plain", "extracted"),
+def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain", "extracted"),
         workers: int | None = None, command: str = "etwave.job.run()", plain_scope: str = "full") -> dict:
     """plain_scope 'full': the plain netlist gets every gate, like the extracted one; 'kit':
     its tables on the kit's grid only, judged by the kit median and the sense gate (the
@@ -596,7 +674,8 @@ def run(out: Path, cells=FLOPS, corner_name: str = DEFAULT_CORNER, kinds=("plain
         kit_grid = kit_axes(shipped, cell)
         grid = our_grid(*kit_grid)
         info[cell] = dict(logic=lg, arcs=arcs, plans=plans_for_cell(lg, arcs), states=pin_states(lg),
-                          spec=flop_spec(lg, arcs), kit_grid=kit_grid, grid=grid, unseen=unseen_points(*grid))
+                          spec=flop_spec(lg, arcs) if lg.ff is not None else None,
+                          kit_grid=kit_grid, grid=grid, unseen=unseen_points(*grid))
         constraint_arcs += [a.label for a in arcs if not a.is_delay]
     stats = RunStats()
     results: dict = {"cells": list(cells), "corner": corner.name, "commit": git_commit(), "command": command,
@@ -692,9 +771,11 @@ def run(out: Path, cells=FLOPS, corner_name: str = DEFAULT_CORNER, kinds=("plain
         log(f"{kind}: OpenSTA and Yosys")
         gate_list.append(gate_sta_read(kind, libs, kdir / "sta_read"))
         try:
-            chk = stapaths.check(list(libs.values()), nets, kind, corner, header,
-                                 [info[c]["spec"] for c in cells], kdir / "sta_paths", workers=workers,
-                                 stats=stats)
+            specs = [info[c]["spec"] for c in cells if info[c]["spec"] is not None]
+            if not specs:
+                raise tools.ToolError("no flip-flop among the cells for the OpenSTA paths check")
+            chk = stapaths.check([libs[c] for c in cells if info[c]["spec"] is not None], nets, kind, corner,
+                                 header, specs, kdir / "sta_paths", workers=workers, stats=stats)
             gate_list.append(stapaths.gate(chk.comparison, kind))
         except tools.ToolMissingError:
             raise
@@ -702,8 +783,14 @@ def run(out: Path, cells=FLOPS, corner_name: str = DEFAULT_CORNER, kinds=("plain
             g = GateResult(f"OpenSTA paths ({kind})")
             g.problems.append(str(e))
             gate_list.append(g)
+        roles = {c: latch_roles(info[c]["logic"]) for c in cells}
+        latches = {c: 1 for c, r in roles.items() if r is not None}
+        if sorted(roles[c] for c in latches) != ["enable", "enable_n clear_n"]:
+            latches = {}          # the latch design needs one latch of each kind
         gate_list.append(gate_yosys(kind, libs, kdir / "yosys",
-                                    mappable=[c for c in cells if len(info[c]["logic"].ff.next_state.variables()) == 1]))
+                                    mappable=[c for c in cells if info[c]["logic"].ff is not None
+                                              and len(info[c]["logic"].ff.next_state.variables()) == 1],
+                                    latches=latches))
     results["gates"] = [dict(name=g.name, ok=g.ok, problems=g.problems,
                              figures=[asdict(f) for f in g.figures]) for g in gate_list]
     results["ok"] = all(g.ok for g in gate_list)
@@ -735,7 +822,7 @@ def main(argv=None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
     s = sub.add_parser("sample", help="characterise the default sample and judge every gate")
     s.add_argument("--out", default="out/sample")
-    s.add_argument("--cells", default=",".join(FLOPS))
+    s.add_argument("--cells", default=",".join(CELLS))
     s.add_argument("--corner", default=DEFAULT_CORNER)
     s.add_argument("--kinds", default="plain,extracted")
     s.add_argument("--workers", type=int, default=None)
@@ -744,10 +831,10 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     if a.cmd == "sample":
         cells = tuple(c for c in a.cells.split(",") if c)
-        unknown = [c for c in cells if c not in FLOPS]
+        unknown = [c for c in cells if c not in CELLS]
         if unknown or not cells:
-            print(f"etwave: cells {unknown or '(none)'} are not among the flip-flops etwave "
-                  f"characterises: {', '.join(FLOPS)}", file=sys.stderr)
+            print(f"etwave: cells {unknown or '(none)'} are not among the cells etwave "
+                  f"characterises: {', '.join(CELLS)}", file=sys.stderr)
             return 2
         kinds = tuple(k for k in a.kinds.split(",") if k)
         bad = [k for k in kinds if k not in netlists.KINDS]

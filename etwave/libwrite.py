@@ -32,7 +32,7 @@ Layout of a written file (one library, one cell)
   Table rows are written one per line, not indented, with backslash continuations; the
   other lines are indented by one space per level.
 
-ECSM voltage waveforms (on the arcs of the pins in ECSM_PINS, pin Q; other pins' waveforms
+ECSM voltage waveforms (on the arcs of the pins in ECSM_PINS, Q and GCLK; other pins' waveforms
 are not written, nor those of an unconditional arc that stands for conditional ones: its
 waveforms are the conditional arcs', written there; writes_ecsm).  Inside rise_transition (rising output) and fall_transition (falling
 output), one group per table:
@@ -85,7 +85,7 @@ DIGITS = 4                  # at most this many significant digits in a written 
 REL_TOL = 1e-3              # and a written number differs from the value by at most 0.1 %
 INDEX_DIGITS = 6            # the template's axis points: 6 significant digits, no shortening
 TEMPLATE = "etwave_delay_{n1}x{n2}"
-ECSM_PINS = ("Q",)          # pins whose arcs carry ECSM voltage waveforms
+ECSM_PINS = ("Q", "GCLK")   # pins whose arcs carry ECSM voltage waveforms
 ECSM_GROUP = "ecsm_waveform_set"
 VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 

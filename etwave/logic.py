@@ -20,9 +20,17 @@ three_state, clock flag), its ``ff`` group (the two state variables, clocked_on,
 next_state, clear, preset, clear_preset_var1/2) or its ``latch`` group (enable,
 data_in, clear, preset, clear_preset_var1/2), and the functional keys of every
 timing group (pin, related_pin, timing_type, timing_sense, when, sdf_cond); no
-table value is read.  ``latch_bank``, ``ff_bank`` and ``statetable`` groups, a
-latch's enable_also/data_in_also, and ``bus``/``bundle`` pins are not modelled
-yet: a cell holding one raises ``LogicError`` saying so.  The ``test_cell`` group (the scan-test view of
+table value is read.  A ``statetable`` group (input node names, internal node names and
+its rows) is read with the pins' ``internal_node`` and ``state_function`` attributes and
+the clock-gating pin roles (``clock_gate_clock_pin``, ``clock_gate_enable_pin``,
+``clock_gate_test_pin``, ``clock_gate_out_pin``); see ``Statetable``.  ``latch_bank`` and
+``ff_bank`` groups, a latch's enable_also/data_in_also, and ``bus``/``bundle`` pins are not
+modelled yet: a cell holding one raises ``LogicError`` saying so.
+
+Level-sensitive cells (a latch group or a statetable) have ``stable_state``: the state the
+cell settles to with its inputs held, from a given state, and ``output_value``: an output's
+level in a configuration.  etwave.derive builds their arcs by toggling one input at a time
+from every configuration these give.  The ``test_cell`` group (the scan-test view of
 a scan flop) is not read.
 
 Every error raised here is a ``LogicError``; its message names the file (when
@@ -358,7 +366,9 @@ def output_inverted(cell: "CellLogic", pin: str) -> bool:
 # Typed model of a cell
 
 CLEAR_PRESET_VARS = ("L", "H", "N", "T", "X")
-NOT_MODELLED = ("latch_bank", "ff_bank", "statetable", "bus", "bundle")
+NOT_MODELLED = ("latch_bank", "ff_bank", "bus", "bundle")
+CLOCK_GATE_ROLES = ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_pin",
+                    "clock_gate_out_pin")
 
 
 @dataclass(frozen=True)
@@ -368,6 +378,9 @@ class Pin:
     function: Expr | None = None
     three_state: Expr | None = None
     clock: bool = False             # Liberty "clock : true"
+    state_function: Expr | None = None   # an output's value from inputs and internal nodes
+    internal_node: str | None = None     # an internal pin's statetable node
+    roles: frozenset = frozenset()       # the CLOCK_GATE_ROLES attributes that are true
 
 
 @dataclass(frozen=True)
@@ -444,6 +457,177 @@ def forced_state(g: "FF | Latch", values: Mapping[str, int]) -> dict[str, int | 
     return out
 
 
+# Statetable (Liberty Reference Manual, the statetable group and its table attribute)
+
+STATETABLE_INPUT = ("L", "H", "-")           # input node values modelled: low, high, don't care
+STATETABLE_CURRENT = ("L", "H", "-")         # current internal node values modelled
+STATETABLE_NEXT = ("L", "H", "N", "X")       # next values modelled: low, high, no change, unknown
+# The manual's other symbols (L/H, H/L, R, F, ~R, ~F and '-' as a next value) are refused
+# by name, not guessed.
+
+
+@dataclass(frozen=True)
+class StateRow:
+    inputs: tuple[str, ...]     # one symbol per input node
+    current: tuple[str, ...]    # one symbol per internal node
+    next: tuple[str, ...]       # one symbol per internal node
+    text: str                   # the row as written
+
+
+@dataclass(frozen=True)
+class Statetable:
+    """A Liberty ``statetable ("in1 in2 ...", "node1 ...")`` group and its rows."""
+    inputs: tuple[str, ...]
+    nodes: tuple[str, ...]
+    rows: tuple[StateRow, ...]
+
+    @property
+    def state_vars(self) -> tuple[str, ...]:
+        return self.nodes
+
+
+def _symbol_ok(sym: str, value: int) -> bool:
+    return sym == "-" or (sym == "H") == bool(value)
+
+
+def parse_statetable(inputs: str, nodes: str, table: str, where: str = "") -> Statetable:
+    """The typed statetable of the group's two names and its table text (rows separated by
+    commas, each 'inputs : current : next' with one symbol per node, whitespace between
+    symbols; backslash-newline continuations allowed).  Anything else raises LogicError
+    naming the row."""
+    w = f"{where}: " if where else ""
+    ins = tuple(inputs.split())
+    nds = tuple(nodes.split())
+    if not ins or not nds:
+        raise LogicError(f"{w}statetable needs input and internal node names, got {inputs!r}, {nodes!r}")
+    for names, what in ((ins, "input"), (nds, "internal node")):
+        dup = sorted({n for n in names if names.count(n) > 1})
+        if dup:
+            raise LogicError(f"{w}statetable {what} names given twice: {', '.join(dup)}")
+    both = sorted(set(ins) & set(nds))
+    if both:
+        raise LogicError(f"{w}statetable names {', '.join(both)} are both input and internal node")
+    text = re.sub(r"\\\r?\n", " ", table)
+    rows = []
+    for k, raw in enumerate(text.split(",")):
+        row = raw.strip()
+        if not row:
+            raise LogicError(f"{w}statetable row {k + 1} is empty (a stray comma?) in {table!r}")
+        parts = [p.split() for p in row.split(":")]
+        if len(parts) != 3:
+            raise LogicError(f"{w}statetable row {k + 1} {row!r}: needs 'inputs : current : next'")
+        pi, pc, pn = parts
+        for got, names, allowed, what in ((pi, ins, STATETABLE_INPUT, "input"),
+                                          (pc, nds, STATETABLE_CURRENT, "current"),
+                                          (pn, nds, STATETABLE_NEXT, "next")):
+            if len(got) != len(names):
+                raise LogicError(f"{w}statetable row {k + 1} {row!r}: {len(got)} {what} values for "
+                                 f"{len(names)} names {list(names)}")
+            bad = [g for g in got if g not in allowed]
+            if bad:
+                raise LogicError(f"{w}statetable row {k + 1} {row!r}: {what} value(s) {bad} are not "
+                                 f"modelled (known: {', '.join(allowed)})")
+        rows.append(StateRow(tuple(pi), tuple(pc), tuple(pn), row))
+    st = Statetable(ins, nds, tuple(rows))
+    _check_overlaps(st, w)
+    return st
+
+
+def _matches(row: StateRow, st: Statetable, inputs: Mapping[str, int], current: Mapping[str, int]) -> bool:
+    return (all(_symbol_ok(s, inputs[n]) for s, n in zip(row.inputs, st.inputs))
+            and all(_symbol_ok(s, current[n]) for s, n in zip(row.current, st.nodes)))
+
+
+def _check_overlaps(st: Statetable, w: str) -> None:
+    """Two rows that match one point must give the same next values."""
+    for a in assignments(st.inputs):
+        for c in assignments(st.nodes):
+            hits = [r for r in st.rows if _matches(r, st, a, c)]
+            if len({r.next for r in hits}) > 1:
+                raise LogicError(f"{w}statetable rows {hits[0].text!r} and "
+                                 f"{next(r for r in hits if r.next != hits[0].next).text!r} both match "
+                                 f"{dict(a)} with current {dict(c)} and disagree")
+
+
+def statetable_next(st: Statetable, inputs: Mapping[str, int], current: Mapping[str, int]) -> dict[str, int | None]:
+    """The next value of every internal node (None for X) for the input and current node
+    values; a point no row covers raises LogicError."""
+    for n in (*st.inputs, *st.nodes):
+        src = inputs if n in st.inputs else current
+        if n not in src or src[n] not in (0, 1):
+            raise LogicError(f"statetable {list(st.inputs)}: no 0/1 value for {n!r}")
+    for r in st.rows:
+        if _matches(r, st, inputs, current):
+            out: dict[str, int | None] = {}
+            for sym, n in zip(r.next, st.nodes):
+                out[n] = {"L": 0, "H": 1, "N": current[n], "X": None}[sym]
+            return out
+    raise LogicError(f"statetable {list(st.inputs)}: no row covers inputs "
+                     f"{dict(sorted(inputs.items()))} with current {dict(sorted(current.items()))}")
+
+
+# ----------------------------------------------------------------------------------------
+# Level-sensitive cells: latch groups and statetables
+
+def is_level_sensitive(cell: "CellLogic") -> bool:
+    return cell.latch is not None or cell.statetable is not None
+
+
+def state_space(cell: "CellLogic") -> list[dict[str, int]]:
+    """The states a level-sensitive cell can hold: a latch's (IQ, IQN) as (0, 1) or (1, 0);
+    every assignment of a statetable's internal nodes."""
+    if cell.latch is not None:
+        q, qn = cell.latch.state_vars
+        return [{q: 0, qn: 1}, {q: 1, qn: 0}]
+    if cell.statetable is not None:
+        return list(assignments(cell.statetable.nodes))
+    raise LogicError(f"cell {cell.name}: neither a latch group nor a statetable")
+
+
+def stable_state(cell: "CellLogic", inputs: Mapping[str, int], state: Mapping[str, int]) -> dict[str, int]:
+    """The state a level-sensitive cell settles to with ``inputs`` held, from ``state``.
+
+    Latch: clear and preset force the state (forced_state); else an active enable passes
+    data_in (IQ = data_in, IQN its complement); else the state holds.  Statetable: the rows
+    are applied until the nodes stop changing.  An unknown (X) result, or a state that does
+    not settle within 2**nodes + 1 applications, raises LogicError."""
+    cur = dict(state)
+    limit = 2 ** len(cur) + 1
+    for _ in range(limit):
+        vals = {**inputs, **cur}
+        if cell.latch is not None:
+            g = cell.latch
+            nxt: dict[str, int | None]
+            forced = forced_state(g, vals)
+            if forced is not None:
+                nxt = forced
+            elif g.enable.evaluate(vals):
+                d = g.data_in.evaluate(vals)
+                nxt = {g.iq: d, g.iqn: 1 - d}
+            else:
+                nxt = dict(cur)
+        elif cell.statetable is not None:
+            nxt = statetable_next(cell.statetable, inputs, cur)
+        else:
+            raise LogicError(f"cell {cell.name}: neither a latch group nor a statetable")
+        if any(v is None for v in nxt.values()):
+            raise LogicError(f"cell {cell.name}: the state is unknown (X) with inputs {dict(inputs)} "
+                             f"from {dict(cur)}")
+        if nxt == cur:
+            return cur
+        cur = dict(nxt)   # type: ignore[arg-type]
+    raise LogicError(f"cell {cell.name}: the state does not settle with inputs {dict(inputs)}")
+
+
+def output_value(cell: "CellLogic", pin: str, inputs: Mapping[str, int], state: Mapping[str, int]) -> int:
+    """An output's level: its function, or its state_function, of the inputs and state."""
+    p = cell.pin(pin)
+    f = p.function if p.function is not None else p.state_function
+    if f is None:
+        raise LogicError(f"cell {cell.name}/{pin}: no function or state_function")
+    return f.evaluate({**inputs, **state})
+
+
 @dataclass(frozen=True)
 class TimingGroup:
     """The functional keys of one timing group (no table is read).  Values are the
@@ -471,6 +655,7 @@ class CellLogic:
     ff: FF | None = None
     timing: tuple[TimingGroup, ...] = field(default=())
     latch: Latch | None = None
+    statetable: Statetable | None = None
 
     def pin(self, name: str) -> Pin:
         for p in self.pins:
@@ -490,8 +675,14 @@ class CellLogic:
 
     @property
     def state_vars(self) -> tuple[str, ...]:
-        g = self.ff if self.ff is not None else self.latch
+        g = self.ff or self.latch or self.statetable
         return g.state_vars if g is not None else ()
+
+    def role(self, role: str) -> tuple[str, ...]:
+        """The pins whose Liberty attribute ``role`` (one of CLOCK_GATE_ROLES) is true, sorted."""
+        if role not in CLOCK_GATE_ROLES:
+            raise LogicError(f"unknown pin role {role!r}: known {', '.join(CLOCK_GATE_ROLES)}")
+        return tuple(sorted(p.name for p in self.pins if role in p.roles))
 
     def timing_of(self, pin: str) -> tuple[TimingGroup, ...]:
         return tuple(t for t in self.timing if t.pin == pin)
@@ -573,8 +764,17 @@ def cell_logic(lib_group: Group, cell_name: str) -> CellLogic:
             clock = _text(pg, "clock")
             if clock not in (None, "true", "false"):
                 raise LogicError(f"{pw}: clock is {clock!r}, not true or false")
+            roles = []
+            for r in CLOCK_GATE_ROLES:
+                v = _text(pg, r)
+                if v not in (None, "true", "false"):
+                    raise LogicError(f"{pw}: {r} is {v!r}, not true or false")
+                if v == "true":
+                    roles.append(r)
             pins.append(Pin(name, direction, _expr_attr(pg, "function", pw),
-                            _expr_attr(pg, "three_state", pw), clock == "true"))
+                            _expr_attr(pg, "three_state", pw), clock == "true",
+                            _expr_attr(pg, "state_function", pw), _text(pg, "internal_node"),
+                            frozenset(roles)))
             for tg in pg.find("timing"):
                 rel = _text(tg, "related_pin")
                 if rel is None:
@@ -596,11 +796,36 @@ def cell_logic(lib_group: Group, cell_name: str) -> CellLogic:
     clash = sorted(state & set(names))
     if clash:
         raise LogicError(f"{where}: state variable(s) {', '.join(clash)} have the name of a pin")
+    st = None
+    sts = cell.find("statetable")
+    if len(sts) > 1:
+        raise LogicError(f"{where}: {len(sts)} statetable groups; one is modelled")
+    if sts:
+        if sg is not None:
+            raise LogicError(f"{where}: both a statetable and a group {groups[0].kind}; one is modelled")
+        g = sts[0]
+        if len(g.args) != 2:
+            raise LogicError(f"{where}: statetable needs two name lists, got {[a.text for a in g.args]}")
+        tab = _text(g, "table")
+        if tab is None:
+            raise LogicError(f"{where}: statetable without a table")
+        st = parse_statetable(g.args[0].text, g.args[1].text, tab, f"{where} statetable")
+        state = set(st.nodes)
+        declared = {p.internal_node for p in pins if p.internal_node is not None}
+        if declared != state:
+            raise LogicError(f"{where}: the statetable's internal nodes {sorted(state)} are not the "
+                             f"pins' internal_node values {sorted(declared)}")
     pin_names = set(names)
     inputs = {p.name for p in pins if p.direction in ("input", "inout")}
+    if st is not None:
+        unknown = sorted(set(st.inputs) - inputs - state)
+        if unknown:
+            raise LogicError(f"{where}: statetable inputs {', '.join(unknown)} are neither input pins "
+                             f"nor internal nodes")
     for p in pins:
         _check_vars(p.function, inputs | state | {q.name for q in pins if q.direction == "internal"},
                     f"{where} pin {p.name} function")
+        _check_vars(p.state_function, inputs | state, f"{where} pin {p.name} state_function")
         _check_vars(p.three_state, inputs | state, f"{where} pin {p.name} three_state")
     if sg is not None:
         fw = f"{where} {groups[0].kind} ({sg.iq},{sg.iqn})"
@@ -616,4 +841,4 @@ def cell_logic(lib_group: Group, cell_name: str) -> CellLogic:
                 raise LogicError(f"{tw}: related_pin {rp!r} is not a pin of the cell")
         if t.when is not None:
             _check_vars(parse_expr(t.when, f"{tw} when"), pin_names | state, f"{tw} when")
-    return CellLogic(cell_name, tuple(pins), ff, tuple(timing), latch)
+    return CellLogic(cell_name, tuple(pins), ff, tuple(timing), latch, st)

@@ -344,8 +344,28 @@ def cache_dir() -> Path:
     return Path(env) if env else Path(__file__).resolve().parent.parent / "build" / "cache"
 
 
+def est_cost(point: Point) -> float:
+    """A point's rough cost, for ordering only: its stop time over its maximum time step
+    (the tran command's fourth field; without one, its stop time alone)."""
+    f = point.tran.split()
+    try:
+        return point.tstop / _seconds(f[4])
+    except (IndexError, ValueError, ZeroDivisionError):
+        return point.tstop
+
+
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _seconds(text: str) -> float:
+    m = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)s?", text)
+    if not m:
+        raise ValueError(text)
+    return float(m.group(1)) * _SCALE.get(m.group(2), 1.0)
+
+
 def simulate(jobs: list[tuple[Deck, Point]], run_root: Path, workers: int | None = None,
-             use_cache: bool = True, chunk: int = 3, progress=None,
+             use_cache: bool = True, chunk: int = 1, progress=None,
              stats: RunStats | None = None) -> list[dict[str, np.ndarray]]:
     """Simulate every (deck, point), in parallel worker processes; results in the same order.
 
@@ -376,8 +396,13 @@ def simulate(jobs: list[tuple[Deck, Point]], run_root: Path, workers: int | None
     if todo:
         n = min(workers or default_workers(), sum(len(v) for v in todo.values()))
         stats.workers = max(stats.workers, n)
+        # Longest first: decks by their points' summed cost, each deck's points by cost
+        # (est_cost), so that the cheap points fill the end of the run; points of one deck
+        # stay together, so a worker reloads a deck only when it moves on to the next.
         batches = []
-        for dh, idx in todo.items():
+        order = sorted(todo.items(), key=lambda kv: -sum(est_cost(jobs[i][1]) for i in kv[1]))
+        for dh, idx in order:
+            idx = sorted(idx, key=lambda i: -est_cost(jobs[i][1]))
             for k in range(0, len(idx), chunk):
                 batches.append((dh, idx[k:k + chunk]))
         run_root = Path(run_root)

@@ -240,15 +240,18 @@ def build(clock_arc: Arc, async_arcs: list[Arc], inputs: list[str], inverted: bo
 
 
 def plans_for_cell(logic, arcs: list[Arc]) -> list[Plan]:
-    """The plans that measure every simulated delay arc of a flip-flop (etwave.logic.CellLogic
-    and its derived arcs).  One plan per output pin and conditional clock arc; the clear and
+    """The plans that measure every simulated delay arc of a cell (etwave.logic.CellLogic
+    and its derived arcs); a latch or statetable cell's come from plans_for_level_cell.  For a
+    flip-flop:  One plan per output pin and conditional clock arc; the clear and
     preset arcs of the pin ride on the plan of its first clock arc (unconditional, else the
     first by when string).  Unconditional arcs that stand for conditional ones are not
     simulated (characterise.combine_default)."""
-    from .logic import LogicError, literal, output_inverted
+    from .logic import LogicError, is_level_sensitive, literal, output_inverted
     ff = logic.ff
+    if ff is None and is_level_sensitive(logic):
+        return plans_for_level_cell(logic, arcs)
     if ff is None:
-        raise PlanError(f"{logic.name}: no ff group; only flip-flops have plans yet")
+        raise PlanError(f"{logic.name}: no ff, latch or statetable group; no plan")
     try:
         clk_pin, clk_active = literal(ff.clocked_on, f"{logic.name} clocked_on")
         clear = literal(ff.clear, f"{logic.name} clear") if ff.clear is not None else None
@@ -279,4 +282,110 @@ def plans_for_cell(logic, arcs: list[Arc]) -> list[Plan]:
             raise PlanError(f"{logic.name}/{pin}: arcs no plan measures: {[a.label for a in other] or 'no clock arc'}")
         for n, c in enumerate(clocks):
             plans.append(build(c, asyncs if n == 0 else [], list(logic.inputs), inverted, clock_idle, init))
+    return plans
+
+
+# ----------------------------------------------------------------------------------------
+# Level-sensitive cells (a latch group or a statetable)
+
+def _start_levels(logic) -> tuple[dict[str, int], dict[str, int]]:
+    """The first input assignment (names sorted, 0 before 1, the first most significant)
+    under which the cell's state is the same from every state it can hold: the transient's
+    operating point at time 0 then has one solution (a transparent latch, or a clear)."""
+    from .logic import assignments, stable_state, state_space
+    for a in assignments(logic.inputs):
+        ends = [stable_state(logic, a, s) for s in state_space(logic)]
+        if all(e == ends[0] for e in ends):
+            return dict(a), ends[0]
+    raise PlanError(f"{logic.name}: no input levels decide the stored state; no start for a plan")
+
+
+def _toggle_out(logic, pin: str, levels: dict, state: dict, x: str) -> tuple[dict, dict, int, int]:
+    from .logic import output_value, stable_state
+    b = {**levels, x: 1 - levels[x]}
+    t = stable_state(logic, b, state)
+    return b, t, output_value(logic, pin, levels, state), output_value(logic, pin, b, t)
+
+
+def _path_to(logic, levels: dict, state: dict, goal) -> list[str]:
+    """The shortest list of single-input toggles (breadth first, inputs by name) from
+    (levels, state) to a configuration where goal(levels, state) holds."""
+    from .logic import stable_state
+    start = (tuple(sorted(levels.items())), tuple(sorted(state.items())))
+    seen = {start}
+    frontier = [(levels, state, [])]
+    while frontier:
+        nxt = []
+        for lv, st, path in frontier:
+            if goal(lv, st):
+                return path
+            for x in sorted(lv):
+                b = {**lv, x: 1 - lv[x]}
+                t = stable_state(logic, b, st)
+                key = (tuple(sorted(b.items())), tuple(sorted(t.items())))
+                if key not in seen:
+                    seen.add(key)
+                    nxt.append((b, t, path + [x]))
+        frontier = nxt
+    raise PlanError(f"{logic.name}: no sequence of input changes reaches the configuration an arc needs")
+
+
+def plans_for_level_cell(logic, arcs: list[Arc]) -> list[Plan]:
+    """One plan per output pin of a latch or statetable cell, measuring every delay arc of
+    that pin, each output edge of each arc once, in the order of the arcs.
+
+    The plan starts in the configuration of _start_levels.  Before each measured event the
+    inputs are brought, one fast set-up transition per step (no two pins move together, so
+    no set-up step races another), to the nearest configuration (breadth-first search over
+    single-input changes, evaluated with the cell's logic) in which: every side input of the
+    arc is at its level, the related pin is at the level before its edge, and changing the
+    related pin moves the output in the event's direction.  So a latch's D->Q events happen
+    with the latch held open since the step before (the enable does not move during
+    them), and its enable events with D set while the latch was closed.  The logic of each
+    step is checked as the plan is built: an event whose output edge the logic does not give
+    is an error."""
+    delay = [a for a in arcs if a.is_delay]
+    if any(a.default_of for a in delay):
+        raise PlanError(f"{logic.name}: unconditional arcs standing for conditional ones are not "
+                        f"planned for level-sensitive cells")
+    plans = []
+    for pin in sorted({a.pin for a in delay}):
+        levels, state = _start_levels(logic)
+        plan = Plan(cell=logic.name, pin=pin, inverted=False, inputs=tuple(logic.inputs),
+                    initial=dict(levels))
+        n = [0]
+
+        def trans(x: str, new: int, fast: bool) -> Transition:
+            n[0] += 1
+            return Transition(x, new, f"t{n[0]}", fast)
+
+        for a in (a for a in delay if a.pin == pin):
+            side = a.side()
+            for out_edge in a.out_edges:
+                rel = a.related_pin
+                if a.related_edge is not None:
+                    before = 0 if a.related_edge == "rise" else 1
+                else:
+                    before = None
+
+                def goal(lv, st, a=a, side=side, rel=rel, before=before, out_edge=out_edge):
+                    if any(lv[p] != v for p, v in side.items()):
+                        return False
+                    if before is not None and lv[rel] != before:
+                        return False
+                    _, _, o0, o1 = _toggle_out(logic, pin, lv, st, rel)
+                    return o0 != o1 and _edge(o1) == out_edge
+
+                for x in _path_to(logic, levels, state, goal):
+                    b, t, o0, o1 = _toggle_out(logic, pin, levels, state, x)
+                    plan.steps.append(Step((trans(x, b[x], True),), "settle" if o0 != o1 else "prep"))
+                    levels, state = b, t
+                b, t, o0, o1 = _toggle_out(logic, pin, levels, state, rel)
+                if o0 == o1 or _edge(o1) != out_edge:
+                    raise PlanError(f"{a.label}: the planned change of {rel} does not give {pin} {out_edge}")
+                tr = trans(rel, b[rel], False)
+                plan.steps.append(Step((tr,), "measure"))
+                plan.events.append(Event(a, _edge(b[rel]), out_edge, tr.param))
+                levels, state = b, t
+        plans.append(plan)
     return plans

@@ -25,7 +25,11 @@ OpenSTA:
 Yosys:
 
 * ``yosys_import_check``: ``read_liberty -lib`` must import exactly one cell, with the
-  given name (judged from the printed import count and module list).
+  given name (judged from the printed import count and module list).  A cell holding a
+  statetable (a clock gate) is imported the same way, with -lib: without -lib Yosys stops
+  on its statetable, and with -lib it does not read the statetable, so the check also
+  reads that cell's statetable with etwave.logic (a table it cannot read fails) and says
+  in its ``detail`` that Yosys checked the import only.
 * ``yosys_map_check``: a shift register of several active-low asynchronous-reset
   flops (``async_reset_chain_v``) maps with one ``dfflibmap`` given every written
   file (one ``-liberty`` each) to cells of those files only: the cell count equals
@@ -35,13 +39,22 @@ Yosys:
   The role of each pin comes from the cell's ``ff`` group (``flop_pins``: clocked_on,
   an active-low clear, next_state, and the output whose function is the state); a
   mapped cell whose roles are not in that plain form fails the check.
+* ``yosys_latch_map_check``: a positive-enable latch and a negative-enable latch with an
+  active-low asynchronous reset (``latch_design_v``) map, after ``synth -run :fine;
+  techmap``, with one ``dfflibmap`` to cells of the given files only: the cell counts
+  equal ``expect``, no internal ``$`` cell is left, and (``latch_wiring``, from
+  ``write_json``) each latch's enable, data, clear and Q pins, read from the cell's
+  ``latch`` group (``latch_pins``), are wired to the right ports with the enable and
+  clear polarities the latch needs.  dfflibmap never maps a statetable cell, so the
+  clock gates are checked by import only.
 
 What these checks do not do: OpenSTA ignores ECSM groups (so nothing here checks
 them); no delay is judged here (etwave.stapaths compares OpenSTA's arrivals with
 ngspice); Yosys reads the Liberty only with ``read_liberty -lib`` and ``dfflibmap``
-(cell functions other than the ff group are not evaluated), and the map check judges
-the clock, clear, data, Q and preset pins of a flop (a flop whose next_state is not a
-plain pin, such as a scan flop, fails the check as not judged).
+(cell functions other than the ff and latch groups are not evaluated, nor a statetable),
+and the map checks judge the clock, clear, data, Q and preset pins of a flop (a flop
+whose next_state is not a plain pin, such as a scan flop, fails the check as not judged)
+and the enable, data, clear, Q and preset pins of a latch.
 
 A missing executable raises ``ToolMissingError``; a hang guard that expires is a
 failure (``ok=False`` for the verdict functions; ``run_sta`` reports it as
@@ -89,6 +102,7 @@ class YosysVerdict(ToolVerdict):
     imported_cells: list[str] = field(default_factory=list)   # import: as yosys listed them; map: the files' cells
     mapped_cells: dict[str, int] = field(default_factory=dict)   # map: cell type -> count
     connections: dict[str, str] = field(default_factory=dict)    # map: "q[k].<pin>" -> port bit or net
+    detail: str = ""    # import: how the cell was read (says so when it holds a statetable)
 
 
 # --------------------------------------------------------------------------
@@ -444,10 +458,52 @@ def _yosys_imported(output: str, cell: str, problems: list[str]) -> list[str]:
     return imported
 
 
+_STATETABLE_WORDS = re.compile(r"\b(statetable|state_function|internal_node)\b")
+
+
+def _statetable_detail(lib_path: Path, cell: str, problems: list[str]) -> str | None:
+    """For a file whose text names a statetable, a state_function or an internal_node: the
+    cell's statetable read by etwave.logic (cell_logic), described for the verdict's detail;
+    a problem when it cannot be read (a garbled table, a missing group, a node no pin
+    declares).  None for a file that names none of the three."""
+    try:
+        text = lib_path.read_text(errors="replace")
+    except OSError as e:
+        problems.append(f"cannot read {lib_path}: {e}")
+        return None
+    if not _STATETABLE_WORDS.search(text):
+        return None
+    from .liberty import parse
+    from .logic import cell_logic
+    try:
+        cl = cell_logic(parse(text, str(lib_path)), cell)
+    except ValueError as e:     # LogicError and LibertyParseError are ValueErrors
+        problems.append(f"cell {cell}: its statetable cannot be read: {e}")
+        return "the file names a statetable; etwave.logic could not read the cell's statetable"
+    st = cl.statetable
+    if st is None:
+        problems.append(f"cell {cell}: the file names a statetable, state_function or internal_node "
+                        "but the cell has no statetable group")
+        return "a cell with statetable attributes and no statetable group"
+    return (f"the cell holds a statetable (inputs {' '.join(st.inputs)}; internal node(s) "
+            f"{' '.join(st.nodes)}; {len(st.rows)} rows), read by etwave.logic; Yosys imports such a "
+            "cell only with -lib, as a black box (read_liberty without -lib stops on its statetable), "
+            "so Yosys checked its import and name, not its logic")
+
+
 def yosys_import_check(lib_path: Path, cell: str, *, timeout_s: float = DEFAULT_TIMEOUT_S,
                        workdir: Path | None = None) -> YosysVerdict:
     """``read_liberty -lib`` imports exactly one cell, named ``cell`` (judged from the
-    printed 'Imported N cell types' line and the module list, never the exit code)."""
+    printed 'Imported N cell types' line and the module list, never the exit code).
+
+    A cell holding a statetable (a clock gate) is read the same way, with -lib: Yosys
+    without -lib stops on a statetable ("Missing function on output"), and with -lib it
+    does not read the statetable at all, so a garbled table would pass Yosys.  For a file
+    whose text names a statetable, a state_function or an internal_node, the cell's
+    statetable is therefore also read with etwave.logic.cell_logic, and a table it cannot
+    read (wrong symbol or width, missing group, undeclared node) fails the check.
+    ``detail`` says how the cell was read, and for a statetable cell says that Yosys
+    checked only its import."""
     lib_path = Path(lib_path)
     if not _IDENT.fullmatch(cell):
         raise ValueError(f"{cell!r} is not a plain cell name")
@@ -457,7 +513,11 @@ def yosys_import_check(lib_path: Path, cell: str, *, timeout_s: float = DEFAULT_
         run = _run_yosys(_import_script(_ys_path(lib_path)), wd, timeout_s, "etwave_read")
     problems = _yosys_run_problems(run, "read_liberty", timeout_s)
     imported = _yosys_imported(run.output, cell, problems)
-    return YosysVerdict(not problems, problems, run.output, imported)
+    detail = f"read_liberty -lib imported {imported}"
+    st = _statetable_detail(lib_path, cell, problems)
+    if st is not None:
+        detail += f"; {st}"
+    return YosysVerdict(not problems, problems, run.output, imported, detail=detail)
 
 
 def async_reset_chain_v(flops: int) -> str:
@@ -718,6 +778,333 @@ def yosys_map_check(libs: Sequence[Path], *, flops: int = 3, expect: dict[str, i
     else:
         try:
             found, wiring = chain_wiring(json.loads(net_txt)["modules"]["etwave_top"], ours, flops)
+        except (ValueError, KeyError, TypeError, AttributeError) as e:
+            problems.append(f"yosys write_json unreadable: {e!r}")
+        else:
+            problems += found
+    output = "=== design ===\n" + design + "=== yosys dfflibmap ===\n" + run.output
+    return YosysVerdict(not problems, problems, output, sorted(ours), mapped, wiring)
+
+
+# --------------------------------------------------------------------------
+# Yosys: the latch map check
+
+
+LATCH_TOP = "etwave_latches"
+
+
+def latch_design_v() -> str:
+    """A design of two latches, written as SystemVerilog always_latch processes:
+
+    * ``q0``: transparent while ``g`` is 1, data ``d0`` (a positive-enable latch);
+    * ``q1``: cleared to 0 while ``rst_n`` is 0, else transparent while ``gn`` is 0,
+      data ``d1`` (a negative-enable latch with an active-low asynchronous reset).
+    """
+    return "\n".join([
+        f"module {LATCH_TOP} (g, gn, rst_n, d0, d1, q0, q1);",
+        "  input g;", "  input gn;", "  input rst_n;", "  input d0;", "  input d1;",
+        "  output reg q0;", "  output reg q1;",
+        "  always_latch",
+        "    if (g) q0 = d0;",
+        "  always_latch",
+        "    if (!rst_n) q1 = 1'b0;",
+        "    else if (!gn) q1 = d1;",
+        "endmodule",
+    ]) + "\n"
+
+
+# What each latch of latch_design_v needs of the cell that implements it: the enable's
+# active level and the port it is wired to, the data port, and for q1 an active-low clear
+# on rst_n.
+_LATCH_ROLES = {
+    "q0": {"enable_on": 1, "enable": "g", "data": "d0", "clear": None},
+    "q1": {"enable_on": 0, "enable": "gn", "data": "d1", "clear": "rst_n"},
+}
+# Yosys warns of every latch it infers, even from always_latch; these two lines (one per
+# latch of the design) are expected, any other warning fails the check.
+_LATCH_INFERRED = re.compile(
+    rf"Warning: Latch inferred for signal `\\{LATCH_TOP}\.\\(q0|q1)' from process .*")
+
+
+@dataclass(frozen=True)
+class LatchPins:
+    """The pins of a latch cell by role, read from the cell's ``latch`` group and pin
+    functions (latch_pins).  ``*_on`` is the level at which the input is active: 1 for a
+    plain pin P, 0 for !P or P'."""
+    enable: str
+    enable_on: int
+    data: str                  # data_in, a plain pin
+    q: str                     # the output pin whose function is the latch's first state variable
+    clear: str | None = None
+    clear_on: int = 0
+    preset: str | None = None
+    preset_on: int = 0
+
+
+def _pin_level(text: str) -> tuple[str, int] | None:
+    """(pin, active level) of 'P' (1), '!P' or "P'" (0); None for anything else."""
+    if re.fullmatch(_PIN_NAME, text):
+        return text, 1
+    m = re.fullmatch(rf"!\s*({_PIN_NAME})|({_PIN_NAME})\s*'", text)
+    if m:
+        return m.group(1) or m.group(2), 0
+    return None
+
+
+def latch_pins(cell) -> LatchPins:
+    """The LatchPins of a Liberty cell group (etwave.liberty.Group); ToolError naming the
+    cell when a role is not in the plain form dfflibmap maps: one ``latch`` group on the
+    cell, enable a pin of either polarity (P, !P or P'), data_in a plain pin, clear and
+    preset (if any) a pin of either polarity, one output pin with the latch's first state
+    variable as its function, and no pin in two roles."""
+    where = f"cell {cell.name}"
+    groups = cell.find("latch")
+    if len(groups) != 1:
+        raise ToolError(f"{where}: {len(groups)} latch groups, expected one")
+    g = groups[0]
+    if not g.args:
+        raise ToolError(f"{where}: latch group without its state variables")
+    state = g.args[0].text
+
+    def text(name: str) -> str | None:
+        v = g.get(name)
+        return None if v is None else v.text.strip()
+
+    enable, data = text("enable"), text("data_in")
+    if enable is None or data is None:
+        raise ToolError(f"{where}: latch ({state}) has no {'enable' if enable is None else 'data_in'}")
+    en = _pin_level(enable)
+    if en is None:
+        raise ToolError(f"{where}: enable {enable!r} is not a pin (P, !P or P')")
+    if not re.fullmatch(_PIN_NAME, data):
+        raise ToolError(f"{where}: data_in {data!r} is not a plain pin")
+    roles: dict[str, tuple[str, int] | None] = {}
+    for name in ("clear", "preset"):
+        v = text(name)
+        if v is None:
+            roles[name] = None
+            continue
+        lv = _pin_level(v)
+        if lv is None:
+            raise ToolError(f"{where}: {name} {v!r} is not a pin (P, !P or P')")
+        roles[name] = lv
+    qs = [p.name for p in cell.find("pin")
+          if (f := p.get("function")) is not None and f.text.strip() == state]
+    if len(qs) != 1:
+        raise ToolError(f"{where}: {len(qs)} pins with function {state!r}, expected one")
+    used = [en[0], data, qs[0]] + [lv[0] for lv in roles.values() if lv]
+    if len(set(used)) != len(used):
+        raise ToolError(f"{where}: one pin in two roles (enable, data_in, output, clear/preset: {used})")
+    clear, preset = roles["clear"], roles["preset"]
+    return LatchPins(enable=en[0], enable_on=en[1], data=data, q=qs[0],
+                     clear=clear[0] if clear else None, clear_on=clear[1] if clear else 0,
+                     preset=preset[0] if preset else None, preset_on=preset[1] if preset else 0)
+
+
+def _liberty_latches(paths: Sequence[Path], problems: list[str]) -> dict[str, LatchPins | str]:
+    """Every cell of the files: its LatchPins, or why they are not known (a text)."""
+    from .liberty import parse_file
+    cells: dict[str, LatchPins | str] = {}
+    for p in paths:
+        try:
+            lib = parse_file(p)
+        except (OSError, ValueError) as e:
+            problems.append(f"cannot list the cells of {p}: {e}")
+            continue
+        for c in lib.cells():
+            try:
+                pins: LatchPins | str = latch_pins(c)
+            except ToolError as e:
+                pins = f"{p}: {e}"
+            if c.name in cells and cells[c.name] != pins:
+                pins = f"cell {c.name} is given twice with different latch pins"
+            cells[c.name] = pins
+    return cells
+
+
+def latch_wiring(module: dict, cells: dict[str, LatchPins | str]) -> tuple[list[str], dict[str, str]]:
+    """Judge the wiring of the mapped latch_design_v module (one module of yosys
+    ``write_json``) against the latch pins of its cells' types (``cells``: type ->
+    LatchPins, or why they are unknown).
+
+    Every instance must be a latch whose pins are known and whose output pin drives q0 or
+    q1, one instance each.  The one driving q0 needs an active-high enable wired to g and
+    its data pin to d0; the one driving q1 an active-low enable wired to gn, an active-low
+    clear wired to rst_n and its data pin to d1; any other clear or preset pin is wired to
+    the constant that holds it inactive.  Ports g, gn, rst_n, d0 and d1 reach exactly one
+    cell pin each.  Returns the problems and the wiring found, ``{"q0.<pin>": <port or
+    net>}``.  KeyError/TypeError/ValueError on a module that is not write_json's shape."""
+    ports = {name: [str(b) for b in p["bits"]] for name, p in module["ports"].items()}
+    problems: list[str] = []
+    want = ("g", "gn", "rst_n", "d0", "d1", "q0", "q1")
+    for name in want:
+        if len(ports.get(name, [])) != 1:
+            problems.append(f"yosys: port {name} has {len(ports.get(name, []))} bits, not 1")
+    extra = sorted(set(ports) - set(want))
+    if extra:
+        problems.append(f"yosys: ports {extra} are not the design's")
+    if problems:
+        return problems, {}
+    names = {ports[n][0]: n for n in want}
+
+    def named(bits) -> str:
+        bits = [str(b) for b in bits]
+        if len(bits) != 1:
+            return f"{len(bits)} bits {bits}"
+        if bits[0] in ("0", "1", "x", "z"):
+            return f"constant {bits[0]}"
+        return names.get(bits[0], f"net {bits[0]}")
+
+    reach = {n: 0 for n in ("g", "gn", "rst_n", "d0", "d1")}
+    wiring: dict[str, str] = {}
+    at: dict[str, str] = {}
+    for inst_name, inst in module["cells"].items():
+        conn = {pin: named(bits) for pin, bits in inst["connections"].items()}
+        for v in conn.values():
+            if v in reach:
+                reach[v] += 1
+        typ = inst["type"]
+        pins = cells.get(typ, f"{typ} is not a cell of the given libraries")
+        where = f"yosys: instance {inst_name} ({typ})"
+        if isinstance(pins, str):
+            problems.append(f"{where}: its pins' roles are unknown: {pins}")
+            continue
+        roles = {pins.enable: "enable", pins.data: "data", pins.q: "output"}
+        if pins.clear is not None:
+            roles[pins.clear] = "clear"
+        if pins.preset is not None:
+            roles[pins.preset] = "preset"
+        missing = [p for p in roles if p not in conn]
+        if missing:
+            problems.append(f"{where}: pins {missing} not connected")
+            continue
+        q = conn[pins.q]
+        if q not in _LATCH_ROLES:
+            problems.append(f"{where}: its {pins.q} pin (the latch's state) drives {q}, not q0 or q1")
+            continue
+        if q in at:
+            problems.append(f"{where}: {q} is driven by {at[q]} too")
+            continue
+        at[q] = inst_name
+        need = _LATCH_ROLES[q]
+        level = {1: "active-high", 0: "active-low"}
+        if pins.enable_on != need["enable_on"]:
+            problems.append(f"{where}: the latch driving {q} needs an {level[need['enable_on']]} "
+                            f"enable; the cell's enable {pins.enable} is {level[pins.enable_on]}")
+        expect = {pins.enable: need["enable"], pins.data: need["data"], pins.q: q}
+        if need["clear"] is not None:
+            if pins.clear is None:
+                problems.append(f"{where}: the latch driving {q} needs a clear; the cell has none")
+            elif pins.clear_on != 0:
+                problems.append(f"{where}: the latch driving {q} needs an active-low clear; the "
+                                f"cell's clear {pins.clear} is active-high")
+            if pins.clear is not None:
+                expect[pins.clear] = need["clear"]
+        elif pins.clear is not None:
+            expect[pins.clear] = f"constant {1 - pins.clear_on}"
+        if pins.preset is not None:
+            expect[pins.preset] = f"constant {1 - pins.preset_on}"
+        for pin, port in expect.items():
+            wiring[f"{q}.{pin}"] = conn[pin]
+            if conn[pin] != port:
+                problems.append(f"{where}: {roles[pin]} pin {pin} is wired to {conn[pin]}, not {port}")
+    lost = [q for q in _LATCH_ROLES if q not in at]
+    if lost:
+        problems.append(f"yosys: no latch drives {lost}")
+    for port, n in reach.items():
+        if n != 1:
+            problems.append(f"yosys: port {port} reaches {n} cell pins, not 1")
+    return problems, dict(sorted(wiring.items()))
+
+
+def yosys_latch_map_check(libs: Sequence[Path], *, expect: dict[str, int],
+                          workdir: Path | None = None,
+                          timeout_s: float = DEFAULT_TIMEOUT_S) -> YosysVerdict:
+    """The two latches of latch_design_v (a positive-enable latch, and a negative-enable
+    latch with an active-low asynchronous reset to 0) map, after ``synth -run :fine`` and
+    ``techmap``, with one ``dfflibmap`` given every file of ``libs`` with its own
+    ``-liberty``, to cells of those files only, wired as the design says.
+
+    Judged from what yosys printed and wrote (``stat -json``, ``write_json``): the run
+    reached its marker; it printed no Warning/Error line other than its two "Latch
+    inferred" lines for q0 and q1, and both of those; the module holds exactly two cells,
+    both cells of ``libs`` (no internal ``$`` cell, no inverter left); the cell counts by
+    type equal ``expect``; and each latch's enable, data, clear and Q pins (from its
+    cell's latch group, latch_pins) are wired to the design's ports (latch_wiring).
+    ``mapped_cells`` holds the counts, ``connections`` the wiring found,
+    ``imported_cells`` the cells of ``libs``.
+    """
+    libs = [Path(p) for p in libs]
+    if not libs:
+        raise ValueError("yosys_latch_map_check needs at least one Liberty file")
+    if not isinstance(expect, dict) or not expect or any(
+            not isinstance(k, str) or isinstance(v, bool) or not isinstance(v, int) or v < 1
+            for k, v in expect.items()):
+        raise ValueError(f"expect={expect!r} must map cell names to counts >= 1")
+    missing = [str(p) for p in libs if not p.is_file()]
+    if missing:
+        return YosysVerdict(False, [f"Liberty file missing: {m}" for m in missing], "")
+    problems: list[str] = []
+    design = latch_design_v()
+    ours = _liberty_latches(libs, problems)
+    with _workdir(workdir) as wd:
+        (wd / "etwave_latches.v").write_text(design)
+        stat_json = wd / "etwave_latch_stat.json"
+        net_json = wd / "etwave_latch_net.json"
+        for f in (stat_json, net_json):
+            if f.exists():
+                f.unlink()
+        script = "\n".join([
+            f"read_verilog -sv {_ys_path(wd / 'etwave_latches.v')}",
+            f"hierarchy -check -top {LATCH_TOP}",
+            "synth -run :fine", "techmap",
+            "dfflibmap " + " ".join(f"-liberty {_ys_path(p)}" for p in libs),
+            "opt_clean",
+            f"tee -q -o {_ys_path(stat_json)} stat -json",
+            f"write_json {_ys_path(net_json)}",
+            f"log {YOSYS_DONE}",
+        ]) + "\n"
+        run = _run_yosys(script, wd, timeout_s, "etwave_latch_map")
+        stat_txt = stat_json.read_text() if stat_json.is_file() else None
+        net_txt = net_json.read_text() if net_json.is_file() else None
+    inferred: list[str] = []
+    for prob in _yosys_run_problems(run, "dfflibmap", timeout_s):
+        m = _LATCH_INFERRED.fullmatch(prob.split(" printed: ", 1)[-1])
+        if prob.startswith("yosys (dfflibmap) printed: ") and m:
+            inferred.append(m.group(1))
+        else:
+            problems.append(prob)
+    if not run.timed_out and sorted(inferred) != ["q0", "q1"]:
+        problems.append(f"yosys reported inferring latches for {sorted(inferred)}, not once each "
+                        "for q0 and q1")
+    mapped: dict[str, int] = {}
+    if stat_txt is None:
+        problems.append("yosys stat -json wrote no file")
+    else:
+        try:
+            mod = json.loads(stat_txt)["modules"]["\\" + LATCH_TOP]
+            mapped = {str(k): int(v) for k, v in mod["num_cells_by_type"].items()}
+            ncells = int(mod["num_cells"])
+        except (ValueError, KeyError, TypeError) as e:
+            problems.append(f"yosys stat -json unreadable: {e!r}")
+        else:
+            if ncells != 2 or sum(mapped.values()) != 2:
+                problems.append(f"yosys dfflibmap gave {ncells} cells {mapped}, not the design's "
+                                "2 latches")
+            left = sorted(k for k in mapped if k.startswith("$"))
+            if left:
+                problems.append(f"yosys left internal (unmapped) cells: {left}")
+            foreign = sorted(k for k in mapped if not k.startswith("$") and k not in ours)
+            if foreign:
+                problems.append(f"yosys mapped to cells {foreign} that are not in the given libraries")
+            if mapped != dict(expect):
+                problems.append(f"yosys dfflibmap gave {mapped}, expected {dict(expect)}")
+    wiring: dict[str, str] = {}
+    if net_txt is None:
+        problems.append("yosys write_json wrote no file")
+    else:
+        try:
+            found, wiring = latch_wiring(json.loads(net_txt)["modules"][LATCH_TOP], ours)
         except (ValueError, KeyError, TypeError, AttributeError) as e:
             problems.append(f"yosys write_json unreadable: {e!r}")
         else:

@@ -1,4 +1,5 @@
-"""Tests of etwave.derive: timing arcs derived from a flip-flop's logic.
+"""Tests of etwave.derive: timing arcs derived from a flip-flop's logic (latches and clock
+gates: tests/test_statetable.py).
 
 1. For sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfrbpq_1 and sg13g2_sdfbbp_1 the
    derived keys equal the keys the shipped typ library declares (read from the
@@ -374,12 +375,18 @@ REFUSED = {
     "madeup_mux4_1": "has data paths A0, A1, A2, A3, S0, S1 and no single mux select",
     "madeup_dfqn_1": "output Q_N has function !IQ, not a state variable",
     "madeup_dfgc_1": "clocked_on CLK&EN is not a single input pin",
-    "madeup_dlat_1": "no ff group; derive handles flip-flops only",
 }
+LEVEL_MADEUP = ("madeup_dlat_1",)     # a latch: derived by derive_level
 
 
 def test_madeup_cells_all_listed(madeup):
-    assert sorted(c.name for c in madeup.cells()) == sorted(set(MADEUP_OK) | set(REFUSED))
+    assert sorted(c.name for c in madeup.cells()) == sorted(set(MADEUP_OK) | set(REFUSED) | set(LEVEL_MADEUP))
+
+
+def test_madeup_latch_derives(madeup):
+    arcs = derive(cell_logic(madeup, "madeup_dlat_1"))
+    assert {(a.related_pin, a.pin, a.timing_type) for a in arcs if a.is_delay} == {
+        ("D", "Q", "combinational"), ("GATE", "Q", "rising_edge")}
 
 
 @pytest.mark.parametrize("cell,msg", sorted(REFUSED.items()))
@@ -390,8 +397,7 @@ def test_derive_refuses(madeup, cell, msg):
     assert isinstance(e.value, LogicError)
 
 
-def test_shipped_latch_and_clock_gate_refused(typ):
-    with pytest.raises(DeriveError, match="sg13g2_dlhq_1: no ff group"):
-        derive(cell_logic(typ, "sg13g2_dlhq_1"))
-    with pytest.raises(LogicError, match="statetable"):
-        derive(cell_logic(typ, "sg13g2_slgcp_1"))
+def test_shipped_latch_and_clock_gate_derive_level_arcs(typ):
+    """Latches and clock gates go to derive_level (tests/test_statetable.py checks them)."""
+    for cell in ("sg13g2_dlhq_1", "sg13g2_slgcp_1"):
+        assert any(a.timing_type == "combinational" for a in derive(cell_logic(typ, cell)))

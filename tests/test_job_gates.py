@@ -1032,7 +1032,8 @@ def test_unseen_nothing_written_fails():
 
 RR, RF, FR, FF = ("rise", "rise"), ("rise", "fall"), ("fall", "rise"), ("fall", "fall")
 # every non-empty set of (related edge, output edge): (sense, type), a type None where the
-# edges cannot come from one arc (the output moved both ways on both related edges)
+# edges cannot come from one arc (the output moved both ways on both related edges; two
+# pairs with each related edge moving the output one way, opposite ways, are combinational)
 OBSERVED = {
     (RR,): ("positive_unate", "preset"),
     (RF,): ("negative_unate", "clear"),
@@ -1040,8 +1041,8 @@ OBSERVED = {
     (FF,): ("positive_unate", "clear"),
     (RR, RF): ("non_unate", "rising_edge"),
     (RR, FR): ("non_unate", "preset"),
-    (RR, FF): ("positive_unate", None),
-    (RF, FR): ("negative_unate", None),
+    (RR, FF): ("positive_unate", "combinational"),
+    (RF, FR): ("negative_unate", "combinational"),
     (RF, FF): ("non_unate", "clear"),
     (FR, FF): ("non_unate", "falling_edge"),
     (RR, RF, FR): ("non_unate", None),
@@ -1414,12 +1415,22 @@ def test_pincap_cell_without_rows_fails():
 class FakeTools:
     """Stand-ins for etwave.tools' checks: each returns the verdict given for its file."""
 
-    def __init__(self, monkeypatch, bad_read=(), bad_import=(), map_ok=True, raise_in=None):
+    def __init__(self, monkeypatch, bad_read=(), bad_import=(), map_ok=True, raise_in=None, latch_ok=True):
         self.bad_read, self.bad_import, self.map_ok, self.raise_in = set(bad_read), set(bad_import), map_ok, raise_in
+        self.latch_ok = latch_ok
         self.calls = []
         monkeypatch.setattr(tools, "sta_read_check", self.sta_read_check)
         monkeypatch.setattr(tools, "yosys_import_check", self.yosys_import_check)
         monkeypatch.setattr(tools, "yosys_map_check", self.yosys_map_check)
+        monkeypatch.setattr(tools, "yosys_latch_map_check", self.yosys_latch_map_check)
+
+    def yosys_latch_map_check(self, libs, *, expect, workdir=None, timeout_s=None):
+        libs = [Path(p) for p in libs]
+        self.calls.append(("yosys_latch_map", libs, expect, workdir))
+        self._raise("yosys_latch_map")
+        return tools.YosysVerdict(self.latch_ok, [] if self.latch_ok else ["yosys left internal (unmapped) "
+                                                                           "cells: ['$_NOT_']"], "", [],
+                                  dict(expect) if self.latch_ok else {"$_NOT_": 1})
 
     def _raise(self, what):
         if self.raise_in == what:
@@ -1499,10 +1510,34 @@ def test_yosys_verdicts_are_the_figures(monkeypatch, tmp_path, bad_import, map_o
     assert fake.calls[2][3] == tmp_path / "yosys" / "map"
 
 
-@pytest.mark.parametrize("where", ["yosys_import", "yosys_map"])
+@pytest.mark.parametrize("where", ["yosys_import", "yosys_map", "yosys_latch_map"])
 def test_yosys_tool_error_fails(monkeypatch, tmp_path, where):
     FakeTools(monkeypatch, raise_in=where)
-    assert _does_not_pass(lambda: job.gate_yosys("plain", _libs(tmp_path), tmp_path / "yosys"))
+    assert _does_not_pass(lambda: job.gate_yosys("plain", _libs(tmp_path), tmp_path / "yosys",
+                                                 latches={A: 1, B: 1}))
+
+
+@pytest.mark.parametrize("latch_ok,map_ok", [(True, True), (False, True), (True, False)],
+                         ids=["both", "latch map fails", "flop map fails"])
+def test_yosys_latch_map_is_its_own_figure(monkeypatch, tmp_path, latch_ok, map_ok):
+    fake = FakeTools(monkeypatch, latch_ok=latch_ok, map_ok=map_ok)
+    libs = _libs(tmp_path)
+    g = job.gate_yosys("extracted", libs, tmp_path / "yosys", latches={A: 1, B: 1})
+    sub = f"extracted two latches map through dfflibmap to {A}, {B}"
+    assert _fig(g, sub).ok is latch_ok and g.ok is (latch_ok and map_ok)
+    assert ("$_NOT_" in _fig(g, sub).detail) is (not latch_ok)
+    call = [c for c in fake.calls if c[0] == "yosys_latch_map"]
+    assert call == [("yosys_latch_map", [libs[c] for c in CELLS], {A: 1, B: 1}, tmp_path / "yosys" / "map_latches")]
+
+
+def test_latch_roles_from_the_logic():
+    from etwave import kit, logic
+    from etwave.liberty import parse_file
+    lib = parse_file(kit.liberty("sg13g2_stdcell_typ_1p20V_25C"))
+    got = {c: job.latch_roles(logic.cell_logic(lib, c)) for c in
+           ("sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_dlhr_1", "sg13g2_slgcp_1", "sg13g2_dfrbp_1")}
+    assert got == {"sg13g2_dlhq_1": "enable", "sg13g2_dllrq_1": "enable_n clear_n", "sg13g2_dlhr_1": None,
+                   "sg13g2_slgcp_1": None, "sg13g2_dfrbp_1": None}
 
 
 def test_yosys_nothing_to_read_fails(monkeypatch, tmp_path):

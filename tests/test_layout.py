@@ -1,13 +1,15 @@
-"""Layout extraction (Magic) and LVS (netgen) of the four flip-flops, run for real.
+"""Layout extraction (Magic) and LVS (netgen) of the seven cells, run for real.
 
-The cells are sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfrbpq_1 and sg13g2_sdfbbp_1 (the
-flops of the etwave specification, section "Cells").  Each test that runs a tool runs it
-on the kit's files found through $PDK_ROOT (PDK=ihp-sg13g2).  A missing tool or kit file
-makes these tests fail, not skip.  Each cell is extracted once per style (module fixture).
-What is not checked here: resistances (none are extracted), the latches and the clock gate
-(not run by these tests), and whether the parasitic values are right (only that some are
-non-zero); the ngspice tests only check that each extracted netlist loads and holds the
-reset state (Q low, Q_N high) through a 1 ns transient with its inputs tied to the rails.
+The cells are the four flip-flops sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfrbpq_1 and
+sg13g2_sdfbbp_1, the latches sg13g2_dlhq_1 and sg13g2_dllrq_1 and the clock gate
+sg13g2_slgcp_1 (the cells of the etwave specification, section "Cells").  Each test that
+runs a tool runs it on the kit's files found through $PDK_ROOT (PDK=ihp-sg13g2).  A missing
+tool or kit file makes these tests fail, not skip.  Each cell is extracted once per style
+(module fixture).  What is not checked here: resistances (none are extracted) and whether
+the parasitic values are right (only that some are non-zero); the ngspice tests only check
+that each extracted netlist loads and holds a known state (a flop's reset, a latch
+transparent to D low or cleared, the clock gate with CLK low) through a 1 ns transient with
+its inputs tied to the rails.
 """
 from __future__ import annotations
 
@@ -31,26 +33,41 @@ CASES = Path(__file__).parent / "cases" / "layout"
 
 
 @dataclass(frozen=True)
-class Flop:
-    device: str          # the CDL device whose W the planted change alters: Q's output pull-down NMOS
+class LayoutCell:
+    device: str          # the CDL device whose W the planted change alters: the output's pull-down NMOS
     new_w: str           # the W written into the CDL copy
     layout_w: str        # that device's W in the layout as netgen prints it (fingers summed)
     cdl_w: str           # new_w as netgen prints it
-    ties: tuple          # (input port, 1/0): inputs tied to VDD/VSS in the ngspice run (reset held)
-    outputs: tuple       # output ports, left open in the ngspice run
+    ties: tuple          # (input port, 1/0): inputs tied to VDD/VSS in the ngspice run
+    low: tuple           # output ports that the ties hold low (left open in the ngspice run)
+    high: tuple = ()     # output ports that the ties hold high (left open in the ngspice run)
+
+    @property
+    def outputs(self) -> tuple:
+        return self.low + self.high
 
 
 FLOPS = {
-    "sg13g2_dfrbp_1": Flop("MN16", "900.00n", "7.4e-07", "9e-07",
-                           (("CLK", 0), ("D", 0), ("RESET_B", 0)), ("Q", "Q_N")),
+    "sg13g2_dfrbp_1": LayoutCell("MN16", "900.00n", "7.4e-07", "9e-07",
+                                 (("CLK", 0), ("D", 0), ("RESET_B", 0)), ("Q",), ("Q_N",)),
     # MN15 has ng=2: Magic extracts two fingers, netgen adds their W (parallel {w add})
-    "sg13g2_dfrbpq_2": Flop("MN15", "1.80u", "1.48e-06", "1.8e-06",
-                            (("CLK", 0), ("D", 0), ("RESET_B", 0)), ("Q",)),
-    "sg13g2_sdfrbpq_1": Flop("MN20", "900.00n", "7.4e-07", "9e-07",
-                             (("CLK", 0), ("D", 0), ("RESET_B", 0), ("SCD", 0), ("SCE", 0)), ("Q",)),
-    "sg13g2_sdfbbp_1": Flop("MN23", "900.00n", "7.4e-07", "9e-07",
-                            (("CLK", 0), ("D", 0), ("RESET_B", 0), ("SCD", 0), ("SCE", 0), ("SET_B", 1)),
-                            ("Q", "Q_N")),
+    "sg13g2_dfrbpq_2": LayoutCell("MN15", "1.80u", "1.48e-06", "1.8e-06",
+                                  (("CLK", 0), ("D", 0), ("RESET_B", 0)), ("Q",)),
+    "sg13g2_sdfrbpq_1": LayoutCell("MN20", "900.00n", "7.4e-07", "9e-07",
+                                   (("CLK", 0), ("D", 0), ("RESET_B", 0), ("SCD", 0), ("SCE", 0)), ("Q",)),
+    "sg13g2_sdfbbp_1": LayoutCell("MN23", "900.00n", "7.4e-07", "9e-07",
+                                  (("CLK", 0), ("D", 0), ("RESET_B", 0), ("SCD", 0), ("SCE", 0), ("SET_B", 1)),
+                                  ("Q",), ("Q_N",)),
+    # the latches and the clock gate: the changed device drives the output (Q, GCLK) low
+    # latch transparent (GATE high) with D low: Q low
+    "sg13g2_dlhq_1": LayoutCell("MN8", "900.00n", "7.4e-07", "9e-07",
+                                (("GATE", 1), ("D", 0)), ("Q",)),
+    # latch cleared (RESET_B low): Q low
+    "sg13g2_dllrq_1": LayoutCell("MN9", "900.00n", "7.4e-07", "9e-07",
+                                 (("GATE_N", 0), ("D", 0), ("RESET_B", 0)), ("Q",)),
+    # clock gate with CLK low: GCLK = CLK * int_GATE low
+    "sg13g2_slgcp_1": LayoutCell("MN10", "900.00n", "7.4e-07", "9e-07",
+                                 (("CLK", 0), ("GATE", 0), ("SCE", 0)), ("GCLK",)),
 }
 CELLS = list(FLOPS)
 
@@ -143,7 +160,7 @@ def test_sim_and_lvs_extractions_have_same_devices(extracted, cell):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_sim_and_lvs_extractions_of_different_cells_differ(extracted, cell):
-    """same_devices must see a swapped cell: each flop's sim netlist against the next flop's
+    """same_devices must see a swapped cell: each cell's sim netlist against the next cell's
     lvs netlist (its subcircuit renamed) is not the same devices."""
     other = CELLS[(CELLS.index(cell) + 1) % len(CELLS)]
     text = extracted(other, "lvs").netlist.read_text()
@@ -264,8 +281,9 @@ def test_cdl_with_changed_width_changes_one_line(tmp_path):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_lvs_with_one_changed_width_fails(extracted, cell, tmp_path):
-    """The W of Q's output pull-down NMOS changed in a CDL copy: a property error on that
-    device, with the layout's W on the circuit1 side and the CDL copy's on circuit2."""
+    """The W of the output's pull-down NMOS (Q, or GCLK of the clock gate) changed in a CDL
+    copy: a property error on that device, with the layout's W on the circuit1 side and the
+    CDL copy's on circuit2."""
     f = FLOPS[cell]
     bad = layout.cdl_with_changed_width(kit.cdl_netlist(), cell, f.device, f.new_w, tmp_path / "bad.cdl")
     res = layout.lvs(extracted(cell, "lvs").netlist, bad, cell, tmp_path / "out")
@@ -316,8 +334,8 @@ def test_lvs_with_one_layout_device_removed_fails(extracted, cell, tmp_path):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_lvs_of_another_flops_layout_fails(extracted, cell, tmp_path):
-    """The next flop's layout netlist, its subcircuit renamed to this cell, against this
+def test_lvs_of_another_cells_layout_fails(extracted, cell, tmp_path):
+    """The next cell's layout netlist, its subcircuit renamed to this cell, against this
     cell's CDL: not a match."""
     other = CELLS[(CELLS.index(cell) + 1) % len(CELLS)]
     text = extracted(other, "lvs").netlist.read_text()
@@ -444,7 +462,7 @@ TIED_STOP = 1e-9      # s: the transient of the tied-input runs
 
 def _tied_deck(cell: str, netlist_text: str, name: str) -> Deck:
     """A deck of the cell (netlist text written in) with every input tied to VDD or VSS as
-    FLOPS says (reset held) and the outputs open, at the typ 1.20 V 25 C corner."""
+    FLOPS says and the outputs open, at the typ 1.20 V 25 C corner."""
     f = FLOPS[cell]
     c = corner.TYP_1P20V_25C
     ports = layout.subckt_ports(netlist_text, cell)
@@ -470,7 +488,7 @@ def _tied_point(cell: str) -> Point:
 
 @pytest.fixture(scope="module")
 def tied_runs(extracted, tmp_path_factory):
-    """One 1 ns transient of each flop's extracted sim netlist through etwave.ngspice.simulate,
+    """One 1 ns transient of each cell's extracted sim netlist through etwave.ngspice.simulate,
     run afresh (no cache read; results cached in a scratch folder)."""
     root = tmp_path_factory.mktemp("tied")
     jobs = [(_tied_deck(cell, extracted(cell, "sim").netlist.read_text(), f"tied_{cell}"), _tied_point(cell))
@@ -483,18 +501,23 @@ def tied_runs(extracted, tmp_path_factory):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_sim_netlist_runs_in_ngspice_with_inputs_tied(tied_runs, cell):
-    """Loads and runs with no ngspice error (simulate raises on any), and holds the reset
-    state: Q below 10% of VDD and Q_N (where the cell has it) above 90%, at every time point."""
+    """Loads and runs with no ngspice error (simulate raises on any), and holds the state the
+    ties give: every output FLOPS lists as low below 10% of VDD and every one listed as high
+    above 90%, at every time point."""
     vdd = corner.TYP_1P20V_25C.vdd
     res = tied_runs[cell]
     t = res["time"]
     assert t[0] == 0 and abs(t[-1] - TIED_STOP) <= 1e-3 * TIED_STOP and len(t) > 10
-    q = res["v(q)"]
-    assert len(q) == len(t) and np.all(np.isfinite(q))
-    assert q.max() < 0.1 * vdd, (cell, q.max())
-    if "Q_N" in FLOPS[cell].outputs:
-        qn = res["v(q_n)"]
-        assert qn.min() > 0.9 * vdd, (cell, qn.min())
+    f = FLOPS[cell]
+    assert f.low
+    for out in f.low:
+        v = res[f"v({out.lower()})"]
+        assert len(v) == len(t) and np.all(np.isfinite(v))
+        assert v.max() < 0.1 * vdd, (cell, out, v.max())
+    for out in f.high:
+        v = res[f"v({out.lower()})"]
+        assert len(v) == len(t) and np.all(np.isfinite(v))
+        assert v.min() > 0.9 * vdd, (cell, out, v.min())
 
 
 def test_garbled_sim_netlist_fails_in_ngspice(sim, tmp_path, monkeypatch):

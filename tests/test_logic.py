@@ -224,9 +224,8 @@ def test_forced_state_codes():
 
 
 def test_cell_logic_errors_on_shipped(typ):
-    for name in sorted(LEFT_OUT):
-        with pytest.raises(LogicError, match=f"cell {name}: statetable groups are not modelled yet"):
-            cell_logic(typ, name)
+    for name in sorted(LEFT_OUT):       # read now; their statetables: tests/test_statetable.py
+        assert cell_logic(typ, name).statetable is not None
     with pytest.raises(LogicError, match="has no cell 'nokit_dff_1'"):
         cell_logic(typ, "nokit_dff_1")
 

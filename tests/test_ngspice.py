@@ -184,3 +184,23 @@ def test_default_workers_follows_the_environment_and_the_affinity(monkeypatch):
         else:
             with pytest.raises(SimulationError, match="ETWAVE_WORKERS"):
                 ngspice.default_workers()
+
+
+def test_est_cost_orders_long_fine_runs_first():
+    long_fine = Point("a", (), "tran 1p 2e-08 0 1.9e-12", 2e-8, ("time",))
+    short = Point("b", (), "tran 1p 5e-09 0 9.7e-12", 5e-9, ("time",))
+    suffixed = Point("c", (), "tran 1p 5n 0 2p", 5e-9, ("time",))
+    no_step = Point("d", (), "tran 1p 5e-09", 5e-9, ("time",))
+    assert ngspice.est_cost(long_fine) == pytest.approx(2e-8 / 1.9e-12)
+    assert ngspice.est_cost(suffixed) == pytest.approx(2500)
+    assert ngspice.est_cost(no_step) == 5e-9           # no maximum step: the stop time alone
+    assert ngspice.est_cost(long_fine) > ngspice.est_cost(suffixed) > ngspice.est_cost(short)
+
+
+def test_results_keep_their_order_whatever_the_run_order(cache, tmp_path):
+    # points submitted longest first still come back in the order asked for
+    values = [(5e2, 7e-13), (3e3, 2e-12), (1e3, 1e-12), (2e3, 3e-12)]
+    jobs = [(rc_deck(), rc_point(r, c)) for r, c in values]
+    res = simulate(jobs, tmp_path / "run", workers=2, progress=lambda *a: None)
+    for (r, c), out in zip(values, res):
+        assert half_time(out) == pytest.approx(r * c * math.log(2), rel=5e-3)

@@ -1,5 +1,5 @@
 """The sample job end to end, in the scope CI runs (README, "CI and its sample"): every delay
-arc of the four flip-flops at typ 1.20 V 25 C from the netlist extracted from the kit's
+arc of the seven cells (four flip-flops, two latches, a clock gate) at typ 1.20 V 25 C from the netlist extracted from the kit's
 layout with every gate, and from the kit's plain netlist on the kit's grid with the kit
 median and sense gates; every gate must pass (each gate's own tests, with planted values
 just past its limits, are in test_job_gates.py, test_gates.py, test_stapaths.py,
@@ -20,7 +20,7 @@ from etwave.liberty import parse_file, read_header
 OUT = Path(__file__).resolve().parents[1] / "build" / "test-sample"
 KINDS = ("plain", "extracted")
 GATES = ("kit median", "unseen points", "sense", "ECSM playback", "pin capacitance", "OpenSTA read",
-         "OpenSTA paths", "Yosys")
+         "OpenSTA paths", "OpenSTA latch paths", "Yosys")
 PLAIN_KIT_GATES = ("kit median", "sense")
 EXPECTED_GATES = {"LVS (extracted)", *(f"{g} (extracted)" for g in GATES),
                   *(f"{g} (plain)" for g in PLAIN_KIT_GATES)}
@@ -33,7 +33,7 @@ def shipped():
 
 @pytest.fixture(scope="module")
 def derived(shipped):
-    return {c: derive.derive(logic.cell_logic(shipped, c)) for c in job.FLOPS}
+    return {c: derive.derive(logic.cell_logic(shipped, c)) for c in job.CELLS}
 
 
 def _failing(g):
@@ -46,8 +46,8 @@ def _gate(sample, name):
     return found[0]
 
 
-def test_the_sample_is_the_four_flops(sample):
-    assert sample["cells"] == list(job.FLOPS)
+def test_the_sample_is_the_seven_cells(sample):
+    assert sample["cells"] == list(job.CELLS) and len(job.CELLS) == 7
     assert sample["kinds"] == list(KINDS) and sample["plain_scope"] == "kit"
 
 
@@ -99,7 +99,7 @@ def test_not_judged_is_exactly_the_kit_finding(sample):
 
 
 def test_every_unseen_point_is_in_its_own_grid_cell(sample):
-    for cell in job.FLOPS:
+    for cell in job.CELLS:
         g = sample["grids"][cell]
         pts = sample["unseen_points"][cell]
         cells = set()
@@ -113,7 +113,7 @@ def test_every_unseen_point_is_in_its_own_grid_cell(sample):
 
 @pytest.mark.parametrize("kind", ["extracted"])
 def test_written_files(sample, derived, kind):
-    for cell in job.FLOPS:
+    for cell in job.CELLS:
         f = OUT / sample["files"][kind][cell]["path"]
         assert f.stat().st_size < libwrite.MAX_BYTES
         tree = parse_file(f)
@@ -142,7 +142,7 @@ def test_written_header_equals_shipped(sample, shipped):
     of each written file equal the shipped file's (both read at run time)."""
     hs = read_header(shipped)
     for kind in ("extracted",):
-        for cell in job.FLOPS:
+        for cell in job.CELLS:
             written = parse_file(OUT / sample["files"][kind][cell]["path"])
             hw = read_header(written)
             for name in libwrite.HEADER_ATTRS:
@@ -157,7 +157,7 @@ def test_written_header_equals_shipped(sample, shipped):
 
 def test_written_area_equals_the_kits(sample, shipped):
     """The area we write (from the kit's LEF SIZE) against the area in the kit's shipped Liberty."""
-    for cell in job.FLOPS:
+    for cell in job.CELLS:
         written = parse_file(OUT / sample["files"]["extracted"][cell]["path"])
         a_w = written.cell(cell).get("area").as_float()
         a_s = shipped.cell(cell).get("area").as_float()

@@ -610,3 +610,370 @@ def test_tools_are_on_path():
     # the checks above need both tools; say so plainly if they are absent
     assert shutil.which("sta"), "sta (OpenSTA) is not on PATH"
     assert shutil.which("yosys"), "yosys is not on PATH"
+
+
+# --------------------------------------------------------------------------
+# yosys_latch_map_check, latch_pins, latch_wiring and the import of a statetable cell.
+# Inputs: per-cell files of sg13g2_dlhq_1, sg13g2_dllrq_1 and sg13g2_slgcp_1 cut from the
+# kit's shipped typ library at test time (etwave.liberty subset + write_file) into a
+# temporary folder, and variants of them made by one text replacement each; no copy of a
+# shipped table is stored in the repository.
+
+DLHQ, DLLRQ, SLGCP = "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1"
+BOTH = {DLHQ: 1, DLLRQ: 1}
+LATCH_WIRING = {"q0.D": "d0", "q0.GATE": "g", "q0.Q": "q0",
+                "q1.D": "d1", "q1.GATE_N": "gn", "q1.Q": "q1", "q1.RESET_B": "rst_n"}
+
+
+@pytest.fixture(scope="module")
+def kit_cells(tmp_path_factory):
+    """{cell: path of a file holding that cell alone, cut from the shipped typ library},
+    and "typ": the shipped typ library itself."""
+    from etwave import kit
+    from etwave.liberty import subset, write_file
+    typ_path = kit.liberty("sg13g2_stdcell_typ_1p20V_25C")
+    typ = parse_file(typ_path)
+    wd = tmp_path_factory.mktemp("kit_cells")
+    out = {"typ": typ_path}
+    for c in (DLHQ, DLLRQ, SLGCP, CELL):
+        out[c] = wd / f"{c}.lib"
+        write_file(subset(typ, [c]), out[c])
+    return out
+
+
+def _variant(src: Path, tmp_path: Path, old: str, new: str, name: str | None = None) -> Path:
+    text = src.read_text()
+    assert text.count(old) == 1, old
+    dst = tmp_path / (name or f"variant_{src.name}")
+    dst.write_text(text.replace(old, new))
+    return dst
+
+
+def test_latch_map_good_cells_pass(kit_cells, tmp_path):
+    v = tools.yosys_latch_map_check([kit_cells[DLHQ], kit_cells[DLLRQ]], expect=BOTH,
+                                    workdir=tmp_path)
+    assert v.ok, v.problems
+    assert v.mapped_cells == BOTH
+    assert v.connections == LATCH_WIRING
+    assert v.imported_cells == [DLHQ, DLLRQ]
+    # the files the judgement came from are kept in the workdir given
+    assert (tmp_path / "etwave_latch_net.json").is_file()
+    assert (tmp_path / "etwave_latch_stat.json").is_file()
+    # yosys said it inferred the two latches and mapped each to its cell
+    assert "mapped 1 $_DLATCH_P_ cells to \\sg13g2_dlhq_1 cells." in v.output
+    assert "mapped 1 $_DLATCH_NN0_ cells to \\sg13g2_dllrq_1 cells." in v.output
+
+
+def test_latch_map_file_order_and_other_cells_do_not_matter(kit_cells):
+    # the clock gate and a flop beside the latches: dfflibmap picks the latch cells
+    v = tools.yosys_latch_map_check([kit_cells[SLGCP], kit_cells[DLLRQ], kit_cells[CELL],
+                                     kit_cells[DLHQ]], expect=BOTH)
+    assert v.ok, v.problems
+    assert v.connections == LATCH_WIRING
+
+
+def test_latch_map_with_the_shipped_typ_library(kit_cells):
+    # every latch of the shipped library offered: dfflibmap still picks these two
+    v = tools.yosys_latch_map_check([kit_cells["typ"]], expect=BOTH)
+    assert v.ok, v.problems
+    assert v.connections == LATCH_WIRING
+
+
+@pytest.mark.parametrize("present, why", [
+    # no negative-enable latch with reset: yosys emulates the reset with a plain latch and
+    # logic, and warns
+    ((DLHQ,), ["Emulating async reset latch", "internal (unmapped) cells",
+               "the latch driving q1 needs an active-low enable",
+               "the latch driving q1 needs a clear; the cell has none"]),
+    # no positive-enable latch: the reset latch with an inverter on its enable and the
+    # reset tied off
+    ((DLLRQ,), ["internal (unmapped) cells: ['$_NOT_']",
+                "the latch driving q0 needs an active-high enable; the cell's enable GATE_N is active-low",
+                "enable pin GATE_N is wired to net"]),
+])
+def test_latch_map_library_lacking_a_latch_cell_fails(kit_cells, present, why):
+    v = tools.yosys_latch_map_check([kit_cells[c] for c in present], expect=BOTH)
+    assert not v.ok
+    assert any(f"expected {BOTH}" in p for p in v.problems), v.problems
+    for w in why:
+        assert any(w in p for p in v.problems), (w, v.problems)
+
+
+def test_latch_map_with_the_clock_gate_alone_fails(kit_cells):
+    # dfflibmap never maps a statetable cell: with no latch cell offered yosys stops
+    v = tools.yosys_latch_map_check([kit_cells[SLGCP]], expect=BOTH)
+    assert not v.ok
+    assert any("yosys (dfflibmap) printed: ERROR" in p for p in v.problems), v.problems
+    assert any("wrote no file" in p for p in v.problems), v.problems
+    assert v.mapped_cells == {} and v.connections == {}
+
+
+@pytest.mark.parametrize("cell, old, new, why", [
+    # the positive latch's enable flipped: it maps to the same cell with an inverter
+    (DLHQ, 'enable : "GATE";', 'enable : "!GATE";',
+     ["the latch driving q0 needs an active-high enable; the cell's enable GATE is active-low",
+      "enable pin GATE is wired to net"]),
+    # the negative latch's enable flipped
+    (DLLRQ, 'enable : "!GATE_N";', 'enable : "GATE_N";',
+     ["the latch driving q1 needs an active-low enable; the cell's enable GATE_N is active-high",
+      "enable pin GATE_N is wired to net"]),
+    # the negative latch's clear made active-high
+    (DLLRQ, 'clear : "!RESET_B";', 'clear : "RESET_B";',
+     ["the latch driving q1 needs an active-low clear; the cell's clear RESET_B is active-high",
+      "clear pin RESET_B is wired to net"]),
+])
+def test_latch_map_one_latch_wrong_other_right_fails(kit_cells, tmp_path, cell, old, new, why):
+    """One cell's polarity flipped, the other cell as shipped: the counts by type still
+    equal the design's, but an inverter is left and the flipped cell's pin is wired to it;
+    the other latch's wiring stays right."""
+    libs = {DLHQ: kit_cells[DLHQ], DLLRQ: kit_cells[DLLRQ]}
+    libs[cell] = _variant(kit_cells[cell], tmp_path, old, new)
+    v = tools.yosys_latch_map_check(list(libs.values()), expect=BOTH)
+    assert not v.ok
+    assert v.mapped_cells == {"$_NOT_": 1, **BOTH}
+    assert any("internal (unmapped) cells: ['$_NOT_']" in p for p in v.problems), v.problems
+    for w in why:
+        assert any(w in p for p in v.problems), (w, v.problems)
+    other = "q0" if cell == DLLRQ else "q1"
+    assert {k: w for k, w in v.connections.items() if k.startswith(other)} == \
+        {k: w for k, w in LATCH_WIRING.items() if k.startswith(other)}
+    assert not any(f"driving {other}" in p for p in v.problems), v.problems
+
+
+@pytest.mark.parametrize("expect", [{DLHQ: 2}, {DLLRQ: 2}, {DLHQ: 1}, {DLHQ: 1, DLLRQ: 2},
+                                    {DLHQ: 2, DLLRQ: 1}, {**BOTH, SLGCP: 1}])
+def test_latch_map_expect_count_mismatch_fails(kit_cells, expect):
+    v = tools.yosys_latch_map_check([kit_cells[DLHQ], kit_cells[DLLRQ]], expect=expect)
+    assert not v.ok
+    assert v.problems == [f"yosys dfflibmap gave {BOTH}, expected {expect}"]
+
+
+@pytest.mark.parametrize("expect", [{}, {DLHQ: 0}, {DLHQ: True}, {DLHQ: 1.0}, [DLHQ], None])
+def test_latch_map_malformed_expect_is_refused(kit_cells, expect):
+    with pytest.raises(ValueError, match="expect="):
+        tools.yosys_latch_map_check([kit_cells[DLHQ]], expect=expect)
+
+
+def test_latch_map_garbled_file_fails(kit_cells, tmp_path):
+    garbled = _variant(kit_cells[DLLRQ], tmp_path, 'data_in : "D";', 'data_in :: "D";')
+    v = tools.yosys_latch_map_check([kit_cells[DLHQ], garbled], expect=BOTH)
+    assert not v.ok
+    assert any("cannot list the cells" in p for p in v.problems), v.problems
+    assert any("yosys (dfflibmap) printed: ERROR" in p for p in v.problems), v.problems
+
+
+@pytest.mark.parametrize("name", ["junk_group.lib", "junk_text.lib", "empty.lib", "madeup_garbled.lib"])
+def test_latch_map_junk_fails(name):
+    v = tools.yosys_latch_map_check([CASES / name], expect=BOTH)
+    assert not v.ok
+    assert v.connections == {}
+    assert not any(p.startswith("yosys: instance") and "sg13g2_dl" in p for p in v.problems)
+
+
+def test_latch_map_missing_file_hang_guard_and_no_file(kit_cells, tmp_path):
+    v = tools.yosys_latch_map_check([kit_cells[DLHQ], tmp_path / "none.lib"], expect=BOTH)
+    assert not v.ok and any("Liberty file missing" in p for p in v.problems), v.problems
+    v = tools.yosys_latch_map_check([kit_cells[DLHQ], kit_cells[DLLRQ]], expect=BOTH, timeout_s=1e-4)
+    assert not v.ok and any("hang guard" in p for p in v.problems), v.problems
+    with pytest.raises(ValueError):
+        tools.yosys_latch_map_check([], expect=BOTH)
+
+
+def test_latch_map_missing_yosys_raises(kit_cells, tmp_path, monkeypatch):
+    empty = tmp_path / "emptybin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(ToolMissingError, match="yosys"):
+        tools.yosys_latch_map_check([kit_cells[DLHQ]], expect=BOTH)
+
+
+# --- latch_pins: the roles read from the latch group
+
+def _kit_cell(kit_cells, cell, old=None, new=None):
+    text = kit_cells[cell].read_text()
+    if old is not None:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    return parse(text, "cut").cell(cell)
+
+
+def test_latch_pins_of_the_kit_latches(kit_cells):
+    assert tools.latch_pins(_kit_cell(kit_cells, DLHQ)) == tools.LatchPins("GATE", 1, "D", "Q")
+    assert tools.latch_pins(_kit_cell(kit_cells, DLLRQ)) == \
+        tools.LatchPins("GATE_N", 0, "D", "Q", clear="RESET_B", clear_on=0)
+    assert tools.latch_pins(_kit_cell(kit_cells, DLLRQ, 'enable : "!GATE_N";',
+                                      "enable : \"GATE_N'\";")).enable_on == 0
+    assert tools.latch_pins(_kit_cell(kit_cells, DLLRQ, 'clear : "!RESET_B";',
+                                      'preset : "RESET_B";')) == \
+        tools.LatchPins("GATE_N", 0, "D", "Q", preset="RESET_B", preset_on=1)
+
+
+@pytest.mark.parametrize("cell, old, new, match", [
+    (DLHQ, 'enable : "GATE";', "", "has no enable"),
+    (DLHQ, 'data_in : "D";', "", "has no data_in"),
+    (DLHQ, 'enable : "GATE";', 'enable : "GATE*D";', "is not a pin"),
+    (DLHQ, 'data_in : "D";', 'data_in : "!D";', "not a plain pin"),
+    (DLHQ, 'data_in : "D";', 'data_in : "GATE";', "one pin in two roles"),
+    (DLLRQ, 'clear : "!RESET_B";', 'clear : "!RESET_B+D";', "clear '!RESET_B+D' is not a pin"),
+    (DLHQ, 'function : "IQ";', 'function : "IQN";', "0 pins with function 'IQ'"),
+    (DLHQ, "latch (IQ, IQN) {", "ff (IQ, IQN) {", "0 latch groups"),
+])
+def test_latch_pins_refuses_unclear_roles(kit_cells, cell, old, new, match):
+    with pytest.raises(ToolError, match=re.escape(match)) as e:
+        tools.latch_pins(_kit_cell(kit_cells, cell, old, new))
+    assert cell in str(e.value)
+
+
+def test_latch_pins_refuses_a_flop_and_the_clock_gate(kit_cells):
+    for c in (CELL, SLGCP):
+        with pytest.raises(ToolError, match="0 latch groups"):
+            tools.latch_pins(_kit_cell(kit_cells, c))
+
+
+# --- latch_wiring: wrong wiring, judged from write_json
+
+@pytest.fixture(scope="module")
+def latch_net(kit_cells, tmp_path_factory):
+    """The write_json module of the good latch design and its cells' roles."""
+    wd = tmp_path_factory.mktemp("latch_net")
+    v = tools.yosys_latch_map_check([kit_cells[DLHQ], kit_cells[DLLRQ]], expect=BOTH, workdir=wd)
+    assert v.ok, v.problems
+    module = json.loads((wd / "etwave_latch_net.json").read_text())["modules"][tools.LATCH_TOP]
+    cells = {c: tools.latch_pins(_kit_cell(kit_cells, c)) for c in (DLHQ, DLLRQ)}
+    return module, cells
+
+
+def _latch(module, q):
+    bit = module["ports"][q]["bits"][0]
+    return next(c for c in module["cells"].values() if c["connections"]["Q"] == [bit])
+
+
+def _lswap(module, q, a, b):
+    c = _latch(module, q)["connections"]
+    c[a], c[b] = c[b], c[a]
+
+
+def test_latch_wiring_good(latch_net):
+    module, cells = latch_net
+    assert tools.latch_wiring(module, cells) == ([], LATCH_WIRING)
+
+
+@pytest.mark.parametrize("garble, expect", [
+    # q0 wrong, q1 right
+    (lambda m: _lswap(m, "q0", "GATE", "D"), ["enable pin GATE is wired to d0, not g",
+                                              "data pin D is wired to g, not d0"]),
+    (lambda m: _latch(m, "q0")["connections"].update(GATE=m["ports"]["gn"]["bits"]),
+     ["enable pin GATE is wired to gn, not g", "port gn reaches 2 cell pins, not 1",
+      "port g reaches 0 cell pins, not 1"]),
+    (lambda m: _latch(m, "q0")["connections"].update(D=m["ports"]["d1"]["bits"]),
+     ["data pin D is wired to d1, not d0"]),
+    # q1 wrong, q0 right
+    (lambda m: _lswap(m, "q1", "RESET_B", "GATE_N"), ["clear pin RESET_B is wired to gn, not rst_n",
+                                                      "enable pin GATE_N is wired to rst_n, not gn"]),
+    (lambda m: _latch(m, "q1")["connections"].update(RESET_B=["1"]),
+     ["clear pin RESET_B is wired to constant 1, not rst_n"]),
+    (lambda m: _latch(m, "q1")["connections"].pop("RESET_B"),
+     ["pins ['RESET_B'] not connected", "no latch drives ['q1']"]),
+    # outputs
+    (lambda m: _latch(m, "q0")["connections"].update(Q=m["ports"]["q1"]["bits"]),
+     ["q1 is driven by", "no latch drives ['q0']"]),
+    (lambda m: _latch(m, "q1")["connections"].update(Q=[99]),
+     ["drives net 99, not q0 or q1", "no latch drives ['q1']"]),
+    # the cell types exchanged: each latch on the other's cell
+    (lambda m: [c.update(type=DLLRQ if c["type"] == DLHQ else DLHQ) for c in m["cells"].values()],
+     ["pins ['GATE_N', 'RESET_B'] not connected", "pins ['GATE'] not connected"]),
+    (lambda m: _latch(m, "q0").update(type="sg13g2_other_1"),
+     ["its pins' roles are unknown: sg13g2_other_1 is not a cell of the given libraries"]),
+    (lambda m: m["ports"]["d1"]["bits"].append(99), ["port d1 has 2 bits, not 1"]),
+    (lambda m: m["ports"].update(extra={"direction": "input", "bits": [98]}),
+     ["ports ['extra'] are not the design's"]),
+])
+def test_latch_wiring_wrong_wiring_fails(latch_net, garble, expect):
+    module, cells = copy.deepcopy(latch_net)
+    garble(module)
+    problems, _ = tools.latch_wiring(module, cells)
+    for e in expect:
+        assert any(e in p for p in problems), (e, problems)
+
+
+def test_latch_wiring_roles_read_wrongly_fail(latch_net):
+    module, cells = latch_net
+    # D and Q exchanged in the roles: caught by the wiring
+    wrong = {**cells, DLHQ: dataclasses.replace(cells[DLHQ], data="Q", q="D")}
+    assert tools.latch_wiring(module, wrong)[0]
+    # the negative latch's enable read as active-high: caught by the polarity
+    wrong = {**cells, DLLRQ: dataclasses.replace(cells[DLLRQ], enable_on=1)}
+    problems, _ = tools.latch_wiring(module, wrong)
+    assert any("the latch driving q1 needs an active-low enable" in p for p in problems), problems
+    problems, wiring = tools.latch_wiring(module, {DLHQ: "made-up reason", DLLRQ: cells[DLLRQ]})
+    assert any("made-up reason" in p for p in problems) and any("no latch drives ['q0']" in p for p in problems)
+
+
+# --- the import check of a statetable cell (the clock gate)
+
+def test_import_of_the_clock_gate_is_with_lib_and_says_so(kit_cells, tmp_path):
+    v = tools.yosys_import_check(kit_cells[SLGCP], SLGCP, workdir=tmp_path)
+    assert v.ok, v.problems
+    assert v.imported_cells == [SLGCP]
+    assert (tmp_path / "etwave_read.ys").read_text().startswith(f"read_liberty -lib ")
+    assert v.detail.startswith(f"read_liberty -lib imported ['{SLGCP}']; the cell holds a statetable "
+                               "(inputs CLK GATE SCE; internal node(s) int_GATE; 5 rows)"), v.detail
+    assert "only with -lib" in v.detail and "not its logic" in v.detail
+
+
+def test_import_of_a_latch_detail_names_no_statetable(kit_cells):
+    v = tools.yosys_import_check(kit_cells[DLHQ], DLHQ)
+    assert v.ok, v.problems
+    assert v.detail == f"read_liberty -lib imported ['{DLHQ}']"
+
+
+ROW = "L L H : - : H"
+
+
+@pytest.mark.parametrize("old, new, why", [
+    # garbles Yosys -lib does not see (it imports the cell): etwave.logic refuses the table
+    (ROW, "L Q H : - : H", "input value(s) ['Q'] are not modelled"),
+    (ROW, "L L : - : H", "2 input values for 3 names"),
+    (ROW, "L L H : - : H : L", "needs 'inputs : current : next'"),
+    (ROW, "L L H : - : R", "next value(s) ['R'] are not modelled"),
+    # an added row that overlaps the hold row and gives another next state
+    ("H - - : - : N", "H - - : - : N,\\\n               H L L : - : H", "disagree"),
+    ('statetable ("CLK GATE SCE", "int_GATE")', 'statetable ("CLK GATE SCE", "int_X")',
+     "are not the pins' internal_node values"),
+    ('internal_node : "int_GATE";', "", "are not the pins' internal_node values"),
+    ('state_function : "CLK * int_GATE";', 'state_function : "CLK * int_GAT";', "uses int_GAT"),
+    # a garble Yosys sees too: a syntax error
+    ('table : "L L L', 'table :: "L L L', "ERROR: Syntax error in liberty file"),
+])
+def test_import_of_a_garbled_statetable_fails(kit_cells, tmp_path, old, new, why):
+    text = kit_cells[SLGCP].read_text()
+    bad = _variant(kit_cells[SLGCP], tmp_path, old, new)
+    assert bad.read_text() != text
+    v = tools.yosys_import_check(bad, SLGCP)
+    assert not v.ok
+    assert any(why in p for p in v.problems), v.problems
+
+
+def test_import_of_the_clock_gate_without_its_statetable_fails(kit_cells, tmp_path):
+    text = kit_cells[SLGCP].read_text()
+    m = re.search(r"\n\s*statetable \(.*?\n\s*\}\n", text, re.S)
+    assert m and "table :" in m.group(0)
+    bad = tmp_path / "no_statetable.lib"
+    bad.write_text(text.replace(m.group(0), "\n", 1))
+    v = tools.yosys_import_check(bad, SLGCP)
+    assert not v.ok
+    # Yosys imports it; the check fails on the node no statetable defines
+    assert not any(p.startswith("yosys") for p in v.problems), v.problems
+    assert any("uses int_GATE, which is not a pin or state variable" in p for p in v.problems), v.problems
+
+
+def test_import_count_of_a_statetable_file_is_checked(kit_cells, tmp_path):
+    from etwave.liberty import subset, write_file
+    two = tmp_path / "two.lib"
+    write_file(subset(parse_file(kit_cells["typ"]), [DLHQ, SLGCP]), two)
+    v = tools.yosys_import_check(two, SLGCP)
+    assert not v.ok
+    assert any("imported 2 cells, not exactly one" in p for p in v.problems), v.problems
+    v = tools.yosys_import_check(kit_cells[SLGCP], "sg13g2_lgcp_1")
+    assert not v.ok
+    assert any("not ['sg13g2_lgcp_1']" in p for p in v.problems), v.problems

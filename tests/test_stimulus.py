@@ -393,10 +393,11 @@ def test_build_refuses_async_arc_without_edge(cells):
               False, 0, ("RESET_B", 0, 0))
 
 
-def test_plans_for_cell_refuses_latch(madeup):
+def test_plans_for_cell_sends_a_latch_to_the_level_planner(madeup):
+    from etwave.derive import derive
     lg = cell_logic(madeup, "madeup_dlat_1")
-    with pytest.raises(PlanError, match="no ff group"):
-        plans_for_cell(lg, [])
+    (plan,) = plans_for_cell(lg, derive(lg))
+    assert [e.arc.timing_type for e in plan.events] == ["combinational"] * 2 + ["rising_edge"] * 2
 
 
 def test_plans_for_cell_refuses_unmeasured_arcs(cells):

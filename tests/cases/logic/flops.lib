@@ -12,6 +12,7 @@
      madeup_mux4_1   next_state a 4:1 mux: four data paths, no single mux select
      madeup_dfqn_1   output function !IQ (not a state variable)
      madeup_dfgc_1   clocked_on "CLK*EN" (a gated clock, not one pin)
+   And a latch, which derive sends to derive_level:
      madeup_dlat_1   a latch */
 library (etwave_madeup_flops) {
   delay_model : table_lookup;
