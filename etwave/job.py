@@ -26,7 +26,7 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise as ch
-from . import derive, gates, kit, libwrite, logic, measure, netlists, pincap, playback, stapaths, tools
+from . import derive, gates, kit, libwrite, logic, measure, netlists, pincap, playback, stalatch, stapaths, tools
 from .arcs import DELAY_TYPES, EDGE_TABLES, ArcResult, PinCap
 from .corner import Corner, get as get_corner
 from .gates import Figure, GateResult
@@ -58,6 +58,19 @@ UNSEEN_MARGIN = 0.15
 # allowance: the pins take most of their charge late in the ramp), this one passes it.
 PINCAP_WINDOW = "threshold"
 PLAIN_SCOPES = ("full", "kit")
+# Cells whose model misses a limit of the etwave specification at this corner, listed by
+# name with the figure that misses (UNMET.md holds each with its measured error).  Each is
+# characterised and judged again in every run ("listed misses" gate: the gate fails once the
+# cell no longer misses, so that the list cannot go stale); while it misses it is left out
+# of the written library of that netlist kind (etwave specification, section "CI must run
+# this check on every landing": "A cell, arc or corner whose model misses is left out of the
+# written library ... and stands on the list by name with its measured error until it
+# passes").  Its tables are still judged against direct ngspice (unseen points) and by the
+# sense gate.  A cell not listed here that misses fails its gate as always.
+# sg13g2_dlhq_1, extracted, typ 1.20 V 25 C: kit median of GATE->Q cell_fall 16.3% (the
+# clock class's wider bound is 15%) and of D->Q cell_rise 11.3% and cell_fall 10.1% (10%),
+# while the plain netlist is within 4% of the kit's tables (issue 6 report).
+LISTED_MISSES = {("extracted", "sg13g2_dlhq_1"): "kit median"}
 # The OpenSTA paths check holds each scan flop in one condition (its case analysis): the
 # two scan flops in different ones, so that both conditional clock arcs are judged once.
 STA_CONDITION = {"sg13g2_sdfrbpq_1": "!SCE", "sg13g2_sdfbbp_1": "SCE"}
@@ -313,6 +326,41 @@ def gate_kit_median(kind: str, written: dict[str, libwrite.CellLiberty], shipped
     return g
 
 
+def gate_listed_misses(kind: str, tables: dict, shipped, kit_grids: dict, results: dict,
+                       plain=None) -> tuple[GateResult, list[str]]:
+    """The cells of LISTED_MISSES (their tables, not written): each is judged by the kit
+    median as any cell (its figures go to results["listed_misses"]); the gate's figure per
+    cell passes while the cell still misses as listed (value: its worst median over its
+    limit, more than 1), and fails once every table of the cell is within its limit, so that
+    a listed cell that passes is written again and taken off the list.  Returns the gate and
+    the cells to leave out of the written library (those that still miss)."""
+    g = GateResult(f"listed misses ({kind})")
+    km = gate_kit_median(kind, tables, shipped, kit_grids, results["not_judged"], plain=plain)
+    g.problems += km.problems
+    results["listed_misses"] += [asdict(f) for f in km.figures]
+    out = []
+    for cell in tables:
+        if LISTED_MISSES.get((kind, cell)) != "kit median":
+            g.problems.append(f"{cell}: not listed as a kit-median miss for the {kind} netlist")
+            continue
+        mine = [f for f in km.figures if f.subject.startswith(f"{kind} {cell} ")]
+        if not mine:
+            g.problems.append(f"{cell}: no kit-median figure to judge the listed miss by")
+            continue
+        ratio = max(f.value / f.limit for f in mine)
+        misses = [f for f in mine if not f.ok]
+        still = bool(misses)
+        detail = ("; ".join(f"{f.subject[len(kind) + len(cell) + 2:]} {f.value:.2%} (limit {f.limit:.0%})"
+                            for f in misses) if still else
+                  "every kit-median figure is within its limit now: write the cell again and take it "
+                  "off LISTED_MISSES and UNMET.md")
+        g.figures.append(Figure(g.name, f"{kind} {cell} still misses as listed, left out of the written library",
+                                ratio, 1.0, still, detail))
+        if still:
+            out.append(cell)
+    return g, out
+
+
 def _wider_reason(kind, cell, key, q, ours, kv, wider, plain, kit_i1, kit_i2) -> tuple[float | None, str]:
     """(the limit to judge with: the wider bound or None for the kind's own, and the words)."""
     base = gates.KIT_MEDIAN_LIMIT[kind]
@@ -515,15 +563,73 @@ def latch_roles(lg) -> str | None:
     return "enable_n clear_n" if (en, cl) == (0, 0) else None
 
 
+def latch_paths(kind, cells, wcells, libs, nets, corner, header, workdir, workers, stats, gate_list,
+                not_judged) -> None:
+    """The OpenSTA latch path check (etwave.stalatch: clock gate -> flop -> latches) when the
+    clock gate, the flop and at least one latch of it are written in this run; the latches
+    it drives are the written ones.  Its cells that are in the run but not written (listed
+    misses), or a run holding only some of its cells, are said in not_judged."""
+    ours = [c for c in stalatch.CELLS if c in cells]
+    if not ours:
+        return
+    lat = [c for c in stalatch.LATCHES if c in wcells]
+    absent = [c for c in stalatch.CELLS if c not in cells]
+    if absent or not lat:
+        not_judged.append(f"{kind} OpenSTA latch paths: not run, the cells {', '.join(absent)} are not in this "
+                          f"run" if absent else f"{kind} OpenSTA latch paths: not run, no latch is written")
+        return
+    for c in stalatch.CELLS:
+        if c not in wcells:
+            not_judged.append(f"{kind} OpenSTA latch paths: {c} is left out of the written library "
+                              f"(listed miss), so its paths are not timed")
+    if not all(c in wcells for c in (stalatch.CLOCK_GATE, stalatch.FLOP)):
+        return
+    try:
+        cmp = stalatch.check([libs[c] for c in wcells], nets, kind, corner, header, workdir,
+                             workers=workers, stats=stats, latches=lat)
+        gate_list.append(stalatch.gate(cmp, kind))
+    except tools.ToolMissingError:
+        raise
+    except (tools.ToolError, measure.MeasureError) as e:
+        g = GateResult(f"OpenSTA latch paths ({kind})")
+        g.problems.append(str(e))
+        gate_list.append(g)
+
+
+LATCH_OF_ROLE = {"enable": "q0", "enable_n clear_n": "q1"}   # tools.latch_design_v's latches
+
+
+def latch_design(info, cells, wcells, kind: str, not_judged: list) -> tuple[dict[str, int], tuple[str, ...]]:
+    """(cell -> count, latches of tools.latch_design_v) for the Yosys latch mapping: each
+    latch of the design whose kind (latch_roles) a written cell has, that cell once.  A
+    latch kind whose only cell of the run was left out (LISTED_MISSES) is said in
+    not_judged."""
+    expect, qs = {}, []
+    for c in cells:
+        r = latch_roles(info[c]["logic"])
+        if r is None:
+            continue
+        if c in wcells:
+            expect[c] = 1
+            qs.append(LATCH_OF_ROLE[r])
+        else:
+            not_judged.append(f"{kind} Yosys latch mapping: the design's {LATCH_OF_ROLE[r]} latch "
+                              f"({r.replace('_n', ' active-low').replace(' clear', ', clear')}) is "
+                              f"not mapped, its cell {c} is left out of the written library (listed miss)")
+    if len(set(qs)) != len(qs):
+        return {}, ()
+    return expect, tuple(sorted(qs))
+
+
 def gate_yosys(kind: str, libs: dict[str, Path], workdir: Path, mappable=None,
-               latches: dict[str, int] | None = None) -> GateResult:
+               latches: tuple[dict[str, int], tuple[str, ...]] | None = None) -> GateResult:
     """Each file imports one cell (a statetable cell with -lib: Yosys cannot build its
     logic; the import check then reads the statetable with etwave.logic, and says so); a
     design of three active-low asynchronous-reset flops maps through dfflibmap to the
     written cells (all files together), and to each cell of `mappable` (the flops whose
-    next_state is one pin) alone; with `latches` (cell -> count), a design of a
-    positive-enable latch and a negative-enable latch with an active-low clear maps to
-    those cells, given every written file.  The scan flops (a mux next_state) and the
+    next_state is one pin) alone; with `latches` ((cell -> count), the design's latches),
+    a design of those latches (a positive-enable latch, a negative-enable latch with an
+    active-low clear, or both) maps to those cells, given every written file.  The scan flops (a mux next_state) and the
     clock gate (a statetable) are checked by import count only: dfflibmap maps neither."""
     g = GateResult(f"Yosys ({kind})")
     try:
@@ -531,10 +637,12 @@ def gate_yosys(kind: str, libs: dict[str, Path], workdir: Path, mappable=None,
             v = tools.yosys_import_check(lib, cell, workdir=workdir / cell)
             g.figures.append(Figure(g.name, f"{kind} {cell} imports one cell", 0.0 if v.ok else 1.0, 0.0, v.ok,
                                     "; ".join(v.problems[:5]) or v.detail))
-        if latches:
-            lv = tools.yosys_latch_map_check(list(libs.values()), expect=latches, workdir=workdir / "map_latches")
-            g.figures.append(Figure(g.name, f"{kind} two latches map through dfflibmap to "
-                                    f"{', '.join(sorted(latches))}", 0.0 if lv.ok else 1.0, 0.0, lv.ok,
+        if latches and latches[0]:
+            expect, qs = latches
+            lv = tools.yosys_latch_map_check(list(libs.values()), expect=expect, latches=qs,
+                                             workdir=workdir / "map_latches")
+            g.figures.append(Figure(g.name, f"{kind} latches {', '.join(qs)} map through dfflibmap to "
+                                    f"{', '.join(sorted(expect))}", 0.0 if lv.ok else 1.0, 0.0, lv.ok,
                                     "; ".join(lv.problems[:5]) or f"mapped {lv.mapped_cells}"))
         v = tools.yosys_map_check(list(libs.values()), workdir=workdir / "map")
         for cell in mappable or ():
@@ -685,6 +793,7 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
                                for c in cells},
                      "unseen_points": {c: info[c]["unseen"] for c in cells}, "unseen_seed": UNSEEN_SEED,
                      "constraint_arcs_not_built": constraint_arcs, "gates": [], "not_judged": [],
+                     "listed_misses": [], "left_out": {},
                      "files": {}, "pincaps": {}, "parasitics": {}}
     gate_list: list[GateResult] = []
     rx_net = netlists.plain(playback.RECEIVER, out / "receiver")
@@ -724,6 +833,16 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
             f"{npts} transients ({'the kit grid only' if kit_only else 'grid and unseen points'})")
         res, direct, observed = characterise_kind(kind, cells, info, nets, corner, header, kdir / "runs",
                                                   workers, stats, grids, unseen)
+        left: dict[str, Tables] = {}
+        if not kit_only and any((kind, c) in LISTED_MISSES for c in cells):
+            mem = {c: Tables(list(grids[c][0]), list(grids[c][1]), {r.arc.key: r for r in res[c]},
+                             header.time_unit) for c in cells if (kind, c) in LISTED_MISSES}
+            lm, out_cells = gate_listed_misses(kind, mem, shipped, {c: info[c]["kit_grid"] for c in mem},
+                                               results, plain=written_by_kind.get("plain"))
+            gate_list.append(lm)
+            left = {c: mem[c] for c in out_cells}
+            results["left_out"][kind] = sorted(left)
+        wcells = [c for c in cells if c not in left]
         if kit_only:
             # the CI sample's plain netlist: its tables on the kit's grid, judged by the kit
             # median and the sense gate only, and not written (README, "CI and its sample")
@@ -737,7 +856,7 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
         log(f"{kind}: pin capacitances")
         caps: dict[str, dict[str, PinCap]] = {}
         inv_rows = {}
-        for cell in cells:
+        for cell in wcells:
             caps[cell] = pincap.measure_pin_caps(cell, nets[cell], kind, corner, header, info[cell]["states"],
                                                  kdir / "runs", workers=workers, stats=stats,
                                                  window=PINCAP_WINDOW)
@@ -750,31 +869,33 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
                 p: {"rise": c.rise, "fall": c.fall, "capacitance": c.capacitance, "state": c.state,
                     "shipped": list(shipped_c[p]), "rel_error": rel[p]} for p, c in caps[cell].items()}
         gate_list.append(gate_pincap(kind, inv_rows))
-        log(f"{kind}: writing {len(cells)} Liberty files")
+        log(f"{kind}: writing {len(wcells)} Liberty files" + (f" ({', '.join(left)} left out: listed misses)"
+                                                                if left else ""))
         libs, written = {}, {}
-        for cell in cells:
+        for cell in wcells:
             lib = libwrite.write_cell_liberty(shipped, corner, cell, res[cell], caps[cell],
                                               kdir / f"{cell}__{corner.name}.lib")
             libs[cell] = lib
             written[cell] = libwrite.read_cell(lib, cell)
             results["files"].setdefault(kind, {})[cell] = {"path": str(lib.relative_to(out)),
                                                            "bytes": lib.stat().st_size}
-        gate_list.append(gate_kit_median(kind, written, shipped, {c: info[c]["kit_grid"] for c in cells},
+        gate_list.append(gate_kit_median(kind, written, shipped, {c: info[c]["kit_grid"] for c in wcells},
                                          results["not_judged"], plain=written_by_kind.get("plain")))
         written_by_kind[kind] = written
-        gate_list.append(gate_unseen(kind, written, direct, {c: info[c]["unseen"] for c in cells}))
-        gate_list.append(gate_sense(kind, written, observed))
+        # the left-out cells' tables are judged against ngspice too (they are not written)
+        gate_list.append(gate_unseen(kind, {**written, **left}, direct, {c: info[c]["unseen"] for c in cells}))
+        gate_list.append(gate_sense(kind, {**written, **left}, observed))
         log(f"{kind}: ECSM playback of every written waveform")
-        rows = playback_kind(kind, cells, info, nets, written, rx_net, rx_cap, corner, header,
+        rows = playback_kind(kind, wcells, info, nets, written, rx_net, rx_cap, corner, header,
                              kdir / "runs", workers, stats)
         gate_list.append(gate_playback(kind, rows, written))
         log(f"{kind}: OpenSTA and Yosys")
         gate_list.append(gate_sta_read(kind, libs, kdir / "sta_read"))
         try:
-            specs = [info[c]["spec"] for c in cells if info[c]["spec"] is not None]
+            specs = [info[c]["spec"] for c in wcells if info[c]["spec"] is not None]
             if not specs:
                 raise tools.ToolError("no flip-flop among the cells for the OpenSTA paths check")
-            chk = stapaths.check([libs[c] for c in cells if info[c]["spec"] is not None], nets, kind, corner,
+            chk = stapaths.check([libs[c] for c in wcells if info[c]["spec"] is not None], nets, kind, corner,
                                  header, specs, kdir / "sta_paths", workers=workers, stats=stats)
             gate_list.append(stapaths.gate(chk.comparison, kind))
         except tools.ToolMissingError:
@@ -783,12 +904,11 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
             g = GateResult(f"OpenSTA paths ({kind})")
             g.problems.append(str(e))
             gate_list.append(g)
-        roles = {c: latch_roles(info[c]["logic"]) for c in cells}
-        latches = {c: 1 for c, r in roles.items() if r is not None}
-        if sorted(roles[c] for c in latches) != ["enable", "enable_n clear_n"]:
-            latches = {}          # the latch design needs one latch of each kind
+        latch_paths(kind, cells, wcells, libs, nets, corner, header, kdir / "sta_latch", workers, stats,
+                    gate_list, results["not_judged"])
+        latches = latch_design(info, cells, wcells, kind, results["not_judged"])
         gate_list.append(gate_yosys(kind, libs, kdir / "yosys",
-                                    mappable=[c for c in cells if info[c]["logic"].ff is not None
+                                    mappable=[c for c in wcells if info[c]["logic"].ff is not None
                                               and len(info[c]["logic"].ff.next_state.variables()) == 1],
                                     latches=latches))
     results["gates"] = [dict(name=g.name, ok=g.ok, problems=g.problems,

@@ -102,9 +102,10 @@ HEADER_ATTRS = (
     "default_max_transition", "default_max_capacitance", "default_max_fanout",
     "default_fanout_load", "default_output_pin_cap",
 )
-CELL_ATTRS = ("dont_touch", "dont_use")                 # copied from the shipped cell if present
+CELL_ATTRS = ("clock_gating_integrated_cell", "dont_touch", "dont_use")   # copied from the shipped cell if present
 LOGIC_GROUPS = ("ff", "latch", "statetable", "test_cell")   # copied from the shipped cell
-PIN_ATTRS = ("direction", "clock", "function", "nextstate_type")
+PIN_ATTRS = ("direction", "clock", "function", "state_function", "internal_node", "nextstate_type",
+             "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_pin", "clock_gate_out_pin")
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TIMING_ATTRS = ("related_pin", "timing_sense", "timing_type", "when", "sdf_cond")
 

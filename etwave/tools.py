@@ -793,24 +793,36 @@ def yosys_map_check(libs: Sequence[Path], *, flops: int = 3, expect: dict[str, i
 LATCH_TOP = "etwave_latches"
 
 
-def latch_design_v() -> str:
-    """A design of two latches, written as SystemVerilog always_latch processes:
+LATCHES = ("q0", "q1")
+
+
+def _latch_ports(latches: Sequence[str]) -> list[str]:
+    ins = {"q0": ["g", "d0"], "q1": ["gn", "rst_n", "d1"]}
+    return [p for q in latches for p in ins[q]]
+
+
+def latch_design_v(latches: Sequence[str] = LATCHES) -> str:
+    """A design of the latches named (both by default), written as SystemVerilog
+    always_latch processes:
 
     * ``q0``: transparent while ``g`` is 1, data ``d0`` (a positive-enable latch);
     * ``q1``: cleared to 0 while ``rst_n`` is 0, else transparent while ``gn`` is 0,
       data ``d1`` (a negative-enable latch with an active-low asynchronous reset).
     """
-    return "\n".join([
-        f"module {LATCH_TOP} (g, gn, rst_n, d0, d1, q0, q1);",
-        "  input g;", "  input gn;", "  input rst_n;", "  input d0;", "  input d1;",
-        "  output reg q0;", "  output reg q1;",
-        "  always_latch",
-        "    if (g) q0 = d0;",
-        "  always_latch",
-        "    if (!rst_n) q1 = 1'b0;",
-        "    else if (!gn) q1 = d1;",
-        "endmodule",
-    ]) + "\n"
+    latches = _check_latches(latches)
+    body = {"q0": ["  always_latch", "    if (g) q0 = d0;"],
+            "q1": ["  always_latch", "    if (!rst_n) q1 = 1'b0;", "    else if (!gn) q1 = d1;"]}
+    ins = _latch_ports(latches)
+    return "\n".join([f"module {LATCH_TOP} ({', '.join(ins + list(latches))});",
+                      *(f"  input {p};" for p in ins), *(f"  output reg {q};" for q in latches),
+                      *(line for q in latches for line in body[q]), "endmodule"]) + "\n"
+
+
+def _check_latches(latches: Sequence[str]) -> tuple[str, ...]:
+    t = tuple(latches)
+    if not t or len(set(t)) != len(t) or any(q not in LATCHES for q in t) or list(t) != sorted(t):
+        raise ValueError(f"latches={latches!r}: a non-empty, sorted choice of {LATCHES}")
+    return t
 
 
 # What each latch of latch_design_v needs of the cell that implements it: the enable's
@@ -922,7 +934,8 @@ def _liberty_latches(paths: Sequence[Path], problems: list[str]) -> dict[str, La
     return cells
 
 
-def latch_wiring(module: dict, cells: dict[str, LatchPins | str]) -> tuple[list[str], dict[str, str]]:
+def latch_wiring(module: dict, cells: dict[str, LatchPins | str],
+                 latches: Sequence[str] = LATCHES) -> tuple[list[str], dict[str, str]]:
     """Judge the wiring of the mapped latch_design_v module (one module of yosys
     ``write_json``) against the latch pins of its cells' types (``cells``: type ->
     LatchPins, or why they are unknown).
@@ -934,9 +947,10 @@ def latch_wiring(module: dict, cells: dict[str, LatchPins | str]) -> tuple[list[
     the constant that holds it inactive.  Ports g, gn, rst_n, d0 and d1 reach exactly one
     cell pin each.  Returns the problems and the wiring found, ``{"q0.<pin>": <port or
     net>}``.  KeyError/TypeError/ValueError on a module that is not write_json's shape."""
+    latches = _check_latches(latches)
     ports = {name: [str(b) for b in p["bits"]] for name, p in module["ports"].items()}
     problems: list[str] = []
-    want = ("g", "gn", "rst_n", "d0", "d1", "q0", "q1")
+    want = tuple(_latch_ports(latches)) + latches
     for name in want:
         if len(ports.get(name, [])) != 1:
             problems.append(f"yosys: port {name} has {len(ports.get(name, []))} bits, not 1")
@@ -955,7 +969,7 @@ def latch_wiring(module: dict, cells: dict[str, LatchPins | str]) -> tuple[list[
             return f"constant {bits[0]}"
         return names.get(bits[0], f"net {bits[0]}")
 
-    reach = {n: 0 for n in ("g", "gn", "rst_n", "d0", "d1")}
+    reach = {n: 0 for n in _latch_ports(latches)}
     wiring: dict[str, str] = {}
     at: dict[str, str] = {}
     for inst_name, inst in module["cells"].items():
@@ -979,8 +993,9 @@ def latch_wiring(module: dict, cells: dict[str, LatchPins | str]) -> tuple[list[
             problems.append(f"{where}: pins {missing} not connected")
             continue
         q = conn[pins.q]
-        if q not in _LATCH_ROLES:
-            problems.append(f"{where}: its {pins.q} pin (the latch's state) drives {q}, not q0 or q1")
+        if q not in latches:
+            problems.append(f"{where}: its {pins.q} pin (the latch's state) drives {q}, not "
+                            f"{' or '.join(latches)}")
             continue
         if q in at:
             problems.append(f"{where}: {q} is driven by {at[q]} too")
@@ -1008,7 +1023,7 @@ def latch_wiring(module: dict, cells: dict[str, LatchPins | str]) -> tuple[list[
             wiring[f"{q}.{pin}"] = conn[pin]
             if conn[pin] != port:
                 problems.append(f"{where}: {roles[pin]} pin {pin} is wired to {conn[pin]}, not {port}")
-    lost = [q for q in _LATCH_ROLES if q not in at]
+    lost = [q for q in latches if q not in at]
     if lost:
         problems.append(f"yosys: no latch drives {lost}")
     for port, n in reach.items():
@@ -1018,10 +1033,10 @@ def latch_wiring(module: dict, cells: dict[str, LatchPins | str]) -> tuple[list[
 
 
 def yosys_latch_map_check(libs: Sequence[Path], *, expect: dict[str, int],
-                          workdir: Path | None = None,
+                          latches: Sequence[str] = LATCHES, workdir: Path | None = None,
                           timeout_s: float = DEFAULT_TIMEOUT_S) -> YosysVerdict:
-    """The two latches of latch_design_v (a positive-enable latch, and a negative-enable
-    latch with an active-low asynchronous reset to 0) map, after ``synth -run :fine`` and
+    """The latches of latch_design_v(latches) (q0 a positive-enable latch, q1 a
+    negative-enable latch with an active-low asynchronous reset to 0; both by default) map, after ``synth -run :fine`` and
     ``techmap``, with one ``dfflibmap`` given every file of ``libs`` with its own
     ``-liberty``, to cells of those files only, wired as the design says.
 
@@ -1045,7 +1060,8 @@ def yosys_latch_map_check(libs: Sequence[Path], *, expect: dict[str, int],
     if missing:
         return YosysVerdict(False, [f"Liberty file missing: {m}" for m in missing], "")
     problems: list[str] = []
-    design = latch_design_v()
+    latches = _check_latches(latches)
+    design = latch_design_v(latches)
     ours = _liberty_latches(libs, problems)
     with _workdir(workdir) as wd:
         (wd / "etwave_latches.v").write_text(design)
@@ -1074,9 +1090,9 @@ def yosys_latch_map_check(libs: Sequence[Path], *, expect: dict[str, int],
             inferred.append(m.group(1))
         else:
             problems.append(prob)
-    if not run.timed_out and sorted(inferred) != ["q0", "q1"]:
+    if not run.timed_out and sorted(inferred) != list(latches):
         problems.append(f"yosys reported inferring latches for {sorted(inferred)}, not once each "
-                        "for q0 and q1")
+                        f"for {' and '.join(latches)}")
     mapped: dict[str, int] = {}
     if stat_txt is None:
         problems.append("yosys stat -json wrote no file")
@@ -1088,9 +1104,10 @@ def yosys_latch_map_check(libs: Sequence[Path], *, expect: dict[str, int],
         except (ValueError, KeyError, TypeError) as e:
             problems.append(f"yosys stat -json unreadable: {e!r}")
         else:
-            if ncells != 2 or sum(mapped.values()) != 2:
+            n = len(latches)
+            if ncells != n or sum(mapped.values()) != n:
                 problems.append(f"yosys dfflibmap gave {ncells} cells {mapped}, not the design's "
-                                "2 latches")
+                                f"{n} latch{'es' if n > 1 else ''}")
             left = sorted(k for k in mapped if k.startswith("$"))
             if left:
                 problems.append(f"yosys left internal (unmapped) cells: {left}")
@@ -1104,7 +1121,7 @@ def yosys_latch_map_check(libs: Sequence[Path], *, expect: dict[str, int],
         problems.append("yosys write_json wrote no file")
     else:
         try:
-            found, wiring = latch_wiring(json.loads(net_txt)["modules"][LATCH_TOP], ours)
+            found, wiring = latch_wiring(json.loads(net_txt)["modules"][LATCH_TOP], ours, latches)
         except (ValueError, KeyError, TypeError, AttributeError) as e:
             problems.append(f"yosys write_json unreadable: {e!r}")
         else:

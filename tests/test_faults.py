@@ -162,3 +162,25 @@ def test_fault_wrong_timing_sense(tmp_path):
     # the tables are untouched: the accuracy gates and the playback pass on every arc
     for name in ("kit median (extracted)", "unseen points (extracted)", "ECSM playback (extracted)"):
         assert gate(res, name)["ok"], name
+
+
+def test_fault_wrong_timing_sense_on_a_latch_d_to_q(tmp_path):
+    """Issue 6's fault: the D->Q arc of sg13g2_dllrq_1 written negative_unate.  The sense
+    gate catches it by the simulated edges at every grid point.  The OpenSTA latch path
+    check, run here on the same written files, does not: OpenSTA 3.1.0 takes a latch's
+    D->Q sense from its latch group's data_in (UNMET.md), and this test asserts that it
+    passes, so that a change of that behaviour shows."""
+    copy = project_copy(tmp_path / "proj")
+    apply_patch(copy, "wrong_timing_sense_latch_d_q.patch")
+    cells = "sg13g2_dfrbp_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_slgcp_1"
+    rc, res, err = run_sample(copy, tmp_path / "out", "plain,extracted", cells)
+    assert rc == 1 and not res["ok"]
+    se = gate(res, "sense (extracted)")
+    assert not se["problems"], se["problems"]
+    figs = {f["subject"]: f for f in se["figures"]}
+    bad = figs["extracted sg13g2_dllrq_1 D->Q combinational"]
+    assert not bad["ok"] and bad["value"] > bad["limit"]
+    assert "written combinational/negative_unate, simulated combinational/positive_unate" in bad["detail"], bad
+    assert [s for s, f in figs.items() if not f["ok"]] == ["extracted sg13g2_dllrq_1 D->Q combinational"]
+    assert gate(res, "OpenSTA latch paths (extracted)")["ok"]
+    other_gates_pass(res, "sense (extracted)")

@@ -441,6 +441,68 @@ def test_kit_median_every_table(kind, side, past):
     assert len(nj) == 1
 
 
+# ---- listed misses: a listed cell is left out while it misses, and the gate fails once it passes
+
+
+def listed(monkeypatch, kind, err, cells=(A,)):
+    monkeypatch.setattr(job, "LISTED_MISSES", {(kind, c): "kit median" for c in cells})
+    w = written(err=err, extra="nan")
+    res = {"not_judged": [], "listed_misses": []}
+    g, out = job.gate_listed_misses(kind, {c: w[c] for c in cells}, shipped(), KIT_GRIDS, res)
+    return g, out, res
+
+
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("side", SIDES, ids=SIDE_IDS)
+@pytest.mark.parametrize("past", [True, False], ids=["still misses", "passes now"])
+def test_listed_miss_left_out_only_while_it_misses(monkeypatch, kind, side, past):
+    limit = gates.KIT_MEDIAN_LIMIT[kind]
+    e = limit + 0.002 if past else limit - 0.002
+    g, out, res = listed(monkeypatch, kind, lambda c, k, q: side * e)
+    assert out == ([A] if past else [])
+    (f,) = g.figures
+    assert f.subject == f"{kind} {A} still misses as listed, left out of the written library"
+    assert f.ok is past and g.ok is past
+    assert f.value == pytest.approx(e / limit, rel=1e-9) and f.limit == 1.0
+    assert ("write the cell again" in f.detail) is (not past)
+    # every table's own kit-median figure is kept for the report
+    assert len(res["listed_misses"]) == len([j for j in JUDGED if j[0] == A])
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["miss first", "miss last"])
+def test_listed_miss_one_table_missing_is_enough(monkeypatch, order):
+    limit = gates.KIT_MEDIAN_LIMIT["extracted"]
+    tables = [(c, a, q) for c, a, q in JUDGED if c == A]
+    bad = tables[0] if order == 0 else tables[-1]
+
+    def err(c, k, q):
+        return limit + 0.01 if (c, k, q) == (bad[0], bad[1].key, bad[2]) else limit - 0.05
+    g, out, _ = listed(monkeypatch, "extracted", err)
+    assert out == [A] and g.ok
+    assert subject("extracted", bad[1], bad[2])[len("extracted ") + len(A) + 1:] in g.figures[0].detail
+
+
+def test_listed_misses_two_cells_one_passes_now(monkeypatch):
+    limit = gates.KIT_MEDIAN_LIMIT["extracted"]
+    g, out, _ = listed(monkeypatch, "extracted", lambda c, k, q: limit + (0.01 if c == A else -0.01),
+                       cells=(A, B))
+    assert out == [A] and not g.ok
+    assert _failing(g) == [f"extracted {B} still misses as listed, left out of the written library"]
+
+
+def test_listed_miss_not_listed_or_not_judged_is_a_problem(monkeypatch):
+    w = written(err=lambda c, k, q: 0.5, extra="nan")
+    monkeypatch.setattr(job, "LISTED_MISSES", {})
+    g, out = job.gate_listed_misses("plain", {A: w[A]}, shipped(), KIT_GRIDS,
+                                    {"not_judged": [], "listed_misses": []})
+    assert not g.ok and out == [] and "not listed" in g.problems[0]
+    monkeypatch.setattr(job, "LISTED_MISSES", {("plain", A): "kit median"})
+    every = {(A, a.key, q) for a in ARCS[A] for q in quantities(a)}
+    g, out = job.gate_listed_misses("plain", {A: w[A]}, shipped(skip=every), KIT_GRIDS,
+                                    {"not_judged": [], "listed_misses": []})
+    assert not g.ok and out == []
+
+
 @pytest.mark.parametrize("kind", KINDS)
 def test_kit_median_mixed_signs_inside_passes(kind):
     limit = gates.KIT_MEDIAN_LIMIT[kind]
@@ -1424,9 +1486,9 @@ class FakeTools:
         monkeypatch.setattr(tools, "yosys_map_check", self.yosys_map_check)
         monkeypatch.setattr(tools, "yosys_latch_map_check", self.yosys_latch_map_check)
 
-    def yosys_latch_map_check(self, libs, *, expect, workdir=None, timeout_s=None):
+    def yosys_latch_map_check(self, libs, *, expect, latches=("q0", "q1"), workdir=None, timeout_s=None):
         libs = [Path(p) for p in libs]
-        self.calls.append(("yosys_latch_map", libs, expect, workdir))
+        self.calls.append(("yosys_latch_map", libs, expect, workdir, latches))
         self._raise("yosys_latch_map")
         return tools.YosysVerdict(self.latch_ok, [] if self.latch_ok else ["yosys left internal (unmapped) "
                                                                            "cells: ['$_NOT_']"], "", [],
@@ -1514,7 +1576,7 @@ def test_yosys_verdicts_are_the_figures(monkeypatch, tmp_path, bad_import, map_o
 def test_yosys_tool_error_fails(monkeypatch, tmp_path, where):
     FakeTools(monkeypatch, raise_in=where)
     assert _does_not_pass(lambda: job.gate_yosys("plain", _libs(tmp_path), tmp_path / "yosys",
-                                                 latches={A: 1, B: 1}))
+                                                 latches=({A: 1, B: 1}, ("q0", "q1"))))
 
 
 @pytest.mark.parametrize("latch_ok,map_ok", [(True, True), (False, True), (True, False)],
@@ -1522,12 +1584,28 @@ def test_yosys_tool_error_fails(monkeypatch, tmp_path, where):
 def test_yosys_latch_map_is_its_own_figure(monkeypatch, tmp_path, latch_ok, map_ok):
     fake = FakeTools(monkeypatch, latch_ok=latch_ok, map_ok=map_ok)
     libs = _libs(tmp_path)
-    g = job.gate_yosys("extracted", libs, tmp_path / "yosys", latches={A: 1, B: 1})
-    sub = f"extracted two latches map through dfflibmap to {A}, {B}"
+    g = job.gate_yosys("extracted", libs, tmp_path / "yosys", latches=({A: 1, B: 1}, ("q0", "q1")))
+    sub = f"extracted latches q0, q1 map through dfflibmap to {A}, {B}"
     assert _fig(g, sub).ok is latch_ok and g.ok is (latch_ok and map_ok)
     assert ("$_NOT_" in _fig(g, sub).detail) is (not latch_ok)
     call = [c for c in fake.calls if c[0] == "yosys_latch_map"]
-    assert call == [("yosys_latch_map", [libs[c] for c in CELLS], {A: 1, B: 1}, tmp_path / "yosys" / "map_latches")]
+    assert call == [("yosys_latch_map", [libs[c] for c in CELLS], {A: 1, B: 1}, tmp_path / "yosys" / "map_latches",
+                     ("q0", "q1"))]
+
+
+def test_latch_design_follows_the_written_cells():
+    from etwave import kit, logic
+    from etwave.liberty import parse_file
+    lib = parse_file(kit.liberty("sg13g2_stdcell_typ_1p20V_25C"))
+    cells = ["sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1"]
+    info = {c: {"logic": logic.cell_logic(lib, c)} for c in cells}
+    nj = []
+    assert job.latch_design(info, cells, cells, "plain", nj) == (
+        {"sg13g2_dlhq_1": 1, "sg13g2_dllrq_1": 1}, ("q0", "q1")) and nj == []
+    left = [c for c in cells if c != "sg13g2_dlhq_1"]
+    assert job.latch_design(info, cells, left, "extracted", nj) == ({"sg13g2_dllrq_1": 1}, ("q1",))
+    assert len(nj) == 1 and "q0 latch" in nj[0] and "sg13g2_dlhq_1 is left out" in nj[0]
+    assert job.latch_design(info, ["sg13g2_dfrbp_1"], ["sg13g2_dfrbp_1"], "plain", []) == ({}, ())
 
 
 def test_latch_roles_from_the_logic():

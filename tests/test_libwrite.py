@@ -869,3 +869,80 @@ def test_chain_design_has_the_flops():
     v = tools.async_reset_chain_v(3)
     assert v.count("always @(posedge clk or negedge rst_n)") == 3
     assert v.count("<= 1'b0;") == 3
+
+
+# ---------------------------------------------------------------- latches and the clock gate
+LEVEL = ("sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1")
+
+
+def level_results(shipped, cell):
+    """Made-up tables (as made_up_results) on the arcs derived from the cell's logic."""
+    from etwave import derive, logic
+    arcs = [a for a in derive.derive(logic.cell_logic(shipped, cell)) if a.is_delay]
+    n1, n2 = len(I1), len(I2)
+    base = 0.0731 * np.exp(0.37 * np.arange(n1)[:, None] + 0.05 * np.arange(n2)[None, :])
+    x = np.array(FR9)
+    res = []
+    for a_i, arc in enumerate(arcs):
+        r = ArcResult(arc=arc, index_1=list(I1), index_2=list(I2))
+        for e in arc.out_edges:
+            t = 4 * a_i + (0 if e == "rise" else 2)
+            delay = base * 1.025 ** t * (1.0 if e == "rise" else 1.3)
+            tran = 0.62 * delay * 1.025
+            r.tables[EDGE_TABLES[e][0]] = delay
+            r.tables[EDGE_TABLES[e][1]] = tran
+            r.ecsm[e] = delay[:, :, None] + (x[None, None, :] - 0.5) * tran[:, :, None] / 0.6
+            r.ecsm_fractions[e] = tuple(FR9) if e == "rise" else tuple(1 - f for f in FR9)
+        res.append(r)
+    return res
+
+
+@pytest.fixture(scope="module")
+def level_written(shipped, tmp_path_factory):
+    d = tmp_path_factory.mktemp("level")
+    return {c: write(shipped, c, d / f"{c}__{CORNER.name}.lib", results=level_results(shipped, c)) for c in LEVEL}
+
+
+@pytest.mark.parametrize("cell", LEVEL)
+def test_level_cell_logic_read_back_equals_shipped(shipped, level_written, cell):
+    """The written latch and clock gate keep their logic: the typed model etwave reads from
+    the written file equals the one from the shipped file (pins with function,
+    state_function, internal_node and clock-gating roles; latch or statetable), and so
+    does the derivation."""
+    from etwave import derive, logic
+    lib = parse_file(level_written[cell])
+    w, s = logic.cell_logic(lib, cell), logic.cell_logic(shipped, cell)
+    assert (w.pins, w.ff, w.latch, w.statetable) == (s.pins, s.ff, s.latch, s.statetable)
+    assert [a for a in derive.derive(w)] == [a for a in derive.derive(s)]
+    c, sc = lib.cell(cell), shipped.cell(cell)
+    for a in libwrite.CELL_ATTRS:
+        assert c.get(a) == sc.get(a), a
+    for kind in ("latch", "statetable"):
+        assert c.find(kind) == sc.find(kind)
+
+
+@pytest.mark.parametrize("cell", LEVEL)
+def test_level_cell_read_back_within_the_bound(shipped, level_written, cell):
+    res = level_results(shipped, cell)
+    back = libwrite.read_cell(level_written[cell], cell)
+    assert set(back.arcs) == {r.arc.key for r in res}
+    for r in res:
+        b = back.arcs[r.arc.key]
+        assert (b.arc.timing_type, b.arc.timing_sense) == (r.arc.timing_type, r.arc.timing_sense)
+        for q, t in r.tables.items():
+            assert np.max(np.abs(b.tables[q] / t - 1)) <= BOUND, (r.arc.label, q)
+        # every arc of Q and GCLK carries its waveforms
+        assert set(b.ecsm) == set(r.arc.out_edges)
+
+
+@pytest.mark.parametrize("cell", LEVEL)
+def test_level_cell_opensta_reads_with_no_warning(level_written, cell, tmp_path):
+    v = tools.sta_read_check([level_written[cell]], workdir=tmp_path)
+    assert v.ok, v.problems
+
+
+def test_clock_gate_arc_written_with_its_type(level_written):
+    text = level_written["sg13g2_slgcp_1"].read_text()
+    assert re.search(r'clock_gating_integrated_cell : "?latch_posedge_precontrol"?;', text)
+    assert text.count("timing_type : combinational") == 1
+    assert "state_function" in text and "internal_node" in text

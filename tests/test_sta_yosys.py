@@ -977,3 +977,30 @@ def test_import_count_of_a_statetable_file_is_checked(kit_cells, tmp_path):
     v = tools.yosys_import_check(kit_cells[SLGCP], "sg13g2_lgcp_1")
     assert not v.ok
     assert any("not ['sg13g2_lgcp_1']" in p for p in v.problems), v.problems
+
+
+# ---- a design of one latch kind (the other kind's cell left out of a written library)
+@pytest.mark.parametrize("latches, cell, pins", [
+    (("q0",), DLHQ, {"q0.D": "d0", "q0.GATE": "g", "q0.Q": "q0"}),
+    (("q1",), DLLRQ, {"q1.D": "d1", "q1.GATE_N": "gn", "q1.Q": "q1", "q1.RESET_B": "rst_n"}),
+])
+def test_latch_map_of_one_latch_kind(kit_cells, latches, cell, pins):
+    v = tools.yosys_latch_map_check([kit_cells[DLHQ], kit_cells[DLLRQ]], expect={cell: 1}, latches=latches)
+    assert v.ok, v.problems
+    assert v.mapped_cells == {cell: 1} and v.connections == pins
+    other = ("q1",) if latches == ("q0",) else ("q0",)
+    assert f"output reg {other[0]}" not in tools.latch_design_v(latches)
+
+
+def test_latch_map_of_the_reset_latch_alone_with_only_its_cell(kit_cells):
+    v = tools.yosys_latch_map_check([kit_cells[DLLRQ]], expect={DLLRQ: 1}, latches=("q1",))
+    assert v.ok, v.problems
+    # the positive-enable latch alone, offered only the reset latch: inverter and tie-off, fails
+    v = tools.yosys_latch_map_check([kit_cells[DLLRQ]], expect={DLLRQ: 1}, latches=("q0",))
+    assert not v.ok and any("internal (unmapped) cells" in p for p in v.problems), v.problems
+
+
+@pytest.mark.parametrize("latches", [(), ("q1", "q0"), ("q0", "q0"), ("q2",)])
+def test_latch_design_refuses_a_bad_choice(latches):
+    with pytest.raises(ValueError, match="sorted choice"):
+        tools.latch_design_v(latches)
