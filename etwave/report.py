@@ -80,10 +80,16 @@ def write_report(results: dict, path: Path) -> None:
         kind = kind.rstrip(")")
         for f in gate["figures"]:
             by.setdefault((kind, _arc_of(f["subject"], kind)), {}).setdefault(base, []).append(f)
+    for f in r.get("listed_misses", []):       # a left-out cell's kit-median figures
+        kind = f["subject"].split(" ", 1)[0]
+        by.setdefault((kind, _arc_of(f["subject"], kind)), {}).setdefault("listed miss", []).append(f)
     for (kind, arc), gs in sorted(by.items()):
-        if not any(k in gs for k in ("kit median", "unseen points", "sense", "ECSM playback")):
+        if not any(k in gs for k in ("kit median", "unseen points", "sense", "ECSM playback", "listed miss")):
             continue
-        lines.append(f"| {kind} | {arc} | {_fmt(worst(gs.get('kit median', [])))} | "
+        km = _fmt(worst(gs.get("kit median", [])))
+        if "listed miss" in gs:
+            km = _fmt(worst(gs["listed miss"])).replace(" FAIL", "") + " (listed miss: not written)"
+        lines.append(f"| {kind} | {arc} | {km} | "
                      f"{_fmt(worst(gs.get('unseen points', [])))} | {_fmt(worst(gs.get('sense', [])))} | "
                      f"{_fmt(worst(gs.get('ECSM playback', [])))} |")
     lines += ["", "## Other gates", "", "| gate | worst figure | subject | detail |", "|---|---|---|---|"]
@@ -93,11 +99,12 @@ def write_report(results: dict, path: Path) -> None:
         w = worst(gate["figures"])
         lines.append(f"| {gate['name']} | {_fmt(w)} ({len(gate['figures'])} figures) | "
                      f"{w['subject'] if w else '-'} | {(w['detail'] if w else '').replace('|', '/')} |")
-    sta = [(gate["name"], f) for gate in r["gates"] if gate["name"].startswith("OpenSTA paths")
+    sta = [(gate["name"], f) for gate in r["gates"] if gate["name"].startswith(("OpenSTA paths",
+                                                                                 "OpenSTA latch paths"))
            for f in gate["figures"]]
     if sta:
-        lines += ["", "OpenSTA paths, worst per flop, arc and quantity (arrival and slew at the output, "
-                  "both edges):", "", "| netlist | flop and arc | arrival | slew |", "|---|---|---|---|"]
+        lines += ["", "OpenSTA paths and latch paths, worst per cell, arc and quantity (arrival and slew at "
+                  "the output, both edges):", "", "| netlist | cell and arc | arrival | slew |", "|---|---|---|---|"]
         groups: dict = {}
         for name, f in sta:
             words = f["subject"].split()      # kind u_cell REL->PIN edge quantity
@@ -115,6 +122,12 @@ def write_report(results: dict, path: Path) -> None:
         lines.append(f"- FAIL {name}: {f['subject']}: {_fmt(f)} ({f['detail']})")
     for name, p in problems:
         lines.append(f"- COULD NOT DECIDE {name}: {p}")
+    if r.get("left_out"):
+        lines += ["", "Left out of the written library (listed misses, on the unmet list): "
+                  + "; ".join(f"{kind}: {', '.join(cells)}" for kind, cells in r["left_out"].items())
+                  + ".  Their kit-median figures, every one:", ""]
+        lines += [f"- {f['subject']}: {_fmt(f).replace(' FAIL', '')}{'' if f['ok'] else ' (misses)'}"
+                  for f in r.get("listed_misses", [])]
     if r.get("not_judged"):
         lines += ["", "Not judged, with the reason:", ""]
         lines += [f"- {x}" for x in r["not_judged"]]

@@ -1918,3 +1918,19 @@ def test_job_that_cannot_run_exits_2_and_says_why(tmp_path, monkeypatch):
     for bad in (["sample", "--cells", "sg13g2_inv_1", "--out", str(out)],
                 ["sample", "--kinds", "nokit", "--out", str(out)]):
         assert job.main(bad) == 2
+
+
+def test_report_shows_a_listed_miss_in_the_arc_table_and_its_section(monkeypatch, tmp_path):
+    limit = gates.KIT_MEDIAN_LIMIT["extracted"]
+    monkeypatch.setattr(job, "LISTED_MISSES", {("extracted", A): "kit median"})
+    w = written(err=lambda c, k, q: limit + 0.01, extra="nan")
+    res_ = {"not_judged": [], "listed_misses": []}
+    lm, out = job.gate_listed_misses("extracted", {A: w[A]}, shipped(), KIT_GRIDS, res_)
+    res = _results([lm])
+    res.update(listed_misses=res_["listed_misses"], left_out={"extracted": out})
+    write_report(res, tmp_path / "report.md")
+    text = (tmp_path / "report.md").read_text()
+    assert "every gate passed" in text
+    assert f"{(limit + 0.01) * 100:.2f}% of {limit * 100:.0f}% (listed miss: not written)" in text
+    assert f"Left out of the written library (listed misses, on the unmet list): extracted: {A}." in text
+    assert text.count("(misses)") == len(res_["listed_misses"])

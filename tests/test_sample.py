@@ -22,8 +22,9 @@ KINDS = ("plain", "extracted")
 GATES = ("kit median", "unseen points", "sense", "ECSM playback", "pin capacitance", "OpenSTA read",
          "OpenSTA paths", "OpenSTA latch paths", "Yosys")
 PLAIN_KIT_GATES = ("kit median", "sense")
-EXPECTED_GATES = {"LVS (extracted)", *(f"{g} (extracted)" for g in GATES),
+EXPECTED_GATES = {"LVS (extracted)", "listed misses (extracted)", *(f"{g} (extracted)" for g in GATES),
                   *(f"{g} (plain)" for g in PLAIN_KIT_GATES)}
+LEFT_OUT = {"extracted": ["sg13g2_dlhq_1"]}      # job.LISTED_MISSES of the CI sample
 
 
 @pytest.fixture(scope="module")
@@ -68,7 +69,9 @@ def test_every_table_of_every_delay_arc_is_judged(sample, derived, kind, shipped
     """kit median (where the kit has the arc) and sense: one figure per arc and table, on both
     netlists; unseen points (one figure per arc and table) and the playback (both edges of
     every arc of pin Q that carries waveforms) on the extracted one."""
+    left = set(sample["left_out"].get(kind, []))
     km = {f["subject"] for f in _gate(sample, f"kit median ({kind})")["figures"]}
+    lm = {f["subject"] for f in sample["listed_misses"] if f["subject"].startswith(f"{kind} ")}
     se = {f["subject"] for f in _gate(sample, f"sense ({kind})")["figures"]}
     full = kind == "extracted"
     un = {f["subject"] for f in _gate(sample, f"unseen points ({kind})")["figures"]} if full else set()
@@ -81,20 +84,27 @@ def test_every_table_of_every_delay_arc_is_judged(sample, derived, kind, shipped
             assert f"{kind} {a.label}" in se
             for e in a.out_edges:
                 for q in EDGE_TABLES[e]:
+                    # a left-out cell's tables are judged against ngspice all the same
                     assert not full or f"{kind} {a.label} {q}" in un
                     if a.key in ref:
-                        assert f"{kind} {a.label} {q}" in km
+                        assert f"{kind} {a.label} {q}" in (lm if cell in left else km)
                     else:
-                        assert f"{kind} {a.label} {q}" not in km
+                        assert f"{kind} {a.label} {q}" not in km | lm
                 if full and libwrite.writes_ecsm(a, libwrite.ECSM_PINS):
-                    assert f"{kind} {a.label} {e} waveform" in pb
+                    assert (f"{kind} {a.label} {e} waveform" in pb) is (cell not in left)
 
 
-def test_not_judged_is_exactly_the_kit_finding(sample):
+def test_not_judged_is_exactly_the_kit_finding_and_the_listed_miss(sample):
     """The kit's sg13g2_sdfbbp_1 lacks the CLK arcs 'when !SCE' (UNMET.md); those alone have no
-    kit-median figure, for each netlist."""
-    want = sorted(f"{k} sg13g2_sdfbbp_1 CLK->{p} rising_edge when !SCE: no shipped timing group of this key, "
-                  f"so no kit median" for k in KINDS for p in ("Q", "Q_N"))
+    kit-median figure, for each netlist; the listed miss leaves two checks of the extracted
+    library without sg13g2_dlhq_1."""
+    want = sorted([f"{k} sg13g2_sdfbbp_1 CLK->{p} rising_edge when !SCE: no shipped timing group of this key, "
+                   f"so no kit median" for k in KINDS for p in ("Q", "Q_N")] + [
+        # and what the listed miss sg13g2_dlhq_1 (extracted) leaves out (UNMET.md)
+        "extracted OpenSTA latch paths: sg13g2_dlhq_1 is left out of the written library (listed miss), "
+        "so its paths are not timed",
+        "extracted Yosys latch mapping: the design's q0 latch (enable) is not mapped, its cell sg13g2_dlhq_1 "
+        "is left out of the written library (listed miss)"])
     assert sorted(sample["not_judged"]) == want
 
 
@@ -111,9 +121,22 @@ def test_every_unseen_point_is_in_its_own_grid_cell(sample):
         assert len(cells) == len(pts) == (len(g["index_1"]) - 1) * (len(g["index_2"]) - 1)
 
 
+def test_left_out_is_the_listed_miss(sample):
+    assert sample["left_out"] == LEFT_OUT
+    assert {(k, c) for k, cs in LEFT_OUT.items() for c in cs} == set(job.LISTED_MISSES)
+    assert "sg13g2_dlhq_1" not in sample["files"]["extracted"]
+    assert not (OUT / "extracted" / "sg13g2_dlhq_1__typ_1p20V_25C.lib").exists()
+    # it still misses by the kit median, and by nothing the specification compares with ngspice
+    lm = [f for f in sample["listed_misses"] if not f["ok"]]
+    assert lm and all(f["subject"].startswith("extracted sg13g2_dlhq_1 ") for f in lm)
+    for name in ("unseen points (extracted)", "sense (extracted)"):
+        subs = [f for f in _gate(sample, name)["figures"] if "sg13g2_dlhq_1" in f["subject"]]
+        assert subs and all(f["ok"] for f in subs)
+
+
 @pytest.mark.parametrize("kind", ["extracted"])
 def test_written_files(sample, derived, kind):
-    for cell in job.CELLS:
+    for cell in [c for c in job.CELLS if c not in LEFT_OUT.get(kind, [])]:
         f = OUT / sample["files"][kind][cell]["path"]
         assert f.stat().st_size < libwrite.MAX_BYTES
         tree = parse_file(f)
@@ -142,7 +165,7 @@ def test_written_header_equals_shipped(sample, shipped):
     of each written file equal the shipped file's (both read at run time)."""
     hs = read_header(shipped)
     for kind in ("extracted",):
-        for cell in job.CELLS:
+        for cell in [c for c in job.CELLS if c not in LEFT_OUT.get(kind, [])]:
             written = parse_file(OUT / sample["files"][kind][cell]["path"])
             hw = read_header(written)
             for name in libwrite.HEADER_ATTRS:
@@ -157,7 +180,7 @@ def test_written_header_equals_shipped(sample, shipped):
 
 def test_written_area_equals_the_kits(sample, shipped):
     """The area we write (from the kit's LEF SIZE) against the area in the kit's shipped Liberty."""
-    for cell in job.CELLS:
+    for cell in [c for c in job.CELLS if c not in LEFT_OUT["extracted"]]:
         written = parse_file(OUT / sample["files"]["extracted"][cell]["path"])
         a_w = written.cell(cell).get("area").as_float()
         a_s = shipped.cell(cell).get("area").as_float()

@@ -29,3 +29,23 @@ def test_garbled_list_fails(tmp_path, text):
     p.write_text(text)
     with pytest.raises(unmet.UnmetError):
         unmet.read(p)
+
+
+def test_every_listed_miss_stands_on_the_list():
+    """A cell left out of the written library (etwave.job.LISTED_MISSES) stands on the unmet
+    list by name, with its netlist kind, as 'left out of the written library'."""
+    from etwave import job
+    rows = unmet.read()
+    for kind, cell in job.LISTED_MISSES:
+        hits = [r for r in rows if cell in r["item"] and kind in r["item"] and "left out" in r["state"]]
+        assert len(hits) == 1, (kind, cell)
+
+
+def test_listed_miss_check_has_teeth(tmp_path, monkeypatch):
+    from etwave import job
+    p = tmp_path / "UNMET.md"
+    p.write_text("| id | area | item | state | reason |\n|---|---|---|---|---|\n"
+                 "| U1 | cell | sg13g2_dlhq_1 (latch), plain netlist | not built | made up |\n")
+    rows = unmet.read(p)
+    assert not [r for r in rows for kind, cell in job.LISTED_MISSES
+                if cell in r["item"] and kind in r["item"] and "left out" in r["state"]]

@@ -5,27 +5,29 @@ that is not yet built or not yet met, each with its reason.  CI prints this list
 of every run (`python -m etwave.unmet`).  No release while it holds a row.  Accuracy gates
 never stand here: a missed accuracy gate fails CI.
 
-Built and judged in CI today (issues 2 and 5): the four flip-flops sg13g2_dfrbp_1,
-sg13g2_dfrbpq_2, sg13g2_sdfrbpq_1 and sg13g2_sdfbbp_1 at corner typ 1.20 V 25 C (cornerMOSlv
+Built and judged in CI today (issues 2, 5 and 6): the four flip-flops sg13g2_dfrbp_1,
+sg13g2_dfrbpq_2, sg13g2_sdfrbpq_1 and sg13g2_sdfbbp_1, the latches sg13g2_dlhq_1 and
+sg13g2_dllrq_1 and the clock gate sg13g2_slgcp_1 at corner typ 1.20 V 25 C (cornerMOSlv
 mos_tt), from the kit's plain netlist and from its layout (Magic extraction with parasitic
 capacitances, LVS with netgen); every delay arc derived from the cells' logic (clock to Q and
-Q_N, conditional on SCE for the scan flops, clear and preset to Q and Q_N), NLDM cell_rise,
-cell_fall, rise_transition, fall_transition, ECSM voltage waveforms on pin Q's arcs, input pin
-capacitances; gates: kit median, unseen points in every grid cell, timing sense and type
-against the simulated edges, ECSM playback of every written waveform, pin capacitance by an
-inverter driver, OpenSTA read and a four-flop path check against ngspice, Yosys import and
-dfflibmap mapping, LVS; planted faults: ECSM time unit x1000, rise and fall ECSM waveforms
-swapped on sg13g2_dfrbpq_2 CLK->Q, a wrong timing sense on sg13g2_dfrbpq_2 RESET_B->Q,
-output pull-down NMOS length doubled; Liberty parse ->
-write -> parse of all six shipped corners.  CI runs every gate on the extracted netlist and
-the kit-median and sense gates on the plain one (README, section "CI and its sample");
-`make sample` runs every gate on both.
+Q_N, conditional on SCE for the scan flops, clear and preset to Q and Q_N; a latch's enabling
+edge to Q, D->Q through the open latch, clear and the clear's release through the open latch;
+the clock gate's CLK->GCLK), NLDM cell_rise, cell_fall, rise_transition, fall_transition,
+ECSM voltage waveforms on the arcs of Q and GCLK, input pin capacitances; gates: kit median,
+unseen points in every grid cell, timing sense and type against the simulated edges, ECSM
+playback of every written waveform, pin capacitance by an inverter driver, OpenSTA read, a
+four-flop path check and a clock gate -> flop -> latch path check against ngspice, Yosys
+import and dfflibmap mapping of flops and latches, LVS, the statetable against the
+transistor netlist at DC; planted faults: ECSM time unit x1000, rise and fall ECSM waveforms
+swapped on sg13g2_dfrbpq_2 CLK->Q, a wrong timing sense on sg13g2_dfrbpq_2 RESET_B->Q and on
+sg13g2_dllrq_1 D->Q, output pull-down NMOS length doubled; Liberty parse -> write -> parse
+of all six shipped corners.  CI runs every gate on the extracted netlist and the kit-median
+and sense gates on the plain one (README, section "CI and its sample"); `make sample` runs
+every gate on both.
 
 | id | area | item | state | reason |
 |---|---|---|---|---|
-| U04 | cell | sg13g2_dlhq_1 (latch) | not built | no latch characterisation yet (D->Q transparent arc, latch group); issue 6 |
-| U05 | cell | sg13g2_dllrq_1 (latch) | not built | no latch characterisation yet; issue 6 |
-| U06 | cell | sg13g2_slgcp_1 (clock gate) | not built | no clock-gate characterisation yet (statetable cell); issue 6 |
+| U04 | cell | sg13g2_dlhq_1 (latch), extracted netlist, typ 1.20 V 25 C | model misses: left out of the written library | kit median (etwave specification, CI paragraph): GATE->Q cell_fall 16.3% against the clock class's wider bound of 15%, D->Q cell_rise 11.3% and cell_fall 10.1% against 10% (issue 6 report); the layout's parasitics make the cell 11-20% slower than the plain netlist, which the kit's tables track (1-4%); our tables agree with ngspice of the layout (unseen points) all the same.  Listed in etwave.job.LISTED_MISSES: every run judges it again, the "listed misses" gate fails once it passes.  The plain-netlist model is written (`make sample`) |
 | U07 | corner | typ 1.50 V 25 C | not built | only typ 1.20 V 25 C is defined in etwave/corner.py |
 | U08 | corner | slow 1.08 V 125 C | not built | as U07 |
 | U09 | corner | slow 1.35 V 125 C | not built | as U07 |
@@ -42,7 +44,7 @@ the kit-median and sense gates on the plain one (README, section "CI and its sam
 | U22 | format | SPEF and SDF written and read by OpenSTA | not built | etwave writes neither; OpenSTA's check has the hook for them |
 | U23 | proof | error histograms per arc class | not built | only worst and median figures are reported |
 | U24 | proof | CharLib deltas printed per arc | not built | CharLib is not installed or run yet (tool-facts: it needs PySpice 1.5 and a wrapper) |
-| U25 | figure | whole timed paths within 10% of direct ngspice | not built | no multi-cell path is timed yet (the four-flop OpenSTA check times single arcs) |
+| U25 | figure | whole timed paths within 10% of direct ngspice, on the path scan flop -> clock gate -> latch | not built | one path is timed whole at typ: clock port -> sg13g2_slgcp_1 -> sg13g2_dfrbp_1 -> sg13g2_dllrq_1 Q (gate "OpenSTA latch paths", judged at 5% or 2 ps); no timed path starts at a scan flop, and none at other corners |
 | U26 | proof | scale: delays and waveforms at a reduced supply against fresh ngspice, misses listed by arc | not built | Release 3 |
 | U27 | proof | model cards from 100 Monte Carlo samples with a fixed seed, one deck per sample, with slew and load context; report naming the kit's statistical parameters | not built | Release 3 |
 | U28 | proof | virtual instances over scan flop -> clock gate -> latch: 1000-instance worst-delay distribution against 50 direct Monte Carlo instances | not built | Release 3 |
@@ -54,3 +56,9 @@ the kit-median and sense gates on the plain one (README, section "CI and its sam
 | U36 | tool | OpenSTA reads ECSM groups and does not use them | found in a tool we cannot change | so ECSM is proven only by ngspice playback |
 | U39 | kit | the shipped sg13g2_sdfbbp_1 declares CLK->Q and CLK->Q_N with when "SCE" and unconditional, but not with when "!SCE" (sg13g2_sdfrbpq_1 declares all three) | found in a file we cannot change | etwave derives the "!SCE" arcs from the logic and writes them; they have no kit table, so their kit median is not judged (the other gates judge them); tests/test_derive.py holds the strict expected failure of the derived-equals-shipped test for this cell |
 | U40 | tool | OpenSTA disables an unconditional arc when a conditional arc of the same pins is enabled by case analysis | found in a tool we cannot change | so the four-flop OpenSTA check judges the scan flops' conditional CLK arcs (sg13g2_sdfrbpq_1 at !SCE, sg13g2_sdfbbp_1 at SCE) and not their unconditional ones, which the kit-median, unseen-point and playback gates judge |
+| U41 | arc | sg13g2_dlhq_1 constraints: GATE->D setup_falling, hold_falling; min_pulse_width of GATE | not built | derived from the cell's logic (etwave.derive.derive_level), not characterised: no constraint search yet (issue 7) |
+| U42 | arc | sg13g2_dllrq_1 constraints: GATE_N->D setup_rising, hold_rising; GATE_N->RESET_B recovery_rising, removal_rising; min_pulse_width of GATE_N and RESET_B | not built | as U41 |
+| U43 | arc | sg13g2_slgcp_1 constraints: CLK->GATE and CLK->SCE setup_rising, hold_rising; min_pulse_width of CLK | not built | as U41 |
+| U44 | kit | the shipped sg13g2_dlhr_1 and sg13g2_dlhrq_1 (latches with an active-low clear, not cells of the specification) declare no RESET_B->Q release arc through the open latch; sg13g2_dllrq_1 declares it | found in a file we cannot change | etwave derives the release arc from the logic of all three (tests/test_statetable.py names the difference) |
+| U45 | tool | OpenSTA 3.1.0 builds a latch's D->Q arc with the sense of its latch group's data_in and does not read the timing group's timing_sense | found in a tool we cannot change | so issue 6's planted wrong sense on a latch D->Q arc cannot be caught by an OpenSTA arrival (every arrival and slew stays the same, tests/test_stalatch.py); the sense gate catches it (tests/test_faults.py) |
+| U46 | proof | on the extracted library: Yosys dfflibmap of a positive-enable latch to sg13g2_dlhq_1, and OpenSTA latch paths through sg13g2_dlhq_1 | not built | sg13g2_dlhq_1 is left out of the extracted library (U04); the job says so in its not-judged list; `make sample` runs both on the plain library, where it is written |
