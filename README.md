@@ -7,12 +7,17 @@ read what it writes, and each model is judged against direct ngspice runs and ag
 kit's shipped tables with the limits of the etwave specification.
 
 What is built today: the four flip-flops sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_sdfrbpq_1
-and sg13g2_sdfbbp_1 at corner typ 1.20 V 25 C, every delay arc derived from each cell's logic
-(CLK to Q and Q_N, conditional on SCE for the scan flops, clear and preset to Q and Q_N), with
-NLDM tables, ECSM voltage waveforms on pin Q's arcs and input pin capacitances, from the kit's
-plain netlist and from the netlist that Magic extracts from the kit's layout (LVS with netgen
-against the kit's CDL; the extracted one is the product).  Everything else the specification
-asks for is on the unmet list, [UNMET.md](UNMET.md), which CI prints at the end of every run.
+and sg13g2_sdfbbp_1, the latches sg13g2_dlhq_1 and sg13g2_dllrq_1 and the clock gate
+sg13g2_slgcp_1 at corner typ 1.20 V 25 C, every delay arc derived from each cell's logic (CLK
+to Q and Q_N, conditional on SCE for the scan flops, clear and preset to Q and Q_N; a latch's
+enabling edge to Q, D->Q through the open latch, its clear and the clear's release through the
+open latch; the clock gate's CLK->GCLK), with NLDM tables, ECSM voltage waveforms on the arcs
+of Q and GCLK and input pin capacitances, from the kit's plain netlist and from the netlist
+that Magic extracts from the kit's layout (LVS with netgen against the kit's CDL; the
+extracted one is the product).  sg13g2_dlhq_1's extracted model misses the kit-median limit
+(its layout is 11-20% slower than the kit's tables) and is left out of the extracted library
+until it passes (UNMET.md U04).  Everything else the specification asks for is on the unmet
+list, [UNMET.md](UNMET.md), which CI prints at the end of every run.
 
 ## Set-up: two commands
 
@@ -22,7 +27,7 @@ of a clone:
     make sample    # makes the venv, checks the tools, runs the main job on the default sample
     make test      # makes the venv, checks the tools, runs the tests, prints the unmet list
 
-`make sample` characterises the four flip-flops at typ 1.20 V 25 C and writes
+`make sample` characterises the seven cells at typ 1.20 V 25 C and writes
 `out/sample/<kind>/<cell>__typ_1p20V_25C.lib` (kind `extracted`, the product, and `plain`),
 `out/sample/results.json` (every figure) and the short report `out/sample/report.md`.  It
 shows its progress (points done of points planned) while it runs.  Its exit status is 0 when
@@ -48,14 +53,14 @@ checks the tools, runs `make test`, and prints the unmet list last.
 
 `make test` runs the sample job once (tests/conftest.py) in a smaller scope than
 `make sample`, so that CI ends within 60 minutes on 2 cores: the extracted netlist (the
-product) of all four flip-flops with every gate on every arc, and the plain netlist of all
-four on the kit's 7x7 grid with the kit-median and sense gates only (its tables are not
+product) of all seven cells with every gate on every arc, and the plain netlist of all
+seven on the kit's 7x7 grid with the kit-median and sense gates only (its tables are not
 written).  `make sample` (`python -m etwave sample`, `--plain full`) also runs the unseen
-points, playback, pin capacitance, OpenSTA and Yosys gates on the plain netlist.  Why: every
-gate on both netlists simulated 2,667 points in 5,239 worker CPU seconds with 982 more points
-from the cache (the issue 5 report's run), so from an empty cache about an hour of two cores
-before any other test; the plain netlist's remaining gates check the same code paths as the
-extracted one's.  The CI wall times measured are in the issue 5 report (reports/).
+points, playback, pin capacitance, OpenSTA and Yosys gates on the plain netlist.  Why: the
+plain netlist's remaining gates check the same code paths as the extracted one's, and every
+gate on both netlists roughly doubles the simulation (the issue 5 report measured 2,667
+points in 5,239 worker CPU seconds for the four flops).  The CI wall times measured are in
+the reports (reports/).
 
 ## How it works
 
@@ -63,16 +68,30 @@ extracted one's.  The CI wall times measured are in the issue 5 report (reports/
   shipped sg13g2_stdcell corner goes parse -> write -> parse to an equal tree (comments are
   dropped).
 - `etwave/logic.py`: Liberty Boolean expressions (function, next_state, clear, preset, when)
-  parsed into trees that evaluate, and a typed model of a cell (pins, ff group, latch group,
-  timing keys), read from the shipped library's functional description only.  Tested against
-  the truth tables Yosys builds from the same file.
+  parsed into trees that evaluate, and a typed model of a cell (pins with function,
+  state_function, internal_node and the clock-gating roles; ff group, latch group,
+  statetable with its rows; timing keys), read from the shipped library's functional
+  description only.  Tested against the truth tables Yosys builds from the same file; the
+  clock gate's statetable, which Yosys cannot read without -lib, is tested against the
+  transistor netlist at DC, every row and every previous state.  A latch or statetable cell
+  settles (`stable_state`) by its rows or its enable, data and clear.
 - `etwave/derive.py`: the arcs of a flip-flop from its logic: clock arcs to every output that
   shows a state variable, conditional clock arcs where next_state is a mux (SCE), clear and
   preset arcs with their timing_type and timing_sense, the level of every other input while
-  each arc is measured, and the constraint arcs (keys only; not characterised yet).
+  each arc is measured, and the constraint arcs (keys only; not characterised yet).  A
+  latch's or a clock gate's arcs come from toggling each input in every configuration its
+  logic allows (`derive_level`): an input that moves an output on both of its edges is
+  combinational (D->Q, CLK->GCLK), one that moves it both ways on one edge is an edge arc
+  (GATE rising_edge, GATE_N falling_edge), a clear or preset pin gives clear (output falls)
+  and preset (output rises) arcs, so the release of a latch's clear into the open latch with
+  D high is a preset arc.  The derived sets equal the shipped cells'.
 - `etwave/stimulus.py`: from the arcs of one output, a stimulus plan: one transient that
   initialises the flop, clocks a 1 and a 0 in, then asserts the clear and the preset, with
-  every transition time a `.param`.
+  every transition time a `.param`.  For a latch or a clock gate the plan starts where its
+  logic decides the state, and before each measured edge it moves one input at a time (the
+  shortest way, found by breadth-first search over the logic) to where the arc happens: a
+  latch's D->Q edges come with the latch held open since an earlier step, its enable edges
+  with D set while the latch was closed.
 - `etwave/ngspice.py`: libngspice through ctypes, one library per worker process, one run
   folder per worker with the kit's .spiceinit copied beside the deck, one thread per run,
   as many workers as the process may use cores (its CPU affinity; `ETWAVE_WORKERS` sets
@@ -91,8 +110,9 @@ extracted one's.  The CI wall times measured are in the issue 5 report (reports/
   at each point and edge, the conditional arc with the larger delay.  The other output is
   left open while one output is measured.
 - `etwave/pincap.py`: input pin capacitance: the charge into the pin up to the library's
-  input threshold, over the swing to it, with the cell in a stated state (clock idle, clear
-  and preset inactive, other inputs 0, state 0); checked by a kit inverter driving the pin
+  input threshold, over the swing to it, with the cell in a stated state (clock idle, or a
+  latch's enable and the clock gate's clock at the level where the state holds; clear and
+  preset inactive, other inputs 0, state 0); checked by a kit inverter driving the pin
   and a linear capacitor of the written value.
 - `etwave/layout.py`: Magic extraction from the kit's GDS (with parasitic capacitances for
   simulation; `ngspice(lvs)` style for LVS) and netgen LVS against the kit's CDL, judged
@@ -103,7 +123,8 @@ extracted one's.  The CI wall times measured are in the issue 5 report (reports/
   ECSM waveforms as one `ecsm_waveform_set` group per transition table (format in the
   module's docstring).  Each file's library is named `etwave_<corner>__<cell>`.
 - `etwave/playback.py`: the ECSM playback; `etwave/stapaths.py`: the four-flop OpenSTA
-  check; `etwave/tools.py`: the OpenSTA and Yosys checks; `etwave/job.py`: the main job and
+  check; `etwave/stalatch.py`: the OpenSTA check of a clock gate -> flop -> latches path;
+  `etwave/tools.py`: the OpenSTA and Yosys checks; `etwave/job.py`: the main job and
   its gates; `etwave/gates.py`: the specification's limits and the judging functions.
 
 ## Gates (each fails CI when missed)
@@ -121,14 +142,19 @@ every landing"), for every arc of every cell and both netlists:
   (11.0% to 13.4%); it applies to a table only
   while the same run shows that reason (the plain table within 10% of the kit's, the
   extracted one slower than the plain one).  The kit lacks sg13g2_sdfbbp_1's CLK arcs
-  "when !SCE", so those are not judged here (UNMET.md U39);
+  "when !SCE", so those are not judged here (UNMET.md U39).  A cell whose model misses is
+  left out of the written library and listed by name (`etwave.job.LISTED_MISSES`, UNMET.md
+  U04: sg13g2_dlhq_1, extracted); the gate "listed misses" judges it again in every run and
+  fails once it passes, and its tables are still judged against ngspice (unseen points,
+  sense);
 - unseen points: the written tables, read back and interpolated bilinearly as OpenSTA does,
   against direct ngspice at one off-grid point in every cell of the grid (positions drawn
   once with a fixed seed): worst error at most 5% or 2 ps, whichever is larger.  The kit's
   load axis has one more point in its first interval (the transition tables missed there);
 - sense: each written timing_sense and timing_type against the edges of the simulation that
   measured the arc;
-- ECSM playback: every written waveform (every grid point, both edges, every arc of pin Q),
+- ECSM playback: every written waveform (every grid point, both edges, every arc of pins Q
+  and GCLK),
   interpolated at the load the driver sees (grid load plus the receiver's D-pin capacitance)
   and played as a PWL source into the D pin of an sg13g2_dfrbp_1, against the same receiver
   driven by the transistor-level cell: crossing times of the D node (10, 50, 90%) and of the
@@ -139,15 +165,23 @@ every landing"), for every arc of every cell and both netlists:
   flops at off-grid slews and loads, with clear and preset arcs enabled, its arrival and
   slew at each Q and Q_N from CLK, RESET_B and SET_B agree with a direct ngspice run of the
   same transistor-level netlist within 5% or 2 ps;
-- Yosys imports exactly one cell from each file, and a design of three flops with an
-  active-low asynchronous reset maps with dfflibmap to our cells (counts checked);
+- OpenSTA on one netlist clock port -> sg13g2_slgcp_1 -> sg13g2_dfrbp_1 -> the written
+  latches: arrival and slew at GCLK, at the flop's Q and at each latch's Q, through D->Q and
+  through the enable arc, the D rise and fall launched at different times, against a direct
+  ngspice run of the same transistor-level netlist within 5% or 2 ps;
+- Yosys imports exactly one cell from each file (a statetable cell with -lib, its table read
+  by etwave), a design of three flops with an active-low asynchronous reset maps with
+  dfflibmap to our cells, and a design of a positive-enable latch and a negative-enable
+  latch with an active-low reset maps to our latch cells (counts and wiring checked; only
+  the latch kinds whose cell is written);
 - LVS of each layout against the kit's CDL, and the simulated netlist's devices equal to the
   LVS'd netlist's.
 
 Planted faults (tests/patches/, applied by tests/test_faults.py to a copy of the project):
 the ECSM time unit scaled by 1000, the rise and fall ECSM waveforms swapped on
 sg13g2_dfrbpq_2 CLK->Q (both caught by the playback gate on that arc), a wrong timing
-sense written on sg13g2_dfrbpq_2 RESET_B->Q (caught by the sense gate on that arc), and the
+sense written on sg13g2_dfrbpq_2 RESET_B->Q and one on sg13g2_dllrq_1 D->Q (each caught by
+the sense gate on that arc; OpenSTA does not read a latch D->Q arc's sense, UNMET.md U45), and the
 output pull-down NMOS length doubled in the extracted sg13g2_dfrbp_1 netlist (caught by the
 extracted kit-median gate on Q falling).
 
