@@ -480,6 +480,9 @@ def test_listed_miss_one_table_missing_is_enough(monkeypatch, order):
     g, out, _ = listed(monkeypatch, "extracted", err)
     assert out == [A] and g.ok
     assert subject("extracted", bad[1], bad[2])[len("extracted ") + len(A) + 1:] in g.figures[0].detail
+    # the figure is the greatest median over its limit (the least would be (limit - 0.05) / limit)
+    limits = {gates.KIT_MEDIAN_LIMIT["extracted"]}
+    assert g.figures[0].value == pytest.approx((limit + 0.01) / limit, rel=1e-9) and len(limits) == 1
 
 
 def test_listed_misses_two_cells_one_passes_now(monkeypatch):
