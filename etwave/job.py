@@ -584,16 +584,22 @@ def latch_paths(kind, cells, wcells, libs, nets, corner, header, workdir, worker
                               f"(listed miss), so its paths are not timed")
     if not all(c in wcells for c in (stalatch.CLOCK_GATE, stalatch.FLOP)):
         return
+    gate_list.append(gate_or_problem(f"OpenSTA latch paths ({kind})", lambda: stalatch.gate(
+        stalatch.check([libs[c] for c in wcells], nets, kind, corner, header, workdir,
+                       workers=workers, stats=stats, latches=lat), kind)))
+
+
+def gate_or_problem(name: str, make) -> GateResult:
+    """make() (a GateResult); a tool or measurement error that keeps the check from deciding
+    becomes the problem of a gate of that name (a missing tool is raised: the job cannot run)."""
     try:
-        cmp = stalatch.check([libs[c] for c in wcells], nets, kind, corner, header, workdir,
-                             workers=workers, stats=stats, latches=lat)
-        gate_list.append(stalatch.gate(cmp, kind))
+        return make()
     except tools.ToolMissingError:
         raise
     except (tools.ToolError, measure.MeasureError) as e:
-        g = GateResult(f"OpenSTA latch paths ({kind})")
+        g = GateResult(name)
         g.problems.append(str(e))
-        gate_list.append(g)
+        return g
 
 
 LATCH_OF_ROLE = {"enable": "q0", "enable_n clear_n": "q1"}   # tools.latch_design_v's latches
@@ -891,19 +897,14 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
         gate_list.append(gate_playback(kind, rows, written))
         log(f"{kind}: OpenSTA and Yosys")
         gate_list.append(gate_sta_read(kind, libs, kdir / "sta_read"))
-        try:
+        def flop_paths():
             specs = [info[c]["spec"] for c in wcells if info[c]["spec"] is not None]
             if not specs:
                 raise tools.ToolError("no flip-flop among the cells for the OpenSTA paths check")
             chk = stapaths.check([libs[c] for c in wcells if info[c]["spec"] is not None], nets, kind, corner,
                                  header, specs, kdir / "sta_paths", workers=workers, stats=stats)
-            gate_list.append(stapaths.gate(chk.comparison, kind))
-        except tools.ToolMissingError:
-            raise
-        except (tools.ToolError, measure.MeasureError) as e:
-            g = GateResult(f"OpenSTA paths ({kind})")
-            g.problems.append(str(e))
-            gate_list.append(g)
+            return stapaths.gate(chk.comparison, kind)
+        gate_list.append(gate_or_problem(f"OpenSTA paths ({kind})", flop_paths))
         latch_paths(kind, cells, wcells, libs, nets, corner, header, kdir / "sta_latch", workers, stats,
                     gate_list, results["not_judged"])
         latches = latch_design(info, cells, wcells, kind, results["not_judged"])

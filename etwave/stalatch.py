@@ -161,7 +161,7 @@ from .stapaths import Comparison, OffGrid, Row, StaPathsError, compare   # noqa:
 
 HERE = Path(__file__).resolve().parent
 DECK_TEMPLATE = HERE / "decks" / "stalatch.sp"
-TCL_TEMPLATE = HERE / "tcl" / "stalatch.tcl"
+TCL_TEMPLATE = stapaths.TCL_TEMPLATE      # one template for both path checks
 TOP = "etwave_stalatch"
 SUPPLIES = ("VDD", "VSS")
 EDGES = ("rise", "fall")
@@ -303,11 +303,15 @@ def _literal(expr, what: str) -> tuple[str, int]:
         raise StaLatchError(f"{what}: {e}") from None
 
 
-def flop_roles(lib, cell: str) -> FlopRoles:
+def _cell_logic(lib, cell: str) -> logic.CellLogic:
     try:
-        cl = logic.cell_logic(lib, cell)
+        return logic.cell_logic(lib, cell)
     except logic.LogicError as e:
         raise StaLatchError(f"{cell}: {e}") from None
+
+
+def flop_roles(lib, cell: str) -> FlopRoles:
+    cl = _cell_logic(lib, cell)
     ff = cl.ff
     if ff is None:
         raise StaLatchError(f"{cell}: no ff group")
@@ -330,10 +334,7 @@ def flop_roles(lib, cell: str) -> FlopRoles:
 
 
 def latch_roles(lib, cell: str) -> LatchRoles:
-    try:
-        cl = logic.cell_logic(lib, cell)
-    except logic.LogicError as e:
-        raise StaLatchError(f"{cell}: {e}") from None
+    cl = _cell_logic(lib, cell)
     lg = cl.latch
     if lg is None:
         raise StaLatchError(f"{cell}: no latch group")
@@ -1085,14 +1086,7 @@ def run_sta_full(libs: Sequence[Path], r: Roles, workdir: Path, *, off_grid: dic
     net = workdir / f"{TOP}.v"
     net.write_text(verilog_top(r))
     script = sta_script(use, r, net, off_grid)
-    t0 = time.perf_counter()
-    run = tools.run_sta(script, workdir, timeout_s)
-    seconds = time.perf_counter() - t0
-    (workdir / "sta_output.txt").write_text(run.output)
-    if run.timed_out:
-        raise StaLatchError(f"sta did not finish within the {timeout_s:g} s hang guard")
-    if run.returncode != 0:
-        raise StaLatchError(f"sta exited with code {run.returncode}:\n{run.output[-3000:]}")
+    run, seconds = stapaths.run_script(script, workdir, timeout_s, StaLatchError)
     parsed = parse_sta_output(run.output, r, off_grid)
     return StaRun(parsed.values, parsed, run.output, seconds)
 

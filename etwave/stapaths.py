@@ -512,16 +512,25 @@ def run_sta_full(libs: Sequence[Path], specs: Sequence[FlopSpec], workdir: Path,
     _check_specs(specs, off_grid)
     net.write_text(verilog_top(specs))
     script = sta_script(libs, specs, net, off_grid)
+    run, seconds = run_script(script, workdir, timeout_s)
+    sec = parse_sta_sections(run.output, specs, off_grid)
+    return StaRun(sec.values(), sec, run.output, seconds)
+
+
+def run_script(script: str, workdir: Path, timeout_s: float, error=None):
+    """(sta's run, seconds) of one script in workdir, its output kept as sta_output.txt; a
+    run past the hang guard or with a non-zero exit code raises ``error`` (StaPathsError
+    by default)."""
+    error = error or StaPathsError
     t0 = time.perf_counter()
     run = tools.run_sta(script, workdir, timeout_s)
     seconds = time.perf_counter() - t0
     (workdir / "sta_output.txt").write_text(run.output)
     if run.timed_out:
-        raise StaPathsError(f"sta did not finish within the {timeout_s:g} s hang guard")
+        raise error(f"sta did not finish within the {timeout_s:g} s hang guard")
     if run.returncode != 0:
-        raise StaPathsError(f"sta exited with code {run.returncode}:\n{run.output[-3000:]}")
-    sec = parse_sta_sections(run.output, specs, off_grid)
-    return StaRun(sec.values(), sec, run.output, seconds)
+        raise error(f"sta exited with code {run.returncode}:\n{run.output[-3000:]}")
+    return run, seconds
 
 
 def run_sta(libs: list[Path], specs: Sequence[FlopSpec], workdir: Path, *,

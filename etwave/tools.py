@@ -604,10 +604,11 @@ def flop_pins(cell) -> FlopPins:
                     preset=preset, preset_off=preset_off)
 
 
-def _liberty_flops(paths: Sequence[Path], problems: list[str]) -> dict[str, FlopPins | str]:
-    """Every cell of the files: its FlopPins, or why they are not known (a text)."""
+def _liberty_roles(paths: Sequence[Path], problems: list[str], reader, what: str) -> dict:
+    """Every cell of the files: reader(cell group) (its FlopPins or LatchPins), or why they
+    are not known (a text); ``what`` names them in that text ('flop', 'latch')."""
     from .liberty import parse_file
-    cells: dict[str, FlopPins | str] = {}
+    cells: dict = {}
     for p in paths:
         try:
             lib = parse_file(p)
@@ -616,13 +617,18 @@ def _liberty_flops(paths: Sequence[Path], problems: list[str]) -> dict[str, Flop
             continue
         for c in lib.cells():
             try:
-                pins: FlopPins | str = flop_pins(c)
+                pins = reader(c)
             except ToolError as e:
                 pins = f"{p}: {e}"
             if c.name in cells and cells[c.name] != pins:
-                pins = f"cell {c.name} is given twice with different flop pins"
+                pins = f"cell {c.name} is given twice with different {what} pins"
             cells[c.name] = pins
     return cells
+
+
+def _liberty_flops(paths: Sequence[Path], problems: list[str]) -> dict[str, FlopPins | str]:
+    """Every cell of the files: its FlopPins, or why they are not known (a text)."""
+    return _liberty_roles(paths, problems, flop_pins, "flop")
 
 
 def chain_wiring(module: dict, cells: dict[str, FlopPins | str], flops: int) -> tuple[list[str], dict[str, str]]:
@@ -915,23 +921,7 @@ def latch_pins(cell) -> LatchPins:
 
 def _liberty_latches(paths: Sequence[Path], problems: list[str]) -> dict[str, LatchPins | str]:
     """Every cell of the files: its LatchPins, or why they are not known (a text)."""
-    from .liberty import parse_file
-    cells: dict[str, LatchPins | str] = {}
-    for p in paths:
-        try:
-            lib = parse_file(p)
-        except (OSError, ValueError) as e:
-            problems.append(f"cannot list the cells of {p}: {e}")
-            continue
-        for c in lib.cells():
-            try:
-                pins: LatchPins | str = latch_pins(c)
-            except ToolError as e:
-                pins = f"{p}: {e}"
-            if c.name in cells and cells[c.name] != pins:
-                pins = f"cell {c.name} is given twice with different latch pins"
-            cells[c.name] = pins
-    return cells
+    return _liberty_roles(paths, problems, latch_pins, "latch")
 
 
 def latch_wiring(module: dict, cells: dict[str, LatchPins | str],

@@ -1937,3 +1937,19 @@ def test_report_shows_a_listed_miss_in_the_arc_table_and_its_section(monkeypatch
     assert f"{(limit + 0.01) * 100:.2f}% of {limit * 100:.0f}% (listed miss: not written)" in text
     assert f"Left out of the written library (listed misses, on the unmet list): extracted: {A}." in text
     assert text.count("(misses)") == len(res_["listed_misses"])
+
+
+def test_gate_or_problem():
+    from etwave import measure
+    ok = GateResult("x")
+    assert job.gate_or_problem("x", lambda: ok) is ok
+
+    def boom(e):
+        def f():
+            raise e
+        return f
+    for e in (tools.ToolError("sta said no"), measure.MeasureError("no crossing")):
+        g = job.gate_or_problem("OpenSTA latch paths (plain)", boom(e))
+        assert g.name == "OpenSTA latch paths (plain)" and not g.ok and g.problems == [str(e)]
+    with pytest.raises(tools.ToolMissingError):
+        job.gate_or_problem("x", boom(tools.ToolMissingError("sta is not on PATH")))

@@ -1,6 +1,7 @@
-# etwave: OpenSTA on one netlist holding several flops (etwave.stapaths).
-# Filled in by etwave.stapaths.sta_script; every line that prints is a marker or a
-# report the module parses, so anything else that sta prints fails the check.
+# etwave: OpenSTA on the netlist of a path check (etwave.stapaths: several flops;
+# etwave.stalatch: clock gate -> flop -> latches).  Filled in by their sta_script;
+# every line that prints is a marker or a report the module parses, so anything else
+# that sta prints fails the check.
 $read_libs
 read_verilog $verilog
 link_design $top
