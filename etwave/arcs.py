@@ -82,6 +82,8 @@ class PinCap:
     rise: float                   # rise_capacitance: charge into the pin over a rising ramp / VDD
     fall: float                   # fall_capacitance: the same over a falling ramp
     state: str                    # the other inputs' levels and the stored state, in words
+    rise_range: tuple[float, float] | None = None   # rise_capacitance_range (min, max), if measured
+    fall_range: tuple[float, float] | None = None   # fall_capacitance_range (min, max)
 
     @property
     def capacitance(self) -> float:

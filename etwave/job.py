@@ -873,6 +873,7 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
             rel = pincap.relative_errors(caps[cell], shipped_c)
             results["pincaps"].setdefault(kind, {})[cell] = {
                 p: {"rise": c.rise, "fall": c.fall, "capacitance": c.capacitance, "state": c.state,
+                    "rise_range": c.rise_range, "fall_range": c.fall_range,
                     "shipped": list(shipped_c[p]), "rel_error": rel[p]} for p, c in caps[cell].items()}
         gate_list.append(gate_pincap(kind, inv_rows))
         log(f"{kind}: writing {len(wcells)} Liberty files" + (f" ({', '.join(left)} left out: listed misses)"

@@ -18,7 +18,9 @@ Layout of a written file (one library, one cell)
   and index_2 (the template's apply; a test compares OpenSTA's delays with those from a
   file that writes them).
 - Pins in the shipped cell's order.  Input pins carry capacitance (the mean of rise and
-  fall), rise_capacitance and fall_capacitance.  Output pins carry one timing group per
+  fall), rise_capacitance and fall_capacitance, and where measured rise_capacitance_range
+  and fall_capacitance_range (min, max) (etwave.pincap: the charge up to the input
+  threshold and the whole edge's charge; OpenSTA takes the max for max-delay paths).  Output pins carry one timing group per
   ArcResult, in a fixed order: timing_type in etwave.arcs.DELAY_TYPES order, then
   related_pin, then the conditional arcs by their when string, the unconditional arc last.
 - A timing group holds related_pin, timing_sense, timing_type, when and sdf_cond (the last
@@ -275,6 +277,14 @@ def _check_pincaps(pincaps: dict[str, PinCap], cell: str, dirs: dict[str, str]) 
         for what, v in (("rise", pc.rise), ("fall", pc.fall)):
             if not np.isfinite(v) or v <= 0:
                 raise LibWriteError(f"{cell}/{pin}: {what}_capacitance {v!r} is not a finite positive value")
+        for what, v, rng in (("rise", pc.rise, pc.rise_range), ("fall", pc.fall, pc.fall_range)):
+            if rng is None:
+                continue
+            lo, hi = rng
+            if not (np.isfinite(lo) and np.isfinite(hi) and 0 < lo <= v * (1 + REL_TOL) and
+                    hi >= v * (1 - REL_TOL) and lo <= hi):
+                raise LibWriteError(f"{cell}/{pin}: {what}_capacitance_range {rng!r} is not a finite "
+                                    f"positive (min, max) holding {what}_capacitance {v!r}")
 
 
 def _order(r: ArcResult):
@@ -371,6 +381,9 @@ def library(shipped: Group, corner: Corner, cell: str, results: list[ArcResult],
             p_items += [Attr("capacitance", _w(fmt(pc.capacitance, digits))),
                         Attr("rise_capacitance", _w(fmt(pc.rise, digits))),
                         Attr("fall_capacitance", _w(fmt(pc.fall, digits)))]
+            for name, rng in (("rise_capacitance_range", pc.rise_range), ("fall_capacitance_range", pc.fall_range)):
+                if rng is not None:
+                    p_items.append(Complex(name, [_w(fmt(rng[0], digits)), _w(fmt(rng[1], digits))]))
         for r in by_pin.get(pin.name, []):
             p_items.append(_timing(r, template, grid, digits, writes_ecsm(r.arc, ecsm_pins), write_indices))
         c_items.append(Group("pin", [_w(pin.name)], p_items))
@@ -561,8 +574,21 @@ def read_cell(path: Path, cell: str) -> CellLiberty:
             if abs(cap - 0.5 * (rise + fall)) > 2 * REL_TOL * abs(cap):
                 raise LibWriteError(f"{pw}: capacitance {cap} is not the mean of rise_capacitance "
                                     f"{rise} and fall_capacitance {fall}")
+            rng = {}
+            for name, key in (("rise_capacitance_range", "rise_range"), ("fall_capacitance_range", "fall_range")):
+                g = p.attrs(name)
+                if not g:
+                    continue
+                vals = g[0].values
+                try:
+                    lo, hi = (v.as_float() for v in vals) if len(vals) == 2 else (None, None)
+                except ValueError as e:
+                    raise LibWriteError(f"{pw}: {name}: {e}") from None
+                if lo is None or not lo <= hi:
+                    raise LibWriteError(f"{pw}: {name} is not two numbers (min, max)")
+                rng[key] = (lo, hi)
             out.pincaps[p.name] = PinCap(cell=cell, pin=p.name, rise=rise, fall=fall,
-                                         state=f"as written in {path.name}")
+                                         state=f"as written in {path.name}", **rng)
         for t in p.find("timing"):
             r = _read_timing(t, cell, p.name, templates, grid, f"{pw} ")
             if r.arc.key in out.arcs:

@@ -347,7 +347,9 @@ def measure_pin_caps(cell: str, netlist: Path, kind: str, corner: Corner, header
                      stats: RunStats | None = None, *, window: str = "settled") -> dict[str, PinCap]:
     """rise and fall capacitance (library capacitance unit) of every pin named in `states`.
     window: 'settled' (charge over the ramp and the settling window / VDD) or 'threshold'
-    (charge up to the pin's input-threshold crossing / the swing to it); module docstring."""
+    (charge up to the pin's input-threshold crossing / the swing to it); module docstring.
+    With 'threshold' each PinCap also holds rise_range and fall_range: (the lesser, the
+    greater) of the 'threshold' and the 'settled' value of the same edge of the same run."""
     if window not in WINDOWS:
         raise PinCapError(f"{cell}: unknown window {window!r}; known: {', '.join(WINDOWS)}")
     if not states:
@@ -368,8 +370,14 @@ def measure_pin_caps(cell: str, netlist: Path, kind: str, corner: Corner, header
     for pin, pt, res in zip(pins, points, results):
         where = f"{cell} ({kind} netlist) pin {pin}, point {pt.label}"
         rise, fall = caps_from_result(res, pt, pin, corner.vdd, where, header, window)
+        ranges = {}
+        if window == "threshold":
+            # the same edges' whole charge (window 'settled'): the range's other end
+            s_rise, s_fall = caps_from_result(res, pt, pin, corner.vdd, where, header, "settled")
+            ranges = dict(rise_range=(min(rise, s_rise) / unit, max(rise, s_rise) / unit),
+                          fall_range=(min(fall, s_fall) / unit, max(fall, s_fall) / unit))
         out[pin] = PinCap(cell=cell, pin=pin, rise=rise / unit, fall=fall / unit,
-                          state=states[pin].description)
+                          state=states[pin].description, **ranges)
     return out
 
 

@@ -132,13 +132,20 @@ def write_report(results: dict, path: Path) -> None:
         lines += ["", "Not judged, with the reason:", ""]
         lines += [f"- {x}" for x in r["not_judged"]]
     lines += ["", "## Input pin capacitance (pF) and its error against the kit's shipped value", "",
-              "| netlist | cell | pin | rise | fall | capacitance | shipped | error |", "|---|---|---|---|---|---|---|---|"]
+              "rise and fall: the charge up to the input threshold; the ranges' upper ends: the whole "
+              "edge's charge (OpenSTA's max-delay value).", "",
+              "| netlist | cell | pin | rise | fall | capacitance | shipped | error | rise range max | fall range max |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+
+    def _hi(rng):
+        return f"{rng[1]:.5f}" if rng else "-"
     for kind, cells in r.get("pincaps", {}).items():
         for cell, pins in cells.items():
             for pin, c in pins.items():
                 lines.append(f"| {kind} | {cell} | {pin} | {c['rise']:.5f} | {c['fall']:.5f} | "
                              f"{c['capacitance']:.5f} | {c['shipped'][0]:.5f} | "
-                             f"{c['rel_error']['capacitance']*100:+.1f}% |")
+                             f"{c['rel_error']['capacitance']*100:+.1f}% | {_hi(c.get('rise_range'))} | "
+                             f"{_hi(c.get('fall_range'))} |")
     lines += ["", "## Files", ""]
     for kind, files in r.get("files", {}).items():
         for cell, f in files.items():

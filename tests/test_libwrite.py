@@ -946,3 +946,51 @@ def test_clock_gate_arc_written_with_its_type(level_written):
     assert re.search(r'clock_gating_integrated_cell : "?latch_posedge_precontrol"?;', text)
     assert text.count("timing_type : combinational") == 1
     assert "state_function" in text and "internal_node" in text
+
+
+# ---------------------------------------------------------------- capacitance ranges
+def _with_ranges(shipped, cell, lo=0.93, hi=1.37):
+    caps = made_up_pincaps(shipped, cell)
+    return {p: dataclasses.replace(c, rise_range=(c.rise * lo, c.rise * hi), fall_range=(c.fall * lo, c.fall * hi))
+            for p, c in caps.items()}
+
+
+def test_capacitance_ranges_written_and_read_back(shipped, tmp_path):
+    cell = "sg13g2_dfrbp_1"
+    caps = _with_ranges(shipped, cell)
+    path = libwrite.write_cell_liberty(shipped, CORNER, cell, made_up_results(cell), caps, tmp_path / "r.lib")
+    text = path.read_text()
+    assert text.count("rise_capacitance_range (") == text.count("fall_capacitance_range (") == len(caps)
+    back = libwrite.read_cell(path, cell)
+    for p, c in caps.items():
+        for edge in ("rise_range", "fall_range"):
+            got, want = getattr(back.pincaps[p], edge), getattr(c, edge)
+            assert all(abs(g / w - 1) <= BOUND for g, w in zip(got, want)), (p, edge)
+    v = tools.sta_read_check([path], workdir=tmp_path / "sta")
+    assert v.ok, v.problems
+
+
+@pytest.mark.parametrize("lo, hi, why", [
+    (1.01, 1.37, "min above the value"), (0.93, 0.99, "max below the value"),
+    (float("nan"), 1.37, "not finite"), (-0.5, 1.37, "not positive")])
+def test_capacitance_range_not_holding_the_value_is_refused(shipped, tmp_path, lo, hi, why):
+    cell = "sg13g2_dfrbp_1"
+    caps = _with_ranges(shipped, cell)
+    p0 = sorted(caps)[0]
+    c = caps[p0]
+    caps[p0] = dataclasses.replace(c, rise_range=(c.rise * lo, c.rise * hi))
+    with pytest.raises(LibWriteError, match="rise_capacitance_range"):
+        libwrite.write_cell_liberty(shipped, CORNER, cell, made_up_results(cell), caps, tmp_path / "bad.lib")
+    assert not (tmp_path / "bad.lib").exists(), why
+
+
+def test_capacitance_range_garbled_fails_to_read(shipped, tmp_path):
+    cell = "sg13g2_dfrbp_1"
+    path = libwrite.write_cell_liberty(shipped, CORNER, cell, made_up_results(cell), _with_ranges(shipped, cell),
+                                       tmp_path / "r.lib")
+    text = path.read_text()
+    m = re.search(r"rise_capacitance_range \(([^,]+), ([^)]+)\)", text)
+    bad = tmp_path / "g.lib"
+    bad.write_text(text.replace(m.group(0), f"rise_capacitance_range ({m.group(2)}, {m.group(1)})", 1))
+    with pytest.raises(LibWriteError, match="rise_capacitance_range is not two numbers"):
+        libwrite.read_cell(bad, cell)

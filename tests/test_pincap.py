@@ -587,3 +587,27 @@ def test_ngspice_unsettled_and_empty_pins_raise(tmp_path, kit_header, pin, msg):
         pincap.measure_pin_caps("etw_bad", PINCASES / "etw_bad.sp", "plain", TYP_1P20V_25C,
                                 kit_header, st, tmp_path / "run")
     assert f"etw_bad (plain netlist) pin {pin}" in str(e.value)
+
+
+@pytest.mark.parametrize("s_start", [0, 1])
+def test_ranges_hold_both_windows_of_the_same_run(linear, s_start):
+    """With the 'threshold' window each pin also gets (min, max) of the threshold and the
+    settled value of the same edge: on linear capacitors both are the capacitor, so the
+    range is narrow; its ends are the two windows' values, least first."""
+    _, out = linear
+    thr, st = out[(s_start, "threshold")][1], out[(s_start, "settled")][1]
+    for pin, c in thr.items():
+        for edge, rng in (("rise", c.rise_range), ("fall", c.fall_range)):
+            a, b = getattr(c, edge), getattr(st[pin], edge)
+            assert rng == (min(a, b), max(a, b)), (pin, edge)
+            assert rng[0] <= getattr(c, edge) <= rng[1]
+    # the 'settled' window gives no range
+    assert all(c.rise_range is None and c.fall_range is None for c in st.values())
+
+
+def test_range_ends_follow_min_and_max_in_both_orders():
+    """The range is (lesser, greater) whichever window gives more charge."""
+    from etwave.arcs import PinCap as PC
+    for thr, settled in ((2.0, 2.8), (2.8, 2.0)):
+        c = PC("x", "A", thr, thr, "s", rise_range=(min(thr, settled), max(thr, settled)))
+        assert c.rise_range == (2.0, 2.8)

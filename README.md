@@ -15,8 +15,8 @@ open latch; the clock gate's CLK->GCLK), with NLDM tables, ECSM voltage waveform
 of Q and GCLK and input pin capacitances, from the kit's plain netlist and from the netlist
 that Magic extracts from the kit's layout (LVS with netgen against the kit's CDL; the
 extracted one is the product).  sg13g2_dlhq_1's extracted model misses the kit-median limit
-(its layout is 11-20% slower than the kit's tables) and is left out of the extracted library
-until it passes (UNMET.md U04).  Everything else the specification asks for is on the unmet
+(its layout's delays are 10% to 16% slower than the kit's tables, medians per table) and is
+left out of the extracted library until it passes (UNMET.md U04).  Everything else the specification asks for is on the unmet
 list, [UNMET.md](UNMET.md), which CI prints at the end of every run.
 
 ## Set-up: two commands
@@ -112,7 +112,10 @@ the reports (reports/).
 - `etwave/pincap.py`: input pin capacitance: the charge into the pin up to the library's
   input threshold, over the swing to it, with the cell in a stated state (clock idle, or a
   latch's enable and the clock gate's clock at the level where the state holds; clear and
-  preset inactive, other inputs 0, state 0); checked by a kit inverter driving the pin
+  preset inactive, other inputs 0, state 0); and, from the same run, the whole edge's charge
+  over VDD: the two are written as rise_capacitance_range and fall_capacitance_range, whose
+  upper end OpenSTA takes for max-delay paths (a pin takes much of its charge late in the
+  edge, which slows the driver's slew; see the issue 6 report); checked by a kit inverter driving the pin
   and a linear capacitor of the written value.
 - `etwave/layout.py`: Magic extraction from the kit's GDS (with parasitic capacitances for
   simulation; `ngspice(lvs)` style for LVS) and netgen LVS against the kit's CDL, judged
