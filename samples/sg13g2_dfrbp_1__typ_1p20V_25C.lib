@@ -412,6 +412,8 @@ library (etwave_typ_1p20V_25C__sg13g2_dfrbp_1) {
    capacitance : 0.003114;
    rise_capacitance : 0.003154;
    fall_capacitance : 0.003074;
+   rise_capacitance_range (0.003154, 0.00439);
+   fall_capacitance_range (0.003074, 0.0044);
   }
   pin (D) {
    direction : "input";
@@ -419,12 +421,16 @@ library (etwave_typ_1p20V_25C__sg13g2_dfrbp_1) {
    capacitance : 0.001762;
    rise_capacitance : 0.001733;
    fall_capacitance : 0.00179;
+   rise_capacitance_range (0.001733, 0.002533);
+   fall_capacitance_range (0.00179, 0.002534);
   }
   pin (RESET_B) {
    direction : "input";
    capacitance : 0.0067;
    rise_capacitance : 0.00649;
    fall_capacitance : 0.00692;
+   rise_capacitance_range (0.00649, 0.00684);
+   fall_capacitance_range (0.00684, 0.00692);
   }
  }
 }

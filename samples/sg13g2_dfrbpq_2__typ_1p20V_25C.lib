@@ -332,6 +332,8 @@ library (etwave_typ_1p20V_25C__sg13g2_dfrbpq_2) {
    capacitance : 0.003276;
    rise_capacitance : 0.003314;
    fall_capacitance : 0.00324;
+   rise_capacitance_range (0.003314, 0.00466);
+   fall_capacitance_range (0.00324, 0.00467);
   }
   pin (D) {
    direction : "input";
@@ -339,12 +341,16 @@ library (etwave_typ_1p20V_25C__sg13g2_dfrbpq_2) {
    capacitance : 0.00165;
    rise_capacitance : 0.00162;
    fall_capacitance : 0.00168;
+   rise_capacitance_range (0.00162, 0.002307);
+   fall_capacitance_range (0.00168, 0.002308);
   }
   pin (RESET_B) {
    direction : "input";
    capacitance : 0.00675;
    rise_capacitance : 0.00653;
    fall_capacitance : 0.00697;
+   rise_capacitance_range (0.00653, 0.00688);
+   fall_capacitance_range (0.00689, 0.00697);
   }
  }
 }

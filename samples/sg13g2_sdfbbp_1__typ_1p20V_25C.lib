@@ -919,6 +919,8 @@ library (etwave_typ_1p20V_25C__sg13g2_sdfbbp_1) {
    capacitance : 0.00335;
    rise_capacitance : 0.003386;
    fall_capacitance : 0.00331;
+   rise_capacitance_range (0.003386, 0.004765);
+   fall_capacitance_range (0.00331, 0.00477);
   }
   pin (D) {
    direction : input;
@@ -926,12 +928,16 @@ library (etwave_typ_1p20V_25C__sg13g2_sdfbbp_1) {
    capacitance : 0.002087;
    rise_capacitance : 0.00211;
    fall_capacitance : 0.002062;
+   rise_capacitance_range (0.00211, 0.00296);
+   fall_capacitance_range (0.002062, 0.00296);
   }
   pin (RESET_B) {
    direction : input;
    capacitance : 0.001905;
    rise_capacitance : 0.001928;
    fall_capacitance : 0.001882;
+   rise_capacitance_range (0.001928, 0.002625);
+   fall_capacitance_range (0.001882, 0.00263);
   }
   pin (SCD) {
    direction : input;
@@ -939,6 +945,8 @@ library (etwave_typ_1p20V_25C__sg13g2_sdfbbp_1) {
    capacitance : 0.00203;
    rise_capacitance : 0.002042;
    fall_capacitance : 0.002014;
+   rise_capacitance_range (0.002042, 0.002117);
+   fall_capacitance_range (0.002014, 0.002067);
   }
   pin (SCE) {
    direction : input;
@@ -946,12 +954,16 @@ library (etwave_typ_1p20V_25C__sg13g2_sdfbbp_1) {
    capacitance : 0.00393;
    rise_capacitance : 0.00407;
    fall_capacitance : 0.003786;
+   rise_capacitance_range (0.00407, 0.00462);
+   fall_capacitance_range (0.003786, 0.00469);
   }
   pin (SET_B) {
    direction : input;
    capacitance : 0.00757;
    rise_capacitance : 0.00764;
    fall_capacitance : 0.00751;
+   rise_capacitance_range (0.00764, 0.00931);
+   fall_capacitance_range (0.00751, 0.00947);
   }
  }
 }

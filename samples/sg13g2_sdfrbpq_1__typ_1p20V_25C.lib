@@ -599,6 +599,8 @@ library (etwave_typ_1p20V_25C__sg13g2_sdfrbpq_1) {
    capacitance : 0.003276;
    rise_capacitance : 0.003314;
    fall_capacitance : 0.00324;
+   rise_capacitance_range (0.003314, 0.00466);
+   fall_capacitance_range (0.00324, 0.00467);
   }
   pin (D) {
    direction : input;
@@ -606,12 +608,16 @@ library (etwave_typ_1p20V_25C__sg13g2_sdfrbpq_1) {
    capacitance : 0.002996;
    rise_capacitance : 0.00301;
    fall_capacitance : 0.00298;
+   rise_capacitance_range (0.00301, 0.004126);
+   fall_capacitance_range (0.00298, 0.00413);
   }
   pin (RESET_B) {
    direction : input;
    capacitance : 0.00675;
    rise_capacitance : 0.00654;
    fall_capacitance : 0.00697;
+   rise_capacitance_range (0.00654, 0.00688);
+   fall_capacitance_range (0.00689, 0.00697);
   }
   pin (SCD) {
    direction : input;
@@ -619,6 +625,8 @@ library (etwave_typ_1p20V_25C__sg13g2_sdfrbpq_1) {
    capacitance : 0.00302;
    rise_capacitance : 0.00323;
    fall_capacitance : 0.0028;
+   rise_capacitance_range (0.003124, 0.00323);
+   fall_capacitance_range (0.0028, 0.00323);
   }
   pin (SCE) {
    direction : input;
@@ -626,6 +634,8 @@ library (etwave_typ_1p20V_25C__sg13g2_sdfrbpq_1) {
    capacitance : 0.00516;
    rise_capacitance : 0.00513;
    fall_capacitance : 0.00519;
+   rise_capacitance_range (0.00513, 0.00624);
+   fall_capacitance_range (0.00519, 0.00616);
   }
  }
 }

@@ -189,9 +189,9 @@ output pull-down NMOS length doubled in the extracted sg13g2_dfrbp_1 netlist (ca
 extracted kit-median gate on Q falling).
 
 The latest figures are in [reports/](reports/), each naming the command and commit that
-made it.  [samples/](samples/) holds the four extracted-netlist Liberty files that
-`make sample` wrote at commit fcee575 (kept as samples to read, not as references any test
-compares with).
+made it.  [samples/](samples/) holds the six extracted-netlist Liberty files that `make sample`
+wrote at commit 9fe2333 (sg13g2_dlhq_1 is left out, UNMET.md U04), kept as samples to read,
+not as references any test compares with.
 
 ## Speed
 
