@@ -744,3 +744,29 @@ def test_roles_of_one_latch_and_bad_latch_choices(base):
     for bad in ((), (DLLRQ, DLLRQ), ("sg13g2_dfrbp_1",)):
         with pytest.raises(stalatch.StaLatchError, match="one or both of"):
             stalatch.roles([base["four"]], latches=bad)
+
+
+def _range_scaled(tree, k: float) -> None:
+    """The upper end of both latches' D-pin capacitance ranges times k."""
+    for latch in (DLHQ, DLLRQ):
+        pin = tree.cell(latch).find("pin", "D")[0]
+        for name in ("rise_capacitance_range", "fall_capacitance_range"):
+            (rng,) = pin.attrs(name)
+            lo, hi = (v.as_float() for v in rng.values)
+            rng.values = [Value(f"{lo:.9g}", False), Value(f"{hi * k:.9g}", False)]
+
+
+def test_capacitance_range_of_the_latch_pins_is_what_the_driver_slew_sees(base, spice_run, tmp_path):
+    """OpenSTA takes the upper end of a pin's capacitance range for max paths: the flop's Q
+    slew into the two latch D pins follows it.  With the ranges as given the row is judged
+    against ngspice; with their upper ends doubled it misses (a factor of 2 in that Liberty
+    entry is caught by a value)."""
+    key = (inst(stalatch.FLOP), "Q", "CLK", "rise")
+    rows = {}
+    for k in (1.0, 2.0):
+        lib = _changed(base, tmp_path, lambda t: _range_scaled(t, k), f"range_{k:g}")
+        run = stalatch.run_sta_full([lib], base["roles"], tmp_path / f"w{k:g}")
+        rows[k] = {r.quantity: r for r in compare({key: run.values[key]}, {key: spice_run.values[key]}).rows}
+    assert rows[2.0]["slew"].sta_ns > rows[1.0]["slew"].sta_ns
+    assert not rows[2.0]["slew"].ok and rows[2.0]["slew"].ratio > 1.5, rows[2.0]["slew"]
+    assert rows[1.0]["slew"].ratio < rows[2.0]["slew"].ratio / 2
