@@ -1231,16 +1231,7 @@ def build_deck(netlists: dict[str, Path], kind: str, corner: Corner, header, r: 
 
 def measure_plan(res: dict[str, np.ndarray], pl: Plan, header, vdd: float) -> dict[Key, tuple[float, float]]:
     """(arrival_ns, slew_ns) of every event; StaLatchError on an unsettled net or a missing crossing."""
-    try:
-        t = np.asarray(res["time"], dtype=float)
-    except KeyError:
-        raise StaLatchError("the transient has no time vector") from None
-
-    def vec(node: str) -> np.ndarray:
-        v = res.get(f"v({node})")
-        if v is None or len(v) != len(t):
-            raise StaLatchError(f"the transient has no vector v({node}) of the time vector's length")
-        return np.asarray(v, dtype=float)
+    t, vec = stapaths.vectors(res, StaLatchError)
 
     if t[-1] < pl.stop * (1 - 1e-9):
         raise StaLatchError(f"the transient stops at {t[-1]:.4g} s, before {pl.stop:.4g} s")

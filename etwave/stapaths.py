@@ -706,20 +706,29 @@ def build_deck(netlists: dict[str, Path], kind: str, corner: Corner, header,
     return deck, point, plans
 
 
-def measure_plans(res: dict[str, np.ndarray], plans: Sequence[FlopPlan], header,
-                  vdd: float) -> dict[Key, tuple[float, float]]:
-    """(arrival_ns, slew_ns) of every event of every plan from the transient's vectors.
-    Raises StaPathsError on an unsettled output or a missing crossing."""
+def vectors(res: dict[str, np.ndarray], error=None):
+    """(time vector, vec(node) -> the node's voltage vector) of one transient's results; a
+    missing time vector or node vector, or one of another length, raises ``error``
+    (StaPathsError by default)."""
+    error = error or StaPathsError
     try:
         t = np.asarray(res["time"], dtype=float)
     except KeyError:
-        raise StaPathsError("the transient has no time vector") from None
+        raise error("the transient has no time vector") from None
 
     def vec(node: str) -> np.ndarray:
         v = res.get(f"v({node})")
         if v is None or len(v) != len(t):
-            raise StaPathsError(f"the transient has no vector v({node}) of the time vector's length")
+            raise error(f"the transient has no vector v({node}) of the time vector's length")
         return np.asarray(v, dtype=float)
+    return t, vec
+
+
+def measure_plans(res: dict[str, np.ndarray], plans: Sequence[FlopPlan], header,
+                  vdd: float) -> dict[Key, tuple[float, float]]:
+    """(arrival_ns, slew_ns) of every event of every plan from the transient's vectors.
+    Raises StaPathsError on an unsettled output or a missing crossing."""
+    t, vec = vectors(res)
 
     out: dict[Key, tuple[float, float]] = {}
     for plan in plans:

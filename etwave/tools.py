@@ -631,6 +631,34 @@ def _liberty_flops(paths: Sequence[Path], problems: list[str]) -> dict[str, Flop
     return _liberty_roles(paths, problems, flop_pins, "flop")
 
 
+def _instances(module: dict, names: dict[str, str], reach: dict[str, int], cells: dict, problems: list[str]):
+    """(instance name, words naming it, {pin: port, constant or net}, its cell's pin roles)
+    of every instance of a write_json module whose cell's roles are known (``cells``: type
+    -> roles, or why they are unknown, a text; an unknown one is a problem).  ``names``
+    maps a net bit to its port name; ``reach`` counts the cell pins each of its ports
+    reaches."""
+    def named(bits) -> str:
+        bits = [str(b) for b in bits]
+        if len(bits) != 1:
+            return f"{len(bits)} bits {bits}"
+        if bits[0] in ("0", "1", "x", "z"):
+            return f"constant {bits[0]}"
+        return names.get(bits[0], f"net {bits[0]}")
+
+    for inst_name, inst in module["cells"].items():
+        conn = {pin: named(bits) for pin, bits in inst["connections"].items()}
+        for v in conn.values():
+            if v in reach:
+                reach[v] += 1
+        typ = inst["type"]
+        pins = cells.get(typ, f"{typ} is not a cell of the given libraries")
+        where = f"yosys: instance {inst_name} ({typ})"
+        if isinstance(pins, str):
+            problems.append(f"{where}: its pins' roles are unknown: {pins}")
+            continue
+        yield inst_name, where, conn, pins
+
+
 def chain_wiring(module: dict, cells: dict[str, FlopPins | str], flops: int) -> tuple[list[str], dict[str, str]]:
     """Judge the wiring of the mapped async_reset_chain_v module (one module of yosys
     ``write_json``) against the flop pins of its cells' types (``cells``: type ->
@@ -653,29 +681,10 @@ def chain_wiring(module: dict, cells: dict[str, FlopPins | str], flops: int) -> 
         return problems, {}
     names = {ports["clk"][0]: "clk", ports["rst_n"][0]: "rst_n", ports["d"][0]: "d"}
     names.update({b: f"q[{k}]" for k, b in enumerate(ports["q"])})
-
-    def named(bits) -> str:
-        bits = [str(b) for b in bits]
-        if len(bits) != 1:
-            return f"{len(bits)} bits {bits}"
-        if bits[0] in ("0", "1", "x", "z"):
-            return f"constant {bits[0]}"
-        return names.get(bits[0], f"net {bits[0]}")
-
     reach = {"clk": 0, "rst_n": 0, "d": 0}
     wiring: dict[str, str] = {}
     at: dict[int, str] = {}
-    for inst_name, inst in module["cells"].items():
-        conn = {pin: named(bits) for pin, bits in inst["connections"].items()}
-        for v in conn.values():
-            if v in reach:
-                reach[v] += 1
-        typ = inst["type"]
-        pins = cells.get(typ, f"{typ} is not a cell of the given libraries")
-        where = f"yosys: instance {inst_name} ({typ})"
-        if isinstance(pins, str):
-            problems.append(f"{where}: its pins' roles are unknown: {pins}")
-            continue
+    for inst_name, where, conn, pins in _instances(module, names, reach, cells, problems):
         roles = {pins.clock: "clock", pins.clear: "clear", pins.data: "data", pins.q: "output"}
         if pins.preset is not None:
             roles[pins.preset] = "preset"
@@ -950,29 +959,10 @@ def latch_wiring(module: dict, cells: dict[str, LatchPins | str],
     if problems:
         return problems, {}
     names = {ports[n][0]: n for n in want}
-
-    def named(bits) -> str:
-        bits = [str(b) for b in bits]
-        if len(bits) != 1:
-            return f"{len(bits)} bits {bits}"
-        if bits[0] in ("0", "1", "x", "z"):
-            return f"constant {bits[0]}"
-        return names.get(bits[0], f"net {bits[0]}")
-
     reach = {n: 0 for n in _latch_ports(latches)}
     wiring: dict[str, str] = {}
     at: dict[str, str] = {}
-    for inst_name, inst in module["cells"].items():
-        conn = {pin: named(bits) for pin, bits in inst["connections"].items()}
-        for v in conn.values():
-            if v in reach:
-                reach[v] += 1
-        typ = inst["type"]
-        pins = cells.get(typ, f"{typ} is not a cell of the given libraries")
-        where = f"yosys: instance {inst_name} ({typ})"
-        if isinstance(pins, str):
-            problems.append(f"{where}: its pins' roles are unknown: {pins}")
-            continue
+    for inst_name, where, conn, pins in _instances(module, names, reach, cells, problems):
         roles = {pins.enable: "enable", pins.data: "data", pins.q: "output"}
         if pins.clear is not None:
             roles[pins.clear] = "clear"
