@@ -1,4 +1,6 @@
-"""The timing arcs of a flip-flop, derived from its logic (etwave.logic.CellLogic).
+"""The timing arcs of a flip-flop, a latch or a clock gate, derived from its logic
+(etwave.logic.CellLogic).  Flip-flops: the rules below; latches and statetable cells:
+``derive_level`` (section "Level-sensitive cells" at the end).
 
 Nothing here is listed per cell: every arc and every stimulus level comes from
 evaluating the cell's ff expressions and pin functions.  The rules (one for all
@@ -58,8 +60,27 @@ non_seq_hold_rising.)  If neither wins (both L, both H, N, T or X), or
 clear_preset_var is missing, the non_seq arcs are undecided and derive raises
 ``DeriveError``.
 
-Not derived: latches, clock gates and combinational cells (``DeriveError``),
-conditional constraint arcs, and timing arcs of non-state outputs.
+Level-sensitive cells (a latch group or a statetable; ``derive_level``).  Every input is
+toggled from every configuration the logic allows (each input assignment with each state
+it settles to from a state of logic.state_space), the new state settled
+(logic.stable_state) and every output evaluated before and after.  Per output and input:
+a clear or preset pin of the latch group gives a clear arc (the output falls) and a preset
+arc (it rises), each with its one related edge and the sense of the edge pair (so a
+latch's clear released into the open latch with data high is a preset arc); an input that
+moves the output on both of its edges is combinational, positive_unate or negative_unate
+(non_unate is refused); one that moves it both ways on one edge is rising_edge or
+falling_edge, non_unate, with a data pin (the first input, by name, whose level decides
+the output edge).  Side inputs: the first assignment of the other inputs (pins sorted,
+0 before 1, the first most significant; assignments that hold a pin marked
+clock_gate_test_pin at 1 after those that hold it at 0, its functional level) under which
+the arc gives each of its output edges.  Constraint keys: setup and hold of every input
+that can change the state while the enabling input (``enables``: the one input at whose
+one level other inputs can change the state, a latch's enable, a clock gate's clock) is
+open, against the enabling input's closing edge; recovery and removal of the clear and
+preset pins; min_pulse_width of the enabling input and of the clear and preset pins.
+
+Not derived: combinational cells (``DeriveError``), conditional constraint arcs, and
+timing arcs of non-state outputs of flip-flops.
 """
 from __future__ import annotations
 
@@ -329,7 +350,7 @@ def _order(cell: CellLogic, names: Sequence[str]) -> list[dict[str, int]]:
     return sorted(al, key=lambda a: sum(a[p] for p in test if p in a))
 
 
-def _level_clear_preset(cell: CellLogic) -> dict[str, str]:
+def level_asyncs(cell: CellLogic) -> dict[str, str]:
     """pin -> 'clear' or 'preset' for a latch's asynchronous pins."""
     out = {}
     if cell.latch is not None:
@@ -350,7 +371,7 @@ def derive_level(cell: CellLogic) -> list[Arc]:
         events = _events(cell)
     except LogicError as e:
         raise DeriveError(f"cell {name}: {e}") from None
-    asyncs = _level_clear_preset(cell)
+    asyncs = level_asyncs(cell)
     arcs: list[Arc] = []
     for o in cell.outputs:
         for x in cell.inputs:
@@ -420,7 +441,7 @@ def _level_data(cell: CellLogic, x: str, ev) -> tuple[str, tuple[tuple[str, int]
     raise DeriveError(f"cell {cell.name}: no input decides the output edge of the {x} arc")
 
 
-def _enables(cell: CellLogic, asyncs) -> list[tuple[str, int]]:
+def enables(cell: CellLogic, asyncs) -> list[tuple[str, int]]:
     """(pin, level at which the state can change) of the inputs that open the state: a pin
     p such that some toggle of another input (not an asynchronous pin) changes the state
     with p at one level and none does with p at the other.  A latch's enable; a
@@ -450,7 +471,7 @@ def _level_constraints(cell: CellLogic, asyncs: dict[str, str]) -> list[Arc]:
     recovery and removal of each asynchronous pin against it; min_pulse_width of the
     enable and of each asynchronous pin."""
     name = cell.name
-    ens = [e for e in _enables(cell, asyncs) if e[0] not in asyncs]
+    ens = [e for e in enables(cell, asyncs) if e[0] not in asyncs]
     if len(ens) != 1:
         raise DeriveError(f"cell {name}: {len(ens)} enabling inputs {ens}; derive handles one")
     en, open_level = ens[0]

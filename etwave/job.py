@@ -1,6 +1,6 @@
-"""The main job: characterise every delay arc of the flip-flops at one corner, from the kit's
-plain netlist and from the netlist extracted from its layout, write one Liberty file per
-cell and netlist, and judge every gate.
+"""The main job: characterise every delay arc of the cells (the flip-flops, the latches and
+the clock gate) at one corner, from the kit's plain netlist and from the netlist extracted
+from its layout, write one Liberty file per cell and netlist, and judge every gate.
 
     python -m etwave sample [--out DIR] [--cells a,b] [--kinds plain,extracted] [--workers N]
 
@@ -8,8 +8,9 @@ Writes DIR/<kind>/<cell>__<corner>.lib, DIR/results.json (every figure and verdi
 DIR/report.md.  Exit status 0 only when every gate passed, 1 when a gate missed, 2 when the
 job could not run (a missing tool, kit file or input).
 
-What comes from where: the cells' logic (ff group, pin functions, timing keys) is read
-from the shipped Liberty of the corner and the arcs are derived from it (etwave.derive);
+What comes from where: the cells' logic (ff, latch or statetable group, pin functions,
+timing keys) is read from the shipped Liberty of the corner and the arcs are derived from
+it (etwave.derive);
 the slew axis and the load axis of the tables are the shipped delay tables' index values,
 the load axis refined by REFINE_LOADS; every table value is from our ngspice runs.
 """
@@ -191,8 +192,8 @@ def level_pin_states(lg) -> dict[str, pincap.PinState]:
     levels (init) differ from these in the fewest pins such that they decide the state
     as 0 and moving those pins to their levels, in any order, keeps it 0."""
     from itertools import combinations, permutations
-    asyncs = derive._level_clear_preset(lg)
-    ens = [e for e in derive._enables(lg, asyncs) if e[0] not in asyncs]
+    asyncs = derive.level_asyncs(lg)
+    ens = [e for e in derive.enables(lg, asyncs) if e[0] not in asyncs]
     if len(ens) != 1:
         raise JobError(f"{lg.name}: {len(ens)} inputs open the state; pin states need one")
     en, open_level = ens[0]
