@@ -68,7 +68,7 @@ PLAIN_SCOPES = ("full", "kit")
 # written library ... and stands on the list by name with its measured error until it
 # passes").  Its tables are still judged against direct ngspice (unseen points) and by the
 # sense gate.  A cell not listed here that misses fails its gate as always.
-# sg13g2_dlhq_1, extracted, typ 1.20 V 25 C: kit median of GATE->Q cell_fall 16.3% (the
+# sg13g2_dlhq_1, extracted, typ 1.20 V 25 C: kit median of GATE->Q cell_fall 16.4% (the
 # clock class's wider bound is 15%) and of D->Q cell_rise 11.3% and cell_fall 10.1% (10%),
 # while the plain netlist is within 4% of the kit's tables (issue 6 report).
 LISTED_MISSES = {("extracted", "sg13g2_dlhq_1"): "kit median"}

@@ -16,8 +16,9 @@ of Q and GCLK and input pin capacitances, from the kit's plain netlist and from 
 that Magic extracts from the kit's layout (LVS with netgen against the kit's CDL; the
 extracted one is the product).  sg13g2_dlhq_1's extracted model misses the kit-median limit
 (its layout's delays are 10% to 16% slower than the kit's tables, medians per table) and is
-left out of the extracted library until it passes (UNMET.md U04).  Everything else the specification asks for is on the unmet
-list, [UNMET.md](UNMET.md), which CI prints at the end of every run.
+left out of the extracted library until it passes (UNMET.md U04).  Everything else the
+specification asks for is on the unmet list, [UNMET.md](UNMET.md), which CI prints at the
+end of every run.
 
 ## Set-up: two commands
 

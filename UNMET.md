@@ -27,7 +27,7 @@ every gate on both.
 
 | id | area | item | state | reason |
 |---|---|---|---|---|
-| U04 | cell | sg13g2_dlhq_1 (latch), extracted netlist, typ 1.20 V 25 C | model misses: left out of the written library | kit median (etwave specification, CI paragraph): GATE->Q cell_fall 16.3% against the clock class's wider bound of 15%, D->Q cell_rise 11.3% and cell_fall 10.1% against 10% (issue 6 report); the layout's parasitics make its delays 13.6-20.4% slower than the plain netlist's, which the kit's tables track (1-4%); our tables agree with ngspice of the layout (unseen points) all the same.  Listed in etwave.job.LISTED_MISSES: every run judges it again, the "listed misses" gate fails once it passes.  The plain-netlist model is written (`make sample`) |
+| U04 | cell | sg13g2_dlhq_1 (latch), extracted netlist, typ 1.20 V 25 C | model misses: left out of the written library | kit median (etwave specification, CI paragraph): GATE->Q cell_fall 16.4% against the clock class's wider bound of 15%, D->Q cell_rise 11.3% and cell_fall 10.1% against 10% (issue 6 report); the layout's parasitics make its delays 13.6-20.4% slower than the plain netlist's, which the kit's tables track (1-4%); our tables agree with ngspice of the layout (unseen points) all the same.  Listed in etwave.job.LISTED_MISSES: every run judges it again, the "listed misses" gate fails once it passes.  The plain-netlist model is written (`make sample`) |
 | U07 | corner | typ 1.50 V 25 C | not built | only typ 1.20 V 25 C is defined in etwave/corner.py |
 | U08 | corner | slow 1.08 V 125 C | not built | as U07 |
 | U09 | corner | slow 1.35 V 125 C | not built | as U07 |

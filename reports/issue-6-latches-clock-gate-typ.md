@@ -382,4 +382,25 @@ sg13g2_dllrq_1 because sg13g2_dlhq_1 is not in the extracted library.
 
 ## CI and speed
 
-CI_AND_SPEED
+`.ci/run` on a clean clone of main with an empty HOME and CI=true (apt-get, the venv, every
+test; the sample job in CI's scope, README section "CI and its sample": the seven cells,
+every gate on the extracted netlist, the kit median and sense gates on the plain one; every
+ngspice run from an empty cache):
+- 8 cores, commit 1f8876f: 1,019 s wall, 1,629 passed, 1 expected failure (the kit finding
+  U39), unmet list printed last.  Its sample job simulated 1,509 of its 3,023 points (the
+  planted-fault tests, which run first, had filled the cache with the rest) in 2,392 worker
+  CPU s.
+- 2 cores (`taskset -c 0,1`, two workers), commit 1f8876f: 2,943 s wall, 1,629 passed,
+  1 expected failure, unmet list printed last; its sample job simulated its 1,509 points in
+  2,261 worker CPU s, 1,165 s wall.
+- The commits after 1f8876f change comments and documents only.
+
+The ngspice pool now hands out one point per task, the decks with the most work first and
+each deck's points longest first (stop time over maximum step), instead of three points per
+task in row order.  `make bench` at commit 1f8876f, pinned to 6 cores (`taskset -c 2-7`)
+while the 2-core CI run used cores 0 and 1: 126 points in 26.4 s wall, 0.795 points per
+core-second; worker CPU 152.8 s, inside ngspice's tran command 142.6 s; share of worker time
+outside ngspice's solve 10.1% (of worker CPU time 6.7%).  The issue 5 report's 0.508 points
+per core-second came from another machine of this kind, with 1.69 worker CPU s per point
+against 1.21 here, so most of the difference is the machine; the scheduling's own share
+was not measured apart.
