@@ -720,6 +720,79 @@ def chain_wiring(module: dict, cells: dict[str, FlopPins | str], flops: int) -> 
     return problems, dict(sorted(wiring.items()))
 
 
+def _run_dfflibmap(libs: Sequence[Path], design: str, vfile: str, read: str, top: str, prep: list[str],
+                   stem: str, timeout_s: float, workdir: Path | None):
+    """Run yosys on ``design`` (written to ``vfile``, read with ``read``): hierarchy, the
+    ``prep`` commands, one ``dfflibmap`` with every file of ``libs``, then ``stat -json``
+    and ``write_json`` into <stem>_stat.json and <stem>_net.json.  Returns (the run, the
+    stat text, the netlist text), a text None when yosys wrote no such file."""
+    with _workdir(workdir) as wd:
+        (wd / vfile).write_text(design)
+        stat_json = wd / f"{stem}_stat.json"
+        net_json = wd / f"{stem}_net.json"
+        for f in (stat_json, net_json):
+            if f.exists():
+                f.unlink()
+        script = "\n".join([
+            f"{read} {_ys_path(wd / vfile)}",
+            f"hierarchy -check -top {top}",
+            *prep,
+            "dfflibmap " + " ".join(f"-liberty {_ys_path(p)}" for p in libs),
+            "opt_clean",
+            f"tee -q -o {_ys_path(stat_json)} stat -json",
+            f"write_json {_ys_path(net_json)}",
+            f"log {YOSYS_DONE}",
+        ]) + "\n"
+        run = _run_yosys(script, wd, timeout_s, stem)
+        stat_txt = stat_json.read_text() if stat_json.is_file() else None
+        net_txt = net_json.read_text() if net_json.is_file() else None
+    return run, stat_txt, net_txt
+
+
+def _judge_mapped(stat_txt: str | None, top: str, n: int, what: str, ours, expect, problems: list[str]) -> dict[str, int]:
+    """The cell counts of ``top`` from yosys's ``stat -json`` text; problems: no file, an
+    unreadable one, other than ``n`` cells (``what``: the design's cells in words), an
+    internal ``$`` cell left, a cell not among ``ours``, counts other than ``expect`` (if
+    given)."""
+    mapped: dict[str, int] = {}
+    if stat_txt is None:
+        problems.append("yosys stat -json wrote no file")
+        return mapped
+    try:
+        mod = json.loads(stat_txt)["modules"]["\\" + top]
+        mapped = {str(k): int(v) for k, v in mod["num_cells_by_type"].items()}
+        ncells = int(mod["num_cells"])
+    except (ValueError, KeyError, TypeError) as e:
+        problems.append(f"yosys stat -json unreadable: {e!r}")
+        return mapped
+    if ncells != n or sum(mapped.values()) != n:
+        problems.append(f"yosys dfflibmap gave {ncells} cells {mapped}, not the design's {what}")
+    left = sorted(k for k in mapped if k.startswith("$"))
+    if left:
+        problems.append(f"yosys left internal (unmapped) cells: {left}")
+    foreign = sorted(k for k in mapped if not k.startswith("$") and k not in ours)
+    if foreign:
+        problems.append(f"yosys mapped to cells {foreign} that are not in the given libraries")
+    if expect is not None and mapped != dict(expect):
+        problems.append(f"yosys dfflibmap gave {mapped}, expected {dict(expect)}")
+    return mapped
+
+
+def _judge_wiring(net_txt: str | None, judge, problems: list[str]) -> dict[str, str]:
+    """judge(the write_json document) -> (problems, wiring); no file or an unreadable one
+    is a problem."""
+    if net_txt is None:
+        problems.append("yosys write_json wrote no file")
+        return {}
+    try:
+        found, wiring = judge(json.loads(net_txt))
+    except (ValueError, KeyError, TypeError, AttributeError) as e:
+        problems.append(f"yosys write_json unreadable: {e!r}")
+        return {}
+    problems += found
+    return wiring
+
+
 def yosys_map_check(libs: Sequence[Path], *, flops: int = 3, expect: dict[str, int] | None = None,
                     timeout_s: float = DEFAULT_TIMEOUT_S,
                     workdir: Path | None = None) -> YosysVerdict:
@@ -744,59 +817,11 @@ def yosys_map_check(libs: Sequence[Path], *, flops: int = 3, expect: dict[str, i
         return YosysVerdict(False, [f"Liberty file missing: {m}" for m in missing], "")
     design = async_reset_chain_v(flops)
     ours = _liberty_flops(libs, problems)
-    with _workdir(workdir) as wd:
-        (wd / "etwave_chain.v").write_text(design)
-        stat_json = wd / "etwave_map_stat.json"
-        net_json = wd / "etwave_map_net.json"
-        for f in (stat_json, net_json):
-            if f.exists():
-                f.unlink()
-        script = "\n".join([
-            f"read_verilog {_ys_path(wd / 'etwave_chain.v')}",
-            "hierarchy -check -top etwave_top",
-            "proc", "opt", "techmap", "opt",
-            "dfflibmap " + " ".join(f"-liberty {_ys_path(p)}" for p in libs),
-            "opt_clean",
-            f"tee -q -o {_ys_path(stat_json)} stat -json",
-            f"write_json {_ys_path(net_json)}",
-            f"log {YOSYS_DONE}",
-        ]) + "\n"
-        run = _run_yosys(script, wd, timeout_s, "etwave_map")
-        stat_txt = stat_json.read_text() if stat_json.is_file() else None
-        net_txt = net_json.read_text() if net_json.is_file() else None
+    run, stat_txt, net_txt = _run_dfflibmap(libs, design, "etwave_chain.v", "read_verilog", "etwave_top",
+                                            ["proc", "opt", "techmap", "opt"], "etwave_map", timeout_s, workdir)
     problems += _yosys_run_problems(run, "dfflibmap", timeout_s)
-    mapped: dict[str, int] = {}
-    if stat_txt is None:
-        problems.append("yosys stat -json wrote no file")
-    else:
-        try:
-            mod = json.loads(stat_txt)["modules"]["\\etwave_top"]
-            mapped = {str(k): int(v) for k, v in mod["num_cells_by_type"].items()}
-            ncells = int(mod["num_cells"])
-        except (ValueError, KeyError, TypeError) as e:
-            problems.append(f"yosys stat -json unreadable: {e!r}")
-        else:
-            if ncells != flops or sum(mapped.values()) != flops:
-                problems.append(f"yosys dfflibmap gave {ncells} cells {mapped}, not the design's "
-                                f"{flops} flops")
-            left = sorted(k for k in mapped if k.startswith("$"))
-            if left:
-                problems.append(f"yosys left internal (unmapped) cells: {left}")
-            foreign = sorted(k for k in mapped if not k.startswith("$") and k not in ours)
-            if foreign:
-                problems.append(f"yosys mapped to cells {foreign} that are not in the given libraries")
-            if expect is not None and mapped != dict(expect):
-                problems.append(f"yosys dfflibmap gave {mapped}, expected {dict(expect)}")
-    wiring: dict[str, str] = {}
-    if net_txt is None:
-        problems.append("yosys write_json wrote no file")
-    else:
-        try:
-            found, wiring = chain_wiring(json.loads(net_txt)["modules"]["etwave_top"], ours, flops)
-        except (ValueError, KeyError, TypeError, AttributeError) as e:
-            problems.append(f"yosys write_json unreadable: {e!r}")
-        else:
-            problems += found
+    mapped = _judge_mapped(stat_txt, "etwave_top", flops, f"{flops} flops", ours, expect, problems)
+    wiring = _judge_wiring(net_txt, lambda m: chain_wiring(m["modules"]["etwave_top"], ours, flops), problems)
     output = "=== design ===\n" + design + "=== yosys dfflibmap ===\n" + run.output
     return YosysVerdict(not problems, problems, output, sorted(ours), mapped, wiring)
 
@@ -1043,26 +1068,8 @@ def yosys_latch_map_check(libs: Sequence[Path], *, expect: dict[str, int],
     latches = _check_latches(latches)
     design = latch_design_v(latches)
     ours = _liberty_latches(libs, problems)
-    with _workdir(workdir) as wd:
-        (wd / "etwave_latches.v").write_text(design)
-        stat_json = wd / "etwave_latch_stat.json"
-        net_json = wd / "etwave_latch_net.json"
-        for f in (stat_json, net_json):
-            if f.exists():
-                f.unlink()
-        script = "\n".join([
-            f"read_verilog -sv {_ys_path(wd / 'etwave_latches.v')}",
-            f"hierarchy -check -top {LATCH_TOP}",
-            "synth -run :fine", "techmap",
-            "dfflibmap " + " ".join(f"-liberty {_ys_path(p)}" for p in libs),
-            "opt_clean",
-            f"tee -q -o {_ys_path(stat_json)} stat -json",
-            f"write_json {_ys_path(net_json)}",
-            f"log {YOSYS_DONE}",
-        ]) + "\n"
-        run = _run_yosys(script, wd, timeout_s, "etwave_latch_map")
-        stat_txt = stat_json.read_text() if stat_json.is_file() else None
-        net_txt = net_json.read_text() if net_json.is_file() else None
+    run, stat_txt, net_txt = _run_dfflibmap(libs, design, "etwave_latches.v", "read_verilog -sv", LATCH_TOP,
+                                            ["synth -run :fine", "techmap"], "etwave_latch", timeout_s, workdir)
     inferred: list[str] = []
     for prob in _yosys_run_problems(run, "dfflibmap", timeout_s):
         m = _LATCH_INFERRED.fullmatch(prob.split(" printed: ", 1)[-1])
@@ -1073,38 +1080,8 @@ def yosys_latch_map_check(libs: Sequence[Path], *, expect: dict[str, int],
     if not run.timed_out and sorted(inferred) != list(latches):
         problems.append(f"yosys reported inferring latches for {sorted(inferred)}, not once each "
                         f"for {' and '.join(latches)}")
-    mapped: dict[str, int] = {}
-    if stat_txt is None:
-        problems.append("yosys stat -json wrote no file")
-    else:
-        try:
-            mod = json.loads(stat_txt)["modules"]["\\" + LATCH_TOP]
-            mapped = {str(k): int(v) for k, v in mod["num_cells_by_type"].items()}
-            ncells = int(mod["num_cells"])
-        except (ValueError, KeyError, TypeError) as e:
-            problems.append(f"yosys stat -json unreadable: {e!r}")
-        else:
-            n = len(latches)
-            if ncells != n or sum(mapped.values()) != n:
-                problems.append(f"yosys dfflibmap gave {ncells} cells {mapped}, not the design's "
-                                f"{n} latch{'es' if n > 1 else ''}")
-            left = sorted(k for k in mapped if k.startswith("$"))
-            if left:
-                problems.append(f"yosys left internal (unmapped) cells: {left}")
-            foreign = sorted(k for k in mapped if not k.startswith("$") and k not in ours)
-            if foreign:
-                problems.append(f"yosys mapped to cells {foreign} that are not in the given libraries")
-            if mapped != dict(expect):
-                problems.append(f"yosys dfflibmap gave {mapped}, expected {dict(expect)}")
-    wiring: dict[str, str] = {}
-    if net_txt is None:
-        problems.append("yosys write_json wrote no file")
-    else:
-        try:
-            found, wiring = latch_wiring(json.loads(net_txt)["modules"][LATCH_TOP], ours, latches)
-        except (ValueError, KeyError, TypeError, AttributeError) as e:
-            problems.append(f"yosys write_json unreadable: {e!r}")
-        else:
-            problems += found
+    n = len(latches)
+    mapped = _judge_mapped(stat_txt, LATCH_TOP, n, f"{n} latch{'es' if n > 1 else ''}", ours, expect, problems)
+    wiring = _judge_wiring(net_txt, lambda m: latch_wiring(m["modules"][LATCH_TOP], ours, latches), problems)
     output = "=== design ===\n" + design + "=== yosys dfflibmap ===\n" + run.output
     return YosysVerdict(not problems, problems, output, sorted(ours), mapped, wiring)
