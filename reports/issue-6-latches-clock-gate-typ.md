@@ -393,7 +393,9 @@ ngspice run from an empty cache):
 - 2 cores (`taskset -c 0,1`, two workers), commit 1f8876f: 2,943 s wall, 1,629 passed,
   1 expected failure, unmet list printed last; its sample job simulated its 1,509 points in
   2,261 worker CPU s, 1,165 s wall.
-- The commits after 1f8876f change comments and documents only.
+- 8 cores, commit 0310dbe (the Yosys map checks' code merged into one runner and judge, no
+  simulation added): 1,007 s wall, 1,629 passed, 1 expected failure, unmet list printed last.
+  The commits after it change documents only.
 
 The ngspice pool now hands out one point per task, the decks with the most work first and
 each deck's points longest first (stop time over maximum step), instead of three points per
