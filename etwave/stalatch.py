@@ -1245,23 +1245,8 @@ def measure_plan(res: dict[str, np.ndarray], pl: Plan, header, vdd: float) -> di
                                     f"not settled at {want} V")
     out: dict[Key, tuple[float, float]] = {}
     for ev in pl.events:
-        where = f"{ev.key[0]} {ev.key[2]}->{ev.key[1]} {ev.key[3]}"
-        in_frac = header.threshold_fractions(rise=ev.rel_rising)[0]
-        _, out_frac, lo, hi = header.threshold_fractions(rise=ev.out_rising)
-        rel, o = vec(ev.rel_node), vec(ev.out_node)
-        try:
-            t_in = measure.crossing_time(t, rel, in_frac * vdd, ev.rel_rising,
-                                         after=ev.start - 1e-15, before=ev.start + ev.ramp + 1e-15)
-            t_out = measure.crossing_time(t, o, out_frac * vdd, ev.out_rising, after=ev.start, before=ev.end)
-            t_a = measure.crossing_time(t, o, (lo if ev.out_rising else hi) * vdd, ev.out_rising,
-                                        after=ev.start, before=ev.end)
-            t_b = measure.crossing_time(t, o, (hi if ev.out_rising else lo) * vdd, ev.out_rising,
-                                        after=ev.start, before=ev.end)
-        except measure.MeasureError as e:
-            raise StaLatchError(f"{where}: {e}") from None
-        if not t_b > t_a:
-            raise StaLatchError(f"{where}: the output crosses its slew thresholds out of order")
-        out[ev.key] = ((t_out - t_in) / 1e-9, (t_b - t_a) / header.slew_derate_from_library / 1e-9)
+        out[ev.key] = stapaths.measure_event(t, vec, ev, header, vdd,
+                                             f"{ev.key[0]} {ev.key[2]}->{ev.key[1]} {ev.key[3]}", StaLatchError)
     return out
 
 

@@ -744,26 +744,33 @@ def measure_plans(res: dict[str, np.ndarray], plans: Sequence[FlopPlan], header,
                     raise StaPathsError(f"{s.cell}: output {o} is {v:.3f} V at {t[k]:.4g} s (before "
                                         f"{tc:.4g} s), not settled at {want} V")
         for ev in plan.events:
-            where = f"{s.cell} {ev.key[2]}->{ev.key[1]} {ev.key[3]}"
-            in_frac = header.threshold_fractions(rise=ev.rel_rising)[0]
-            _, out_frac, lo, hi = header.threshold_fractions(rise=ev.out_rising)
-            rel, o = vec(ev.rel_node), vec(ev.out_node)
-            try:
-                t_in = measure.crossing_time(t, rel, in_frac * vdd, ev.rel_rising,
-                                             after=ev.start - 1e-15, before=ev.start + ev.ramp + 1e-15)
-                t_out = measure.crossing_time(t, o, out_frac * vdd, ev.out_rising,
-                                              after=ev.start, before=ev.end)
-                t_a = measure.crossing_time(t, o, (lo if ev.out_rising else hi) * vdd, ev.out_rising,
-                                            after=ev.start, before=ev.end)
-                t_b = measure.crossing_time(t, o, (hi if ev.out_rising else lo) * vdd, ev.out_rising,
-                                            after=ev.start, before=ev.end)
-            except measure.MeasureError as e:
-                raise StaPathsError(f"{where}: {e}") from None
-            if not t_b > t_a:
-                raise StaPathsError(f"{where}: the output crosses its slew thresholds out of order")
-            out[ev.key] = ((t_out - t_in) / 1e-9,
-                           (t_b - t_a) / header.slew_derate_from_library / 1e-9)
+            out[ev.key] = measure_event(t, vec, ev, header, vdd, f"{s.cell} {ev.key[2]}->{ev.key[1]} {ev.key[3]}")
     return out
+
+
+def measure_event(t, vec, ev, header, vdd: float, where: str, error=None) -> tuple[float, float]:
+    """(arrival_ns, slew_ns) of one event (rel_node, out_node, rel_rising, out_rising, start,
+    ramp, end): the output's crossing of the output threshold minus the related input's
+    crossing of the input threshold, and the time between the slew thresholds over
+    slew_derate_from_library (thresholds from the header).  A missing crossing or slew
+    crossings out of order raise ``error`` (StaPathsError by default) naming ``where``."""
+    error = error or StaPathsError
+    in_frac = header.threshold_fractions(rise=ev.rel_rising)[0]
+    _, out_frac, lo, hi = header.threshold_fractions(rise=ev.out_rising)
+    rel, o = vec(ev.rel_node), vec(ev.out_node)
+    try:
+        t_in = measure.crossing_time(t, rel, in_frac * vdd, ev.rel_rising,
+                                     after=ev.start - 1e-15, before=ev.start + ev.ramp + 1e-15)
+        t_out = measure.crossing_time(t, o, out_frac * vdd, ev.out_rising, after=ev.start, before=ev.end)
+        t_a = measure.crossing_time(t, o, (lo if ev.out_rising else hi) * vdd, ev.out_rising,
+                                    after=ev.start, before=ev.end)
+        t_b = measure.crossing_time(t, o, (hi if ev.out_rising else lo) * vdd, ev.out_rising,
+                                    after=ev.start, before=ev.end)
+    except measure.MeasureError as e:
+        raise error(f"{where}: {e}") from None
+    if not t_b > t_a:
+        raise error(f"{where}: the output crosses its slew thresholds out of order")
+    return (t_out - t_in) / 1e-9, (t_b - t_a) / header.slew_derate_from_library / 1e-9
 
 
 @dataclass

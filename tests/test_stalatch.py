@@ -34,6 +34,7 @@ from etwave.liberty import Attr, Value, parse_file, read_header, subset, write_f
 from etwave.libwrite import read_table
 from etwave.ngspice import RunStats
 from etwave.stalatch import (CELLS, LATCHES, OFF_GRID, StaLatchError, compare, expected_keys, gate, inst)
+from test_stapaths import ONE_ROW     # just past and just inside each term, each side
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests" / "patches" / "wrong_timing_sense_latch_d_q.patch"
@@ -527,16 +528,6 @@ def _vals(roles, arr=0.5, slew=0.1):
     return {k: (arr + 0.01 * n, slew + 0.003 * n) for n, k in enumerate(expected_keys(roles))}
 
 
-ONE_ROW = [
-    ("relative term, too slow, just past", 0.2, 0.2 * 1.0501, False),
-    ("relative term, too fast, just past", 0.2, 0.2 * 0.9499, False),
-    ("relative term, too slow, just inside", 0.2, 0.2 * 1.0499, True),
-    ("relative term, too fast, just inside", 0.2, 0.2 * 0.9501, True),
-    ("absolute term, too slow, just past", 0.02, 0.02 + 0.00201, False),
-    ("absolute term, too fast, just past", 0.02, 0.02 - 0.00201, False),
-    ("absolute term, too slow, just inside", 0.02, 0.02 + 0.00199, True),
-    ("absolute term, too fast, just inside", 0.02, 0.02 - 0.00199, True),
-]
 
 
 @pytest.mark.parametrize("what, ref, model, passes", ONE_ROW, ids=[r[0] for r in ONE_ROW])
