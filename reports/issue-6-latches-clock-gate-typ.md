@@ -395,7 +395,9 @@ ngspice run from an empty cache):
   2,261 worker CPU s, 1,165 s wall.
 - 8 cores, commit 0310dbe (the Yosys map checks' code merged into one runner and judge, no
   simulation added): 1,007 s wall, 1,629 passed, 1 expected failure, unmet list printed last.
-  The commits after it change documents only.
+- Final code commit 9f78d0b (one event measurement for both path checks, no simulation
+  added): 8 cores 976 s wall, 2 cores (`taskset -c 0,1`) 2,681 s wall, each 1,629 passed,
+  1 expected failure, unmet list printed last.  The commits after it change documents only.
 
 The ngspice pool now hands out one point per task, the decks with the most work first and
 each deck's points longest first (stop time over maximum step), instead of three points per
