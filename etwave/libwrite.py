@@ -8,8 +8,9 @@ What comes from where
   function and nextstate_type.  These describe the cell's function, not a measured value.
 - The area is computed from the kit's LEF SIZE (lef_area).
 - Every number of every table, every ECSM waveform and every input pin capacitance comes
-  from etwave's ngspice runs: the ArcResult and PinCap objects (etwave.arcs) given to
-  write_cell_liberty.  Nothing is copied from the shipped timing groups.
+  from etwave's ngspice runs: the ArcResult and PinCap objects (etwave.arcs) and the
+  ConstraintTable objects (etwave.constraint) given to write_cell_liberty.  Nothing is
+  copied from the shipped timing groups.
 
 Layout of a written file (one library, one cell)
 - One `lu_table_template (etwave_delay_<n1>x<n2>)` (variable_1 input_net_transition,
@@ -61,8 +62,36 @@ timing_sense, timing_type, when and sdf_cond as written.  Anything it does not e
 timing group, a table of the wrong shape, a missing template or waveform row is an error
 naming the file, cell, pin and group.
 
-What is not written: power, leakage, constraint arcs (setup, hold, recovery, removal,
-minimum pulse width), pin limits (max_transition, min/max_capacitance).
+Constraint arcs (setup, hold, recovery, removal, non_seq_setup, non_seq_hold,
+min_pulse_width; the `constraints` keyword of library() and write_cell_liberty(), a list of
+etwave.constraint.ConstraintTable, read by duck typing: t.spec.arc, t.spec.table, t.index_1,
+t.index_2, t.values):
+- Templates, only those used, after the delay template: `lu_table_template
+  (etwave_constraint_<n1>x<n2>)` (variable_1 constrained_pin_transition, variable_2
+  related_pin_transition, index_1, index_2) and `lu_table_template (etwave_mpw_<n1>)`
+  (variable_1 constrained_pin_transition, index_1).  All 2-D constraint tables of one file
+  share one grid and all min_pulse_width tables one axis.
+- On the constrained pin, after its capacitance entries, one timing group per arc key
+  (pin, related_pin, timing_type), ordered by timing_type in etwave.arcs.CONSTRAINT_TYPES
+  order, then related_pin: related_pin, timing_type, then rise_constraint and
+  fall_constraint (those given).  A min_pulse_width group sits on the pin itself with
+  related_pin the pin, and its tables are 1-D (one row of n1 values: rise_constraint the
+  high pulse, fall_constraint the low pulse).  Numbers with fmt, indices not repeated in
+  the tables (unless write_indices).
+- Refused (LibWriteError naming the cell and arc, nothing written): a non-finite value, a
+  table of the wrong shape or on another grid, two tables for the same (arc key, table), a
+  table other than rise_constraint/fall_constraint, a constrained or related pin that is
+  not an input of the shipped cell, a timing_type not in CONSTRAINT_TYPES, a conditional
+  constraint arc (when or sdf_cond: this layout keys constraints without one), a
+  min_pulse_width whose related pin is not its pin, a 2-D table without index_2 and a
+  min_pulse_width table with one.
+read_cell() gives them back in CellLiberty.constraints: (pin, related_pin, timing_type) ->
+{"rise_constraint": (index_1, index_2 or None, values), ...}; anything else in such a
+timing group, a template with other variables or another shape, a pin or timing_type the
+writer refuses, is an error.
+
+What is not written: power, leakage, conditional constraint arcs, pin limits
+(max_transition, min/max_capacitance).
 """
 from __future__ import annotations
 
@@ -70,15 +99,19 @@ import copy
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import TYPE_CHECKING
 
 import numpy as np
 
 from . import kit
-from .arcs import DELAY_TYPES, EDGE_TABLES, EDGES, SENSES, Arc, ArcResult, PinCap
+from .arcs import CONSTRAINT_TYPES, DELAY_TYPES, EDGE_TABLES, EDGES, SENSES, Arc, ArcResult, PinCap
 from .corner import Corner
 from .liberty import Attr, Complex, Group, Value, parse_file, read_header
 from .liberty.write import COMPACT
 from .liberty.write import write as _liberty_text
+
+if TYPE_CHECKING:                 # etwave.constraint is read by duck typing (no import at run time)
+    from .constraint import ConstraintTable
 
 # etwave specification, section "Release 1: parse, subset, merge and write": split files
 # one per cell and corner, each under 50 KB.
@@ -110,6 +143,14 @@ PIN_ATTRS = ("direction", "clock", "function", "state_function", "internal_node"
              "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_pin", "clock_gate_out_pin")
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TIMING_ATTRS = ("related_pin", "timing_sense", "timing_type", "when", "sdf_cond")
+# Constraint arcs (the module docstring)
+CONSTRAINT_TEMPLATE = "etwave_constraint_{n1}x{n2}"
+MPW_TEMPLATE = "etwave_mpw_{n1}"
+MPW = "min_pulse_width"
+CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+MPW_VARIABLES = ("constrained_pin_transition", None)
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+CONSTRAINT_ATTRS = ("related_pin", "timing_type")
 
 
 class LibWriteError(ValueError):
@@ -292,6 +333,91 @@ def _order(r: ArcResult):
     return (DELAY_TYPES.index(a.timing_type), a.related_pin, a.when is None, a.when or "")
 
 
+# ---------------------------------------------------------------- checking constraint tables
+@dataclass
+class _Constraints:
+    """The checked constraint tables of one file."""
+    grid: tuple[list[float], list[float]] | None = None     # the 2-D tables' (index_1, index_2)
+    axis: list[float] | None = None                          # the min_pulse_width tables' index_1
+    tables: dict[tuple, dict[str, np.ndarray]] = field(default_factory=dict)   # key -> name -> values
+
+
+def constraint_key(a: Arc) -> tuple[str, str, str]:
+    """The key a constraint arc is written and read back by: (pin, related_pin, timing_type)."""
+    return (a.pin, a.related_pin, a.timing_type)
+
+
+def _constraint_order(key: tuple[str, str, str]):
+    return (CONSTRAINT_TYPES.index(key[2]), key[1])
+
+
+def _check_constraints(constraints, cell: str, dirs: dict[str, str]) -> _Constraints:
+    out = _Constraints()
+    first_grid = first_axis = ""
+    for t in constraints:
+        try:
+            a, q = t.spec.arc, t.spec.table
+            i1, i2, values = t.index_1, t.index_2, t.values
+            label = a.label
+        except (AttributeError, KeyError) as e:
+            raise LibWriteError(f"{cell}: {type(t).__name__} is not a constraint table "
+                                f"(spec.arc, spec.table, index_1, index_2, values): {e!r}") from None
+        where = f"{cell}: constraint arc {label} {q}"
+        if a.cell != cell:
+            raise LibWriteError(f"{where}: table of cell {a.cell}, not {cell}")
+        if a.timing_type not in CONSTRAINT_TYPES:
+            raise LibWriteError(f"{where}: timing_type {a.timing_type!r} is not one of {CONSTRAINT_TYPES}")
+        if a.when is not None or a.sdf_cond is not None:
+            raise LibWriteError(f"{where}: a conditional constraint arc (when {a.when!r}, sdf_cond "
+                                f"{a.sdf_cond!r}) is not written: constraints are keyed without one")
+        if q not in CONSTRAINT_TABLES:
+            raise LibWriteError(f"{where}: table {q!r} is not one of {CONSTRAINT_TABLES}")
+        if dirs.get(a.pin) != "input":
+            raise LibWriteError(f"{where}: constrained pin {a.pin} is not an input pin of the shipped cell")
+        if dirs.get(a.related_pin) != "input":
+            raise LibWriteError(f"{where}: related pin {a.related_pin} is not an input pin of the shipped cell")
+        mpw = a.timing_type == MPW
+        if mpw:
+            if a.related_pin != a.pin:
+                raise LibWriteError(f"{where}: a min_pulse_width's related pin must be its pin {a.pin}, "
+                                    f"not {a.related_pin}")
+            if i2 is not None:
+                raise LibWriteError(f"{where}: a min_pulse_width table is 1-D; it has an index_2 {i2!r}")
+            ax = _check_axis("index_1", i1, where)
+            if out.axis is None:
+                out.axis, first_axis = ax, label
+            elif ax != out.axis:
+                raise LibWriteError(f"{where}: index_1 {ax} is not the file's min_pulse_width axis "
+                                    f"{out.axis} (of {first_axis})")
+            shape = (len(ax),)
+        else:
+            if i2 is None:
+                raise LibWriteError(f"{where}: a 2-D constraint table without index_2")
+            g = (_check_axis("index_1", i1, where), _check_axis("index_2", i2, where))
+            if out.grid is None:
+                out.grid, first_grid = g, label
+            elif g != out.grid:
+                raise LibWriteError(f"{where}: grid {g[0]} x {g[1]} is not the file's constraint grid "
+                                    f"{out.grid[0]} x {out.grid[1]} (of {first_grid})")
+            shape = (len(g[0]), len(g[1]))
+        try:
+            v = np.asarray(values, dtype=float)
+        except (TypeError, ValueError):
+            raise LibWriteError(f"{where}: values are not numbers") from None
+        if v.shape != shape:
+            raise LibWriteError(f"{where}: values have shape {v.shape}, the {'axis' if mpw else 'grid'} "
+                                f"gives {shape}")
+        bad = np.argwhere(~np.isfinite(v))
+        if len(bad):
+            k = tuple(int(x) for x in bad[0])
+            raise LibWriteError(f"{where}: non-finite value {float(v[k])!r} at point {k}")
+        tabs = out.tables.setdefault(constraint_key(a), {})
+        if q in tabs:
+            raise LibWriteError(f"{where}: two {q} tables for the arc key {constraint_key(a)}")
+        tabs[q] = v
+    return out
+
+
 # ---------------------------------------------------------------- building the tree
 def _table(kind: str, template: str, grid, values, digits: int, write_indices: bool,
            extra=()) -> Group:
@@ -331,10 +457,32 @@ def _timing(r: ArcResult, template: str, grid, digits: int, ecsm: bool, write_in
     return Group("timing", [], items)
 
 
+def _constraint_table(q: str, template: str, index_1, values, digits: int, write_indices: bool) -> Group:
+    """A 1-D (min_pulse_width) table: one row of values."""
+    items: list = [Complex("index_1", [_row(index_1, INDEX_DIGITS, 0)])] if write_indices else []
+    items.append(Complex("values", [_row(np.asarray(values, dtype=float), digits)]))
+    return Group(q, [_w(template)], items)
+
+
+def _constraint_timing(key, tables: dict[str, np.ndarray], cons: _Constraints, templates: dict,
+                       digits: int, write_indices: bool) -> Group:
+    _pin, rel, tt = key
+    items: list = [Attr("related_pin", _q(rel)), Attr("timing_type", _w(tt))]
+    for q in CONSTRAINT_TABLES:              # rise, then fall
+        if q not in tables:
+            continue
+        if tt == MPW:
+            items.append(_constraint_table(q, templates[MPW], cons.axis, tables[q], digits, write_indices))
+        else:
+            items.append(_table(q, templates["2d"], cons.grid, tables[q], digits, write_indices))
+    return Group("timing", [], items)
+
+
 def library(shipped: Group, corner: Corner, cell: str, results: list[ArcResult],
             pincaps: dict[str, PinCap], *, digits: int = DIGITS, ecsm_pins=ECSM_PINS,
-            write_indices: bool = False) -> Group:
-    """The library tree of one cell: header and logic from `shipped`, numbers from ours."""
+            write_indices: bool = False, constraints: "list[ConstraintTable]" = ()) -> Group:
+    """The library tree of one cell: header and logic from `shipped`, numbers from ours
+    (delay results, pin capacitances and, if given, constraint tables: the module docstring)."""
     try:
         sc = shipped.cell(cell)
     except KeyError as e:
@@ -351,6 +499,7 @@ def library(shipped: Group, corner: Corner, cell: str, results: list[ArcResult],
             raise LibWriteError(f"{cell}: two results for the arc key {r.arc.key}")
         keys.add(r.arc.key)
     _check_pincaps(pincaps, cell, dirs)
+    cons = _check_constraints(constraints, cell, dirs)
     template = TEMPLATE.format(n1=len(grid[0]), n2=len(grid[1]))
 
     items = header_items(shipped)
@@ -359,6 +508,20 @@ def library(shipped: Group, corner: Corner, cell: str, results: list[ArcResult],
         Complex("index_1", [_row(grid[0], INDEX_DIGITS, 0)]),
         Complex("index_2", [_row(grid[1], INDEX_DIGITS, 0)]),
     ]))
+    c_templates = {}
+    if cons.grid is not None:
+        c_templates["2d"] = CONSTRAINT_TEMPLATE.format(n1=len(cons.grid[0]), n2=len(cons.grid[1]))
+        items.append(Group("lu_table_template", [_w(c_templates["2d"])], [
+            Attr("variable_1", _w(CONSTRAINT_VARIABLES[0])), Attr("variable_2", _w(CONSTRAINT_VARIABLES[1])),
+            Complex("index_1", [_row(cons.grid[0], INDEX_DIGITS, 0)]),
+            Complex("index_2", [_row(cons.grid[1], INDEX_DIGITS, 0)]),
+        ]))
+    if cons.axis is not None:
+        c_templates[MPW] = MPW_TEMPLATE.format(n1=len(cons.axis))
+        items.append(Group("lu_table_template", [_w(c_templates[MPW])], [
+            Attr("variable_1", _w(MPW_VARIABLES[0])),
+            Complex("index_1", [_row(cons.axis, INDEX_DIGITS, 0)]),
+        ]))
     c_items: list = [Attr("area", _w(fmt(lef_area(cell), INDEX_DIGITS, 0)))]
     for name in CELL_ATTRS:
         v = sc.get(name)
@@ -384,6 +547,8 @@ def library(shipped: Group, corner: Corner, cell: str, results: list[ArcResult],
             for name, rng in (("rise_capacitance_range", pc.rise_range), ("fall_capacitance_range", pc.fall_range)):
                 if rng is not None:
                     p_items.append(Complex(name, [_w(fmt(rng[0], digits)), _w(fmt(rng[1], digits))]))
+        for key in sorted((k for k in cons.tables if k[0] == pin.name), key=_constraint_order):
+            p_items.append(_constraint_timing(key, cons.tables[key], cons, c_templates, digits, write_indices))
         for r in by_pin.get(pin.name, []):
             p_items.append(_timing(r, template, grid, digits, writes_ecsm(r.arc, ecsm_pins), write_indices))
         c_items.append(Group("pin", [_w(pin.name)], p_items))
@@ -410,13 +575,17 @@ def library_name(corner: Corner, cell: str) -> str:
 
 def write_cell_liberty(shipped: Group, corner: Corner, cell: str, results: list[ArcResult],
                        pincaps: dict[str, PinCap], path: Path, *, digits: int = DIGITS,
-                       ecsm_pins=ECSM_PINS, write_indices: bool = False) -> Path:
-    """Write the Liberty file of one cell and corner; refuses (LibWriteError, nothing
-    written) a non-finite value, a result on another grid or of the wrong shape, a
-    missing table, waveform or pin capacitance, and a text over MAX_BYTES."""
+                       ecsm_pins=ECSM_PINS, write_indices: bool = False,
+                       constraints: "list[ConstraintTable]" = ()) -> Path:
+    """Write the Liberty file of one cell and corner, with its constraint tables if given;
+    refuses (LibWriteError, nothing written) a non-finite value, a result or constraint
+    table on another grid or of the wrong shape, a missing table, waveform or pin
+    capacitance, a constraint table the module docstring lists as refused, and a text over
+    MAX_BYTES (the whole file, constraints included)."""
     path = Path(path)
     text = library_text(library(shipped, corner, cell, results, pincaps, digits=digits,
-                                ecsm_pins=ecsm_pins, write_indices=write_indices))
+                                ecsm_pins=ecsm_pins, write_indices=write_indices,
+                                constraints=constraints))
     size = len(text.encode())
     if size > MAX_BYTES:
         raise LibWriteError(f"{path.name}: {size} bytes, over the specification's {MAX_BYTES}-byte limit")
@@ -440,6 +609,10 @@ class CellLiberty:
     index_2: list[float]
     pincaps: dict[str, PinCap] = field(default_factory=dict)
     arcs: dict[tuple, ArcResult] = field(default_factory=dict)    # Arc.key -> result, file order
+    # (pin, related_pin, timing_type) -> {"rise_constraint"/"fall_constraint": (index_1,
+    # index_2 or None for min_pulse_width, values (n1, n2) or (n1,))}, file order
+    constraints: dict[tuple, dict[str, tuple[list[float], list[float] | None, np.ndarray]]] = \
+        field(default_factory=dict)
 
 
 def _floats(c: Complex, where: str) -> list[list[float]]:
@@ -463,15 +636,22 @@ def _axis(g: Group, name: str, where: str) -> list[float]:
     return rows[0]
 
 
-def templates_of(lib: Group, where: str) -> dict[str, tuple[list[float], list[float]]]:
-    """The lu_table_template groups of a library: name -> (index_1, index_2)."""
+def templates_of(lib: Group, where: str) -> dict[str, tuple[list[float], list[float] | None]]:
+    """The lu_table_template groups of a library: name -> (index_1, index_2); index_2 is
+    None for a 1-D template (one with neither variable_2 nor index_2)."""
     out = {}
     for t in lib.find("lu_table_template"):
         w = f"{where}: lu_table_template ({t.name})"
         if t.name in out:
             raise LibWriteError(f"{w}: defined twice")
-        out[t.name] = (_axis(t, "index_1", w), _axis(t, "index_2", w))
+        two = bool(t.attrs("index_2")) or t.get("variable_2") is not None
+        out[t.name] = (_axis(t, "index_1", w), _axis(t, "index_2", w) if two else None)
     return out
+
+
+def _variables(lib: Group, name: str) -> tuple[str | None, str | None]:
+    tg = lib.find("lu_table_template", name)[0]
+    return tuple(v.text if v is not None else None for v in (tg.get("variable_1"), tg.get("variable_2")))
 
 
 def read_table(g: Group, templates: dict | None = None, where: str = "") -> tuple[list[float], list[float], np.ndarray]:
@@ -543,22 +723,24 @@ def read_cell(path: Path, cell: str) -> CellLiberty:
         raise LibWriteError(f"{path}: {e.args[0]}") from None
     where = f"{path}: {cell}"
     templates = templates_of(lib, str(path))
-    used = {g.name for p in c.find("pin") for t in p.find("timing") for g in t.groups()}
+    kinds = {id(t): _is_constraint(t, f"{where}/{p.name} timing")
+             for p in c.find("pin") for t in p.find("timing")}
+    used = {g.name for p in c.find("pin") for t in p.find("timing") if not kinds[id(t)] for g in t.groups()}
     if len(used) != 1:
-        raise LibWriteError(f"{where}: its tables name the templates {sorted(n or '' for n in used)}; "
+        raise LibWriteError(f"{where}: its delay tables name the templates {sorted(n or '' for n in used)}; "
                             "expected exactly one")
     template = used.pop()
     if template not in templates:
         raise LibWriteError(f"{where}: no lu_table_template named {template!r} in the file")
     grid = templates[template]
-    tg = lib.find("lu_table_template", template)[0]
-    variables = tuple(v.text if v is not None else None for v in (tg.get("variable_1"), tg.get("variable_2")))
-    if variables != VARIABLES:
+    variables = _variables(lib, template)
+    if variables != VARIABLES or grid[1] is None:
         raise LibWriteError(f"{where}: lu_table_template ({template}) has variables {variables}, "
                             f"expected {VARIABLES}")
     out = CellLiberty(path=path, library=lib.name, cell=cell, time_unit_s=hdr.time_unit,
                       cap_unit_f=hdr.capacitive_load_unit, vdd=oc.voltage * hdr.voltage_unit,
                       template=template, index_1=list(grid[0]), index_2=list(grid[1]))
+    dirs = {p.name: _text(p, "direction", f"{where}/{p.name}", True) for p in c.find("pin")}
     for p in c.find("pin"):
         pw = f"{where}/{p.name}"
         direction = _text(p, "direction", pw, True)
@@ -590,6 +772,12 @@ def read_cell(path: Path, cell: str) -> CellLiberty:
             out.pincaps[p.name] = PinCap(cell=cell, pin=p.name, rise=rise, fall=fall,
                                          state=f"as written in {path.name}", **rng)
         for t in p.find("timing"):
+            if kinds[id(t)]:
+                key, tables = _read_constraint(t, p.name, dirs, lib, templates, f"{pw} ")
+                if key in out.constraints:
+                    raise LibWriteError(f"{pw}: two constraint timing groups with the key {key}")
+                out.constraints[key] = tables
+                continue
             r = _read_timing(t, cell, p.name, templates, grid, f"{pw} ")
             if r.arc.key in out.arcs:
                 raise LibWriteError(f"{pw}: two timing groups with the key {r.arc.key}")
@@ -644,3 +832,69 @@ def _read_timing(t: Group, cell: str, pin: str, templates, grid, where: str) -> 
               out_edges=tuple(edges))
     return ArcResult(arc=arc, index_1=list(grid[0]), index_2=list(grid[1]), tables=tables,
                      ecsm=ecsm, ecsm_fractions=fracs)
+
+
+# ---------------------------------------------------------------- reading constraint groups
+def _is_constraint(t: Group, where: str) -> bool:
+    """Whether a timing group is a constraint arc's (its timing_type in CONSTRAINT_TYPES)."""
+    return _text(t, "timing_type", where, False) in CONSTRAINT_TYPES
+
+
+def _read_constraint(t: Group, pin: str, dirs: dict[str, str], lib: Group, templates,
+                     where: str) -> tuple[tuple[str, str, str], dict]:
+    rel = _text(t, "related_pin", f"{where}timing", True)
+    tt = _text(t, "timing_type", f"{where}timing", True)
+    w = f"{where}timing ({rel} {tt})"
+    for i in t.items:
+        if isinstance(i, Group):
+            if i.kind not in CONSTRAINT_TABLES:
+                raise LibWriteError(f"{w}: unexpected group {i.kind}")
+        elif i.name not in CONSTRAINT_ATTRS:
+            raise LibWriteError(f"{w}: unexpected entry {i.name}")
+    if dirs.get(pin) != "input":
+        raise LibWriteError(f"{w}: constrained pin {pin} is not an input pin")
+    if dirs.get(rel) != "input":
+        raise LibWriteError(f"{w}: related pin {rel} is not an input pin")
+    mpw = tt == MPW
+    if mpw and rel != pin:
+        raise LibWriteError(f"{w}: a min_pulse_width's related pin must be its pin {pin}")
+    tables = {}
+    for q in CONSTRAINT_TABLES:
+        gs = t.find(q)
+        if len(gs) > 1:
+            raise LibWriteError(f"{w}: {len(gs)} {q} tables")
+        if gs:
+            tables[q] = _read_constraint_table(gs[0], mpw, lib, templates, f"{w} ")
+    if not tables:
+        raise LibWriteError(f"{w}: no rise_constraint or fall_constraint table")
+    return (pin, rel, tt), tables
+
+
+def _read_constraint_table(g: Group, mpw: bool, lib: Group, templates, where: str):
+    w = f"{where}{g.kind} ({g.name})"
+    if g.name not in templates:
+        raise LibWriteError(f"{w}: no lu_table_template named {g.name!r} in the file")
+    want = MPW_VARIABLES if mpw else CONSTRAINT_VARIABLES
+    variables = _variables(lib, g.name)
+    ti1, ti2 = templates[g.name]
+    if variables != want or (ti2 is None) != mpw:
+        raise LibWriteError(f"{w}: lu_table_template ({g.name}) has variables {variables}"
+                            f"{' and an index_2' if ti2 is not None else ''}, expected {want}")
+    other = [i for i in g.items if not (isinstance(i, Complex) and i.name in ("index_1", "index_2", "values"))]
+    if other or (mpw and g.attrs("index_2")):
+        raise LibWriteError(f"{w}: unexpected entries "
+                            f"{[getattr(i, 'name', None) or i.kind for i in other] or ['index_2']}")
+    i1 = _axis(g, "index_1", w) if g.attrs("index_1") else ti1
+    i2 = (_axis(g, "index_2", w) if g.attrs("index_2") else ti2) if not mpw else None
+    if (i1, i2) != (ti1, ti2):
+        raise LibWriteError(f"{w}: its indices {i1} x {i2} are not its template's {ti1} x {ti2}")
+    rows = _floats(_one(g, "values", w), f"{w} values")
+    if mpw:
+        if len(rows) != 1 or len(rows[0]) != len(i1):
+            raise LibWriteError(f"{w}: values of {len(rows)} rows of {[len(r) for r in rows]} numbers; "
+                                f"expected one row of {len(i1)}")
+        return list(i1), None, np.array(rows[0], dtype=float)
+    if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
+        raise LibWriteError(f"{w}: values of {len(rows)} rows of {[len(r) for r in rows]} numbers "
+                            f"do not match its indices ({len(i1)}, {len(i2)})")
+    return list(i1), list(i2), np.array(rows, dtype=float)

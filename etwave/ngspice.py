@@ -21,6 +21,7 @@ process (concurrent.futures with the spawn method).
 """
 from __future__ import annotations
 
+import contextlib
 import ctypes
 import ctypes.util
 import hashlib
@@ -299,13 +300,21 @@ def _worker_init(run_root: str) -> None:
     _NG = NgSpice(Path(run_root) / f"worker-{os.getpid()}")
 
 
-def _worker_run(deck: Deck, points: list[Point]) -> tuple[list[dict[str, np.ndarray]], float, float, int]:
+def _worker_run(deck: Deck, points: list[Point], keep_errors: bool = False
+                ) -> tuple[list[dict[str, np.ndarray] | SimulationError], float, float, int]:
     if _NG is None:
         raise SimulationError("the ngspice worker was not initialised")
     t0 = time.process_time()
     s0 = _NG.solve_seconds
     r0 = _NG.retries
-    results = [_NG.run(deck, p) for p in points]
+    results: list = []
+    for p in points:
+        try:
+            results.append(_NG.run(deck, p))
+        except SimulationError as e:
+            if not keep_errors or "did not load" in str(e) or _NG.exited:
+                raise
+            results.append(e)
     return results, time.process_time() - t0, _NG.solve_seconds - s0, _NG.retries - r0
 
 
@@ -366,10 +375,15 @@ def _seconds(text: str) -> float:
 
 def simulate(jobs: list[tuple[Deck, Point]], run_root: Path, workers: int | None = None,
              use_cache: bool = True, chunk: int = 1, progress=None,
-             stats: RunStats | None = None) -> list[dict[str, np.ndarray]]:
+             stats: RunStats | None = None, keep_errors: bool = False,
+             pool: "WorkerPool | None" = None) -> list[dict[str, np.ndarray]]:
     """Simulate every (deck, point), in parallel worker processes; results in the same order.
 
     progress: a callable(done, total, label) called as points finish (None: print to stderr).
+    keep_errors: a point whose transient ngspice cannot finish gives its SimulationError in
+    its place (not cached) instead of stopping the run; a deck that does not load still stops
+    it.  The constraint searches use this: such a probe is a failed probe (etwave.constraint).
+    pool: a WorkerPool kept open across calls (many short rounds); None: a pool for this call.
     """
     stats = stats if stats is not None else RunStats()
     t_start = time.perf_counter()
@@ -394,7 +408,8 @@ def simulate(jobs: list[tuple[Deck, Point]], run_root: Path, workers: int | None
     if done:
         report(done, total, f"{done} from cache")
     if todo:
-        n = min(workers or default_workers(), sum(len(v) for v in todo.values()))
+        n = pool.workers if pool is not None else min(workers or default_workers(),
+                                                      sum(len(v) for v in todo.values()))
         stats.workers = max(stats.workers, n)
         # Longest first: decks by their points' summed cost, each deck's points by cost
         # (est_cost), so that the cheap points fill the end of the run; points of one deck
@@ -407,9 +422,12 @@ def simulate(jobs: list[tuple[Deck, Point]], run_root: Path, workers: int | None
                 batches.append((dh, idx[k:k + chunk]))
         run_root = Path(run_root)
         run_root.mkdir(parents=True, exist_ok=True)
-        with ProcessPoolExecutor(max_workers=n, mp_context=get_context("spawn"),
-                                 initializer=_worker_init, initargs=(str(run_root),)) as pool:
-            futs = {pool.submit(_worker_run, decks[dh], [jobs[i][1] for i in idx]): idx for dh, idx in batches}
+        own = pool is None
+        ex = (ProcessPoolExecutor(max_workers=n, mp_context=get_context("spawn"), initializer=_worker_init,
+                                  initargs=(str(run_root),)) if own else pool.executor)
+        with (ex if own else contextlib.nullcontext(ex)):
+            futs = {ex.submit(_worker_run, decks[dh], [jobs[i][1] for i in idx], keep_errors): idx
+                    for dh, idx in batches}
             for fut in as_completed(futs):
                 idx = futs[fut]
                 try:
@@ -423,6 +441,9 @@ def simulate(jobs: list[tuple[Deck, Point]], run_root: Path, workers: int | None
                 stats.retries += retries
                 for i, r in zip(idx, res):
                     results[i] = r
+                    if isinstance(r, SimulationError):
+                        stats.notes.append(f"failed run kept: {r}".splitlines()[0])
+                        continue
                     key = keys[i]
                     f = cdir / key[:2] / f"{key}.npz"
                     f.parent.mkdir(parents=True, exist_ok=True)
@@ -437,6 +458,23 @@ def simulate(jobs: list[tuple[Deck, Point]], run_root: Path, workers: int | None
     if missing:
         raise SimulationError(f"no result for {len(missing)} points, e.g. {missing[:3]}")
     return results  # type: ignore[return-value]
+
+
+class WorkerPool:
+    """ngspice worker processes kept open across simulate() calls (a context manager): the
+    constraint searches simulate one probe per search in each of many short rounds."""
+
+    def __init__(self, run_root: Path, workers: int | None = None):
+        self.workers = workers or default_workers()
+        Path(run_root).mkdir(parents=True, exist_ok=True)
+        self.executor = ProcessPoolExecutor(max_workers=self.workers, mp_context=get_context("spawn"),
+                                            initializer=_worker_init, initargs=(str(run_root),))
+
+    def __enter__(self) -> "WorkerPool":
+        return self
+
+    def __exit__(self, *exc) -> None:
+        self.executor.shutdown(wait=True, cancel_futures=True)
 
 
 def _safe(name: str) -> str:

@@ -1,0 +1,374 @@
+"""The constraint arcs in the main job: which tables are characterised, and their gates.
+
+Scopes (`python -m etwave sample --constraints SCOPE`):
+  all     every constraint table the cells' logic derives (etwave.constraint.probe_specs);
+  sample  the fixed sample CI runs, SAMPLE below: one table of each timing_type at least,
+          and the flop and latch tables the OpenSTA constraint checks need;
+  none    no constraint arc.
+
+Grid: the kit's constraint axes of the cell (the shipped CONSTRAINT and mpw templates'
+index_1 and index_2, which must be equal for every constraint table of a cell).
+
+Gates, per netlist kind:
+  constraint kit median     median |relative error| of each table against the shipped table of
+                            the same key and edge, limit the kind's (10% extracted, 25% plain);
+                            the figure's detail gives the number of shipped points within
+                            NEAR_ZERO_NS of zero and the median without them (the limit is
+                            not changed, etwave specification, section "CI must run this check
+                            on every landing");
+  constraint unseen pairs   at UNSEEN slew pairs (one in every cell of the grid, positions drawn
+                            with a fixed seed; one slew in every interval for a pulse width): a
+                            probe at the written value + the allowance (5% or 2 ps, whichever is
+                            larger) must pass the push-out criterion and one at the written value
+                            - the allowance must fail it; see side_ratio for the figure;
+  constraint listed misses  the tables of LISTED_MISSES (left out of the written library), as the
+                            cells' listed misses in etwave.job.
+"""
+from __future__ import annotations
+
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import constraint as con
+from . import gates, libwrite, measure
+from .gates import Figure, GateResult
+
+SCOPES = ("all", "sample", "none")
+# CI's sample: (cell, constrained pin, related pin, timing_type, table).  One table of every
+# timing_type the seven cells derive, on the cheapest cell that has it, and the latch
+# sg13g2_dllrq_1's D tables for the OpenSTA latch check on the extracted library (where
+# sg13g2_dlhq_1 is left out: etwave.job.LISTED_MISSES).
+SAMPLE = (
+    ("sg13g2_dfrbp_1", "D", "CLK", "setup_rising", "rise_constraint"),
+    ("sg13g2_dfrbp_1", "D", "CLK", "hold_rising", "fall_constraint"),
+    ("sg13g2_dfrbp_1", "CLK", "CLK", "min_pulse_width", "rise_constraint"),
+    ("sg13g2_dlhq_1", "D", "GATE", "setup_falling", "fall_constraint"),
+    ("sg13g2_dlhq_1", "D", "GATE", "hold_falling", "rise_constraint"),
+    ("sg13g2_dllrq_1", "D", "GATE_N", "setup_rising", "rise_constraint"),
+    ("sg13g2_dllrq_1", "D", "GATE_N", "hold_rising", "fall_constraint"),
+    ("sg13g2_dllrq_1", "RESET_B", "GATE_N", "recovery_rising", "rise_constraint"),
+    ("sg13g2_dllrq_1", "RESET_B", "GATE_N", "removal_rising", "rise_constraint"),
+    ("sg13g2_sdfbbp_1", "SET_B", "RESET_B", "non_seq_setup_rising", "rise_constraint"),
+    ("sg13g2_sdfbbp_1", "SET_B", "RESET_B", "non_seq_hold_rising", "rise_constraint"),
+)
+NEAR_ZERO_NS = 0.010
+UNSEEN_SEED = 20261218
+UNSEEN_MARGIN = 0.15
+# Tables whose model misses a limit, listed by name with the figure that misses (UNMET.md
+# holds each with its measured error): (kind, cell, pin, related_pin, timing_type, table).
+LISTED_MISSES: dict[tuple, str] = {}
+
+
+class ConJobError(RuntimeError):
+    pass
+
+
+def table_key(t: con.ConstraintTable | con.ProbeSpec) -> tuple:
+    s = t.spec if isinstance(t, con.ConstraintTable) else t
+    a = s.arc
+    return (a.cell, a.pin, a.related_pin, a.timing_type, s.table)
+
+
+def label(key: tuple) -> str:
+    cell, pin, rel, tt, table = key
+    return f"{cell} {rel}->{pin} {tt} {table}"
+
+
+def select(specs: list[con.ProbeSpec], scope: str) -> list[con.ProbeSpec]:
+    if scope not in SCOPES:
+        raise ConJobError(f"constraint scope {scope!r}: known {', '.join(SCOPES)}")
+    if scope == "all":
+        return list(specs)
+    if scope == "none":
+        return []
+    return [s for s in specs if table_key(s) in SAMPLE]
+
+
+def kit_axes(shipped, cell: str) -> tuple[list[float], list[float]]:
+    """The shipped constraint templates' axes used by the cell (index_1 of every one equal,
+    index_2 of the 2-D ones equal to it)."""
+    temps = {}
+    for t in shipped.groups():
+        if t.kind == "lu_table_template":
+            temps[t.name] = t
+    i1s, i2s = set(), set()
+    for pin in shipped.cell(cell).find("pin"):
+        for tg in pin.find("timing"):
+            tt = tg.get("timing_type")
+            if tt is None or tt.text not in con_types():
+                continue
+            for q in ("rise_constraint", "fall_constraint"):
+                for g in tg.find(q):
+                    tmp = temps.get(g.name)
+                    if tmp is None:
+                        raise ConJobError(f"shipped {cell}: template {g.name} missing")
+                    a1 = tmp.attrs("index_1")
+                    a2 = tmp.attrs("index_2")
+                    i1s.add(tuple(_floats(a1[0])))
+                    if a2:
+                        i2s.add(tuple(_floats(a2[0])))
+    if len(i1s) != 1 or len(i2s) > 1:
+        raise ConJobError(f"shipped {cell}: constraint axes differ between tables: {i1s} / {i2s}")
+    i1 = list(i1s.pop())
+    i2 = list(i2s.pop()) if i2s else i1
+    return i1, i2
+
+
+def con_types():
+    from .arcs import CONSTRAINT_TYPES
+    return CONSTRAINT_TYPES
+
+
+def _floats(c) -> list[float]:
+    out = []
+    for v in c.values:
+        out += [float(x) for x in v.text.replace(",", " ").split()]
+    return out
+
+
+def shipped_tables(shipped, cell: str) -> dict[tuple, np.ndarray]:
+    """{table_key: values} of the shipped constraint tables of a cell."""
+    out = {}
+    for pin in shipped.cell(cell).find("pin"):
+        for tg in pin.find("timing"):
+            tt = tg.get("timing_type")
+            if tt is None or tt.text not in con_types():
+                continue
+            rel = tg.get("related_pin").text
+            for q in ("rise_constraint", "fall_constraint"):
+                for g in tg.find(q):
+                    vals = g.attrs("values")
+                    if len(vals) != 1:
+                        raise ConJobError(f"shipped {cell} {pin.name} {tt.text} {q}: {len(vals)} values entries")
+                    rows = [[float(x) for x in v.text.replace(",", " ").split()] for v in vals[0].values]
+                    key = (cell, pin.name, rel, tt.text, q)
+                    if key in out:
+                        raise ConJobError(f"shipped {cell}: two tables {label(key)}")
+                    out[key] = np.array(rows if len(rows) > 1 else rows[0])
+    return out
+
+
+def unseen_pairs(index_1, index_2, seed: int = UNSEEN_SEED) -> list[tuple[float, float]]:
+    """One off-grid (constrained slew, related slew) pair in every cell of the grid."""
+    rng = np.random.default_rng(seed)
+    out = []
+    for i in range(len(index_1) - 1):
+        for j in range(len(index_2) - 1):
+            u, v = rng.uniform(UNSEEN_MARGIN, 1 - UNSEEN_MARGIN, 2)
+            out.append((round(float(index_1[i] + u * (index_1[i + 1] - index_1[i])), 6),
+                        round(float(index_2[j] + v * (index_2[j + 1] - index_2[j])), 6)))
+    return out
+
+
+def unseen_slews(index_1, seed: int = UNSEEN_SEED + 1) -> list[float]:
+    """One off-grid slew in every interval of a pulse width's axis."""
+    rng = np.random.default_rng(seed)
+    return [round(float(index_1[i] + rng.uniform(UNSEEN_MARGIN, 1 - UNSEEN_MARGIN) * (index_1[i + 1] - index_1[i])), 6)
+            for i in range(len(index_1) - 1)]
+
+
+def lookup(t, slew_c: float, slew_r: float) -> float:
+    """A written table's value (library unit) at a slew pair, interpolated as OpenSTA does
+    (linear in each axis, extrapolated beyond the ends); t has index_1, index_2, values."""
+    if t.index_2 is None:
+        return measure.interp1(t.index_1, t.values, slew_c)
+    return measure.table_lookup(t.index_1, t.index_2, t.values, slew_c, slew_r)
+
+
+# ------------------------------------------------------------------------------- gates
+
+def gate_kit_median(kind: str, tables: list, kit: dict[tuple, np.ndarray], not_judged: list[str],
+                    name: str | None = None) -> GateResult:
+    g = GateResult(name or f"constraint kit median ({kind})")
+    for t in tables:
+        key = table_key(t)
+        kv = kit.get(key)
+        if kv is None:
+            not_judged.append(f"{kind} {label(key)}: no shipped table of this key, so no kit median")
+            continue
+        ours = np.asarray(t.values, dtype=float)
+        if ours.shape != kv.shape:
+            g.problems.append(f"{label(key)}: our table {ours.shape}, the kit's {kv.shape}")
+            continue
+        try:
+            ok, med, limit = gates.judge_kit_median(ours, kv, kind)
+        except ValueError as e:
+            g.problems.append(f"{label(key)}: {e}")
+            continue
+        near = np.abs(kv) < NEAR_ZERO_NS
+        rel = np.abs(ours - kv) / np.abs(kv)
+        rest = rel[~near]
+        without = f"{np.median(rest):.2%}" if rest.size else "no point left"
+        g.figures.append(Figure(g.name, f"{kind} {label(key)}", med, limit, ok,
+                                f"{int(near.sum())} of {kv.size} shipped values within {NEAR_ZERO_NS * 1e3:g} ps "
+                                f"of zero; median without them {without}; signed error "
+                                f"{(ours - kv).min() * 1e3:+.1f} to {(ours - kv).max() * 1e3:+.1f} ps"))
+    return g
+
+
+def side_ratio(outcome: con.ProbeOutcome, must_pass: bool) -> tuple[float, bool]:
+    """(ratio, as required) of one side of an unseen pair.
+
+    The ratio is the criterion's measure over its limit (PUSHOUT) on the side that must pass
+    (at most 1 passes), and the limit over the measure on the side that must fail (below 1:
+    it failed by that margin); an output that did not do what the logic says (no crossing,
+    wrong end level, a failed run) is infinitely far on the side that must pass and 0 on the
+    side that must fail.  'As required' is the probe's own verdict against the side."""
+    m = outcome.metric
+    if must_pass:
+        if m is None:
+            return float("inf"), outcome.passed
+        return max(m, 0.0) / con.PUSHOUT, outcome.passed
+    if m is None:
+        return 0.0, not outcome.passed
+    return (con.PUSHOUT / m if m > 0 else float("inf")), not outcome.passed
+
+
+def gate_unseen(kind: str, checks_by_table: dict[tuple, list[tuple[con.Check, con.Check]]]) -> GateResult:
+    """One figure per table: the worst side ratio over its pairs; ok when every probe at +a
+    passed and every probe at -a failed."""
+    g = GateResult(f"constraint unseen pairs ({kind})")
+    for key, pairs in checks_by_table.items():
+        if not pairs:
+            g.problems.append(f"{label(key)}: no unseen pair")
+            continue
+        worst, where, all_ok = -1.0, "", True
+        for plus, minus in pairs:
+            for c, must in ((plus, True), (minus, False)):
+                if c.outcome is None:
+                    g.problems.append(f"{label(key)}: a probe was not judged")
+                    continue
+                r, ok = side_ratio(c.outcome, must)
+                all_ok &= ok
+                if r > worst:
+                    worst = r
+                    where = (f"slews {c.slew_c:g}/{c.slew_r:g} ns at {c.value * 1e12:.2f} ps "
+                             f"({'+' if must else '-'}allowance): {c.outcome.why or 'passed'}")
+        g.figures.append(Figure(g.name, f"{kind} {label(key)}", worst, 1.0, all_ok and worst <= 1.0,
+                                f"{len(pairs)} pairs; worst {where}"))
+    return g
+
+
+def plan_unseen(tables: list, header) -> dict[tuple, list[tuple[con.Check, con.Check]]]:
+    """The +a/-a checks of every table at its unseen pairs (values from the table given:
+    the written one, read back)."""
+    tu = header.time_unit
+    out = {}
+    for t in tables:
+        if t.index_2 is None:
+            pts = [(s, s) for s in unseen_slews(t.index_1)]
+        else:
+            pts = unseen_pairs(t.index_1, t.index_2)
+        pairs = []
+        for sc, sr in pts:
+            c = lookup(t, sc, sr) * tu
+            a = float(gates.allowance(c))
+            pairs.append((con.Check(t.spec, sc, sr, c + a), con.Check(t.spec, sc, sr, c - a)))
+        out[table_key(t)] = pairs
+    return out
+
+
+def gate_listed_misses(kind: str, km: GateResult, results: dict) -> tuple[GateResult, list[tuple]]:
+    """Tables of LISTED_MISSES: judged by the kit median (figures to results['listed_misses']);
+    the gate's figure passes while the table still misses, fails once it is within its limit.
+    Returns the gate and the keys to leave out of the written library."""
+    g = GateResult(f"constraint listed misses ({kind})")
+    results["listed_misses"] += [asdict(f) for f in km.figures]
+    out = []
+    for key, why in LISTED_MISSES.items():
+        if key[0] != kind:
+            continue
+        f = [x for x in km.figures if x.subject == f"{kind} {label(key[1:])}"]
+        if len(f) != 1:
+            g.problems.append(f"{label(key[1:])}: no kit-median figure to judge the listed miss by")
+            continue
+        still = not f[0].ok
+        g.figures.append(Figure(g.name, f"{kind} {label(key[1:])} still misses as listed, left out of the "
+                                f"written library", f[0].value / f[0].limit, 1.0, still,
+                                f"{f[0].value:.2%} against {f[0].limit:.0%}" if still else
+                                "within its limit now: write it again and take it off LISTED_MISSES and UNMET.md"))
+        if still:
+            out.append(key[1:])
+    return g, out
+
+
+# ------------------------------------------------------------------------------- the job's steps
+
+@dataclass
+class WrittenTable:
+    """A constraint table as written (read back from the file), with the spec it came from."""
+    spec: con.ProbeSpec
+    index_1: list[float]
+    index_2: list[float] | None
+    values: np.ndarray
+
+
+def record(t: con.ConstraintTable) -> dict:
+    return {"table": label(table_key(t)), "index_1": t.index_1, "index_2": t.index_2,
+            "values": np.asarray(t.values).tolist(), "steps": np.asarray(t.steps).tolist(),
+            "probes": int(np.sum(t.steps)), "floors": t.floors, "failed_runs": t.failed_runs,
+            "stimulus": t.spec.describe()}
+
+
+def characterise_kind(kind: str, cells, info: dict, nets: dict, corner, header, shipped, run_root: Path,
+                      workers, stats, scope: str, results: dict):
+    """The constraint tables of the scope for every cell, their kit-median gate and the
+    listed misses.  Returns (tables, gates, keys left out of the written library)."""
+    specs = []
+    for cell in cells:
+        specs += select(con.probe_specs(info[cell]["logic"], info[cell]["arcs"]), scope)
+    if not specs:
+        return [], [], []
+    axes = {s.arc.cell: kit_axes(shipped, s.arc.cell) for s in specs}
+    if len({(tuple(a), tuple(b)) for a, b in axes.values()}) != 1:
+        raise ConJobError(f"the cells' shipped constraint axes differ: {axes}")
+    i1, i2 = next(iter(axes.values()))
+    tables = con.characterise(specs, {c: nets[c] for c in axes}, kind, corner, header, i1, i2,
+                              Path(run_root), workers=workers, stats=stats)
+    kit = {}
+    for cell in axes:
+        kit.update(shipped_tables(shipped, cell))
+    listed = [t for t in tables if (kind, *table_key(t)) in LISTED_MISSES]
+    normal = [t for t in tables if t not in listed]
+    gl = [gate_kit_median(kind, normal, kit, results["not_judged"])]
+    left: list[tuple] = []
+    if listed:
+        lkm = gate_kit_median(kind, listed, kit, results["not_judged"], name=f"constraint listed kit median ({kind})")
+        lm, left = gate_listed_misses(kind, lkm, results)
+        gl.append(lm)
+    results.setdefault("constraints", {})[kind] = [record(t) for t in tables]
+    return tables, gl, left
+
+
+def written_tables(tables: list[con.ConstraintTable], written: dict, problems: list[str]) -> list:
+    """The tables as read back from the written files (written: cell -> libwrite.CellLiberty
+    with .constraints); a table of a written cell that is not in its file is a problem."""
+    out = []
+    for t in tables:
+        cell, pin, rel, tt, q = table_key(t)
+        cl = written.get(cell)
+        if cl is None:
+            out.append(t)        # the cell is left out of the written library: judge our table
+            continue
+        got = getattr(cl, "constraints", {}).get((pin, rel, tt), {}).get(q)
+        if got is None:
+            problems.append(f"{label(table_key(t))}: not in the written file of {cell}")
+            continue
+        i1, i2, vals = got
+        out.append(WrittenTable(t.spec, list(i1), None if i2 is None else list(i2), np.asarray(vals, dtype=float)))
+    return out
+
+
+def unseen_kind(kind: str, tables: list, written: dict, nets: dict, corner, header, run_root: Path,
+                workers, stats) -> GateResult:
+    problems: list[str] = []
+    use = written_tables(tables, written, problems)
+    plan = plan_unseen(use, header)
+    checks = [c for pairs in plan.values() for pair in pairs for c in pair]
+    if checks:
+        con.run_checks(checks, nets, kind, corner, header, Path(run_root), workers=workers, stats=stats)
+    g = gate_unseen(kind, plan)
+    g.problems = problems + g.problems
+    return g

@@ -1,0 +1,770 @@
+"""Constraint arcs: setup, hold, recovery, removal, non_seq_setup, non_seq_hold and
+min_pulse_width, each found by bisection (etwave.search) with one push-out criterion.
+
+Every constraint is one separation between two timed input transitions of one transient:
+
+    value = (threshold crossing of the second transition) - (that of the first)
+
+where "first" and "second" are the order in which the cell's logic needs them to do what it
+must (the relaxed order):
+
+  setup, recovery, non_seq_setup   first the constrained pin, then the related pin
+  hold, removal, non_seq_hold      first the related pin, then the constrained pin
+  min_pulse_width                  the pin's edge into the pulse, then its edge back
+
+A larger value is easier.  Crossings are at the library's input thresholds
+(input_threshold_pct_rise/fall of the shipped header); the constrained pin's transition
+has the table's index_1 slew, the related pin's index_2 (a pulse's two edges both have the
+pin's slew, index_1).
+
+Stimulus, from the cell's logic (etwave.logic), never from pin names: the transient starts
+where the logic decides the state (a flip-flop with its clear or preset asserted, a latch
+or clock gate at the first input levels that decide it) and is brought, one fast set-up
+transition at a time, to the nearest configuration (breadth-first over single-input
+changes, evaluated with the logic) in which
+
+  * the two timed pins are at the levels before their edges,
+  * the two orders of the timed transitions give different final outputs (the order
+    matters: for a pulse, the pulse changes the output), and, where some configuration
+    allows it,
+  * the output watched changes in the relaxed order, so that its delay can be measured.
+
+The output watched is the first output (by name) that shows the state itself (Q, or GCLK),
+with a fixed load PROBE_LOAD_PF.
+
+The push-out criterion (one constant, PUSHOUT = 0.10).  A probe at value v passes when the
+output ends at the level the logic gives for the relaxed order and
+
+  * where that order changes the output (the launching transition is the timed one after
+    which it first changes): the delay from the launching transition's input-threshold
+    crossing to the output's output-threshold crossing is at most (1 + PUSHOUT) times the
+    same delay at the relaxed value (the upper end of the bracket, the first probe of
+    every search), and where the output changes twice (a clock gate's output pulse) it
+    reaches within PUSHOUT x VDD of the level between;
+  * where it does not change the output (a latch's hold, a removal, a non_seq_hold, a
+    clock gate's enable falling before the clock): the output never moves more than
+    PUSHOUT x VDD from its rail.
+
+The output must be within PUSHOUT x VDD of its final rail at the end of the window (the later
+timed transition's ramp plus SETTLE_BASE + SETTLE_PER_F x load); an output still moving
+there (a metastable settle) fails the probe.  A missing output crossing fails it; a run
+that ngspice cannot finish fails it (counted in the result); nothing gets a default value.
+
+The search (etwave.search.bisect): bracket [lo, hi] with lo = -(r1 + r2)/2 - LEAD and
+hi = (r1 + r2)/2 + RELAX (r1, r2 the two full ramps), resolution RESOLUTION_S, at most
+MAX_PROBES probes.  For a pulse the lower end is the pulse whose two ramps meet (its
+threshold-to-threshold width equals the ramp, plus FLOOR_EXTRA): a pulse cannot be
+narrower than its own edges at that slew, so a pass there is the answer, marked as a floor
+(SearchResult.floor), and counted in the report.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+from typing import Callable, Sequence
+
+import numpy as np
+
+from . import kit, measure
+from .arcs import Arc
+from .corner import Corner
+from .logic import CellLogic, LogicError, assignments, is_level_sensitive, output_value, stable_state, state_space
+from .netlists import subckt_ports
+from .ngspice import Deck, Point, RunStats, SimulationError, WorkerPool, simulate
+from .search import SearchError, SearchResult, bisect
+
+DECKS = Path(__file__).resolve().parent / "decks"
+
+PUSHOUT = 0.10            # the push-out criterion's one constant (see the module docstring)
+RESOLUTION_S = 0.25e-12   # s: the search stops when its bracket is no wider than this
+MAX_PROBES = 24           # probes per search, the two ends included (a count, never a time)
+RELAX_S = 0.8e-9          # s: hi = (r1 + r2) / 2 + RELAX_S
+LEAD_S = 0.3e-9           # s: lo = -(r1 + r2) / 2 - LEAD_S
+FLOOR_EXTRA_S = 0.1e-12   # s: a pulse's lower end is its ramp plus this (PWL times must increase)
+PROBE_LOAD_PF = 0.001     # pF: the output's load in every probe
+RAMP_FAST = 50e-12        # s: set-up transitions
+PREP_GAP = 0.2e-9         # s: after a set-up transition that leaves the output alone
+PREP_SETTLE = 0.35e-9     # s: after a set-up transition that moves the output
+SETTLE_BASE = 0.7e-9      # s: a probe's window after its later timed ramp
+SETTLE_PER_F = 1.5e4      # s/F
+GUARD = 0.1e-9            # s: between the last set-up transition's gap and the earliest timed one
+# The probes' maximum time step: TMAX_PER_RAMP of the faster timed ramp, between TMAX_MIN and
+# TMAX_MAX (non-round numbers: see etwave.characterise).
+TMAX_PER_RAMP = 0.1
+TMAX_MIN, TMAX_MAX = 1.9e-12, 9.7e-12
+# s: the first bracket's half width around the guess, by level of characterise (the coarse
+# axis's points, then the rest, whose guess from the finer grid is closer)
+GUESS_HALF_WIDTH_S = {1: 16e-12, 2: 8e-12}
+CROSS_TOL_S = 0.5e-12     # s: a simulated separation must be the one asked for within this
+
+FIRST_IS_CONSTRAINED = {"setup": True, "recovery": True, "non_seq_setup": True,
+                        "hold": False, "removal": False, "non_seq_hold": False}
+CONSTRAINT_TABLES = {"rise": "rise_constraint", "fall": "fall_constraint"}
+
+
+class ConstraintError(ValueError):
+    """A constraint arc that no probe can be built or measured for; the message names it."""
+
+
+# ------------------------------------------------------------------------------- logic
+
+def _forced_ff(cell: CellLogic, vals: dict) -> dict | None:
+    f = cell.ff.forced(vals)
+    if f is not None and any(v is None for v in f.values()):
+        raise ConstraintError(f"{cell.name}: the state is unknown (X) with {vals}")
+    return f
+
+
+def step(cell: CellLogic, levels: dict, state: dict, pin: str, new: int) -> tuple[dict, dict]:
+    """The input levels and state after ``pin`` moves to ``new``: a level-sensitive cell
+    settles (logic.stable_state); a flip-flop takes its forced state if clear or preset is
+    active, else next_state (of the values just before) on its clock's active edge, else holds."""
+    b = {**levels, pin: new}
+    if cell.ff is None:
+        return b, stable_state(cell, b, state)
+    ff = cell.ff
+    f = _forced_ff(cell, {**b, **state})
+    if f is not None:
+        return b, f
+    before = {**levels, **state}
+    if ff.clocked_on.evaluate(before) == 0 and ff.clocked_on.evaluate({**b, **state}) == 1:
+        d = ff.next_state.evaluate(before)
+        return b, {ff.iq: d, ff.iqn: 1 - d}
+    return b, dict(state)
+
+
+def start(cell: CellLogic) -> tuple[dict, dict]:
+    """The first input levels (names sorted, 0 before 1, the first most significant) that
+    decide the state whatever it was: a flip-flop's asserted clear or preset, a latch or
+    clock gate's levels whose settled state does not depend on the state before."""
+    for a in assignments(cell.inputs):
+        if cell.ff is not None:
+            f = _forced_ff(cell, {**a, cell.ff.iq: 0, cell.ff.iqn: 1})
+            g = _forced_ff(cell, {**a, cell.ff.iq: 1, cell.ff.iqn: 0})
+            if f is not None and f == g:
+                return dict(a), f
+        elif is_level_sensitive(cell):
+            ends = [stable_state(cell, a, s) for s in state_space(cell)]
+            if all(e == ends[0] for e in ends):
+                return dict(a), ends[0]
+    raise ConstraintError(f"{cell.name}: no input levels decide the state; no start for a probe")
+
+
+def watched_output(cell: CellLogic) -> str:
+    """The first output (by name) whose level is the stored state itself."""
+    for o in cell.outputs:
+        p = cell.pin(o)
+        f = p.function if p.function is not None else p.state_function
+        if f is not None and str(f) in cell.state_vars[:1]:
+            return o
+    # a clock gate: its output is a function of inputs and state; take the first output
+    if cell.statetable is not None and cell.outputs:
+        return cell.outputs[0]
+    raise ConstraintError(f"{cell.name}: no output shows the state")
+
+
+def _kind(timing_type: str) -> str:
+    return timing_type.rsplit("_", 1)[0] if timing_type != "min_pulse_width" else timing_type
+
+
+def constraint_edges(cell: CellLogic, arc: Arc) -> tuple[str, ...]:
+    """The constrained pin's edges that get a table ('rise' -> rise_constraint, 'fall' ->
+    fall_constraint), from the logic:
+
+    * setup and hold: both edges of the constrained pin;
+    * recovery, removal, non_seq_setup, non_seq_hold: the edge that deasserts the pin;
+    * min_pulse_width (rise: a high pulse, fall: a low pulse): a flip-flop's clock, both;
+      an asynchronous pin, the pulse at its asserted level; a latch's or clock gate's
+      enabling input, the pulse at its open level, and both where an output also follows
+      it directly (a clock gate's clock)."""
+    k = _kind(arc.timing_type)
+    p = arc.pin
+    asserted = _async_levels(cell)
+    if k in ("setup", "hold"):
+        return ("rise", "fall")
+    if k in ("recovery", "removal", "non_seq_setup", "non_seq_hold"):
+        if p not in asserted:
+            raise ConstraintError(f"{arc.label}: {p} is not an asynchronous pin")
+        return ("rise",) if asserted[p] == 0 else ("fall",)
+    if k == "min_pulse_width":
+        if p in asserted:
+            return ("rise",) if asserted[p] == 1 else ("fall",)
+        if cell.ff is not None:
+            return ("rise", "fall")
+        from .derive import enables
+        ens = dict(enables(cell, asserted))
+        if p not in ens:
+            raise ConstraintError(f"{arc.label}: {p} is neither a clock, an enable nor asynchronous")
+        if any(t.related_pin == p and (t.timing_type in (None, "combinational"))
+               for t in cell.timing) or _follows(cell, p):
+            return ("rise", "fall")
+        return ("rise",) if ens[p] == 1 else ("fall",)
+    raise ConstraintError(f"{arc.label}: not a constraint arc")
+
+
+def _follows(cell: CellLogic, p: str) -> bool:
+    """Whether some output follows input p directly (toggling p alone moves the output both
+    ways) in some configuration."""
+    for a in assignments(cell.inputs):
+        for s in state_space(cell):
+            s = stable_state(cell, a, s)
+            for o in cell.outputs:
+                b = {**a, p: 1 - a[p]}
+                t = stable_state(cell, b, s)
+                c = {**b, p: a[p]}
+                u = stable_state(cell, c, t)
+                v0, v1, v2 = (output_value(cell, o, a, s), output_value(cell, o, b, t),
+                              output_value(cell, o, c, u))
+                if v0 != v1 and v2 == v0:
+                    return True
+    return False
+
+
+def _async_levels(cell: CellLogic) -> dict[str, int]:
+    """{pin: asserted level} of the clear and preset pins (ff or latch group)."""
+    from .derive import level_asyncs
+    from .logic import literal
+    g = cell.ff or cell.latch
+    out = {}
+    if g is not None:
+        for e in (g.clear, g.preset):
+            if e is not None:
+                p, lvl = literal(e, f"{cell.name} clear/preset")
+                out[p] = lvl
+    elif cell.statetable is not None:
+        for p, kind in level_asyncs(cell).items():
+            out[p] = 0 if kind.endswith("_b") else 1
+    return out
+
+
+# ------------------------------------------------------------------------------- probes
+
+@dataclass(frozen=True)
+class Timed:
+    pin: str
+    level: int            # the level after the transition
+    constrained: bool     # True: the constrained pin's slew (index_1); False: the related pin's
+
+
+@dataclass(frozen=True)
+class ProbeSpec:
+    arc: Arc
+    edge: str                              # the constrained pin's edge: 'rise' or 'fall'
+    out: str                               # the output watched
+    inputs: tuple[str, ...]
+    initial: tuple[tuple[str, int], ...]   # levels at time 0
+    prep: tuple[tuple[str, int, bool], ...]   # (pin, level, moves the output) set-up transitions
+    first: Timed
+    second: Timed
+    out_levels: tuple[int, int, int]       # output before, after first, after second (relaxed order)
+    launch: int | None                     # 1 or 2: the transition after which the output first
+    #                                        changes; None: it does not (the glitch form)
+    floor: bool                            # a pulse: its lower end is a floor
+
+    @property
+    def table(self) -> str:
+        return CONSTRAINT_TABLES[self.edge]
+
+    @property
+    def label(self) -> str:
+        return f"{self.arc.label} {self.table}"
+
+    def describe(self) -> str:
+        init = dict(self.initial)
+        form = (f"output {self.out} {'changes after the ' + ('first' if self.launch == 1 else 'second') + ' transition (push-out)' if self.launch else 'must not move (glitch)'}")
+        return (f"{self.label}: start {init}; set-up {[(p, l) for p, l, _ in self.prep]}; first "
+                f"{self.first.pin}->{self.first.level}, second {self.second.pin}->{self.second.level}; {form}")
+
+
+def _outcome(cell, out, levels, state, order):
+    outs = [output_value(cell, out, levels, state)]
+    for pin, new in order:
+        levels, state = step(cell, levels, state, pin, new)
+        outs.append(output_value(cell, out, levels, state))
+    return outs, levels, state
+
+
+def probe_spec(cell: CellLogic, arc: Arc, edge: str) -> ProbeSpec:
+    """The probe stimulus of one constraint table (see the module docstring)."""
+    k = _kind(arc.timing_type)
+    cons_new = 1 if edge == "rise" else 0
+    if k == "min_pulse_width":
+        if arc.pin != arc.related_pin:
+            raise ConstraintError(f"{arc.label}: a pulse width's related pin must be its pin")
+        first = Timed(arc.pin, cons_new, True)
+        second = Timed(arc.pin, 1 - cons_new, True)
+    else:
+        if k not in FIRST_IS_CONSTRAINED:
+            raise ConstraintError(f"{arc.label}: not a constraint arc")
+        rel_edge = arc.timing_type.rsplit("_", 1)[1]
+        if rel_edge not in ("rising", "falling"):
+            raise ConstraintError(f"{arc.label}: no related edge in {arc.timing_type}")
+        c = Timed(arc.pin, cons_new, True)
+        r = Timed(arc.related_pin, 1 if rel_edge == "rising" else 0, False)
+        first, second = (c, r) if FIRST_IS_CONSTRAINED[k] else (r, c)
+    out = watched_output(cell)
+    pulse = first.pin == second.pin
+    order = [(first.pin, first.level), (second.pin, second.level)]
+
+    def fits(lv, st, need_change: bool):
+        if lv[first.pin] != 1 - first.level or (not pulse and lv[second.pin] != 1 - second.level):
+            return False
+        outs, _, _ = _outcome(cell, out, lv, st, order)
+        if pulse:
+            return outs[1] != outs[0] or outs[2] != outs[1]
+        rev, _, _ = _outcome(cell, out, lv, st, order[::-1])
+        if outs[-1] == rev[-1]:
+            return False
+        return (outs[1] != outs[0] or outs[2] != outs[1]) if need_change else True
+
+    levels, state = start(cell)
+    path = _path(cell, levels, state, lambda lv, st: fits(lv, st, True))
+    if path is None and not pulse:
+        path = _path(cell, levels, state, lambda lv, st: fits(lv, st, False))
+    if path is None:
+        raise ConstraintError(f"{arc.label} {CONSTRAINT_TABLES[edge]}: no configuration the logic "
+                              f"reaches makes the order of {first.pin} and {second.pin} matter")
+    init = dict(levels)
+    prep = []
+    for x in path:
+        o0 = output_value(cell, out, levels, state)
+        levels, state = step(cell, levels, state, x, 1 - levels[x])
+        prep.append((x, levels[x], output_value(cell, out, levels, state) != o0))
+    outs, _, _ = _outcome(cell, out, levels, state, order)
+    launch = 1 if outs[1] != outs[0] else (2 if outs[2] != outs[1] else None)
+    return ProbeSpec(arc, edge, out, tuple(cell.inputs), tuple(sorted(init.items())), tuple(prep),
+                     first, second, (outs[0], outs[1], outs[2]), launch, pulse)
+
+
+def _path(cell, levels, state, goal) -> list[str] | None:
+    """The shortest list of single-input toggles (breadth first, inputs by name) to a
+    configuration where goal holds; None if none is reachable."""
+    key = lambda lv, st: (tuple(sorted(lv.items())), tuple(sorted(st.items())))   # noqa: E731
+    seen = {key(levels, state)}
+    frontier = [(levels, state, [])]
+    while frontier:
+        nxt = []
+        for lv, st, path in frontier:
+            if goal(lv, st):
+                return path
+            for x in sorted(lv):
+                b, t = step(cell, lv, st, x, 1 - lv[x])
+                kk = key(b, t)
+                if kk not in seen:
+                    seen.add(kk)
+                    nxt.append((b, t, path + [x]))
+        frontier = nxt
+    return None
+
+
+def probe_specs(cell: CellLogic, arcs: Sequence[Arc]) -> list[ProbeSpec]:
+    """One probe spec per constraint arc and constrained edge, in the order of the arcs."""
+    out = []
+    for a in arcs:
+        if a.is_delay:
+            continue
+        for e in constraint_edges(cell, a):
+            out.append(probe_spec(cell, a, e))
+    return out
+
+
+# ------------------------------------------------------------------------------- decks
+
+def _v(level: int) -> str:
+    return "{vdd}" if level else "0"
+
+
+def prep_times(spec: ProbeSpec, load_f: float) -> tuple[list[float], float]:
+    """Start time of every set-up transition, and the time after the last one's gap."""
+    t = GUARD
+    out = []
+    for _, _, moves in spec.prep:
+        out.append(t)
+        t += RAMP_FAST + (PREP_SETTLE + SETTLE_PER_F * load_f if moves else PREP_GAP)
+    return out, t
+
+
+def probe_deck(spec: ProbeSpec, netlist: Path, corner: Corner, kind: str) -> Deck:
+    """The deck of one probe spec: the timed transitions start at params ta and tb with the
+    full ramps ra and rb; set-up transitions at fixed times with the ramp rampf."""
+    text = Path(netlist).read_text()
+    cell = spec.arc.cell
+    ports = subckt_ports(text, cell)
+    missing = [p for p in (*spec.inputs, spec.out) if p not in ports]
+    if missing:
+        raise ConstraintError(f"{cell}: probe pins {missing} are not ports of the netlist")
+    ptimes, _ = prep_times(spec, PROBE_LOAD_PF * 1e-12)
+    init = dict(spec.initial)
+    lines = []
+    for pin in spec.inputs:
+        level = init[pin]
+        pts = [f"0 {_v(level)}"]
+        for (p, new, _), t0 in zip(spec.prep, ptimes):
+            if p == pin:
+                pts.append(f"{t0!r} {_v(level)} {t0 + RAMP_FAST!r} {_v(new)}")
+                level = new
+        for tm, tp, rp in ((spec.first, "ta", "ra"), (spec.second, "tb", "rb")):
+            if tm.pin == pin:
+                if tm.level == level:
+                    raise ConstraintError(f"{spec.label}: {pin} moves to the level it has")
+                pts.append(f"{{{tp}}} {_v(level)} {{{tp}+{rp}}} {_v(tm.level)}")
+                level = tm.level
+        lines.append(f"V_{pin} {pin} 0 PWL({' '.join(pts)})")
+    params = "vdd=1.2 cl=1f ta=1n tb=2n ra=100p rb=100p"
+    body = Template((DECKS / "flop_seq.sp").read_text()).substitute(
+        title=f"{spec.label} probe", kind=kind, corner=corner.name, out=spec.out,
+        corner_lib=str(kit.corner_lib_file()), section=corner.mos_section,
+        netlist=text.strip(), params=params, temp=repr(corner.temp), sources="\n".join(lines),
+        ports=" ".join(ports), cell=cell, load=f"CL {spec.out} 0 {{cl}}")
+    param_line = next(line for line in body.splitlines() if line.startswith(".param vdd="))
+    name = "con_" + "".join(ch if ch.isalnum() else "_" for ch in f"{spec.label}_{kind}_{corner.name}")
+    return Deck(name=name, text=body, param_line=param_line)
+
+
+@dataclass(frozen=True)
+class Geometry:
+    """The fixed part of one (constrained slew, related slew) point of a spec."""
+    r1: float            # s: full ramp of the first timed transition
+    r2: float            # s: of the second
+    f1: float            # input threshold fraction of the first transition's direction
+    f2: float
+    t_base: float        # s: no timed transition starts before this (the set-up is over)
+    lo: float            # s: bracket
+    hi: float
+    tmax: float          # s: maximum time step
+
+    def times(self, value: float) -> tuple[float, float, float]:
+        """(start of the first timed ramp, start of the second, end of the window) of a probe
+        at ``value``: the earlier ramp starts at t_base; the window ends SETTLE_BASE +
+        SETTLE_PER_F x load after the later ramp ends."""
+        d = self.f1 * self.r1 + value - self.f2 * self.r2      # tb - ta
+        ta = self.t_base + max(0.0, -d)
+        tb = ta + d
+        return ta, tb, max(ta + self.r1, tb + self.r2) + SETTLE_BASE + SETTLE_PER_F * PROBE_LOAD_PF * 1e-12
+
+
+def geometry(spec: ProbeSpec, slew_c: float, slew_r: float, header) -> Geometry:
+    """Ramps, bracket and times of one point (slews in library time units)."""
+    def ramp(tm: Timed) -> float:
+        s = slew_c if tm.constrained else slew_r
+        return header.slew_to_ramp(s, rise=tm.level == 1)
+    r1, r2 = ramp(spec.first), ramp(spec.second)
+    f1 = header.threshold_fractions(rise=spec.first.level == 1)[0]
+    f2 = header.threshold_fractions(rise=spec.second.level == 1)[0]
+    hi = 0.5 * (r1 + r2) + RELAX_S
+    if spec.floor:
+        lo = (1 - f1) * r1 + f2 * r2 + FLOOR_EXTRA_S   # the second ramp starts where the first ends
+    else:
+        lo = -0.5 * (r1 + r2) - LEAD_S
+    _, t_prep = prep_times(spec, PROBE_LOAD_PF * 1e-12)
+    tmax = min(max(TMAX_PER_RAMP * min(r1, r2), TMAX_MIN), TMAX_MAX)
+    return Geometry(r1, r2, f1, f2, t_prep + GUARD, lo, hi, tmax)
+
+
+def probe_point(spec: ProbeSpec, g: Geometry, value: float, corner: Corner, label: str) -> Point:
+    ta, tb, t_end = g.times(value)
+    tstop = t_end + GUARD
+    p = dict(vdd=corner.vdd, cl=PROBE_LOAD_PF * 1e-12, ta=ta, tb=tb, ra=g.r1, rb=g.r2)
+    vec = ("time", f"v({spec.out.lower()})", f"v({spec.first.pin.lower()})", f"v({spec.second.pin.lower()})")
+    return Point(label=f"{label} value={value * 1e12:.3f}ps", params=tuple((k, float(v)) for k, v in p.items()),
+                 tran=f"tran 1p {tstop!r} 0 {g.tmax:.3g}", tstop=tstop,
+                 vectors=tuple(dict.fromkeys(vec)))
+
+
+# ------------------------------------------------------------------------------- judging
+
+@dataclass
+class ProbeOutcome:
+    passed: bool
+    delay: float | None      # s: launching crossing to output crossing (None: glitch form or no crossing)
+    why: str                 # '' when passed, else the reason
+    metric: float | None = None   # the criterion's measure: push-out (delay / reference - 1), or the
+    #                               glitch (largest move from the rail / VDD); None when the output
+    #                               did not do what the logic says (no crossing, wrong end level)
+
+
+def evaluate(spec: ProbeSpec, g: Geometry, value: float, res: dict, vdd: float, header,
+             ref_delay: float | None) -> ProbeOutcome:
+    """Judge one probe (see the module docstring).  ref_delay None: this is the relaxed
+    probe, whose delay becomes the reference; it passes when the output does what the
+    logic says."""
+    t = res["time"]
+    y = res[f"v({spec.out.lower()})"]
+    ta, tb, t_end = g.times(value)
+    xs = {1: (res[f"v({spec.first.pin.lower()})"], ta, g.r1, spec.first.level == 1, g.f1),
+          2: (res[f"v({spec.second.pin.lower()})"], tb, g.r2, spec.second.level == 1, g.f2)}
+    cross = {}
+    for k, (x, t0, r, rising, f) in xs.items():
+        cross[k] = measure.crossing_time(t, x, f * vdd, rising, after=t0 - 1e-15, before=t0 + r + 1e-15)
+    if abs((cross[2] - cross[1]) - value) > CROSS_TOL_S:
+        raise ConstraintError(f"{spec.label}: simulated separation {(cross[2] - cross[1]) * 1e12:.3f} ps, "
+                              f"asked {value * 1e12:.3f} ps")
+    t_begin = min(ta, tb)
+    o0, o1, o2 = spec.out_levels
+    tol = PUSHOUT * vdd
+    y_end = float(np.interp(t_end, t, y))
+    if abs(y_end - o2 * vdd) > tol:
+        return ProbeOutcome(False, None, f"output at {y_end:.3f} V at the end, not at {o2 * vdd:.2f} V")
+    win = (t >= t_begin) & (t <= t_end)
+    if spec.launch is None:
+        dev = float(np.max(np.abs(y[win] - o0 * vdd)))
+        if dev > tol:
+            return ProbeOutcome(False, None, f"output moved {dev:.3f} V from its rail", dev / vdd)
+        return ProbeOutcome(True, None, "", dev / vdd)
+    new = spec.out_levels[spec.launch]
+    rising = new == 1
+    t_l = cross[spec.launch]
+    t_start_l = ta if spec.launch == 1 else tb
+    frac = header.threshold_fractions(rise=rising)[1]
+    try:
+        tq = measure.crossing_time(t, y, frac * vdd, rising, after=t_start_l, before=t_end)
+    except measure.MeasureError:
+        return ProbeOutcome(False, None, "no output crossing")
+    delay = tq - t_l
+    if spec.launch == 1 and o2 != o1:
+        # the output changes twice: it must reach the level between
+        seg = (t >= tq) & (t <= t_end)
+        peak = float(np.max(y[seg])) if rising else float(np.min(y[seg]))
+        if abs(peak - o1 * vdd) > tol:
+            return ProbeOutcome(False, delay, f"output reached {peak:.3f} V, not {o1 * vdd:.2f} V")
+    if ref_delay is None:
+        return ProbeOutcome(True, delay, "", 0.0)
+    push = delay / ref_delay - 1
+    if push > PUSHOUT:
+        return ProbeOutcome(False, delay, f"push-out {push:.1%}", push)
+    return ProbeOutcome(True, delay, "", push)
+
+
+# ------------------------------------------------------------------------------- searches
+
+@dataclass
+class SearchJob:
+    spec: ProbeSpec
+    deck: Deck
+    slew_c: float
+    slew_r: float
+    geom: Geometry
+    label: str
+    guess: float | None = None           # s: levels 1, 2: the bracket is guess +- GUESS_HALF_WIDTH_S[level]
+    level: int = 0
+    ref_delay: float | None = None
+    failed_runs: int = 0
+    result: SearchResult | None = None
+
+    def generator(self):
+        g = self.geom
+        if self.guess is None:
+            return bisect(g.lo, g.hi, RESOLUTION_S, MAX_PROBES, name=self.label, floor=self.spec.floor)
+        w = GUESS_HALF_WIDTH_S[self.level]
+        lo = min(max(self.guess - w, g.lo), g.hi - 2 * RESOLUTION_S)
+        hi = max(min(self.guess + w, g.hi), lo + 2 * RESOLUTION_S)
+        return bisect(lo, hi, RESOLUTION_S, MAX_PROBES, name=self.label, floor=self.spec.floor,
+                      reference=g.hi, limits=(g.lo, g.hi))
+
+
+def run_searches(jobs: list[SearchJob], header, corner: Corner, run_root: Path,
+                 workers: int | None = None, stats: RunStats | None = None,
+                 progress: Callable | None = None) -> list[SearchJob]:
+    """Run every search side by side: each round simulates the next probe of every search
+    that is not finished, in one parallel ngspice run."""
+    gens = {}
+    pending: dict[int, float] = {}
+    for i, j in enumerate(jobs):
+        gen = j.generator()
+        gens[i] = gen
+        pending[i] = next(gen)
+    with WorkerPool(Path(run_root), workers) as pool:
+        while pending:
+            pending = _round(jobs, gens, pending, header, corner, run_root, pool, stats, progress)
+    return jobs
+
+
+def _round(jobs, gens, pending, header, corner, run_root, pool, stats, progress) -> dict[int, float]:
+    """One probe of every unfinished search; the next values to probe."""
+    if True:
+        order = sorted(pending)
+        sims = [(jobs[i].deck, probe_point(jobs[i].spec, jobs[i].geom, pending[i], corner, jobs[i].label))
+                for i in order]
+        # a few probes of one deck per task, so that a worker loads each deck rarely
+        chunk = max(1, len(sims) // (3 * pool.workers))
+        results = simulate(sims, run_root, stats=stats, progress=progress, keep_errors=True, pool=pool,
+                           chunk=chunk)
+        nxt = {}
+        for i, res in zip(order, results):
+            j = jobs[i]
+            v = pending[i]
+            if isinstance(res, SimulationError):
+                j.failed_runs += 1
+                ok = False
+            else:
+                o = evaluate(j.spec, j.geom, v, res, corner.vdd, header, j.ref_delay)
+                if j.ref_delay is None and j.spec.launch is not None and o.passed:
+                    j.ref_delay = o.delay
+                ok = o.passed
+            try:
+                nxt[i] = gens[i].send(ok)
+            except StopIteration as stop:
+                j.result = stop.value
+            except SearchError as e:
+                raise SearchError(f"{e} (deck {j.deck.name})") from None
+        return nxt
+
+
+@dataclass
+class ConstraintTable:
+    spec: ProbeSpec
+    index_1: list[float]                 # constrained pin transition (library time unit)
+    index_2: list[float] | None          # related pin transition; None for a pulse width
+    values: np.ndarray                   # library time unit; (n1, n2) or (n1,)
+    steps: np.ndarray                    # probes per point
+    floors: int = 0                      # points whose value is the pulse's floor
+    failed_runs: int = 0                 # probes whose run ngspice could not finish (failed probes)
+
+
+def _interp_guess(axis1, axis2, solved: dict, sub1: list[int], sub2: list[int] | None, p) -> float:
+    """Linear (1-D) or bilinear interpolation of the solved values on the sub-grid
+    sub1 x sub2 (indices into the axes) at point p (indices)."""
+    x = axis1[p[0]]
+    a1 = [axis1[i] for i in sub1]
+    k = min(max(int(np.searchsorted(a1, x, side="right")) - 1, 0), len(sub1) - 2)
+    u = (x - a1[k]) / (a1[k + 1] - a1[k])
+    if sub2 is None:
+        return (1 - u) * solved[(sub1[k],)] + u * solved[(sub1[k + 1],)]
+    y = axis2[p[1]]
+    a2 = [axis2[j] for j in sub2]
+    m = min(max(int(np.searchsorted(a2, y, side="right")) - 1, 0), len(sub2) - 2)
+    v = (y - a2[m]) / (a2[m + 1] - a2[m])
+    c = lambda i, j: solved[(sub1[i], sub2[j])]   # noqa: E731
+    return ((1 - u) * (1 - v) * c(k, m) + (1 - u) * v * c(k, m + 1) + u * (1 - v) * c(k + 1, m)
+            + u * v * c(k + 1, m + 1))
+
+
+def characterise(specs: list[ProbeSpec], netlist: "Path | dict[str, Path]", kind: str, corner: Corner, header,
+                 index_1: Sequence[float], index_2: Sequence[float], run_root: Path,
+                 workers: int | None = None, stats: RunStats | None = None,
+                 progress: Callable | None = None, coarse: Sequence[float] | None = None) -> list[ConstraintTable]:
+    """A table per spec over index_1 (constrained slew) x index_2 (related slew); a pulse
+    width over index_1 only.  netlist: one path, or {cell: path} (all cells' searches run
+    side by side).
+
+    In levels.  First the ends of the axes (the corner points of every table) are searched
+    over the whole bracket.  Then the points of the coarse axis (the slews of ``coarse`` that
+    lie on the axes, e.g. the kit's), then all the others, each searched from a bracket of
+    GUESS_HALF_WIDTH_S either side of the interpolation (bilinear) of the points of the
+    levels before, after a probe at the relaxed value (the whole bracket's upper end) that
+    gives the reference delay; a bracket that does not hold the boundary moves, doubling,
+    within the whole bracket (etwave.search.bisect, limits).  Every answer is a search to
+    RESOLUTION_S either way."""
+    tu = header.time_unit
+    nets = netlist if isinstance(netlist, dict) else {s.arc.cell: netlist for s in specs}
+    decks = [probe_deck(s, nets[s.arc.cell], corner, kind) for s in specs]
+    n1 = len(index_1)
+    n2 = len(index_2)
+
+    def level_axes(ax, n):
+        ends = [0, n - 1]
+        mid = sorted(set(ends) | {i for i, x in enumerate(ax) if coarse is not None and
+                                  any(abs(x - c) <= 1e-9 for c in coarse)})
+        return [ends, mid, list(range(n))]
+
+    L1, L2 = level_axes(index_1, n1), level_axes(index_2, n2)
+
+    def job(n, p, guess=None, level=0):
+        s = specs[n]
+        sc = index_1[p[0]]
+        sr = index_2[p[1]] if len(p) == 2 else sc
+        return SearchJob(s, decks[n], sc, sr, geometry(s, sc, sr, header),
+                         f"{s.label} {kind} slew_c={sc:g} slew_r={sr:g}", guess=guess, level=level)
+
+    solved: list[dict] = [dict() for _ in specs]
+    done: list[tuple[int, tuple, SearchJob]] = []
+    for lvl in range(3):
+        batch = []
+        for n, s in enumerate(specs):
+            pts = ([(i,) for i in L1[lvl]] if s.floor else [(i, j) for i in L1[lvl] for j in L2[lvl]])
+            for p in pts:
+                if p in solved[n]:
+                    continue
+                g = None if lvl == 0 else _interp_guess(index_1, index_2, solved[n], L1[lvl - 1],
+                                                        None if s.floor else L2[lvl - 1], p)
+                batch.append((n, p, job(n, p, g, lvl)))
+        if batch:
+            run_searches([j for _, _, j in batch], header, corner, run_root, workers, stats, progress)
+        for n, p, j in batch:
+            solved[n][p] = j.result.value
+        done += batch
+    out = []
+    for n, s in enumerate(specs):
+        shape = (n1,) if s.floor else (n1, n2)
+        vals = np.zeros(shape)
+        steps = np.zeros(shape, dtype=int)
+        floors = failed = 0
+        for m, p, j in done:
+            if m != n:
+                continue
+            vals[p] = j.result.value / tu
+            steps[p] = j.result.steps
+            floors += int(j.result.floor)
+            failed += j.failed_runs
+        out.append(ConstraintTable(s, list(index_1), None if s.floor else list(index_2), vals, steps,
+                                   floors, failed))
+    return out
+
+
+# ------------------------------------------------------------------------------- direct checks
+
+@dataclass
+class Check:
+    """One direct probe at a given value, with its relaxed probe (for the reference delay)."""
+    spec: ProbeSpec
+    slew_c: float                 # library time unit
+    slew_r: float
+    value: float                  # s
+    outcome: ProbeOutcome | None = None
+    relaxed: ProbeOutcome | None = None
+
+
+def run_checks(checks: list[Check], netlist: "Path | dict[str, Path]", kind: str, corner: Corner, header, run_root: Path,
+               workers: int | None = None, stats: RunStats | None = None,
+               progress: Callable | None = None) -> list[Check]:
+    """Simulate every check at its value and at the relaxed value of its point (one relaxed
+    probe per spec and point), and judge it with the push-out criterion.  A run ngspice
+    cannot finish is a failed probe (outcome passed False, why 'run failed'); a relaxed probe
+    that fails is an error (the point has no reference), never a pass."""
+    decks = {}
+    index: dict[tuple, int] = {}
+    sims = []
+    geoms = {}
+
+    def add(spec, g, value, lab) -> int:
+        key = (spec, g, value)
+        if key not in index:
+            index[key] = len(sims)
+            sims.append((decks[spec], probe_point(spec, g, value, corner, lab)))
+        return index[key]
+
+    refs = []
+    nets = netlist if isinstance(netlist, dict) else {c.spec.arc.cell: netlist for c in checks}
+    for c in checks:
+        if c.spec not in decks:
+            decks[c.spec] = probe_deck(c.spec, nets[c.spec.arc.cell], corner, kind)
+        g = geometry(c.spec, c.slew_c, c.slew_r, header)
+        geoms[id(c)] = g
+        lab = f"{c.spec.label} {kind} slew_c={c.slew_c:g} slew_r={c.slew_r:g}"
+        refs.append((add(c.spec, g, g.hi, lab), add(c.spec, g, c.value, lab)))
+    res = simulate(sims, run_root, workers=workers, stats=stats, progress=progress, keep_errors=True)
+    for c, (kr, kv) in zip(checks, refs):
+        g = geoms[id(c)]
+        rel, at = res[kr], res[kv]
+        where = f"{c.spec.label} at slew_c={c.slew_c:g} slew_r={c.slew_r:g}"
+        if isinstance(rel, SimulationError):
+            raise ConstraintError(f"{where}: the relaxed probe did not run: {rel}")
+        c.relaxed = evaluate(c.spec, g, g.hi, rel, corner.vdd, header, None)
+        if not c.relaxed.passed:
+            raise ConstraintError(f"{where}: the relaxed probe fails ({c.relaxed.why})")
+        if isinstance(at, SimulationError):
+            c.outcome = ProbeOutcome(False, None, "run failed")
+        else:
+            c.outcome = evaluate(c.spec, g, c.value, at, corner.vdd, header, c.relaxed.delay)
+    return checks

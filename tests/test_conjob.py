@@ -1,0 +1,191 @@
+"""The constraint gates of the job (etwave.conjob) on made-up tables and probe outcomes: just
+past each limit on each side, a single table failing among passing ones, garbled or missing
+input, and the worst value in both orders."""
+from __future__ import annotations
+
+import numpy as np
+import pytest
+
+from etwave import conjob, constraint as con, kit
+from etwave.derive import derive
+from etwave.liberty import parse_file
+from etwave.logic import cell_logic
+
+TYP = "sg13g2_stdcell_typ_1p20V_25C"
+AX = [0.0186, 0.51636, 1.263, 2.5074]
+
+
+@pytest.fixture(scope="module")
+def typ():
+    return parse_file(kit.liberty(TYP))
+
+
+@pytest.fixture(scope="module")
+def specs(typ):
+    lg = cell_logic(typ, "sg13g2_dfrbp_1")
+    return {(s.arc.pin, s.arc.timing_type, s.table): s for s in con.probe_specs(lg, derive(lg))}
+
+
+def table(spec, values):
+    v = np.asarray(values, dtype=float)
+    return con.ConstraintTable(spec, AX, None if v.ndim == 1 else AX, v, np.zeros(v.shape, dtype=int))
+
+
+KIT = np.array([[0.10, 0.05, 0.02, -0.03], [0.2, 0.15, 0.12, 0.08],
+                [0.3, 0.25, 0.22, 0.18], [0.4, 0.35, 0.32, 0.28]])
+
+
+def test_the_sample_has_every_timing_type_the_cells_derive(typ):
+    types = set()
+    for cell in ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbpq_1", "sg13g2_sdfbbp_1",
+                 "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1"):
+        lg = cell_logic(typ, cell)
+        types |= {a.timing_type for a in derive(lg) if not a.is_delay}
+    assert {k[3] for k in conjob.SAMPLE} == types
+
+
+def test_the_sample_selects_exactly_its_tables(typ):
+    got = set()
+    for cell in {k[0] for k in conjob.SAMPLE}:
+        lg = cell_logic(typ, cell)
+        got |= {conjob.table_key(s) for s in conjob.select(con.probe_specs(lg, derive(lg)), "sample")}
+    assert got == set(conjob.SAMPLE)
+    with pytest.raises(conjob.ConJobError):
+        conjob.select([], "most")
+
+
+def test_kit_axes_are_the_shipped_constraint_axes(typ):
+    assert conjob.kit_axes(typ, "sg13g2_dfrbp_1") == (AX, AX)
+
+
+@pytest.mark.parametrize("rel,ok", [(0.0999, True), (0.1001, False), (-0.0999, True), (-0.1001, False)])
+def test_kit_median_just_either_side_of_the_extracted_limit(specs, rel, ok):
+    s = specs[("D", "setup_rising", "rise_constraint")]
+    key = conjob.table_key(s)
+    g = conjob.gate_kit_median("extracted", [table(s, KIT * (1 + rel))], {key: KIT}, [])
+    assert g.ok is ok and g.figures[0].value == pytest.approx(abs(rel))
+
+
+def test_kit_median_counts_the_near_zero_points(specs):
+    s = specs[("D", "setup_rising", "rise_constraint")]
+    kv = KIT.copy()
+    kv[0, 2] = 0.004
+    kv[0, 3] = -0.009
+    g = conjob.gate_kit_median("plain", [table(s, kv * 1.05)], {conjob.table_key(s): kv}, [])
+    assert "2 of 16 shipped values within 10 ps of zero" in g.figures[0].detail
+
+
+def test_one_table_missing_among_passing_ones_fails_the_gate(specs):
+    a = specs[("D", "setup_rising", "rise_constraint")]
+    b = specs[("D", "hold_rising", "fall_constraint")]
+    kit_ = {conjob.table_key(a): KIT, conjob.table_key(b): KIT}
+    g = conjob.gate_kit_median("extracted", [table(a, KIT * 1.02), table(b, KIT * 1.2)], kit_, [])
+    assert not g.ok and [f.ok for f in g.figures] == [True, False]
+
+
+def test_kit_median_without_a_shipped_table_is_not_judged_and_a_garbled_one_is_a_problem(specs):
+    s = specs[("D", "setup_rising", "rise_constraint")]
+    nj = []
+    g = conjob.gate_kit_median("extracted", [table(s, KIT)], {}, nj)
+    assert not g.ok and nj and not g.figures
+    g = conjob.gate_kit_median("extracted", [table(s, KIT)], {conjob.table_key(s): KIT[:2]}, [])
+    assert not g.ok and g.problems
+
+
+def outcome(passed, metric):
+    return con.ProbeOutcome(passed, None, "" if passed else "x", metric)
+
+
+@pytest.mark.parametrize("m,ok", [(0.0999, True), (0.1001, False)])
+def test_side_ratio_on_the_side_that_must_pass(m, ok):
+    r, req = conjob.side_ratio(outcome(m <= con.PUSHOUT, m), True)
+    assert req is ok and (r <= 1) is ok
+
+
+@pytest.mark.parametrize("m,ok", [(0.1001, True), (0.0999, False)])
+def test_side_ratio_on_the_side_that_must_fail(m, ok):
+    r, req = conjob.side_ratio(outcome(m <= con.PUSHOUT, m), False)
+    assert req is ok and (r < 1) is ok
+
+
+def test_side_ratio_of_a_wrong_output():
+    assert conjob.side_ratio(outcome(False, None), True) == (float("inf"), False)
+    assert conjob.side_ratio(outcome(False, None), False) == (0.0, True)
+
+
+def check(spec, passed, metric, value=1e-11):
+    c = con.Check(spec, 0.3, 0.3, value)
+    c.outcome = outcome(passed, metric)
+    return c
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_unseen_worst_is_the_largest_ratio_in_both_orders(specs, order):
+    s = specs[("D", "setup_rising", "rise_constraint")]
+    pairs = [(check(s, True, 0.02), check(s, False, 0.5)),      # ratios 0.2 and 0.2
+             (check(s, True, 0.07), check(s, False, 0.2))]      # ratios 0.7 and 0.5
+    if order:
+        pairs = pairs[::-1]
+    g = conjob.gate_unseen("extracted", {conjob.table_key(s): pairs})
+    assert g.ok and g.figures[0].value == pytest.approx(0.7)
+
+
+def test_unseen_a_plus_side_failing_or_a_minus_side_passing_fails(specs):
+    s = specs[("D", "setup_rising", "rise_constraint")]
+    key = conjob.table_key(s)
+    good = (check(s, True, 0.05), check(s, False, 0.3))
+    g = conjob.gate_unseen("extracted", {key: [good, (check(s, False, 0.1001), check(s, False, 0.3))]})
+    assert not g.ok
+    g = conjob.gate_unseen("extracted", {key: [good, (check(s, True, 0.05), check(s, True, 0.0999))]})
+    assert not g.ok
+
+
+def test_unseen_one_table_failing_among_passing_ones(specs):
+    a = specs[("D", "setup_rising", "rise_constraint")]
+    b = specs[("D", "hold_rising", "fall_constraint")]
+    g = conjob.gate_unseen("extracted", {
+        conjob.table_key(a): [(check(a, True, 0.05), check(a, False, 0.3))],
+        conjob.table_key(b): [(check(b, True, 0.05), check(b, True, 0.05))]})
+    assert not g.ok and [f.ok for f in g.figures] == [True, False]
+
+
+def test_unseen_without_pairs_or_outcomes_cannot_pass(specs):
+    s = specs[("D", "setup_rising", "rise_constraint")]
+    assert not conjob.gate_unseen("extracted", {conjob.table_key(s): []}).ok
+    c = con.Check(s, 0.3, 0.3, 1e-11)
+    assert not conjob.gate_unseen("extracted", {conjob.table_key(s): [(c, c)]}).ok
+
+
+def test_unseen_pairs_lie_one_in_every_grid_cell_and_off_the_grid():
+    pts = conjob.unseen_pairs(AX, AX)
+    assert len(pts) == 9
+    cells = {(int(np.searchsorted(AX, a)) - 1, int(np.searchsorted(AX, b)) - 1) for a, b in pts}
+    assert cells == {(i, j) for i in range(3) for j in range(3)}
+    assert not {a for a, _ in pts} & set(AX) and not {b for _, b in pts} & set(AX)
+    sl = conjob.unseen_slews(AX)
+    assert len(sl) == 3 and all(AX[i] < x < AX[i + 1] for i, x in enumerate(sl))
+
+
+def test_plan_unseen_brackets_the_interpolated_value_by_the_allowance(specs, typ):
+    from etwave.liberty import read_header
+    header = read_header(typ)
+    s = specs[("D", "setup_rising", "rise_constraint")]
+    t = table(s, KIT)
+    plan = conjob.plan_unseen([t], header)[conjob.table_key(s)]
+    for plus, minus in plan:
+        c = conjob.lookup(t, plus.slew_c, plus.slew_r) * header.time_unit
+        a = max(0.05 * abs(c), 2e-12)
+        assert plus.value == pytest.approx(c + a) and minus.value == pytest.approx(c - a)
+
+
+def test_lookup_off_grid_in_both_axes_and_in_the_last_interval(specs):
+    s = specs[("D", "setup_rising", "rise_constraint")]
+    t = table(s, KIT)
+    x, y = 2.0, 1.9                  # last interval of index_1, middle of index_2's last-but-one
+    u = (x - AX[2]) / (AX[3] - AX[2])
+    v = (y - AX[2]) / (AX[3] - AX[2])
+    want = ((1 - u) * (1 - v) * KIT[2, 2] + (1 - u) * v * KIT[2, 3] + u * (1 - v) * KIT[3, 2]
+            + u * v * KIT[3, 3])
+    assert conjob.lookup(t, x, y) == pytest.approx(want)
+    mp = table(specs[("CLK", "min_pulse_width", "rise_constraint")], [0.1, 0.8, 2.0, 4.1])
+    assert conjob.lookup(mp, 2.0, 0) == pytest.approx(2.0 + (2.0 - 1.263) / (2.5074 - 1.263) * 2.1)
