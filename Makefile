@@ -6,7 +6,7 @@ VPY := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup sample test unmet bench clean
+.PHONY: setup sample constraints constraint-types test unmet bench clean
 
 $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -16,9 +16,18 @@ $(VENV)/.installed: requirements.txt
 setup: $(VENV)/.installed
 	$(VPY) -m etwave.checktools
 
-# The main job on the default sample: sg13g2_dfrbp_1 CLK->Q at typ 1.20 V 25 C.
+# The main job on the default sample: the seven cells at typ 1.20 V 25 C, both netlists, every
+# gate, with CI's sample of constraint tables (etwave.conjob.SAMPLE).
 sample: setup
 	$(VPY) -m etwave sample --out out/sample
+
+# Every constraint table of the seven cells (CI runs a fixed sample: etwave.conjob.SAMPLE), with
+# the delay arcs and every gate on both netlists; constraint-types: one table of every timing_type.
+constraints: setup
+	$(VPY) -m etwave sample --constraints all --out out/constraints
+
+constraint-types: setup
+	$(VPY) -m etwave sample --constraints types --out out/constraint-types
 
 # The tests; the unmet list is printed last whatever they gave (under CI, .ci/run prints it).
 test: setup

@@ -9,7 +9,8 @@ expressions: the related pin's edge that makes the output switch, the output
 edges the arc has, the input whose value a clock edge captures, and the level of
 every other input while the arc is measured.  Constraint arcs (setup, hold,
 recovery, removal, non_seq, min_pulse_width) are derived with their keys only;
-they are not characterised yet and stand on the unmet list by name.
+etwave.constraint derives each one's probe stimulus from the cell's logic and characterises
+it (etwave.constraint.ConstraintTable).
 """
 from __future__ import annotations
 

@@ -2,12 +2,13 @@
 
 Scopes (`python -m etwave sample --constraints SCOPE`):
   all     every constraint table the cells' logic derives (etwave.constraint.probe_specs);
-  sample  the fixed sample CI runs, SAMPLE below: one table of each timing_type at least,
-          and the flop and latch tables the OpenSTA constraint checks need;
+  types   one table of every timing_type the cells derive, TYPES below;
+  sample  the fixed sample CI runs, SAMPLE below (three tables, not one per timing_type);
   none    no constraint arc.
 
-Grid: the kit's constraint axes of the cell (the shipped CONSTRAINT and mpw templates'
-index_1 and index_2, which must be equal for every constraint table of a cell).
+Grid: the kit's constraint axis of the cell (the shipped CONSTRAINT and mpw templates' index_1
+and index_2, which must be equal for every constraint table of a cell), with REFINE_SLEWS
+added, on both axes.
 
 Gates, per netlist kind:
   constraint kit median     median |relative error| of each table against the shipped table of
@@ -16,8 +17,9 @@ Gates, per netlist kind:
                             NEAR_ZERO_NS of zero and the median without them (the limit is
                             not changed, etwave specification, section "CI must run this check
                             on every landing");
-  constraint unseen pairs   at UNSEEN slew pairs (one in every cell of the grid, positions drawn
-                            with a fixed seed; one slew in every interval for a pulse width): a
+  constraint unseen pairs   at unseen slew pairs (one in every cell of the kit's grid and one
+                            more in every interval of each refined axis, positions drawn with a
+                            fixed seed; one slew in every interval for a pulse width): a
                             probe at the written value + the allowance (5% or 2 ps, whichever is
                             larger) must pass the push-out criterion and one at the written value
                             - the allowance must fail it; see side_ratio for the figure;
@@ -35,15 +37,22 @@ from . import constraint as con
 from . import gates, libwrite, measure
 from .gates import Figure, GateResult
 
-SCOPES = ("all", "sample", "none")
-# CI's sample: (cell, constrained pin, related pin, timing_type, table).  One table of every
-# timing_type the seven cells derive, on the cheapest cell that has it, and the latch
-# sg13g2_dllrq_1's D tables for the OpenSTA latch check on the extracted library (where
-# sg13g2_dlhq_1 is left out: etwave.job.LISTED_MISSES).
+SCOPES = ("all", "types", "sample", "none")
+# CI's sample: (cell, constrained pin, related pin, timing_type, table).  A flop's setup and
+# hold (sg13g2_dfrbp_1 D, D rising and D falling) and its clock's high pulse: three forms of the
+# criterion (push-out launched by the second transition and by the first, a pulse) and the
+# tables of the OpenSTA constraint checks in CI.  Not one table per timing_type, and not the
+# glitch form: on the refined axes a table costs about 850 probes (about 6 minutes of one core),
+# and more would not end within CI's 60 minutes on 2 cores (report "Issue 7 figures", section
+# "CI"; UNMET.md).  `make constraints` runs every table.
 SAMPLE = (
     ("sg13g2_dfrbp_1", "D", "CLK", "setup_rising", "rise_constraint"),
     ("sg13g2_dfrbp_1", "D", "CLK", "hold_rising", "fall_constraint"),
     ("sg13g2_dfrbp_1", "CLK", "CLK", "min_pulse_width", "rise_constraint"),
+)
+# One table of every timing_type the seven cells derive (`--constraints types`), on the
+# cheapest cell that has it, with the latch sg13g2_dllrq_1's D tables beside sg13g2_dlhq_1's.
+TYPES = SAMPLE + (
     ("sg13g2_dlhq_1", "D", "GATE", "setup_falling", "fall_constraint"),
     ("sg13g2_dlhq_1", "D", "GATE", "hold_falling", "rise_constraint"),
     ("sg13g2_dllrq_1", "D", "GATE_N", "setup_rising", "rise_constraint"),
@@ -54,6 +63,23 @@ SAMPLE = (
     ("sg13g2_sdfbbp_1", "SET_B", "RESET_B", "non_seq_hold_rising", "rise_constraint"),
 )
 NEAR_ZERO_NS = 0.010
+# The constraint axes: the kit's four slews with REFINE_SLEWS added (ns): 0.0966, 0.174 and
+# 0.3294 are slews of the kit's own delay axis, 0.85 and 1.8 lie near the geometric middles
+# of the kit's last two intervals.  Measured reason (report "Issue 7 figures", section "Grid"):
+# on the kit's 4x4 grid the unseen-pair gate missed on ten of eleven sampled tables (extracted,
+# side ratios up to 22); on a 10-point axis (these and 0.0576) three plain tables were searched,
+# and their interpolation from the 4-point axis was 7 to 11 allowances off at the held-out
+# points, from these 9 points 0.5 to 0.8, and the unseen-pair gate passed at 27 pairs per
+# table (every probe at +a passed, every one at -a failed).
+REFINE_SLEWS = (0.0966, 0.174, 0.3294, 0.85, 1.8)
+# A pulse width's axis: the constraint axis and every PULSE_STEP_NS from the kit's first slew up
+# to PULSE_DENSE_TO_NS.  Measured reason (report "Issue 7 figures", section "Grid"): a pulse
+# width is the larger of what the cell needs and the pulse's own edges (its floor, which grows
+# with the slew), a kink that linear interpolation on the 9-point axis overshot (sg13g2_dfrbp_1
+# CLK high pulse, extracted: the probe at the written value minus the allowance passed at slew
+# 0.042 ns, side ratio 1.79).
+PULSE_STEP_NS = 0.01
+PULSE_DENSE_TO_NS = 0.25
 UNSEEN_SEED = 20261218
 UNSEEN_MARGIN = 0.15
 # Tables whose model misses a limit, listed by name with the figure that misses (UNMET.md
@@ -83,7 +109,8 @@ def select(specs: list[con.ProbeSpec], scope: str) -> list[con.ProbeSpec]:
         return list(specs)
     if scope == "none":
         return []
-    return [s for s in specs if table_key(s) in SAMPLE]
+    chosen = SAMPLE if scope == "sample" else TYPES
+    return [s for s in specs if table_key(s) in chosen]
 
 
 def kit_axes(shipped, cell: str) -> tuple[list[float], list[float]]:
@@ -150,19 +177,50 @@ def shipped_tables(shipped, cell: str) -> dict[tuple, np.ndarray]:
     return out
 
 
-def unseen_pairs(index_1, index_2, seed: int = UNSEEN_SEED) -> list[tuple[float, float]]:
-    """One off-grid (constrained slew, related slew) pair in every cell of the grid."""
+def our_axis(kit_axis) -> list[float]:
+    """The kit's constraint axis with REFINE_SLEWS added (each inside it, none on it)."""
+    k = [float(x) for x in kit_axis]
+    if any(b <= a for a, b in zip(k, k[1:])):
+        raise ConJobError(f"the kit's constraint axis {k} is not strictly increasing")
+    bad = [x for x in REFINE_SLEWS if not k[0] < x < k[-1] or x in k]
+    if bad:
+        raise ConJobError(f"refining slews {bad} are not inside the kit's axis {k} or lie on it")
+    return sorted(set(k) | set(REFINE_SLEWS))
+
+
+def pulse_axis(kit_axis) -> list[float]:
+    ax = our_axis(kit_axis)
+    dense = [round(kit_axis[0] + k * PULSE_STEP_NS, 4) for k in range(1, 1000)
+             if kit_axis[0] + k * PULSE_STEP_NS < PULSE_DENSE_TO_NS]
+    return sorted(set(ax) | {x for x in dense if all(abs(x - a) > 0.5 * PULSE_STEP_NS for a in ax)})
+
+
+def unseen_pairs(index_1, index_2, seed: int = UNSEEN_SEED, coarse=None) -> list[tuple[float, float]]:
+    """Off-grid (constrained slew, related slew) pairs: one in every cell of the coarse grid
+    (the kit's; default: the axes themselves), then one more in every interval of each axis:
+    the k-th interval of index_1 with the (3k + 1)-th of index_2 (mod their number), so that
+    every interval of both axes holds a pair.  Positions inside a cell: drawn with a fixed seed
+    between UNSEEN_MARGIN and 1 - UNSEEN_MARGIN of its width."""
     rng = np.random.default_rng(seed)
+    c1 = list(coarse) if coarse is not None else list(index_1)
+    c2 = list(coarse) if coarse is not None else list(index_2)
+
+    def at(ax, i, u):
+        return round(float(ax[i] + u * (ax[i + 1] - ax[i])), 6)
     out = []
-    for i in range(len(index_1) - 1):
-        for j in range(len(index_2) - 1):
+    for i in range(len(c1) - 1):
+        for j in range(len(c2) - 1):
             u, v = rng.uniform(UNSEEN_MARGIN, 1 - UNSEEN_MARGIN, 2)
-            out.append((round(float(index_1[i] + u * (index_1[i + 1] - index_1[i])), 6),
-                        round(float(index_2[j] + v * (index_2[j + 1] - index_2[j])), 6)))
+            out.append((at(c1, i, u), at(c2, j, v)))
+    if coarse is not None:
+        n1, n2 = len(index_1) - 1, len(index_2) - 1
+        for k in range(max(n1, n2)):
+            u, v = rng.uniform(UNSEEN_MARGIN, 1 - UNSEEN_MARGIN, 2)
+            out.append((at(index_1, k % n1, u), at(index_2, (3 * k + 1) % n2, v)))
     return out
 
 
-def unseen_slews(index_1, seed: int = UNSEEN_SEED + 1) -> list[float]:
+def unseen_slews(index_1, seed: int = UNSEEN_SEED + 1) -> list[float]:  # noqa: D401
     """One off-grid slew in every interval of a pulse width's axis."""
     rng = np.random.default_rng(seed)
     return [round(float(index_1[i] + rng.uniform(UNSEEN_MARGIN, 1 - UNSEEN_MARGIN) * (index_1[i + 1] - index_1[i])), 6)
@@ -179,18 +237,34 @@ def lookup(t, slew_c: float, slew_r: float) -> float:
 
 # ------------------------------------------------------------------------------- gates
 
+def _index(axis, x: float) -> int:
+    for i, a in enumerate(axis):
+        if abs(a - x) <= 1e-9:
+            return i
+    raise ValueError(f"the kit's slew {x} is not on our axis {list(axis)}")
+
+
 def gate_kit_median(kind: str, tables: list, kit: dict[tuple, np.ndarray], not_judged: list[str],
-                    name: str | None = None) -> GateResult:
+                    name: str | None = None, kit_axis=None) -> GateResult:
+    """One figure per table: the median |relative error| of our values at the kit's grid
+    points (kit_axis; default our own axis) against the shipped table of the same key."""
     g = GateResult(name or f"constraint kit median ({kind})")
     for t in tables:
         key = table_key(t)
         kv = kit.get(key)
+        kit_axis = t.index_1 if kit_axis is None else kit_axis
         if kv is None:
             not_judged.append(f"{kind} {label(key)}: no shipped table of this key, so no kit median")
             continue
         ours = np.asarray(t.values, dtype=float)
+        try:                 # our values at the kit's grid points (the kit's axis is in ours)
+            ii = [_index(t.index_1, x) for x in kit_axis]
+            ours = ours[ii] if t.index_2 is None else ours[np.ix_(ii, [_index(t.index_2, x) for x in kit_axis])]
+        except ValueError as e:
+            g.problems.append(f"{label(key)}: {e}")
+            continue
         if ours.shape != kv.shape:
-            g.problems.append(f"{label(key)}: our table {ours.shape}, the kit's {kv.shape}")
+            g.problems.append(f"{label(key)}: our table at the kit's points {ours.shape}, the kit's {kv.shape}")
             continue
         try:
             ok, med, limit = gates.judge_kit_median(ours, kv, kind)
@@ -226,17 +300,24 @@ def side_ratio(outcome: con.ProbeOutcome, must_pass: bool) -> tuple[float, bool]
     return (con.PUSHOUT / m if m > 0 else float("inf")), not outcome.passed
 
 
-def gate_unseen(kind: str, checks_by_table: dict[tuple, list[tuple[con.Check, con.Check]]]) -> GateResult:
+def gate_unseen(kind: str, checks_by_table: dict[tuple, list[tuple[con.Check, con.Check | None]]]) -> GateResult:
     """One figure per table: the worst side ratio over its pairs; ok when every probe at +a
-    passed and every probe at -a failed."""
+    passed and every probe at -a failed.  A pulse width whose written value minus the
+    allowance is narrower than the pulse's own edges at that slew (its floor, where the ramps
+    meet) has no -a probe: no such pulse exists; the figure's detail counts these pairs."""
     g = GateResult(f"constraint unseen pairs ({kind})")
     for key, pairs in checks_by_table.items():
         if not pairs:
             g.problems.append(f"{label(key)}: no unseen pair")
             continue
         worst, where, all_ok = -1.0, "", True
+        floors = sum(1 for _, m in pairs if m is None)
+        if floors and not all(p.spec.floor for p, m in pairs if m is None):
+            g.problems.append(f"{label(key)}: a pair without its -allowance probe that is not a pulse floor")
         for plus, minus in pairs:
             for c, must in ((plus, True), (minus, False)):
+                if c is None:
+                    continue
                 if c.outcome is None:
                     g.problems.append(f"{label(key)}: a probe was not judged")
                     continue
@@ -246,26 +327,30 @@ def gate_unseen(kind: str, checks_by_table: dict[tuple, list[tuple[con.Check, co
                     worst = r
                     where = (f"slews {c.slew_c:g}/{c.slew_r:g} ns at {c.value * 1e12:.2f} ps "
                              f"({'+' if must else '-'}allowance): {c.outcome.why or 'passed'}")
+        fl = f" ({floors} at a pulse floor: no -allowance probe)" if floors else ""
         g.figures.append(Figure(g.name, f"{kind} {label(key)}", worst, 1.0, all_ok and worst <= 1.0,
-                                f"{len(pairs)} pairs; worst {where}"))
+                                f"{len(pairs)} pairs{fl}; worst {where}"))
     return g
 
 
-def plan_unseen(tables: list, header) -> dict[tuple, list[tuple[con.Check, con.Check]]]:
+def plan_unseen(tables: list, header, coarse=None) -> dict[tuple, list[tuple[con.Check, con.Check]]]:
     """The +a/-a checks of every table at its unseen pairs (values from the table given:
-    the written one, read back)."""
+    the written one, read back); coarse: the kit's axis (unseen_pairs)."""
     tu = header.time_unit
     out = {}
     for t in tables:
         if t.index_2 is None:
             pts = [(s, s) for s in unseen_slews(t.index_1)]
         else:
-            pts = unseen_pairs(t.index_1, t.index_2)
+            pts = unseen_pairs(t.index_1, t.index_2, coarse=coarse)
         pairs = []
         for sc, sr in pts:
             c = lookup(t, sc, sr) * tu
             a = float(gates.allowance(c))
-            pairs.append((con.Check(t.spec, sc, sr, c + a), con.Check(t.spec, sc, sr, c - a)))
+            minus = con.Check(t.spec, sc, sr, c - a)
+            if t.spec.floor and c - a < con.geometry(t.spec, sc, sr, header).lo:
+                minus = None     # narrower than the pulse's own edges: no such pulse (see gate_unseen)
+            pairs.append((con.Check(t.spec, sc, sr, c + a), minus))
         out[table_key(t)] = pairs
     return out
 
@@ -324,18 +409,22 @@ def characterise_kind(kind: str, cells, info: dict, nets: dict, corner, header, 
     axes = {s.arc.cell: kit_axes(shipped, s.arc.cell) for s in specs}
     if len({(tuple(a), tuple(b)) for a, b in axes.values()}) != 1:
         raise ConJobError(f"the cells' shipped constraint axes differ: {axes}")
-    i1, i2 = next(iter(axes.values()))
-    tables = con.characterise(specs, {c: nets[c] for c in axes}, kind, corner, header, i1, i2,
-                              Path(run_root), workers=workers, stats=stats)
+    k1, k2 = next(iter(axes.values()))
+    if k1 != k2:
+        raise ConJobError(f"the kit's constraint axes differ ({k1} and {k2}); one axis serves both")
+    ax = our_axis(k1)
+    tables = con.characterise(specs, {c: nets[c] for c in axes}, kind, corner, header, ax, ax,
+                              Path(run_root), workers=workers, stats=stats, coarse=k1, pulse_axis=pulse_axis(k1))
     kit = {}
     for cell in axes:
         kit.update(shipped_tables(shipped, cell))
     listed = [t for t in tables if (kind, *table_key(t)) in LISTED_MISSES]
     normal = [t for t in tables if t not in listed]
-    gl = [gate_kit_median(kind, normal, kit, results["not_judged"])]
+    gl = [gate_kit_median(kind, normal, kit, results["not_judged"], kit_axis=k1)]
     left: list[tuple] = []
     if listed:
-        lkm = gate_kit_median(kind, listed, kit, results["not_judged"], name=f"constraint listed kit median ({kind})")
+        lkm = gate_kit_median(kind, listed, kit, results["not_judged"], name=f"constraint listed kit median ({kind})",
+                              kit_axis=k1)
         lm, left = gate_listed_misses(kind, lkm, results)
         gl.append(lm)
     results.setdefault("constraints", {})[kind] = [record(t) for t in tables]
@@ -362,11 +451,11 @@ def written_tables(tables: list[con.ConstraintTable], written: dict, problems: l
 
 
 def unseen_kind(kind: str, tables: list, written: dict, nets: dict, corner, header, run_root: Path,
-                workers, stats) -> GateResult:
+                workers, stats, coarse=None) -> GateResult:
     problems: list[str] = []
     use = written_tables(tables, written, problems)
-    plan = plan_unseen(use, header)
-    checks = [c for pairs in plan.values() for pair in pairs for c in pair]
+    plan = plan_unseen(use, header, coarse)
+    checks = [c for pairs in plan.values() for pair in pairs for c in pair if c is not None]
     if checks:
         con.run_checks(checks, nets, kind, corner, header, Path(run_root), workers=workers, stats=stats)
     g = gate_unseen(kind, plan)

@@ -79,14 +79,14 @@ DECKS = Path(__file__).resolve().parent / "decks"
 PUSHOUT = 0.10            # the push-out criterion's one constant (see the module docstring)
 RESOLUTION_S = 0.25e-12   # s: the search stops when its bracket is no wider than this
 MAX_PROBES = 24           # probes per search, the two ends included (a count, never a time)
-RELAX_S = 0.8e-9          # s: hi = (r1 + r2) / 2 + RELAX_S
+RELAX_S = 0.5e-9          # s: hi = (r1 + r2) / 2 + RELAX_S
 LEAD_S = 0.3e-9           # s: lo = -(r1 + r2) / 2 - LEAD_S
 FLOOR_EXTRA_S = 0.1e-12   # s: a pulse's lower end is its ramp plus this (PWL times must increase)
 PROBE_LOAD_PF = 0.001     # pF: the output's load in every probe
 RAMP_FAST = 50e-12        # s: set-up transitions
 PREP_GAP = 0.2e-9         # s: after a set-up transition that leaves the output alone
 PREP_SETTLE = 0.35e-9     # s: after a set-up transition that moves the output
-SETTLE_BASE = 0.7e-9      # s: a probe's window after its later timed ramp
+SETTLE_BASE = 0.45e-9     # s: a probe's window after its later timed ramp
 SETTLE_PER_F = 1.5e4      # s/F
 GUARD = 0.1e-9            # s: between the last set-up transition's gap and the earliest timed one
 # The probes' maximum time step: TMAX_PER_RAMP of the faster timed ramp, between TMAX_MIN and
@@ -95,7 +95,7 @@ TMAX_PER_RAMP = 0.1
 TMAX_MIN, TMAX_MAX = 1.9e-12, 9.7e-12
 # s: the first bracket's half width around the guess, by level of characterise (the coarse
 # axis's points, then the rest, whose guess from the finer grid is closer)
-GUESS_HALF_WIDTH_S = {1: 16e-12, 2: 8e-12}
+GUESS_HALF_WIDTH_S = {1: 32e-12, 2: 16e-12, 3: 8e-12}
 CROSS_TOL_S = 0.5e-12     # s: a simulated separation must be the one asked for within this
 
 FIRST_IS_CONSTRAINED = {"setup": True, "recovery": True, "non_seq_setup": True,
@@ -459,12 +459,13 @@ def geometry(spec: ProbeSpec, slew_c: float, slew_r: float, header) -> Geometry:
         lo = -0.5 * (r1 + r2) - LEAD_S
     _, t_prep = prep_times(spec, PROBE_LOAD_PF * 1e-12)
     tmax = min(max(TMAX_PER_RAMP * min(r1, r2), TMAX_MIN), TMAX_MAX)
-    return Geometry(r1, r2, f1, f2, t_prep + GUARD, lo, hi, tmax)
+    return Geometry(float(r1), float(r2), float(f1), float(f2), float(t_prep + GUARD), float(lo), float(hi),
+                    float(tmax))
 
 
 def probe_point(spec: ProbeSpec, g: Geometry, value: float, corner: Corner, label: str) -> Point:
     ta, tb, t_end = g.times(value)
-    tstop = t_end + GUARD
+    tstop = float(t_end + GUARD)
     p = dict(vdd=corner.vdd, cl=PROBE_LOAD_PF * 1e-12, ta=ta, tb=tb, ra=g.r1, rb=g.r2)
     vec = ("time", f"v({spec.out.lower()})", f"v({spec.first.pin.lower()})", f"v({spec.second.pin.lower()})")
     return Point(label=f"{label} value={value * 1e12:.3f}ps", params=tuple((k, float(v)) for k, v in p.items()),
@@ -559,8 +560,10 @@ class SearchJob:
         w = GUESS_HALF_WIDTH_S[self.level]
         lo = min(max(self.guess - w, g.lo), g.hi - 2 * RESOLUTION_S)
         hi = max(min(self.guess + w, g.hi), lo + 2 * RESOLUTION_S)
+        # the relaxed probe gives the push-out form its reference delay; the glitch form has none
+        ref = g.hi if self.spec.launch is not None else None
         return bisect(lo, hi, RESOLUTION_S, MAX_PROBES, name=self.label, floor=self.spec.floor,
-                      reference=g.hi, limits=(g.lo, g.hi))
+                      reference=ref, limits=(g.lo, g.hi), check_ends=False)
 
 
 def run_searches(jobs: list[SearchJob], header, corner: Corner, run_root: Path,
@@ -643,51 +646,61 @@ def _interp_guess(axis1, axis2, solved: dict, sub1: list[int], sub2: list[int] |
 def characterise(specs: list[ProbeSpec], netlist: "Path | dict[str, Path]", kind: str, corner: Corner, header,
                  index_1: Sequence[float], index_2: Sequence[float], run_root: Path,
                  workers: int | None = None, stats: RunStats | None = None,
-                 progress: Callable | None = None, coarse: Sequence[float] | None = None) -> list[ConstraintTable]:
+                 progress: Callable | None = None, coarse: Sequence[float] | None = None,
+                 pulse_axis: Sequence[float] | None = None) -> list[ConstraintTable]:
     """A table per spec over index_1 (constrained slew) x index_2 (related slew); a pulse
-    width over index_1 only.  netlist: one path, or {cell: path} (all cells' searches run
+    width over pulse_axis (default index_1) only.  netlist: one path, or {cell: path} (all cells' searches run
     side by side).
 
     In levels.  First the ends of the axes (the corner points of every table) are searched
     over the whole bracket.  Then the points of the coarse axis (the slews of ``coarse`` that
-    lie on the axes, e.g. the kit's), then all the others, each searched from a bracket of
-    GUESS_HALF_WIDTH_S either side of the interpolation (bilinear) of the points of the
-    levels before, after a probe at the relaxed value (the whole bracket's upper end) that
-    gives the reference delay; a bracket that does not hold the boundary moves, doubling,
-    within the whole bracket (etwave.search.bisect, limits).  Every answer is a search to
-    RESOLUTION_S either way."""
+    lie on the axes, e.g. the kit's), then every other point of the axes, then the rest; each
+    from a bracket of GUESS_HALF_WIDTH_S[level] either side of the interpolation (bilinear)
+    of the points of the level before, after a probe at the relaxed value (the whole
+    bracket's upper end) that gives the push-out form its reference delay.  Such a bracket's
+    ends are probed only where the halvings inside it did not show a pass and a fail; one that
+    does not hold the boundary moves, doubling, within the whole bracket (etwave.search.bisect,
+    check_ends False, limits).  Every answer is a bracket of RESOLUTION_S with a probed pass at
+    its upper end (the value) and a probed fail at its lower end."""
     tu = header.time_unit
     nets = netlist if isinstance(netlist, dict) else {s.arc.cell: netlist for s in specs}
     decks = [probe_deck(s, nets[s.arc.cell], corner, kind) for s in specs]
-    n1 = len(index_1)
-    n2 = len(index_2)
 
-    def level_axes(ax, n):
+    def level_axes(ax):
+        n = len(ax)
         ends = [0, n - 1]
         mid = sorted(set(ends) | {i for i, x in enumerate(ax) if coarse is not None and
                                   any(abs(x - c) <= 1e-9 for c in coarse)})
-        return [ends, mid, list(range(n))]
+        half = sorted(set(mid) | set(range(0, n, 2)))
+        return [ends, mid, half, list(range(n))]
 
-    L1, L2 = level_axes(index_1, n1), level_axes(index_2, n2)
+    def axes(s):
+        """(axis 1, axis 2 or None) of a spec's table: a pulse width's on pulse_axis if given."""
+        return (list(pulse_axis) if s.floor and pulse_axis is not None else list(index_1),
+                None if s.floor else list(index_2))
 
     def job(n, p, guess=None, level=0):
         s = specs[n]
-        sc = index_1[p[0]]
-        sr = index_2[p[1]] if len(p) == 2 else sc
+        a1, a2 = axes(s)
+        sc = a1[p[0]]
+        sr = a2[p[1]] if a2 is not None else sc
         return SearchJob(s, decks[n], sc, sr, geometry(s, sc, sr, header),
                          f"{s.label} {kind} slew_c={sc:g} slew_r={sr:g}", guess=guess, level=level)
 
     solved: list[dict] = [dict() for _ in specs]
     done: list[tuple[int, tuple, SearchJob]] = []
-    for lvl in range(3):
+    for lvl in range(4):
         batch = []
         for n, s in enumerate(specs):
-            pts = ([(i,) for i in L1[lvl]] if s.floor else [(i, j) for i in L1[lvl] for j in L2[lvl]])
+            a1, a2 = axes(s)
+            L1 = level_axes(a1)
+            L2 = level_axes(a2) if a2 is not None else None
+            pts = [(i,) for i in L1[lvl]] if a2 is None else [(i, j) for i in L1[lvl] for j in L2[lvl]]
             for p in pts:
                 if p in solved[n]:
                     continue
-                g = None if lvl == 0 else _interp_guess(index_1, index_2, solved[n], L1[lvl - 1],
-                                                        None if s.floor else L2[lvl - 1], p)
+                g = None if lvl == 0 else _interp_guess(a1, a2, solved[n], L1[lvl - 1],
+                                                        None if a2 is None else L2[lvl - 1], p)
                 batch.append((n, p, job(n, p, g, lvl)))
         if batch:
             run_searches([j for _, _, j in batch], header, corner, run_root, workers, stats, progress)
@@ -696,7 +709,8 @@ def characterise(specs: list[ProbeSpec], netlist: "Path | dict[str, Path]", kind
         done += batch
     out = []
     for n, s in enumerate(specs):
-        shape = (n1,) if s.floor else (n1, n2)
+        a1, a2 = axes(s)
+        shape = (len(a1),) if a2 is None else (len(a1), len(a2))
         vals = np.zeros(shape)
         steps = np.zeros(shape, dtype=int)
         floors = failed = 0
@@ -707,8 +721,7 @@ def characterise(specs: list[ProbeSpec], netlist: "Path | dict[str, Path]", kind
             steps[p] = j.result.steps
             floors += int(j.result.floor)
             failed += j.failed_runs
-        out.append(ConstraintTable(s, list(index_1), None if s.floor else list(index_2), vals, steps,
-                                   floors, failed))
+        out.append(ConstraintTable(s, a1, a2, vals, steps, floors, failed))
     return out
 
 

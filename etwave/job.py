@@ -21,13 +21,13 @@ import json
 import subprocess
 import sys
 import time
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from . import characterise as ch
-from . import derive, gates, kit, libwrite, logic, measure, netlists, pincap, playback, stalatch, stapaths, tools
+from . import conjob, derive, gates, kit, libwrite, logic, measure, netlists, pincap, playback, stalatch, stapaths, staconstraint, tools
 from .arcs import DELAY_TYPES, EDGE_TABLES, ArcResult, PinCap
 from .corner import Corner, get as get_corner
 from .gates import Figure, GateResult
@@ -761,12 +761,17 @@ class Tables:
 
 
 def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain", "extracted"),
-        workers: int | None = None, command: str = "etwave.job.run()", plain_scope: str = "full") -> dict:
+        workers: int | None = None, command: str = "etwave.job.run()", plain_scope: str = "full",
+        constraints: str = "none") -> dict:
     """plain_scope 'full': the plain netlist gets every gate, like the extracted one; 'kit':
     its tables on the kit's grid only, judged by the kit median and the sense gate (the
-    sample CI runs; README, section "CI and its sample")."""
+    sample CI runs; README, section "CI and its sample").  constraints: the scope of the
+    constraint arcs (etwave.conjob.SCOPES: all, sample, none), characterised on every
+    netlist kind whose tables are written (not on the plain netlist in the 'kit' scope)."""
     if plain_scope not in PLAIN_SCOPES:
         raise JobError(f"plain scope {plain_scope!r}: known {', '.join(PLAIN_SCOPES)}")
+    if constraints not in conjob.SCOPES:
+        raise JobError(f"constraint scope {constraints!r}: known {', '.join(conjob.SCOPES)}")
     t_start = time.perf_counter()
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -782,7 +787,6 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
     header = read_header(shipped)
     check_corner(corner, header)
     info = {}
-    constraint_arcs = []
     for cell in cells:
         lg = logic.cell_logic(shipped, cell)
         arcs = derive.derive(lg)
@@ -791,7 +795,6 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
         info[cell] = dict(logic=lg, arcs=arcs, plans=plans_for_cell(lg, arcs), states=pin_states(lg),
                           spec=flop_spec(lg, arcs) if lg.ff is not None else None,
                           kit_grid=kit_grid, grid=grid, unseen=unseen_points(*grid))
-        constraint_arcs += [a.label for a in arcs if not a.is_delay]
     stats = RunStats()
     results: dict = {"cells": list(cells), "corner": corner.name, "commit": git_commit(), "command": command,
                      "kinds": list(kinds), "plain_scope": plain_scope,
@@ -799,7 +802,8 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
                                    "kit_index_1": info[c]["kit_grid"][0], "kit_index_2": info[c]["kit_grid"][1]}
                                for c in cells},
                      "unseen_points": {c: info[c]["unseen"] for c in cells}, "unseen_seed": UNSEEN_SEED,
-                     "constraint_arcs_not_built": constraint_arcs, "gates": [], "not_judged": [],
+                     "constraint_scope": constraints, "constraints": {}, "constraints_left_out": {},
+                     "gates": [], "not_judged": [],
                      "listed_misses": [], "left_out": {},
                      "files": {}, "pincaps": {}, "parasitics": {}}
     gate_list: list[GateResult] = []
@@ -860,6 +864,13 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
             gate_list.append(gate_sense(kind, tables, observed))
             written_by_kind[kind] = tables
             continue
+        ctables, cleft = [], []
+        if constraints != "none":
+            log(f"{kind}: constraint arcs ({constraints})")
+            ctables, cgates, cleft = conjob.characterise_kind(kind, cells, info, nets, corner, header, shipped,
+                                                              kdir / "runs", workers, stats, constraints, results)
+            gate_list += cgates
+            results["constraints_left_out"][kind] = [conjob.label(k) for k in cleft]
         log(f"{kind}: pin capacitances")
         caps: dict[str, dict[str, PinCap]] = {}
         inv_rows = {}
@@ -881,8 +892,9 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
                                                                 if left else ""))
         libs, written = {}, {}
         for cell in wcells:
+            mine = [t for t in ctables if t.spec.arc.cell == cell and conjob.table_key(t) not in cleft]
             lib = libwrite.write_cell_liberty(shipped, corner, cell, res[cell], caps[cell],
-                                              kdir / f"{cell}__{corner.name}.lib")
+                                              kdir / f"{cell}__{corner.name}.lib", constraints=mine)
             libs[cell] = lib
             written[cell] = libwrite.read_cell(lib, cell)
             results["files"].setdefault(kind, {})[cell] = {"path": str(lib.relative_to(out)),
@@ -893,6 +905,14 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
         # the left-out cells' tables are judged against ngspice too (they are not written)
         gate_list.append(gate_unseen(kind, {**written, **left}, direct, {c: info[c]["unseen"] for c in cells}))
         gate_list.append(gate_sense(kind, {**written, **left}, observed))
+        if ctables:
+            log(f"{kind}: constraint tables at unseen slew pairs")
+            coarse = conjob.kit_axes(shipped, ctables[0].spec.arc.cell)[0]
+            gate_list.append(conjob.unseen_kind(kind, ctables, written, nets, corner, header, kdir / "runs",
+                                                workers, stats, coarse=coarse))
+            log(f"{kind}: OpenSTA constraint checks")
+            gate_list.append(constraint_checks(kind, ctables, wcells, libs, info, nets, shipped, corner, header,
+                                               kdir, workers, stats, results["not_judged"]))
         log(f"{kind}: ECSM playback of every written waveform")
         rows = playback_kind(kind, wcells, info, nets, written, rx_net, rx_cap, corner, header,
                              kdir / "runs", workers, stats)
@@ -927,6 +947,52 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
     return results
 
 
+def constraint_checks(kind, ctables, wcells, libs, info, nets, shipped, corner, header, kdir, workers, stats,
+                      not_judged) -> GateResult:
+    """OpenSTA's setup, hold and pulse-width checks against ngspice (etwave.staconstraint) on
+    every characterised table it covers, of the cells whose file is written.  A table left out
+    of the written library (a listed miss) is checked from a check copy of its cell's file
+    that holds it (in the run folder, not the written library): the check is of OpenSTA's
+    reading of our table against ngspice, which does not depend on the kit."""
+    keys, copies = [], {}
+    for t in ctables:
+        key = conjob.table_key(t)
+        cell = key[0]
+        if cell not in wcells:
+            not_judged.append(f"{kind} {conjob.label(key)}: its cell is left out of the written library, so "
+                              f"no OpenSTA constraint check")
+            continue
+        if not staconstraint.covered(info[cell]["logic"], key):
+            not_judged.append(f"{kind} {conjob.label(key)}: the OpenSTA constraint check does not cover "
+                              f"this timing_type (recovery, removal, non_seq and asynchronous pulses)")
+            continue
+        keys.append(key)
+    if not keys:
+        return GateResult(staconstraint.gate_name(kind), problems=["no characterised table that the OpenSTA "
+                                                                    "constraint check covers"])
+    paths = []
+    for cell in sorted({k[0] for k in keys}):
+        lib_cl = libwrite.read_cell(libs[cell], cell)
+        have = {(p, r, tt, q) for (p, r, tt), tabs in lib_cl.constraints.items() for q in tabs}
+        mine = [t for t in ctables if t.spec.arc.cell == cell]
+        if all(conjob.table_key(t)[1:] in have for t in mine):
+            paths.append(libs[cell])
+            continue
+        # the check copy: the cell's written content with every characterised table of the cell
+        copies[cell] = kdir / "sta_constraint" / "check_libs" / libs[cell].name
+        copies[cell].parent.mkdir(parents=True, exist_ok=True)
+        libwrite.write_cell_liberty(shipped, corner, cell, list(lib_cl.arcs.values()), lib_cl.pincaps,
+                                    copies[cell], constraints=mine)
+        paths.append(copies[cell])
+    g = staconstraint.check(kind, keys, paths, nets, corner, header, kdir / "sta_constraint", workers, stats)
+    for i, f in enumerate(g.figures):
+        cell = next((c for c in copies if c in f.subject), None)
+        if cell is not None:
+            g.figures[i] = replace(f, detail=f"{f.detail} (read from the check copy of {cell}'s file, which "
+                                             f"holds its tables left out of the written library)")
+    return g
+
+
 def _json(o):
     if isinstance(o, (set, tuple)):
         return list(o)
@@ -936,7 +1002,7 @@ def _json(o):
 
 
 # Errors that mean the job could not run (exit status 2), as against a gate that missed (1).
-COULD_NOT_RUN = (kit.KitError, tools.ToolError, JobError, measure.MeasureError, SimulationError,
+COULD_NOT_RUN = (kit.KitError, tools.ToolError, JobError, conjob.ConJobError, measure.MeasureError, SimulationError,
                  libwrite.LibWriteError, playback.PlaybackError, PlanError, logic.LogicError, ValueError)
 
 
@@ -951,6 +1017,8 @@ def main(argv=None) -> int:
     s.add_argument("--workers", type=int, default=None)
     s.add_argument("--plain", default="full", choices=PLAIN_SCOPES,
                    help="full: every gate on the plain netlist too; kit: its kit median and sense only")
+    s.add_argument("--constraints", default="sample", choices=conjob.SCOPES,
+                   help="constraint arcs: all, CI's sample (etwave.conjob.SAMPLE), or none")
     a = ap.parse_args(argv)
     if a.cmd == "sample":
         cells = tuple(c for c in a.cells.split(",") if c)
@@ -966,7 +1034,8 @@ def main(argv=None) -> int:
             return 2
         cmd = "python -m etwave " + " ".join(sys.argv[1:] if argv is None else argv)
         try:
-            res = run(Path(a.out), cells, a.corner, kinds, a.workers, cmd, plain_scope=a.plain)
+            res = run(Path(a.out), cells, a.corner, kinds, a.workers, cmd, plain_scope=a.plain,
+                      constraints=a.constraints)
         except COULD_NOT_RUN as e:
             print(f"etwave: could not run: {type(e).__name__}: {e}", file=sys.stderr)
             out = Path(a.out)

@@ -32,8 +32,30 @@ Layout of a written file (one library, one cell)
   value; 4 digits alone would be within 0.05 %.  Writing then reading therefore changes a
   table value, an ECSM time or a capacitance by at most 0.1 %.  The axis points of the
   template, the ECSM voltage points and the area are written with 6 digits, unshortened.
-  Table rows are written one per line, not indented, with backslash continuations; the
-  other lines are indented by one space per level.
+- Constraint values (setup, hold, ..., min_pulse_width) are written to a fixed absolute
+  resolution as well: the fewest significant digits, at most DIGITS, that keep the written
+  number within CONSTRAINT_ABS_S (0.05 ps, in the library's time unit) of the value OR
+  within REL_TOL of it, whichever allows fewer digits (a value within 0.05 ps of zero is
+  written 0).  The searches that find them stop at a bracket of 0.25 ps
+  (etwave.constraint.RESOLUTION_S), so 0.05 ps is a fifth of what they resolve.  Only
+  values under 0.05 ns gain from it (above, 0.1 % is the larger tolerance): a hold of
+  -0.012345 ns is written -.0123, not -.01235.  Delay, transition and ECSM values keep
+  REL_TOL alone.
+- Inside a quoted list of numbers (a table row, an ECSM row, an axis) a 0 before the
+  decimal point is left out (.352, -.0123; 1.18 and 0 as they are); simple attributes
+  (area, capacitances) keep it.  The numbers read the same: etwave.liberty reads them with
+  float(), and OpenSTA (sta 3.1.0) prints the same setup, hold, pulse widths and CLK->Q
+  arrival and slew for a file in this layout as for the same tree in the former one with
+  the 0s (tests/test_libwrite_constraints.py); Yosys imports the cell (it reads no timing).
+- Layout (library_text): no indentation, one entry per line, and all rows of a `values`
+  on its line, `values ("r1","r2",...);`, without backslash continuations.  The tree is
+  the same as in the etwave.liberty writer's layouts (parse(text) == tree); only the
+  spaces, newlines and continuations between entries differ.  These three choices (no
+  indent, rows on one line, no leading 0 in lists) and the constraint resolution keep
+  sg13g2_sdfbbp_1 with its constraint tables on the refined grids (9x9 and a 30-point
+  min_pulse_width axis) under MAX_BYTES; the same tree in the former layout (one space of
+  indent per level, one row per line with continuations, the 0s) is over it
+  (tests/test_libwrite_constraints.py, test_size_of_the_largest_cell, prints both sizes).
 
 ECSM voltage waveforms (on the arcs of the pins in ECSM_PINS, Q and GCLK; other pins' waveforms
 are not written, nor those of an unconditional arc that stands for conditional ones: its
@@ -41,13 +63,13 @@ waveforms are the conditional arcs', written there; writes_ecsm).  Inside rise_t
 output), one group per table:
 
     ecsm_waveform_set (etwave_delay_<n1>x<n2>) {
-      index_1 ("0.1,0.2,...");      voltage points as fractions of VDD, in the order the
+    index_1 (".1,.2,...");          voltage points as fractions of VDD, in the order the
                                     output crosses them (rising: increasing; falling: decreasing)
-      values ( \\
-    "t,t,...", \\                   one row per table point, row-major: row k is the point
-    ...                             (i, j) = (k // n2, k % n2) of index_1 x index_2 of the
-      );                            template named in the group's argument
-    }
+    values ("t,t,...","t,t,...",...);
+                                    one row per table point, row-major: row k is the point
+                                    (i, j) = (k // n2, k % n2) of index_1 x index_2 of the
+                                    template named in the group's argument (all rows on the
+    }                               line of values, as in every table: the layout above)
 
 Each time is in the library time unit, from the related pin's input-threshold crossing to
 the output's crossing of that voltage.  This replaces one `ecsm_waveform (k)` group per
@@ -76,8 +98,8 @@ t.index_2, t.values):
   order, then related_pin: related_pin, timing_type, then rise_constraint and
   fall_constraint (those given).  A min_pulse_width group sits on the pin itself with
   related_pin the pin, and its tables are 1-D (one row of n1 values: rise_constraint the
-  high pulse, fall_constraint the low pulse).  Numbers with fmt, indices not repeated in
-  the tables (unless write_indices).
+  high pulse, fall_constraint the low pulse).  Numbers with fmt at the constraint values'
+  resolution (above), indices not repeated in the tables (unless write_indices).
 - Refused (LibWriteError naming the cell and arc, nothing written): a non-finite value, a
   table of the wrong shape or on another grid, two tables for the same (arc key, table), a
   table other than rise_constraint/fall_constraint, a constrained or related pin that is
@@ -99,6 +121,7 @@ import copy
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+from types import MappingProxyType
 from typing import TYPE_CHECKING
 
 import numpy as np
@@ -107,7 +130,6 @@ from . import kit
 from .arcs import CONSTRAINT_TYPES, DELAY_TYPES, EDGE_TABLES, EDGES, SENSES, Arc, ArcResult, PinCap
 from .corner import Corner
 from .liberty import Attr, Complex, Group, Value, parse_file, read_header
-from .liberty.write import COMPACT
 from .liberty.write import write as _liberty_text
 
 if TYPE_CHECKING:                 # etwave.constraint is read by duck typing (no import at run time)
@@ -118,10 +140,21 @@ if TYPE_CHECKING:                 # etwave.constraint is read by duck typing (no
 MAX_BYTES = 50_000
 DIGITS = 4                  # at most this many significant digits in a written number
 REL_TOL = 1e-3              # and a written number differs from the value by at most 0.1 %
+# A constraint value may instead differ by at most this much (s), whichever allows fewer
+# digits: a fifth of the constraint searches' 0.25 ps resolution (the module docstring).
+CONSTRAINT_ABS_S = 0.05e-12
 INDEX_DIGITS = 6            # the template's axis points: 6 significant digits, no shortening
 TEMPLATE = "etwave_delay_{n1}x{n2}"
 ECSM_PINS = ("Q", "GCLK")   # pins whose arcs carry ECSM voltage waveforms
 ECSM_GROUP = "ecsm_waveform_set"
+# The text layout (library_text): the etwave.liberty writer's options (no indent, rows
+# unindented), then the rows of each multi-row values joined onto its line.  A row is a
+# quoted string as the writer writes it (escapes, escaped newlines included).
+LAYOUT = MappingProxyType({"indent": "", "rows_indent": ""})
+_QUOTED_ROW = r'"(?:[^"\\\n]|\\[\s\S])*"'
+_ROW = re.compile(_QUOTED_ROW)
+_MULTI_ROW = re.compile(r'^values \( \\\n((?:' + _QUOTED_ROW + r',? \\\n)+)\);$', re.M)
+_CONTINUED = re.compile(r'^values \( \\$', re.M)
 VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 
 # Header entries copied from the shipped library (the values the specification says are
@@ -158,28 +191,44 @@ class LibWriteError(ValueError):
 
 
 # ---------------------------------------------------------------- numbers
-def fmt(x: float, digits: int = DIGITS, tol: float = REL_TOL) -> str:
+def fmt(x: float, digits: int = DIGITS, tol: float = REL_TOL, abs_tol: float = 0.0) -> str:
     """A number as written, in %g form: the fewest significant digits, at most `digits`,
-    that change it by at most `tol` relative and give a shorter text (tol 0: `digits`
-    digits).  With the
-    defaults (4 digits, 0.1 %) the bound always holds: 4 digits change a value by at most
+    that change it by at most `tol` relative OR by at most `abs_tol` absolute (whichever
+    allows fewer digits) and give a shorter text; a value within `abs_tol` of zero is
+    written 0 (tol and abs_tol 0: `digits` digits).  With the defaults (4 digits, 0.1 %,
+    no absolute tolerance) the bound always holds: 4 digits change a value by at most
     0.05 %.  With fewer digits allowed than the bound needs, the `digits` rounding is
     written as it is (tests use that to show that 3 digits miss the bound)."""
     x = float(x)
     if not np.isfinite(x):
         raise LibWriteError(f"refusing to write a non-finite value {x!r}")
+    if not (np.isfinite(abs_tol) and abs_tol >= 0):
+        raise LibWriteError(f"absolute tolerance {abs_tol!r} is not a finite value >= 0")
     s = f"{x:.{digits}g}"
-    if tol > 0:
+    lim = max(tol * abs(x), abs_tol)
+    if abs_tol > 0 and abs(x) <= abs_tol:
+        s = "0"
+    elif lim > 0:
         for d in range(1, digits):
             t = f"{x:.{d}g}"
-            if len(t) < len(s) and abs(float(t) - x) <= tol * abs(x):
+            if len(t) < len(s) and abs(float(t) - x) <= lim:
                 s = t
                 break
     return "0" if s == "-0" else s
 
 
-def _row(values, digits: int, tol: float = REL_TOL) -> Value:
-    return Value(",".join(fmt(v, digits, tol) for v in values), True)
+def list_number(text: str) -> str:
+    """A number's text (fmt) as written inside a quoted list: without the 0 before the
+    decimal point (0.352 -> .352, -0.0123 -> -.0123; others unchanged)."""
+    if text.startswith("0."):
+        return text[1:]
+    if text.startswith("-0."):
+        return "-" + text[2:]
+    return text
+
+
+def _row(values, digits: int, tol: float = REL_TOL, abs_tol: float = 0.0) -> Value:
+    return Value(",".join(list_number(fmt(v, digits, tol, abs_tol)) for v in values), True)
 
 
 def _q(text: str) -> Value:
@@ -418,14 +467,25 @@ def _check_constraints(constraints, cell: str, dirs: dict[str, str]) -> _Constra
     return out
 
 
+def constraint_abs_tol(shipped: Group) -> float:
+    """CONSTRAINT_ABS_S in the time unit of the shipped library's header (which the written
+    file copies): the absolute tolerance of a written constraint value."""
+    try:
+        unit = read_header(shipped).time_unit
+    except ValueError as e:                      # HeaderError is a ValueError
+        raise LibWriteError(f"shipped library {shipped.name}: {e}") from None
+    return CONSTRAINT_ABS_S / unit
+
+
 # ---------------------------------------------------------------- building the tree
 def _table(kind: str, template: str, grid, values, digits: int, write_indices: bool,
-           extra=()) -> Group:
+           extra=(), abs_tol: float = 0.0) -> Group:
     items: list = []
     if write_indices:
         items += [Complex("index_1", [_row(grid[0], INDEX_DIGITS, 0)]),
                   Complex("index_2", [_row(grid[1], INDEX_DIGITS, 0)])]
-    items.append(Complex("values", [_row(r, digits) for r in np.asarray(values, dtype=float)]))
+    rows = np.asarray(values, dtype=float)
+    items.append(Complex("values", [_row(r, digits, REL_TOL, abs_tol) for r in rows]))
     return Group(kind, [_w(template)], items + list(extra))
 
 
@@ -457,24 +517,29 @@ def _timing(r: ArcResult, template: str, grid, digits: int, ecsm: bool, write_in
     return Group("timing", [], items)
 
 
-def _constraint_table(q: str, template: str, index_1, values, digits: int, write_indices: bool) -> Group:
+def _constraint_table(q: str, template: str, index_1, values, digits: int, write_indices: bool,
+                      abs_tol: float) -> Group:
     """A 1-D (min_pulse_width) table: one row of values."""
     items: list = [Complex("index_1", [_row(index_1, INDEX_DIGITS, 0)])] if write_indices else []
-    items.append(Complex("values", [_row(np.asarray(values, dtype=float), digits)]))
+    items.append(Complex("values", [_row(np.asarray(values, dtype=float), digits, REL_TOL, abs_tol)]))
     return Group(q, [_w(template)], items)
 
 
 def _constraint_timing(key, tables: dict[str, np.ndarray], cons: _Constraints, templates: dict,
-                       digits: int, write_indices: bool) -> Group:
+                       digits: int, write_indices: bool, abs_tol: float) -> Group:
+    """The timing group of one constraint arc key; its values within `abs_tol` (library time
+    unit) or REL_TOL (the module docstring)."""
     _pin, rel, tt = key
     items: list = [Attr("related_pin", _q(rel)), Attr("timing_type", _w(tt))]
     for q in CONSTRAINT_TABLES:              # rise, then fall
         if q not in tables:
             continue
         if tt == MPW:
-            items.append(_constraint_table(q, templates[MPW], cons.axis, tables[q], digits, write_indices))
+            items.append(_constraint_table(q, templates[MPW], cons.axis, tables[q], digits, write_indices,
+                                           abs_tol))
         else:
-            items.append(_table(q, templates["2d"], cons.grid, tables[q], digits, write_indices))
+            items.append(_table(q, templates["2d"], cons.grid, tables[q], digits, write_indices,
+                                abs_tol=abs_tol))
     return Group("timing", [], items)
 
 
@@ -500,6 +565,7 @@ def library(shipped: Group, corner: Corner, cell: str, results: list[ArcResult],
         keys.add(r.arc.key)
     _check_pincaps(pincaps, cell, dirs)
     cons = _check_constraints(constraints, cell, dirs)
+    abs_tol = constraint_abs_tol(shipped) if cons.tables else 0.0
     template = TEMPLATE.format(n1=len(grid[0]), n2=len(grid[1]))
 
     items = header_items(shipped)
@@ -548,7 +614,8 @@ def library(shipped: Group, corner: Corner, cell: str, results: list[ArcResult],
                 if rng is not None:
                     p_items.append(Complex(name, [_w(fmt(rng[0], digits)), _w(fmt(rng[1], digits))]))
         for key in sorted((k for k in cons.tables if k[0] == pin.name), key=_constraint_order):
-            p_items.append(_constraint_timing(key, cons.tables[key], cons, c_templates, digits, write_indices))
+            p_items.append(_constraint_timing(key, cons.tables[key], cons, c_templates, digits, write_indices,
+                                              abs_tol))
         for r in by_pin.get(pin.name, []):
             p_items.append(_timing(r, template, grid, digits, writes_ecsm(r.arc, ecsm_pins), write_indices))
         c_items.append(Group("pin", [_w(pin.name)], p_items))
@@ -558,13 +625,18 @@ def library(shipped: Group, corner: Corner, cell: str, results: list[ArcResult],
 
 # ---------------------------------------------------------------- compact text
 def library_text(lib: Group) -> str:
-    """The text of a library tree in the compact layout (the module docstring): the
-    Liberty writer's (etwave.liberty.write) with its COMPACT options, one space of indent
-    per level and the values rows unindented.  A tree it cannot write is a LibWriteError."""
+    """The text of a library tree in etwave's layout (the module docstring): the Liberty
+    writer's (etwave.liberty.write) with no indent (LAYOUT), then every multi-row `values`
+    put on one line, its rows joined by commas, without the backslash continuations.
+    A tree the writer cannot write is a LibWriteError."""
     try:
-        return _liberty_text(lib, **COMPACT)
+        text = _liberty_text(lib, **LAYOUT)
     except (TypeError, ValueError) as e:
         raise LibWriteError(str(e)) from None
+    out = _MULTI_ROW.sub(lambda m: "values (" + ",".join(_ROW.findall(m.group(1))) + ");", text)
+    if _CONTINUED.search(out):
+        raise LibWriteError("a multi-row values in a layout this writer does not know")
+    return out
 
 
 def library_name(corner: Corner, cell: str) -> str:

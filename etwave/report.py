@@ -152,7 +152,48 @@ def write_report(results: dict, path: Path) -> None:
             lines.append(f"- {kind}: {f['path']}, {f['bytes']} bytes")
     if r.get("parasitics"):
         lines += ["", "Extracted netlist parasitics: " + "; ".join(f"{c}: {p}" for c, p in r["parasitics"].items())]
-    if r.get("constraint_arcs_not_built"):
-        lines += ["", f"Constraint arcs derived and not characterised (on the unmet list): "
-                  f"{len(r['constraint_arcs_not_built'])}."]
+    lines += constraint_section(r)
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def constraint_section(r: dict) -> list[str]:
+    """Per constraint table: kit median, unseen-pair verdict and worst side ratio, the OpenSTA
+    check where it ran, probes spent, pulse floors and failed runs."""
+    from .constraint import MAX_PROBES, PUSHOUT, RESOLUTION_S
+    scope = r.get("constraint_scope", "none")
+    out = ["", "## Constraint arcs", ""]
+    if scope == "none" or not r.get("constraints"):
+        return out + [f"Scope {scope}: no constraint arc was characterised in this run."]
+    out += [f"Scope `{scope}` (etwave.conjob: `sample` is CI's fixed sample, `all` every table the logic "
+            f"derives).  Each value: bisection (etwave.search) to {RESOLUTION_S * 1e12:g} ps, at most "
+            f"{MAX_PROBES} probes, push-out criterion {PUSHOUT:.0%} (etwave.constraint).  Unseen pairs: "
+            f"the worst side ratio (the criterion's measure over its limit on the side that must pass, "
+            f"the limit over the measure on the side that must fail; at most 1 passes).", "",
+            "| netlist | table | kit median | unseen pairs | probes (per point) | floors | failed runs |",
+            "|---|---|---|---|---|---|---|"]
+    figs: dict = {}
+    for gate in r["gates"]:
+        base = gate["name"].rsplit(" (", 1)[0]
+        if base.startswith("constraint"):
+            for f in gate["figures"]:
+                figs.setdefault((base, f["subject"]), f)
+    for f in r.get("listed_misses", []):
+        figs.setdefault(("listed", f["subject"]), f)
+    for kind, recs in r["constraints"].items():
+        for rec in recs:
+            subj = f"{kind} {rec['table']}"
+            km = figs.get(("constraint kit median", subj)) or figs.get(("listed", subj))
+            un = figs.get(("constraint unseen pairs", subj))
+            kmt = "-" if km is None else f"{km['value'] * 100:.2f}% of {km['limit'] * 100:.0f}%" + (
+                "" if km["ok"] else " MISS")
+            if km is not None and ("listed", subj) in figs and ("constraint kit median", subj) not in figs:
+                kmt += " (listed miss: not written)"
+            unt = "-" if un is None else f"{un['value']:.3f}x" + ("" if un["ok"] else " FAIL")
+            n = len(rec["values"]) * (len(rec["values"][0]) if isinstance(rec["values"][0], list) else 1)
+            out.append(f"| {kind} | {rec['table']} | {kmt} | {unt} | {rec['probes']} ({rec['probes'] / n:.1f}) | "
+                       f"{rec['floors']} | {rec['failed_runs']} |")
+    details = [(k, f) for k, f in figs.items() if k[0] == "constraint kit median"]
+    if details:
+        out += ["", "Kit median details (shipped values near zero, the median without them):", ""]
+        out += [f"- {f['subject']}: {f['detail']}" for _, f in details]
+    return out

@@ -46,12 +46,13 @@ def halvings(lo: float, hi: float, resolution: float) -> int:
     """The number of halvings that bring the bracket [lo, hi] to at most resolution."""
     if not (resolution > 0 and hi > lo):
         raise SearchError(f"bad bracket [{lo!r}, {hi!r}] or resolution {resolution!r}")
-    return max(0, math.ceil(math.log2((hi - lo) / resolution)))
+    return max(0, math.ceil(math.log2((hi - lo) / resolution) - 1e-9))
 
 
 def bisect(lo: float, hi: float, resolution: float, max_steps: int, name: str = "search",
            floor: bool = False, reference: float | None = None,
-           limits: tuple[float, float] | None = None) -> Generator[float, bool, SearchResult]:
+           limits: tuple[float, float] | None = None,
+           check_ends: bool = True) -> Generator[float, bool, SearchResult]:
     """The bisection as a generator: yields each value to probe, receives True/False.
 
     reference: a value probed first that must pass (the relaxed probe whose delay the
@@ -60,68 +61,83 @@ def bisect(lo: float, hi: float, resolution: float, max_steps: int, name: str = 
     upper end fails moves up (its upper end becomes the new lower end, the width doubles)
     and one whose lower end passes moves down the same way, until it brackets or reaches a
     limit; without them (or at a limit) that is an error, except a passing lower end at the
-    floor (floor=True)."""
+    floor (floor=True).
+    check_ends False (a bracket around a good guess): the halvings start at once, and an end
+    is probed only if no probe inside the bracket gave its verdict (no fail: the lower end
+    must fail; no pass: the upper end must pass), so that a guess that holds the boundary
+    costs no end probes; a bracket that does not hold it moves as above."""
     lim_lo, lim_hi = limits if limits is not None else (lo, hi)
     if not (lim_lo <= lo < hi <= lim_hi):
         raise SearchError(f"{name}: the bracket [{lo!r}, {hi!r}] is not inside its limits [{lim_lo!r}, {lim_hi!r}]")
+    if not resolution > 0:
+        raise SearchError(f"{name}: resolution {resolution!r}")
     probes: list[tuple[float, bool]] = []
-
-    def count() -> None:
-        if len(probes) >= max_steps:
-            raise SearchError(f"{name}: {max_steps} probes spent before the bracket reached {resolution:.3g} "
-                              f"(last bracket [{lo:.6g}, {hi:.6g}])")
-
     if reference is not None:
         ok = yield reference
         probes.append((reference, bool(ok)))
         if not ok:
             raise SearchError(f"{name}: the probe fails at the relaxed value {reference:.6g}: no value passes")
+    need = len(probes) + (2 if check_ends else 0) + halvings(lo, hi, resolution)
+    if need > max_steps:
+        raise SearchError(f"{name}: the bracket [{lo:.6g}, {hi:.6g}] at resolution {resolution:.3g} needs "
+                          f"{need} probes, more than the {max_steps} allowed")
     width = hi - lo
-    while True:           # the upper end must pass
-        count()
-        ok_hi = yield hi
-        probes.append((hi, bool(ok_hi)))
-        if ok_hi:
-            break
-        if hi >= lim_hi:
-            raise SearchError(f"{name}: the probe fails at the upper end {hi:.6g}: no value in the "
-                              f"bracket passes (no crossing)")
-        width *= 2
-        lo, hi = hi, min(hi + width, lim_hi)
-    while True:           # the lower end must fail
-        count()
-        ok_lo = yield lo
-        probes.append((lo, bool(ok_lo)))
-        if not ok_lo:
-            break
-        if lo <= lim_lo:
-            if floor:
-                return SearchResult(lo, lo, len(probes), True, probes)
-            raise SearchError(f"{name}: the probe passes at the lower end {lo:.6g}: the boundary is not "
-                              f"inside the bracket (monotonic the wrong way, or no crossing)")
-        width *= 2
-        hi, lo = lo, max(lo - width, lim_lo)
-    n = halvings(lo, hi, resolution)
-    if len(probes) + n > max_steps:
-        raise SearchError(f"{name}: the bracket [{lo:.6g}, {hi:.6g}] at resolution {resolution:.3g} "
-                          f"needs {len(probes) + n} probes, more than the {max_steps} allowed")
-    a, b = lo, hi
-    for _ in range(n):
-        m = 0.5 * (a + b)
+    hi_passes = lo_fails = False          # verdicts known at the current ends
+    check = check_ends                    # probe the ends before halving (always after a move)
+    while True:
+        if (check or hi - lo <= resolution * (1 + 1e-9)) and not hi_passes:
+            if len(probes) >= max_steps:
+                raise SearchError(f"{name}: {max_steps} probes spent before the upper end {hi:.6g} passed")
+            ok = yield hi
+            probes.append((hi, bool(ok)))
+            if ok:
+                hi_passes = True
+                continue
+            if hi >= lim_hi:
+                raise SearchError(f"{name}: the probe fails at the upper end {hi:.6g}: no value in the "
+                                  f"bracket passes (no crossing)")
+            width *= 2
+            lo, lo_fails = hi, True
+            hi, hi_passes = min(hi + width, lim_hi), False
+            check = True
+            continue
+        if (check or hi - lo <= resolution * (1 + 1e-9)) and not lo_fails:
+            if len(probes) >= max_steps:
+                raise SearchError(f"{name}: {max_steps} probes spent before the lower end {lo:.6g} failed")
+            ok = yield lo
+            probes.append((lo, bool(ok)))
+            if not ok:
+                lo_fails = True
+                continue
+            if lo <= lim_lo:
+                if floor:
+                    return SearchResult(lo, lo, len(probes), True, probes)
+                raise SearchError(f"{name}: the probe passes at the lower end {lo:.6g}: the boundary is not "
+                                  f"inside the bracket (monotonic the wrong way, or no crossing)")
+            width *= 2
+            hi, hi_passes = lo, True
+            lo, lo_fails = max(lo - width, lim_lo), False
+            check = True
+            continue
+        if hi - lo <= resolution * (1 + 1e-9):
+            return SearchResult(hi, lo, len(probes), False, probes)
+        if len(probes) >= max_steps:
+            raise SearchError(f"{name}: {max_steps} probes spent before the bracket [{lo:.6g}, {hi:.6g}] "
+                              f"reached {resolution:.3g}")
+        m = 0.5 * (lo + hi)
         ok = yield m
         probes.append((m, bool(ok)))
         if ok:
-            b = m
+            hi, hi_passes = m, True
         else:
-            a = m
-    return SearchResult(b, a, len(probes), False, probes)
+            lo, lo_fails = m, True
 
 
 def search(probe: Callable[[float], bool], lo: float, hi: float, resolution: float,
            max_steps: int, name: str = "search", floor: bool = False, reference: float | None = None,
-           limits: tuple[float, float] | None = None) -> SearchResult:
+           limits: tuple[float, float] | None = None, check_ends: bool = True) -> SearchResult:
     """Run one bisection with a probe function (tests and single searches)."""
-    gen = bisect(lo, hi, resolution, max_steps, name, floor, reference, limits)
+    gen = bisect(lo, hi, resolution, max_steps, name, floor, reference, limits, check_ends)
     value = next(gen)
     while True:
         try:

@@ -22,7 +22,8 @@ def sample():
         pytest.fail("PDK must be ihp-sg13g2 for the sample job (the Makefile sets it)")
     out = ROOT / "build" / "test-sample"
     return job.run(out, command="pytest tests (the session fixture sample in tests/conftest.py)",
-                   plain_scope=CI_PLAIN_SCOPE)
+                   plain_scope=CI_PLAIN_SCOPE, constraints=CI_CONSTRAINTS)
 
 
 CI_PLAIN_SCOPE = "kit"
+CI_CONSTRAINTS = "sample"

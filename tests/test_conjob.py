@@ -3,6 +3,8 @@ past each limit on each side, a single table failing among passing ones, garbled
 input, and the worst value in both orders."""
 from __future__ import annotations
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -35,13 +37,25 @@ KIT = np.array([[0.10, 0.05, 0.02, -0.03], [0.2, 0.15, 0.12, 0.08],
                 [0.3, 0.25, 0.22, 0.18], [0.4, 0.35, 0.32, 0.28]])
 
 
-def test_the_sample_has_every_timing_type_the_cells_derive(typ):
-    types = set()
+def test_the_sample_holds_every_form_of_the_criterion_and_unmet_names_the_types_it_lacks(typ):
+    """CI's sample is not one table per timing_type (UNMET.md says so and names the types it
+    lacks); it holds push-out launched by the first and by the second transition and a pulse
+    (the glitch form is not in it: UNMET.md)."""
+    types, forms = set(), set()
     for cell in ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbpq_1", "sg13g2_sdfbbp_1",
                  "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1"):
         lg = cell_logic(typ, cell)
         types |= {a.timing_type for a in derive(lg) if not a.is_delay}
-    assert {k[3] for k in conjob.SAMPLE} == types
+        for s in con.probe_specs(lg, derive(lg)):
+            if conjob.table_key(s) in conjob.SAMPLE:
+                forms.add("pulse" if s.floor else s.launch)
+    assert forms == {1, 2, "pulse"}
+    lacking = sorted(types - {k[3] for k in conjob.SAMPLE})
+    assert lacking == ["hold_falling", "non_seq_hold_rising", "non_seq_setup_rising", "recovery_rising",
+                       "removal_rising", "setup_falling"]
+    unmet = (Path(__file__).resolve().parents[1] / "UNMET.md").read_text()
+    row = next(line for line in unmet.splitlines() if "CI's constraint sample" in line)
+    assert all(t in row for t in lacking), row
 
 
 def test_the_sample_selects_exactly_its_tables(typ):

@@ -56,7 +56,7 @@ def run_sample(copy: Path, out: Path, kinds: str, cells: str) -> tuple[int, dict
     env["ETWAVE_CACHE"] = os.environ.get("ETWAVE_CACHE", str(ROOT / "build" / "cache"))
     env["PDK"] = "ihp-sg13g2"
     r = subprocess.run([sys.executable, "-m", "etwave", "sample", "--kinds", kinds, "--cells", cells,
-                        "--plain", "kit", "--out", str(out)], cwd=copy, env=env, capture_output=True, text=True,
+                        "--plain", "kit", "--constraints", "none", "--out", str(out)], cwd=copy, env=env, capture_output=True, text=True,
                        timeout=3600)
     res = out / "results.json"
     assert res.is_file(), f"the job wrote no results (a crash or simulator error?):\n{r.stderr[-3000:]}"

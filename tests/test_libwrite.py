@@ -38,6 +38,7 @@ I1 = [0.0213, 0.0871, 0.157, 0.342, 0.893, 1.61, 2.47]
 I2 = [0.00117, 0.0102, 0.0278, 0.0514, 0.0937, 0.152, 0.283]
 FR11 = (0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95)
 FR9 = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+FR13 = (0.02,) + FR11 + (0.98,)
 SCAN = ("sg13g2_sdfrbpq_1", "sg13g2_sdfbbp_1")
 BOUND = 1e-3          # writing then reading changes no value by more than 0.1 %
 
@@ -250,7 +251,106 @@ def test_fmt_refuses_non_finite(bad):
         libwrite.fmt(bad)
 
 
+ABS = 5e-5          # 0.05 ps in ns: the constraint values' absolute tolerance
+
+
+@pytest.mark.parametrize("value, abs_tol, text", [
+    (0.0123449, ABS, "0.0123"),          # 4.49e-5 off as "0.0123": within 0.05 ps
+    (0.0123449, 4.48e-5, "0.01234"),     # just past that: needs the 4th digit (0.1 % would too)
+    (-0.012345, ABS, "-0.0123"),
+    (0.0123449, 0.0, "0.01234"),         # no absolute tolerance: 0.1 % alone
+    (4.9e-5, ABS, "0"),                  # within 0.05 ps of zero
+    (5.1e-5, ABS, "5e-05"),              # just past it: 1e-6 off as 5e-05
+    (0.001234, ABS, "0.0012"),           # 3.4e-5 off
+    (0.001256, ABS, "0.0013"),           # 4.4e-5 off
+    (0.0012449, ABS, "0.0012"),          # 4.49e-5 off
+    (0.0012449, 4.48e-5, "0.00124"),     # just past that: a 3rd digit
+    (1.2345678, ABS, "1.235"),           # above 0.05 ns, 0.1 % is the larger tolerance
+    (0.40051, ABS, "0.4005"),            # 0.4 would be 0.13 % and 5.1e-4 off
+])
+def test_fmt_absolute_tolerance_each_side(value, abs_tol, text):
+    assert libwrite.fmt(value, abs_tol=abs_tol) == text
+
+
+def test_fmt_absolute_bound_over_magnitudes():
+    # written within 0.05 ps or 0.1 %, whichever is larger; from 0.05 ns up the text is the
+    # one of 0.1 % alone; below, never longer than it
+    x = np.concatenate([np.geomspace(1e-7, 5, 20011), -np.geomspace(1e-7, 1, 4999)])
+    for v in x:
+        t = libwrite.fmt(v, abs_tol=ABS)
+        assert abs(float(t) - v) <= max(ABS, libwrite.REL_TOL * abs(v)) * (1 + 1e-12), (v, t)
+        plain = libwrite.fmt(v)
+        assert t == plain if abs(v) >= 0.05 else len(t) <= len(plain), (v, t, plain)
+
+
+@pytest.mark.parametrize("bad", [-1e-5, np.nan, np.inf])
+def test_fmt_refuses_a_bad_absolute_tolerance(bad):
+    with pytest.raises(LibWriteError, match="absolute tolerance"):
+        libwrite.fmt(0.1, abs_tol=bad)
+
+
+@pytest.mark.parametrize("text, short", [
+    ("0.352", ".352"), ("-0.0123", "-.0123"), ("0", "0"), ("1.18", "1.18"), ("-1.5", "-1.5"),
+    ("10", "10"), ("5e-05", "5e-05"), ("-5e-05", "-5e-05"), ("0.0001", ".0001")])
+def test_list_number_leaves_out_the_leading_zero(text, short):
+    assert libwrite.list_number(text) == short
+    assert float(short) == float(text)
+
+
 # ---------------------------------------------------------------- layout
+
+def test_layout_rows_on_one_line_no_indent(shipped, written):
+    # every values on one line, its rows joined by commas; no continuation, no indent; the
+    # tree is the one library() builds, and the 0 before a decimal point is left out in
+    # the quoted number lists only
+    cell = "sg13g2_dfrbp_1"
+    text = written[cell].read_text()
+    lib = libwrite.library(shipped, CORNER, cell, made_up_results(cell), made_up_pincaps(shipped, cell))
+    assert parse(text) == lib
+    assert "\\" not in text
+    lines = text.splitlines()
+    assert not [ln for ln in lines if ln != ln.lstrip()]
+    vals = [ln for ln in lines if ln.startswith("values (")]
+    assert vals and all(ln.endswith(");") for ln in vals)
+    # one values line per table and waveform set: its rows as one line each in the tree
+    n_rows = sum(len(c.values) for c in _all_values(lib))
+    assert len(vals) == len(_all_values(lib)) and n_rows == sum(ln.count('"') // 2 for ln in vals)
+    assert not re.search(r'[",]-?0\.', text)
+    assert len(re.findall(r'[",]-?\.\d', text)) > 100
+    assert re.search(r"\ncapacitance : 0\.\d+;", text)
+
+
+def _all_values(g) -> list:
+    out = list(g.attrs("values"))
+    for sub in g.groups():
+        out += _all_values(sub)
+    return out
+
+
+def test_library_text_is_the_writer_layout_with_rows_joined(shipped):
+    # library_text is etwave.liberty's writer with LAYOUT, each multi-row values joined onto
+    # its line: the same tree reads back from both, escaped quotes and newlines in rows too
+    from etwave.liberty import Complex, Group, Value
+    from etwave.liberty.write import write as liberty_text
+    rows = [Value("0.1, 0.2", True), Value('a\\"b', True), Value("c\\\nd", True)]
+    tree = Group("library", [Value("x")], [Group("cell", [Value("c")], [
+        Complex("values", rows), Complex("values", [Value("1", True)]), Complex("index_1", rows[:2])])])
+    text = libwrite.library_text(tree)
+    assert parse(text) == tree == parse(liberty_text(tree, **libwrite.LAYOUT))
+    assert text.count("values (") == 2 and "\\\n" not in text.replace("c\\\nd", "")
+    assert 'values ("0.1, 0.2","a\\"b","c\\\nd");' in text
+
+
+def test_library_text_refuses_rows_it_cannot_join(monkeypatch):
+    # a multi-row values the joining does not match (here: a pattern that matches nothing)
+    # is an error, not a file with continuations left in
+    from etwave.liberty import Complex, Group, Value
+    tree = Group("library", [Value("x")], [Complex("values", [Value("1", True), Value("2", True)])])
+    assert libwrite.library_text(tree) == 'library (x) {\nvalues ("1","2");\n}\n'
+    monkeypatch.setattr(libwrite, "_MULTI_ROW", re.compile("(?!)"))
+    with pytest.raises(LibWriteError, match="multi-row values"):
+        libwrite.library_text(tree)
+
 
 def test_timing_groups_in_fixed_order(shipped, written, tmp_path):
     cell = "sg13g2_sdfbbp_1"
@@ -314,16 +414,25 @@ def test_header_and_logic_from_shipped(shipped, written):
         assert c.get("area").as_float() == pytest.approx(libwrite.lef_area(cell), rel=1e-6)
 
 
+def _rows_of(g) -> list[tuple[float, ...]]:
+    """Every values row of a group and the groups inside it, as numbers."""
+    out = []
+    for c in g.attrs("values"):
+        out += [tuple(v.as_floats()) for v in c.values]
+    for sub in g.groups():
+        out += _rows_of(sub)
+    return out
+
+
 def test_no_shipped_timing_numbers(shipped, written):
-    # no row of the shipped cell's tables stands in the written file
+    # no row of the shipped cell's tables stands in the written file (compared as numbers:
+    # the written rows leave out the 0 before the decimal point)
     for cell, p in written.items():
-        text = p.read_text().replace(" ", "")
+        ours = set(_rows_of(parse_file(p).cell(cell)))
+        assert len(ours) > 100
         sc = shipped.cell(cell)
-        for pin in sc.find("pin"):
-            for t in pin.find("timing"):
-                for g in t.groups():
-                    for row in g.attrs("values")[0].values:
-                        assert row.text.replace(" ", "") not in text
+        theirs = {r for pin in sc.find("pin") for t in pin.find("timing") for r in _rows_of(t)}
+        assert theirs and not ours & theirs
 
 
 def test_header_items_missing_entry_raises(shipped):
@@ -355,9 +464,9 @@ def test_size_recommended_grid_under_limit(written):
 
 
 def test_size_over_limit_refused(shipped, tmp_path):
-    # 9x9 with 11 voltage points does not fit: refused, nothing written
-    assert _size(shipped, 9, 9, FR11) > libwrite.MAX_BYTES
-    res = made_up_results(SIZE_CELL, I1 + [3.1, 3.7], I2 + [0.41, 0.52], FR11)
+    # 9x9 with 13 voltage points does not fit: refused, nothing written
+    assert _size(shipped, 9, 9, FR13) > libwrite.MAX_BYTES
+    res = made_up_results(SIZE_CELL, I1 + [3.1, 3.7], I2 + [0.41, 0.52], FR13)
     p = tmp_path / "big.lib"
     with pytest.raises(LibWriteError, match="50000-byte limit"):
         libwrite.write_cell_liberty(shipped, CORNER, SIZE_CELL, res, made_up_pincaps(shipped, SIZE_CELL), p)
@@ -598,15 +707,58 @@ def _garble(path: Path, tmp_path: Path, old: str, new: str, count: int = 1) -> P
     return out
 
 
+def _garbled(tmp_path: Path, text: str) -> Path:
+    out = tmp_path / "garbled.lib"
+    out.write_text(text)
+    return out
+
+
 def _cut_last_number(row: str) -> str:
     q = row.rindex('"')
     return row[:row.rindex(",", 0, q)] + row[q:]
 
 
+ROW = re.compile(r'"[^"]*"')
+
+
+def _values_span(text: str, marker: str) -> tuple[int, int]:
+    """Where the rows of the first values after ``marker`` stand: between "values (" and
+    ");" (all rows of one values are on its line, joined by commas)."""
+    j = text.index("values (", text.index(marker)) + len("values (")
+    k = text.index(");", j)
+    assert "\n" not in text[j:k]
+    return j, k
+
+
 def _nth_row_after(text: str, marker: str, n: int = 0) -> str:
-    i = text.index(marker)
-    rows = [ln for ln in text[i:].splitlines() if ln.startswith('"')]
-    return rows[n]
+    j, k = _values_span(text, marker)
+    return ROW.findall(text[j:k])[n]
+
+
+def _with_row(text: str, marker: str, n: int, new: str | None) -> str:
+    """The text with row n of the first values after ``marker`` replaced by ``new``, or
+    removed (None)."""
+    j, k = _values_span(text, marker)
+    rows = ROW.findall(text[j:k])
+    assert n < len(rows) and ",".join(rows) == text[j:k]
+    if new is None:
+        del rows[n]
+    else:
+        rows[n] = new
+    return text[:j] + ",".join(rows) + text[k:]
+
+
+def _group_end(text: str, i: int) -> int:
+    """The index just past the closing brace (and its newline) of the group opened at i."""
+    depth = 0
+    for m in re.finditer(r'"(?:[^"\\]|\\[\s\S])*"|[{}]', text[i:]):
+        if m.group(0) == "{":
+            depth += 1
+        elif m.group(0) == "}":
+            depth -= 1
+            if depth == 0:
+                return i + m.end() + 1
+    raise AssertionError("group not closed")
 
 
 @pytest.mark.parametrize("what, match", [
@@ -632,21 +784,17 @@ def test_garbled_file_fails_to_read(written, tmp_path, what, match):
     text = p.read_text()
     if what == "short_values_row":
         row = _nth_row_after(text, "cell_fall (", 2)
-        bad = _garble(p, tmp_path, row, _cut_last_number(row))
+        bad = _garbled(tmp_path, _with_row(text, "cell_fall (", 2, _cut_last_number(row)))
     elif what == "missing_values_row":
-        row = _nth_row_after(text, "cell_rise (", 3)
-        bad = _garble(p, tmp_path, row + "\n", "")
+        bad = _garbled(tmp_path, _with_row(text, "cell_rise (", 3, None))
     elif what == "missing_ecsm_row":
-        row = _nth_row_after(text, "ecsm_waveform_set", 10)
-        bad = _garble(p, tmp_path, row + "\n", "")
+        bad = _garbled(tmp_path, _with_row(text, "ecsm_waveform_set", 10, None))
     elif what == "short_ecsm_row":
         row = _nth_row_after(text, "ecsm_waveform_set", 10)
-        bad = _garble(p, tmp_path, row, _cut_last_number(row))
+        bad = _garbled(tmp_path, _with_row(text, "ecsm_waveform_set", 10, _cut_last_number(row)))
     elif what == "missing_template":
-        i = text.index(" lu_table_template (")
-        j = text.index(" }\n", i) + 3
-        bad = tmp_path / "garbled.lib"
-        bad.write_text(text[:i] + text[j:])
+        i = text.index("\nlu_table_template (") + 1
+        bad = _garbled(tmp_path, text[:i] + text[_group_end(text, i):])
     elif what == "other_template_name":
         bad = _garble(p, tmp_path, "cell_fall (etwave_delay_7x7)", "cell_fall (etwave_delay_7x6)")
     elif what == "template_variables_swapped":
@@ -654,10 +802,9 @@ def test_garbled_file_fails_to_read(written, tmp_path, what, match):
     elif what == "missing_capacitance":
         bad = _garble(p, tmp_path, "rise_capacitance", "rise_capacitance_x")
     elif what == "capacitance_not_mean":
-        i = text.index(" capacitance : ")
+        i = text.index("\ncapacitance : ")
         j = text.index(";", i)
-        bad = tmp_path / "garbled.lib"
-        bad.write_text(text[:i] + " capacitance : " + libwrite.fmt(1.01 * float(text[i + 15:j])) + text[j:])
+        bad = _garbled(tmp_path, text[:i] + "\ncapacitance : " + libwrite.fmt(1.01 * float(text[i + 15:j])) + text[j:])
     elif what == "unpaired_table":
         # the last rise_transition is the Q_N preset arc's, which has no fall tables
         i = text.rindex("rise_transition (")
@@ -666,15 +813,14 @@ def test_garbled_file_fails_to_read(written, tmp_path, what, match):
     elif what == "unknown_entry":
         bad = _garble(p, tmp_path, "timing_type : clear;", "timing_type : clear;\n sdf_edges : start_edge;")
     elif what == "duplicate_timing":
-        i = text.index("   timing () {")
-        j = text.index("\n   }\n", i) + 6
-        bad = tmp_path / "garbled.lib"
-        bad.write_text(text[:j] + text[i:j] + text[j:])
+        i = text.index("\ntiming () {") + 1
+        j = _group_end(text, i)
+        bad = _garbled(tmp_path, text[:j] + text[i:j] + text[j:])
     elif what == "no_timing_sense":
         bad = _garble(p, tmp_path, "timing_sense : positive_unate;\n", "")
     elif what == "not_a_number":
         row = _nth_row_after(text, "cell_fall (", 1)
-        bad = _garble(p, tmp_path, row, row.replace(",", ",x", 1))
+        bad = _garbled(tmp_path, _with_row(text, "cell_fall (", 1, row.replace(",", ",x", 1)))
     elif what == "truncated":
         bad = tmp_path / "garbled.lib"
         bad.write_text(text[: len(text) // 2])
@@ -730,7 +876,7 @@ def test_opensta_warns_on_a_short_row(written, tmp_path):
     # the same check fails on a written file garbled by one short row
     p = written["sg13g2_dfrbp_1"]
     row = _nth_row_after(p.read_text(), "cell_fall (", 2)
-    bad = _garble(p, tmp_path, row, _cut_last_number(row))
+    bad = _garbled(tmp_path, _with_row(p.read_text(), "cell_fall (", 2, _cut_last_number(row)))
     v = tools.sta_read_check([bad], workdir=tmp_path)
     assert not v.ok
 
@@ -792,7 +938,7 @@ def test_yosys_import_wrong_name_fails(written, tmp_path):
 
 def test_yosys_import_two_cells_fails(written, tmp_path):
     text = written["sg13g2_dfrbpq_2"].read_text()
-    i = text.index(" cell (sg13g2_dfrbpq_2)")
+    i = text.index("\ncell (sg13g2_dfrbpq_2)")
     cell_text = text[i:text.rindex("}")]
     two = tmp_path / "two.lib"
     two.write_text(text[:text.rindex("}")] + cell_text.replace("sg13g2_dfrbpq_2", "sg13g2_dfrbpq_9", 1) + "}\n")

@@ -10,9 +10,12 @@ hold, removal and non_seq_hold) and 0.0917 * exp(0.31 i) * 1.07**k on the
 min_pulse_width axis, so within a table every entry (its four corners too) differs, and
 any two tables of a file differ by at least 7 % at every point.  The constrained-pin axis
 C1 and the related-pin axis C2 hold different values, so a swapped axis gives other
-numbers.  The delay results and pin capacitances are the made-up ones of
-tests/test_libwrite.py.  No ngspice run is made; `sta` and `yosys` run from PATH (a
-missing tool fails).
+numbers.  The size of the largest cell's file is taken on the job's refined grids with
+values of the magnitude and sign expected of the searches, made up by
+realistic_constraints() below.  Written constraint values are within 0.1 % or 0.05 ps of
+the given ones, whichever is larger (etwave.libwrite's module docstring).  The delay
+results and pin capacitances are the made-up ones of tests/test_libwrite.py.  No ngspice
+run is made; `sta` and `yosys` run from PATH (a missing tool fails).
 
 Measured with OpenSTA 3.1.0 (these tests hold it):
 * With an ideal clock OpenSTA takes the clock's ideal slew (0), not the CLK port's
@@ -40,9 +43,10 @@ import pytest
 from etwave import constraint, derive, job, kit, libwrite, logic, tools
 from etwave.arcs import CONSTRAINT_TYPES
 from etwave.libwrite import LibWriteError
-from etwave.liberty import Group, parse, parse_file
+from etwave.liberty import Attr, Group, Value, parse, parse_file
 from etwave.measure import interp1, table_lookup
-from test_libwrite import CELLS, CORNER, FR9, LEVEL, level_results, made_up_pincaps, made_up_results
+from test_libwrite import (CELLS, CORNER, FR9, LEVEL, _cut_last_number, _group_end, _nth_row_after, _with_row,
+                           level_results, made_up_pincaps, made_up_results)
 
 ALL = CELLS + LEVEL
 FLOP = "sg13g2_dfrbp_1"
@@ -52,6 +56,7 @@ C1 = [0.0213, 0.0871, 0.157, 0.342, 0.893, 1.61, 2.47]     # constrained pin tra
 C2 = [0.0155, 0.0631, 0.211, 0.477, 1.03, 1.87, 2.93]      # related pin transition
 NEGATIVE = ("hold", "removal", "non_seq_hold")
 BOUND = libwrite.REL_TOL
+ABS_NS = libwrite.CONSTRAINT_ABS_S / 1e-9     # the kit's time unit is 1 ns (test_constraint_abs_tol)
 TOP = Path(__file__).resolve().parent / "cases" / "libwrite_constraints" / "dfrbp_top.v"
 STA_TOL = 1e-3            # ns: OpenSTA's constraint against our lookup of the written table
 MARK = "ETWAVE_REPORT"
@@ -123,7 +128,7 @@ def test_made_up_constraints_discriminate(shipped, cell):
     assert cons, cell
     texts = []
     for t in cons:
-        w = np.vectorize(libwrite.fmt)(t.values)
+        w = np.vectorize(lambda v: libwrite.fmt(v, abs_tol=ABS_NS))(t.values)
         assert len(set(w.ravel())) == w.size, t.spec.label          # every entry, so every corner
         texts.append(w.ravel())
         if t.index_2 is not None:
@@ -160,9 +165,10 @@ def test_roundtrip(shipped, written, cell):
             i1, i2, v = got[q]
             assert i1 == t.index_1 and i2 == t.index_2, (key, q)
             assert v.shape == np.shape(t.values)
-            rel = np.max(np.abs(v - t.values) / np.abs(t.values))
-            assert rel <= BOUND, (key, q, rel)
-            worst = max(worst, rel)
+            # within 0.1 % or 0.05 ps, whichever is larger (the module docstring)
+            excess = np.max(np.abs(v - t.values) / np.maximum(BOUND * np.abs(t.values), ABS_NS))
+            assert excess <= 1, (key, q, excess)
+            worst = max(worst, excess)
     assert worst > 0          # the values were rounded as written, not copied
     # the delay arcs and capacitances read back as before
     assert set(back.arcs) == {r.arc.key for r in delay_results(shipped, cell)}
@@ -181,7 +187,8 @@ def test_roundtrip_with_indices_in_the_tables(shipped, tmp_path):
     assert set(back.constraints) == set(by_key(cons))
     for key, tables in by_key(cons).items():
         for q, t in tables.items():
-            np.testing.assert_allclose(back.constraints[key][q][2], t.values, rtol=BOUND)
+            got = back.constraints[key][q][2]
+            assert np.all(np.abs(got - t.values) <= np.maximum(BOUND * np.abs(t.values), ABS_NS)), (key, q)
 
 
 def test_no_constraints_no_constraint_templates(shipped, tmp_path):
@@ -351,9 +358,10 @@ def test_opensta_reads_with_no_warning(written, cell, tmp_path):
 def test_opensta_warns_on_a_short_constraint_row(written, tmp_path):
     # the read check fails on a written file with one constraint row cut short
     text = written[FLOP].read_text()
-    row = _nth_row_after(text, "rise_constraint (etwave_constraint_7x7)", 2)
+    marker = "rise_constraint (etwave_constraint_7x7)"
+    row = _nth_row_after(text, marker, 2)
     bad = tmp_path / "short.lib"
-    bad.write_text(text.replace(row, _cut_last_number(row), 1))
+    bad.write_text(_with_row(text, marker, 2, _cut_last_number(row)))
     assert not tools.sta_read_check([bad], workdir=tmp_path).ok
 
 
@@ -422,7 +430,7 @@ def test_opensta_uses_the_min_pulse_width_tables(written, tmp_path, slew):
     # the two tables swapped in the file: the two widths swap
     text = written[FLOP].read_text()
     i = text.index("timing_type : min_pulse_width;")
-    j = text.index("   }\n", text.index("fall_constraint (etwave_mpw_7)", i))
+    j = _group_end(text, text.index("fall_constraint (etwave_mpw_7)", i))
     blk = (text[i:j].replace("rise_constraint (", "@R (").replace("fall_constraint (", "rise_constraint (")
            .replace("@R (", "fall_constraint ("))
     sw = tmp_path / "swapped.lib"
@@ -441,6 +449,27 @@ def test_opensta_min_pulse_width_takes_the_closing_edge_slew(written, tmp_path):
     assert abs(got["high"] - interp1(*tabs["rise_constraint"], 0.3)) > 10 * STA_TOL
 
 
+def test_opensta_reads_the_same_numbers_as_from_the_old_layout(shipped, written, tmp_path):
+    # the layout (no indent, rows on one line) and the number lists without the 0 before
+    # the decimal point change nothing OpenSTA reads: setup, hold, both pulse widths and
+    # CLK->Q arrival and slew are the same, to the printed digit, as from the same tree in
+    # the old layout with the 0s (etwave.liberty's COMPACT layout)
+    from test_libwrite import _sta_clk_to_q
+    new = written[FLOP]
+    old = tmp_path / "old.lib"
+    old.write_text(_old_layout(new.read_text()))
+    assert parse_file(old) != parse_file(new)           # the number texts differ ...
+    assert "\\\n" in old.read_text() and '",.' not in old.read_text()
+    back_new, back_old = libwrite.read_cell(new, FLOP), libwrite.read_cell(old, FLOP)
+    for key, tables in back_new.constraints.items():    # ... the numbers do not
+        for q, (_i1, _i2, v) in tables.items():
+            assert np.array_equal(v, back_old.constraints[key][q][2])
+    assert sta_setup_hold(new, tmp_path / "sn", 0.5, 0.7) == sta_setup_hold(old, tmp_path / "so", 0.5, 0.7)
+    assert sta_mpw(new, tmp_path / "mn", 0.3, 1.2) == sta_mpw(old, tmp_path / "mo", 0.3, 1.2)
+    assert (_sta_clk_to_q(new, FLOP, 0.5, 0.07, tmp_path / "cn")
+            == _sta_clk_to_q(old, FLOP, 0.5, 0.07, tmp_path / "co"))
+
+
 # ---------------------------------------------------------------- Yosys
 
 @pytest.mark.parametrize("cell", ALL)
@@ -452,47 +481,127 @@ def test_yosys_imports_one_cell(written, cell, tmp_path):
 
 # ---------------------------------------------------------------- size
 
-def _big_sizes(shipped, n: int) -> tuple[int, int]:
-    """Bytes of sg13g2_sdfbbp_1's file on the job's delay grid (etwave.job.our_grid of the
-    kit's axes, 9 ECSM voltage points) without and with every derived constraint table on
-    an n x n grid."""
+# The refined constraint grids of the job for sg13g2_sdfbbp_1 (etwave.conjob.our_axis and
+# pulse_axis of the kit's constraint axis): 9 points on both 2-D axes, 30 on the
+# min_pulse_width axis.
+AX9 = [0.0186, 0.0966, 0.174, 0.3294, 0.51636, 0.85, 1.263, 1.8, 2.5074]
+TARGET_BYTES = 48_500     # the largest file's aim: MAX_BYTES less a margin for real values
+SIZE_SEED = 20261219
+
+
+def realistic_constraints(specs, axis, pulse, seed: int = SIZE_SEED) -> list[constraint.ConstraintTable]:
+    """Made-up constraint values of the magnitude and sign expected of the searches (ns; a
+    fixed seed): setup, recovery and non_seq_setup 0.04 + 0.28 c^0.9 - 0.09 r^0.8, hold,
+    removal and non_seq_hold -0.012 - 0.25 c^0.9 + 0.07 r^0.8 (c the constrained and r the
+    related pin's slew), each point moved by up to +-6 ps; min_pulse_width 0.09 + 1.6 s,
+    moved by up to +-10 ps.  So they lie between about -0.6 and +4.2 ns, most within
+    -0.4..0.8, some within 0.02 ns of zero, and most need 3 or 4 significant digits (the
+    moves are not round numbers).  test_realistic_constraints_as_described holds this."""
+    rng = np.random.default_rng(seed)
+    c = np.array(axis)[:, None]
+    r = np.array(axis)[None, :]
+    out = []
+    for s in specs:
+        if s.arc.timing_type == libwrite.MPW:
+            x = np.array(pulse)
+            v = 0.09 + 1.6 * x + rng.uniform(-0.01, 0.01, x.shape)
+            out.append(constraint.ConstraintTable(s, list(pulse), None, v, np.ones(len(pulse), dtype=int)))
+            continue
+        if _kind(s.arc.timing_type) in NEGATIVE:
+            v = -0.012 - 0.25 * c ** 0.9 + 0.07 * r ** 0.8
+        else:
+            v = 0.04 + 0.28 * c ** 0.9 - 0.09 * r ** 0.8
+        v = v + rng.uniform(-0.006, 0.006, v.shape)
+        out.append(constraint.ConstraintTable(s, list(axis), list(axis), v, np.ones(v.shape, dtype=int)))
+    return out
+
+
+def _old_layout(text: str) -> str:
+    """The same tree in the layout written before (the etwave.liberty writer's COMPACT
+    layout: one space of indent per level, one row per line with backslash continuations)
+    and with the 0 before the decimal point in the number lists."""
+    from etwave.liberty.write import COMPACT, write as liberty_text
+    zeros = re.sub(r'(?<=[",])(-?)\.(?=\d)', r'\g<1>0.', text)
+    return liberty_text(parse(zeros), **COMPACT)
+
+
+@pytest.fixture(scope="module")
+def big_inputs(shipped):
+    """sg13g2_sdfbbp_1's made-up delay results on the job's delay grid (etwave.job.our_grid
+    of the kit's axes, 9 ECSM voltage points), its pin capacitances and every derived
+    constraint table on the refined grids."""
+    from etwave import conjob
     ki1, ki2 = job.kit_axes(shipped, BIG)
     i1, i2 = job.our_grid(ki1, ki2)
-    res = made_up_results(BIG, i1, i2, FR9)
-    caps = made_up_pincaps(shipped, BIG)
-    cons = made_up_constraints(specs_of(shipped, BIG), C1[:n], C2[:n])
-    a = len(libwrite.library_text(libwrite.library(shipped, CORNER, BIG, res, caps)).encode())
-    b = len(libwrite.library_text(libwrite.library(shipped, CORNER, BIG, res, caps, constraints=cons)).encode())
-    return a, b
+    k1, k2 = conjob.kit_axes(shipped, BIG)
+    assert k1 == k2 and conjob.our_axis(k1) == AX9
+    pulse = conjob.pulse_axis(k1)
+    assert len(pulse) == 30
+    specs = specs_of(shipped, BIG)
+    return made_up_results(BIG, i1, i2, FR9), realistic_constraints(specs, AX9, pulse), pulse
 
 
-def test_size_of_the_largest_cell(shipped, tmp_path, capsys):
-    """sg13g2_sdfbbp_1 with all its derived constraint tables (18 on the 2-D grid, 4
-    min_pulse_width) on a 7x7 constraint grid, plus its delay tables on the job's grid:
-    OVER the specification's 50 KB limit (the brief expected it under).  The writer
-    refuses it, writing nothing; the largest square constraint grid that fits with these
-    made-up numbers is 4x4 (the kit's own constraint tables are 4x4)."""
+def test_realistic_constraints_as_described(shipped, big_inputs):
+    _, cons, pulse = big_inputs
+    v = np.concatenate([np.ravel(t.values) for t in cons])
+    assert v.size == 18 * 81 + 4 * 30
+    assert -0.62 < v.min() < -0.5 and 4.0 < v.max() < 4.2
+    assert np.mean((v > -0.4) & (v < 0.8)) > 0.8
+    assert np.sum(np.abs(v) < 0.02) > 100
+    # the numbers need their digits: at most a few of them are written with fewer than 3
+    # significant digits under the rule for constraints
+    texts = [libwrite.fmt(x, abs_tol=ABS_NS) for x in v]
+    assert sum(len(t.lstrip("-0.")) >= 3 for t in texts) > 0.8 * v.size
+
+
+def test_size_of_the_largest_cell(shipped, big_inputs, tmp_path, capsys, monkeypatch):
+    """sg13g2_sdfbbp_1 with all its derived constraint tables (18 on the refined 9x9 grid,
+    4 min_pulse_width on the 30-point pulse axis) of realistic made-up values, plus its
+    delay tables and ECSM waveforms on the job's delay grid: written under the
+    specification's 50 KB limit (MAX_BYTES), under TARGET_BYTES even; the same tree in the
+    old layout is over the limit.  Each side of the limit: at its own size the file is
+    written, one byte less refuses it, and a constraint grid of 11x11 is refused at the
+    limit itself."""
+    res, cons, pulse = big_inputs
     specs = specs_of(shipped, BIG)
     assert sum(1 for s in specs if s.arc.timing_type != libwrite.MPW) == 18
     assert sorted((s.arc.pin, s.table) for s in specs if s.arc.timing_type == libwrite.MPW) == [
         ("CLK", "fall_constraint"), ("CLK", "rise_constraint"), ("RESET_B", "fall_constraint"),
         ("SET_B", "fall_constraint")]
-    sizes = {n: _big_sizes(shipped, n) for n in (4, 5, 6, 7)}
+    p = write(shipped, BIG, tmp_path / "big.lib", cons, res)
+    size = p.stat().st_size
+    text = p.read_text()
+    plain = len(libwrite.library_text(libwrite.library(shipped, CORNER, BIG, res,
+                                                       made_up_pincaps(shipped, BIG))).encode())
+    old = len(_old_layout(text).encode())
     with capsys.disabled():
-        print(f"\n[size] {BIG}: delay tables and ECSM on the job grid {sizes[7][0]} bytes; with "
-              + ", ".join(f"{n}x{n} constraints {b}" for n, (_, b) in sizes.items())
-              + f" (limit {libwrite.MAX_BYTES})")
-    assert sizes[7][0] < libwrite.MAX_BYTES < sizes[7][1]
-    assert sizes[4][1] < libwrite.MAX_BYTES < sizes[5][1]
-    ki1, ki2 = job.kit_axes(shipped, BIG)
-    i1, i2 = job.our_grid(ki1, ki2)
-    p = tmp_path / "big.lib"
+        print(f"\n[size] {BIG}: delay tables and ECSM on the job grid {plain} bytes; with the 9x9 "
+              f"and 30-point constraint tables {size} bytes (limit {libwrite.MAX_BYTES}, aim "
+              f"{TARGET_BYTES}); the same tree in the old layout {old} bytes")
+    assert size == len(text.encode())
+    assert plain < size < TARGET_BYTES < libwrite.MAX_BYTES < old
+    back = libwrite.read_cell(p, BIG)
+    assert len(back.constraints) == len(by_key(cons))
+    for t in cons:
+        got = back.constraints[libwrite.constraint_key(t.spec.arc)][t.spec.table][2]
+        assert np.all(np.abs(got - t.values) <= np.maximum(BOUND * np.abs(t.values), ABS_NS)), t.spec.label
+    # each side of the limit
+    monkeypatch.setattr(libwrite, "MAX_BYTES", size)
+    assert write(shipped, BIG, tmp_path / "at.lib", cons, res).stat().st_size == size
+    monkeypatch.setattr(libwrite, "MAX_BYTES", size - 1)
+    with pytest.raises(LibWriteError, match=f"{size} bytes, over the specification's {size - 1}-byte limit"):
+        write(shipped, BIG, tmp_path / "past.lib", cons, res)
+    assert not (tmp_path / "past.lib").exists()
+    monkeypatch.undo()
+    # a finer constraint grid (11x11) does not fit: refused at the limit, nothing written
+    ax11 = sorted(AX9 + [0.7, 2.2])
+    big = realistic_constraints(specs, ax11, pulse)
+    n11 = len(libwrite.library_text(libwrite.library(shipped, CORNER, BIG, res, made_up_pincaps(shipped, BIG),
+                                                     constraints=big)).encode())
+    assert n11 > libwrite.MAX_BYTES
     with pytest.raises(LibWriteError, match="50000-byte limit"):
-        write(shipped, BIG, p, made_up_constraints(specs, C1, C2), made_up_results(BIG, i1, i2, FR9))
-    assert not p.exists()
-    ok = write(shipped, BIG, tmp_path / "four.lib", made_up_constraints(specs, C1[:4], C2[:4]),
-               made_up_results(BIG, i1, i2, FR9))
-    assert ok.stat().st_size == sizes[4][1]
+        write(shipped, BIG, tmp_path / "eleven.lib", big, res)
+    assert not (tmp_path / "eleven.lib").exists()
 
 
 def test_size_limit_counts_the_constraints(shipped, tmp_path, monkeypatch):
@@ -609,24 +718,65 @@ def test_the_unchanged_tables_are_written(shipped, tmp_path):
     assert write(shipped, FLOP, tmp_path / "ok.lib", cons).is_file()
 
 
+# ---------------------------------------------------------------- the constraint values' resolution
+
+def test_constraint_abs_tol(shipped):
+    # 0.05 ps in the shipped header's time unit: 1 ns in the kit; 1 ps in a copy that says so
+    import copy
+    assert shipped.get("time_unit").text == "1ns"
+    assert libwrite.constraint_abs_tol(shipped) == pytest.approx(ABS_NS, rel=1e-12) == pytest.approx(5e-5)
+    ps = copy.deepcopy(shipped)
+    ps.items = [Attr("time_unit", Value("1ps", True)) if isinstance(i, Attr) and i.name == "time_unit" else i
+                for i in ps.items]
+    assert libwrite.constraint_abs_tol(ps) == pytest.approx(0.05, rel=1e-12)
+    ps.items = [i for i in ps.items if not (isinstance(i, Attr) and i.name == "time_unit")]
+    with pytest.raises(LibWriteError, match="time_unit"):
+        libwrite.constraint_abs_tol(ps)
+
+
+# planted values of the setup table's rise_constraint: (point, value, its written text)
+PLANTED = [((0, 0), -0.012345, "-.0123"),       # 4.5e-5 ns off: within 0.05 ps
+           ((0, 1), 0.0123449, ".0123"),        # 4.49e-5 off
+           ((0, 2), 4.9e-5, "0"),               # within 0.05 ps of zero
+           ((0, 3), 5.1e-5, "5e-05"),           # just past it
+           ((0, 4), 0.0014449, ".0014"),        # 4.49e-5 off
+           ((0, 5), 0.40051, ".4005"),          # above 0.05 ns: 0.1 % alone
+           ((0, 6), -1.2345678, "-1.235")]
+
+
+def test_constraint_values_written_to_the_absolute_resolution(shipped, tmp_path):
+    cons = made_up_constraints(specs_of(shipped, FLOP))
+    t = cons[0]
+    assert (t.spec.arc.timing_type, t.spec.table) == ("setup_rising", "rise_constraint")
+    v = np.array(t.values)
+    for k, x, _ in PLANTED:
+        v[k] = x
+    cons[0] = dataclasses.replace(t, values=v)
+    p = write(shipped, FLOP, tmp_path / "planted.lib", cons)
+    text = p.read_text()
+    first = _nth_row_after(text, "rise_constraint (etwave_constraint_7x7)", 0)
+    assert first == '"' + ",".join(w for _, _, w in PLANTED) + '"'
+    got = libwrite.read_cell(p, FLOP).constraints[("D", "CLK", "setup_rising")]["rise_constraint"][2]
+    err = np.abs(got - v)
+    assert np.all(err <= np.maximum(BOUND * np.abs(v), ABS_NS))
+    assert err[0, 0] > BOUND * abs(v[0, 0])       # the absolute resolution is what held it
+    # the delay tables of the same file keep 0.1 % alone: a delay value of 0.0123449 ns is
+    # written with its 4th digit
+    res = made_up_results(FLOP)
+    tab = np.array(res[0].tables["cell_rise"])
+    tab[0, 0] = 0.0123449
+    res[0].tables["cell_rise"] = tab
+    text = write(shipped, FLOP, tmp_path / "delay.lib", cons, res).read_text()
+    assert _nth_row_after(text, "cell_rise (", 0).startswith('".01234,')
+
+
 # ---------------------------------------------------------------- garbled files
-
-def _cut_last_number(row: str) -> str:
-    q = row.rindex('"')
-    return row[:row.rindex(",", 0, q)] + row[q:]
-
-
-def _nth_row_after(text: str, marker: str, n: int = 0) -> str:
-    i = text.index(marker)
-    return [ln for ln in text[i:].splitlines() if ln.startswith('"')][n]
-
 
 def _group_span(text: str, start: str) -> tuple[int, int]:
     """The text span of the timing group holding ``start`` (one constraint timing group)."""
     s = text.index(start)
-    i = text.rindex("   timing () {", 0, s)
-    j = text.index("\n   }\n", s) + 6
-    return i, j
+    i = text.rindex("\ntiming () {", 0, s) + 1
+    return i, _group_end(text, i)
 
 
 GARBLED = [
@@ -660,17 +810,16 @@ def test_garbled_constraint_group_fails_to_read(written, tmp_path, what, match):
     setup_rise = "rise_constraint (etwave_constraint_7x7)"
     if what == "short_row":
         row = _nth_row_after(text, setup_rise, 2)
-        new = text.replace(row, _cut_last_number(row), 1)
+        new = _with_row(text, setup_rise, 2, _cut_last_number(row))
     elif what == "missing_row":
-        row = _nth_row_after(text, setup_rise, 3)
-        new = text.replace(row + "\n", "", 1)
+        new = _with_row(text, setup_rise, 3, None)
     elif what == "short_mpw_row":
         i = text.index("rise_constraint (etwave_mpw_7)")
         m = re.compile(r'values \("([^"]*)"\);').search(text, i)
         new = text[:m.start(1)] + _cut_last_number('"' + m.group(1) + '"')[1:-1] + text[m.end(1):]
     elif what == "not_a_number":
         row = _nth_row_after(text, setup_rise, 1)
-        new = text.replace(row, row.replace(",", ",x", 1), 1)
+        new = _with_row(text, setup_rise, 1, row.replace(",", ",x", 1))
     elif what == "unknown_entry":
         new = text.replace("timing_type : setup_rising;", "timing_type : setup_rising;\n    sdf_edges : both_edges;", 1)
     elif what == "unknown_group":
@@ -684,24 +833,23 @@ def test_garbled_constraint_group_fails_to_read(written, tmp_path, what, match):
         new = text[:j] + text[i:j] + text[j:]
     elif what == "two_rise_tables":
         i = text.index(setup_rise)
-        j = text.index("\n    }\n", i) + 7
-        new = text[:j] + text[i - 4:j] + text[j:]
+        j = _group_end(text, i)
+        new = text[:j] + text[i:j] + text[j:]
     elif what == "no_tables":
         i, j = _group_span(text, "timing_type : removal_rising;")
         blk = text[i:j]
-        k = blk.index("    rise_constraint")
-        new = text[:i] + blk[:k] + "   }\n" + text[j:]
+        k = blk.index("\nrise_constraint") + 1
+        new = text[:i] + blk[:k] + "}\n" + text[j:]
     elif what == "template_variables_swapped":
-        new = text.replace("variable_1 : constrained_pin_transition;\n  variable_2 : related_pin_transition;",
-                           "variable_1 : related_pin_transition;\n  variable_2 : constrained_pin_transition;", 1)
+        new = text.replace("variable_1 : constrained_pin_transition;\nvariable_2 : related_pin_transition;",
+                           "variable_1 : related_pin_transition;\nvariable_2 : constrained_pin_transition;", 1)
     elif what == "mpw_on_2d_template":
         new = text.replace("rise_constraint (etwave_mpw_7)", "rise_constraint (etwave_constraint_7x7)", 1)
     elif what == "2d_on_mpw_template":
         new = text.replace(setup_rise, "rise_constraint (etwave_mpw_7)", 1)
     elif what == "missing_constraint_template":
-        i = text.index(" lu_table_template (etwave_constraint_7x7)")
-        j = text.index(" }\n", i) + 3
-        new = text[:i] + text[j:]
+        i = text.index("\nlu_table_template (etwave_constraint_7x7)") + 1
+        new = text[:i] + text[_group_end(text, i):]
     elif what == "table_index_not_template":
         i = text.index(setup_rise)
         j = text.index("\n", i) + 1
@@ -711,13 +859,13 @@ def test_garbled_constraint_group_fails_to_read(written, tmp_path, what, match):
         j = text.index("\n", i) + 1
         new = text[:j] + '     index_2 ("' + ",".join(f"{x:g}" for x in C2) + '");\n' + text[j:]
     elif what == "mpw_related_other":
-        old = 'related_pin : "CLK";\n    timing_type : min_pulse_width;'
+        old = 'related_pin : "CLK";\ntiming_type : min_pulse_width;'
         assert old in text
-        new = text.replace(old, 'related_pin : "D";\n    timing_type : min_pulse_width;', 1)
+        new = text.replace(old, 'related_pin : "D";\ntiming_type : min_pulse_width;', 1)
     elif what == "related_output":
-        old = 'related_pin : "CLK";\n    timing_type : setup_rising;'
+        old = 'related_pin : "CLK";\ntiming_type : setup_rising;'
         assert old in text
-        new = text.replace(old, 'related_pin : "Q";\n    timing_type : setup_rising;', 1)
+        new = text.replace(old, 'related_pin : "Q";\ntiming_type : setup_rising;', 1)
     elif what == "garbled_timing_type":
         new = text.replace("timing_type : setup_rising;", "timing_type : setup_risin;", 1)
     assert new is not None and new != text, what

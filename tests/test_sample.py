@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from etwave import derive, job, kit, libwrite, logic
+from etwave import conjob, derive, job, kit, libwrite, logic
 from etwave.arcs import EDGE_TABLES
 from etwave.corner import get
 from etwave.liberty import parse_file, read_header
@@ -22,8 +22,11 @@ KINDS = ("plain", "extracted")
 GATES = ("kit median", "unseen points", "sense", "ECSM playback", "pin capacitance", "OpenSTA read",
          "OpenSTA paths", "OpenSTA latch paths", "Yosys")
 PLAIN_KIT_GATES = ("kit median", "sense")
+CONSTRAINT_GATES = ("constraint kit median", "constraint unseen pairs", "OpenSTA constraint checks")
 EXPECTED_GATES = {"LVS (extracted)", "listed misses (extracted)", *(f"{g} (extracted)" for g in GATES),
-                  *(f"{g} (plain)" for g in PLAIN_KIT_GATES)}
+                  *(f"{g} (plain)" for g in PLAIN_KIT_GATES), *(f"{g} (extracted)" for g in CONSTRAINT_GATES),
+                  *(["constraint listed misses (extracted)"]
+                    if any(k[0] == "extracted" for k in conjob.LISTED_MISSES) else [])}
 LEFT_OUT = {"extracted": ["sg13g2_dlhq_1"]}      # job.LISTED_MISSES of the CI sample
 
 
@@ -185,6 +188,34 @@ def test_written_area_equals_the_kits(sample, shipped):
         a_w = written.cell(cell).get("area").as_float()
         a_s = shipped.cell(cell).get("area").as_float()
         assert a_w == pytest.approx(a_s, rel=1e-5)
+
+
+def test_the_constraint_sample_is_characterised_and_judged(sample):
+    """Every table of conjob.SAMPLE is characterised on the extracted netlist (and no other),
+    judged by the kit median (or as a listed miss) and at unseen slew pairs, and written to
+    its cell's file unless it is a listed miss or its cell is left out."""
+    assert sample["constraint_scope"] == "sample"
+    recs = sample["constraints"]["extracted"]
+    want = {conjob.label(k) for k in conjob.SAMPLE}
+    assert {r["table"] for r in recs} == want and set(sample["constraints"]) == {"extracted"}
+    km = {f["subject"] for f in _gate(sample, "constraint kit median (extracted)")["figures"]}
+    lm = {f["subject"] for f in sample["listed_misses"]}
+    un = {f["subject"] for f in _gate(sample, "constraint unseen pairs (extracted)")["figures"]}
+    for t in want:
+        assert (f"extracted {t}" in km) != (f"extracted {t}" in lm), t
+        assert f"extracted {t}" in un, t
+    left = set(sample["constraints_left_out"]["extracted"])
+    for key in conjob.SAMPLE:
+        cell, pin, rel, tt, q = key
+        if cell in LEFT_OUT["extracted"]:
+            continue
+        cl = libwrite.read_cell(OUT / sample["files"]["extracted"][cell]["path"], cell)
+        written = q in cl.constraints.get((pin, rel, tt), {})
+        assert written != (conjob.label(key) in left), key
+        if written:
+            rec = next(r for r in recs if r["table"] == conjob.label(key))
+            i1, i2, vals = cl.constraints[(pin, rel, tt)][q]
+            assert np.allclose(vals, rec["values"], rtol=2e-3, atol=1e-6)
 
 
 def test_plain_tables_are_not_written_in_the_ci_scope(sample):

@@ -94,3 +94,27 @@ def test_halvings_is_a_count():
     assert halvings(0.0, 1.0, 1.0) == 0
     assert halvings(0.0, 1.0, 0.5) == 1
     assert halvings(0.0, 1.0, 0.3) == math.ceil(math.log2(1 / 0.3))
+
+
+@pytest.mark.parametrize("x0", [-2.1e-12, 0.0, 1.3e-12])
+def test_a_guess_that_holds_the_boundary_costs_no_end_probe(x0):
+    r = search(step_at(x0), -4e-12, 4e-12, RES, 40, reference=1e-9, limits=(-1e-9, 1e-9), check_ends=False)
+    assert x0 <= r.value <= x0 + RES
+    assert r.steps == 1 + halvings(-4e-12, 4e-12, RES)          # the relaxed probe and the halvings
+
+
+@pytest.mark.parametrize("x0", [-0.5e-9, -9e-12, 8.5e-12, 0.61e-9])
+def test_a_guess_that_misses_moves_and_still_finds_it(x0):
+    r = search(step_at(x0), -4e-12, 4e-12, RES, 60, reference=1e-9, limits=(-1e-9, 1e-9), check_ends=False)
+    assert x0 <= r.value <= x0 + RES and r.lo < x0
+    # the answer is bracketed by a probed pass and a probed fail
+    assert (r.value, True) in r.probes and (r.lo, False) in r.probes
+
+
+def test_unchecked_ends_still_refuse_no_crossing_and_keep_the_floor():
+    with pytest.raises(SearchError):
+        search(lambda v: False, -4e-12, 4e-12, RES, 60, limits=(-1e-9, 1e-9), check_ends=False)
+    with pytest.raises(SearchError):
+        search(lambda v: True, -4e-12, 4e-12, RES, 60, limits=(-1e-9, 1e-9), check_ends=False)
+    r = search(lambda v: True, 0.2e-9, 0.21e-9, RES, 60, limits=(0.1e-9, 1e-9), floor=True, check_ends=False)
+    assert r.floor and r.value == 0.1e-9

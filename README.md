@@ -12,7 +12,9 @@ sg13g2_slgcp_1 at corner typ 1.20 V 25 C, every delay arc derived from each cell
 to Q and Q_N, conditional on SCE for the scan flops, clear and preset to Q and Q_N; a latch's
 enabling edge to Q, D->Q through the open latch, its clear and the clear's release through the
 open latch; the clock gate's CLK->GCLK), with NLDM tables, ECSM voltage waveforms on the arcs
-of Q and GCLK and input pin capacitances, from the kit's plain netlist and from the netlist
+of Q and GCLK and input pin capacitances, and every constraint arc the cells' logic derives
+(setup, hold, recovery, removal, non_seq_setup, non_seq_hold and min_pulse_width, found by
+bisection with a push-out criterion), from the kit's plain netlist and from the netlist
 that Magic extracts from the kit's layout (LVS with netgen against the kit's CDL; the
 extracted one is the product).  sg13g2_dlhq_1's extracted model misses the kit-median limit
 (its layout's delays are 10% to 16% slower than the kit's tables, medians per table) and is
@@ -28,13 +30,18 @@ of a clone:
     make sample    # makes the venv, checks the tools, runs the main job on the default sample
     make test      # makes the venv, checks the tools, runs the tests, prints the unmet list
 
-`make sample` characterises the seven cells at typ 1.20 V 25 C and writes
+`make sample` characterises the seven cells at typ 1.20 V 25 C (and CI's sample of constraint
+tables, `etwave.conjob.SAMPLE`) and writes
 `out/sample/<kind>/<cell>__typ_1p20V_25C.lib` (kind `extracted`, the product, and `plain`),
 `out/sample/results.json` (every figure) and the short report `out/sample/report.md`.  It
 shows its progress (points done of points planned) while it runs.  Its exit status is 0 when
 every gate passed, 1 when a gate missed, 2 when it could not run (a missing tool, kit file or
 input).  A second run takes its ngspice results from the cache in `build/cache`.
 `python -m etwave sample --cells sg13g2_dfrbp_1 --kinds plain` runs a part.
+`make constraints` (`python -m etwave sample --constraints all --out out/constraints`) also
+characterises and judges every constraint table of the seven cells on both netlists; it is
+the long run (about 90,000 probes, each one ngspice transient; the issue 7 report gives its
+wall time on this machine).
 
 Both commands stop with a message that names whatever is missing.
 
@@ -57,7 +64,13 @@ checks the tools, runs `make test`, and prints the unmet list last.
 product) of all seven cells with every gate on every arc, and the plain netlist of all
 seven on the kit's 7x7 grid with the kit-median and sense gates only (its tables are not
 written).  `make sample` (`python -m etwave sample`, `--plain full`) also runs the unseen
-points, playback, pin capacitance, OpenSTA and Yosys gates on the plain netlist.  Why: the
+points, playback, pin capacitance, OpenSTA and Yosys gates on the plain netlist.  Constraint
+arcs: CI characterises three tables on the extracted netlist (`etwave.conjob.SAMPLE`:
+sg13g2_dfrbp_1 D setup_rising rise_constraint and hold_rising fall_constraint, CLK
+min_pulse_width rise_constraint) with every constraint gate; `make constraints` runs all 80
+tables on both netlists.  Why: on the refined axes that the unseen-pair gate needs a table
+costs about 850 probes, and one table per timing_type would not end within 60 minutes on 2
+cores (UNMET.md U47).  Why: the
 plain netlist's remaining gates check the same code paths as the extracted one's, and every
 gate on both netlists roughly doubles the simulation (the issue 5 report measured 2,667
 points in 5,239 worker CPU seconds for the four flops).  The CI wall times measured are in
@@ -79,7 +92,7 @@ the reports (reports/).
 - `etwave/derive.py`: the arcs of a flip-flop from its logic: clock arcs to every output that
   shows a state variable, conditional clock arcs where next_state is a mux (SCE), clear and
   preset arcs with their timing_type and timing_sense, the level of every other input while
-  each arc is measured, and the constraint arcs (keys only; not characterised yet).  A
+  each arc is measured, and the constraint arcs (their keys; etwave/constraint.py gives their stimulus).  A
   latch's or a clock gate's arcs come from toggling each input in every configuration its
   logic allows (`derive_level`): an input that moves an output on both of its edges is
   combinational (D->Q, CLK->GCLK), one that moves it both ways on one edge is an edge arc
@@ -126,6 +139,23 @@ the reports (reports/).
   digits at most (writing changes a value by at most 0.1%), one table template per file, and
   ECSM waveforms as one `ecsm_waveform_set` group per transition table (format in the
   module's docstring).  Each file's library is named `etwave_<corner>__<cell>`.
+- `etwave/search.py`: the one bisection routine of the constraints (a generator, so that
+  every search of a run advances by one probe per round of parallel simulation), tested on
+  made-up probe functions with known answers, monotonic-the-wrong-way and no-crossing inputs.
+- `etwave/constraint.py`: a constraint is the least separation between two timed input
+  transitions (their input-threshold crossings) at which a probe passes; the transient's
+  stimulus comes from the logic (the two orders of the transitions must end differently; the
+  set-up walks there one input at a time).  The push-out criterion, one constant PUSHOUT =
+  10%: where the relaxed order changes the output, its delay from the launching transition
+  may grow by at most 10% over the delay at the relaxed separation; where it does not (a
+  latch's hold, a removal), the output may not move more than 10% of VDD from its rail; the
+  output must end at the logic's level.  Searches run in levels (the axes' ends over the
+  whole bracket, then the kit's points, every other point and the rest from a narrow bracket
+  around the interpolation of the level before), to 0.25 ps.  A pulse cannot be narrower
+  than its own edges: where the cell needs less, the written width is that floor.
+- `etwave/conjob.py`: the constraint scope of a run, the refined axes (the kit's four slews
+  and five more; a pulse width's axis also every 10 ps up to 0.25 ns), and the constraint
+  gates.
 - `etwave/playback.py`: the ECSM playback; `etwave/stapaths.py`: the four-flop OpenSTA
   check; `etwave/stalatch.py`: the OpenSTA check of a clock gate -> flop -> latches path;
   `etwave/tools.py`: the OpenSTA and Yosys checks; `etwave/job.py`: the main job and
@@ -179,7 +209,21 @@ every landing"), for every arc of every cell and both netlists:
   latch with an active-low reset maps to our latch cells (counts and wiring checked; only
   the latch kinds whose cell is written);
 - LVS of each layout against the kit's CDL, and the simulated netlist's devices equal to the
-  LVS'd netlist's.
+  LVS'd netlist's;
+- constraint kit median: each constraint table at the kit's grid points against the shipped
+  table, at most 10% (extracted) or 25% (plain); the detail gives how many shipped values lie
+  within 10 ps of zero and the median without them (the limit is not changed).  A table that
+  misses is left out of the written library and listed by name (`etwave.conjob.LISTED_MISSES`,
+  UNMET.md); the gate "constraint listed misses" judges it again and fails once it passes;
+- constraint unseen pairs: at one off-grid slew pair in every cell of the kit's 4x4 grid and
+  one more in every interval of each refined axis (a pulse width: one slew in every interval),
+  a transient at the written value plus the allowance (5% or 2 ps, whichever is larger) must
+  pass the push-out criterion and one at the written value minus the allowance must fail it
+  (a pulse narrower than its own edges does not exist: there the minus side is not probed,
+  and the figure counts those pairs);
+- OpenSTA constraint checks: report_checks setup and hold slack and the min_pulse_width check
+  at two values either side of the written constraint, against the pass or fail of ngspice at
+  the same separations.
 
 Planted faults (tests/patches/, applied by tests/test_faults.py to a copy of the project):
 the ECSM time unit scaled by 1000, the rise and fall ECSM waveforms swapped on

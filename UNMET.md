@@ -62,3 +62,4 @@ every gate on both.
 | U44 | kit | the shipped sg13g2_dlhr_1 and sg13g2_dlhrq_1 (latches with an active-low clear, not cells of the specification) declare no RESET_B->Q release arc through the open latch; sg13g2_dllrq_1 declares it | found in a file we cannot change | etwave derives the release arc from the logic of all three (tests/test_statetable.py names the difference) |
 | U45 | tool | OpenSTA 3.1.0 builds a latch's D->Q arc with the sense of its latch group's data_in and does not read the timing group's timing_sense | found in a tool we cannot change | so issue 6's planted wrong sense on a latch D->Q arc cannot be caught by an OpenSTA arrival (every arrival and slew stays the same, tests/test_stalatch.py); the sense gate catches it (tests/test_faults.py) |
 | U46 | proof | on the extracted library: Yosys dfflibmap of a positive-enable latch to sg13g2_dlhq_1, and OpenSTA latch paths through sg13g2_dlhq_1 | not built | sg13g2_dlhq_1 is left out of the extracted library (U04); the job says so in its not-judged list; `make sample` runs both on the plain library, where it is written |
+| U47 | proof | CI's constraint sample: one table per timing_type (issue 7) | not met | CI characterises three constraint tables on the extracted netlist (etwave.conjob.SAMPLE: sg13g2_dfrbp_1 D setup_rising rise_constraint and hold_rising fall_constraint, sg13g2_dfrbp_1 CLK min_pulse_width rise_constraint), so no latch and not the glitch form of the criterion; it lacks setup_falling, hold_falling, recovery_rising, removal_rising, non_seq_setup_rising and non_seq_hold_rising.  Reason: on the refined axes that the unseen-pair gate needs a table costs about 850 probes (report "Issue 7 figures", section "CI"), and one table per timing_type would not end within 60 minutes on 2 cores; `make constraints` characterises and judges every table |
