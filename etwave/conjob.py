@@ -84,7 +84,13 @@ UNSEEN_SEED = 20261218
 UNSEEN_MARGIN = 0.15
 # Tables whose model misses a limit, listed by name with the figure that misses (UNMET.md
 # holds each with its measured error): (kind, cell, pin, related_pin, timing_type, table).
-LISTED_MISSES: dict[tuple, str] = {}
+# The extracted netlist's constraints miss the kit's tables by more than its 10% where the
+# layout's parasitics (diffusion areas and wiring capacitance, which the kit's plain netlist and
+# its tables lack) move them most: sg13g2_dfrbp_1 D setup_rising rise_constraint, 45.2% (the
+# plain netlist's table is within 5% of the kit's; report "Issue 7 figures").
+LISTED_MISSES: dict[tuple, str] = {
+    ("extracted", "sg13g2_dfrbp_1", "D", "CLK", "setup_rising", "rise_constraint"): "kit median",
+}
 
 
 class ConJobError(RuntimeError):
@@ -92,7 +98,7 @@ class ConJobError(RuntimeError):
 
 
 def table_key(t: con.ConstraintTable | con.ProbeSpec) -> tuple:
-    s = t.spec if isinstance(t, con.ConstraintTable) else t
+    s = t.spec if hasattr(t, "spec") else t      # a table (ours or as written) or a spec
     a = s.arc
     return (a.cell, a.pin, a.related_pin, a.timing_type, s.table)
 
@@ -431,15 +437,17 @@ def characterise_kind(kind: str, cells, info: dict, nets: dict, corner, header, 
     return tables, gl, left
 
 
-def written_tables(tables: list[con.ConstraintTable], written: dict, problems: list[str]) -> list:
+def written_tables(tables: list[con.ConstraintTable], written: dict, problems: list[str],
+                   left: list[tuple] = ()) -> list:
     """The tables as read back from the written files (written: cell -> libwrite.CellLiberty
-    with .constraints); a table of a written cell that is not in its file is a problem."""
+    with .constraints); a table of a written cell that is not in its file is a problem, unless
+    it is left out (left: table keys of listed misses), when our own table is judged."""
     out = []
     for t in tables:
         cell, pin, rel, tt, q = table_key(t)
         cl = written.get(cell)
-        if cl is None:
-            out.append(t)        # the cell is left out of the written library: judge our table
+        if cl is None or table_key(t) in left:
+            out.append(t)        # left out of the written library: judge our table
             continue
         got = getattr(cl, "constraints", {}).get((pin, rel, tt), {}).get(q)
         if got is None:
@@ -451,9 +459,9 @@ def written_tables(tables: list[con.ConstraintTable], written: dict, problems: l
 
 
 def unseen_kind(kind: str, tables: list, written: dict, nets: dict, corner, header, run_root: Path,
-                workers, stats, coarse=None) -> GateResult:
+                workers, stats, coarse=None, left: list[tuple] = ()) -> GateResult:
     problems: list[str] = []
-    use = written_tables(tables, written, problems)
+    use = written_tables(tables, written, problems, left)
     plan = plan_unseen(use, header, coarse)
     checks = [c for pairs in plan.values() for pair in pairs for c in pair if c is not None]
     if checks:

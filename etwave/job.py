@@ -909,7 +909,7 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
             log(f"{kind}: constraint tables at unseen slew pairs")
             coarse = conjob.kit_axes(shipped, ctables[0].spec.arc.cell)[0]
             gate_list.append(conjob.unseen_kind(kind, ctables, written, nets, corner, header, kdir / "runs",
-                                                workers, stats, coarse=coarse))
+                                                workers, stats, coarse=coarse, left=cleft))
             log(f"{kind}: OpenSTA constraint checks")
             gate_list.append(constraint_checks(kind, ctables, wcells, libs, info, nets, shipped, corner, header,
                                                kdir, workers, stats, results["not_judged"]))

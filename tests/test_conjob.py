@@ -203,3 +203,23 @@ def test_lookup_off_grid_in_both_axes_and_in_the_last_interval(specs):
     assert conjob.lookup(t, x, y) == pytest.approx(want)
     mp = table(specs[("CLK", "min_pulse_width", "rise_constraint")], [0.1, 0.8, 2.0, 4.1])
     assert conjob.lookup(mp, 2.0, 0) == pytest.approx(2.0 + (2.0 - 1.263) / (2.5074 - 1.263) * 2.1)
+
+
+def test_written_tables_come_back_from_the_file_and_a_missing_one_is_a_problem(specs, typ):
+    from etwave.liberty import read_header
+    s = specs[("D", "setup_rising", "rise_constraint")]
+    t = table(s, KIT)
+
+    class Cl:                         # what libwrite.read_cell gives, for the one table
+        constraints = {("D", "CLK", "setup_rising"): {"rise_constraint": (AX, AX, KIT * 1.001)}}
+    probs = []
+    got = conjob.written_tables([t], {"sg13g2_dfrbp_1": Cl()}, probs)
+    assert not probs and isinstance(got[0], conjob.WrittenTable)
+    assert conjob.table_key(got[0]) == conjob.table_key(t)
+    assert np.allclose(got[0].values, KIT * 1.001)          # the file's values, not ours
+    plan = conjob.plan_unseen(got, read_header(typ), coarse=AX)
+    assert len(plan[conjob.table_key(t)]) == 9 + 3     # every coarse cell, then every interval
+    Cl.constraints = {}
+    assert conjob.written_tables([t], {"sg13g2_dfrbp_1": Cl()}, probs) == [] and probs
+    # a cell left out of the written library: our own table is judged
+    assert conjob.written_tables([t], {}, []) == [t]

@@ -259,9 +259,15 @@ def test_layout_refuses_a_non_blank_indent(traps, kw):
         write(traps, **kw)
 
 
-def test_libwrite_text_is_the_compact_layout(traps):
+def test_libwrite_text_is_its_layout(traps):
+    # etwave.libwrite's layout: the writer with libwrite.LAYOUT (no indent), then each
+    # multi-row values joined onto its line; the same tree reads back
     from etwave import libwrite
-    assert libwrite.library_text(traps) == write(traps, **COMPACT)
+    text = libwrite.library_text(traps)
+    assert parse(text) == traps == parse(write(traps, **libwrite.LAYOUT))
+    assert not _values_rows(text)
+    assert 'values ("0.11, 0.42","0.13, 0.47");' in text
+    assert "\ncell (etw_dff) {\n" in text
     bad = Group("library", [Value("x")], [Attr("a", Value("two words"))])
     with pytest.raises(libwrite.LibWriteError, match="two words"):
         libwrite.library_text(bad)

@@ -130,8 +130,17 @@ def test_left_out_is_the_listed_miss(sample):
     assert "sg13g2_dlhq_1" not in sample["files"]["extracted"]
     assert not (OUT / "extracted" / "sg13g2_dlhq_1__typ_1p20V_25C.lib").exists()
     # it still misses by the kit median, and by nothing the specification compares with ngspice
-    lm = [f for f in sample["listed_misses"] if not f["ok"]]
+    lm = [f for f in sample["listed_misses"] if not f["ok"] and not f["gate"].startswith("constraint")]
     assert lm and all(f["subject"].startswith("extracted sg13g2_dlhq_1 ") for f in lm)
+    # the constraint tables listed (conjob.LISTED_MISSES) miss by the kit median, and pass at
+    # the unseen pairs
+    clm = [f for f in sample["listed_misses"] if f["gate"].startswith("constraint")]
+    want = {f"extracted {conjob.label(k[1:])}" for k in conjob.LISTED_MISSES
+            if k[0] == "extracted" and k[1:] in conjob.SAMPLE}
+    assert {f["subject"] for f in clm} == want and not any(f["ok"] for f in clm)
+    assert set(sample["constraints_left_out"]["extracted"]) == {s[len("extracted "):] for s in want}
+    un = {f["subject"]: f for f in _gate(sample, "constraint unseen pairs (extracted)")["figures"]}
+    assert all(un[s]["ok"] for s in want)
     for name in ("unseen points (extracted)", "sense (extracted)"):
         subs = [f for f in _gate(sample, name)["figures"] if "sg13g2_dlhq_1" in f["subject"]]
         assert subs and all(f["ok"] for f in subs)
@@ -215,7 +224,7 @@ def test_the_constraint_sample_is_characterised_and_judged(sample):
         if written:
             rec = next(r for r in recs if r["table"] == conjob.label(key))
             i1, i2, vals = cl.constraints[(pin, rel, tt)][q]
-            assert np.allclose(vals, rec["values"], rtol=2e-3, atol=1e-6)
+            assert np.allclose(vals, rec["values"], rtol=1.1e-3, atol=6e-5)   # libwrite: 0.1% or 0.05 ps
 
 
 def test_plain_tables_are_not_written_in_the_ci_scope(sample):

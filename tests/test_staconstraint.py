@@ -5,8 +5,8 @@ writer made), copied at run time with constraint timing groups put in by ``with_
 below in the shape the writer uses (etwave_constraint_<n1>x<n2> and etwave_mpw_<n1>
 templates; a timing group per key on the constrained pin, before its delay groups).  The
 fast tests use made-up constraint tables (a plane in the two slews, MADEUP below: no value
-of them is anyone's measurement); the end-to-end test uses tables from our own ngspice
-(etwave.constraint.characterise on the kit's plain netlist, cached by etwave.ngspice).
+of them is anyone's measurement); the end-to-end test uses the tables of CI's constraint sample
+from the session's sample job (our own ngspice, extracted netlist).
 The real `sta` and ngspice run here; a missing tool fails a test, none is skipped.
 """
 from __future__ import annotations
@@ -432,41 +432,52 @@ E2E_KEYS = [(FLOP, "D", "CLK", "setup_rising", "rise_constraint"),
 
 
 @pytest.fixture(scope="module")
-def e2e(tmp_path_factory, header):
-    """The three tables characterised on the kit's plain netlist of sg13g2_dfrbp_1 on the kit's
-    constraint axes (etwave.constraint.characterise), put into a copy of the written sample; the
-    whole check on it; and, for every setup and hold case's slews, the constraint found there by
-    a direct search (the same probe and criterion), which says what ngspice must answer."""
+def e2e(sample, tmp_path_factory, header):
+    """The three tables of CI's constraint sample (etwave.conjob.SAMPLE), characterised on the
+    extracted netlist of sg13g2_dfrbp_1 by the session's sample job and put into a copy of its
+    written file (with_constraints: a listed-miss table is not in the written file); the whole
+    check on it; and, for every setup and hold case's slews, the constraint found there by a
+    direct search (the same probe and criterion), which says what ngspice must answer."""
+    from etwave import conjob
+    assert set(E2E_KEYS) == set(conjob.SAMPLE)
     d = tmp_path_factory.mktemp("staconstraint_e2e")
-    cl = logic.cell_logic(parse_file(SAMPLES / f"{FLOP}__typ_1p20V_25C.lib"), FLOP)
+    out = ROOT / "build" / "test-sample"
+    recs = {r["table"]: r for r in sample["constraints"]["extracted"]}
+    written = {}
+    for key in E2E_KEYS:
+        r = recs[conjob.label(key)]
+        written[key] = (r["index_1"], r["index_2"], np.asarray(r["values"]))
+    base = out / sample["files"]["extracted"][FLOP]["path"]
+    stripped = d / "base.lib"
+    tree = parse_file(base)
+    for pin in tree.cell(FLOP).find("pin"):      # the written tables come back from `written`
+        pin.items = [i for i in pin.items if not (isinstance(i, Group) and i.kind == "timing" and
+                                                  i.get("timing_type").text in CONSTRAINT_TYPES)]
+    tree.items = [i for i in tree.items if not (isinstance(i, Group) and i.kind == "lu_table_template"
+                                                and i.name.startswith(("etwave_constraint", "etwave_mpw")))]
+    write_file(tree, stripped)
+    lib = with_constraints(stripped, FLOP, written, d / "flop.lib", "etwave_test_e2e")
+    cl = logic.cell_logic(parse_file(lib), FLOP)
     specs = [s for s in constraint.probe_specs(cl, derive.derive(cl))
              if (FLOP, s.arc.pin, s.arc.related_pin, s.arc.timing_type, s.table) in E2E_KEYS]
-    assert len(specs) == len(E2E_KEYS)
     corner = get_corner("typ_1p20V_25C")
-    net = netlists.prepare(FLOP, "plain", d / "net")
-    t0 = time.perf_counter()
-    tables = constraint.characterise(specs, net, "plain", corner, header, AXIS, AXIS, d / "char",
-                                     progress=lambda *a: None)
-    t_char = time.perf_counter() - t0
-    written = {(FLOP, t.spec.arc.pin, t.spec.arc.related_pin, t.spec.arc.timing_type, t.spec.table):
-               (t.index_1, t.index_2, t.values) for t in tables}
-    lib = with_constraints(SAMPLES / f"{FLOP}__typ_1p20V_25C.lib", FLOP, written, d / "flop.lib", "etwave_test_e2e")
+    net = next((out / "extracted" / "netlist" / FLOP).rglob(f"{FLOP}_sim.spice"))
     stats = RunStats()
     t0 = time.perf_counter()
-    res = sc.run("plain", E2E_KEYS, [lib], {FLOP: net}, corner, header, d / "check", stats=stats,
+    res = sc.run("extracted", E2E_KEYS, [lib], {FLOP: net}, corner, header, d / "check", stats=stats,
                  progress=lambda *a: None)
     t_check = time.perf_counter() - t0
     jobs = {}
     for s in specs:
         if s.floor:
             continue
-        deck = constraint.probe_deck(s, net, corner, "plain")
+        deck = constraint.probe_deck(s, net, corner, "extracted")
         for name, s_c, s_r in sc.SLEW_PAIRS:
             jobs[(s.arc.timing_type, name)] = constraint.SearchJob(
                 s, deck, s_c, s_r, constraint.geometry(s, s_c, s_r, header), f"{s.label} truth {name}")
     constraint.run_searches(list(jobs.values()), header, corner, d / "truth", progress=lambda *a: None)
     return {"res": res, "lib": lib, "truth": {k: j.result for k, j in jobs.items()}, "stats": stats,
-            "t_char": t_char, "t_check": t_check}
+            "t_char": 0.0, "t_check": t_check}
 
 
 def test_end_to_end_every_verdict_is_the_one_the_search_predicts(e2e):

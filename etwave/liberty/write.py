@@ -13,9 +13,9 @@ level deeper than the ``values`` line::
 Two keyword options of write() change the layout and nothing else: ``indent``,
 the text of one level of indent (spaces or tabs), and ``rows_indent``, the text
 put before every row of a multi-row ``values`` whatever its depth (None, the
-default: one ``indent`` deeper than the ``values`` line).  COMPACT is the layout
-of the files etwave.libwrite writes: one space per level and the rows unindented
-(the rows are most of the bytes of a characterised file).
+default: one ``indent`` deeper than the ``values`` line).  COMPACT: one space per
+level and the rows unindented (etwave.libwrite writes its files with no indent and
+each table's rows joined onto one line, etwave.libwrite.library_text).
 
 Values are written with the text they were read with (numbers are not
 reformatted; quoted text, escapes and continuations inside strings included),
@@ -33,7 +33,7 @@ from types import MappingProxyType
 from .model import Attr, Complex, Group, Value
 
 INDENT = "  "
-# etwave.libwrite's layout: one space per level, rows of a multi-row values unindented.
+# COMPACT: one space per level, rows of a multi-row values unindented.
 COMPACT = MappingProxyType({"indent": " ", "rows_indent": ""})
 _BLANK = re.compile(r"[ \t]*")
 # The same token shapes as grammar.lark: what the parser would read back.
@@ -91,8 +91,7 @@ def write(group: Group, *, indent: str = INDENT, rows_indent: str | None = None)
 
     ``indent``: one level of indent; ``rows_indent``: the text before every row of a
     multi-row ``values`` (None: one ``indent`` deeper than its ``values`` line).  Both
-    must be spaces and tabs only (ValueError otherwise).  ``write(t, **COMPACT)`` is
-    etwave.libwrite's layout."""
+    must be spaces and tabs only (ValueError otherwise)."""
     indent = _blank("indent", indent)
     if rows_indent is not None:
         rows_indent = _blank("rows_indent", rows_indent)
