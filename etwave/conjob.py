@@ -84,12 +84,23 @@ UNSEEN_SEED = 20261218
 UNSEEN_MARGIN = 0.15
 # Tables whose model misses a limit, listed by name with the figure that misses (UNMET.md
 # holds each with its measured error): (kind, cell, pin, related_pin, timing_type, table).
-# The extracted netlist's constraints miss the kit's tables by more than its 10% where the
-# layout's parasitics (diffusion areas and wiring capacitance, which the kit's plain netlist and
-# its tables lack) move them most: sg13g2_dfrbp_1 D setup_rising rise_constraint, 45.2% (the
-# plain netlist's table is within 5% of the kit's; report "Issue 7 figures").
+# The extracted netlist's constraint tables that miss the kit median's 10% (report "Issue 7
+# figures", run `python -m etwave sample --constraints types`): the layout's parasitics
+# (diffusion areas and wiring capacitance, which the kit's plain netlist and the tables that
+# track it lack) move the constraints by more than that, while the plain netlist's tables of
+# the same arcs are within 0.98% to 22.7% of the kit's (limit 25%).  Each is characterised and
+# judged again in every run that holds it; the gate "constraint listed misses" fails once it
+# passes.
 LISTED_MISSES: dict[tuple, str] = {
-    ("extracted", "sg13g2_dfrbp_1", "D", "CLK", "setup_rising", "rise_constraint"): "kit median",
+    ("extracted", "sg13g2_dfrbp_1", "D", "CLK", "setup_rising", "rise_constraint"): "kit median 45.2%",
+    ("extracted", "sg13g2_sdfbbp_1", "SET_B", "RESET_B", "non_seq_setup_rising", "rise_constraint"): "kit median 24.5%",
+    ("extracted", "sg13g2_sdfbbp_1", "SET_B", "RESET_B", "non_seq_hold_rising", "rise_constraint"): "kit median 16.4%",
+    ("extracted", "sg13g2_dlhq_1", "D", "GATE", "setup_falling", "fall_constraint"): "kit median 29.1%",
+    ("extracted", "sg13g2_dlhq_1", "D", "GATE", "hold_falling", "rise_constraint"): "kit median 14.5%",
+    ("extracted", "sg13g2_dllrq_1", "D", "GATE_N", "setup_rising", "rise_constraint"): "kit median 14.3%",
+    ("extracted", "sg13g2_dllrq_1", "D", "GATE_N", "hold_rising", "fall_constraint"): "kit median 12.8%",
+    ("extracted", "sg13g2_dllrq_1", "RESET_B", "GATE_N", "recovery_rising", "rise_constraint"): "kit median 30.5%",
+    ("extracted", "sg13g2_dllrq_1", "RESET_B", "GATE_N", "removal_rising", "rise_constraint"): "kit median 33.1%",
 }
 
 
@@ -361,15 +372,16 @@ def plan_unseen(tables: list, header, coarse=None) -> dict[tuple, list[tuple[con
     return out
 
 
-def gate_listed_misses(kind: str, km: GateResult, results: dict) -> tuple[GateResult, list[tuple]]:
-    """Tables of LISTED_MISSES: judged by the kit median (figures to results['listed_misses']);
-    the gate's figure passes while the table still misses, fails once it is within its limit.
-    Returns the gate and the keys to leave out of the written library."""
+def gate_listed_misses(kind: str, km: GateResult, results: dict, run_keys) -> tuple[GateResult, list[tuple]]:
+    """Tables of LISTED_MISSES characterised in this run (run_keys: their table keys): judged by
+    the kit median (figures to results['listed_misses']); the gate's figure passes while the
+    table still misses, fails once it is within its limit.  Returns the gate and the keys to
+    leave out of the written library."""
     g = GateResult(f"constraint listed misses ({kind})")
     results["listed_misses"] += [asdict(f) for f in km.figures]
     out = []
     for key, why in LISTED_MISSES.items():
-        if key[0] != kind:
+        if key[0] != kind or key[1:] not in run_keys:
             continue
         f = [x for x in km.figures if x.subject == f"{kind} {label(key[1:])}"]
         if len(f) != 1:
@@ -431,7 +443,7 @@ def characterise_kind(kind: str, cells, info: dict, nets: dict, corner, header, 
     if listed:
         lkm = gate_kit_median(kind, listed, kit, results["not_judged"], name=f"constraint listed kit median ({kind})",
                               kit_axis=k1)
-        lm, left = gate_listed_misses(kind, lkm, results)
+        lm, left = gate_listed_misses(kind, lkm, results, {table_key(t) for t in listed})
         gl.append(lm)
     results.setdefault("constraints", {})[kind] = [record(t) for t in tables]
     return tables, gl, left

@@ -223,3 +223,19 @@ def test_written_tables_come_back_from_the_file_and_a_missing_one_is_a_problem(s
     assert conjob.written_tables([t], {"sg13g2_dfrbp_1": Cl()}, probs) == [] and probs
     # a cell left out of the written library: our own table is judged
     assert conjob.written_tables([t], {}, []) == [t]
+
+
+@pytest.mark.parametrize("rel,still", [(0.1001, True), (0.0999, False)])
+def test_a_listed_table_passes_the_gate_while_it_misses_and_fails_it_once_within(specs, monkeypatch, rel, still):
+    s = specs[("D", "setup_rising", "rise_constraint")]
+    key = conjob.table_key(s)
+    monkeypatch.setattr(conjob, "LISTED_MISSES", {("extracted", *key): "kit median",
+                                                  ("extracted", "sg13g2_x", "D", "CLK", "setup_rising",
+                                                   "fall_constraint"): "kit median"})
+    km = conjob.gate_kit_median("extracted", [table(s, KIT * (1 + rel))], {key: KIT}, [])
+    res = {"listed_misses": []}
+    g, left = conjob.gate_listed_misses("extracted", km, res, {key})
+    assert g.ok is still and (left == [key]) is still
+    assert len(g.figures) == 1 and res["listed_misses"]       # the other listed table was not run: not judged
+    g, _ = conjob.gate_listed_misses("extracted", conjob.gate_kit_median("extracted", [], {}, []), res, {key})
+    assert not g.ok and g.problems                            # a listed table without its figure

@@ -37,8 +37,20 @@ def test_every_listed_miss_stands_on_the_list():
     from etwave import job
     rows = unmet.read()
     for kind, cell in job.LISTED_MISSES:
-        hits = [r for r in rows if cell in r["item"] and kind in r["item"] and "left out" in r["state"]]
+        hits = [r for r in rows if r["area"] == "cell" and cell in r["item"] and kind in r["item"]
+                and "left out" in r["state"]]
         assert len(hits) == 1, (kind, cell)
+
+
+def test_every_listed_constraint_table_stands_on_the_list():
+    """A constraint table left out of the written library (etwave.conjob.LISTED_MISSES) stands
+    on the unmet list by name, with its netlist kind and its measured figure."""
+    from etwave import conjob
+    rows = unmet.read()
+    for key, why in conjob.LISTED_MISSES.items():
+        hits = [r for r in rows if r["area"] == "arc" and key[0] in r["item"] and "left out" in r["state"]
+                and f"{conjob.label(key[1:])} {why.split()[-1]}" in r["item"]]
+        assert len(hits) == 1, key
 
 
 def test_listed_miss_check_has_teeth(tmp_path, monkeypatch):
