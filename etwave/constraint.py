@@ -69,7 +69,8 @@ import numpy as np
 from . import kit, measure
 from .arcs import Arc
 from .corner import Corner
-from .logic import CellLogic, LogicError, assignments, is_level_sensitive, output_value, stable_state, state_space
+from .logic import (CellLogic, LogicError, assignments, is_level_sensitive, output_value, shortest_toggles,
+                    stable_state, state_space)
 from .netlists import subckt_ports
 from .ngspice import Deck, Point, RunStats, SimulationError, WorkerPool, simulate
 from .search import SearchError, SearchResult, bisect
@@ -338,24 +339,9 @@ def probe_spec(cell: CellLogic, arc: Arc, edge: str) -> ProbeSpec:
 
 
 def _path(cell, levels, state, goal) -> list[str] | None:
-    """The shortest list of single-input toggles (breadth first, inputs by name) to a
-    configuration where goal holds; None if none is reachable."""
-    key = lambda lv, st: (tuple(sorted(lv.items())), tuple(sorted(st.items())))   # noqa: E731
-    seen = {key(levels, state)}
-    frontier = [(levels, state, [])]
-    while frontier:
-        nxt = []
-        for lv, st, path in frontier:
-            if goal(lv, st):
-                return path
-            for x in sorted(lv):
-                b, t = step(cell, lv, st, x, 1 - lv[x])
-                kk = key(b, t)
-                if kk not in seen:
-                    seen.add(kk)
-                    nxt.append((b, t, path + [x]))
-        frontier = nxt
-    return None
+    """The shortest list of single-input toggles to a configuration where goal holds (None if
+    none is reachable), stepping with this module's step (flip-flops included)."""
+    return shortest_toggles(levels, state, goal, lambda lv, st, x, v: step(cell, lv, st, x, v))
 
 
 def probe_specs(cell: CellLogic, arcs: Sequence[Arc]) -> list[ProbeSpec]:

@@ -857,17 +857,22 @@ def read_cell(path: Path, cell: str) -> CellLiberty:
     return out
 
 
+def _only(t: Group, groups, attrs, w: str) -> None:
+    """A timing group may hold only these groups and entries (LibWriteError naming one other)."""
+    for i in t.items:
+        if isinstance(i, Group):
+            if i.kind not in groups:
+                raise LibWriteError(f"{w}: unexpected group {i.kind}")
+        elif i.name not in attrs:
+            raise LibWriteError(f"{w}: unexpected entry {i.name}")
+
+
 def _read_timing(t: Group, cell: str, pin: str, templates, grid, where: str) -> ArcResult:
     attrs = {n: _text(t, n, f"{where}timing", n in ("related_pin", "timing_sense", "timing_type"))
              for n in TIMING_ATTRS}
     w = f"{where}timing ({attrs['related_pin']} {attrs['timing_type']}" + \
         (f" when {attrs['when']})" if attrs["when"] else ")")
-    for i in t.items:
-        if isinstance(i, Group):
-            if i.kind not in TABLES:
-                raise LibWriteError(f"{w}: unexpected group {i.kind}")
-        elif i.name not in TIMING_ATTRS:
-            raise LibWriteError(f"{w}: unexpected entry {i.name}")
+    _only(t, TABLES, TIMING_ATTRS, w)
     tables: dict[str, np.ndarray] = {}
     ecsm: dict[str, np.ndarray] = {}
     fracs: dict[str, tuple[float, ...]] = {}
@@ -917,12 +922,7 @@ def _read_constraint(t: Group, pin: str, dirs: dict[str, str], lib: Group, templ
     rel = _text(t, "related_pin", f"{where}timing", True)
     tt = _text(t, "timing_type", f"{where}timing", True)
     w = f"{where}timing ({rel} {tt})"
-    for i in t.items:
-        if isinstance(i, Group):
-            if i.kind not in CONSTRAINT_TABLES:
-                raise LibWriteError(f"{w}: unexpected group {i.kind}")
-        elif i.name not in CONSTRAINT_ATTRS:
-            raise LibWriteError(f"{w}: unexpected entry {i.name}")
+    _only(t, CONSTRAINT_TABLES, CONSTRAINT_ATTRS, w)
     if dirs.get(pin) != "input":
         raise LibWriteError(f"{w}: constrained pin {pin} is not an input pin")
     if dirs.get(rel) != "input":

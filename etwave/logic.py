@@ -619,6 +619,28 @@ def stable_state(cell: "CellLogic", inputs: Mapping[str, int], state: Mapping[st
     raise LogicError(f"cell {cell.name}: the state does not settle with inputs {dict(inputs)}")
 
 
+def shortest_toggles(levels: Mapping[str, int], state: Mapping[str, int], goal, step) -> list[str] | None:
+    """The shortest list of single-input toggles (breadth first, inputs by name) from (levels,
+    state) to a configuration where goal(levels, state) holds; None if none is reachable.
+    step(levels, state, pin, new_level) -> (levels, state) is the cell's logic for one change."""
+    key = lambda lv, st: (tuple(sorted(lv.items())), tuple(sorted(st.items())))   # noqa: E731
+    seen = {key(levels, state)}
+    frontier = [(dict(levels), dict(state), [])]
+    while frontier:
+        nxt = []
+        for lv, st, path in frontier:
+            if goal(lv, st):
+                return path
+            for x in sorted(lv):
+                b, t = step(lv, st, x, 1 - lv[x])
+                kk = key(b, t)
+                if kk not in seen:
+                    seen.add(kk)
+                    nxt.append((b, t, path + [x]))
+        frontier = nxt
+    return None
+
+
 def output_value(cell: "CellLogic", pin: str, inputs: Mapping[str, int], state: Mapping[str, int]) -> int:
     """An output's level: its function, or its state_function, of the inputs and state."""
     p = cell.pin(pin)

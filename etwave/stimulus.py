@@ -310,24 +310,15 @@ def _toggle_out(logic, pin: str, levels: dict, state: dict, x: str) -> tuple[dic
 def _path_to(logic, levels: dict, state: dict, goal) -> list[str]:
     """The shortest list of single-input toggles (breadth first, inputs by name) from
     (levels, state) to a configuration where goal(levels, state) holds."""
-    from .logic import stable_state
-    start = (tuple(sorted(levels.items())), tuple(sorted(state.items())))
-    seen = {start}
-    frontier = [(levels, state, [])]
-    while frontier:
-        nxt = []
-        for lv, st, path in frontier:
-            if goal(lv, st):
-                return path
-            for x in sorted(lv):
-                b = {**lv, x: 1 - lv[x]}
-                t = stable_state(logic, b, st)
-                key = (tuple(sorted(b.items())), tuple(sorted(t.items())))
-                if key not in seen:
-                    seen.add(key)
-                    nxt.append((b, t, path + [x]))
-        frontier = nxt
-    raise PlanError(f"{logic.name}: no sequence of input changes reaches the configuration an arc needs")
+    from .logic import shortest_toggles, stable_state
+
+    def step(lv, st, x, v):
+        b = {**lv, x: v}
+        return b, stable_state(logic, b, st)
+    path = shortest_toggles(levels, state, goal, step)
+    if path is None:
+        raise PlanError(f"{logic.name}: no sequence of input changes reaches the configuration an arc needs")
+    return path
 
 
 def plans_for_level_cell(logic, arcs: list[Arc]) -> list[Plan]:

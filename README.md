@@ -40,8 +40,9 @@ input).  A second run takes its ngspice results from the cache in `build/cache`.
 `python -m etwave sample --cells sg13g2_dfrbp_1 --kinds plain` runs a part.
 `make constraints` (`python -m etwave sample --constraints all --out out/constraints`) also
 characterises and judges every constraint table of the seven cells on both netlists; it is
-the long run (about 90,000 probes, each one ngspice transient; the issue 7 report gives its
-wall time on this machine).
+the long run (about 45,000 probes per netlist, each one ngspice transient; it has not been run
+to its end yet, UNMET.md).  `make constraint-types` runs one table of every timing_type (the
+run of the issue 7 report).
 
 Both commands stop with a message that names whatever is missing.
 
@@ -136,9 +137,14 @@ the reports (reports/).
   from netgen's report, never its exit code.
 - `etwave/libwrite.py`: one Liberty file per cell and corner (under 50 KB), header values
   from the shipped header, logic from the shipped cell, tables from our runs, 4 significant
-  digits at most (writing changes a value by at most 0.1%), one table template per file, and
-  ECSM waveforms as one `ecsm_waveform_set` group per transition table (format in the
-  module's docstring).  Each file's library is named `etwave_<corner>__<cell>`.
+  digits at most (writing changes a value by at most 0.1%; a constraint value by at most
+  0.1% or 0.05 ps, whichever allows fewer digits), one delay table template per file, and
+  ECSM waveforms as one `ecsm_waveform_set` group per transition table; constraint tables on
+  their own templates.  To stay under 50 KB with the refined constraint tables the layout is
+  compact: no indentation, each table's rows on one line, no 0 before the decimal point inside
+  quoted number lists (format in the module's docstring; OpenSTA reads the same numbers as
+  from the earlier layout, a test compares them).  Each file's library is named
+  `etwave_<corner>__<cell>`.
 - `etwave/search.py`: the one bisection routine of the constraints (a generator, so that
   every search of a run advances by one probe per round of parallel simulation), tested on
   made-up probe functions with known answers, monotonic-the-wrong-way and no-crossing inputs.
@@ -156,6 +162,8 @@ the reports (reports/).
 - `etwave/conjob.py`: the constraint scope of a run, the refined axes (the kit's four slews
   and five more; a pulse width's axis also every 10 ps up to 0.25 ns), and the constraint
   gates.
+- `etwave/staconstraint.py`: the OpenSTA constraint checks (report_checks setup and hold
+  slack, report_check_types -min_pulse_width) against ngspice at the same separations.
 - `etwave/playback.py`: the ECSM playback; `etwave/stapaths.py`: the four-flop OpenSTA
   check; `etwave/stalatch.py`: the OpenSTA check of a clock gate -> flop -> latches path;
   `etwave/tools.py`: the OpenSTA and Yosys checks; `etwave/job.py`: the main job and

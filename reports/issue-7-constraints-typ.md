@@ -32,8 +32,8 @@ Runs named below, all on this project's machine kind (8 cores), 17 December 2026
   not move more than 10% of VDD from its rail; the output must end within 10% of VDD of the
   logic's level at the end of its window (an output still moving there, a metastable
   settle, fails).  A missing crossing and a run ngspice cannot finish fail the probe;
-  nothing gets a default.  10% is a common choice of the field; it was not tuned on the kit's
-  tables, and the plain netlist's tables came within 5% of the kit's at it (below).
+  nothing gets a default.  10% was chosen before any table was measured and never changed;
+  at it the plain netlist's tables came within 0.98% to 22.7% of the kit's (below).
 - A pulse cannot be narrower than its own edges: a pulse whose two ramps meet is the lower
   end of a pulse width's search.  Where the cell needs less (slow edges), the written width
   is that floor, and the report counts such points.
@@ -74,16 +74,108 @@ values with the sample's real delay tables (59,061 in the earlier layout).
 
 ## CI
 
-RUNS_CI
+CI runs three tables on the extracted netlist (`etwave.conjob.SAMPLE`: sg13g2_dfrbp_1 D
+setup_rising rise_constraint, hold_rising fall_constraint and CLK min_pulse_width
+rise_constraint), with every constraint gate; the setup table is a listed miss, so CI judges
+the listed-miss gate too.  They cost about 2,000 probes, and the unseen pairs, the OpenSTA
+checks and the end-to-end test's direct searches about 200 more: at 0.35 CPU seconds a probe,
+about 13 minutes of one core.  One table per timing_type (the types scope above: 11 tables per
+netlist, 8,500 probes on the extracted one) would be about 50 minutes of one core, which the 60
+minutes on 2 cores cannot hold beside the delay gates (the issue 6 CI took 45 minutes on 2
+cores).  So CI's sample is smaller than one per timing_type (UNMET.md U47): it lacks
+setup_falling, hold_falling, recovery_rising, removal_rising, non_seq_setup_rising and
+non_seq_hold_rising, no latch and not the glitch form.
+
+CI_TIMES
 
 ## Figures
 
-RUNS_FIGURES
+Run: `python -m etwave sample --constraints types --out out/constraint-types` (one table of
+every timing_type the seven cells derive, `etwave.conjob.TYPES`, on both netlists, with the
+delay arcs and every other gate), RUN_COMMIT.  Every gate passed, with the listed misses below.
+The first run of this scope simulated 5,783 new points (the rest from the cache of earlier
+runs of the same decks) in 2,008 worker CPU seconds on 5 workers, 592 s wall: 0.35 CPU
+seconds per probe.
+
+| netlist | table | kit median | near zero (median without) | unseen pairs (worst side ratio) | probes (per point) | floors |
+|---|---|---|---|---|---|---|
+| plain | sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint | 4.75% of 25% | 1 of 16 (4.60%) | 0.798 pass | 776 (9.6) | 0 |
+| plain | sg13g2_dfrbp_1 CLK->D hold_rising fall_constraint | 10.74% of 25% | 0 of 16 (10.74%) | 0.979 pass | 780 (9.6) | 0 |
+| plain | sg13g2_dfrbp_1 CLK->CLK min_pulse_width rise_constraint | 0.98% of 25% | 0 of 4 (0.98%) | 0.288 pass | 273 (9.1) | 24 |
+| plain | sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_setup_rising rise_constraint | 16.22% of 25% | 0 of 16 (16.22%) | 0.943 pass | 929 (11.5) | 0 |
+| plain | sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_hold_rising rise_constraint | 13.37% of 25% | 0 of 16 (13.37%) | 0.227 pass | 625 (7.7) | 0 |
+| plain | sg13g2_dlhq_1 GATE->D setup_falling fall_constraint | 7.81% of 25% | 0 of 16 (7.81%) | 0.784 pass | 806 (10.0) | 0 |
+| plain | sg13g2_dlhq_1 GATE->D hold_falling rise_constraint | 1.68% of 25% | 0 of 16 (1.68%) | 0.121 pass | 678 (8.4) | 0 |
+| plain | sg13g2_dllrq_1 GATE_N->D setup_rising rise_constraint | 1.81% of 25% | 0 of 16 (1.81%) | 0.836 pass | 806 (10.0) | 0 |
+| plain | sg13g2_dllrq_1 GATE_N->D hold_rising fall_constraint | 2.00% of 25% | 0 of 16 (2.00%) | 0.200 pass | 678 (8.4) | 0 |
+| plain | sg13g2_dllrq_1 GATE_N->RESET_B recovery_rising rise_constraint | 22.72% of 25% | 1 of 16 (19.73%) | 0.918 pass | 735 (9.1) | 0 |
+| plain | sg13g2_dllrq_1 GATE_N->RESET_B removal_rising rise_constraint | 15.08% of 25% | 1 of 16 (14.72%) | 0.719 pass | 689 (8.5) | 0 |
+| extracted | sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint | 45.21% of 10% (listed miss) | 1 of 16 (44.82%) | 0.906 pass | 848 (10.5) | 0 |
+| extracted | sg13g2_dfrbp_1 CLK->D hold_rising fall_constraint | 9.61% of 10% | 0 of 16 (9.61%) | 0.996 pass | 849 (10.5) | 0 |
+| extracted | sg13g2_dfrbp_1 CLK->CLK min_pulse_width rise_constraint | 1.00% of 10% | 0 of 4 (1.00%) | 0.279 pass | 283 (9.4) | 23 |
+| extracted | sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_setup_rising rise_constraint | 24.47% of 10% (listed miss) | 0 of 16 (24.47%) | 0.936 pass | 963 (11.9) | 0 |
+| extracted | sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_hold_rising rise_constraint | 16.38% of 10% (listed miss) | 0 of 16 (16.38%) | 0.297 pass | 637 (7.9) | 0 |
+| extracted | sg13g2_dlhq_1 GATE->D setup_falling fall_constraint | 29.05% of 10% (listed miss) | 0 of 16 (29.05%) | 0.880 pass | 806 (10.0) | 0 |
+| extracted | sg13g2_dlhq_1 GATE->D hold_falling rise_constraint | 14.45% of 10% (listed miss) | 0 of 16 (14.45%) | 0.146 pass | 689 (8.5) | 0 |
+| extracted | sg13g2_dllrq_1 GATE_N->D setup_rising rise_constraint | 14.26% of 10% (listed miss) | 0 of 16 (14.26%) | 0.898 pass | 806 (10.0) | 0 |
+| extracted | sg13g2_dllrq_1 GATE_N->D hold_rising fall_constraint | 12.83% of 10% (listed miss) | 0 of 16 (12.83%) | 0.227 pass | 689 (8.5) | 0 |
+| extracted | sg13g2_dllrq_1 GATE_N->RESET_B recovery_rising rise_constraint | 30.54% of 10% (listed miss) | 1 of 16 (30.15%) | 0.919 pass | 777 (9.6) | 0 |
+| extracted | sg13g2_dllrq_1 GATE_N->RESET_B removal_rising rise_constraint | 33.08% of 10% (listed miss) | 1 of 16 (32.32%) | 0.775 pass | 722 (8.9) | 0 |
+
+
+Probes per point: 7.7 to 11.9 for the 9x9 tables (the relaxed probe, the halvings of a
+bracket around the guess, and at a level's first points the whole bracket), 9.1 to 9.4 for
+the 30-point pulse widths.  No probe's run failed in ngspice.
+
+- Plain netlist: every table within the kit-median limit (worst sg13g2_dllrq_1 RESET_B
+  recovery_rising, 22.7% of 25%; 19.7% without its one shipped value within 10 ps of zero).
+- Extracted netlist: sg13g2_dfrbp_1 D hold_rising fall_constraint (9.61% of 10%, the closest
+  figure to a limit in the run) and CLK min_pulse_width pass; the other nine tables miss 10%
+  (12.8% to 45.2%) and are left out of the extracted library as listed misses (UNMET.md U48,
+  `etwave.conjob.LISTED_MISSES`).  The extracted tables are larger than the plain ones where
+  the layout slows the cell's internal nodes (sg13g2_dfrbp_1 D setup_rising rise_constraint
+  at the fastest slews: 0.190 ns extracted, 0.120 ns plain, 0.112 ns the kit's).  The kit's
+  tables track the plain netlist.  No wider bound was raised for the constraints.
+- Unseen pairs: every table, both netlists, passed (every probe at the written value plus
+  the allowance passed the criterion and every probe at minus it failed); worst side ratio
+  0.996 (extracted sg13g2_dfrbp_1 D hold_rising fall_constraint at slews 0.655/2.185 ns:
+  the probe at minus the allowance showed 10.0% push-out, just over the limit, as it must).
+  The side ratio measures the criterion, not the distance to the boundary: near the boundary
+  the push-out moves slowly, so ratios near 1 are expected on the side that must fail.
+- Pulse widths: 23 to 24 of the 30 points are the floor (the cell needs less than a pulse
+  whose ramps meet); the kit's shipped pulse widths at the three slower kit slews are 1.65
+  times the slew, close to the same floor (our ramps make it 1.67 times the slew), so the kit
+  median of a pulse width compares mostly floors.
+- OpenSTA constraint checks: plain 26 of 26 cases agree, extracted 18 of 18 (setup and hold
+  of sg13g2_dfrbp_1, sg13g2_dlhq_1 (plain only: it is left out of the extracted library) and
+  sg13g2_dllrq_1 at an inside pair (0.2137, 0.8121 ns) and a last-interval pair (1.871, 2.116
+  ns), both sides of the written value by the allowance; sg13g2_dfrbp_1 CLK's high pulse at
+  0.0186 ns).  Tables left out of the written library are read from a check copy of the
+  cell's file in the run folder.  OpenSTA times a latch's setup at its opening edge with time
+  borrowing (slack 0 while it borrows) and its hold at its closing edge (etwave/staconstraint.py).
 
 ## Not done
 
-NOT_DONE
+- Not every constraint table was judged by a recorded run: `make constraints` (all 80 tables
+  on both netlists, about 45,000 probes per netlist, about 16,000 worker CPU seconds per
+  netlist at the measured 0.35 s a probe) was started and stopped during its first level; the types run judged one table
+  of every timing_type (UNMET.md U15, U16, U37, U38, U41 to U43 name the rest).
+- CI's sample is three tables, not one per timing_type (U47).
+- The OpenSTA constraint check covers setup, hold and the clock's and enables' pulse widths;
+  recovery, removal, non_seq and asynchronous pulse widths are judged by the kit median and
+  the unseen pairs only (the job lists them as not judged by OpenSTA).
+- A pulse width is checked by OpenSTA at the grid slew 0.0186 ns only: off the grid at slower
+  slews the written value is the floor, and a pulse narrower than it cannot be made.
+- The extracted netlist's listed misses: no wider bound was raised; the kit's tables track the
+  plain netlist.
 
 ## Noticed and left alone
 
-NOTICED
+- OpenSTA 3.1.0 reads a cell's min_pulse_width tables as 0 when the cell has no setup or hold
+  group (UNMET.md U49); ideal clocks ignore set_input_transition on the clock port (the checks
+  set propagated clocks); "library setup time" prints minus the setup value.
+- OpenSTA looks a high pulse up at the clock's fall slew and a low pulse at its rise slew;
+  our probes use one slew for both edges of a pulse.
+- Reading a written file and writing it again can shorten a number once more (1.181 to 1.18).
+- sg13g2_dfrbp_1's extracted hold table passes at 9.61% of 10%: a small change of the layout
+  extraction or of the criterion could make it a listed miss.
