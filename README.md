@@ -18,7 +18,11 @@ bisection with a push-out criterion), from the kit's plain netlist and from the 
 that Magic extracts from the kit's layout (LVS with netgen against the kit's CDL; the
 extracted one is the product).  sg13g2_dlhq_1's extracted model misses the kit-median limit
 (its layout's delays are 10% to 16% slower than the kit's tables, medians per table) and is
-left out of the extracted library until it passes (UNMET.md U04).  Everything else the
+left out of the extracted library until it passes (UNMET.md U04).  Constraint arcs: one table
+of every timing_type has been judged on both netlists (the issue 7 report); nine extracted
+tables miss the kit median's 10% (12.8% to 45.2%; the plain ones are within 25%) and are left
+out of the extracted library (UNMET.md U48); the other tables have not been judged by a
+recorded run yet (UNMET.md).  Everything else the
 specification asks for is on the unmet list, [UNMET.md](UNMET.md), which CI prints at the
 end of every run.
 
@@ -71,7 +75,8 @@ sg13g2_dfrbp_1 D setup_rising rise_constraint and hold_rising fall_constraint, C
 min_pulse_width rise_constraint) with every constraint gate; `make constraints` runs all 80
 tables on both netlists.  Why: on the refined axes that the unseen-pair gate needs a table
 costs about 850 probes, and one table per timing_type would not end within 60 minutes on 2
-cores (UNMET.md U47).  Why: the
+cores (UNMET.md U47).  Measured at the issue 7 commit: 3,145 s on 2 cores, 1,427 s on 8
+(the issue 7 report).  Why: the
 plain netlist's remaining gates check the same code paths as the extracted one's, and every
 gate on both netlists roughly doubles the simulation (the issue 5 report measured 2,667
 points in 5,239 worker CPU seconds for the four flops).  The CI wall times measured are in

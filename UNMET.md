@@ -5,7 +5,7 @@ that is not yet built or not yet met, each with its reason.  CI prints this list
 of every run (`python -m etwave.unmet`).  No release while it holds a row.  Accuracy gates
 never stand here: a missed accuracy gate fails CI.
 
-Built and judged in CI today (issues 2, 5 and 6): the four flip-flops sg13g2_dfrbp_1,
+Built and judged in CI today (issues 2, 5, 6 and 7): the four flip-flops sg13g2_dfrbp_1,
 sg13g2_dfrbpq_2, sg13g2_sdfrbpq_1 and sg13g2_sdfbbp_1, the latches sg13g2_dlhq_1 and
 sg13g2_dllrq_1 and the clock gate sg13g2_slgcp_1 at corner typ 1.20 V 25 C (cornerMOSlv
 mos_tt), from the kit's plain netlist and from its layout (Magic extraction with parasitic
@@ -21,7 +21,9 @@ import and dfflibmap mapping of flops and latches, LVS, the statetable against t
 transistor netlist at DC; planted faults: ECSM time unit x1000, rise and fall ECSM waveforms
 swapped on sg13g2_dfrbpq_2 CLK->Q, a wrong timing sense on sg13g2_dfrbpq_2 RESET_B->Q and on
 sg13g2_dllrq_1 D->Q, output pull-down NMOS length doubled; Liberty parse -> write -> parse
-of all six shipped corners.  CI runs every gate on the extracted netlist and the kit-median
+of all six shipped corners; constraint arcs (issue 7) by bisection with a push-out criterion,
+with the gates constraint kit median, constraint unseen pairs, constraint listed misses and the
+OpenSTA constraint checks, on CI's sample of three sg13g2_dfrbp_1 tables (U47).  CI runs every gate on the extracted netlist and the kit-median
 and sense gates on the plain one (README, section "CI and its sample"); `make sample` runs
 every gate on both.
 
@@ -62,6 +64,6 @@ every gate on both.
 | U44 | kit | the shipped sg13g2_dlhr_1 and sg13g2_dlhrq_1 (latches with an active-low clear, not cells of the specification) declare no RESET_B->Q release arc through the open latch; sg13g2_dllrq_1 declares it | found in a file we cannot change | etwave derives the release arc from the logic of all three (tests/test_statetable.py names the difference) |
 | U45 | tool | OpenSTA 3.1.0 builds a latch's D->Q arc with the sense of its latch group's data_in and does not read the timing group's timing_sense | found in a tool we cannot change | so issue 6's planted wrong sense on a latch D->Q arc cannot be caught by an OpenSTA arrival (every arrival and slew stays the same, tests/test_stalatch.py); the sense gate catches it (tests/test_faults.py) |
 | U46 | proof | on the extracted library: Yosys dfflibmap of a positive-enable latch to sg13g2_dlhq_1, and OpenSTA latch paths through sg13g2_dlhq_1 | not built | sg13g2_dlhq_1 is left out of the extracted library (U04); the job says so in its not-judged list; `make sample` runs both on the plain library, where it is written |
-| U47 | proof | CI's constraint sample: one table per timing_type (issue 7) | not met | CI characterises three constraint tables on the extracted netlist (etwave.conjob.SAMPLE: sg13g2_dfrbp_1 D setup_rising rise_constraint and hold_rising fall_constraint, sg13g2_dfrbp_1 CLK min_pulse_width rise_constraint), so no latch and not the glitch form of the criterion; it lacks setup_falling, hold_falling, recovery_rising, removal_rising, non_seq_setup_rising and non_seq_hold_rising.  Reason: on the refined axes that the unseen-pair gate needs a table costs about 850 probes (report "Issue 7 figures", section "CI"), and one table per timing_type would not end within 60 minutes on 2 cores; `make constraints` characterises and judges every table |
+| U47 | proof | CI's constraint sample: one table per timing_type (issue 7) | not met | CI characterises three constraint tables on the extracted netlist (etwave.conjob.SAMPLE: sg13g2_dfrbp_1 D setup_rising rise_constraint and hold_rising fall_constraint, sg13g2_dfrbp_1 CLK min_pulse_width rise_constraint), so no latch and not the glitch form of the criterion; it lacks setup_falling, hold_falling, recovery_rising, removal_rising, non_seq_setup_rising and non_seq_hold_rising.  Reason: on the refined axes that the unseen-pair gate needs a table costs about 850 probes (report "Issue 7 figures", section "CI"), and one table per timing_type would not end within 60 minutes on 2 cores; `make constraints` characterises and judges every table.  Also not met: the issue's 20 minutes on 8 cores (CI at 3adaacf: 1,427 s on 8 cores; 3,145 s on 2 cores, within 60 minutes) |
 | U48 | arc | extracted netlist, typ 1.20 V 25 C, constraint tables: sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint 45.2%; sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_setup_rising rise_constraint 24.5%; sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_hold_rising rise_constraint 16.4%; sg13g2_dlhq_1 GATE->D setup_falling fall_constraint 29.1%; sg13g2_dlhq_1 GATE->D hold_falling rise_constraint 14.5%; sg13g2_dllrq_1 GATE_N->D setup_rising rise_constraint 14.3%; sg13g2_dllrq_1 GATE_N->D hold_rising fall_constraint 12.8%; sg13g2_dllrq_1 GATE_N->RESET_B recovery_rising rise_constraint 30.5%; sg13g2_dllrq_1 GATE_N->RESET_B removal_rising rise_constraint 33.1% | model misses: left out of the written library | kit median against 10% (etwave specification, CI paragraph; issue 7 report).  The plain netlist's tables of the same arcs are within 0.98% to 22.7% of the kit's (limit 25%), so the kit's tables track the plain netlist and the layout's parasitics move the constraints; our tables agree with ngspice of the layout (unseen pairs, and OpenSTA's slack against ngspice).  Listed in etwave.conjob.LISTED_MISSES: every run that holds one judges it again and the gate "constraint listed misses" fails once it passes.  No wider bound was raised for constraints |
 | U49 | tool | OpenSTA 3.1.0 reads a cell's min_pulse_width tables as 0 when the cell has no setup or hold timing group | found in a tool we cannot change | measured by tests/test_staconstraint.py (the required pulse width reads 0 for both polarities); the OpenSTA constraint check reports it as a problem, never a pass; the written files that hold a pulse width also hold the cell's hold tables |

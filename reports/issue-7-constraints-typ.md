@@ -80,22 +80,32 @@ rise_constraint), with every constraint gate; the setup table is a listed miss, 
 the listed-miss gate too.  They cost about 2,000 probes, and the unseen pairs, the OpenSTA
 checks and the end-to-end test's direct searches about 200 more: at 0.35 CPU seconds a probe,
 about 13 minutes of one core.  One table per timing_type (the types scope above: 11 tables per
-netlist, 8,500 probes on the extracted one) would be about 50 minutes of one core, which the 60
+netlist, 8,069 probes on the extracted one) would be about 47 minutes of one core, which the 60
 minutes on 2 cores cannot hold beside the delay gates (the issue 6 CI took 45 minutes on 2
 cores).  So CI's sample is smaller than one per timing_type (UNMET.md U47): it lacks
 setup_falling, hold_falling, recovery_rising, removal_rising, non_seq_setup_rising and
 non_seq_hold_rising, no latch and not the glitch form.
 
-CI_TIMES
+Measured, `.ci/run` on a clean clone with an empty HOME, at the final code commit 3adaacf
+(after it, documents only): 2 cores (`taskset -c 0,1`) 3,145 s, 8 cores 1,427 s; each 1,951
+passed, 1 xfailed (the kit finding U39), the unmet list printed last.  A first 8-core run at
+ca740aa took 1,193 s (with six orphaned ngspice workers of a stopped run still taking about
+0.6 of a core).  The issue 6 CI took 2,681 s on 2 cores and 976 s on 8.  So CI ends within 60
+minutes on 2 cores, and not within the issue's 20 minutes on 8 (UNMET.md U47): the constraint
+searches advance one probe per search per round, and the sample's first level has only ten
+searches, so 8 workers are not kept busy; the 8-core runs also varied by 234 s between two
+commits that simulate the same decks.
 
 ## Figures
 
 Run: `python -m etwave sample --constraints types --out out/constraint-types` (one table of
 every timing_type the seven cells derive, `etwave.conjob.TYPES`, on both netlists, with the
-delay arcs and every other gate), RUN_COMMIT.  Every gate passed, with the listed misses below.
-The first run of this scope simulated 5,783 new points (the rest from the cache of earlier
-runs of the same decks) in 2,008 worker CPU seconds on 5 workers, 592 s wall: 0.35 CPU
-seconds per probe.
+delay arcs and every other gate), last at commit 3adaacf, every point from the cache of the
+earlier runs of the same decks: every gate passed, with the listed misses below.  The run
+that simulated them (5,783 new points; the rest came from earlier runs of the same decks)
+took 2,008 worker CPU seconds on 5 workers, 592 s wall: 0.35 CPU seconds per probe.  (A first
+attempt stopped after the plain netlist's searches on a bug in the unseen-pair step, fixed
+before that run.)
 
 | netlist | table | kit median | near zero (median without) | unseen pairs (worst side ratio) | probes (per point) | floors |
 |---|---|---|---|---|---|---|
