@@ -18,11 +18,11 @@ bisection with a push-out criterion), from the kit's plain netlist and from the 
 that Magic extracts from the kit's layout (LVS with netgen against the kit's CDL; the
 extracted one is the product).  sg13g2_dlhq_1's extracted model misses the kit-median limit
 (its layout's delays are 10% to 16% slower than the kit's tables, medians per table) and is
-left out of the extracted library until it passes (UNMET.md U04).  Constraint arcs: one table
-of every timing_type has been judged on both netlists (the issue 7 report); nine extracted
-tables miss the kit median's 10% (12.8% to 45.2%; the plain ones are within 25%) and are left
-out of the extracted library (UNMET.md U48); the other tables have not been judged by a
-recorded run yet (UNMET.md).  Everything else the
+left out of the extracted library until it passes (UNMET.md U04).  Constraint arcs (the issue 7 report): every table judged on the plain netlist (75 of 80
+within the kit median's 25%, 79 of 80 at the unseen pairs, UNMET.md U50), one table of every
+timing_type on the extracted netlist, where nine tables miss the kit median's 10% (12.8% to
+45.2%) and are left out of the extracted library (UNMET.md U48); the extracted netlist's
+other tables have not been judged by a recorded run yet (UNMET.md).  Everything else the
 specification asks for is on the unmet list, [UNMET.md](UNMET.md), which CI prints at the
 end of every run.
 
@@ -44,8 +44,9 @@ input).  A second run takes its ngspice results from the cache in `build/cache`.
 `python -m etwave sample --cells sg13g2_dfrbp_1 --kinds plain` runs a part.
 `make constraints` (`python -m etwave sample --constraints all --out out/constraints`) also
 characterises and judges every constraint table of the seven cells on both netlists; it is
-the long run (about 45,000 probes per netlist, each one ngspice transient; it has not been run
-to its end yet, UNMET.md).  `make constraint-types` runs one table of every timing_type (the
+the long run (about 52,000 probes per netlist, each one ngspice transient; on the plain netlist
+alone, `--kinds plain`, it took 3,211 s on 8 workers; on both netlists it has not been run to
+its end yet, UNMET.md).  `make constraint-types` runs one table of every timing_type (the
 run of the issue 7 report).
 
 Both commands stop with a message that names whatever is missing.

@@ -164,12 +164,40 @@ the 30-point pulse widths.  No probe's run failed in ngspice.
   cell's file in the run folder.  OpenSTA times a latch's setup at its opening edge with time
   borrowing (slack 0 while it borrows) and its hold at its closing edge (etwave/staconstraint.py).
 
+## Every table on the plain netlist
+
+Run: `python -m etwave sample --constraints all --kinds plain --out out/constraints-plain` at
+commit 9d99fa4 (the code of 3adaacf; documents only after it), after the CI runs above: all
+80 constraint tables of the seven cells on the plain netlist, with every other gate of the
+plain netlist.  59,162 points (14,019 from the cache), 24,488 worker CPU seconds, 3,211 s
+wall on 8 workers; 52,019 probes for the tables, 7.7 to 12.0 per point; no run failed in
+ngspice; 420 pulse-width points are floors.  The job's verdict: gates failed, as follows.
+
+- Kit median: 75 of 80 tables within 25% (median of the 80 medians 4.1%).  Five miss: the
+  scan-enable tables of the scan flops, sg13g2_sdfbbp_1 CLK->SCE setup_rising rise_constraint
+  46.5%, hold_rising rise_constraint 45.3%, hold_rising fall_constraint 30.8%, and
+  sg13g2_sdfrbpq_1 CLK->SCE setup_rising fall_constraint 28.0%, hold_rising rise_constraint
+  27.8%.  Not found yet: whether the kit measured them with other side inputs (our probe holds
+  D and SCD at different levels, the logic's first such configuration).  24 tables have shipped
+  values within 10 ps of zero; their detail gives the median without them.
+- Unseen pairs: 79 of 80 tables pass; sg13g2_sdfbbp_1 CLK->SET_B recovery_rising misses at
+  1.004 (at slews 0.374/0.679 ns the probe at the written value minus the allowance passed).
+- OpenSTA constraint checks: 180 of 180 cases agree (setup and hold of every data pin of the
+  four flops and two latches, and the clock's and enables' pulse widths, at the inside and the
+  last-interval pairs, both sides).
+- Every other gate of the plain netlist passed.
+
+These six tables are on the unmet list by name with their figures (UNMET.md U50).  They are
+not yet in `etwave.conjob.LISTED_MISSES` (found after the final CI of this change), so
+`make constraints` fails its gates on them until they are listed or pass.  The extracted
+netlist's full run was not made.
+
 ## Not done
 
-- Not every constraint table was judged by a recorded run: `make constraints` (all 80 tables
-  on both netlists, about 45,000 probes per netlist, about 16,000 worker CPU seconds per
-  netlist at the measured 0.35 s a probe) was started and stopped during its first level; the types run judged one table
-  of every timing_type (UNMET.md U15, U16, U37, U38, U41 to U43 name the rest).
+- The extracted netlist's tables were not all judged: the types run judged one table of every
+  timing_type there, and every table was judged on the plain netlist only (above; the full
+  plain run took 24,488 worker CPU seconds; UNMET.md U15, U16, U37, U38, U41 to U43 name the
+  rest).  A first `make constraints` on both netlists was stopped during its first level.
 - CI's sample is three tables, not one per timing_type (U47).
 - The OpenSTA constraint check covers setup, hold and the clock's and enables' pulse widths;
   recovery, removal, non_seq and asynchronous pulse widths are judged by the kit median and
