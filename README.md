@@ -76,8 +76,8 @@ sg13g2_dfrbp_1 D setup_rising rise_constraint and hold_rising fall_constraint, C
 min_pulse_width rise_constraint) with every constraint gate; `make constraints` runs all 80
 tables on both netlists.  Why: on the refined axes that the unseen-pair gate needs a table
 costs about 850 probes, and one table per timing_type would not end within 60 minutes on 2
-cores (UNMET.md U47).  Measured at the issue 7 commit: 3,145 s on 2 cores, 1,427 s on 8
-(the issue 7 report).  Why: the
+cores (UNMET.md U47).  Measured at the issue 7 commits: 3,145 s on 2 cores, 974 s and 1,427 s on 8 (two runs of
+the same code; the issue 7 report).  Why: the
 plain netlist's remaining gates check the same code paths as the extracted one's, and every
 gate on both netlists roughly doubles the simulation (the issue 5 report measured 2,667
 points in 5,239 worker CPU seconds for the four flops).  The CI wall times measured are in

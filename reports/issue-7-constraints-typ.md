@@ -90,11 +90,11 @@ Measured, `.ci/run` on a clean clone with an empty HOME, at the final code commi
 (after it, documents only): 2 cores (`taskset -c 0,1`) 3,145 s, 8 cores 1,427 s; each 1,951
 passed, 1 xfailed (the kit finding U39), the unmet list printed last.  A first 8-core run at
 ca740aa took 1,193 s (with six orphaned ngspice workers of a stopped run still taking about
-0.6 of a core).  The issue 6 CI took 2,681 s on 2 cores and 976 s on 8.  So CI ends within 60
-minutes on 2 cores, and not within the issue's 20 minutes on 8 (UNMET.md U47): the constraint
+0.6 of a core), and one at 4450510 (documents only after 3adaacf) 974 s, 1,951 passed, 1
+xfailed, the unmet list printed last.  The issue 6 CI took 2,681 s on 2 cores and 976 s on 8.  So CI ends within 60
+minutes on 2 cores, and not reliably within the issue's 20 minutes on 8 (UNMET.md U47): the constraint
 searches advance one probe per search per round, and the sample's first level has only ten
-searches, so 8 workers are not kept busy; the 8-core runs also varied by 234 s between two
-commits that simulate the same decks.
+searches, so 8 workers are not kept busy; the 8-core runs of the same decks took 974 s to 1,427 s.
 
 ## Figures
 
