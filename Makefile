@@ -6,7 +6,7 @@ VPY := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup sample constraints constraint-types test unmet bench clean
+.PHONY: setup sample constraints test unmet bench clean
 
 $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -21,13 +21,10 @@ setup: $(VENV)/.installed
 sample: setup
 	$(VPY) -m etwave sample --out out/sample
 
-# Every constraint table of the seven cells (CI runs a fixed sample: etwave.conjob.SAMPLE), with
-# the delay arcs and every gate on both netlists; constraint-types: one table of every timing_type.
+# Every constraint table of the seven cells (CI runs a fixed sample, one table of every
+# timing_type: etwave.conjob.SAMPLE), with the delay arcs and every gate on both netlists.
 constraints: setup
 	$(VPY) -m etwave sample --constraints all --out out/constraints
-
-constraint-types: setup
-	$(VPY) -m etwave sample --constraints types --out out/constraint-types
 
 # The tests; the unmet list is printed last whatever they gave (under CI, .ci/run prints it).
 test: setup

@@ -2,8 +2,8 @@
 
 Scopes (`python -m etwave sample --constraints SCOPE`):
   all     every constraint table the cells' logic derives (etwave.constraint.probe_specs);
-  types   one table of every timing_type the cells derive, TYPES below;
-  sample  the fixed sample CI runs, SAMPLE below (three tables, not one per timing_type);
+  sample  the fixed sample CI runs, SAMPLE below: one table of every timing_type the seven
+          cells derive, and the setup and hold tables of a written latch for the OpenSTA check;
   none    no constraint arc.
 
 Grid: the kit's constraint axis of the cell (the shipped CONSTRAINT and mpw templates' index_1
@@ -37,22 +37,19 @@ from . import constraint as con
 from . import gates, libwrite, measure
 from .gates import Figure, GateResult
 
-SCOPES = ("all", "types", "sample", "none")
-# CI's sample: (cell, constrained pin, related pin, timing_type, table).  A flop's setup and
-# hold (sg13g2_dfrbp_1 D, D rising and D falling) and its clock's high pulse: three forms of the
-# criterion (push-out launched by the second transition and by the first, a pulse) and the
-# tables of the OpenSTA constraint checks in CI.  Not one table per timing_type, and not the
-# glitch form: on the refined axes a table costs about 850 probes (about 6 minutes of one core),
-# and more would not end within CI's 60 minutes on 2 cores (report "Issue 7 figures", section
-# "CI"; UNMET.md).  `make constraints` runs every table.
+SCOPES = ("all", "sample", "none")
+# CI's sample (`--constraints sample`): (cell, constrained pin, related pin, timing_type, table).
+# One table of every timing_type the seven cells derive, on the cheapest cell that has it
+# (etwave specification, CI paragraph: a fixed sample; the constraints issue: one per
+# timing_type when the full set does not fit), so every form of the criterion (push-out
+# launched by the second and by the first transition, the glitch form, a pulse) is judged in
+# every run; sg13g2_dllrq_1's D tables stand beside sg13g2_dlhq_1's because the OpenSTA
+# constraint check needs a latch whose file is written on both netlists (sg13g2_dlhq_1 is left
+# out of the extracted library, a listed miss).  `make constraints` runs every table.
 SAMPLE = (
     ("sg13g2_dfrbp_1", "D", "CLK", "setup_rising", "rise_constraint"),
     ("sg13g2_dfrbp_1", "D", "CLK", "hold_rising", "fall_constraint"),
     ("sg13g2_dfrbp_1", "CLK", "CLK", "min_pulse_width", "rise_constraint"),
-)
-# One table of every timing_type the seven cells derive (`--constraints types`), on the
-# cheapest cell that has it, with the latch sg13g2_dllrq_1's D tables beside sg13g2_dlhq_1's.
-TYPES = SAMPLE + (
     ("sg13g2_dlhq_1", "D", "GATE", "setup_falling", "fall_constraint"),
     ("sg13g2_dlhq_1", "D", "GATE", "hold_falling", "rise_constraint"),
     ("sg13g2_dllrq_1", "D", "GATE_N", "setup_rising", "rise_constraint"),
@@ -82,15 +79,19 @@ PULSE_STEP_NS = 0.01
 PULSE_DENSE_TO_NS = 0.25
 UNSEEN_SEED = 20261218
 UNSEEN_MARGIN = 0.15
-# Tables whose model misses a limit, listed by name with the figure that misses (UNMET.md
-# holds each with its measured error): (kind, cell, pin, related_pin, timing_type, table).
-# The extracted netlist's constraint tables that miss the kit median's 10% (report "Issue 7
-# figures", run `python -m etwave sample --constraints types`): the layout's parasitics
-# (diffusion areas and wiring capacitance, which the kit's plain netlist and the tables that
-# track it lack) move the constraints by more than that, while the plain netlist's tables of
-# the same arcs are within 0.98% to 22.7% of the kit's (limit 25%).  Each is characterised and
-# judged again in every run that holds it; the gate "constraint listed misses" fails once it
-# passes.
+# Tables whose model misses a limit, listed by name with the gate and the figure that misses
+# (UNMET.md holds each with its measured error): (kind, cell, pin, related_pin, timing_type,
+# table) -> "<gate> <figure>", the gate one of LISTED_GATES ("; " between two gates where a
+# table misses both).  A listed table is left out of the written library; every run that holds
+# it judges it again (kit median: "constraint listed misses"; unseen pairs: "constraint listed
+# unseen misses"), and that gate fails once it passes.
+# Extracted netlist, kit median against 10% (report "Issue 7 figures", the types run): the
+# plain netlist's tables of the same arcs are within 0.98% to 22.7% of the kit's (limit 25%),
+# the extracted netlist's constraints are moved by the layout's parasitics.
+# Plain netlist (report "Issue 7 figures", section "Every table on the plain netlist", run
+# `python -m etwave sample --constraints all --kinds plain` at 9d99fa4): the scan-enable tables
+# of the scan flops miss the kit median's 25%, and one recovery table misses its unseen pairs.
+LISTED_GATES = ("kit median", "unseen pairs")
 LISTED_MISSES: dict[tuple, str] = {
     ("extracted", "sg13g2_dfrbp_1", "D", "CLK", "setup_rising", "rise_constraint"): "kit median 45.2%",
     ("extracted", "sg13g2_sdfbbp_1", "SET_B", "RESET_B", "non_seq_setup_rising", "rise_constraint"): "kit median 24.5%",
@@ -101,6 +102,12 @@ LISTED_MISSES: dict[tuple, str] = {
     ("extracted", "sg13g2_dllrq_1", "D", "GATE_N", "hold_rising", "fall_constraint"): "kit median 12.8%",
     ("extracted", "sg13g2_dllrq_1", "RESET_B", "GATE_N", "recovery_rising", "rise_constraint"): "kit median 30.5%",
     ("extracted", "sg13g2_dllrq_1", "RESET_B", "GATE_N", "removal_rising", "rise_constraint"): "kit median 33.1%",
+    ("plain", "sg13g2_sdfbbp_1", "SCE", "CLK", "setup_rising", "rise_constraint"): "kit median 46.5%",
+    ("plain", "sg13g2_sdfbbp_1", "SCE", "CLK", "hold_rising", "rise_constraint"): "kit median 45.3%",
+    ("plain", "sg13g2_sdfbbp_1", "SCE", "CLK", "hold_rising", "fall_constraint"): "kit median 30.8%",
+    ("plain", "sg13g2_sdfrbpq_1", "SCE", "CLK", "setup_rising", "fall_constraint"): "kit median 28.0%",
+    ("plain", "sg13g2_sdfrbpq_1", "SCE", "CLK", "hold_rising", "rise_constraint"): "kit median 27.8%",
+    ("plain", "sg13g2_sdfbbp_1", "SET_B", "CLK", "recovery_rising", "rise_constraint"): "unseen pairs 1.004",
 }
 
 
@@ -126,8 +133,7 @@ def select(specs: list[con.ProbeSpec], scope: str) -> list[con.ProbeSpec]:
         return list(specs)
     if scope == "none":
         return []
-    chosen = SAMPLE if scope == "sample" else TYPES
-    return [s for s in specs if table_key(s) in chosen]
+    return [s for s in specs if table_key(s) in SAMPLE]
 
 
 def kit_axes(shipped, cell: str) -> tuple[list[float], list[float]]:
@@ -372,26 +378,55 @@ def plan_unseen(tables: list, header, coarse=None) -> dict[tuple, list[tuple[con
     return out
 
 
-def gate_listed_misses(kind: str, km: GateResult, results: dict, run_keys) -> tuple[GateResult, list[tuple]]:
-    """Tables of LISTED_MISSES characterised in this run (run_keys: their table keys): judged by
-    the kit median (figures to results['listed_misses']); the gate's figure passes while the
-    table still misses, fails once it is within its limit.  Returns the gate and the keys to
-    leave out of the written library."""
-    g = GateResult(f"constraint listed misses ({kind})")
-    results["listed_misses"] += [asdict(f) for f in km.figures]
+def listed_figures(why: str) -> dict[str, str]:
+    """{gate: figure} of one LISTED_MISSES entry ("kit median 45.2%; unseen pairs 1.004")."""
+    out = {}
+    for part in (x.strip() for x in why.split(";")):
+        gate = next((g for g in LISTED_GATES if part.startswith(g + " ")), None)
+        if gate is None or gate in out or not part[len(gate):].strip():
+            raise ConJobError(f"a listed miss {why!r}: each part must be one of {', '.join(LISTED_GATES)} "
+                              f"with its figure, each gate once")
+        out[gate] = part[len(gate):].strip()
+    return out
+
+
+def listed_for(kind: str, key: tuple, gate: str) -> bool:
+    """Whether the table key stands in LISTED_MISSES for that netlist kind and gate."""
+    why = LISTED_MISSES.get((kind, *key))
+    return why is not None and gate in listed_figures(why)
+
+
+LISTED_GATE_NAMES = {"kit median": "constraint listed misses", "unseen pairs": "constraint listed unseen misses"}
+
+
+def gate_listed_misses(kind: str, judged: GateResult, results: dict, run_keys,
+                       gate: str = "kit median") -> tuple[GateResult, list[tuple]]:
+    """Tables of LISTED_MISSES for this gate characterised in this run (run_keys: their table
+    keys), judged by that gate (judged: its result on those tables alone; figures to
+    results['listed_misses']); the listed gate's figure passes while the table still misses,
+    and fails once it is within its limit.  Returns the listed gate and the keys that still
+    miss (left out of the written library)."""
+    if gate not in LISTED_GATE_NAMES:
+        raise ConJobError(f"no listed-miss gate for {gate!r}")
+    g = GateResult(f"{LISTED_GATE_NAMES[gate]} ({kind})")
+    g.problems += [f"{gate}: {p}" for p in judged.problems]
+    results["listed_misses"] += [asdict(f) for f in judged.figures]
     out = []
     for key, why in LISTED_MISSES.items():
-        if key[0] != kind or key[1:] not in run_keys:
+        if key[0] != kind or key[1:] not in run_keys or gate not in listed_figures(why):
             continue
-        f = [x for x in km.figures if x.subject == f"{kind} {label(key[1:])}"]
+        f = [x for x in judged.figures if x.subject == f"{kind} {label(key[1:])}"]
         if len(f) != 1:
-            g.problems.append(f"{label(key[1:])}: no kit-median figure to judge the listed miss by")
+            g.problems.append(f"{label(key[1:])}: no {gate} figure to judge the listed miss by")
             continue
         still = not f[0].ok
+        measured = (f"{f[0].value:.2%} against {f[0].limit:.0%}" if gate == "kit median" else
+                    f"worst side ratio {f[0].value:.3f} against {f[0].limit:g}: {f[0].detail}")
         g.figures.append(Figure(g.name, f"{kind} {label(key[1:])} still misses as listed, left out of the "
                                 f"written library", f[0].value / f[0].limit, 1.0, still,
-                                f"{f[0].value:.2%} against {f[0].limit:.0%}" if still else
-                                "within its limit now: write it again and take it off LISTED_MISSES and UNMET.md"))
+                                measured if still else
+                                f"within its limit now ({measured}): write it again and take it off "
+                                f"LISTED_MISSES and UNMET.md"))
         if still:
             out.append(key[1:])
     return g, out
@@ -436,15 +471,18 @@ def characterise_kind(kind: str, cells, info: dict, nets: dict, corner, header, 
     kit = {}
     for cell in axes:
         kit.update(shipped_tables(shipped, cell))
-    listed = [t for t in tables if (kind, *table_key(t)) in LISTED_MISSES]
+    listed = [t for t in tables if listed_for(kind, table_key(t), "kit median")]
     normal = [t for t in tables if t not in listed]
-    gl = [gate_kit_median(kind, normal, kit, results["not_judged"], kit_axis=k1)]
+    gl = [gate_kit_median(kind, normal, kit, results["not_judged"], kit_axis=k1)] if normal else []
     left: list[tuple] = []
     if listed:
         lkm = gate_kit_median(kind, listed, kit, results["not_judged"], name=f"constraint listed kit median ({kind})",
                               kit_axis=k1)
         lm, left = gate_listed_misses(kind, lkm, results, {table_key(t) for t in listed})
         gl.append(lm)
+    # a table listed by its unseen pairs is left out too; unseen_kind judges it again
+    left += [table_key(t) for t in tables if listed_for(kind, table_key(t), "unseen pairs")
+             and table_key(t) not in left]
     results.setdefault("constraints", {})[kind] = [record(t) for t in tables]
     return tables, gl, left
 
@@ -471,13 +509,22 @@ def written_tables(tables: list[con.ConstraintTable], written: dict, problems: l
 
 
 def unseen_kind(kind: str, tables: list, written: dict, nets: dict, corner, header, run_root: Path,
-                workers, stats, coarse=None, left: list[tuple] = ()) -> GateResult:
+                workers, stats, results: dict, coarse=None, left: list[tuple] = ()) -> list[GateResult]:
+    """The unseen-pair gate of the tables (as written; our own table where it is left out),
+    and for the tables listed by their unseen pairs (LISTED_MISSES) the listed gate instead."""
     problems: list[str] = []
     use = written_tables(tables, written, problems, left)
     plan = plan_unseen(use, header, coarse)
     checks = [c for pairs in plan.values() for pair in pairs for c in pair if c is not None]
     if checks:
         con.run_checks(checks, nets, kind, corner, header, Path(run_root), workers=workers, stats=stats)
-    g = gate_unseen(kind, plan)
-    g.problems = problems + g.problems
-    return g
+    listed = {k for k in plan if listed_for(kind, k, "unseen pairs")}
+    out = []
+    if len(listed) < len(plan) or problems:
+        g = gate_unseen(kind, {k: v for k, v in plan.items() if k not in listed})
+        g.problems = problems + g.problems
+        out.append(g)
+    if listed:
+        lg = gate_unseen(kind, {k: v for k, v in plan.items() if k in listed})
+        out.append(gate_listed_misses(kind, lg, results, listed, gate="unseen pairs")[0])
+    return out

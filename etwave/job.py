@@ -908,8 +908,8 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
         if ctables:
             log(f"{kind}: constraint tables at unseen slew pairs")
             coarse = conjob.kit_axes(shipped, ctables[0].spec.arc.cell)[0]
-            gate_list.append(conjob.unseen_kind(kind, ctables, written, nets, corner, header, kdir / "runs",
-                                                workers, stats, coarse=coarse, left=cleft))
+            gate_list += conjob.unseen_kind(kind, ctables, written, nets, corner, header, kdir / "runs",
+                                            workers, stats, results, coarse=coarse, left=cleft)
             log(f"{kind}: OpenSTA constraint checks")
             gate_list.append(constraint_checks(kind, ctables, wcells, libs, info, nets, shipped, corner, header,
                                                kdir, workers, stats, results["not_judged"]))
@@ -1018,7 +1018,8 @@ def main(argv=None) -> int:
     s.add_argument("--plain", default="full", choices=PLAIN_SCOPES,
                    help="full: every gate on the plain netlist too; kit: its kit median and sense only")
     s.add_argument("--constraints", default="sample", choices=conjob.SCOPES,
-                   help="constraint arcs: all, CI's sample (etwave.conjob.SAMPLE), or none")
+                   help="constraint arcs: all, CI's sample (etwave.conjob.SAMPLE: one table per "
+                        "timing_type), or none")
     a = ap.parse_args(argv)
     if a.cmd == "sample":
         cells = tuple(c for c in a.cells.split(",") if c)

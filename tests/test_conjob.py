@@ -37,10 +37,11 @@ KIT = np.array([[0.10, 0.05, 0.02, -0.03], [0.2, 0.15, 0.12, 0.08],
                 [0.3, 0.25, 0.22, 0.18], [0.4, 0.35, 0.32, 0.28]])
 
 
-def test_the_sample_holds_every_form_of_the_criterion_and_unmet_names_the_types_it_lacks(typ):
-    """CI's sample is not one table per timing_type (UNMET.md says so and names the types it
-    lacks); it holds push-out launched by the first and by the second transition and a pulse
-    (the glitch form is not in it: UNMET.md)."""
+def test_the_sample_holds_every_timing_type_and_every_form_of_the_criterion(typ):
+    """CI's sample holds one table of every timing_type the seven cells derive (the
+    constraints issue, item 7), every form of the criterion (push-out launched by the first
+    and by the second transition, the glitch form, a pulse), and setup and hold tables of a
+    flop and of a latch whose extracted file is written (the OpenSTA constraint check)."""
     types, forms = set(), set()
     for cell in ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbpq_1", "sg13g2_sdfbbp_1",
                  "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1"):
@@ -49,13 +50,14 @@ def test_the_sample_holds_every_form_of_the_criterion_and_unmet_names_the_types_
         for s in con.probe_specs(lg, derive(lg)):
             if conjob.table_key(s) in conjob.SAMPLE:
                 forms.add("pulse" if s.floor else s.launch)
-    assert forms == {1, 2, "pulse"}
-    lacking = sorted(types - {k[3] for k in conjob.SAMPLE})
-    assert lacking == ["hold_falling", "non_seq_hold_rising", "non_seq_setup_rising", "recovery_rising",
-                       "removal_rising", "setup_falling"]
-    unmet = (Path(__file__).resolve().parents[1] / "UNMET.md").read_text()
-    row = next(line for line in unmet.splitlines() if "CI's constraint sample" in line)
-    assert all(t in row for t in lacking), row
+    assert forms == {1, 2, None, "pulse"}
+    assert types == {k[3] for k in conjob.SAMPLE} and len(types) == 9
+    assert len(conjob.SAMPLE) == len(set(conjob.SAMPLE)) == 11
+    for tt in ("setup", "hold"):
+        for cell in ("sg13g2_dfrbp_1", "sg13g2_dllrq_1"):
+            assert [k for k in conjob.SAMPLE if k[0] == cell and k[3].startswith(tt)], (cell, tt)
+    from etwave import job
+    assert ("extracted", "sg13g2_dllrq_1") not in job.LISTED_MISSES
 
 
 def test_the_sample_selects_exactly_its_tables(typ):
@@ -229,13 +231,53 @@ def test_written_tables_come_back_from_the_file_and_a_missing_one_is_a_problem(s
 def test_a_listed_table_passes_the_gate_while_it_misses_and_fails_it_once_within(specs, monkeypatch, rel, still):
     s = specs[("D", "setup_rising", "rise_constraint")]
     key = conjob.table_key(s)
-    monkeypatch.setattr(conjob, "LISTED_MISSES", {("extracted", *key): "kit median",
+    monkeypatch.setattr(conjob, "LISTED_MISSES", {("extracted", *key): "kit median 10.0%",
                                                   ("extracted", "sg13g2_x", "D", "CLK", "setup_rising",
-                                                   "fall_constraint"): "kit median"})
+                                                   "fall_constraint"): "kit median 12.0%"})
     km = conjob.gate_kit_median("extracted", [table(s, KIT * (1 + rel))], {key: KIT}, [])
     res = {"listed_misses": []}
     g, left = conjob.gate_listed_misses("extracted", km, res, {key})
     assert g.ok is still and (left == [key]) is still
+    assert g.name == "constraint listed misses (extracted)"
     assert len(g.figures) == 1 and res["listed_misses"]       # the other listed table was not run: not judged
     g, _ = conjob.gate_listed_misses("extracted", conjob.gate_kit_median("extracted", [], {}, []), res, {key})
     assert not g.ok and g.problems                            # a listed table without its figure
+
+
+@pytest.mark.parametrize("plus,minus,still", [
+    ((False, 0.1001), (False, 0.3), True),       # the +a side fails just past the criterion: still misses
+    ((True, 0.05), (True, 0.0999), True),        # the -a side passes just inside it: still misses
+    ((True, 0.0999), (False, 0.1001), False),    # both sides as required, just: it passes now
+])
+def test_a_table_listed_by_its_unseen_pairs(specs, monkeypatch, plus, minus, still):
+    s = specs[("D", "setup_rising", "rise_constraint")]
+    h = specs[("D", "hold_rising", "fall_constraint")]
+    key, hkey = conjob.table_key(s), conjob.table_key(h)
+    monkeypatch.setattr(conjob, "LISTED_MISSES", {("plain", *key): "unseen pairs 1.004"})
+    assert conjob.listed_for("plain", key, "unseen pairs") and not conjob.listed_for("plain", key, "kit median")
+    assert not conjob.listed_for("extracted", key, "unseen pairs") and not conjob.listed_for("plain", hkey, "unseen pairs")
+    good = [(check(h, True, 0.05), check(h, False, 0.3))]
+    res = {"listed_misses": []}
+    lg = conjob.gate_unseen("plain", {key: [(check(s, True, 0.02), check(s, False, 0.5)), (check(s, *plus), check(s, *minus))]})
+    g, left = conjob.gate_listed_misses("plain", lg, res, {key}, gate="unseen pairs")
+    assert g.name == "constraint listed unseen misses (plain)"
+    assert g.ok is still and (left == [key]) is still and len(g.figures) == 1
+    # the table listed by its unseen pairs is not judged by the kit-median listing, and the
+    # unlisted table beside it keeps its own gate
+    g2, left2 = conjob.gate_listed_misses("plain", lg, {"listed_misses": []}, {key}, gate="kit median")
+    assert not g2.figures and left2 == []
+    assert conjob.gate_unseen("plain", {hkey: good}).ok
+
+
+@pytest.mark.parametrize("why", ["kit median", "kit mean 3%", "kit median 3%; kit median 4%", "", "unseen pairs"])
+def test_a_garbled_listing_is_refused(why):
+    with pytest.raises(conjob.ConJobError):
+        conjob.listed_figures(why)
+    assert conjob.listed_figures("kit median 28.0%; unseen pairs 1.004") == {"kit median": "28.0%",
+                                                                           "unseen pairs": "1.004"}
+
+
+def test_every_listing_names_a_gate_and_a_figure():
+    for key, why in conjob.LISTED_MISSES.items():
+        assert key[0] in ("plain", "extracted") and len(key) == 6
+        assert conjob.listed_figures(why)

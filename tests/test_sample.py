@@ -25,8 +25,9 @@ PLAIN_KIT_GATES = ("kit median", "sense")
 CONSTRAINT_GATES = ("constraint kit median", "constraint unseen pairs", "OpenSTA constraint checks")
 EXPECTED_GATES = {"LVS (extracted)", "listed misses (extracted)", *(f"{g} (extracted)" for g in GATES),
                   *(f"{g} (plain)" for g in PLAIN_KIT_GATES), *(f"{g} (extracted)" for g in CONSTRAINT_GATES),
-                  *(["constraint listed misses (extracted)"]
-                    if any(k[0] == "extracted" for k in conjob.LISTED_MISSES) else [])}
+                  *(f"{conjob.LISTED_GATE_NAMES[g]} (extracted)" for g in conjob.LISTED_GATES
+                    if any(k[0] == "extracted" and k[1:] in conjob.SAMPLE and conjob.listed_for(k[0], k[1:], g)
+                           for k in conjob.LISTED_MISSES))}
 LEFT_OUT = {"extracted": ["sg13g2_dlhq_1"]}      # job.LISTED_MISSES of the CI sample
 
 
@@ -107,7 +108,13 @@ def test_not_judged_is_exactly_the_kit_finding_and_the_listed_miss(sample):
         "extracted OpenSTA latch paths: sg13g2_dlhq_1 is left out of the written library (listed miss), "
         "so its paths are not timed",
         "extracted Yosys latch mapping: the design's q0 latch (enable) is not mapped, its cell sg13g2_dlhq_1 "
-        "is left out of the written library (listed miss)"])
+        "is left out of the written library (listed miss)"] + [
+        # the sample's constraint tables that the OpenSTA constraint check does not take
+        f"extracted {conjob.label(k)}: its cell is left out of the written library, so no OpenSTA "
+        f"constraint check" for k in conjob.SAMPLE if k[0] == "sg13g2_dlhq_1"] + [
+        f"extracted {conjob.label(k)}: the OpenSTA constraint check does not cover this timing_type "
+        f"(recovery, removal, non_seq and asynchronous pulses)" for k in conjob.SAMPLE
+        if k[3].startswith(("recovery", "removal", "non_seq"))])
     assert sorted(sample["not_judged"]) == want
 
 
@@ -136,7 +143,7 @@ def test_left_out_is_the_listed_miss(sample):
     # the unseen pairs
     clm = [f for f in sample["listed_misses"] if f["gate"].startswith("constraint")]
     want = {f"extracted {conjob.label(k[1:])}" for k in conjob.LISTED_MISSES
-            if k[0] == "extracted" and k[1:] in conjob.SAMPLE}
+            if k[0] == "extracted" and k[1:] in conjob.SAMPLE and conjob.listed_for("extracted", k[1:], "kit median")}
     assert {f["subject"] for f in clm} == want and not any(f["ok"] for f in clm)
     assert set(sample["constraints_left_out"]["extracted"]) == {s[len("extracted "):] for s in want}
     un = {f["subject"]: f for f in _gate(sample, "constraint unseen pairs (extracted)")["figures"]}

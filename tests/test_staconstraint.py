@@ -433,13 +433,13 @@ E2E_KEYS = [(FLOP, "D", "CLK", "setup_rising", "rise_constraint"),
 
 @pytest.fixture(scope="module")
 def e2e(sample, tmp_path_factory, header):
-    """The three tables of CI's constraint sample (etwave.conjob.SAMPLE), characterised on the
-    extracted netlist of sg13g2_dfrbp_1 by the session's sample job and put into a copy of its
+    """The three sg13g2_dfrbp_1 tables of CI's constraint sample (etwave.conjob.SAMPLE), characterised
+    on the extracted netlist of sg13g2_dfrbp_1 by the session's sample job and put into a copy of its
     written file (with_constraints: a listed-miss table is not in the written file); the whole
     check on it; and, for every setup and hold case's slews, the constraint found there by a
     direct search (the same probe and criterion), which says what ngspice must answer."""
     from etwave import conjob
-    assert set(E2E_KEYS) == set(conjob.SAMPLE)
+    assert set(E2E_KEYS) == {k for k in conjob.SAMPLE if k[0] == FLOP}
     d = tmp_path_factory.mktemp("staconstraint_e2e")
     out = ROOT / "build" / "test-sample"
     recs = {r["table"]: r for r in sample["constraints"]["extracted"]}

@@ -48,9 +48,10 @@ def test_every_listed_constraint_table_stands_on_the_list():
     from etwave import conjob
     rows = unmet.read()
     for key, why in conjob.LISTED_MISSES.items():
-        hits = [r for r in rows if r["area"] == "arc" and key[0] in r["item"] and "left out" in r["state"]
-                and f"{conjob.label(key[1:])} {why.split()[-1]}" in r["item"]]
-        assert len(hits) == 1, key
+        for gate, figure in conjob.listed_figures(why).items():
+            hits = [r for r in rows if r["area"] == "arc" and key[0] in r["item"] and "left out" in r["state"]
+                    and f"{conjob.label(key[1:])} {figure}" in r["item"]]
+            assert len(hits) == 1, (key, gate)
 
 
 def test_listed_miss_check_has_teeth(tmp_path, monkeypatch):

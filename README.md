@@ -46,8 +46,7 @@ input).  A second run takes its ngspice results from the cache in `build/cache`.
 characterises and judges every constraint table of the seven cells on both netlists; it is
 the long run (about 52,000 probes per netlist, each one ngspice transient; on the plain netlist
 alone, `--kinds plain`, it took 3,211 s on 8 workers; on both netlists it has not been run to
-its end yet, UNMET.md).  `make constraint-types` runs one table of every timing_type (the
-run of the issue 7 report).
+its end yet, UNMET.md).
 
 Both commands stop with a message that names whatever is missing.
 
@@ -71,13 +70,16 @@ product) of all seven cells with every gate on every arc, and the plain netlist 
 seven on the kit's 7x7 grid with the kit-median and sense gates only (its tables are not
 written).  `make sample` (`python -m etwave sample`, `--plain full`) also runs the unseen
 points, playback, pin capacitance, OpenSTA and Yosys gates on the plain netlist.  Constraint
-arcs: CI characterises three tables on the extracted netlist (`etwave.conjob.SAMPLE`:
-sg13g2_dfrbp_1 D setup_rising rise_constraint and hold_rising fall_constraint, CLK
-min_pulse_width rise_constraint) with every constraint gate; `make constraints` runs all 80
-tables on both netlists.  Why: on the refined axes that the unseen-pair gate needs a table
-costs about 850 probes, and one table per timing_type would not end within 60 minutes on 2
-cores (UNMET.md U47).  Measured at the issue 7 commits: 3,145 s on 2 cores, 974 s and 1,427 s on 8 (two runs of
-the same code; the issue 7 report).  Why: the
+arcs: CI characterises one table of every timing_type the seven cells derive on the extracted
+netlist (`etwave.conjob.SAMPLE`, eleven tables: sg13g2_dfrbp_1 D setup_rising rise_constraint
+and hold_rising fall_constraint and CLK min_pulse_width rise_constraint; sg13g2_dlhq_1 D
+setup_falling fall_constraint and hold_falling rise_constraint; sg13g2_dllrq_1 D setup_rising
+rise_constraint and hold_rising fall_constraint, RESET_B recovery_rising and removal_rising
+rise_constraint; sg13g2_sdfbbp_1 SET_B non_seq_setup_rising and non_seq_hold_rising
+rise_constraint) with every constraint gate; `make constraints` runs all 80 tables on both
+netlists.  The latch sg13g2_dllrq_1's D tables stand beside sg13g2_dlhq_1's so that the OpenSTA
+constraint check has a latch whose extracted file is written.  CI's wall times on 8 and 2
+cores are in the latest report in reports/ (UNMET.md U47 while they are over the limits).  Why: the
 plain netlist's remaining gates check the same code paths as the extracted one's, and every
 gate on both netlists roughly doubles the simulation (the issue 5 report measured 2,667
 points in 5,239 worker CPU seconds for the four flops).  The CI wall times measured are in
@@ -227,14 +229,17 @@ every landing"), for every arc of every cell and both netlists:
 - constraint kit median: each constraint table at the kit's grid points against the shipped
   table, at most 10% (extracted) or 25% (plain); the detail gives how many shipped values lie
   within 10 ps of zero and the median without them (the limit is not changed).  A table that
-  misses is left out of the written library and listed by name (`etwave.conjob.LISTED_MISSES`,
-  UNMET.md); the gate "constraint listed misses" judges it again and fails once it passes;
+  misses is left out of the written library and listed by name with the gate it misses
+  (`etwave.conjob.LISTED_MISSES`, UNMET.md); the gate "constraint listed misses" judges it
+  again and fails once it passes;
 - constraint unseen pairs: at one off-grid slew pair in every cell of the kit's 4x4 grid and
   one more in every interval of each refined axis (a pulse width: one slew in every interval),
   a transient at the written value plus the allowance (5% or 2 ps, whichever is larger) must
   pass the push-out criterion and one at the written value minus the allowance must fail it
   (a pulse narrower than its own edges does not exist: there the minus side is not probed,
-  and the figure counts those pairs);
+  and the figure counts those pairs).  A table that misses is left out of the written library
+  and listed by name; the gate "constraint listed unseen misses" judges it again and fails
+  once it passes;
 - OpenSTA constraint checks: report_checks setup and hold slack and the min_pulse_width check
   at two values either side of the written constraint, against the pass or fail of ngspice at
   the same separations.
