@@ -125,7 +125,7 @@ def write_report(results: dict, path: Path) -> None:
     if r.get("left_out"):
         lines += ["", "Left out of the written library (listed misses, on the unmet list): "
                   + "; ".join(f"{kind}: {', '.join(cells)}" for kind, cells in r["left_out"].items())
-                  + ".  Their kit-median figures, every one:", ""]
+                  + ".  Their figures (kit median, and unseen pairs where a table is listed by them), every one:", ""]
         lines += [f"- {f['subject']}: {_fmt(f).replace(' FAIL', '')}{'' if f['ok'] else ' (misses)'}"
                   for f in r.get("listed_misses", [])]
     if r.get("not_judged"):
@@ -177,18 +177,24 @@ def constraint_section(r: dict) -> list[str]:
         if base.startswith("constraint"):
             for f in gate["figures"]:
                 figs.setdefault((base, f["subject"]), f)
-    for f in r.get("listed_misses", []):
-        figs.setdefault(("listed", f["subject"]), f)
+    for f in r.get("listed_misses", []):     # a listed table's figures, by the gate that judged them
+        figs.setdefault(("listed " + f["gate"].rsplit(" (", 1)[0], f["subject"]), f)
     for kind, recs in r["constraints"].items():
         for rec in recs:
             subj = f"{kind} {rec['table']}"
-            km = figs.get(("constraint kit median", subj)) or figs.get(("listed", subj))
-            un = figs.get(("constraint unseen pairs", subj))
-            kmt = "-" if km is None else f"{km['value'] * 100:.2f}% of {km['limit'] * 100:.0f}%" + (
-                "" if km["ok"] else " MISS")
-            if km is not None and ("listed", subj) in figs and ("constraint kit median", subj) not in figs:
-                kmt += " (listed miss: not written)"
-            unt = "-" if un is None else f"{un['value']:.3f}x" + ("" if un["ok"] else " FAIL")
+            cells = []
+            for gate, listed, fmt in (
+                    ("constraint kit median", "listed constraint listed kit median",
+                     lambda f: f"{f['value'] * 100:.2f}% of {f['limit'] * 100:.0f}%" + ("" if f["ok"] else " MISS")),
+                    ("constraint unseen pairs", "listed constraint unseen pairs",
+                     lambda f: f"{f['value']:.3f}x" + ("" if f["ok"] else " FAIL"))):
+                f = figs.get((gate, subj))
+                if f is None and (listed, subj) in figs:
+                    f = figs[(listed, subj)]
+                    cells.append(fmt(f) + " (listed miss: not written)")
+                else:
+                    cells.append("-" if f is None else fmt(f))
+            kmt, unt = cells
             n = len(rec["values"]) * (len(rec["values"][0]) if isinstance(rec["values"][0], list) else 1)
             out.append(f"| {kind} | {rec['table']} | {kmt} | {unt} | {rec['probes']} ({rec['probes'] / n:.1f}) | "
                        f"{rec['floors']} | {rec['failed_runs']} |")

@@ -281,3 +281,24 @@ def test_every_listing_names_a_gate_and_a_figure():
     for key, why in conjob.LISTED_MISSES.items():
         assert key[0] in ("plain", "extracted") and len(key) == 6
         assert conjob.listed_figures(why)
+
+
+def test_the_report_shows_each_listed_table_by_the_gate_that_lists_it():
+    """The report's constraint section: a table listed by its kit median shows that figure as a
+    listed miss and its unseen pairs from the gate; one listed by its unseen pairs the other way."""
+    from etwave.report import constraint_section
+
+    def fig(gate, subj, value, limit, ok):
+        return {"gate": gate, "subject": subj, "value": value, "limit": limit, "ok": ok, "detail": ""}
+    a, b = "sg13g2_x CLK->D setup_rising rise_constraint", "sg13g2_x CLK->D hold_rising fall_constraint"
+    rec = {"values": [[1.0, 2.0], [3.0, 4.0]], "probes": 40, "floors": 0, "failed_runs": 0}
+    r = {"constraint_scope": "all", "constraints": {"plain": [dict(rec, table=a), dict(rec, table=b)]},
+         "gates": [{"name": "constraint kit median (plain)", "figures": [fig("constraint kit median (plain)",
+                                                                            f"plain {b}", 0.031, 0.25, True)]},
+                   {"name": "constraint unseen pairs (plain)", "figures": [fig("constraint unseen pairs (plain)",
+                                                                              f"plain {a}", 0.52, 1.0, True)]}],
+         "listed_misses": [fig("constraint listed kit median (plain)", f"plain {a}", 0.284, 0.25, False),
+                           fig("constraint unseen pairs (plain)", f"plain {b}", 1.004, 1.0, False)]}
+    rows = {line.split(" | ")[1]: line for line in constraint_section(r) if line.startswith("| plain |")}
+    assert "| 28.40% of 25% MISS (listed miss: not written) | 0.520x |" in rows[a]
+    assert "| 3.10% of 25% | 1.004x FAIL (listed miss: not written) |" in rows[b]
