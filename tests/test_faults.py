@@ -41,14 +41,36 @@ def project_copy(dst: Path) -> Path:
 
 
 def apply_patch(copy: Path, name: str) -> None:
+    """Apply a patch exactly: every hunk at its stated lines, no offset and no fuzz (a patch
+    that has drifted from the code fails here, never applies somewhere else)."""
     patch = PATCHES / name
     head = "\n".join(patch.read_text().splitlines()[:5]).lower()
     assert "deliberate test bug" in head, f"{name} does not say in its first lines that it is a deliberate test bug"
-    r = subprocess.run(["git", "apply", "--unsafe-paths", "--directory=", str(patch)], cwd=copy,
-                       capture_output=True, text=True, timeout=60)
-    if r.returncode != 0:
-        r = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True, timeout=60)
+    dry = subprocess.run(["patch", "-p1", "--dry-run", "--fuzz=0", "-i", str(patch)], cwd=copy,
+                         capture_output=True, text=True, timeout=60)
+    said = dry.stdout + dry.stderr
+    assert dry.returncode == 0 and "offset" not in said.lower() and "fuzz" not in said.lower(), \
+        f"{name} does not apply exactly: {said}"
+    r = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(patch)], cwd=copy, capture_output=True, text=True,
+                       timeout=60)
     assert r.returncode == 0, f"{name} did not apply: {r.stdout}{r.stderr}"
+
+
+@pytest.mark.parametrize("name", sorted(p.name for p in PATCHES.glob("*.patch")))
+def test_every_patch_applies_exactly_to_the_project(tmp_path, name):
+    copy = project_copy(tmp_path / "proj")
+    apply_patch(copy, name)
+
+
+def test_a_patch_that_has_drifted_is_refused(tmp_path):
+    """The same patch against a file with one more line above its hunk: it would apply with an
+    offset, so apply_patch refuses it."""
+    copy = project_copy(tmp_path / "proj")
+    name = "wrong_timing_sense_dfrbpq_2.patch"
+    target = copy / "etwave" / "libwrite.py"
+    target.write_text("# one more line\n" + target.read_text())
+    with pytest.raises(AssertionError, match="does not apply exactly"):
+        apply_patch(copy, name)
 
 
 def run_sample(copy: Path, out: Path, kinds: str, cells: str) -> tuple[int, dict, str]:
