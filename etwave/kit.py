@@ -18,7 +18,11 @@ class KitError(RuntimeError):
 
 
 def kit_name() -> str:
-    pdk = os.environ.get("PDK", KIT)
+    """PDK, which must name this kit.  Unset is an error too (never a default): the machine's
+    environment may carry another kit's name, and a run must not guess."""
+    pdk = os.environ.get("PDK")
+    if pdk is None:
+        raise KitError(f"PDK is not set: etwave characterises the {KIT} kit; set PDK={KIT}")
     if pdk != KIT:
         raise KitError(f"PDK={pdk!r}: etwave characterises the {KIT} kit only; set PDK={KIT}")
     return pdk

@@ -134,24 +134,34 @@ def kit_digest() -> str:
         for p in sorted(files):
             h.update(str(p.name).encode())
             h.update(hashlib.sha256(p.read_bytes()).digest())
-        lib = _libngspice_path()
-        h.update(hashlib.sha256(lib.read_bytes()).digest() if lib else LIBNAME.encode())
+        h.update(hashlib.sha256(_libngspice_path().read_bytes()).digest())
         _KIT_DIGEST = h.hexdigest()
     return _KIT_DIGEST
 
 
-def _libngspice_path() -> Path | None:
-    """The file the dynamic loader gives for libngspice.so.0 (from ldconfig -p), if it can be found."""
-    try:
-        out = subprocess.run(["ldconfig", "-p"], capture_output=True, text=True, timeout=30).stdout
-    except (OSError, subprocess.SubprocessError):
-        return None
-    for line in out.splitlines():
-        if line.strip().startswith(LIBNAME) and "=>" in line:
-            p = Path(line.split("=>")[1].strip())
-            if p.is_file():
-                return p
-    return None
+def _libngspice_path() -> Path:
+    """The file the dynamic loader gives for libngspice.so.0: the first LD_LIBRARY_PATH folder
+    that holds it, else the loader's cache (ldconfig -p; ldconfig from PATH or its usual
+    folders).  It is part of every cache key, so a file that cannot be found is an error
+    that says so, never a silent change of every key."""
+    for d in filter(None, os.environ.get("LD_LIBRARY_PATH", "").split(":")):
+        if (Path(d) / LIBNAME).is_file():
+            return (Path(d) / LIBNAME).resolve()
+    tried = []
+    for exe in dict.fromkeys(filter(None, (shutil.which("ldconfig"), "/sbin/ldconfig", "/usr/sbin/ldconfig"))):
+        try:
+            r = subprocess.run([exe, "-p"], capture_output=True, text=True, timeout=30)
+        except (OSError, subprocess.SubprocessError) as e:
+            tried.append(f"{exe}: {e}")
+            continue
+        for line in r.stdout.splitlines():
+            if line.strip().startswith(LIBNAME) and "=>" in line:
+                p = Path(line.split("=>")[1].strip())
+                if p.is_file():
+                    return p.resolve()
+        tried.append(f"{exe} -p lists no {LIBNAME}")
+    raise SimulationError(f"cannot find the file of {LIBNAME} for the cache key (LD_LIBRARY_PATH, ldconfig): "
+                          f"{'; '.join(tried) or 'no ldconfig found'}")
 
 
 def point_key(deck: Deck, point: Point, extra_files: tuple[Path, ...] = ()) -> str:

@@ -88,7 +88,7 @@ def test_typ_header_against_typed_values(typ_header):
 
 def test_wrong_kit_name(monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
-    with pytest.raises(kit.KitError):
+    with pytest.raises(kit.KitError, match="PDK='nokit'"):
         kit.kit_name()
     with pytest.raises(kit.KitError):
         kit.liberty(TYP.kit_lib)
@@ -111,3 +111,13 @@ def test_pdk_root_without_kit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.KitError):
         kit.kit_dir()
+
+
+def test_pdk_unset_is_an_error_that_names_the_variable(monkeypatch):
+    """No default kit: an unset PDK is refused like a wrong one (the machine's environment may
+    name another kit, and a run must not guess)."""
+    monkeypatch.delenv("PDK", raising=False)
+    with pytest.raises(kit.KitError, match="PDK is not set"):
+        kit.kit_name()
+    with pytest.raises(kit.KitError, match="PDK is not set"):
+        kit.liberty(TYP.kit_lib)

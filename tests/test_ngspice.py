@@ -204,3 +204,21 @@ def test_results_keep_their_order_whatever_the_run_order(cache, tmp_path):
     res = simulate(jobs, tmp_path / "run", workers=2, progress=lambda *a: None)
     for (r, c), out in zip(values, res):
         assert half_time(out) == pytest.approx(r * c * math.log(2), rel=5e-3)
+
+
+def test_the_libngspice_file_of_the_cache_key_is_found_or_an_error(monkeypatch, tmp_path):
+    """The cache key holds libngspice's file: found through LD_LIBRARY_PATH first, else the
+    loader's cache; with neither (no ldconfig anywhere) an error, never a quiet other key."""
+    from etwave import ngspice
+    found = ngspice._libngspice_path()
+    assert found.is_file() and found.name.startswith("libngspice")
+    d = tmp_path / "lib"
+    d.mkdir()
+    (d / ngspice.LIBNAME).write_bytes(b"not a library, but the file the loader would take first")
+    monkeypatch.setenv("LD_LIBRARY_PATH", str(d))
+    assert ngspice._libngspice_path() == (d / ngspice.LIBNAME).resolve()
+    monkeypatch.delenv("LD_LIBRARY_PATH")
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    monkeypatch.setattr(ngspice.Path, "is_file", lambda self: False)
+    with pytest.raises(ngspice.SimulationError, match="cannot find the file of libngspice"):
+        ngspice._libngspice_path()
