@@ -311,8 +311,11 @@ def side_ratio(outcome: con.ProbeOutcome, must_pass: bool) -> tuple[float, bool]
     The ratio is the criterion's measure over its limit (PUSHOUT) on the side that must pass
     (at most 1 passes), and the limit over the measure on the side that must fail (below 1:
     it failed by that margin); an output that did not do what the logic says (no crossing,
-    wrong end level, a failed run) is infinitely far on the side that must pass and 0 on the
-    side that must fail.  'As required' is the probe's own verdict against the side."""
+    wrong end level) is infinitely far on the side that must pass and 0 on the side that must
+    fail.  'As required' is the probe's own verdict against the side.  A probe that could not
+    run has no ratio (an error: gate_unseen makes it a problem of the gate first)."""
+    if outcome.error is not None:
+        raise ConJobError(f"a probe that could not run has no side ratio: {outcome.error}")
     m = outcome.metric
     if must_pass:
         if m is None:
@@ -343,6 +346,10 @@ def gate_unseen(kind: str, checks_by_table: dict[tuple, list[tuple[con.Check, co
                     continue
                 if c.outcome is None:
                     g.problems.append(f"{label(key)}: a probe was not judged")
+                    continue
+                if c.outcome.error is not None:     # neither side of the verdict: the gate cannot decide
+                    g.problems.append(f"{label(key)} ({'+' if must else '-'}allowance side): {c.outcome.error}")
+                    all_ok = False
                     continue
                 r, ok = side_ratio(c.outcome, must)
                 all_ok &= ok
@@ -445,8 +452,10 @@ class WrittenTable:
 
 def record(t: con.ConstraintTable) -> dict:
     return {"table": label(table_key(t)), "index_1": t.index_1, "index_2": t.index_2,
-            "values": np.asarray(t.values).tolist(), "steps": np.asarray(t.steps).tolist(),
+            "values": np.where(np.isnan(t.values), None, np.asarray(t.values, dtype=object)).tolist(),
+            "steps": np.asarray(t.steps).tolist(),
             "probes": int(np.sum(t.steps)), "floors": t.floors, "failed_runs": t.failed_runs,
+            "could_not_run": list(t.errors),
             "stimulus": t.spec.describe()}
 
 
@@ -471,9 +480,16 @@ def characterise_kind(kind: str, cells, info: dict, nets: dict, corner, header, 
     kit = {}
     for cell in axes:
         kit.update(shipped_tables(shipped, cell))
+    results.setdefault("constraints", {})[kind] = [record(t) for t in tables]
+    # a table with a point that could not run has no values to judge or write: the gate cannot
+    # decide on it (the job exits 2), and each such point is named
+    failed = [t for t in tables if t.errors]
+    tables = [t for t in tables if not t.errors]
     listed = [t for t in tables if listed_for(kind, table_key(t), "kit median")]
     normal = [t for t in tables if t not in listed]
-    gl = [gate_kit_median(kind, normal, kit, results["not_judged"], kit_axis=k1)] if normal else []
+    gl = [gate_kit_median(kind, normal, kit, results["not_judged"], kit_axis=k1)] if normal or failed else []
+    for t in failed:
+        gl[0].problems += [f"{label(table_key(t))}: could not be characterised: {e}" for e in t.errors]
     left: list[tuple] = []
     if listed:
         lkm = gate_kit_median(kind, listed, kit, results["not_judged"], name=f"constraint listed kit median ({kind})",
@@ -483,7 +499,6 @@ def characterise_kind(kind: str, cells, info: dict, nets: dict, corner, header, 
     # a table listed by its unseen pairs is left out too; unseen_kind judges it again
     left += [table_key(t) for t in tables if listed_for(kind, table_key(t), "unseen pairs")
              and table_key(t) not in left]
-    results.setdefault("constraints", {})[kind] = [record(t) for t in tables]
     return tables, gl, left
 
 

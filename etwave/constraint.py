@@ -47,8 +47,11 @@ output ends at the level the logic gives for the relaxed order and
 
 The output must be within PUSHOUT x VDD of its final rail at the end of the window (the later
 timed transition's ramp plus SETTLE_BASE + SETTLE_PER_F x load); an output still moving
-there (a metastable settle) fails the probe.  A missing output crossing fails it; a run
-that ngspice cannot finish fails it (counted in the result); nothing gets a default value.
+there (a metastable settle) fails the probe.  A missing output crossing fails it.  A run
+that ngspice cannot finish is neither a pass nor a fail: it could not run.  In a search it
+stops that point (the table is not written; the point is named with its deck, separation and
+ngspice's message); in a direct check (run_checks) its outcome says so (ProbeOutcome.error)
+and every gate that reads it cannot decide.  Nothing gets a default value.
 
 The search (etwave.search.bisect): bracket [lo, hi] with lo = -(r1 + r2)/2 - LEAD and
 hi = (r1 + r2)/2 + RELAX (r1, r2 the two full ramps), resolution RESOLUTION_S, at most
@@ -469,6 +472,14 @@ class ProbeOutcome:
     metric: float | None = None   # the criterion's measure: push-out (delay / reference - 1), or the
     #                               glitch (largest move from the rail / VDD); None when the output
     #                               did not do what the logic says (no crossing, wrong end level)
+    error: str | None = None      # the probe could not run (deck, separation, ngspice's message):
+    #                               neither a pass nor a fail; passed is False only as a placeholder
+
+
+def could_not_run(where: str, deck: Deck, value: float, e: Exception) -> ProbeOutcome:
+    """The outcome of a probe whose run ngspice could not finish."""
+    msg = f"{where}: deck {deck.name} at {value * 1e12:.3f} ps could not run: {e}"
+    return ProbeOutcome(False, None, "could not run", None, msg)
 
 
 def evaluate(spec: ProbeSpec, g: Geometry, value: float, res: dict, vdd: float, header,
@@ -536,8 +547,9 @@ class SearchJob:
     guess: float | None = None           # s: levels 1, 2: the bracket is guess +- GUESS_HALF_WIDTH_S[level]
     level: int = 0
     ref_delay: float | None = None
-    failed_runs: int = 0
+    failed_runs: int = 0                 # probes that could not run (the first one stops the search)
     result: SearchResult | None = None
+    error: str | None = None             # why the search stopped without a value (a probe could not run)
 
     def generator(self):
         g = self.geom
@@ -584,13 +596,15 @@ def _round(jobs, gens, pending, header, corner, run_root, pool, stats, progress)
             j = jobs[i]
             v = pending[i]
             if isinstance(res, SimulationError):
+                # could not run: never a verdict; the search stops here without a value
                 j.failed_runs += 1
-                ok = False
-            else:
-                o = evaluate(j.spec, j.geom, v, res, corner.vdd, header, j.ref_delay)
-                if j.ref_delay is None and j.spec.launch is not None and o.passed:
-                    j.ref_delay = o.delay
-                ok = o.passed
+                j.error = could_not_run(j.label, j.deck, v, res).error
+                gens[i].close()
+                continue
+            o = evaluate(j.spec, j.geom, v, res, corner.vdd, header, j.ref_delay)
+            if j.ref_delay is None and j.spec.launch is not None and o.passed:
+                j.ref_delay = o.delay
+            ok = o.passed
             try:
                 nxt[i] = gens[i].send(ok)
             except StopIteration as stop:
@@ -608,7 +622,8 @@ class ConstraintTable:
     values: np.ndarray                   # library time unit; (n1, n2) or (n1,)
     steps: np.ndarray                    # probes per point
     floors: int = 0                      # points whose value is the pulse's floor
-    failed_runs: int = 0                 # probes whose run ngspice could not finish (failed probes)
+    failed_runs: int = 0                 # probes whose run ngspice could not finish
+    errors: list[str] = field(default_factory=list)   # points that could not run: no table to write
 
 
 def _interp_guess(axis1, axis2, solved: dict, sub1: list[int], sub2: list[int] | None, p) -> float:
@@ -647,7 +662,9 @@ def characterise(specs: list[ProbeSpec], netlist: "Path | dict[str, Path]", kind
     ends are probed only where the halvings inside it did not show a pass and a fail; one that
     does not hold the boundary moves, doubling, within the whole bracket (etwave.search.bisect,
     check_ends False, limits).  Every answer is a bracket of RESOLUTION_S with a probed pass at
-    its upper end (the value) and a probed fail at its lower end."""
+    its upper end (the value) and a probed fail at its lower end.  A point whose probe could not
+    run stops its table: no later level is searched for it, and the table comes back with its
+    errors (each names the point, deck, separation and ngspice's message) and NaN values."""
     tu = header.time_unit
     nets = netlist if isinstance(netlist, dict) else {s.arc.cell: netlist for s in specs}
     decks = [probe_deck(s, nets[s.arc.cell], corner, kind) for s in specs]
@@ -675,9 +692,12 @@ def characterise(specs: list[ProbeSpec], netlist: "Path | dict[str, Path]", kind
 
     solved: list[dict] = [dict() for _ in specs]
     done: list[tuple[int, tuple, SearchJob]] = []
+    stopped: dict[int, list[str]] = {}
     for lvl in range(4):
         batch = []
         for n, s in enumerate(specs):
+            if n in stopped:
+                continue
             a1, a2 = axes(s)
             L1 = level_axes(a1)
             L2 = level_axes(a2) if a2 is not None else None
@@ -691,23 +711,28 @@ def characterise(specs: list[ProbeSpec], netlist: "Path | dict[str, Path]", kind
         if batch:
             run_searches([j for _, _, j in batch], header, corner, run_root, workers, stats, progress)
         for n, p, j in batch:
-            solved[n][p] = j.result.value
+            if j.error is not None:
+                stopped.setdefault(n, []).append(j.error)
+            else:
+                solved[n][p] = j.result.value
         done += batch
     out = []
     for n, s in enumerate(specs):
         a1, a2 = axes(s)
         shape = (len(a1),) if a2 is None else (len(a1), len(a2))
-        vals = np.zeros(shape)
+        vals = np.full(shape, np.nan)
         steps = np.zeros(shape, dtype=int)
         floors = failed = 0
         for m, p, j in done:
             if m != n:
                 continue
+            failed += j.failed_runs
+            if j.result is None:
+                continue
             vals[p] = j.result.value / tu
             steps[p] = j.result.steps
             floors += int(j.result.floor)
-            failed += j.failed_runs
-        out.append(ConstraintTable(s, a1, a2, vals, steps, floors, failed))
+        out.append(ConstraintTable(s, a1, a2, vals, steps, floors, failed, stopped.get(n, [])))
     return out
 
 
@@ -729,8 +754,9 @@ def run_checks(checks: list[Check], netlist: "Path | dict[str, Path]", kind: str
                progress: Callable | None = None) -> list[Check]:
     """Simulate every check at its value and at the relaxed value of its point (one relaxed
     probe per spec and point), and judge it with the push-out criterion.  A run ngspice
-    cannot finish is a failed probe (outcome passed False, why 'run failed'); a relaxed probe
-    that fails is an error (the point has no reference), never a pass."""
+    cannot finish could not run: its outcome carries the error (ProbeOutcome.error), never a
+    verdict; a relaxed probe that fails or could not run is an error (the point has no
+    reference), never a pass."""
     decks = {}
     index: dict[tuple, int] = {}
     sims = []
@@ -763,7 +789,7 @@ def run_checks(checks: list[Check], netlist: "Path | dict[str, Path]", kind: str
         if not c.relaxed.passed:
             raise ConstraintError(f"{where}: the relaxed probe fails ({c.relaxed.why})")
         if isinstance(at, SimulationError):
-            c.outcome = ProbeOutcome(False, None, "run failed")
+            c.outcome = could_not_run(where, decks[c.spec], c.value, at)
         else:
             c.outcome = evaluate(c.spec, g, c.value, at, corner.vdd, header, c.relaxed.delay)
     return checks

@@ -18,9 +18,11 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
 import subprocess
 import sys
 import time
+import traceback
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
@@ -937,13 +939,15 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
     results["gates"] = [dict(name=g.name, ok=g.ok, problems=g.problems,
                              figures=[asdict(f) for f in g.figures]) for g in gate_list]
     results["ok"] = all(g.ok for g in gate_list)
+    results["could_not_run"] = [f"{g.name}: {p}" for g in gate_list for p in g.problems]
+    results["verdict"] = verdict(gate_list)
     results["run"] = dict(points=stats.points, cached=stats.cached, workers=stats.workers, retries=stats.retries,
                           cpu_seconds=stats.cpu_seconds, solve_seconds=stats.solve_seconds,
                           wall_seconds=time.perf_counter() - t_start)
     (out / "results.json").write_text(json.dumps(results, indent=1, default=_json))
     from .report import write_report
     write_report(results, out / "report.md")
-    log(f"done: {'every gate passed' if results['ok'] else 'GATES FAILED'}; {out / 'report.md'}")
+    log(f"done: {results['verdict']}; {out / 'report.md'}")
     return results
 
 
@@ -993,6 +997,25 @@ def constraint_checks(kind, ctables, wcells, libs, info, nets, shipped, corner, 
     return g
 
 
+def verdict(gate_list: list[GateResult]) -> str:
+    """Three outcomes: 'could not run: ...' when any gate could not decide (a probe or a check
+    that did not run, a missing report section...), else 'a gate missed: ...', else 'every
+    gate passed'.  A gate that could not run is never counted as a pass or as a miss."""
+    cnr = [g.name for g in gate_list if g.problems]
+    if cnr:
+        return f"could not run: {', '.join(cnr)}"
+    missed = [g.name for g in gate_list if not g.ok]
+    return f"a gate missed: {', '.join(missed)}" if missed else "every gate passed"
+
+
+def exit_status(results: dict) -> int:
+    """0 every gate passed, 1 a gate missed, 2 could not run."""
+    v = results.get("verdict", "")
+    if v.startswith("could not run") or v.startswith("failed"):
+        return 2
+    return 0 if results.get("ok") and v == "every gate passed" else 1
+
+
 def _json(o):
     if isinstance(o, (set, tuple)):
         return list(o)
@@ -1021,29 +1044,42 @@ def main(argv=None) -> int:
                    help="constraint arcs: all, CI's sample (etwave.conjob.SAMPLE: one table per "
                         "timing_type), or none")
     a = ap.parse_args(argv)
-    if a.cmd == "sample":
-        cells = tuple(c for c in a.cells.split(",") if c)
-        unknown = [c for c in cells if c not in CELLS]
-        if unknown or not cells:
-            print(f"etwave: cells {unknown or '(none)'} are not among the cells etwave "
-                  f"characterises: {', '.join(CELLS)}", file=sys.stderr)
-            return 2
-        kinds = tuple(k for k in a.kinds.split(",") if k)
-        bad = [k for k in kinds if k not in netlists.KINDS]
-        if bad or not kinds:
-            print(f"etwave: netlist kinds {bad or '(none)'}: known {', '.join(netlists.KINDS)}", file=sys.stderr)
-            return 2
-        cmd = "python -m etwave " + " ".join(sys.argv[1:] if argv is None else argv)
-        try:
-            res = run(Path(a.out), cells, a.corner, kinds, a.workers, cmd, plain_scope=a.plain,
-                      constraints=a.constraints)
-        except COULD_NOT_RUN as e:
-            print(f"etwave: could not run: {type(e).__name__}: {e}", file=sys.stderr)
-            out = Path(a.out)
-            out.mkdir(parents=True, exist_ok=True)
-            (out / "results.json").write_text(json.dumps(
-                {"ok": False, "verdict": f"failed: {type(e).__name__}: {e}", "command": cmd,
-                 "commit": git_commit(), "gates": []}, indent=1))
-            return 2
-        return 0 if res["ok"] else 1
+    if a.cmd != "sample":
+        return 2
+    cmd = "python -m etwave " + " ".join(sys.argv[1:] if argv is None else argv)
+    out = Path(a.out)
+    cells = tuple(c for c in a.cells.split(",") if c)
+    unknown = [c for c in cells if c not in CELLS]
+    if unknown or not cells:
+        return could_not_run(out, cmd, f"cells {unknown or '(none)'} are not among the cells etwave "
+                                       f"characterises: {', '.join(CELLS)}")
+    kinds = tuple(k for k in a.kinds.split(",") if k)
+    bad = [k for k in kinds if k not in netlists.KINDS]
+    if bad or not kinds:
+        return could_not_run(out, cmd, f"netlist kinds {bad or '(none)'}: known {', '.join(netlists.KINDS)}")
+    try:
+        res = run(out, cells, a.corner, kinds, a.workers, cmd, plain_scope=a.plain, constraints=a.constraints)
+    except COULD_NOT_RUN as e:
+        return could_not_run(out, cmd, f"{type(e).__name__}: {e}")
+    except OSError as e:             # a full disk, a read-only folder, a missing file: never a gate miss
+        return could_not_run(out, cmd, f"{type(e).__name__}: {e}")
+    except Exception as e:           # noqa: BLE001  a crash is could-not-run too (exit 2), with its traceback
+        traceback.print_exc()
+        return could_not_run(out, cmd, f"{type(e).__name__}: {e} (a crash: the traceback is above)")
+    return exit_status(res)
+
+
+def could_not_run(out: Path, cmd: str, cause: str) -> int:
+    """Say why the job could not run, on stderr and in out/results.json (verdict "could not
+    run: <cause>"), and give exit status 2.  Where even that file cannot be written (a full
+    disk), stderr says so too; the status is 2 all the same."""
+    print(f"etwave: could not run: {cause}", file=sys.stderr)
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+        tmp = out / f".results.json.{os.getpid()}.tmp"
+        tmp.write_text(json.dumps({"ok": False, "verdict": f"could not run: {cause}", "command": cmd,
+                                   "commit": git_commit(), "gates": []}, indent=1))
+        os.replace(tmp, out / "results.json")
+    except OSError as e:
+        print(f"etwave: and results.json could not be written in {out}: {e}", file=sys.stderr)
     return 2

@@ -58,7 +58,7 @@ def write_report(results: dict, path: Path) -> None:
         f"{run.get('retries', 0)} runs repeated with a smaller maximum step after 'Timestep too small', "
         f"{run.get('wall_seconds', 0):.1f} s wall for the whole job.",
         "",
-        f"Verdict: {'every gate passed' if r['ok'] else 'at least one gate FAILED'}.",
+        f"Verdict: {r.get('verdict') or ('every gate passed' if r['ok'] else 'at least one gate FAILED')}.",
         "",
         LIMITS,
         "",
@@ -169,7 +169,7 @@ def constraint_section(r: dict) -> list[str]:
             f"{MAX_PROBES} probes, push-out criterion {PUSHOUT:.0%} (etwave.constraint).  Unseen pairs: "
             f"the worst side ratio (the criterion's measure over its limit on the side that must pass, "
             f"the limit over the measure on the side that must fail; at most 1 passes).", "",
-            "| netlist | table | kit median | unseen pairs | probes (per point) | floors | failed runs |",
+            "| netlist | table | kit median | unseen pairs | probes (per point) | floors | could not run |",
             "|---|---|---|---|---|---|---|"]
     figs: dict = {}
     for gate in r["gates"]:
@@ -198,6 +198,10 @@ def constraint_section(r: dict) -> list[str]:
             n = len(rec["values"]) * (len(rec["values"][0]) if isinstance(rec["values"][0], list) else 1)
             out.append(f"| {kind} | {rec['table']} | {kmt} | {unt} | {rec['probes']} ({rec['probes'] / n:.1f}) | "
                        f"{rec['floors']} | {rec['failed_runs']} |")
+    cnr = [e for recs in r["constraints"].values() for rec in recs for e in rec.get("could_not_run", [])]
+    if cnr:
+        out += ["", f"Points that could not run ({len(cnr)}; their tables are not written):", ""]
+        out += [f"- {e}" for e in cnr]
     details = [(k, f) for k, f in figs.items() if k[0] == "constraint kit median"]
     if details:
         out += ["", "Kit median details (shipped values near zero, the median without them):", ""]

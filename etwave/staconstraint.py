@@ -1073,6 +1073,9 @@ def run(kind: str, cells: Sequence[TableKey], libs: Sequence[Path], nets: dict[s
             res.probes += stats.points - p0
         for (c, r, cons, a, rd), ch in zip(items, checks):
             o = ch.outcome
+            if o.error is not None:         # could not run: no verdict for OpenSTA to agree with
+                res.problems.append(f"{c.label}: the ngspice probe {o.error}")
+                continue
             push = (o.delay / ch.relaxed.delay - 1) if (o.delay is not None and ch.relaxed.delay) else None
             res.rows.append(Row(c, cons, a, rd, bool(o.passed), o.why, push))
     order = {c: i for i, c in enumerate(cases(keys, pairs, pulse_slews))}

@@ -302,3 +302,56 @@ def test_the_report_shows_each_listed_table_by_the_gate_that_lists_it():
     rows = {line.split(" | ")[1]: line for line in constraint_section(r) if line.startswith("| plain |")}
     assert "| 28.40% of 25% MISS (listed miss: not written) | 0.520x |" in rows[a]
     assert "| 3.10% of 25% | 1.004x FAIL (listed miss: not written) |" in rows[b]
+
+
+@pytest.mark.parametrize("side", ["plus", "minus"])
+def test_unseen_a_probe_that_could_not_run_is_a_problem_on_either_side(specs, side):
+    """A could-not-run probe is neither the pass the +a side needs nor the fail the -a side
+    needs: the gate cannot decide, whatever the other probes say."""
+    s = specs[("D", "setup_rising", "rise_constraint")]
+    err = con.ProbeOutcome(False, None, "could not run", None, "made up: deck d at 12.000 ps could not run: x")
+    plus, minus = check(s, True, 0.05), check(s, False, 0.3)
+    (plus if side == "plus" else minus).outcome = err
+    g = conjob.gate_unseen("extracted", {conjob.table_key(s): [(check(s, True, 0.02), check(s, False, 0.5)),
+                                                               (plus, minus)]})
+    assert not g.ok and any("could not run" in p for p in g.problems)
+    with pytest.raises(conjob.ConJobError):
+        conjob.side_ratio(err, side == "plus")
+
+
+def test_a_table_that_could_not_be_characterised_is_not_judged_or_written(typ, specs, monkeypatch, tmp_path):
+    """A table with a point that could not run comes back from con.characterise with its errors:
+    the kit-median gate cannot decide (a problem naming the point), the table is neither judged
+    nor returned for writing, and the other tables are judged as usual."""
+    lg = cell_logic(typ, "sg13g2_dfrbp_1")
+    info = {"sg13g2_dfrbp_1": {"logic": lg, "arcs": derive(lg)}}
+    kit_tabs = conjob.shipped_tables(typ, "sg13g2_dfrbp_1")
+    ax = conjob.our_axis(AX)
+
+    def characterise(sp, nets, kind, corner, header, i1, i2, root, **k):
+        out = []
+        for s in sp:
+            a1 = conjob.pulse_axis(AX) if s.floor else ax
+            a2 = None if s.floor else ax
+            kv = kit_tabs[conjob.table_key(s)]
+            v = np.interp(a1, AX, kv) if a2 is None else np.array(
+                [[conjob.measure.table_lookup(AX, AX, kv, x, y) for y in a2] for x in a1])
+            t = con.ConstraintTable(s, a1, a2, v, np.ones(v.shape, dtype=int))
+            if s.arc.timing_type == "hold_rising" and s.table == "fall_constraint":
+                t.values[1, 1] = np.nan
+                t.errors = ["sg13g2_dfrbp_1 hold: deck d at 12.000 ps could not run: Timestep too small"]
+                t.failed_runs = 1
+            out.append(t)
+        return out
+    monkeypatch.setattr(con, "characterise", characterise)
+    monkeypatch.setattr(conjob, "LISTED_MISSES", {})
+    res = {"not_judged": [], "listed_misses": []}
+    tables, gl, left = conjob.characterise_kind("plain", ["sg13g2_dfrbp_1"], info, {"sg13g2_dfrbp_1": "n"}, None,
+                                                None, typ, tmp_path, 1, None, "sample", res)
+    bad = ("sg13g2_dfrbp_1", "D", "CLK", "hold_rising", "fall_constraint")
+    assert bad not in [conjob.table_key(t) for t in tables] and len(tables) == 2
+    km = gl[0]
+    assert not km.ok and any("could not run" in p and "hold_rising" in p for p in km.problems)
+    assert all(f.ok for f in km.figures) and len(km.figures) == 2
+    rec = next(r for r in res["constraints"]["plain"] if r["table"] == conjob.label(bad))
+    assert rec["could_not_run"] and rec["values"][1][1] is None

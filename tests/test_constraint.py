@@ -242,3 +242,82 @@ def test_a_separation_other_than_asked_is_an_error(header, setup_spec):
 def test_the_criterion_constants_are_the_reports():
     assert con.PUSHOUT == 0.10
     assert con.RESOLUTION_S == 0.25e-12
+
+
+# ---- a probe that could not run is neither a pass nor a fail (three outcomes)
+
+class _Pool:
+    workers = 1
+
+    def __init__(self, *a, **k):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return None
+
+
+def _fake_searches(monkeypatch, boundary: dict, bad):
+    """characterise without ngspice: a probe passes at or above the spec's made-up boundary (s);
+    bad(spec, value) says which probe's run fails in ngspice."""
+    from types import SimpleNamespace
+    from etwave.ngspice import SimulationError
+    monkeypatch.setattr(con, "WorkerPool", _Pool)
+    monkeypatch.setattr(con, "probe_deck", lambda s, net, corner, kind: SimpleNamespace(name=f"deck_{s.label}"))
+    monkeypatch.setattr(con, "probe_point", lambda s, g, v, corner, lab: SimpleNamespace(spec=s, value=v, label=lab))
+    seen = []
+
+    def simulate(sims, run_root, **k):
+        out = []
+        for deck, pt in sims:
+            seen.append((pt.spec, pt.value))
+            out.append(SimulationError(f"Timestep too small at {pt.label}") if bad(pt.spec, pt.value)
+                       else {"value": pt.value})
+        return out
+
+    def evaluate(s, g, v, res, vdd, header, ref):
+        ok = v >= boundary[s]
+        return con.ProbeOutcome(ok, 1e-10 if ok else None, "" if ok else "push-out", 0.0 if ok else 1.0)
+    monkeypatch.setattr(con, "simulate", simulate)
+    monkeypatch.setattr(con, "evaluate", evaluate)
+    return seen
+
+
+def test_a_probe_that_could_not_run_stops_its_table_and_is_named(typ, header, monkeypatch, tmp_path):
+    from etwave.corner import get
+    setup = spec_named(typ, "sg13g2_dfrbp_1", "setup_rising", "rise_constraint")
+    hold = spec_named(typ, "sg13g2_dfrbp_1", "hold_rising", "fall_constraint")
+    boundary = {setup: 60e-12, hold: 20e-12}
+    ax = [0.0186, 0.51636, 1.263, 2.5074]
+    first = {}
+
+    def bad(s, v):          # the setup table's third probe of its first search fails to run
+        first.setdefault(s, []).append(v)
+        return s is setup and len(first[s]) == 3
+    seen = _fake_searches(monkeypatch, boundary, bad)
+    tabs = con.characterise([setup, hold], {"sg13g2_dfrbp_1": tmp_path / "net.spice"}, "extracted",
+                            get("typ_1p20V_25C"), header, ax, ax, tmp_path, coarse=ax)
+    ts, th = tabs
+    # the hold table is whole and at its boundary (within the resolution), without errors
+    assert not th.errors and th.failed_runs == 0 and not np.isnan(th.values).any()
+    assert np.all(np.abs(th.values * header.time_unit - 20e-12) <= con.RESOLUTION_S * 1.0001)
+    # the setup table stopped: one error naming the deck and the separation, no value there,
+    # and no probe of it after its level
+    assert ts.failed_runs == 1 and len(ts.errors) == 1
+    v_bad = first[setup][2]
+    assert "deck deck_" in ts.errors[0] and f"{v_bad * 1e12:.3f} ps could not run" in ts.errors[0]
+    assert "Timestep too small" in ts.errors[0]
+    assert np.isnan(ts.values).sum() >= 1
+    assert sum(1 for s, _ in seen if s is setup) < sum(1 for s, _ in seen if s is hold)
+
+
+def test_a_direct_check_that_could_not_run_carries_its_error(typ, header, monkeypatch, tmp_path):
+    from etwave.corner import get
+    setup = spec_named(typ, "sg13g2_dfrbp_1", "setup_rising", "rise_constraint")
+    _fake_searches(monkeypatch, {setup: 60e-12}, lambda s, v: abs(v - 50e-12) < 1e-15)
+    cs = [con.Check(setup, 0.3, 0.3, 50e-12), con.Check(setup, 0.3, 0.3, 70e-12)]
+    con.run_checks(cs, tmp_path / "net.spice", "extracted", get("typ_1p20V_25C"), header, tmp_path)
+    assert cs[0].outcome.error is not None and "50.000 ps could not run" in cs[0].outcome.error
+    assert cs[1].outcome.error is None and cs[1].outcome.passed

@@ -1917,10 +1917,63 @@ def test_job_that_cannot_run_exits_2_and_says_why(tmp_path, monkeypatch):
     (out / "results.json").write_text('{"ok": true}')       # an earlier run's verdict
     assert job.main(["sample", "--corner", "nokit", "--out", str(out)]) == 2
     res = json.loads((out / "results.json").read_text())
-    assert res["ok"] is False and res["verdict"].startswith("failed: JobError: unknown corner 'nokit'")
-    for bad in (["sample", "--cells", "sg13g2_inv_1", "--out", str(out)],
-                ["sample", "--kinds", "nokit", "--out", str(out)]):
+    assert res["ok"] is False and res["verdict"].startswith("could not run: JobError: unknown corner 'nokit'")
+    for bad, why in ((["sample", "--cells", "sg13g2_inv_1", "--out", str(out)], "cells ['sg13g2_inv_1']"),
+                     (["sample", "--kinds", "nokit", "--out", str(out)], "netlist kinds ['nokit']")):
+        (out / "results.json").write_text('{"ok": true}')
         assert job.main(bad) == 2
+        res = json.loads((out / "results.json").read_text())
+        assert res["ok"] is False and res["verdict"].startswith(f"could not run: {why}"), res
+
+
+@pytest.mark.parametrize("exc,cause", [
+    (OSError(28, "No space left on device"), "could not run: OSError: [Errno 28] No space left on device"),
+    (PermissionError(13, "Permission denied"), "could not run: PermissionError: [Errno 13] Permission denied"),
+    (KeyError("Q_N"), "could not run: KeyError: 'Q_N' (a crash"),
+    (ZeroDivisionError("division by zero"), "could not run: ZeroDivisionError: division by zero (a crash"),
+])
+def test_every_exception_class_is_could_not_run_with_exit_2(tmp_path, monkeypatch, exc, cause):
+    """A full disk, a read-only folder or a crash of any class is could-not-run (exit 2, never
+    the status of a gate miss), with a results.json that says so."""
+    def boom(*a, **k):
+        raise exc
+    monkeypatch.setattr(job, "run", boom)
+    out = tmp_path / "out"
+    assert job.main(["sample", "--out", str(out)]) == 2
+    res = json.loads((out / "results.json").read_text())
+    assert res["ok"] is False and res["verdict"].startswith(cause), res["verdict"]
+
+
+def test_a_folder_that_cannot_be_written_still_exits_2(tmp_path, monkeypatch, capsys):
+    def boom(*a, **k):
+        raise OSError(28, "No space left on device")
+    monkeypatch.setattr(job, "run", boom)
+    blocker = tmp_path / "file"
+    blocker.write_text("a file where the output folder should be")
+    assert job.main(["sample", "--out", str(blocker / "out")]) == 2
+    err = capsys.readouterr().err
+    assert "could not run: OSError" in err and "results.json could not be written" in err
+
+
+def _g(name, figures=(), problems=()):
+    return gates.GateResult(name, list(figures), list(problems))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_three_outcomes_of_a_run(order):
+    """Every gate passed: 0; a gate missed: 1; a gate that could not decide: 2, even beside a
+    miss, and never counted as a pass or a miss."""
+    ok = gates.Figure("g", "s", 0.5, 1.0, True)
+    bad = gates.Figure("g", "s", 1.001, 1.0, False)
+    runs = [([_g("a", [ok]), _g("b", [ok])], 0, "every gate passed"),
+            ([_g("a", [ok]), _g("b", [bad])], 1, "a gate missed: b"),
+            ([_g("a", [ok]), _g("b", [ok], ["a probe could not run"])], 2, "could not run: b"),
+            ([_g("a", [bad]), _g("b", [ok], ["a probe could not run"])], 2, "could not run: b")]
+    for gl, status, verdict in runs:
+        gl = gl[::-1] if order else gl
+        res = {"ok": all(g.ok for g in gl), "verdict": job.verdict(gl)}
+        assert res["verdict"] == verdict and job.exit_status(res) == status
+    assert job.exit_status({"ok": True, "verdict": ""}) == 1          # no verdict is never a pass
 
 
 def test_report_shows_a_listed_miss_in_the_arc_table_and_its_section(monkeypatch, tmp_path):

@@ -191,6 +191,33 @@ def test_gate_without_rows_or_with_a_problem_fails():
     assert all(f.ok for f in g.figures) and not g.ok
 
 
+@pytest.mark.parametrize("side", sc.SIDES)
+def test_an_ngspice_probe_that_could_not_run_is_a_problem_not_a_verdict(libs, header, tmp_path, monkeypatch, side):
+    """OpenSTA runs for real; the ngspice side is made up: every probe passes at or above the
+    constraint OpenSTA reports, and the probe of one case (on each side in turn) could not run.
+    That case has no row and the gate cannot decide: neither OpenSTA's verdict nor the other
+    side's may stand in for it."""
+    key = FLOP_KEYS[0]
+    target = next(c for c in sc.cases([key]) if c.side == side)
+
+    def run_checks(checks, net, kind, corner, hdr, root, workers=None, stats=None, progress=None):
+        for ch in checks:
+            ch.relaxed = constraint.ProbeOutcome(True, 1e-10, "", 0.0)
+            ch.outcome = constraint.ProbeOutcome(True, 1e-10, "", 0.0)
+        bad = checks[sc.cases([key]).index(target)]          # the checks come in the order of the cases
+        bad.outcome = constraint.could_not_run("made up", type("D", (), {"name": "deck_x"})(), bad.value,
+                                               RuntimeError("Timestep too small"))
+        return checks
+    monkeypatch.setattr(sc, "run_checks", run_checks)
+    res = sc.run("plain", [key], [libs[FLOP]], {FLOP: tmp_path / "net.spice"}, get_corner("typ_1p20V_25C"),
+                 header, tmp_path / "check", progress=lambda *a: None)
+    assert target not in [w.case for w in res.rows]
+    assert len(res.rows) == len(sc.cases([key])) - 1
+    assert any("could not run" in p and "deck_x" in p for p in res.problems), res.problems
+    g = sc.gate(res)
+    assert not g.ok and g.problems
+
+
 def test_cases_and_pairs():
     cs = sc.cases(FLOP_KEYS)
     # four setup/hold tables x two pairs x two sides + two pulse tables x one slew x two sides
