@@ -292,41 +292,53 @@ def gate_kit_median(kind: str, written: dict[str, libwrite.CellLiberty], shipped
     applies."""
     g = GateResult(f"kit median ({kind})")
     for cell, cl in written.items():
-        ref = shipped_timing(shipped, cell)
-        kit_i1, kit_i2 = kit_grids[cell]
         try:
-            ii = [cl.index_1.index(x) for x in kit_i1]
-            jj = [cl.index_2.index(x) for x in kit_i2]
-        except ValueError:
-            g.problems.append(f"{cell}: the kit's grid points are not all on our grid")
-            continue
-        for key, r in cl.arcs.items():
-            if key not in ref:
-                not_judged.append(f"{kind} {r.arc.label}: no shipped timing group of this key, so no kit median")
-                continue
-            for q, table in r.tables.items():
-                found = ref[key].find(q)
-                if len(found) != 1:
-                    g.problems.append(f"{r.arc.label}: the shipped group has {len(found)} {q} tables")
-                    continue
-                i1, i2, kv = libwrite.read_table(found[0])
-                if (i1, i2) != (list(kit_i1), list(kit_i2)):
-                    g.problems.append(f"{r.arc.label} {q}: the shipped table has other axes")
-                    continue
-                ours = np.asarray(table)[np.ix_(ii, jj)]
-                wider = gates.WIDER_KIT_MEDIAN.get((kind, gates.arc_class(r.arc.timing_type)))
-                limit, why = None, ""
-                if wider is not None:
-                    try:
-                        limit, why = _wider_reason(kind, cell, key, q, ours, kv, wider, plain, kit_i1, kit_i2)
-                    except (ValueError, KeyError) as e:
-                        g.problems.append(f"{r.arc.label} {q}: the wider bound's reason cannot be measured: {e}")
-                        continue
-                ok, med, limit = gates.judge_kit_median(ours, kv, kind, limit)
-                e = gates.signed_rel(ours, kv)
-                g.figures.append(Figure(g.name, f"{kind} {_qlabel(r, q)}", med, limit, ok,
-                                        f"signed relative error from {e.min():+.3f} to {e.max():+.3f}{why}"))
+            _kit_median_cell(g, kind, cell, cl, shipped, kit_grids, not_judged, plain)
+        except GARBLED as e:
+            g.problems.append(f"{cell}: garbled or missing input: {type(e).__name__}: {e}")
     return g
+
+
+# input that a gate cannot read (a short table, a missing key, a word for a number): a problem
+# of the gate (could not run), never a crash and never a verdict
+GARBLED = (IndexError, KeyError, TypeError, ValueError)
+
+
+def _kit_median_cell(g: GateResult, kind, cell, cl, shipped, kit_grids, not_judged, plain) -> None:
+    ref = shipped_timing(shipped, cell)
+    kit_i1, kit_i2 = kit_grids[cell]
+    try:
+        ii = [cl.index_1.index(x) for x in kit_i1]
+        jj = [cl.index_2.index(x) for x in kit_i2]
+    except ValueError:
+        g.problems.append(f"{cell}: the kit's grid points are not all on our grid")
+        return
+    for key, r in cl.arcs.items():
+        if key not in ref:
+            not_judged.append(f"{kind} {r.arc.label}: no shipped timing group of this key, so no kit median")
+            continue
+        for q, table in r.tables.items():
+            found = ref[key].find(q)
+            if len(found) != 1:
+                g.problems.append(f"{r.arc.label}: the shipped group has {len(found)} {q} tables")
+                continue
+            i1, i2, kv = libwrite.read_table(found[0])
+            if (i1, i2) != (list(kit_i1), list(kit_i2)):
+                g.problems.append(f"{r.arc.label} {q}: the shipped table has other axes")
+                continue
+            ours = np.asarray(table)[np.ix_(ii, jj)]
+            wider = gates.WIDER_KIT_MEDIAN.get((kind, gates.arc_class(r.arc.timing_type)))
+            limit, why = None, ""
+            if wider is not None:
+                try:
+                    limit, why = _wider_reason(kind, cell, key, q, ours, kv, wider, plain, kit_i1, kit_i2)
+                except (ValueError, KeyError) as e:
+                    g.problems.append(f"{r.arc.label} {q}: the wider bound's reason cannot be measured: {e}")
+                    continue
+            ok, med, limit = gates.judge_kit_median(ours, kv, kind, limit)
+            e = gates.signed_rel(ours, kv)
+            g.figures.append(Figure(g.name, f"{kind} {_qlabel(r, q)}", med, limit, ok,
+                                    f"signed relative error from {e.min():+.3f} to {e.max():+.3f}{why}"))
 
 
 def gate_listed_misses(kind: str, tables: dict, shipped, kit_grids: dict, results: dict,
@@ -387,31 +399,38 @@ def gate_unseen(kind: str, written: dict[str, libwrite.CellLiberty], direct: dic
     dict per point, library time unit)."""
     g = GateResult(f"unseen points ({kind})")
     for cell, cl in written.items():
-        tu = cl.time_unit_s
-        points = points_of.get(cell) or []
-        if not points:
-            g.problems.append(f"{cell}: no unseen point")
-            continue
-        for key, r in cl.arcs.items():
-            d = direct.get((cell, key))
-            if d is None or len(d) != len(points):
-                g.problems.append(f"{r.arc.label}: {0 if d is None else len(d)} direct values for "
-                                  f"{len(points)} unseen points")
-                continue
-            for q, table in r.tables.items():
-                model = [measure.table_lookup(cl.index_1, cl.index_2, table, s, c) * tu for s, c in points]
-                try:
-                    ref = [row[q] * tu for row in d]
-                except KeyError:
-                    g.problems.append(f"{r.arc.label}: no direct {q}")
-                    continue
-                ok, k, ratio = gates.judge_unseen(model, ref)
-                s, c = points[k]
-                g.figures.append(Figure(g.name, f"{kind} {_qlabel(r, q)}", ratio, 1.0, ok,
-                                        f"worst at slew {s} load {c}: table {model[k]*1e12:.2f} ps, "
-                                        f"ngspice {ref[k]*1e12:.2f} ps ({(model[k]-ref[k])*1e12:+.2f} ps, "
-                                        f"{(model[k]-ref[k])/ref[k]*100:+.2f}%)"))
+        try:
+            _unseen_cell(g, kind, cell, cl, direct, points_of)
+        except GARBLED as e:
+            g.problems.append(f"{cell}: garbled or missing input: {type(e).__name__}: {e}")
     return g
+
+
+def _unseen_cell(g: GateResult, kind, cell, cl, direct, points_of) -> None:
+    tu = cl.time_unit_s
+    points = points_of.get(cell) or []
+    if not points:
+        g.problems.append(f"{cell}: no unseen point")
+        return
+    for key, r in cl.arcs.items():
+        d = direct.get((cell, key))
+        if d is None or len(d) != len(points):
+            g.problems.append(f"{r.arc.label}: {0 if d is None else len(d)} direct values for "
+                              f"{len(points)} unseen points")
+            continue
+        for q, table in r.tables.items():
+            model = [measure.table_lookup(cl.index_1, cl.index_2, table, s, c) * tu for s, c in points]
+            try:
+                ref = [row[q] * tu for row in d]
+            except KeyError:
+                g.problems.append(f"{r.arc.label}: no direct {q}")
+                continue
+            ok, k, ratio = gates.judge_unseen(model, ref)
+            s, c = points[k]
+            g.figures.append(Figure(g.name, f"{kind} {_qlabel(r, q)}", ratio, 1.0, ok,
+                                    f"worst at slew {s} load {c}: table {model[k]*1e12:.2f} ps, "
+                                    f"ngspice {ref[k]*1e12:.2f} ps ({(model[k]-ref[k])*1e12:+.2f} ps, "
+                                    f"{(model[k]-ref[k])/ref[k]*100:+.2f}%)"))
 
 
 def observed_sense(pairs) -> str:

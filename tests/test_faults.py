@@ -73,13 +73,15 @@ def test_a_patch_that_has_drifted_is_refused(tmp_path):
         apply_patch(copy, name)
 
 
-def run_sample(copy: Path, out: Path, kinds: str, cells: str) -> tuple[int, dict, str]:
+def run_sample(copy: Path, out: Path, kinds: str, cells: str, constraints: str = "none",
+               env_extra: dict | None = None) -> tuple[int, dict, str]:
     env = dict(os.environ)
     env["ETWAVE_CACHE"] = os.environ.get("ETWAVE_CACHE", str(ROOT / "build" / "cache"))
     env["PDK"] = "ihp-sg13g2"
+    env.update(env_extra or {})
     r = subprocess.run([sys.executable, "-m", "etwave", "sample", "--kinds", kinds, "--cells", cells,
-                        "--plain", "kit", "--constraints", "none", "--out", str(out)], cwd=copy, env=env, capture_output=True, text=True,
-                       timeout=3600)
+                        "--plain", "kit", "--constraints", constraints, "--out", str(out)], cwd=copy, env=env,
+                       capture_output=True, text=True, timeout=3600)
     res = out / "results.json"
     assert res.is_file(), f"the job wrote no results (a crash or simulator error?):\n{r.stderr[-3000:]}"
     assert "Traceback" not in r.stderr, r.stderr[-3000:]
@@ -206,3 +208,75 @@ def test_fault_wrong_timing_sense_on_a_latch_d_to_q(tmp_path):
     assert [s for s, f in figs.items() if not f["ok"]] == ["extracted sg13g2_dllrq_1 D->Q combinational"]
     assert gate(res, "OpenSTA latch paths (extracted)")["ok"]
     other_gates_pass(res, "sense (extracted)")
+
+
+
+# ---- a run that could not run is never a verdict (the integrity issue, item 1)
+# one_run_could_not_run.patch makes the runs of chosen points end as if ngspice could not finish
+# them; the job must name each and exit 2 (could not run), never 0 or 1.  The copy shares the
+# cache, so the other points of sg13g2_dfrbp_1 (CI's sample cell of these checks) are not
+# simulated again.
+SETUP = "sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint"
+HOLD = "sg13g2_dfrbp_1 CLK->D hold_rising fall_constraint"
+
+
+def _first_unseen_pair() -> tuple[float, float]:
+    from etwave import conjob, kit
+    from etwave.liberty import parse_file
+    k1, _ = conjob.kit_axes(parse_file(kit.liberty("sg13g2_stdcell_typ_1p20V_25C")), "sg13g2_dfrbp_1")
+    ax = conjob.our_axis(k1)
+    return conjob.unseen_pairs(ax, ax, coarse=k1)[0]
+
+
+def _could_not_run(tmp_path, chosen: list[str], constraints="sample"):
+    copy = project_copy(tmp_path / "proj")
+    apply_patch(copy, "one_run_could_not_run.patch")
+    return run_sample(copy, tmp_path / "out", "extracted", "sg13g2_dfrbp_1", constraints,
+                      {"ETWAVE_TEST_FAIL": ";;".join(chosen)})
+
+
+def test_a_delay_point_that_could_not_run_exits_2(tmp_path):
+    rc, res, err = _could_not_run(tmp_path, ["slew=0.0186 load=0.001|first"], constraints="none")
+    assert rc == 2 and res["ok"] is False, (rc, res.get("verdict"))
+    assert res["verdict"].startswith("could not run: SimulationError: deck seq_sg13g2_dfrbp_1_"), res["verdict"]
+    assert "slew=0.0186 load=0.001" in res["verdict"] and "deliberate test bug" in res["verdict"]
+
+
+def test_a_search_an_unseen_side_and_an_opensta_case_that_could_not_run(tmp_path):
+    """One run, three points that could not run: the first probe of the hold table's search at
+    its corner (2.5074, 2.5074) ns, the setup table's probe at its first unseen pair plus the
+    allowance, and the OpenSTA check's ngspice probe of the setup table's inside pair on the
+    side that must fail.  Each gate that reads one cannot decide; the hold table is not
+    written; the job exits 2.  The delay gates are untouched and pass."""
+    sc_, sr_ = _first_unseen_pair()
+    rc, res, err = _could_not_run(tmp_path, [
+        f"{HOLD} extracted slew_c=2.5074 slew_r=2.5074 value=|first",
+        f"{SETUP} extracted slew_c={sc_:g} slew_r={sr_:g} value=|mid",
+        f"{SETUP} extracted slew_c=0.2137 slew_r=0.8121 value=|min"])
+    assert rc == 2 and res["verdict"].startswith("could not run: "), (rc, res["verdict"])
+    km = gate(res, "constraint kit median (extracted)")
+    assert any(p.startswith(f"{HOLD}: could not be characterised: ") and "could not run" in p
+               and "2.5074" in p for p in km["problems"]), km["problems"]
+    rec = next(r for r in res["constraints"]["extracted"] if r["table"] == HOLD)
+    assert rec["could_not_run"] and rec["failed_runs"] == 1
+    un = gate(res, "constraint unseen pairs (extracted)")
+    assert [p for p in un["problems"] if p.startswith(f"{SETUP} (+allowance side): ")], un["problems"]
+    assert not [p for p in un["problems"] if "-allowance side" in p]
+    st = gate(res, "OpenSTA constraint checks (extracted)")
+    assert [p for p in st["problems"] if "setup_rising" in p and "could not run" in p], st["problems"]
+    from etwave import libwrite
+    lib = tmp_path / "out" / res["files"]["extracted"]["sg13g2_dfrbp_1"]["path"]
+    cl = libwrite.read_cell(lib, "sg13g2_dfrbp_1")
+    assert ("D", "CLK", "hold_rising") not in cl.constraints
+    for name in ("kit median (extracted)", "unseen points (extracted)", "sense (extracted)",
+                 "ECSM playback (extracted)"):
+        g = gate(res, name)
+        assert g["ok"], (name, g["problems"])
+
+
+def test_the_unseen_side_that_must_fail_could_not_run(tmp_path):
+    sc_, sr_ = _first_unseen_pair()
+    rc, res, err = _could_not_run(tmp_path, [f"{SETUP} extracted slew_c={sc_:g} slew_r={sr_:g} value=|min"])
+    assert rc == 2 and res["verdict"] == "could not run: constraint unseen pairs (extracted)", res["verdict"]
+    un = gate(res, "constraint unseen pairs (extracted)")
+    assert [p for p in un["problems"] if p.startswith(f"{SETUP} (-allowance side): ")], un["problems"]

@@ -53,12 +53,15 @@ KINDS = ["extracted", "plain"]
 
 
 def _does_not_pass(call) -> bool:
-    """True when the gate raises or returns a result that is not ok."""
+    """True when the gate cannot decide on garbled or missing input: it returns a result that
+    names a problem (could not run: the job exits 2), or raises one of the errors the job maps
+    to could-not-run with a message.  Any other exception is a crash, not the expected outcome:
+    it propagates and fails the test."""
     try:
         g = call()
-    except Exception:       # noqa: BLE001 - any refusal to decide is a failure, never a pass
-        return True
-    return not g.ok
+    except job.COULD_NOT_RUN as e:
+        return bool(str(e))
+    return not g.ok and bool(g.problems)
 
 
 def _fig(g, subject):

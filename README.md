@@ -144,7 +144,7 @@ the reports (reports/).
   simulation; `ngspice(lvs)` style for LVS) and netgen LVS against the kit's CDL, judged
   from netgen's report, never its exit code.
 - `etwave/libwrite.py`: one Liberty file per cell and corner (under 50 KB), header values
-  from the shipped header, logic from the shipped cell, tables from our runs, 4 significant
+  from the shipped header, logic from the shipped cell, tables from etwave's own ngspice runs, 4 significant
   digits at most (writing changes a value by at most 0.1%; a constraint value by at most
   0.1% or 0.05 ps, whichever allows fewer digits), one delay table template per file, and
   ECSM waveforms as one `ecsm_waveform_set` group per transition table; constraint tables on
@@ -183,7 +183,7 @@ Limits are the specification's (etwave specification, section "CI must run this 
 every landing"), for every arc of every cell and both netlists:
 
 - kit median: median |relative error| of each table against the kit's shipped table of the
-  same arc, at most 10% (extracted netlist) or 25% (plain), on the kit's grid points (our
+  same arc, at most 10% (extracted netlist) or 25% (plain), on the kit's grid points (etwave's
   grid holds them; no table value is copied).  One wider bound, 15% for the clock arcs of
   the extracted netlists, with its measured reason (etwave/gates.py, and the issue 5
   report): the kit's tables track the plain netlist (medians 0.6% to 5.6%), and the layout's
@@ -221,8 +221,8 @@ every landing"), for every arc of every cell and both netlists:
   ngspice run of the same transistor-level netlist within 5% or 2 ps;
 - Yosys imports exactly one cell from each file (a statetable cell with -lib, its table read
   by etwave), a design of three flops with an active-low asynchronous reset maps with
-  dfflibmap to our cells, and a design of a positive-enable latch and a negative-enable
-  latch with an active-low reset maps to our latch cells (counts and wiring checked; only
+  dfflibmap to etwave's cells, and a design of a positive-enable latch and a negative-enable
+  latch with an active-low reset maps to etwave's latch cells (counts and wiring checked; only
   the latch kinds whose cell is written);
 - LVS of each layout against the kit's CDL, and the simulated netlist's devices equal to the
   LVS'd netlist's;

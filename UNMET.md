@@ -29,7 +29,7 @@ every gate on both.
 
 | id | area | item | state | reason |
 |---|---|---|---|---|
-| U04 | cell | sg13g2_dlhq_1 (latch), extracted netlist, typ 1.20 V 25 C | model misses: left out of the written library | kit median (etwave specification, CI paragraph): GATE->Q cell_fall 16.4% against the clock class's wider bound of 15%, D->Q cell_rise 11.3% and cell_fall 10.1% against 10% (issue 6 report); the layout's parasitics make its delays 13.6-20.4% slower than the plain netlist's, which the kit's tables track (1-4%); our tables agree with ngspice of the layout (unseen points) all the same.  Listed in etwave.job.LISTED_MISSES: every run judges it again, the "listed misses" gate fails once it passes.  The plain-netlist model is written (`make sample`) |
+| U04 | cell | sg13g2_dlhq_1 (latch), extracted netlist, typ 1.20 V 25 C | model misses: left out of the written library | kit median (etwave specification, CI paragraph): GATE->Q cell_fall 16.4% against the clock class's wider bound of 15%, D->Q cell_rise 11.3% and cell_fall 10.1% against 10% (issue 6 report); the layout's parasitics make its delays 13.6-20.4% slower than the plain netlist's, which the kit's tables track (1-4%); etwave's tables agree with ngspice of the layout (unseen points) all the same.  Listed in etwave.job.LISTED_MISSES: every run judges it again, the "listed misses" gate fails once it passes.  The plain-netlist model is written (`make sample`) |
 | U07 | corner | typ 1.50 V 25 C | not built | only typ 1.20 V 25 C is defined in etwave/corner.py |
 | U08 | corner | slow 1.08 V 125 C | not built | as U07 |
 | U09 | corner | slow 1.35 V 125 C | not built | as U07 |
@@ -45,7 +45,7 @@ every gate on both.
 | U21 | format | subset of a shipped corner by cell as a command | not built | etwave.liberty.subset exists as a function only |
 | U22 | format | SPEF and SDF written and read by OpenSTA | not built | etwave writes neither; OpenSTA's check has the hook for them |
 | U23 | proof | error histograms per arc class | not built | only worst and median figures are reported |
-| U24 | proof | CharLib deltas printed per arc | not built | CharLib is not installed or run yet (tool-facts: it needs PySpice 1.5 and a wrapper) |
+| U24 | proof | CharLib deltas printed per arc | not built | CharLib is not installed or run yet (the shared tool notes, section "CharLib 1.0.0 (PyPI) as a peer": it needs PySpice 1.5 and a wrapper) |
 | U25 | figure | whole timed paths within 10% of direct ngspice, on the path scan flop -> clock gate -> latch | not built | one path is timed whole at typ: clock port -> sg13g2_slgcp_1 -> sg13g2_dfrbp_1 -> sg13g2_dllrq_1 Q (gate "OpenSTA latch paths", judged at 5% or 2 ps); no timed path starts at a scan flop, and none at other corners |
 | U26 | proof | scale: delays and waveforms at a reduced supply against fresh ngspice, misses listed by arc | not built | Release 3 |
 | U27 | proof | model cards from 100 Monte Carlo samples with a fixed seed, one deck per sample, with slew and load context; report naming the kit's statistical parameters | not built | Release 3 |
@@ -54,17 +54,17 @@ every gate on both.
 | U31 | fault | the scale routine takes min where it should take max | not built | no scale routine |
 | U33 | test | a test comparing SDC and corner-RC pairs with the specification's values | not built | no SDC or RC corners are used yet (thresholds, derate, units, limits and the corner are compared) |
 | U34 | test | worst-instance reduction (virtual instances) min/max test | not built | no virtual instances |
-| U35 | kit | sg13g2_moslv_stat.lib: the pmos `muew` line lacks a comma before `num_sigmas`, so that parameter never varies | found in a file we cannot change | recorded in the shared tool notes (not yet re-measured by this project); matters for U27 |
-| U36 | tool | OpenSTA reads ECSM groups and does not use them | found in a tool we cannot change | so ECSM is proven only by ngspice playback |
-| U39 | kit | the shipped sg13g2_sdfbbp_1 declares CLK->Q and CLK->Q_N with when "SCE" and unconditional, but not with when "!SCE" (sg13g2_sdfrbpq_1 declares all three) | found in a file we cannot change | etwave derives the "!SCE" arcs from the logic and writes them; they have no kit table, so their kit median is not judged (the other gates judge them); tests/test_derive.py holds the strict expected failure of the derived-equals-shipped test for this cell |
-| U40 | tool | OpenSTA disables an unconditional arc when a conditional arc of the same pins is enabled by case analysis | found in a tool we cannot change | so the four-flop OpenSTA check judges the scan flops' conditional CLK arcs (sg13g2_sdfrbpq_1 at !SCE, sg13g2_sdfbbp_1 at SCE) and not their unconditional ones, which the kit-median, unseen-point and playback gates judge |
+| U35 | kit | sg13g2_moslv_stat.lib: the pmos `muew` line lacks a comma before `num_sigmas`, so that parameter never varies | found in a file the project cannot change | recorded in the shared tool notes (not yet re-measured by this project); matters for U27 |
+| U36 | tool | OpenSTA reads ECSM groups and does not use them | found in a tool the project cannot change | so ECSM is proven only by ngspice playback |
+| U39 | kit | the shipped sg13g2_sdfbbp_1 declares CLK->Q and CLK->Q_N with when "SCE" and unconditional, but not with when "!SCE" (sg13g2_sdfrbpq_1 declares all three) | found in a file the project cannot change | etwave derives the "!SCE" arcs from the logic and writes them; they have no kit table, so their kit median is not judged (the other gates judge them); tests/test_derive.py holds the strict expected failure of the derived-equals-shipped test for this cell |
+| U40 | tool | OpenSTA disables an unconditional arc when a conditional arc of the same pins is enabled by case analysis | found in a tool the project cannot change | so the four-flop OpenSTA check judges the scan flops' conditional CLK arcs (sg13g2_sdfrbpq_1 at !SCE, sg13g2_sdfbbp_1 at SCE) and not their unconditional ones, which the kit-median, unseen-point and playback gates judge |
 | U41 | arc | sg13g2_dlhq_1 constraints: GATE->D setup_falling rise_constraint, hold_falling fall_constraint; min_pulse_width of GATE | not judged on the extracted netlist | characterised and judged on the plain netlist by the full plain run of the issue 7 report (`python -m etwave sample --constraints all --kinds plain`, at 9d99fa4: every table judged; its misses are U50); on the extracted netlist only the tables of the types run (one of every timing_type) have been judged: `make constraints` on both netlists has not been run to its end (the types run judged D setup_falling fall_constraint and hold_falling rise_constraint there: U48) |
 | U42 | arc | sg13g2_dllrq_1 constraints: GATE_N->D setup_rising fall_constraint, hold_rising rise_constraint; min_pulse_width of GATE_N and RESET_B | not judged on the extracted netlist | characterised and judged on the plain netlist by the full plain run of the issue 7 report (`python -m etwave sample --constraints all --kinds plain`, at 9d99fa4: every table judged; its misses are U50); on the extracted netlist only the tables of the types run (one of every timing_type) have been judged: `make constraints` on both netlists has not been run to its end (the types run judged D setup_rising rise_constraint, hold_rising fall_constraint, RESET_B recovery_rising and removal_rising there: U48) |
 | U43 | arc | sg13g2_slgcp_1 constraints: CLK->GATE and CLK->SCE setup_rising, hold_rising; min_pulse_width of CLK | not judged on the extracted netlist | characterised and judged on the plain netlist by the full plain run of the issue 7 report (`python -m etwave sample --constraints all --kinds plain`, at 9d99fa4: every table judged; its misses are U50); on the extracted netlist only the tables of the types run (one of every timing_type) have been judged: `make constraints` on both netlists has not been run to its end |
-| U44 | kit | the shipped sg13g2_dlhr_1 and sg13g2_dlhrq_1 (latches with an active-low clear, not cells of the specification) declare no RESET_B->Q release arc through the open latch; sg13g2_dllrq_1 declares it | found in a file we cannot change | etwave derives the release arc from the logic of all three (tests/test_statetable.py names the difference) |
-| U45 | tool | OpenSTA 3.1.0 builds a latch's D->Q arc with the sense of its latch group's data_in and does not read the timing group's timing_sense | found in a tool we cannot change | so issue 6's planted wrong sense on a latch D->Q arc cannot be caught by an OpenSTA arrival (every arrival and slew stays the same, tests/test_stalatch.py); the sense gate catches it (tests/test_faults.py) |
+| U44 | kit | the shipped sg13g2_dlhr_1 and sg13g2_dlhrq_1 (latches with an active-low clear, not cells of the specification) declare no RESET_B->Q release arc through the open latch; sg13g2_dllrq_1 declares it | found in a file the project cannot change | etwave derives the release arc from the logic of all three (tests/test_statetable.py names the difference) |
+| U45 | tool | OpenSTA 3.1.0 builds a latch's D->Q arc with the sense of its latch group's data_in and does not read the timing group's timing_sense | found in a tool the project cannot change | so issue 6's planted wrong sense on a latch D->Q arc cannot be caught by an OpenSTA arrival (every arrival and slew stays the same, tests/test_stalatch.py); the sense gate catches it (tests/test_faults.py) |
 | U46 | proof | on the extracted library: Yosys dfflibmap of a positive-enable latch to sg13g2_dlhq_1, and OpenSTA latch paths through sg13g2_dlhq_1 | not built | sg13g2_dlhq_1 is left out of the extracted library (U04); the job says so in its not-judged list; `make sample` runs both on the plain library, where it is written |
 | U47 | proof | CI's constraint sample: one table per timing_type (issue 7) | not met | CI characterises three constraint tables on the extracted netlist (etwave.conjob.SAMPLE: sg13g2_dfrbp_1 D setup_rising rise_constraint and hold_rising fall_constraint, sg13g2_dfrbp_1 CLK min_pulse_width rise_constraint), so no latch and not the glitch form of the criterion; it lacks setup_falling, hold_falling, recovery_rising, removal_rising, non_seq_setup_rising and non_seq_hold_rising.  Reason: on the refined axes that the unseen-pair gate needs a table costs about 850 probes (report "Issue 7 figures", section "CI"), and one table per timing_type would not end within 60 minutes on 2 cores; `make constraints` characterises and judges every table.  Also not met reliably: the issue's 20 minutes on 8 cores (the same code took 1,427 s at 3adaacf and 974 s at 4450510; 3,145 s on 2 cores, within 60 minutes) |
-| U48 | arc | extracted netlist, typ 1.20 V 25 C, constraint tables: sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint 45.2%; sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_setup_rising rise_constraint 24.5%; sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_hold_rising rise_constraint 16.4%; sg13g2_dlhq_1 GATE->D setup_falling fall_constraint 29.1%; sg13g2_dlhq_1 GATE->D hold_falling rise_constraint 14.5%; sg13g2_dllrq_1 GATE_N->D setup_rising rise_constraint 14.3%; sg13g2_dllrq_1 GATE_N->D hold_rising fall_constraint 12.8%; sg13g2_dllrq_1 GATE_N->RESET_B recovery_rising rise_constraint 30.5%; sg13g2_dllrq_1 GATE_N->RESET_B removal_rising rise_constraint 33.1% | model misses: left out of the written library | kit median against 10% (etwave specification, CI paragraph; issue 7 report).  The plain netlist's tables of the same arcs are within 0.98% to 22.7% of the kit's (limit 25%), so the kit's tables track the plain netlist and the layout's parasitics move the constraints; our tables agree with ngspice of the layout (unseen pairs, and OpenSTA's slack against ngspice).  Listed in etwave.conjob.LISTED_MISSES: every run that holds one judges it again and the gate "constraint listed misses" fails once it passes.  No wider bound was raised for constraints |
-| U49 | tool | OpenSTA 3.1.0 reads a cell's min_pulse_width tables as 0 when the cell has no setup or hold timing group | found in a tool we cannot change | measured by tests/test_staconstraint.py (the required pulse width reads 0 for both polarities); the OpenSTA constraint check reports it as a problem, never a pass; the written files that hold a pulse width also hold the cell's hold tables |
-| U50 | arc | plain netlist, typ 1.20 V 25 C, constraint tables that miss (full plain run of the issue 7 report, at 9d99fa4): kit median against 25%: sg13g2_sdfbbp_1 CLK->SCE setup_rising rise_constraint 46.5%; sg13g2_sdfbbp_1 CLK->SCE hold_rising rise_constraint 45.3%; sg13g2_sdfbbp_1 CLK->SCE hold_rising fall_constraint 30.8%; sg13g2_sdfrbpq_1 CLK->SCE setup_rising fall_constraint 28.0%; sg13g2_sdfrbpq_1 CLK->SCE hold_rising rise_constraint 27.8%; unseen pairs (worst side ratio against 1): sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint 1.004 | model misses: left out of the written library | listed in etwave.conjob.LISTED_MISSES with the gate that misses: every run that holds one judges it again (gates "constraint listed misses" and "constraint listed unseen misses"), which fails once it passes; CI's sample holds none of them, `make constraints` judges them.  Whether the kit measured the scan-enable tables with other side inputs (our probe holds D and SCD at different levels, the logic's first such configuration) is not known yet |
+| U48 | arc | extracted netlist, typ 1.20 V 25 C, constraint tables: sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint 45.2%; sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_setup_rising rise_constraint 24.5%; sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_hold_rising rise_constraint 16.4%; sg13g2_dlhq_1 GATE->D setup_falling fall_constraint 29.1%; sg13g2_dlhq_1 GATE->D hold_falling rise_constraint 14.5%; sg13g2_dllrq_1 GATE_N->D setup_rising rise_constraint 14.3%; sg13g2_dllrq_1 GATE_N->D hold_rising fall_constraint 12.8%; sg13g2_dllrq_1 GATE_N->RESET_B recovery_rising rise_constraint 30.5%; sg13g2_dllrq_1 GATE_N->RESET_B removal_rising rise_constraint 33.1% | model misses: left out of the written library | kit median against 10% (etwave specification, CI paragraph; issue 7 report).  The plain netlist's tables of the same arcs are within 0.98% to 22.7% of the kit's (limit 25%), so the kit's tables track the plain netlist and the layout's parasitics move the constraints; etwave's tables agree with ngspice of the layout (unseen pairs, and OpenSTA's slack against ngspice).  Listed in etwave.conjob.LISTED_MISSES: every run that holds one judges it again and the gate "constraint listed misses" fails once it passes.  No wider bound was raised for constraints |
+| U49 | tool | OpenSTA 3.1.0 reads a cell's min_pulse_width tables as 0 when the cell has no setup or hold timing group | found in a tool the project cannot change | measured by tests/test_staconstraint.py (the required pulse width reads 0 for both polarities); the OpenSTA constraint check reports it as a problem, never a pass; the written files that hold a pulse width also hold the cell's hold tables |
+| U50 | arc | plain netlist, typ 1.20 V 25 C, constraint tables that miss (full plain run of the issue 7 report, at 9d99fa4): kit median against 25%: sg13g2_sdfbbp_1 CLK->SCE setup_rising rise_constraint 46.5%; sg13g2_sdfbbp_1 CLK->SCE hold_rising rise_constraint 45.3%; sg13g2_sdfbbp_1 CLK->SCE hold_rising fall_constraint 30.8%; sg13g2_sdfrbpq_1 CLK->SCE setup_rising fall_constraint 28.0%; sg13g2_sdfrbpq_1 CLK->SCE hold_rising rise_constraint 27.8%; unseen pairs (worst side ratio against 1): sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint 1.004 | model misses: left out of the written library | listed in etwave.conjob.LISTED_MISSES with the gate that misses: every run that holds one judges it again (gates "constraint listed misses" and "constraint listed unseen misses"), which fails once it passes; CI's sample holds none of them, `make constraints` judges them.  Whether the kit measured the scan-enable tables with other side inputs (etwave's probe holds D and SCD at different levels, the logic's first such configuration) is not known yet |
