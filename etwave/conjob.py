@@ -363,16 +363,17 @@ def gate_unseen(kind: str, checks_by_table: dict[tuple, list[tuple[con.Check, co
     return g
 
 
-def plan_unseen(tables: list, header, coarse=None) -> dict[tuple, list[tuple[con.Check, con.Check]]]:
+def plan_unseen(tables: list, header, coarse=None, seed: int = UNSEEN_SEED) -> dict[tuple, list[tuple[con.Check, con.Check]]]:
     """The +a/-a checks of every table at its unseen pairs (values from the table given:
-    the written one, read back); coarse: the kit's axis (unseen_pairs)."""
+    the written one, read back); coarse: the kit's axis (unseen_pairs); seed: the draw's
+    (the gate's fixed one; the fresh-seed score passes its own)."""
     tu = header.time_unit
     out = {}
     for t in tables:
         if t.index_2 is None:
-            pts = [(s, s) for s in unseen_slews(t.index_1)]
+            pts = [(s, s) for s in unseen_slews(t.index_1, seed=seed + 1)]
         else:
-            pts = unseen_pairs(t.index_1, t.index_2, coarse=coarse)
+            pts = unseen_pairs(t.index_1, t.index_2, seed=seed, coarse=coarse)
         pairs = []
         for sc, sr in pts:
             c = lookup(t, sc, sr) * tu

@@ -781,6 +781,35 @@ class Tables:
     time_unit_s: float
 
 
+def inputs(corner_name: str, cells, seed: int = UNSEEN_SEED):
+    """(corner, shipped library, header, info per cell): the corner, the shipped Liberty of
+    its kit corner and its header, and per cell its logic, arcs, stimulus plans, pin states,
+    grids and unseen points (drawn with seed)."""
+    try:
+        corner = get_corner(corner_name)
+    except KeyError as e:
+        raise JobError(e.args[0]) from None
+    log(f"reading the shipped Liberty of {corner.kit_lib}")
+    shipped = parse_file(kit.liberty(corner.kit_lib))
+    header = read_header(shipped)
+    check_corner(corner, header)
+    info = {}
+    for cell in cells:
+        lg = logic.cell_logic(shipped, cell)
+        arcs = derive.derive(lg)
+        kit_grid = kit_axes(shipped, cell)
+        grid = our_grid(*kit_grid)
+        info[cell] = dict(logic=lg, arcs=arcs, plans=plans_for_cell(lg, arcs), states=pin_states(lg),
+                          spec=flop_spec(lg, arcs) if lg.ff is not None else None,
+                          kit_grid=kit_grid, grid=grid, unseen=unseen_points(*grid, seed=seed))
+    return corner, shipped, header, info
+
+
+def netlist_of(kind: str, cell: str, where: Path) -> Path:
+    """The transistor netlist of a cell: the kit's plain netlist, or the one extracted from its layout."""
+    return netlists.extracted(cell, where) if kind == "extracted" else netlists.plain(cell, where)
+
+
 def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain", "extracted"),
         workers: int | None = None, command: str = "etwave.job.run()", plain_scope: str = "full",
         constraints: str = "none") -> dict:
@@ -799,23 +828,7 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
     # no file of an earlier run may be taken for this run's
     for stale in [out / "results.json", out / "report.md", *out.glob("*/*.lib")]:
         stale.unlink(missing_ok=True)
-    try:
-        corner = get_corner(corner_name)
-    except KeyError as e:
-        raise JobError(e.args[0]) from None
-    log(f"reading the shipped Liberty of {corner.kit_lib}")
-    shipped = parse_file(kit.liberty(corner.kit_lib))
-    header = read_header(shipped)
-    check_corner(corner, header)
-    info = {}
-    for cell in cells:
-        lg = logic.cell_logic(shipped, cell)
-        arcs = derive.derive(lg)
-        kit_grid = kit_axes(shipped, cell)
-        grid = our_grid(*kit_grid)
-        info[cell] = dict(logic=lg, arcs=arcs, plans=plans_for_cell(lg, arcs), states=pin_states(lg),
-                          spec=flop_spec(lg, arcs) if lg.ff is not None else None,
-                          kit_grid=kit_grid, grid=grid, unseen=unseen_points(*grid))
+    corner, shipped, header, info = inputs(corner_name, cells)
     stats = RunStats()
     results: dict = {"cells": list(cells), "corner": corner.name, "commit": git_commit(), "command": command,
                      "kinds": list(kinds), "plain_scope": plain_scope,
@@ -843,9 +856,9 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
         nets = {}
         lvs_g = GateResult("LVS (extracted)")
         for cell in cells:
+            nets[cell] = netlist_of(kind, cell, kdir / "netlist" / cell)
             if kind == "extracted":
                 from . import layout
-                nets[cell] = netlists.extracted(cell, kdir / "netlist" / cell)
                 lvs_net = layout.extract(cell, kdir / "netlist" / cell / "lvs", style="lvs").netlist
                 lvs = layout.lvs(lvs_net, kit.cdl_netlist(), cell, kdir / "netlist" / cell / "lvs")
                 same, why = layout.same_devices(nets[cell], lvs_net, cell)
@@ -853,8 +866,6 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
                 ps = layout.parasitic_summary(nets[cell])
                 results["parasitics"][cell] = (f"{ps.count} non-zero capacitors (and {ps.zero_count} written "
                                                f"as 0), {ps.total_fF:.2f} fF in all")
-            else:
-                nets[cell] = netlists.plain(cell, kdir / "netlist" / cell)
         if kind == "extracted":
             gate_list.append(lvs_g)
         kit_only = kind == "plain" and plain_scope == "kit"

@@ -244,6 +244,21 @@ every landing"), for every arc of every cell and both netlists:
   at two values either side of the written constraint, against the pass or fail of ngspice at
   the same separations.
 
+Every gate ends as pass, miss or could not run.  A run ngspice cannot finish, a missing
+crossing that a measurement needs, a missing input, garbled input or a crash is never counted
+as a pass or as the expected failure: the gate cannot decide, the job's verdict is "could not
+run: ..." and its exit status 2 (a gate that missed: 1; every gate passed: 0).  A constraint
+search whose probe could not run stops that table, which is then not written; the report names
+each such point with its deck, separation and ngspice's message.
+
+A fresh-seed score, `python -m etwave score --seed N` (with `--cells`, `--kinds` and
+`--constraints`), draws new unseen delay points and constraint slew pairs with seed N,
+simulates them and prints each arc's worst fraction of the allowance with the point behind it.
+It is not a gate and never runs in CI (a random draw is a score): the gates' fixed draws are
+the ones the grids were refined on, so the score is how a grid is tested on points its
+refinement never saw.  A miss it finds goes on the unmet list by name, with the seed and the
+point.
+
 Planted faults (tests/patches/, applied by tests/test_faults.py to a copy of the project):
 the ECSM time unit scaled by 1000, the rise and fall ECSM waveforms swapped on
 sg13g2_dfrbpq_2 CLK->Q (both caught by the playback gate on that arc), a wrong timing
