@@ -179,8 +179,13 @@ the reports (reports/).
 
 ## Gates (each fails CI when missed)
 
-Limits are the specification's (etwave specification, section "CI must run this check on
-every landing"), for every arc of every cell and both netlists:
+The kit-median and unseen-point limits are the specification's (etwave specification,
+section "CI must run this check on every landing"), for every arc of every cell and both
+netlists.  The specification names no limit for the ECSM playback, the pin-capacitance
+inverter check and the OpenSTA checks of single arcs; for these the limit is the project's own
+choice, the unseen-point limit (5% or 2 ps, whichever is larger), because each compares a
+model with a direct ngspice run at points that the tables were not made from (its whole-path
+10% is looser than that for paths of one or two arcs).
 
 - kit median: median |relative error| of each table against the kit's shipped table of the
   same arc, at most 10% (extracted netlist) or 25% (plain), on the kit's grid points (etwave's
