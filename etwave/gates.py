@@ -8,18 +8,10 @@ Limits (etwave specification, section "CI must run this check on every landing")
 - timed paths: at most 10% over a whole timed path (no multi-cell path is timed yet: the
   unmet list; the four-flop OpenSTA check, etwave.stapaths, times single arcs and is
   judged at the unseen-point limit).
-A wider bound needs a measured reason and is one figure for a class of arcs, at most
-twice these.  One is used: WIDER_KIT_MEDIAN, for the clock arcs of the extracted netlists,
-15%.  Its measured reason (report "Issue 5 figures", section "How the figures were reached"; run `python -m etwave sample --out out/sample`,
-and re-measured by every run): the kit's shipped tables track the kit's plain (schematic)
-netlist, to a median of 0.6% to 5.6% for the tables of these arcs, while the layout's
-parasitic capacitances, which the shipped tables do not hold, make the extracted netlists'
-clock-arc delays 7.7% to 18.0% slower than the plain ones (their transitions 0.8% to 4.3%;
-medians over the kit's grid).  Without it the extracted scan flops' clock arcs miss 10%
-(11.0% to 13.4%).  The job applies it to an arc's table only while that reason holds in the
-same run: the plain netlist's table of the same arc is within the extracted limit (10%) of
-the kit's, and the extracted table is slower than the plain one (etwave.job.gate_kit_median);
-otherwise the table is judged at 10%.
+No limit is widened.  The specification allows a wider bound with a measured reason, one
+figure for a class of arcs; etwave raises none: a table that misses leaves its cell out of
+that netlist's written library and stands on the unmet list by name with its measured
+error (etwave.job.LISTED_MISSES, etwave.conjob.LISTED_MISSES).
 
 Every judged figure is a worst (largest) value: `worst_point` returns the point with the
 largest error measured in units of its own allowance, so a swapped min/max fails tests.
@@ -31,9 +23,6 @@ from dataclasses import dataclass, field
 import numpy as np
 
 KIT_MEDIAN_LIMIT = {"extracted": 0.10, "plain": 0.25}
-# (netlist kind, class of arcs) -> the wider kit-median bound (see the module docstring)
-WIDER_KIT_MEDIAN = {("extracted", "clock"): 0.15}
-CLOCK_TYPES = ("rising_edge", "falling_edge")
 UNSEEN_REL = 0.05
 UNSEEN_ABS_S = 2e-12
 PATH_REL = 0.10
@@ -101,21 +90,11 @@ def median_rel_error(model, ref) -> float:
     return float(np.median(np.abs(m - r) / np.abs(r)))
 
 
-def judge_kit_median(model, ref, kind: str, limit: float | None = None) -> tuple[bool, float, float]:
-    """(ok, median, limit): the kind's limit, or a given one (a wider bound, which must be one
-    of WIDER_KIT_MEDIAN's for this kind, never more than twice the kind's limit)."""
-    base = KIT_MEDIAN_LIMIT[kind]
-    if limit is None:
-        limit = base
-    elif limit not in {v for (k, _), v in WIDER_KIT_MEDIAN.items() if k == kind} or limit > 2 * base:
-        raise ValueError(f"{limit} is not a wider kit-median bound of the {kind} netlist")
+def judge_kit_median(model, ref, kind: str) -> tuple[bool, float, float]:
+    """(ok, median, limit): the median |relative error| against the kind's limit."""
+    limit = KIT_MEDIAN_LIMIT[kind]
     med = median_rel_error(model, ref)
     return med <= limit, med, limit
-
-
-def arc_class(timing_type: str) -> str:
-    """The class of an arc for the wider bounds: 'clock' for an edge-triggered arc, else the type."""
-    return "clock" if timing_type in CLOCK_TYPES else timing_type
 
 
 def signed_rel(model, ref) -> np.ndarray:

@@ -70,10 +70,17 @@ PLAIN_SCOPES = ("full", "kit")
 # written library ... and stands on the list by name with its measured error until it
 # passes").  Its tables are still judged against direct ngspice (unseen points) and by the
 # sense gate.  A cell not listed here that misses fails its gate as always.
-# sg13g2_dlhq_1, extracted, typ 1.20 V 25 C: kit median of GATE->Q cell_fall 16.4% (the
-# clock class's wider bound is 15%) and of D->Q cell_rise 11.3% and cell_fall 10.1% (10%),
-# while the plain netlist is within 4% of the kit's tables (issue 6 report).
-LISTED_MISSES = {("extracted", "sg13g2_dlhq_1"): "kit median"}
+# Extracted netlist, typ 1.20 V 25 C, kit median against the specification's 10% (issue 6
+# report, where the extracted clock arcs were judged at a wider bound of 15% that the integrity
+# issue removed): sg13g2_dlhq_1 GATE->Q cell_fall 16.4%, D->Q cell_rise 11.3%; sg13g2_dllrq_1
+# GATE_N->Q 12.2%; sg13g2_sdfbbp_1 CLK->Q 13.4%; sg13g2_sdfrbpq_1 CLK->Q 11.2%.  The plain
+# netlist is within 1-6% of the kit's tables; the extracted netlist is simulated with the
+# model's layout allowance still on, so its parasitics count twice (the issue on values a team
+# can trust removes that).
+LISTED_MISSES = {("extracted", "sg13g2_dlhq_1"): "kit median",
+                 ("extracted", "sg13g2_dllrq_1"): "kit median",
+                 ("extracted", "sg13g2_sdfbbp_1"): "kit median",
+                 ("extracted", "sg13g2_sdfrbpq_1"): "kit median"}
 # The OpenSTA paths check holds each scan flop in one condition (its case analysis): the
 # two scan flops in different ones, so that both conditional clock arcs are judged once.
 STA_CONDITION = {"sg13g2_sdfrbpq_1": "!SCE", "sg13g2_sdfbbp_1": "SCE"}
@@ -285,11 +292,10 @@ def gate_kit_median(kind: str, written: dict[str, libwrite.CellLiberty], shipped
     """Median |relative error| of every table of every written arc against the shipped
     table of the same key, on the kit's grid points (a subset of ours).
 
-    The wider bound of gates.WIDER_KIT_MEDIAN applies to a table of its class only while its
-    measured reason holds in this run: `plain` (the plain netlist's written cells) has the
-    same arc's table within the kind's own limit of the kit's, and ours is slower than it
-    (median of ours / plain - 1 over the kit's grid > 0).  Without `plain` the kind's limit
-    applies."""
+    Every table is judged at the kind's limit (10% extracted, 25% plain; no wider bound).  With
+    `plain` (the plain netlist's cells of the same run), the figure's detail also gives, as
+    information only, the plain table's median against the kit and the median shift of this
+    table against the plain one over the kit's grid."""
     g = GateResult(f"kit median ({kind})")
     for cell, cl in written.items():
         try:
@@ -327,15 +333,8 @@ def _kit_median_cell(g: GateResult, kind, cell, cl, shipped, kit_grids, not_judg
                 g.problems.append(f"{r.arc.label} {q}: the shipped table has other axes")
                 continue
             ours = np.asarray(table)[np.ix_(ii, jj)]
-            wider = gates.WIDER_KIT_MEDIAN.get((kind, gates.arc_class(r.arc.timing_type)))
-            limit, why = None, ""
-            if wider is not None:
-                try:
-                    limit, why = _wider_reason(kind, cell, key, q, ours, kv, wider, plain, kit_i1, kit_i2)
-                except (ValueError, KeyError) as e:
-                    g.problems.append(f"{r.arc.label} {q}: the wider bound's reason cannot be measured: {e}")
-                    continue
-            ok, med, limit = gates.judge_kit_median(ours, kv, kind, limit)
+            why = _plain_shift(kind, cell, key, q, ours, kv, plain, kit_i1, kit_i2)
+            ok, med, limit = gates.judge_kit_median(ours, kv, kind)
             e = gates.signed_rel(ours, kv)
             g.figures.append(Figure(g.name, f"{kind} {_qlabel(r, q)}", med, limit, ok,
                                     f"signed relative error from {e.min():+.3f} to {e.max():+.3f}{why}"))
@@ -376,20 +375,16 @@ def gate_listed_misses(kind: str, tables: dict, shipped, kit_grids: dict, result
     return g, out
 
 
-def _wider_reason(kind, cell, key, q, ours, kv, wider, plain, kit_i1, kit_i2) -> tuple[float | None, str]:
-    """(the limit to judge with: the wider bound or None for the kind's own, and the words)."""
-    base = gates.KIT_MEDIAN_LIMIT[kind]
-    if plain is None or cell not in plain or key not in plain[cell].arcs:
-        return None, f"; wider bound {wider:.0%} not applied: no plain netlist of this arc in this run"
+def _plain_shift(kind, cell, key, q, ours, kv, plain, kit_i1, kit_i2) -> str:
+    """Information for the figure's detail (never a limit): the plain netlist's median against
+    the kit and this table's median shift against the plain one, where the run has both."""
+    if kind == "plain" or plain is None or cell not in plain or key not in plain[cell].arcs:
+        return ""
     pc = plain[cell]
     pt = np.asarray(pc.arcs[key].tables[q])[np.ix_([pc.index_1.index(x) for x in kit_i1],
                                                    [pc.index_2.index(x) for x in kit_i2])]
-    plain_med = gates.median_rel_error(pt, kv)
-    shift = float(np.median(ours / pt - 1.0))
-    words = f"; plain netlist against the kit {plain_med:.2%}, extracted against plain {shift:+.2%}"
-    if plain_med <= base and shift > 0:
-        return wider, words + f": wider bound {wider:.0%} applies"
-    return None, words + f": the wider bound's reason does not hold, limit {base:.0%}"
+    return (f"; plain netlist against the kit {gates.median_rel_error(pt, kv):.2%}, this netlist against "
+            f"plain {float(np.median(ours / pt - 1.0)):+.2%}")
 
 
 def gate_unseen(kind: str, written: dict[str, libwrite.CellLiberty], direct: dict[tuple, list[dict]],
@@ -588,9 +583,9 @@ def latch_roles(lg) -> str | None:
 def latch_paths(kind, cells, wcells, libs, nets, corner, header, workdir, workers, stats, gate_list,
                 not_judged) -> None:
     """The OpenSTA latch path check (etwave.stalatch: clock gate -> flop -> latches) when the
-    clock gate, the flop and at least one latch of it are written in this run; the latches
-    it drives are the written ones.  Its cells that are in the run but not written (listed
-    misses), or a run holding only some of its cells, are said in not_judged."""
+    clock gate, the flop and at least one latch of it have a file in this run (wcells: the
+    written ones and the check copies of left-out cells, libs their files); the latches it
+    drives are those.  A run holding only some of its cells is said in not_judged."""
     ours = [c for c in stalatch.CELLS if c in cells]
     if not ours:
         return
@@ -838,7 +833,7 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
                      "unseen_points": {c: info[c]["unseen"] for c in cells}, "unseen_seed": UNSEEN_SEED,
                      "constraint_scope": constraints, "constraints": {}, "constraints_left_out": {},
                      "gates": [], "not_judged": [],
-                     "listed_misses": [], "left_out": {},
+                     "listed_misses": [], "left_out": {}, "check_copies": {},
                      "files": {}, "pincaps": {}, "parasitics": {}}
     gate_list: list[GateResult] = []
     rx_net = netlists.plain(playback.RECEIVER, out / "receiver")
@@ -850,7 +845,7 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
               "fall": rx_caps["D"].fall * header.capacitive_load_unit}
     results["receiver_d_cap_pF"] = {"rise": rx_caps["D"].rise, "fall": rx_caps["D"].fall}
     written_by_kind: dict[str, dict] = {}
-    for kind in sorted(kinds, key=lambda k: k != "plain"):     # plain first: the wider bound's reason
+    for kind in sorted(kinds, key=lambda k: k != "plain"):     # plain first: its shift is reported
         kdir = out / kind
         log(f"{kind}: preparing the netlists of {len(cells)} cells")
         nets = {}
@@ -906,7 +901,7 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
         log(f"{kind}: pin capacitances")
         caps: dict[str, dict[str, PinCap]] = {}
         inv_rows = {}
-        for cell in wcells:
+        for cell in cells:             # a left-out cell too: its check copy below needs them
             caps[cell] = pincap.measure_pin_caps(cell, nets[cell], kind, corner, header, info[cell]["states"],
                                                  kdir / "runs", workers=workers, stats=stats,
                                                  window=PINCAP_WINDOW)
@@ -931,19 +926,31 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
             written[cell] = libwrite.read_cell(lib, cell)
             results["files"].setdefault(kind, {})[cell] = {"path": str(lib.relative_to(out)),
                                                            "bytes": lib.stat().st_size}
+        # A left-out cell (a listed miss) is not in the written library, but the OpenSTA checks
+        # of OpenSTA's reading of its tables against ngspice do not depend on the kit: they read
+        # a check copy of its file in the run folder (results["check_copies"], the report).
+        check_libs = {}
+        for cell in left:
+            check_libs[cell] = libwrite.write_cell_liberty(
+                shipped, corner, cell, res[cell], caps[cell], kdir / "check_libs" / f"{cell}__{corner.name}.lib",
+                constraints=[t for t in ctables if t.spec.arc.cell == cell])
+            results["check_copies"].setdefault(kind, []).append(cell)
+        timed = {**libs, **check_libs}
+        tcells = [c for c in cells if c in timed]
         gate_list.append(gate_kit_median(kind, written, shipped, {c: info[c]["kit_grid"] for c in wcells},
                                          results["not_judged"], plain=written_by_kind.get("plain")))
         written_by_kind[kind] = written
-        # the left-out cells' tables are judged against ngspice too (they are not written)
-        gate_list.append(gate_unseen(kind, {**written, **left}, direct, {c: info[c]["unseen"] for c in cells}))
-        gate_list.append(gate_sense(kind, {**written, **left}, observed))
+        # the left-out cells' tables are judged against ngspice too, as their check copies hold them
+        copies = {c: libwrite.read_cell(f, c) for c, f in check_libs.items()}
+        gate_list.append(gate_unseen(kind, {**written, **copies}, direct, {c: info[c]["unseen"] for c in cells}))
+        gate_list.append(gate_sense(kind, {**written, **copies}, observed))
         if ctables:
             log(f"{kind}: constraint tables at unseen slew pairs")
             coarse = conjob.kit_axes(shipped, ctables[0].spec.arc.cell)[0]
             gate_list += conjob.unseen_kind(kind, ctables, written, nets, corner, header, kdir / "runs",
                                             workers, stats, results, coarse=coarse, left=cleft)
             log(f"{kind}: OpenSTA constraint checks")
-            gate_list.append(constraint_checks(kind, ctables, wcells, libs, info, nets, shipped, corner, header,
+            gate_list.append(constraint_checks(kind, ctables, tcells, timed, info, nets, shipped, corner, header,
                                                kdir, workers, stats, results["not_judged"]))
         log(f"{kind}: ECSM playback of every written waveform")
         rows = playback_kind(kind, wcells, info, nets, written, rx_net, rx_cap, corner, header,
@@ -952,14 +959,14 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
         log(f"{kind}: OpenSTA and Yosys")
         gate_list.append(gate_sta_read(kind, libs, kdir / "sta_read"))
         def flop_paths():
-            specs = [info[c]["spec"] for c in wcells if info[c]["spec"] is not None]
+            specs = [info[c]["spec"] for c in tcells if info[c]["spec"] is not None]
             if not specs:
                 raise tools.ToolError("no flip-flop among the cells for the OpenSTA paths check")
-            chk = stapaths.check([libs[c] for c in wcells if info[c]["spec"] is not None], nets, kind, corner,
+            chk = stapaths.check([timed[c] for c in tcells if info[c]["spec"] is not None], nets, kind, corner,
                                  header, specs, kdir / "sta_paths", workers=workers, stats=stats)
             return stapaths.gate(chk.comparison, kind)
         gate_list.append(gate_or_problem(f"OpenSTA paths ({kind})", flop_paths))
-        latch_paths(kind, cells, wcells, libs, nets, corner, header, kdir / "sta_latch", workers, stats,
+        latch_paths(kind, cells, tcells, timed, nets, corner, header, kdir / "sta_latch", workers, stats,
                     gate_list, results["not_judged"])
         latches = latch_design(info, cells, wcells, kind, results["not_judged"])
         gate_list.append(gate_yosys(kind, libs, kdir / "yosys",
@@ -984,7 +991,8 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
 def constraint_checks(kind, ctables, wcells, libs, info, nets, shipped, corner, header, kdir, workers, stats,
                       not_judged) -> GateResult:
     """OpenSTA's setup, hold and pulse-width checks against ngspice (etwave.staconstraint) on
-    every characterised table it covers, of the cells whose file is written.  A table left out
+    every characterised table it covers, of the cells with a file in this run (wcells, libs:
+    the written ones and the check copies of cells left out of the written library).  A table left out
     of the written library (a listed miss) is checked from a check copy of its cell's file
     that holds it (in the run folder, not the written library): the check is of OpenSTA's
     reading of our table against ngspice, which does not depend on the kit."""

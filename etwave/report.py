@@ -6,10 +6,11 @@ from __future__ import annotations
 from pathlib import Path
 
 LIMITS = ("Limits (etwave specification, section \"CI must run this check on every landing\"): kit median at "
-          "most 10% (extracted) or 25% (plain), with one wider bound, 15% for the extracted clock arcs, whose "
-          "measured reason each figure's detail shows; unseen points: worst error at most 5% or 2 ps, whichever "
-          "is larger.  ECSM playback, the pin-capacitance inverter check and OpenSTA paths are judged at that "
-          "same limit by this project's choice.  \"x\" figures are the worst point's error divided by that "
+          "most 10% (extracted) or 25% (plain), no bound widened (an extracted figure's detail also gives the "
+          "plain table's median and the shift against it, as information); unseen points: worst error at most "
+          "5% or 2 ps, whichever is larger.  ECSM playback, the pin-capacitance inverter check and OpenSTA "
+          "paths are judged at that same limit by this project's choice (the specification names none for "
+          "them).  \"x\" figures are the worst point's error divided by that "
           "allowance (at most 1 passes).")
 
 
@@ -128,6 +129,10 @@ def write_report(results: dict, path: Path) -> None:
                   + ".  Their figures (kit median, and unseen pairs where a table is listed by them), every one:", ""]
         lines += [f"- {f['subject']}: {_fmt(f).replace(' FAIL', '')}{'' if f['ok'] else ' (misses)'}"
                   for f in r.get("listed_misses", [])]
+    if r.get("check_copies"):
+        lines += ["", "Read by the OpenSTA checks from a check copy in the run folder (left out of the written "
+                  "library, so that OpenSTA's reading of their tables is still judged against ngspice): "
+                  + "; ".join(f"{kind}: {', '.join(cells)}" for kind, cells in r["check_copies"].items()) + "."]
     if r.get("not_judged"):
         lines += ["", "Not judged, with the reason:", ""]
         lines += [f"- {x}" for x in r["not_judged"]]

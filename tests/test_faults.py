@@ -153,11 +153,10 @@ def test_fault_nmos_length_doubled(tmp_path):
     km = gate(res, "kit median (extracted)")
     assert not km["problems"], km["problems"]
     figs = {f["subject"].split(" ", 1)[1]: f for f in km["figures"]}
-    # Q falling is pulled down by that NMOS: the CLK->Q fall_transition leaves its limit (the
-    # wider bound of the extracted clock arcs, whose reason still holds: the plain netlist is
-    # not patched) ...
+    # Q falling is pulled down by that NMOS: the CLK->Q fall_transition leaves the extracted
+    # netlist's limit of 10% ...
     f = figs["sg13g2_dfrbp_1 CLK->Q rising_edge fall_transition"]
-    assert not f["ok"] and f["limit"] == 0.15 and f["value"] > 0.15, f
+    assert not f["ok"] and f["limit"] == 0.10 and f["value"] > 0.10, f
     # ... and Q rising, which that NMOS does not drive, stays inside it, as does Q_N
     for q in ("cell_rise", "rise_transition"):
         assert figs[f"sg13g2_dfrbp_1 CLK->Q rising_edge {q}"]["ok"]
@@ -190,10 +189,12 @@ def test_fault_wrong_timing_sense(tmp_path):
 
 def test_fault_wrong_timing_sense_on_a_latch_d_to_q(tmp_path):
     """Issue 6's fault: the D->Q arc of sg13g2_dllrq_1 written negative_unate.  The sense
-    gate catches it by the simulated edges at every grid point.  The OpenSTA latch path
-    check, run here on the same written files, does not: OpenSTA 3.1.0 takes a latch's
-    D->Q sense from its latch group's data_in (UNMET.md), and this test asserts that it
-    passes, so that a change of that behaviour shows."""
+    gate catches it by the simulated edges at every grid point, on the file the writer wrote
+    (sg13g2_dllrq_1 is left out of the extracted library, a listed miss: the gates read its
+    check copy, which the same writer writes).  The OpenSTA latch path check, run here on the
+    same files, does not: OpenSTA 3.1.0 takes a latch's D->Q sense from its latch group's
+    data_in (UNMET.md), and this test asserts that it passes, so that a change of that
+    behaviour shows."""
     copy = project_copy(tmp_path / "proj")
     apply_patch(copy, "wrong_timing_sense_latch_d_q.patch")
     cells = "sg13g2_dfrbp_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_slgcp_1"

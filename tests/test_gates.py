@@ -6,11 +6,9 @@ reference) and for each kind (the relative 5 % term and the absolute 2 ps term o
 unseen-point limit; the extracted and plain kit-median limits), one case just inside,
 a case in which one point of several fails while the rest pass, and unequal inputs in
 both orders so that a minimum taken for a maximum fails (etwave specification, section
-"CI must run this check on every landing", and section "Min/max tests").  The wider
-kit-median bound (WIDER_KIT_MEDIAN) has the same cases for a given limit, and the limits
-judge_kit_median must refuse; whether the job may apply it is tested with the gate
-(tests/test_job_gates.py).  No
-simulation is run and no kit file is read.
+"CI must run this check on every landing", and section "Min/max tests").  No limit is
+widened: judge_kit_median takes no other limit than the kind's.  No simulation is run and
+no kit file is read.
 """
 from __future__ import annotations
 
@@ -256,82 +254,22 @@ def test_kit_median_unknown_kind_raises():
         judge_kit_median(REFS9, REFS9, "nokind")
 
 
-# ---------------------------------------------------------------- the wider kit-median bound
-# etwave specification, section "CI must run this check on every landing": a wider bound
-# needs a measured reason, and is one figure for a class of arcs, twice the brief's at most.
+# ---------------------------------------------------------------- no wider bound
+# The specification allows a wider kit-median bound with a measured reason; etwave raises
+# none (the integrity issue): every table is judged at its kind's limit.
 
-def test_wider_bounds_are_at_most_twice_the_kinds_limit_and_name_classes_of_arcs():
-    assert gates.WIDER_KIT_MEDIAN == {("extracted", "clock"): 0.15}
-    classes = {gates.arc_class(t) for t in DELAY_TYPES}
-    for (kind, cls), v in gates.WIDER_KIT_MEDIAN.items():
-        base = gates.KIT_MEDIAN_LIMIT[kind]
-        assert base < v <= 2 * base, (kind, cls, v)       # wider, and at most twice
-        assert cls in classes, (kind, cls)
-        assert isinstance(v, float)                       # one figure for the class
-
-
-@pytest.mark.parametrize("ttype,cls", [("rising_edge", "clock"), ("falling_edge", "clock"),
-                                       ("clear", "clear"), ("preset", "preset"),
-                                       ("combinational", "combinational")])
-def test_arc_class(ttype, cls):
-    assert gates.arc_class(ttype) == cls
-
-
-WIDER = gates.WIDER_KIT_MEDIAN[("extracted", "clock")]
+def test_no_wider_bound_exists_and_none_can_be_passed():
+    assert not hasattr(gates, "WIDER_KIT_MEDIAN")
+    with pytest.raises(TypeError):
+        judge_kit_median(REFS9, REFS9, "extracted", 0.15)      # noqa - no limit argument
 
 
 @pytest.mark.parametrize("side", [+1, -1], ids=["high", "low"])
-@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
-def test_kit_median_wider_limit_each_side(side, past):
-    m = WIDER + 0.001 if past else WIDER - 0.001
-    model = _nine(_errors(WIDER, m), side)
-    ok, med, lim = judge_kit_median(model, REFS9, "extracted", WIDER)
-    assert ok is (not past) and lim == WIDER
-    assert med == pytest.approx(m, rel=1e-9)
-    # the same table without the wider bound: judged at the kind's 10 %, and fails
-    ok, med2, lim = judge_kit_median(model, REFS9, "extracted")
-    assert not ok and lim == 0.10 and med2 == med
-    ok, _, lim = judge_kit_median(model, REFS9, "extracted", None)
-    assert not ok and lim == 0.10
-
-
-@pytest.mark.parametrize("kind,limit", [
-    ("plain", 0.15),                 # the wider bound is the extracted netlist's only
-    ("plain", 0.25),                 # the kind's own limit is not a wider bound
-    ("extracted", 0.10),
-    ("extracted", 0.2),              # within twice, but not the class's figure
-    ("extracted", 0.15 + 1e-9),      # not the figure
-    ("extracted", 0.15 - 1e-9),
-    ("extracted", 0.05),             # narrower
-    ("extracted", 0.3),              # over twice
-], ids=["plain-0.15", "plain-0.25", "extracted-0.10", "extracted-0.20", "extracted-0.15+",
-        "extracted-0.15-", "extracted-0.05", "extracted-0.30"])
-def test_kit_median_refuses_a_limit_that_is_not_a_wider_bound(kind, limit):
-    with pytest.raises(ValueError, match="not a wider kit-median bound"):
-        judge_kit_median(REFS9, REFS9, kind, limit)
-
-
-@pytest.mark.parametrize("kind", ["extracted", "plain"])
-@pytest.mark.parametrize("over", [True, False], ids=["just-over-twice", "twice"])
-def test_kit_median_refuses_a_wider_bound_over_twice_the_limit(monkeypatch, kind, over):
-    # a bound listed in WIDER_KIT_MEDIAN but over twice the kind's limit is refused; twice
-    # exactly is allowed
-    base = gates.KIT_MEDIAN_LIMIT[kind]
-    v = 2 * base + (0.001 if over else 0.0)
-    monkeypatch.setattr(gates, "WIDER_KIT_MEDIAN", {(kind, "clock"): v})
-    model = _nine(_errors(v, v - 0.001), +1)
-    if over:
-        with pytest.raises(ValueError, match="not a wider kit-median bound"):
-            judge_kit_median(model, REFS9, kind, v)
-    else:
-        ok, med, lim = judge_kit_median(model, REFS9, kind, v)
-        assert ok and lim == v and med == pytest.approx(v - 0.001, rel=1e-9)
-
-
-@pytest.mark.parametrize("name,model,ref", BAD_INPUTS, ids=[c[0] for c in BAD_INPUTS])
-def test_kit_median_wider_limit_cannot_decide_raises(name, model, ref):
-    with pytest.raises(ValueError):
-        judge_kit_median(model, ref, "extracted", WIDER)
+def test_twelve_percent_misses_the_extracted_limit(side):
+    """What the removed 15% bound passed (the extracted scan flops' clock arcs, 11-13%)."""
+    model = _nine(_errors(0.10, 0.12), side)
+    ok, med, lim = judge_kit_median(model, REFS9, "extracted")
+    assert not ok and lim == 0.10 and med == pytest.approx(0.12, rel=1e-9)
 
 
 # ---------------------------------------------------------------- GateResult.ok

@@ -6,9 +6,8 @@ and the report (etwave.report.worst and write_report), on made-up inputs.
 Each gate has a case just past its limit for each side and each term of the verdict (the
 relative 5 % and the absolute 2 ps term of the unseen-point limit, the same for the ECSM
 playback and the pin-capacitance inverter check; the 10 % extracted and 25 % plain
-kit-median limits, model above and below the reference; the 15 % wider bound of the
-extracted clock arcs and each term of its reason, the plain netlist's table within 10 % of
-the kit's and the extracted one slower than it), a case just inside that passes,
+kit-median limits, model above and below the reference; no bound is widened), a case just
+inside that passes,
 cases in which a single cell, arc, quantity, point, crossing, pin or file fails while the
 rest pass, unequal inputs in both orders wherever a worst value is judged or reported, and
 inputs removed or garbled (missing key, NaN, wrong shape, empty) that must not pass
@@ -646,248 +645,78 @@ def test_kit_median_nothing_written_fails():
     assert not job.gate_kit_median("plain", {}, shipped(), KIT_GRIDS, []).ok
 
 
-# ---------------------------------------------------------------- the wider bound of the extracted clock arcs
-# etwave.gates.WIDER_KIT_MEDIAN: 15 % for the clock arcs of the extracted netlist, applied
-# to a table only while its measured reason holds in the same run: the plain netlist's
-# table of the same arc is within 10 % (median) of the kit's, and the extracted table is
-# slower than the plain one (median of extracted / plain - 1 over the kit's grid > 0).
+# ---------------------------------------------------------------- no wider bound for the extracted clock arcs
+# Every extracted table is judged at 10% (the integrity issue removed the 15% bound these arcs
+# had); the plain netlist's median and the shift against it are information in the detail.
 
-WIDER = 0.15
 CLOCK_JUDGED = [(c, a, q) for c, a, q in JUDGED if a.timing_type == "rising_edge"]
 OTHER_JUDGED = [(c, a, q) for c, a, q in JUDGED if a.timing_type != "rising_edge"]
-APPLIES = f"wider bound {WIDER:.0%} applies"
-NOT_HELD = "the wider bound's reason does not hold, limit 10%"
-NO_PLAIN = f"wider bound {WIDER:.0%} not applied: no plain netlist of this arc in this run"
 
 
-def test_wider_bound_made_up_arcs_are_what_they_claim():
-    assert gates.WIDER_KIT_MEDIAN == {("extracted", "clock"): WIDER}
+def test_made_up_arcs_hold_clock_and_clear_or_preset_arcs():
     assert gates.KIT_MEDIAN_LIMIT["extracted"] == 0.10
-    # both cells have judged clock arcs and judged clear or preset arcs
     assert {c for c, _, _ in CLOCK_JUDGED} == {c for c, _, _ in OTHER_JUDGED} == set(CELLS)
     assert {a.timing_type for _, a, _ in OTHER_JUDGED} == {"clear", "preset"}
 
 
-def _checker(cell):
-    """+1 on half of the kit's grid points, -1 on the other half (a checkerboard)."""
-    n1, n2 = len(KIT[cell][0]), len(KIT[cell][1])
-    return np.where((np.arange(n1)[:, None] + np.arange(n2)[None, :]) % 2 == 0, 1.0, -1.0)
-
-
-def wider_median(err, plain_err=None, kind="extracted", plain_w=None):
-    """gate_kit_median of `kind` with the extracted tables off the kit by err(cell, key, q)
-    and the plain netlist's off by plain_err (None: no plain netlist given).  Our extra
-    load columns are NaN in both (they must not be read)."""
+def with_plain(err, plain_err=None, kind="extracted", plain_w=None):
+    """gate_kit_median of `kind` with its tables off the kit by err(cell, key, q) and the plain
+    netlist's off by plain_err (None: no plain netlist given).  The extra load columns are NaN
+    in both (they must not be read)."""
     plain = plain_w if plain_w is not None else (
         None if plain_err is None else written(err=plain_err, extra="nan"))
-    nj: list[str] = []
-    return job.gate_kit_median(kind, written(err=err, extra="nan"), shipped(), KIT_GRIDS, nj, plain=plain)
+    return job.gate_kit_median(kind, written(err=err, extra="nan"), shipped(), KIT_GRIDS, [], plain=plain)
 
 
 def _on_clock(clock, other=0.05):
     """err: `clock` on the clock arcs' tables, `other` on the clear and preset arcs'."""
     def err(c, k, q):
         a = next(x for x in ARCS[c] if x.key == k)
-        e = clock(c) if callable(clock) else clock
-        return e if a.timing_type == "rising_edge" else other
+        return clock if a.timing_type == "rising_edge" else other
     return err
-
-
-def _words(plain_med, shift):
-    """The detail's words on the reason, formatted as the gate does (etwave.job._wider_reason)."""
-    return f"; plain netlist against the kit {plain_med:.2%}, extracted against plain {shift:+.2%}"
-
-
-# (name, extracted error on the kit points of a clock table, whether extracted / plain - 1
-# has a positive median with the plain netlist exact); 'mixed' has 10 points of one sign
-# and 6 of the other (_mixed)
-ABOVE = [("above", lambda m: (lambda c: m)), ("mixed, mostly above", lambda m: (lambda c: _mixed(m, c)))]
-BELOW = [("below", lambda m: (lambda c: -m)), ("mixed, mostly below", lambda m: (lambda c: -_mixed(m, c)))]
-
-
-@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
-@pytest.mark.parametrize("name,pattern", ABOVE, ids=[n for n, _ in ABOVE])
-def test_wider_bound_clock_tables_each_side_of_15_percent(name, pattern, past):
-    m = WIDER + 0.002 if past else WIDER - 0.002
-    g = wider_median(_on_clock(pattern(m)), plain_err=lambda c, k, q: 0.0)
-    assert not g.problems
-    assert sorted(f.subject for f in g.figures) == sorted(subject("extracted", a, q) for _, a, q in JUDGED)
-    assert _failing(g) == (sorted(subject("extracted", a, q) for _, a, q in CLOCK_JUDGED) if past else [])
-    assert g.ok is (not past)
-    for c, a, q in CLOCK_JUDGED:
-        f = _fig(g, subject("extracted", a, q))
-        assert f.limit == WIDER and f.value == pytest.approx(m, rel=1e-9)
-        # the signed errors of the pattern; the plain table is the kit's, so the shift is
-        # the median of the pattern (10 of 16 points at +m)
-        assert f.detail.endswith(_words(0.0, m) + f": {APPLIES}"), f.detail
-    for c, a, q in OTHER_JUDGED:
-        f = _fig(g, subject("extracted", a, q))
-        assert f.ok and f.limit == 0.10 and "wider" not in f.detail
-
-
-@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
-@pytest.mark.parametrize("name,pattern", BELOW, ids=[n for n, _ in BELOW])
-def test_wider_bound_never_for_a_table_faster_than_the_plain_one(name, pattern, past):
-    # below the kit by 15 % (or mostly below), with the plain table within 10 % of the kit,
-    # the extracted table is faster than the plain one: the reason cannot hold, so the
-    # table is judged at 10 % and fails on both sides of 15 %
-    m = WIDER + 0.002 if past else WIDER - 0.002
-    g = wider_median(_on_clock(pattern(m)), plain_err=lambda c, k, q: 0.0)
-    assert not g.problems and not g.ok
-    assert _failing(g) == sorted(subject("extracted", a, q) for _, a, q in CLOCK_JUDGED)
-    for c, a, q in CLOCK_JUDGED:
-        f = _fig(g, subject("extracted", a, q))
-        assert f.limit == 0.10 and f.value == pytest.approx(m, rel=1e-9)
-        assert f.detail.endswith(_words(0.0, -m) + f": {NOT_HELD}"), f.detail
-
-
-# extracted clock tables 12 % above the kit (past 10 %, inside 15 %); (name, plain error,
-# the plain table's median error against the kit, extracted / plain - 1, passes)
-BETWEEN = 0.12
-REASONS = [
-    ("plain exact", lambda c: 0.0, 0.0, BETWEEN, True),
-    ("plain just inside 10% above", lambda c: 0.098, 0.098, 1.12 / 1.098 - 1, True),
-    ("plain just inside 10% below", lambda c: -0.098, 0.098, 1.12 / 0.902 - 1, True),
-    ("plain just past 10% above", lambda c: 0.102, 0.102, 1.12 / 1.102 - 1, False),
-    ("plain just past 10% below", lambda c: -0.102, 0.102, 1.12 / 0.898 - 1, False),
-]
-
-
-@pytest.mark.parametrize("name,perr,plain_med,shift,passes", REASONS, ids=[r[0] for r in REASONS])
-def test_wider_bound_between_10_and_15_percent_needs_the_plain_table_within_10(name, perr, plain_med,
-                                                                              shift, passes):
-    g = wider_median(_on_clock(BETWEEN), plain_err=_on_clock(perr, other=0.0))
-    assert not g.problems and g.ok is passes
-    assert _failing(g) == ([] if passes else sorted(subject("extracted", a, q) for _, a, q in CLOCK_JUDGED))
-    for c, a, q in CLOCK_JUDGED:
-        f = _fig(g, subject("extracted", a, q))
-        assert f.value == pytest.approx(BETWEEN, rel=1e-9)
-        assert f.limit == (WIDER if passes else 0.10)
-        assert f.detail.endswith(_words(plain_med, shift) + f": {APPLIES if passes else NOT_HELD}"), f.detail
-
-
-@pytest.mark.parametrize("slower", [True, False], ids=["just slower", "just faster"])
-def test_wider_bound_between_10_and_15_percent_needs_the_extracted_table_slower(slower):
-    # extracted: +12 % on half of the kit points (checkerboard), -12 % on the others (median
-    # |error| 12 %); plain: the kit's on the -12 % half, 0.2 % below or above the kit on the
-    # +12 % half (median |error| 0.1 %).  extracted / plain - 1 is -12 % on one half and
-    # 1.12 / (1 -+ 0.002) - 1 on the other: its median, the mean of the two, is just above 0
-    # (plain below the kit there) or just below 0 (plain above)
-    p = -0.002 if slower else 0.002
-    shift = 0.5 * (-0.12 + (1.12 / (1 + p) - 1))
-    assert (shift > 0) is slower and abs(shift) < 0.002
-    g = wider_median(_on_clock(lambda c: BETWEEN * _checker(c)),
-                     plain_err=_on_clock(lambda c: np.where(_checker(c) > 0, p, 0.0), other=0.0))
-    assert not g.problems and g.ok is slower
-    for c, a, q in CLOCK_JUDGED:
-        f = _fig(g, subject("extracted", a, q))
-        assert f.value == pytest.approx(BETWEEN, rel=1e-9)
-        assert f.ok is slower and f.limit == (WIDER if slower else 0.10)
-        assert f.detail.endswith(_words(0.001, shift) + f": {APPLIES if slower else NOT_HELD}"), f.detail
-
-
-def test_wider_bound_not_applied_without_the_plain_netlist():
-    g = wider_median(_on_clock(BETWEEN), plain_err=None)
-    assert not g.problems and not g.ok
-    assert _failing(g) == sorted(subject("extracted", a, q) for _, a, q in CLOCK_JUDGED)
-    for c, a, q in CLOCK_JUDGED:
-        f = _fig(g, subject("extracted", a, q))
-        assert f.limit == 0.10 and f.detail.endswith(f"; {NO_PLAIN}"), f.detail
-    # and inside 10 % the clock tables still pass without it
-    assert wider_median(_on_clock(0.098), plain_err=None).ok
-
-
-def test_wider_bound_not_applied_to_a_cell_or_arc_the_plain_run_lacks():
-    # the plain netlist's written cells lack cell B, and cell A's Q_N clock arc: only the
-    # clock tables of those fail (at 10 %), the rest pass at 15 %
-    plain = written(err=lambda c, k, q: 0.0, extra="nan")
-    del plain[B]
-    qn = arc_of(A, 2)
-    assert qn.pin == "Q_N" and qn.timing_type == "rising_edge"
-    del plain[A].arcs[qn.key]
-    g = wider_median(_on_clock(BETWEEN), plain_w=plain)
-    lacking = sorted(subject("extracted", a, q) for c, a, q in CLOCK_JUDGED if c == B or a.key == qn.key)
-    assert _failing(g) == lacking and len(lacking) == 4 + 2 * 4
-    for c, a, q in CLOCK_JUDGED:
-        f = _fig(g, subject("extracted", a, q))
-        if subject("extracted", a, q) in lacking:
-            assert f.limit == 0.10 and f.detail.endswith(f"; {NO_PLAIN}")
-        else:
-            assert f.ok and f.limit == WIDER and f.detail.endswith(f": {APPLIES}")
 
 
 @pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
 @pytest.mark.parametrize("side", SIDES, ids=SIDE_IDS)
-def test_wider_bound_not_for_clear_and_preset_arcs(side, past):
-    # every table 12 % above the kit, the plain netlist exact: the clock tables pass at 15 %,
-    # the clear and preset tables are judged at 10 %: just past it they fail, just inside pass
+def test_extracted_clock_tables_judged_at_10_percent_with_an_exact_plain_netlist(side, past):
+    """The case the removed bound passed: the plain netlist exactly the kit's, the extracted
+    clock tables slower (or faster) by just past or just inside 10%."""
     m = 0.10 + 0.002 if past else 0.10 - 0.002
-    g = wider_median(_on_clock(BETWEEN, other=side * m), plain_err=lambda c, k, q: 0.0)
-    assert not g.problems
-    assert _failing(g) == (sorted(subject("extracted", a, q) for _, a, q in OTHER_JUDGED) if past else [])
-    for c, a, q in OTHER_JUDGED:
-        f = _fig(g, subject("extracted", a, q))
-        assert f.limit == 0.10 and f.value == pytest.approx(m, rel=1e-9)
-        assert "wider" not in f.detail and "plain netlist" not in f.detail
+    g = with_plain(_on_clock(side * m), plain_err=lambda c, k, q: 0.0)
+    assert not g.problems and g.ok is (not past)
+    assert _failing(g) == (sorted(subject("extracted", a, q) for _, a, q in CLOCK_JUDGED) if past else [])
+    for f in g.figures:
+        assert f.limit == 0.10 and "wider" not in f.detail
+
+
+def test_the_plain_shift_is_information_only():
+    g = with_plain(_on_clock(0.12), plain_err=lambda c, k, q: 0.0)
     for c, a, q in CLOCK_JUDGED:
         f = _fig(g, subject("extracted", a, q))
-        assert f.ok and f.limit == WIDER
+        assert not f.ok and f.limit == 0.10 and f.value == pytest.approx(0.12, rel=1e-9)
+        # a uniform +12% against an exact plain table: the shift's median is +12%
+        assert f.detail.endswith("; plain netlist against the kit 0.00%, this netlist against plain +12.00%"), f.detail
+    g = with_plain(_on_clock(0.12), plain_err=None)
+    assert all("plain netlist" not in f.detail for f in g.figures)
+    g = with_plain(lambda c, k, q: 0.2, plain_err=lambda c, k, q: 0.0, kind="plain")
+    assert g.ok and all(f.limit == 0.25 and "plain netlist" not in f.detail for f in g.figures)
 
 
-@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
-def test_wider_bound_not_for_the_plain_netlist(past):
-    # the plain netlist's own gate keeps 25 % on every arc, even given a 'plain' reference
-    m = 0.25 + 0.002 if past else 0.25 - 0.002
-    g = wider_median(lambda c, k, q: m, plain_err=lambda c, k, q: 0.0, kind="plain")
-    assert not g.problems and g.ok is (not past)
-    for f in g.figures:
-        assert f.limit == 0.25 and "wider" not in f.detail
-
-
-# one clock table of one cell 15.2 % off while every other clock table stands at 12 % with
-# its reason holding
-ONE_CLOCK_TABLE = [(A, 0, "cell_rise"), (A, 2, "fall_transition"), (B, 0, "rise_transition"), (B, 3, "cell_fall")]
-
-
-@pytest.mark.parametrize("cell,k,q", ONE_CLOCK_TABLE, ids=[f"{c[-1]}{k}-{q}" for c, k, q in ONE_CLOCK_TABLE])
-def test_wider_bound_one_table_of_one_cell_past(cell, k, q):
+@pytest.mark.parametrize("cell,k,q", [(A, 0, "cell_rise"), (B, 3, "cell_fall")])
+def test_one_clock_table_of_one_cell_past_10_percent(cell, k, q):
     key = arc_of(cell, k).key
-    assert arc_of(cell, k).timing_type == "rising_edge"
-
-    def err(c, kk, qq):
-        if (c, kk, qq) == (cell, key, q):
-            return WIDER + 0.002
-        return _on_clock(BETWEEN)(c, kk, qq)
-    g = wider_median(err, plain_err=lambda c, kk, qq: 0.0)
+    g = with_plain(lambda c, kk, qq: 0.102 if (c, kk, qq) == (cell, key, q) else 0.098,
+                   plain_err=lambda c, kk, qq: 0.0)
     assert _failing(g) == [subject("extracted", arc_of(cell, k), q)]
-    f = _fig(g, subject("extracted", arc_of(cell, k), q))
-    assert f.limit == WIDER and f.value == pytest.approx(WIDER + 0.002, rel=1e-9)
 
 
-@pytest.mark.parametrize("cell,k,q", ONE_CLOCK_TABLE, ids=[f"{c[-1]}{k}-{q}" for c, k, q in ONE_CLOCK_TABLE])
-def test_wider_bound_one_arc_whose_plain_table_is_past_10(cell, k, q):
-    # every clock table 12 % above the kit; the plain netlist's table of one quantity of
-    # one arc is 10.2 % off the kit: only that table loses the wider bound and fails
-    key = arc_of(cell, k).key
-    g = wider_median(_on_clock(BETWEEN),
-                     plain_err=lambda c, kk, qq: 0.102 if (c, kk, qq) == (cell, key, q) else 0.0)
-    assert _failing(g) == [subject("extracted", arc_of(cell, k), q)]
-    f = _fig(g, subject("extracted", arc_of(cell, k), q))
-    assert f.limit == 0.10 and f.detail.endswith(_words(0.102, 1.12 / 1.102 - 1) + f": {NOT_HELD}")
-
-
-@pytest.mark.parametrize("garble", ["NaN in the plain table", "plain table a column short",
-                                    "plain table empty", "plain grid without a kit load",
-                                    "plain arc without the quantity"])
-def test_wider_bound_garbled_plain_table_does_not_pass(garble):
-    # extracted clock tables 12 %: they pass only with the wider bound, whose reason is
-    # read from the garbled plain table; the gate must raise or fail, never pass
+@pytest.mark.parametrize("garble", ["plain table a column short", "plain table empty",
+                                    "plain grid without a kit load", "plain arc without the quantity"])
+def test_a_garbled_plain_table_leaves_the_gate_undecided(garble):
     plain = written(err=lambda c, k, q: 0.0, extra="nan")
     a = arc_of(A, 0)
     t = plain[A].arcs[a.key].tables
-    if garble == "NaN in the plain table":
-        t["cell_rise"][1, KIT_J[A][2]] = math.nan
-    elif garble == "plain table a column short":
+    if garble == "plain table a column short":
         t["cell_rise"] = t["cell_rise"][:, :-1]
     elif garble == "plain table empty":
         t["cell_rise"] = np.zeros((0, 0))
@@ -895,8 +724,8 @@ def test_wider_bound_garbled_plain_table_does_not_pass(garble):
         plain[A].index_2 = plain[A].index_2[:-1] + [0.31]
     else:
         del t["cell_rise"]
-    assert wider_median(_on_clock(BETWEEN), plain_w=written(err=lambda c, k, q: 0.0, extra="nan")).ok
-    assert _does_not_pass(lambda: wider_median(_on_clock(BETWEEN), plain_w=plain))
+    assert with_plain(_on_clock(0.05), plain_w=written(err=lambda c, k, q: 0.0, extra="nan")).ok
+    assert _does_not_pass(lambda: with_plain(_on_clock(0.05), plain_w=plain))
 
 
 # =====================================================================================

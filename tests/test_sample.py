@@ -28,7 +28,7 @@ EXPECTED_GATES = {"LVS (extracted)", "listed misses (extracted)", *(f"{g} (extra
                   *(f"{conjob.LISTED_GATE_NAMES[g]} (extracted)" for g in conjob.LISTED_GATES
                     if any(k[0] == "extracted" and k[1:] in conjob.SAMPLE and conjob.listed_for(k[0], k[1:], g)
                            for k in conjob.LISTED_MISSES))}
-LEFT_OUT = {"extracted": ["sg13g2_dlhq_1"]}      # job.LISTED_MISSES of the CI sample
+LEFT_OUT = {"extracted": ["sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_sdfbbp_1", "sg13g2_sdfrbpq_1"]}  # job.LISTED_MISSES
 
 
 @pytest.fixture(scope="module")
@@ -98,24 +98,23 @@ def test_every_table_of_every_delay_arc_is_judged(sample, derived, kind, shipped
                     assert (f"{kind} {a.label} {e} waveform" in pb) is (cell not in left)
 
 
-def test_not_judged_is_exactly_the_kit_finding_and_the_listed_miss(sample):
+def test_not_judged_is_exactly_the_kit_finding_and_the_listed_misses(sample):
     """The kit's sg13g2_sdfbbp_1 lacks the CLK arcs 'when !SCE' (UNMET.md); those alone have no
-    kit-median figure, for each netlist; the listed miss leaves two checks of the extracted
-    library without sg13g2_dlhq_1."""
+    kit-median figure, for each netlist; the listed misses leave the Yosys latch mapping of the
+    extracted library without latches; the OpenSTA constraint check does not cover recovery,
+    removal and non_seq tables.  Left-out cells are still timed by the OpenSTA checks from
+    check copies (results' check_copies)."""
     want = sorted([f"{k} sg13g2_sdfbbp_1 CLK->{p} rising_edge when !SCE: no shipped timing group of this key, "
                    f"so no kit median" for k in KINDS for p in ("Q", "Q_N")] + [
-        # and what the listed miss sg13g2_dlhq_1 (extracted) leaves out (UNMET.md)
-        "extracted OpenSTA latch paths: sg13g2_dlhq_1 is left out of the written library (listed miss), "
-        "so its paths are not timed",
         "extracted Yosys latch mapping: the design's q0 latch (enable) is not mapped, its cell sg13g2_dlhq_1 "
-        "is left out of the written library (listed miss)"] + [
-        # the sample's constraint tables that the OpenSTA constraint check does not take
-        f"extracted {conjob.label(k)}: its cell is left out of the written library, so no OpenSTA "
-        f"constraint check" for k in conjob.SAMPLE if k[0] == "sg13g2_dlhq_1"] + [
+        "is left out of the written library (listed miss)",
+        "extracted Yosys latch mapping: the design's q1 latch (enable active-low, clear active-low) is not "
+        "mapped, its cell sg13g2_dllrq_1 is left out of the written library (listed miss)"] + [
         f"extracted {conjob.label(k)}: the OpenSTA constraint check does not cover this timing_type "
         f"(recovery, removal, non_seq and asynchronous pulses)" for k in conjob.SAMPLE
         if k[3].startswith(("recovery", "removal", "non_seq"))])
     assert sorted(sample["not_judged"]) == want
+    assert sample["check_copies"] == LEFT_OUT
 
 
 def test_every_unseen_point_is_in_its_own_grid_cell(sample):
@@ -134,11 +133,13 @@ def test_every_unseen_point_is_in_its_own_grid_cell(sample):
 def test_left_out_is_the_listed_miss(sample):
     assert sample["left_out"] == LEFT_OUT
     assert {(k, c) for k, cs in LEFT_OUT.items() for c in cs} == set(job.LISTED_MISSES)
-    assert "sg13g2_dlhq_1" not in sample["files"]["extracted"]
-    assert not (OUT / "extracted" / "sg13g2_dlhq_1__typ_1p20V_25C.lib").exists()
-    # it still misses by the kit median, and by nothing the specification compares with ngspice
+    for cell in LEFT_OUT["extracted"]:
+        assert cell not in sample["files"]["extracted"]
+        assert not (OUT / "extracted" / f"{cell}__typ_1p20V_25C.lib").exists()
+    # each still misses by the kit median, and by nothing the specification compares with ngspice
     lm = [f for f in sample["listed_misses"] if not f["ok"] and not f["gate"].startswith("constraint")]
-    assert lm and all(f["subject"].startswith("extracted sg13g2_dlhq_1 ") for f in lm)
+    assert {f["subject"].split()[1] for f in lm} == set(LEFT_OUT["extracted"])
+    assert all(f["subject"].startswith("extracted ") and f["limit"] == 0.10 for f in lm)
     # the constraint tables listed (conjob.LISTED_MISSES) miss by the kit median, and pass at
     # the unseen pairs
     clm = [f for f in sample["listed_misses"] if f["gate"].startswith("constraint")]
@@ -149,8 +150,9 @@ def test_left_out_is_the_listed_miss(sample):
     un = {f["subject"]: f for f in _gate(sample, "constraint unseen pairs (extracted)")["figures"]}
     assert all(un[s]["ok"] for s in want)
     for name in ("unseen points (extracted)", "sense (extracted)"):
-        subs = [f for f in _gate(sample, name)["figures"] if "sg13g2_dlhq_1" in f["subject"]]
-        assert subs and all(f["ok"] for f in subs)
+        for cell in LEFT_OUT["extracted"]:
+            subs = [f for f in _gate(sample, name)["figures"] if f" {cell} " in f["subject"]]
+            assert subs and all(f["ok"] for f in subs), (name, cell)
 
 
 @pytest.mark.parametrize("kind", ["extracted"])

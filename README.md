@@ -16,9 +16,26 @@ of Q and GCLK and input pin capacitances, and every constraint arc the cells' lo
 (setup, hold, recovery, removal, non_seq_setup, non_seq_hold and min_pulse_width, found by
 bisection with a push-out criterion), from the kit's plain netlist and from the netlist
 that Magic extracts from the kit's layout (LVS with netgen against the kit's CDL; the
-extracted one is the product).  sg13g2_dlhq_1's extracted model misses the kit-median limit
-(its layout's delays are 10% to 16% slower than the kit's tables, medians per table) and is
-left out of the extracted library until it passes (UNMET.md U04).  Constraint arcs (the issue 7 report): every table judged on the plain netlist (75 of 80
+extracted one is the product).  Every table is judged at the specification's limits, none
+widened: a cell whose model misses is left out of that netlist's library and listed by name.
+Which netlist's model is in which library, at typ 1.20 V 25 C:
+
+| cell | extracted library (the product) | plain library (`make sample`) |
+|---|---|---|
+| sg13g2_dfrbp_1 | written | written |
+| sg13g2_dfrbpq_2 | written | written |
+| sg13g2_sdfrbpq_1 | left out: CLK->Q 11.2% against 10% (UNMET.md U53) | written |
+| sg13g2_sdfbbp_1 | left out: CLK->Q 13.4% against 10% (UNMET.md U52) | written |
+| sg13g2_dlhq_1 | left out: GATE->Q 16.4% against 10% (UNMET.md U04) | written |
+| sg13g2_dllrq_1 | left out: GATE_N->Q 12.2% against 10% (UNMET.md U51) | written |
+| sg13g2_slgcp_1 | written | written |
+
+The extracted netlist is simulated with the kit model's layout allowance still on, so its
+parasitics count twice and its delays come out slower than the kit's tables, which track the
+plain netlist; until that is removed, a team should take the plain library for the cells the
+extracted one leaves out (figures: the issue 6 report).  A listed table of a written cell is
+left out of its file in the same way (constraint tables, below).
+Constraint arcs (the issue 7 report): every table judged on the plain netlist (75 of 80
 within the kit median's 25%, 79 of 80 at the unseen pairs, UNMET.md U50), one table of every
 timing_type on the extracted netlist, where nine tables miss the kit median's 10% (12.8% to
 45.2%) and are left out of the extracted library (UNMET.md U48); the extracted netlist's
@@ -189,19 +206,17 @@ model with a direct ngspice run at points that the tables were not made from (it
 
 - kit median: median |relative error| of each table against the kit's shipped table of the
   same arc, at most 10% (extracted netlist) or 25% (plain), on the kit's grid points (etwave's
-  grid holds them; no table value is copied).  One wider bound, 15% for the clock arcs of
-  the extracted netlists, with its measured reason (etwave/gates.py, and the issue 5
-  report): the kit's tables track the plain netlist (medians 0.6% to 5.6%), and the layout's
-  parasitic capacitances, which they do not hold, make the extracted clock-arc delays 7.7% to
-  18.0% slower than the plain ones; without it the extracted scan flops' clock arcs miss 10%
-  (11.0% to 13.4%); it applies to a table only
-  while the same run shows that reason (the plain table within 10% of the kit's, the
-  extracted one slower than the plain one).  The kit lacks sg13g2_sdfbbp_1's CLK arcs
+  grid holds them; no table value is copied).  No bound is widened: the specification allows
+  a wider bound with a measured reason, and etwave raises none.  An extracted figure's detail
+  also gives, as information, the plain table's median against the kit and the shift of the
+  extracted table against the plain one.  The kit lacks sg13g2_sdfbbp_1's CLK arcs
   "when !SCE", so those are not judged here (UNMET.md U39).  A cell whose model misses is
   left out of the written library and listed by name (`etwave.job.LISTED_MISSES`, UNMET.md
-  U04: sg13g2_dlhq_1, extracted); the gate "listed misses" judges it again in every run and
-  fails once it passes, and its tables are still judged against ngspice (unseen points,
-  sense);
+  U04, U51 to U53: on the extracted netlist sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1 and
+  sg13g2_sdfrbpq_1); the gate "listed misses" judges it again in every run and fails once it
+  passes.  Its tables are still judged against ngspice: the unseen-point and sense gates read
+  a check copy of its file in the run folder (written by the same writer, not part of the
+  library), and the OpenSTA path and constraint checks time it from that copy;
 - unseen points: the written tables, read back and interpolated bilinearly as OpenSTA does,
   against direct ngspice at one off-grid point in every cell of the grid (positions drawn
   once with a fixed seed): worst error at most 5% or 2 ps, whichever is larger.  The kit's

@@ -29,7 +29,10 @@ every gate on both.
 
 | id | area | item | state | reason |
 |---|---|---|---|---|
-| U04 | cell | sg13g2_dlhq_1 (latch), extracted netlist, typ 1.20 V 25 C | model misses: left out of the written library | kit median (etwave specification, CI paragraph): GATE->Q cell_fall 16.4% against the clock class's wider bound of 15%, D->Q cell_rise 11.3% and cell_fall 10.1% against 10% (issue 6 report); the layout's parasitics make its delays 13.6-20.4% slower than the plain netlist's, which the kit's tables track (1-4%); etwave's tables agree with ngspice of the layout (unseen points) all the same.  Listed in etwave.job.LISTED_MISSES: every run judges it again, the "listed misses" gate fails once it passes.  The plain-netlist model is written (`make sample`) |
+| U04 | cell | sg13g2_dlhq_1 (latch), extracted netlist, typ 1.20 V 25 C | model misses: left out of the written library | kit median against the specification's 10% (issue 6 report): GATE->Q cell_fall 16.4%, cell_rise 14.4%, D->Q cell_rise 11.3%, cell_fall 10.1%; the plain netlist is within 1-6% of the kit's tables, and the extracted netlist is simulated with the model's layout allowance (pre_layout) still on, so its parasitics count twice (the issue on values a team can trust removes that); until then the misses are listed, not hidden by a wider bound (the integrity issue removed the 15% bound of the extracted clock arcs).  etwave's tables agree with ngspice of the layout all the same: the unseen-point and sense gates judge the cell's check copy, and the OpenSTA checks time it from that copy.  Listed in etwave.job.LISTED_MISSES: every run judges it again, the "listed misses" gate fails once it passes.  The plain-netlist model is written (`make sample`) |
+| U51 | cell | sg13g2_dllrq_1 (latch), extracted netlist, typ 1.20 V 25 C | model misses: left out of the written library | kit median against the specification's 10% (issue 6 report, then judged at the removed 15% bound): GATE_N->Q 12.2% (worst table); the plain netlist is within 1-6% of the kit's tables, and the extracted netlist is simulated with the model's layout allowance (pre_layout) still on, so its parasitics count twice (the issue on values a team can trust removes that); until then the misses are listed, not hidden by a wider bound (the integrity issue removed the 15% bound of the extracted clock arcs).  etwave's tables agree with ngspice of the layout all the same: the unseen-point and sense gates judge the cell's check copy, and the OpenSTA checks time it from that copy.  Listed in etwave.job.LISTED_MISSES: every run judges it again, the "listed misses" gate fails once it passes.  The plain-netlist model is written (`make sample`) |
+| U52 | cell | sg13g2_sdfbbp_1 (scan flop), extracted netlist, typ 1.20 V 25 C | model misses: left out of the written library | kit median against the specification's 10% (issue 6 report, then judged at the removed 15% bound): CLK->Q 13.4%, CLK->Q_N 11.1% (worst tables); the plain netlist is within 1-6% of the kit's tables, and the extracted netlist is simulated with the model's layout allowance (pre_layout) still on, so its parasitics count twice (the issue on values a team can trust removes that); until then the misses are listed, not hidden by a wider bound (the integrity issue removed the 15% bound of the extracted clock arcs).  etwave's tables agree with ngspice of the layout all the same: the unseen-point and sense gates judge the cell's check copy, and the OpenSTA checks time it from that copy.  Listed in etwave.job.LISTED_MISSES: every run judges it again, the "listed misses" gate fails once it passes.  The plain-netlist model is written (`make sample`) |
+| U53 | cell | sg13g2_sdfrbpq_1 (scan flop), extracted netlist, typ 1.20 V 25 C | model misses: left out of the written library | kit median against the specification's 10% (issue 6 report, then judged at the removed 15% bound): CLK->Q 11.2% (worst table); the plain netlist is within 1-6% of the kit's tables, and the extracted netlist is simulated with the model's layout allowance (pre_layout) still on, so its parasitics count twice (the issue on values a team can trust removes that); until then the misses are listed, not hidden by a wider bound (the integrity issue removed the 15% bound of the extracted clock arcs).  etwave's tables agree with ngspice of the layout all the same: the unseen-point and sense gates judge the cell's check copy, and the OpenSTA checks time it from that copy.  Listed in etwave.job.LISTED_MISSES: every run judges it again, the "listed misses" gate fails once it passes.  The plain-netlist model is written (`make sample`) |
 | U07 | corner | typ 1.50 V 25 C | not built | only typ 1.20 V 25 C is defined in etwave/corner.py |
 | U08 | corner | slow 1.08 V 125 C | not built | as U07 |
 | U09 | corner | slow 1.35 V 125 C | not built | as U07 |
@@ -63,7 +66,7 @@ every gate on both.
 | U43 | arc | sg13g2_slgcp_1 constraints: CLK->GATE and CLK->SCE setup_rising, hold_rising; min_pulse_width of CLK | not judged on the extracted netlist | characterised and judged on the plain netlist by the full plain run of the issue 7 report (`python -m etwave sample --constraints all --kinds plain`, at 9d99fa4: every table judged; its misses are U50); on the extracted netlist only the tables of the types run (one of every timing_type) have been judged: `make constraints` on both netlists has not been run to its end |
 | U44 | kit | the shipped sg13g2_dlhr_1 and sg13g2_dlhrq_1 (latches with an active-low clear, not cells of the specification) declare no RESET_B->Q release arc through the open latch; sg13g2_dllrq_1 declares it | found in a file the project cannot change | etwave derives the release arc from the logic of all three (tests/test_statetable.py names the difference) |
 | U45 | tool | OpenSTA 3.1.0 builds a latch's D->Q arc with the sense of its latch group's data_in and does not read the timing group's timing_sense | found in a tool the project cannot change | so issue 6's planted wrong sense on a latch D->Q arc cannot be caught by an OpenSTA arrival (every arrival and slew stays the same, tests/test_stalatch.py); the sense gate catches it (tests/test_faults.py) |
-| U46 | proof | on the extracted library: Yosys dfflibmap of a positive-enable latch to sg13g2_dlhq_1, and OpenSTA latch paths through sg13g2_dlhq_1 | not built | sg13g2_dlhq_1 is left out of the extracted library (U04); the job says so in its not-judged list; `make sample` runs both on the plain library, where it is written |
+| U46 | proof | on the extracted library: Yosys dfflibmap of the latch design (a positive-enable latch to sg13g2_dlhq_1, a negative-enable latch with clear to sg13g2_dllrq_1) | not built | both latches are left out of the extracted library (U04, U51); the job says so in its not-judged list; `make sample` runs the mapping on the plain library, where both are written.  The OpenSTA latch paths through them are timed from their check copies |
 | U47 | proof | CI's constraint sample: one table per timing_type (issue 7) | not met | CI characterises three constraint tables on the extracted netlist (etwave.conjob.SAMPLE: sg13g2_dfrbp_1 D setup_rising rise_constraint and hold_rising fall_constraint, sg13g2_dfrbp_1 CLK min_pulse_width rise_constraint), so no latch and not the glitch form of the criterion; it lacks setup_falling, hold_falling, recovery_rising, removal_rising, non_seq_setup_rising and non_seq_hold_rising.  Reason: on the refined axes that the unseen-pair gate needs a table costs about 850 probes (report "Issue 7 figures", section "CI"), and one table per timing_type would not end within 60 minutes on 2 cores; `make constraints` characterises and judges every table.  Also not met reliably: the issue's 20 minutes on 8 cores (the same code took 1,427 s at 3adaacf and 974 s at 4450510; 3,145 s on 2 cores, within 60 minutes) |
 | U48 | arc | extracted netlist, typ 1.20 V 25 C, constraint tables: sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint 45.2%; sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_setup_rising rise_constraint 24.5%; sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_hold_rising rise_constraint 16.4%; sg13g2_dlhq_1 GATE->D setup_falling fall_constraint 29.1%; sg13g2_dlhq_1 GATE->D hold_falling rise_constraint 14.5%; sg13g2_dllrq_1 GATE_N->D setup_rising rise_constraint 14.3%; sg13g2_dllrq_1 GATE_N->D hold_rising fall_constraint 12.8%; sg13g2_dllrq_1 GATE_N->RESET_B recovery_rising rise_constraint 30.5%; sg13g2_dllrq_1 GATE_N->RESET_B removal_rising rise_constraint 33.1% | model misses: left out of the written library | kit median against 10% (etwave specification, CI paragraph; issue 7 report).  The plain netlist's tables of the same arcs are within 0.98% to 22.7% of the kit's (limit 25%), so the kit's tables track the plain netlist and the layout's parasitics move the constraints; etwave's tables agree with ngspice of the layout (unseen pairs, and OpenSTA's slack against ngspice).  Listed in etwave.conjob.LISTED_MISSES: every run that holds one judges it again and the gate "constraint listed misses" fails once it passes.  No wider bound was raised for constraints |
 | U49 | tool | OpenSTA 3.1.0 reads a cell's min_pulse_width tables as 0 when the cell has no setup or hold timing group | found in a tool the project cannot change | measured by tests/test_staconstraint.py (the required pulse width reads 0 for both polarities); the OpenSTA constraint check reports it as a problem, never a pass; the written files that hold a pulse width also hold the cell's hold tables |
