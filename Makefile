@@ -17,9 +17,13 @@ setup: $(VENV)/.installed
 	$(VPY) -m etwave.checktools
 
 # The main job on the default sample: the seven cells at typ 1.20 V 25 C, both netlists, every
-# gate, with CI's sample of constraint tables (etwave.conjob.SAMPLE).
-sample: setup
-	$(VPY) -m etwave sample --out out/sample
+# gate, with CI's sample of constraint tables (etwave.conjob.SAMPLE).  OUT and ARGS pass another
+# folder and the job's options (`make sample ARGS="--cells sg13g2_dfrbp_1 --kinds plain"`).  The
+# job checks the tools and the kit itself, so that a missing one is a results.json that says so.
+OUT ?= out/sample
+ARGS ?=
+sample: $(VENV)/.installed
+	$(VPY) -m etwave sample --out $(OUT) $(ARGS)
 
 # Every constraint table of the seven cells (CI runs a fixed sample, one table of every
 # timing_type: etwave.conjob.SAMPLE), with the delay arcs and every gate on both netlists.

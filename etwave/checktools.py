@@ -14,7 +14,9 @@ from pathlib import Path
 TOOLS = ("ngspice", "sta", "yosys", "magic", "netgen", "git")
 
 
-def problems() -> list[str]:
+def problems(load_library: bool = True) -> list[str]:
+    """Everything missing, one line each.  load_library False: libngspice is not loaded into this
+    process (the job's own processes load it in their workers; a failure there is theirs)."""
     out = []
     if sys.version_info[:2] != (3, 11):
         out.append(f"Python is {sys.version.split()[0]}; etwave's stack is Python 3.11")
@@ -25,10 +27,11 @@ def problems() -> list[str]:
         v = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60).stdout
         if "ngspice-45" not in v:
             out.append(f"ngspice is not version 45: {v.strip().splitlines()[:2]}")
-    try:
-        ctypes.CDLL("libngspice.so.0")
-    except OSError as e:
-        out.append(f"libngspice.so.0 (ngspice's shared library) cannot be loaded: {e}")
+    if load_library:
+        try:
+            ctypes.CDLL("libngspice.so.0")
+        except OSError as e:
+            out.append(f"libngspice.so.0 (ngspice's shared library) cannot be loaded: {e}")
     root = os.environ.get("PDK_ROOT")
     if not root:
         out.append("PDK_ROOT is not set")

@@ -818,6 +818,10 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
     if constraints not in conjob.SCOPES:
         raise JobError(f"constraint scope {constraints!r}: known {', '.join(conjob.SCOPES)}")
     t_start = time.perf_counter()
+    from .checktools import problems as missing_tools
+    missing = missing_tools(load_library=False)
+    if missing:
+        raise tools.ToolMissingError("missing: " + "; ".join(missing))
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     # no file of an earlier run may be taken for this run's

@@ -55,10 +55,14 @@ of a clone:
 tables, `etwave.conjob.SAMPLE`) and writes
 `out/sample/<kind>/<cell>__typ_1p20V_25C.lib` (kind `extracted`, the product, and `plain`),
 `out/sample/results.json` (every figure) and the short report `out/sample/report.md`.  It
-shows its progress (points done of points planned) while it runs.  Its exit status is 0 when
-every gate passed, 1 when a gate missed, 2 when it could not run (a missing tool, kit file or
-input).  A second run takes its ngspice results from the cache in `build/cache`.
-`python -m etwave sample --cells sg13g2_dfrbp_1 --kinds plain` runs a part.
+shows its progress (points done of points planned) while it runs.  The job's verdict, in
+results.json and on its last line, is one of three: "every gate passed", "a gate missed: ...",
+"could not run: <cause>" (a missing tool, kit file or input, a run ngspice could not finish, a
+full or unwritable output folder, a crash); `python -m etwave sample` exits 0, 1 or 2 for them,
+and `make sample` fails (make's status 2) unless every gate passed.  A second run takes its
+ngspice results from the cache in `build/cache`.  `make sample ARGS="--cells sg13g2_dfrbp_1
+--kinds plain"` (or `python -m etwave sample --cells sg13g2_dfrbp_1 --kinds plain`) runs a
+part, `OUT=...` into another folder.
 `make constraints` (`python -m etwave sample --constraints all --out out/constraints`) also
 characterises and judges every constraint table of the seven cells on both netlists; it is
 the long run (about 52,000 probes per netlist, each one ngspice transient; on the plain netlist
