@@ -35,7 +35,7 @@ The contract:
 * Cases: per setup or hold key, the slew pairs ``SLEW_PAIRS`` (constrained pin transition,
   related pin transition, in ns), one strictly inside the grid, one in the last interval of
   both axes; per pulse width key the clock transitions ``PULSE_SLEWS`` (the table's first
-  grid point: see the constant for why); per pair two sides: "met" at the constraint + a
+  grid point and one off the grid beside it: see the constant for why); per pair two sides: "met" at the constraint + a
   and "missed" at the constraint - a, where a = max(5% of |constraint|, 2 ps)
   (etwave.gates.allowance) and the constraint is the one OpenSTA reports.  The pairs are
   checked against the file's table axes at run time (a pair on a grid point or outside its
@@ -158,14 +158,14 @@ SLEW_TOL_NS = 2e-6
 # second of index_2), one in the last interval of both axes.
 SLEW_PAIRS: tuple[tuple[str, float, float], ...] = (("inside", 0.2137, 0.8121),
                                                      ("last", 1.871, 2.116))
-# (name, ns): the clock transitions of a pulse width case.  The table's first grid point, where
-# the written value is the pulse the search found (not a floor, etwave.constraint): off the
-# grid, between that point and the next (a floor: the pulse whose two ramps meet), the
-# table's linear interpolation lies above the true minimum by more than the allowance (the
-# kink where the floor takes over), and at a floor a pulse narrower by the allowance cannot
-# be made with full-swing ramps of that slew (both measured by direct searches at off-grid
-# slews of sg13g2_dfrbp_1's clock, December 2026).
-PULSE_SLEWS: tuple[tuple[str, float], ...] = (("grid", 0.0186),)
+# (name, ns): the clock transitions of a pulse width case: the table's first grid point, where
+# the written value is the pulse the search found (not a floor, etwave.constraint), and one off
+# the grid in the first interval of the pulse axis (etwave.conjob.pulse_axis: a point every 10
+# ps there, both ends searched values, not floors, at the fast slews).  Slower slews are not
+# cases: there the written value is the floor, the pulse whose two ramps meet, and a pulse
+# narrower by the allowance cannot be made with full-swing ramps of that slew (measured by
+# direct searches at off-grid slews of sg13g2_dfrbp_1's clock, December 2026).
+PULSE_SLEWS: tuple[tuple[str, float], ...] = (("grid", 0.0186), ("off-grid", 0.0236))
 SIDES = ("met", "missed")       # the separation C + a, C - a
 TABLES = ("rise_constraint", "fall_constraint")
 

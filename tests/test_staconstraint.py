@@ -522,7 +522,8 @@ def test_end_to_end_every_verdict_is_the_one_the_search_predicts(e2e):
         assert w.constraint_ns == pytest.approx(sc.table_value(sc.find_table(lib, c.key), c.slew_c, c.slew_r),
                                                 abs=4e-6), where
         if c.kind == "pulse":
-            # at the grid point the written value is the searched one: both sides agree
+            # at the grid point the written value is the searched one, and off the grid beside it
+            # the pulse axis's points every 10 ps hold it within the allowance: both sides agree
             assert f.ok, where
             continue
         truth = e2e["truth"][(c.key[3], c.pair)]
