@@ -3,7 +3,7 @@
 Scopes (`python -m etwave sample --constraints SCOPE`):
   all     every constraint table the cells' logic derives (etwave.constraint.probe_specs);
   sample  the fixed sample CI runs, SAMPLE below: one table of every timing_type the seven
-          cells derive, and the setup and hold tables of a written latch for the OpenSTA check;
+          cells derive;
   none    no constraint arc.
 
 Grid: the kit's constraint axis of the cell (the shipped CONSTRAINT and mpw templates' index_1
@@ -42,18 +42,16 @@ SCOPES = ("all", "sample", "none")
 # One table of every timing_type the seven cells derive, on the cheapest cell that has it
 # (etwave specification, CI paragraph: a fixed sample; the constraints issue: one per
 # timing_type when the full set does not fit), so every form of the criterion (push-out
-# launched by the second and by the first transition, the glitch form, a pulse) is judged in
-# every run; sg13g2_dllrq_1's D tables stand beside sg13g2_dlhq_1's because the OpenSTA
-# constraint check needs a latch whose file is written on both netlists (sg13g2_dlhq_1 is left
-# out of the extracted library, a listed miss).  `make constraints` runs every table.
+# launched by the second and by the first transition, the glitch form, a pulse) and the
+# OpenSTA constraint check of a flop and of a latch (sg13g2_dlhq_1; a cell left out of the
+# written library is timed from its check copy) are judged in every run.  `make constraints`
+# runs every table.
 SAMPLE = (
     ("sg13g2_dfrbp_1", "D", "CLK", "setup_rising", "rise_constraint"),
     ("sg13g2_dfrbp_1", "D", "CLK", "hold_rising", "fall_constraint"),
     ("sg13g2_dfrbp_1", "CLK", "CLK", "min_pulse_width", "rise_constraint"),
     ("sg13g2_dlhq_1", "D", "GATE", "setup_falling", "fall_constraint"),
     ("sg13g2_dlhq_1", "D", "GATE", "hold_falling", "rise_constraint"),
-    ("sg13g2_dllrq_1", "D", "GATE_N", "setup_rising", "rise_constraint"),
-    ("sg13g2_dllrq_1", "D", "GATE_N", "hold_rising", "fall_constraint"),
     ("sg13g2_dllrq_1", "RESET_B", "GATE_N", "recovery_rising", "rise_constraint"),
     ("sg13g2_dllrq_1", "RESET_B", "GATE_N", "removal_rising", "rise_constraint"),
     ("sg13g2_sdfbbp_1", "SET_B", "RESET_B", "non_seq_setup_rising", "rise_constraint"),
@@ -80,7 +78,7 @@ PULSE_DENSE_TO_NS = 0.25
 UNSEEN_SEED = 20261218
 UNSEEN_MARGIN = 0.15
 # Tables whose model misses a limit, listed by name with the gate and the figure that misses
-# (UNMET.md holds each with its measured error): (kind, cell, pin, related_pin, timing_type,
+# (the unmet list holds each with its measured error): (kind, cell, pin, related_pin, timing_type,
 # table) -> "<gate> <figure>", the gate one of LISTED_GATES ("; " between two gates where a
 # table misses both).  A listed table is left out of the written library; every run that holds
 # it judges it again (kit median: "constraint listed misses"; unseen pairs: "constraint listed

@@ -62,7 +62,7 @@ UNSEEN_MARGIN = 0.15
 PINCAP_WINDOW = "threshold"
 PLAIN_SCOPES = ("full", "kit")
 # Cells whose model misses a limit of the etwave specification at this corner, listed by
-# name with the figure that misses (UNMET.md holds each with its measured error).  Each is
+# name with the figure that misses (the unmet list holds each with its measured error).  Each is
 # characterised and judged again in every run ("listed misses" gate: the gate fails once the
 # cell no longer misses, so that the list cannot go stale); while it misses it is left out
 # of the written library of that netlist kind (etwave specification, section "CI must run

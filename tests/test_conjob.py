@@ -41,7 +41,7 @@ def test_the_sample_holds_every_timing_type_and_every_form_of_the_criterion(typ)
     """CI's sample holds one table of every timing_type the seven cells derive (the
     constraints issue, item 7), every form of the criterion (push-out launched by the first
     and by the second transition, the glitch form, a pulse), and setup and hold tables of a
-    flop and of a latch whose extracted file is written (the OpenSTA constraint check)."""
+    flop and of a latch (the OpenSTA constraint check)."""
     types, forms = set(), set()
     for cell in ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbpq_1", "sg13g2_sdfbbp_1",
                  "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1"):
@@ -52,12 +52,10 @@ def test_the_sample_holds_every_timing_type_and_every_form_of_the_criterion(typ)
                 forms.add("pulse" if s.floor else s.launch)
     assert forms == {1, 2, None, "pulse"}
     assert types == {k[3] for k in conjob.SAMPLE} and len(types) == 9
-    assert len(conjob.SAMPLE) == len(set(conjob.SAMPLE)) == 11
+    assert len(conjob.SAMPLE) == len(set(conjob.SAMPLE)) == 9
     for tt in ("setup", "hold"):
-        for cell in ("sg13g2_dfrbp_1", "sg13g2_dllrq_1"):
+        for cell in ("sg13g2_dfrbp_1", "sg13g2_dlhq_1"):
             assert [k for k in conjob.SAMPLE if k[0] == cell and k[3].startswith(tt)], (cell, tt)
-    from etwave import job
-    assert ("extracted", "sg13g2_dllrq_1") not in job.LISTED_MISSES
 
 
 def test_the_sample_selects_exactly_its_tables(typ):

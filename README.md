@@ -24,10 +24,10 @@ Which netlist's model is in which library, at typ 1.20 V 25 C:
 |---|---|---|
 | sg13g2_dfrbp_1 | written | written |
 | sg13g2_dfrbpq_2 | written | written |
-| sg13g2_sdfrbpq_1 | left out: CLK->Q 11.2% against 10% (UNMET.md U53) | written |
-| sg13g2_sdfbbp_1 | left out: CLK->Q 13.4% against 10% (UNMET.md U52) | written |
-| sg13g2_dlhq_1 | left out: GATE->Q 16.4% against 10% (UNMET.md U04) | written |
-| sg13g2_dllrq_1 | left out: GATE_N->Q 12.2% against 10% (UNMET.md U51) | written |
+| sg13g2_sdfrbpq_1 | left out: CLK->Q 11.2% against 10% (unmet list U53) | written |
+| sg13g2_sdfbbp_1 | left out: CLK->Q 13.4% against 10% (unmet list U52) | written |
+| sg13g2_dlhq_1 | left out: GATE->Q 16.4% against 10% (unmet list U04) | written |
+| sg13g2_dllrq_1 | left out: GATE_N->Q 12.2% against 10% (unmet list U51) | written |
 | sg13g2_slgcp_1 | written | written |
 
 The extracted netlist is simulated with the kit model's layout allowance still on, so its
@@ -36,11 +36,11 @@ plain netlist; until that is removed, a team should take the plain library for t
 extracted one leaves out (figures: the issue 6 report).  A listed table of a written cell is
 left out of its file in the same way (constraint tables, below).
 Constraint arcs (the issue 7 report): every table judged on the plain netlist (75 of 80
-within the kit median's 25%, 79 of 80 at the unseen pairs, UNMET.md U50), one table of every
+within the kit median's 25%, 79 of 80 at the unseen pairs, unmet list U50), one table of every
 timing_type on the extracted netlist, where nine tables miss the kit median's 10% (12.8% to
-45.2%) and are left out of the extracted library (UNMET.md U48); the extracted netlist's
-other tables have not been judged by a recorded run yet (UNMET.md).  Everything else the
-specification asks for is on the unmet list, [UNMET.md](UNMET.md), which CI prints at the
+45.2%) and are left out of the extracted library (unmet list U48); the extracted netlist's
+other tables have not been judged by a recorded run yet (the unmet list).  Everything else the
+specification asks for is on [the unmet list](UNMET.md), which CI prints at the
 end of every run.
 
 ## Set-up: two commands
@@ -67,7 +67,7 @@ part, `OUT=...` into another folder.
 characterises and judges every constraint table of the seven cells on both netlists; it is
 the long run (about 52,000 probes per netlist, each one ngspice transient; on the plain netlist
 alone, `--kinds plain`, it took 3,211 s on 8 workers; on both netlists it has not been run to
-its end yet, UNMET.md).
+its end yet, the unmet list).
 
 Both commands stop with a message that names whatever is missing.
 
@@ -92,15 +92,13 @@ seven on the kit's 7x7 grid with the kit-median and sense gates only (its tables
 written).  `make sample` (`python -m etwave sample`, `--plain full`) also runs the unseen
 points, playback, pin capacitance, OpenSTA and Yosys gates on the plain netlist.  Constraint
 arcs: CI characterises one table of every timing_type the seven cells derive on the extracted
-netlist (`etwave.conjob.SAMPLE`, eleven tables: sg13g2_dfrbp_1 D setup_rising rise_constraint
+netlist (`etwave.conjob.SAMPLE`, nine tables: sg13g2_dfrbp_1 D setup_rising rise_constraint
 and hold_rising fall_constraint and CLK min_pulse_width rise_constraint; sg13g2_dlhq_1 D
-setup_falling fall_constraint and hold_falling rise_constraint; sg13g2_dllrq_1 D setup_rising
-rise_constraint and hold_rising fall_constraint, RESET_B recovery_rising and removal_rising
-rise_constraint; sg13g2_sdfbbp_1 SET_B non_seq_setup_rising and non_seq_hold_rising
-rise_constraint) with every constraint gate; `make constraints` runs all 80 tables on both
-netlists.  The latch sg13g2_dllrq_1's D tables stand beside sg13g2_dlhq_1's so that the OpenSTA
-constraint check has a latch whose extracted file is written.  CI's wall times on 8 and 2
-cores are in the latest report in reports/ (UNMET.md U47 while they are over the limits).  Why: the
+setup_falling fall_constraint and hold_falling rise_constraint; sg13g2_dllrq_1 RESET_B
+recovery_rising and removal_rising rise_constraint; sg13g2_sdfbbp_1 SET_B non_seq_setup_rising
+and non_seq_hold_rising rise_constraint) with every constraint gate; `make constraints` runs all
+80 tables on both netlists.  CI's wall times on 8 and 2
+cores are in the latest report in reports/ (unmet list U47 while they are over the limits).  Why: the
 plain netlist's remaining gates check the same code paths as the extracted one's, and every
 gate on both netlists roughly doubles the simulation (the issue 5 report measured 2,667
 points in 5,239 worker CPU seconds for the four flops).  The CI wall times measured are in
@@ -214,8 +212,8 @@ model with a direct ngspice run at points that the tables were not made from (it
   a wider bound with a measured reason, and etwave raises none.  An extracted figure's detail
   also gives, as information, the plain table's median against the kit and the shift of the
   extracted table against the plain one.  The kit lacks sg13g2_sdfbbp_1's CLK arcs
-  "when !SCE", so those are not judged here (UNMET.md U39).  A cell whose model misses is
-  left out of the written library and listed by name (`etwave.job.LISTED_MISSES`, UNMET.md
+  "when !SCE", so those are not judged here (unmet list U39).  A cell whose model misses is
+  left out of the written library and listed by name (`etwave.job.LISTED_MISSES`, the unmet list
   U04, U51 to U53: on the extracted netlist sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1 and
   sg13g2_sdfrbpq_1); the gate "listed misses" judges it again in every run and fails once it
   passes.  Its tables are still judged against ngspice: the unseen-point and sense gates read
@@ -254,7 +252,7 @@ model with a direct ngspice run at points that the tables were not made from (it
   table, at most 10% (extracted) or 25% (plain); the detail gives how many shipped values lie
   within 10 ps of zero and the median without them (the limit is not changed).  A table that
   misses is left out of the written library and listed by name with the gate it misses
-  (`etwave.conjob.LISTED_MISSES`, UNMET.md); the gate "constraint listed misses" judges it
+  (`etwave.conjob.LISTED_MISSES`, the unmet list); the gate "constraint listed misses" judges it
   again and fails once it passes;
 - constraint unseen pairs: at one off-grid slew pair in every cell of the kit's 4x4 grid and
   one more in every interval of each refined axis (a pulse width: one slew in every interval),
@@ -287,13 +285,13 @@ Planted faults (tests/patches/, applied by tests/test_faults.py to a copy of the
 the ECSM time unit scaled by 1000, the rise and fall ECSM waveforms swapped on
 sg13g2_dfrbpq_2 CLK->Q (both caught by the playback gate on that arc), a wrong timing
 sense written on sg13g2_dfrbpq_2 RESET_B->Q and one on sg13g2_dllrq_1 D->Q (each caught by
-the sense gate on that arc; OpenSTA does not read a latch D->Q arc's sense, UNMET.md U45), and the
+the sense gate on that arc; OpenSTA does not read a latch D->Q arc's sense, unmet list U45), and the
 output pull-down NMOS length doubled in the extracted sg13g2_dfrbp_1 netlist (caught by the
 extracted kit-median gate on Q falling).
 
 The latest figures are in [reports/](reports/), each naming the command and commit that
 made it.  [samples/](samples/) holds the six extracted-netlist Liberty files that `make sample`
-wrote at commit 9fe2333 (sg13g2_dlhq_1 is left out, UNMET.md U04), kept as samples to read,
+wrote at commit 9fe2333 (sg13g2_dlhq_1 is left out, unmet list U04), kept as samples to read,
 not as references any test compares with.
 
 ## Speed
