@@ -951,7 +951,7 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
         if ctables:
             log(f"{kind}: constraint tables at unseen slew pairs")
             coarse = conjob.kit_axes(shipped, ctables[0].spec.arc.cell)[0]
-            gate_list += conjob.unseen_kind(kind, ctables, written, nets, corner, header, kdir / "runs",
+            gate_list += conjob.unseen_kind(kind, ctables, {**written, **copies}, nets, corner, header, kdir / "runs",
                                             workers, stats, results, coarse=coarse, left=cleft)
             log(f"{kind}: OpenSTA constraint checks")
             gate_list.append(constraint_checks(kind, ctables, tcells, timed, info, nets, shipped, corner, header,
