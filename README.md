@@ -291,8 +291,12 @@ extracted kit-median gate on Q falling).
 
 The latest figures are in [reports/](reports/), each naming the command and commit that
 made it.  [samples/](samples/) holds the six extracted-netlist Liberty files that `make sample`
-wrote at commit 9fe2333 (sg13g2_dlhq_1 is left out, unmet list U04), kept as samples to read,
-not as references any test compares with.
+wrote at commit 9fe2333, when the extracted clock arcs were still judged at a wider bound of
+15%: three of them (sg13g2_dllrq_1, sg13g2_sdfbbp_1, sg13g2_sdfrbpq_1) are no longer in the
+extracted library now that every table is judged at 10% (unmet list U51 to U53).  They are
+samples to read and the base files of the OpenSTA constraint check's tests (which write their
+own made-up constraint tables into copies), not references any test compares values with;
+they are to be made again from the netlists of the issue on values a team can trust.
 
 ## Speed
 
