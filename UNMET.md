@@ -5,27 +5,24 @@ that is not yet built or not yet met, each with its reason.  CI prints this list
 of every run (`python -m etwave.unmet`).  No release while it holds a row.  Accuracy gates
 never stand here: a missed accuracy gate fails CI.
 
-Built and judged in CI today (issues 2, 5, 6 and 7): the four flip-flops sg13g2_dfrbp_1,
-sg13g2_dfrbpq_2, sg13g2_sdfrbpq_1 and sg13g2_sdfbbp_1, the latches sg13g2_dlhq_1 and
-sg13g2_dllrq_1 and the clock gate sg13g2_slgcp_1 at corner typ 1.20 V 25 C (cornerMOSlv
-mos_tt), from the kit's plain netlist and from its layout (Magic extraction with parasitic
-capacitances, LVS with netgen); every delay arc derived from the cells' logic (clock to Q and
-Q_N, conditional on SCE for the scan flops, clear and preset to Q and Q_N; a latch's enabling
-edge to Q, D->Q through the open latch, clear and the clear's release through the open latch;
-the clock gate's CLK->GCLK), NLDM cell_rise, cell_fall, rise_transition, fall_transition,
-ECSM voltage waveforms on the arcs of Q and GCLK, input pin capacitances; gates: kit median,
-unseen points in every grid cell, timing sense and type against the simulated edges, ECSM
-playback of every written waveform, pin capacitance by an inverter driver, OpenSTA read, a
-four-flop path check and a clock gate -> flop -> latch path check against ngspice, Yosys
-import and dfflibmap mapping of flops and latches, LVS, the statetable against the
-transistor netlist at DC; planted faults: ECSM time unit x1000, rise and fall ECSM waveforms
-swapped on sg13g2_dfrbpq_2 CLK->Q, a wrong timing sense on sg13g2_dfrbpq_2 RESET_B->Q and on
-sg13g2_dllrq_1 D->Q, output pull-down NMOS length doubled; Liberty parse -> write -> parse
-of all six shipped corners; constraint arcs (issue 7) by bisection with a push-out criterion,
-with the gates constraint kit median, constraint unseen pairs, constraint listed misses and the
-OpenSTA constraint checks, on CI's sample of three sg13g2_dfrbp_1 tables (U47).  CI runs every gate on the extracted netlist and the kit-median
-and sense gates on the plain one (README, section "CI and its sample"); `make sample` runs
-every gate on both.
+Built and judged in CI today (the issues on the four flip-flops, the latches and clock gate,
+constraints and integrity): the four flip-flops sg13g2_dfrbp_1, sg13g2_dfrbpq_2,
+sg13g2_sdfrbpq_1 and sg13g2_sdfbbp_1, the latches sg13g2_dlhq_1 and sg13g2_dllrq_1 and the
+clock gate sg13g2_slgcp_1 at corner typ 1.20 V 25 C (cornerMOSlv mos_tt), from the kit's
+plain netlist and from its layout (Magic extraction with parasitic capacitances, LVS with
+netgen); every delay arc derived from the cells' logic, NLDM tables, ECSM voltage waveforms on
+the arcs of Q and GCLK (not on the scan flops' unconditional CLK arcs: U54), input pin
+capacitances; every constraint arc by bisection with a push-out criterion, CI judging one table
+of every timing_type; gates: kit median (the specification's 10% and 25%, no bound widened),
+unseen points and unseen slew pairs, timing sense and type, ECSM playback, pin capacitance,
+OpenSTA read, the four-flop and the clock gate -> flop -> latch path checks and the OpenSTA
+constraint checks against ngspice, Yosys import and mapping, LVS, the statetable at DC; every
+gate ends as pass, miss or could not run (exit 0, 1, 2); planted faults as README lists them.
+The models that miss are on this list by name with their measured errors and are left out of
+the written library: on the extracted netlist four cells (U04, U51 to U53) and the constraint
+tables of U48 and of the extracted full run; on the plain netlist the constraint tables of U50.
+CI runs every gate on the extracted netlist and the kit-median and sense gates on the plain
+one (README, section "CI and its sample"); `make sample` runs every gate on both.
 
 | id | area | item | state | reason |
 |---|---|---|---|---|
@@ -71,3 +68,4 @@ every gate on both.
 | U48 | arc | extracted netlist, typ 1.20 V 25 C, constraint tables: sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint 45.2%; sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_setup_rising rise_constraint 24.5%; sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_hold_rising rise_constraint 16.4%; sg13g2_dlhq_1 GATE->D setup_falling fall_constraint 29.1%; sg13g2_dlhq_1 GATE->D hold_falling rise_constraint 14.5%; sg13g2_dllrq_1 GATE_N->D setup_rising rise_constraint 14.3%; sg13g2_dllrq_1 GATE_N->D hold_rising fall_constraint 12.8%; sg13g2_dllrq_1 GATE_N->RESET_B recovery_rising rise_constraint 30.5%; sg13g2_dllrq_1 GATE_N->RESET_B removal_rising rise_constraint 33.1% | model misses: left out of the written library | kit median against 10% (etwave specification, CI paragraph; issue 7 report).  The plain netlist's tables of the same arcs are within 0.98% to 22.7% of the kit's (limit 25%), so the kit's tables track the plain netlist and the layout's parasitics move the constraints; etwave's tables agree with ngspice of the layout (unseen pairs, and OpenSTA's slack against ngspice).  Listed in etwave.conjob.LISTED_MISSES: every run that holds one judges it again and the gate "constraint listed misses" fails once it passes.  No wider bound was raised for constraints |
 | U49 | tool | OpenSTA 3.1.0 reads a cell's min_pulse_width tables as 0 when the cell has no setup or hold timing group | found in a tool the project cannot change | measured by tests/test_staconstraint.py (the required pulse width reads 0 for both polarities); the OpenSTA constraint check reports it as a problem, never a pass; the written files that hold a pulse width also hold the cell's hold tables |
 | U50 | arc | plain netlist, typ 1.20 V 25 C, constraint tables that miss (full plain run of the issue 7 report, at 9d99fa4): kit median against 25%: sg13g2_sdfbbp_1 CLK->SCE setup_rising rise_constraint 46.5%; sg13g2_sdfbbp_1 CLK->SCE hold_rising rise_constraint 45.3%; sg13g2_sdfbbp_1 CLK->SCE hold_rising fall_constraint 30.8%; sg13g2_sdfrbpq_1 CLK->SCE setup_rising fall_constraint 28.0%; sg13g2_sdfrbpq_1 CLK->SCE hold_rising rise_constraint 27.8%; unseen pairs (worst side ratio against 1): sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint 1.004 | model misses: left out of the written library | listed in etwave.conjob.LISTED_MISSES with the gate that misses: every run that holds one judges it again (gates "constraint listed misses" and "constraint listed unseen misses"), which fails once it passes; CI's sample holds none of them, `make constraints` judges them.  Whether the kit measured the scan-enable tables with other side inputs (etwave's probe holds D and SCD at different levels, the logic's first such configuration) is not known yet |
+| U54 | proof | ECSM waveforms on the scan flops' unconditional CLK->Q arcs (at each point the waveform of the condition whose delay the table took), played back by the playback gate (the integrity issue, item 5) | not built | etwave.characterise.combine_default already picks them; the writer does not write them (etwave.libwrite.writes_ecsm) because of the 50 KB limit per file: sg13g2_sdfbbp_1 with all its constraint tables measured 47,951 bytes (issue 7 report, on made-up constraint values), and two more waveform sets of 56 points (3.8 KB each in the sample files of commit 9fe2333) would put it over; a more compact waveform form or fewer voltage points is not chosen yet.  A tool without case analysis that reads these files finds no waveform on the unconditional arc |
