@@ -458,6 +458,11 @@ class StaValues:
         return {k: (self.arrival[k], self.arc_slew[k]) for k in self.arrival}
 
 
+def _no_path(lines: Sequence[str]) -> bool:
+    """A report section that holds only OpenSTA's 'No paths found.'"""
+    return [ln.strip() for ln in lines if ln.strip()] == ["No paths found."]
+
+
 def parse_sta_sections(output: str, specs: Sequence[FlopSpec],
                        off_grid: dict[str, OffGrid] = OFF_GRID) -> StaValues:
     _check_specs(specs, off_grid)
@@ -474,6 +479,11 @@ def parse_sta_sections(output: str, specs: Sequence[FlopSpec],
     for key in keys:
         i = next(k for k, s in enumerate(specs) if s.instance == key[0])
         spec, og = specs[i], off_grid[specs[i].cell]
+        if all(_no_path(sections[f"{kind} {_section_name(key)}"]) for kind in ("PATH", "ARC")):
+            # OpenSTA times no such path (its reading of the file has no arc for it), where
+            # ngspice shows one: a verdict of compare (a miss), not a report it cannot read
+            res.arrival[key] = res.pin_slew[key] = res.arc_slew[key] = None
+            continue
         arr, pin_slew = _read_path(sections[f"PATH {_section_name(key)}"], key, spec, i, og)
         arr2, arc_slew = _read_path(sections[f"ARC {_section_name(key)}"], key, spec, i, og)
         if abs(arr - arr2) > TIME_TOL_NS:
@@ -859,6 +869,9 @@ def compare(sta: dict[Key, tuple[float, float]], spice: dict[Key, tuple[float, f
     rows = []
     for key in sorted(sta):
         for q, a, b in (("arrival", sta[key][0], spice[key][0]), ("slew", sta[key][1], spice[key][1])):
+            if a is None:        # OpenSTA times no such path: a miss, whatever ngspice gives
+                rows.append(Row(key, q, float("nan"), float(b), float("inf"), False))
+                continue
             try:
                 ok, _, ratio = gates.judge_unseen([a * 1e-9], [b * 1e-9])
             except ValueError as e:
@@ -872,8 +885,9 @@ def gate(comparison: Comparison, kind: str) -> GateResult:
     g = GateResult(f"OpenSTA paths ({kind})")
     for r in comparison.rows:
         inst, out, rel, edge = r.key
+        sta = "OpenSTA times no such path" if r.sta_ns != r.sta_ns else f"OpenSTA {r.sta_ns * 1e3:.2f} ps"
         g.figures.append(Figure(g.name, f"{kind} {inst} {rel}->{out} {edge} {r.quantity}", r.ratio, 1.0,
-                                r.ok, f"OpenSTA {r.sta_ns * 1e3:.2f} ps, ngspice {r.spice_ns * 1e3:.2f} ps"))
+                                r.ok, f"{sta}, ngspice {r.spice_ns * 1e3:.2f} ps"))
     return g
 
 

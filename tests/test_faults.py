@@ -185,6 +185,14 @@ def test_fault_wrong_timing_sense(tmp_path):
     # the tables are untouched: the accuracy gates and the playback pass on every arc
     for name in ("kit median (extracted)", "unseen points (extracted)", "ECSM playback (extracted)"):
         assert gate(res, name)["ok"], name
+    # OpenSTA reads a flop's clear sense: with the wrong one it times no RESET_B->Q fall path,
+    # where ngspice shows one, and the path check misses on that arc alone (a verdict, not a
+    # report it could not read: the job's status is 1, not 2)
+    st = gate(res, "OpenSTA paths (extracted)")
+    assert not st["problems"], st["problems"]
+    assert sorted(f["subject"] for f in st["figures"] if not f["ok"]) == [
+        "extracted u_sg13g2_dfrbpq_2 RESET_B->Q fall arrival", "extracted u_sg13g2_dfrbpq_2 RESET_B->Q fall slew"]
+    assert res["verdict"].startswith("a gate missed")
 
 
 def test_fault_wrong_timing_sense_on_a_latch_d_to_q(tmp_path):

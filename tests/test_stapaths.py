@@ -464,8 +464,10 @@ def test_library_missing_a_cell_raises(tmp_path):
         stapaths.run_sta([lib], SPECS, tmp_path / "w")
 
 
-def test_library_missing_an_arc_raises(tmp_path):
-    """Without the SET_B->Q preset arc, its report finds no path."""
+def test_library_missing_an_arc_is_a_miss_not_a_crash(tmp_path):
+    """Without the SET_B->Q preset arc OpenSTA finds no such path: that is a verdict (OpenSTA
+    disagrees with ngspice, which shows the path), so the comparison fails on exactly those
+    rows, by an infinite ratio, while the other rows stand; never a pass."""
     text = MADEUP.read_text()
     a = _arc_index("sg13g2_sdfbbp_1", "Q", "SET_B", None)
     t = madeup_table(a, "cell_rise")
@@ -475,8 +477,27 @@ def test_library_missing_an_arc_raises(tmp_path):
     j = text.index("\n      }\n", k) + len("\n      }\n")
     lib = tmp_path / "no_preset.lib"
     lib.write_text(text[:i] + text[j:])
-    with pytest.raises(tools.ToolError):
-        stapaths.run_sta([lib], SPECS, tmp_path / "w")
+    got = stapaths.run_sta([lib], SPECS, tmp_path / "w")
+    gone = [k for k, v in got.items() if v == (None, None)]
+    assert gone and all(k[1] == "Q" and k[2] == "SET_B" for k in gone), gone
+    spice = {k: (v if v != (None, None) else (0.3, 0.05)) for k, v in got.items()}
+    c = stapaths.compare(got, spice)
+    bad = [r for r in c.rows if not r.ok]
+    assert {r.key for r in bad} == set(gone) and all(r.ratio == float("inf") for r in bad)
+    assert all(r.ok for r in c.rows if r.key not in gone)
+    g = stapaths.gate(c, "plain")
+    assert not g.ok and not g.problems
+    assert all("OpenSTA times no such path" in f.detail for f in g.figures if not f.ok)
+
+
+def test_a_no_path_section_beside_a_timed_one_raises():
+    """'No paths found.' in the PATH section while the ARC section times the path: OpenSTA
+    contradicts itself, and the report cannot be read (covered by the garbled cases too)."""
+    text = CAPTURED.read_text()
+    i = text.index("Startpoint:")
+    j = text.index("ETWAVE_END PATH")
+    with pytest.raises(StaPathsError, match="expected one path"):
+        stapaths.parse_sta_output(text[:i] + "No paths found.\n" + text[j:], SPECS)
 
 
 def test_missing_sta_raises(tmp_path, monkeypatch):
