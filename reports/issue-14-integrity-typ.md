@@ -1,0 +1,98 @@
+# Integrity figures: three outcomes, the specification's bounds only, exit codes, exact patches
+
+What the integrity issue changed, at typ 1.20 V 25 C, and what was run to show it.  Runs are
+named where their figures are given; all on this project's machine kind (8 cores), 18 December
+2026.
+
+## Three outcomes for every probe and gate
+
+- A constraint probe whose run ngspice cannot finish is could-not-run (etwave.constraint,
+  `ProbeOutcome.error`), never a fail.  In a search it stops that point: no later level is
+  searched for its table, the table is neither judged nor written, and the constraint
+  kit-median gate names the point with its deck, separation and ngspice's message (the gate
+  cannot decide).  In a direct check (the unseen pairs, the OpenSTA constraint check) either
+  side's could-not-run makes that gate undecided; `conjob.side_ratio` refuses such a probe.
+- The job's verdict is one of three (`etwave.job.verdict`): "every gate passed" (exit 0), "a
+  gate missed: ..." (1), "could not run: ..." (2, whenever a gate could not decide, even beside
+  a miss).  Every exception class ends as could-not-run with exit 2 and a results.json that says
+  so: the job's known errors, an OSError (a full disk, a read-only folder) and any other
+  exception (a crash, with its traceback on stderr).  The job checks the tools and the kit
+  itself before it simulates, so that `make sample` with a tool missing leaves that verdict.
+- Gates turn garbled input (a short table, a missing key, a word for a number) into a
+  problem, never a crash; their tests accept only that as the expected outcome, not any
+  exception (tests/test_job_gates.py, `_does_not_pass`).
+- An OpenSTA path that OpenSTA does not time where ngspice shows one ("No paths found." in both
+  of its report sections) is a miss on that arc, not an unreadable report: the planted wrong
+  sense on sg13g2_dfrbpq_2 RESET_B->Q now fails the OpenSTA path check on that arc alone, beside
+  the sense gate (before, it made the check undecided).
+
+Tests: tests/patches/one_run_could_not_run.patch makes the runs of points the test chooses end
+as if ngspice could not finish them; tests/test_faults.py asserts could-not-run and exit 2 for a
+delay point, a constraint search (the hold table's corner point, whose table is then not
+written), the unseen pair's side that must pass and the one that must fail, and an OpenSTA
+constraint case, with the delay gates passing beside them.  tests/test_make.py runs `make
+sample` with a bad cell name, with OpenSTA missing from PATH and with an output folder that
+cannot be written; each ends as could-not-run (make's status 2; results.json where it can be
+written).  A full disk is simulated at the job's entry (OSError 28) in tests/test_job_gates.py,
+not with a real small filesystem.
+
+## The specification's bounds only
+
+The 15% bound of the extracted clock arcs is gone from code (etwave.gates, etwave.job), tests
+and documents; every extracted table is judged at 10%, every plain one at 25%.  Four cells miss
+on the extracted netlist and are left out of its written library, listed by name (unmet list
+U04, U51 to U53; figures of the issue 6 report's run, where they were judged at 15%, and of
+this change's CI run below):
+
+| cell (extracted) | worst arc (worst table) | kit median | plain netlist, same arc (worst table) |
+|---|---|---|---|
+| sg13g2_dlhq_1 | GATE->Q cell_fall | 16.41% | 2.44% |
+| sg13g2_dllrq_1 | GATE_N->Q | 12.18% | 3.28% |
+| sg13g2_sdfbbp_1 | CLK->Q | 13.42% | 3.59% |
+| sg13g2_sdfrbpq_1 | CLK->Q | 11.23% | 3.55% |
+
+sg13g2_dfrbp_1 (CLK->Q 9.5%), sg13g2_dfrbpq_2 (8.8%) and sg13g2_slgcp_1 (3.0%) pass at 10% and
+stay in the extracted library.  A left-out cell is still judged against ngspice: its file is
+written as a check copy in the run folder (same writer, not part of the library), which the
+unseen-point, unseen-pair and sense gates read back and the OpenSTA path, latch-path and
+constraint checks time.  So the latch path check and the latch's OpenSTA constraint check keep
+running in CI on the extracted netlist.  The Yosys latch mapping of the extracted library has
+no latch to map (both latches are left out; unmet list U46).
+
+The planted NMOS-length fault is caught at 10% on sg13g2_dfrbp_1 CLK->Q fall_transition (15.8%
+in the issue 5 report); the wrong-sense fault on sg13g2_dllrq_1 D->Q is caught by the sense
+gate on the cell's check copy (the writer wrote the wrong sense there too).
+
+An extracted figure's detail now gives, as information only, the plain table's median against
+the kit and the extracted table's shift against the plain one.
+
+## Patches, words, the kit name, the cache key
+
+- Every patch in tests/patches was made again against the current code; a test applies each
+  with `patch --fuzz=0` and refuses any offset or fuzz, and one refuses a patch whose file has
+  drifted by a line.  No fallback is left.  The NMOS patch's header names the limit that now
+  catches it (10%).
+- An unset PDK is an error that names the variable (no default kit); a wrong one names its
+  value (tests with the made-up name nokit).
+- The cache key's libngspice file is found through LD_LIBRARY_PATH first, then the loader's
+  cache (ldconfig from PATH or its usual folders); when neither finds it the run stops saying
+  so, never a key without it.
+- Documents cite the unmet list by its name, not its file; no "we" in the unmet list; the
+  README says which limits are the specification's and which the project's own choice, with
+  the reason (playback, pin capacitance, OpenSTA single-arc checks: the unseen-point limit).
+- OpenSTA min_pulse_width cases run at an off-grid slew (0.0236 ns, inside the pulse axis's
+  first interval) beside the grid point.
+
+## A fresh-seed score
+
+`python -m etwave score --seed N` draws new unseen delay points and constraint slew pairs with
+seed N (one in every grid cell, as the gates' fixed draws), simulates them and prints each arc's
+worst fraction of the allowance, worst first.  It never gates CI; it refuses the gates' own
+seeds.
+
+## Not done
+
+- ECSM waveforms on the scan flops' unconditional CLK->Q arcs (item 5): not written, for the 50
+  KB limit per file (unmet list U54).
+- A full disk is not made with a real small filesystem in the tests (simulated at the job's
+  entry); `make sample` is not run with a full disk.
