@@ -88,7 +88,11 @@ the kit and the extracted table's shift against the plain one.
 `python -m etwave score --seed N` draws new unseen delay points and constraint slew pairs with
 seed N (one in every grid cell, as the gates' fixed draws), simulates them and prints each arc's
 worst fraction of the allowance, worst first.  It never gates CI; it refuses the gates' own
-seeds.
+seeds.  One run so far: `python -m etwave score --seed 7 --cells sg13g2_slgcp_1 --kinds plain`
+(at commit fb3dfa2; the grid from the cache, 48 new points): the four tables of CLK->GCLK
+at 0.354 to 0.426 of the allowance (worst rise_transition at slew 1.931 ns, load 0.004365 pF:
+table 72.73 ps, ngspice 74.31 ps).  The other cells and the constraint pairs have not been
+scored yet.
 
 ## Not done
 
