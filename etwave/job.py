@@ -934,7 +934,7 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
         # of OpenSTA's reading of its tables against ngspice do not depend on the kit: they read
         # a check copy of its file in the run folder (results["check_copies"], the report).
         check_libs = {}
-        for cell in left:
+        for cell in sorted(left):
             check_libs[cell] = libwrite.write_cell_liberty(
                 shipped, corner, cell, res[cell], caps[cell], kdir / "check_libs" / f"{cell}__{corner.name}.lib",
                 constraints=[t for t in ctables if t.spec.arc.cell == cell])
