@@ -2,6 +2,31 @@
 
 Runs named below, all on this project's machine kind (8 cores), 17 December 2026.
 
+## At the second stop (18 December 2026)
+
+What changed since the first stop, and what was run:
+
+- CI's constraint sample is one table of every timing_type the seven cells derive (nine
+  tables, `etwave.conjob.SAMPLE`): sg13g2_dfrbp_1 D setup_rising rise_constraint, hold_rising
+  fall_constraint and CLK min_pulse_width rise_constraint; sg13g2_dlhq_1 D setup_falling
+  fall_constraint and hold_falling rise_constraint; sg13g2_dllrq_1 RESET_B recovery_rising and
+  removal_rising rise_constraint; sg13g2_sdfbbp_1 SET_B non_seq_setup_rising and
+  non_seq_hold_rising rise_constraint.  So every form of the criterion (push-out launched by
+  either transition, the glitch form, a pulse) and the OpenSTA setup and hold check of a flop
+  and of a latch (sg13g2_dlhq_1, from its check copy: the integrity report) run in every CI.
+  The `types` scope and `make constraint-types` are gone (the sample is that scope now).
+- A listed constraint table names the gate it misses: "kit median <figure>" or "unseen pairs
+  <figure>" (`etwave.conjob.LISTED_MISSES`).  A table listed by its unseen pairs is left out of
+  the written library and judged again by the gate "constraint listed unseen misses", which
+  fails once it passes.  The plain netlist's six misses of the full plain run below are listed
+  (unmet list U50), so `make constraints` no longer fails on them.
+- A probe whose run ngspice cannot finish is could-not-run, never a fail (the integrity
+  report): the first stop's reading, which the constraints issue asked for, is replaced.
+- CI wall times of this stop: in the integrity report (the two changes landed together).
+- The extracted netlist's full run (`python -m etwave sample --constraints all --kinds
+  extracted`, at e21eead's code) and a re-run of the plain one were started; see the section
+  "Every table on the extracted netlist" below for what they gave.
+
 ## What was built
 
 - One search routine (etwave/search.py): bisection on a separation or a pulse width, as a
@@ -82,7 +107,7 @@ checks and the end-to-end test's direct searches about 200 more: at 0.35 CPU sec
 about 13 minutes of one core.  One table per timing_type (the types scope above: 11 tables per
 netlist, 8,069 probes on the extracted one) would be about 47 minutes of one core, which the 60
 minutes on 2 cores cannot hold beside the delay gates (the issue 6 CI took 45 minutes on 2
-cores).  So CI's sample is smaller than one per timing_type (UNMET.md U47): it lacks
+cores).  So CI's sample is smaller than one per timing_type (unmet list U47): it lacks
 setup_falling, hold_falling, recovery_rising, removal_rising, non_seq_setup_rising and
 non_seq_hold_rising, no latch and not the glitch form.
 
@@ -92,7 +117,7 @@ passed, 1 xfailed (the kit finding U39), the unmet list printed last.  A first 8
 ca740aa took 1,193 s (with six orphaned ngspice workers of a stopped run still taking about
 0.6 of a core), and one at 4450510 (documents only after 3adaacf) 974 s, 1,951 passed, 1
 xfailed, the unmet list printed last.  The issue 6 CI took 2,681 s on 2 cores and 976 s on 8.  So CI ends within 60
-minutes on 2 cores, and not reliably within the issue's 20 minutes on 8 (UNMET.md U47): the constraint
+minutes on 2 cores, and not reliably within the issue's 20 minutes on 8 (unmet list U47): the constraint
 searches advance one probe per search per round, and the sample's first level has only ten
 searches, so 8 workers are not kept busy; the 8-core runs of the same decks took 974 s to 1,427 s.
 
@@ -141,7 +166,7 @@ the 30-point pulse widths.  No probe's run failed in ngspice.
   recovery_rising, 22.7% of 25%; 19.7% without its one shipped value within 10 ps of zero).
 - Extracted netlist: sg13g2_dfrbp_1 D hold_rising fall_constraint (9.61% of 10%, the closest
   figure to a limit in the run) and CLK min_pulse_width pass; the other nine tables miss 10%
-  (12.8% to 45.2%) and are left out of the extracted library as listed misses (UNMET.md U48,
+  (12.8% to 45.2%) and are left out of the extracted library as listed misses (unmet list U48,
   `etwave.conjob.LISTED_MISSES`).  The extracted tables are larger than the plain ones where
   the layout slows the cell's internal nodes (sg13g2_dfrbp_1 D setup_rising rise_constraint
   at the fastest slews: 0.190 ns extracted, 0.120 ns plain, 0.112 ns the kit's).  The kit's
@@ -187,16 +212,17 @@ ngspice; 420 pulse-width points are floors.  The job's verdict: gates failed, as
   last-interval pairs, both sides).
 - Every other gate of the plain netlist passed.
 
-These six tables are on the unmet list by name with their figures (UNMET.md U50).  They are
-not yet in `etwave.conjob.LISTED_MISSES` (found after the final CI of this change), so
-`make constraints` fails its gates on them until they are listed or pass.  The extracted
-netlist's full run was not made.
+These six tables are on the unmet list by name with their figures (unmet list U50).  At the
+first stop they were not yet in `etwave.conjob.LISTED_MISSES`; at the second stop they are (five
+by the kit median, one by its unseen pairs).  This run's per-table figures were not kept in a
+file, so this report gives the misses and the counts, not every table; a re-run at the second
+stop was stopped after its first levels, for time (the extracted run below had the cores).
 
 ## Not done
 
 - The extracted netlist's tables were not all judged: the types run judged one table of every
   timing_type there, and every table was judged on the plain netlist only (above; the full
-  plain run took 24,488 worker CPU seconds; UNMET.md U15, U16, U37, U38, U41 to U43 name the
+  plain run took 24,488 worker CPU seconds; unmet list U15, U16, U37, U38, U41 to U43 name the
   rest).  A first `make constraints` on both netlists was stopped during its first level.
 - CI's sample is three tables, not one per timing_type (U47).
 - The OpenSTA constraint check covers setup, hold and the clock's and enables' pulse widths;
@@ -210,7 +236,7 @@ netlist's full run was not made.
 ## Noticed and left alone
 
 - OpenSTA 3.1.0 reads a cell's min_pulse_width tables as 0 when the cell has no setup or hold
-  group (UNMET.md U49); ideal clocks ignore set_input_transition on the clock port (the checks
+  group (unmet list U49); ideal clocks ignore set_input_transition on the clock port (the checks
   set propagated clocks); "library setup time" prints minus the setup value.
 - OpenSTA looks a high pulse up at the clock's fall slew and a low pulse at its rise slew;
   our probes use one slew for both edges of a pulse.
