@@ -3,7 +3,7 @@ check_event, tables_from_events, combine_default / default_values, and one small
 run against an independent batch ngspice deck.
 
 Made-up flop etw_dffr (pins CLK rising edge, D, RN active-low clear; Q = IQ, QN = IQN),
-its arcs written out by hand and its plans built by etwave.stimulus.build:
+its arcs written out literally and its plans built by etwave.stimulus.build:
 - plan Q: CLK->Q rise (t1), CLK->Q fall (t4), a set-up clock edge (t7, Q rises, not
   measured), RN->Q clear (t10, Q falls);
 - plan QN: CLK->QN fall (t1), rise (t4), a set-up edge (t7, QN falls), RN->QN preset
@@ -175,7 +175,7 @@ def test_plan_deck_refuses_pins_not_in_netlist():
 
 def _time_at(bps, level, rising, after=-np.inf):
     """First time after `after` at which the piecewise-linear waveform bps [(t, v), ...]
-    crosses `level` in the given direction, by hand from its segments."""
+    crosses `level` in the given direction, computed here from its segments, not by the code under test."""
     for (t0, v0), (t1, v1) in zip(bps, bps[1:]):
         if t1 <= after:
             continue
@@ -247,7 +247,7 @@ def case(request, header):
 
 
 def _expected(w, ev):
-    """(cell, transition, ecsm) in library units from the breakpoints, by hand."""
+    """(cell, transition, ecsm) in library units from the breakpoints, computed here, not by the code under test."""
     vdd = w.p["vdd"]
     t0 = w.p[ev.param]
     rel = w.inputs[ev.arc.related_pin]

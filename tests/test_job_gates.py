@@ -100,7 +100,7 @@ ALL_ARCS = [a for c in CELLS for a in ARCS[c]]
 KIT_LACKS = {(B, ("Q", "CLK", "rising_edge", "!SE"))}      # the shipped library has no such group
 # the kit's grid per cell (slew ns, load pF) and ours: the first load interval [a, b] split
 # in three geometrically, two more loads a*r and a*r*r with r = (b/a)**(1/3), rounded to
-# 0.1 fF (etwave.job.our_grid), worked out here by hand: A: r = 20**(1/3) = 2.714, 2.714 and
+# 0.1 fF (etwave.job.our_grid), worked out here, not by the code under test: A: r = 20**(1/3) = 2.714, 2.714 and
 # 7.368 fF; B: r = 30**(1/3) = 3.107, 3.107 and 9.655 fF
 KIT = {A: ([0.02, 0.1, 0.5, 2.0], [0.001, 0.02, 0.08, 0.3]),
        B: ([0.03, 0.15, 0.6, 1.5], [0.001, 0.03, 0.12, 0.6])}

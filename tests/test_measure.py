@@ -6,7 +6,7 @@ The 4x5 table below is not bilinear in (x1, x2) and every entry differs, so a lo
 that picks the wrong interval, swaps the axes, clamps instead of extrapolating or
 weights the corners wrongly gives another number.  The expected values are written
 out here as two one-dimensional interpolations, with the interval of each point named
-by hand, not found by the code under test.  No simulation is run.
+computed in the test itself, not found by the code under test.  No simulation is run.
 """
 from __future__ import annotations
 

@@ -6,7 +6,7 @@ Made-up waveforms (no ngspice): a pin ramps linearly over r while the current in
 piecewise linear through known points (a level I1 over the first half of the ramp, I2
 over the second, a triangular tail after it), sampled on a grid that holds every
 breakpoint, so the trapezoid integral is exact and the expected values are worked out
-here by hand:
+here, not by the code under test:
   settled window:  Q = r (0.5 I1 + 0.65 I2), C = Q / VDD;
   threshold at a fraction f (0.1 <= f <= 0.5) of the swing: Q = (f - 0.05) r I1,
   C = Q / (f VDD).

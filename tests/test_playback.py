@@ -5,7 +5,7 @@ ngspice run is made here).
 waveform_at: a 3 x 3 grid with three voltage points; every voltage point's table has all
 corners different and is not bilinear, so a wrong interval, swapped axes, clamping or a
 mixed-up voltage point gives another number.  The expected values come from a bilinear
-formula written out below (interval named by hand), and one value is worked by hand.
+formula written out below (interval named literally), and one value is worked out in the test.
 """
 from __future__ import annotations
 

@@ -28,7 +28,7 @@ CASES = Path(__file__).parent / "cases" / "stapaths"
 MADEUP = CASES / "madeup_four.lib"
 CAPTURED = CASES / "madeup_sta_output.txt"
 
-# The four flops, filled by hand from the cells' logic (ff groups of the kit's cells):
+# The four flops, written out from the cells' logic (ff groups of the kit's cells):
 # sdfrbpq_1 is held at SCE=0 (D is captured), sdfbbp_1 at SCE=1 (SCD is captured), so
 # both conditional CLK arcs of a scan flop are reported.
 SPECS = [
@@ -199,7 +199,7 @@ def _arc_index(cell, out, rel, when):
 
 
 def expected_madeup(spec: FlopSpec, key, when_of_clock) -> tuple[float, float]:
-    """Arrival and slew of one arc of the made-up library for a key, by hand."""
+    """Arrival and slew of one arc of the made-up library for a key, computed here, not by the code under test."""
     _, out, rel, edge = key
     og = OFF_GRID[spec.cell]
     when = when_of_clock if rel == spec.clock else None

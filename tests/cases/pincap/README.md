@@ -10,7 +10,7 @@ Hand-written, small, with made-up names and numbers; none is a copy of a kit fil
   with capacitance, rise and fall that all differ, a test_cell pin that must not be read,
   a cell without fall_capacitance, a cell with a value that is not a number).
 - flop_states.py: the states (etwave.pincap.PinState) in which the four flip-flops'
-  input pins are measured, written by hand until they are derived from the cell logic.
+  input pins are measured, written out in this file until they are derived from the cell logic.
 - etw_bad.sp: a made-up cell whose pin A charges 5 fF through 1 Mohm (not settled in the
   window) and whose pin B carries 0.005 fF (below the smallest accepted capacitance);
   each must raise.

@@ -1,6 +1,6 @@
 # Inputs for tests/test_sta_yosys.py
 
-Written by hand for these tests (the two captured paths excepted, see the end); no value
+Written for these tests as literal text (the two captured paths excepted, see the end); no value
 comes from a kit file.
 
 - `madeup_dfrbp.lib`: library `etwave_madeup_typ`, one cell `sg13g2_dfrbp_1` (ff group with
