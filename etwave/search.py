@@ -9,9 +9,10 @@ wider than the resolution; the answer is hi, a value at which a probe passed.
 
 Limits are counts: the resolution gives the number of halvings, ceil(log2((hi - lo) /
 resolution)), and that number may not exceed max_steps (an error, never a shorter search).
-A probe returns True (pass), False (fail) or raises; a failed capture, a metastable settle
-and a run that did not converge are a fail of that probe (the caller decides and returns
-False), never a default value.  Ends that do not bracket (the upper end fails: no value
+A probe returns True (pass), False (fail) or raises; a failed capture and a metastable
+settle are a fail of that probe (the caller decides and returns False), never a default
+value.  A run that did not finish is neither: the caller stops the search (closes the
+generator) and the point has no value (etwave.constraint, could not run).  Ends that do not bracket (the upper end fails: no value
 passes; the lower end passes: the pass region may extend below it) raise SearchError,
 unless the caller says that the lower end is a floor that no stimulus can go below (a
 pulse cannot be narrower than its own edges), in which case a passing lower end is the
