@@ -66,8 +66,9 @@ part, `OUT=...` into another folder.
 `make constraints` (`python -m etwave sample --constraints all --out out/constraints`) also
 characterises and judges every constraint table of the seven cells on both netlists; it is
 the long run (about 52,000 probes per netlist, each one ngspice transient; on the plain netlist
-alone, `--kinds plain`, it took 3,211 s on 8 workers; on both netlists it has not been run to
-its end yet, the unmet list).
+alone, `--kinds plain`, it took 3,211 s on 8 workers; on the extracted netlist a run was
+stopped for time after 2.5 hours on 6 shared workers, in its last level; on both netlists it
+has not been run to its end yet, the unmet list).
 
 Both commands stop with a message that names whatever is missing.
 

@@ -36,10 +36,10 @@ one (README, section "CI and its sample"); `make sample` runs every gate on both
 | U10 | corner | fast 1.32 V -40 C | not built | as U07 |
 | U11 | corner | fast 1.65 V -40 C | not built | as U07 |
 | U12 | corner | the team's reduced supply (Release 3 scale) | not built | no supply chosen yet; no scale routine |
-| U15 | arc | sg13g2_dfrbp_1 constraints not yet judged on the extracted netlist: CLK->D setup_rising fall_constraint, hold_rising rise_constraint; CLK->RESET_B recovery_rising, removal_rising; min_pulse_width CLK fall_constraint, RESET_B fall_constraint | not judged on the extracted netlist | characterised and judged on the plain netlist by the full plain run of the issue 7 report (`python -m etwave sample --constraints all --kinds plain`, at 9d99fa4: every table judged; its misses are U50); on the extracted netlist only the tables of the types run (one of every timing_type) have been judged: `make constraints` on both netlists has not been run to its end (the types run judged D setup_rising rise_constraint, hold_rising fall_constraint and CLK min_pulse_width rise_constraint there, which CI also judges) |
-| U16 | arc | sg13g2_dfrbpq_2 constraints: CLK->D setup_rising, hold_rising; CLK->RESET_B recovery_rising, removal_rising; min_pulse_width of CLK and RESET_B | not judged on the extracted netlist | characterised and judged on the plain netlist by the full plain run of the issue 7 report (`python -m etwave sample --constraints all --kinds plain`, at 9d99fa4: every table judged; its misses are U50); on the extracted netlist only the tables of the types run (one of every timing_type) have been judged: `make constraints` on both netlists has not been run to its end |
-| U37 | arc | sg13g2_sdfrbpq_1 constraints: CLK->D, CLK->SCD, CLK->SCE setup_rising and hold_rising; CLK->RESET_B recovery_rising, removal_rising; min_pulse_width of CLK and RESET_B | not judged on the extracted netlist | characterised and judged on the plain netlist by the full plain run of the issue 7 report (`python -m etwave sample --constraints all --kinds plain`, at 9d99fa4: every table judged; its misses are U50); on the extracted netlist only the tables of the types run (one of every timing_type) have been judged: `make constraints` on both netlists has not been run to its end |
-| U38 | arc | sg13g2_sdfbbp_1 constraints: CLK->D, CLK->SCD, CLK->SCE setup_rising and hold_rising; CLK->RESET_B and CLK->SET_B recovery_rising, removal_rising; min_pulse_width of CLK, RESET_B and SET_B | not judged on the extracted netlist | characterised and judged on the plain netlist by the full plain run of the issue 7 report (`python -m etwave sample --constraints all --kinds plain`, at 9d99fa4: every table judged; its misses are U50); on the extracted netlist only the tables of the types run (one of every timing_type) have been judged: `make constraints` on both netlists has not been run to its end (the types run judged RESET_B->SET_B non_seq_setup_rising and non_seq_hold_rising there: U48) |
+| U15 | arc | sg13g2_dfrbp_1 constraints not yet judged on the extracted netlist: CLK->D setup_rising fall_constraint, hold_rising rise_constraint; CLK->RESET_B recovery_rising, removal_rising; min_pulse_width CLK fall_constraint, RESET_B fall_constraint | not judged on the extracted netlist | characterised and judged on the plain netlist by the full plain run of the issue 7 report (`python -m etwave sample --constraints all --kinds plain`, at 9d99fa4: every table judged; its misses are U50); on the extracted netlist only the tables of the types run (one of every timing_type) have been judged: `make constraints` on both netlists has not been run to its end (at the constraints issue's second stop an extracted-only run, `--constraints all --kinds extracted`, was stopped for time in its last level after 2.5 hours on 6 workers shared with other runs) (the types run judged D setup_rising rise_constraint, hold_rising fall_constraint and CLK min_pulse_width rise_constraint there, which CI also judges) |
+| U16 | arc | sg13g2_dfrbpq_2 constraints: CLK->D setup_rising, hold_rising; CLK->RESET_B recovery_rising, removal_rising; min_pulse_width of CLK and RESET_B | not judged on the extracted netlist | characterised and judged on the plain netlist by the full plain run of the issue 7 report (`python -m etwave sample --constraints all --kinds plain`, at 9d99fa4: every table judged; its misses are U50); on the extracted netlist only the tables of the types run (one of every timing_type) have been judged: `make constraints` on both netlists has not been run to its end (at the constraints issue's second stop an extracted-only run, `--constraints all --kinds extracted`, was stopped for time in its last level after 2.5 hours on 6 workers shared with other runs) |
+| U37 | arc | sg13g2_sdfrbpq_1 constraints: CLK->D, CLK->SCD, CLK->SCE setup_rising and hold_rising; CLK->RESET_B recovery_rising, removal_rising; min_pulse_width of CLK and RESET_B | not judged on the extracted netlist | characterised and judged on the plain netlist by the full plain run of the issue 7 report (`python -m etwave sample --constraints all --kinds plain`, at 9d99fa4: every table judged; its misses are U50); on the extracted netlist only the tables of the types run (one of every timing_type) have been judged: `make constraints` on both netlists has not been run to its end (at the constraints issue's second stop an extracted-only run, `--constraints all --kinds extracted`, was stopped for time in its last level after 2.5 hours on 6 workers shared with other runs) |
+| U38 | arc | sg13g2_sdfbbp_1 constraints: CLK->D, CLK->SCD, CLK->SCE setup_rising and hold_rising; CLK->RESET_B and CLK->SET_B recovery_rising, removal_rising; min_pulse_width of CLK, RESET_B and SET_B | not judged on the extracted netlist | characterised and judged on the plain netlist by the full plain run of the issue 7 report (`python -m etwave sample --constraints all --kinds plain`, at 9d99fa4: every table judged; its misses are U50); on the extracted netlist only the tables of the types run (one of every timing_type) have been judged: `make constraints` on both netlists has not been run to its end (at the constraints issue's second stop an extracted-only run, `--constraints all --kinds extracted`, was stopped for time in its last level after 2.5 hours on 6 workers shared with other runs) (the types run judged RESET_B->SET_B non_seq_setup_rising and non_seq_hold_rising there: U48) |
 | U19 | entry | internal and leakage power | not built | not characterised |
 | U20 | format | split one file per cell and corner for every cell, and merge with make | not built | one file per cell is written; no split of shipped files and no merge target; each written file now has its own library name (etwave_<corner>__<cell>), so OpenSTA reads the four together without Warning 1140, and a merged library's name is still to be settled (issue 8) |
 | U21 | format | subset of a shipped corner by cell as a command | not built | etwave.liberty.subset exists as a function only |
@@ -58,9 +58,9 @@ one (README, section "CI and its sample"); `make sample` runs every gate on both
 | U36 | tool | OpenSTA reads ECSM groups and does not use them | found in a tool the project cannot change | so ECSM is proven only by ngspice playback |
 | U39 | kit | the shipped sg13g2_sdfbbp_1 declares CLK->Q and CLK->Q_N with when "SCE" and unconditional, but not with when "!SCE" (sg13g2_sdfrbpq_1 declares all three) | found in a file the project cannot change | etwave derives the "!SCE" arcs from the logic and writes them; they have no kit table, so their kit median is not judged (the other gates judge them); tests/test_derive.py holds the strict expected failure of the derived-equals-shipped test for this cell |
 | U40 | tool | OpenSTA disables an unconditional arc when a conditional arc of the same pins is enabled by case analysis | found in a tool the project cannot change | so the four-flop OpenSTA check judges the scan flops' conditional CLK arcs (sg13g2_sdfrbpq_1 at !SCE, sg13g2_sdfbbp_1 at SCE) and not their unconditional ones, which the kit-median, unseen-point and playback gates judge |
-| U41 | arc | sg13g2_dlhq_1 constraints: GATE->D setup_falling rise_constraint, hold_falling fall_constraint; min_pulse_width of GATE | not judged on the extracted netlist | characterised and judged on the plain netlist by the full plain run of the issue 7 report (`python -m etwave sample --constraints all --kinds plain`, at 9d99fa4: every table judged; its misses are U50); on the extracted netlist only the tables of the types run (one of every timing_type) have been judged: `make constraints` on both netlists has not been run to its end (the types run judged D setup_falling fall_constraint and hold_falling rise_constraint there: U48) |
-| U42 | arc | sg13g2_dllrq_1 constraints: GATE_N->D setup_rising fall_constraint, hold_rising rise_constraint; min_pulse_width of GATE_N and RESET_B | not judged on the extracted netlist | characterised and judged on the plain netlist by the full plain run of the issue 7 report (`python -m etwave sample --constraints all --kinds plain`, at 9d99fa4: every table judged; its misses are U50); on the extracted netlist only the tables of the types run (one of every timing_type) have been judged: `make constraints` on both netlists has not been run to its end (the types run judged D setup_rising rise_constraint, hold_rising fall_constraint, RESET_B recovery_rising and removal_rising there: U48) |
-| U43 | arc | sg13g2_slgcp_1 constraints: CLK->GATE and CLK->SCE setup_rising, hold_rising; min_pulse_width of CLK | not judged on the extracted netlist | characterised and judged on the plain netlist by the full plain run of the issue 7 report (`python -m etwave sample --constraints all --kinds plain`, at 9d99fa4: every table judged; its misses are U50); on the extracted netlist only the tables of the types run (one of every timing_type) have been judged: `make constraints` on both netlists has not been run to its end |
+| U41 | arc | sg13g2_dlhq_1 constraints: GATE->D setup_falling rise_constraint, hold_falling fall_constraint; min_pulse_width of GATE | not judged on the extracted netlist | characterised and judged on the plain netlist by the full plain run of the issue 7 report (`python -m etwave sample --constraints all --kinds plain`, at 9d99fa4: every table judged; its misses are U50); on the extracted netlist only the tables of the types run (one of every timing_type) have been judged: `make constraints` on both netlists has not been run to its end (at the constraints issue's second stop an extracted-only run, `--constraints all --kinds extracted`, was stopped for time in its last level after 2.5 hours on 6 workers shared with other runs) (the types run judged D setup_falling fall_constraint and hold_falling rise_constraint there: U48) |
+| U42 | arc | sg13g2_dllrq_1 constraints: GATE_N->D setup_rising fall_constraint, hold_rising rise_constraint; min_pulse_width of GATE_N and RESET_B | not judged on the extracted netlist | characterised and judged on the plain netlist by the full plain run of the issue 7 report (`python -m etwave sample --constraints all --kinds plain`, at 9d99fa4: every table judged; its misses are U50); on the extracted netlist only the tables of the types run (one of every timing_type) have been judged: `make constraints` on both netlists has not been run to its end (at the constraints issue's second stop an extracted-only run, `--constraints all --kinds extracted`, was stopped for time in its last level after 2.5 hours on 6 workers shared with other runs) (the types run judged D setup_rising rise_constraint, hold_rising fall_constraint, RESET_B recovery_rising and removal_rising there: U48) |
+| U43 | arc | sg13g2_slgcp_1 constraints: CLK->GATE and CLK->SCE setup_rising, hold_rising; min_pulse_width of CLK | not judged on the extracted netlist | characterised and judged on the plain netlist by the full plain run of the issue 7 report (`python -m etwave sample --constraints all --kinds plain`, at 9d99fa4: every table judged; its misses are U50); on the extracted netlist only the tables of the types run (one of every timing_type) have been judged: `make constraints` on both netlists has not been run to its end (at the constraints issue's second stop an extracted-only run, `--constraints all --kinds extracted`, was stopped for time in its last level after 2.5 hours on 6 workers shared with other runs) |
 | U44 | kit | the shipped sg13g2_dlhr_1 and sg13g2_dlhrq_1 (latches with an active-low clear, not cells of the specification) declare no RESET_B->Q release arc through the open latch; sg13g2_dllrq_1 declares it | found in a file the project cannot change | etwave derives the release arc from the logic of all three (tests/test_statetable.py names the difference) |
 | U45 | tool | OpenSTA 3.1.0 builds a latch's D->Q arc with the sense of its latch group's data_in and does not read the timing group's timing_sense | found in a tool the project cannot change | so issue 6's planted wrong sense on a latch D->Q arc cannot be caught by an OpenSTA arrival (every arrival and slew stays the same, tests/test_stalatch.py); the sense gate catches it (tests/test_faults.py) |
 | U46 | proof | on the extracted library: Yosys dfflibmap of the latch design (a positive-enable latch to sg13g2_dlhq_1, a negative-enable latch with clear to sg13g2_dllrq_1) | not built | both latches are left out of the extracted library (U04, U51); the job says so in its not-judged list; `make sample` runs the mapping on the plain library, where both are written.  The OpenSTA latch paths through them are timed from their check copies |

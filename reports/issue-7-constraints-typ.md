@@ -24,8 +24,14 @@ What changed since the first stop, and what was run:
   report): the first stop's reading, which the constraints issue asked for, is replaced.
 - CI wall times of this stop: in the integrity report (the two changes landed together).
 - The extracted netlist's full run (`python -m etwave sample --constraints all --kinds
-  extracted`, at e21eead's code) and a re-run of the plain one were started; see the section
-  "Every table on the extracted netlist" below for what they gave.
+  extracted`, at e21eead's code, 6 workers) was started at 03:27 and stopped at 06:00 for time,
+  in its last level (level 3 of 0 to 3, its fifth round of about eight): its delay arcs took 4
+  minutes, its constraint levels 0 to 2 about 85 minutes of wall time (17 of them with every
+  process of the machine held stopped by a SIGSTOP meant for another run), its level 3 rounds
+  about 15 minutes each, while a plain re-run and a 2-core CI shared the machine.  It gave no figure (the job
+  writes results.json at its end); the extracted tables outside CI's sample are still not
+  judged (unmet list U15, U16, U37, U38, U41 to U43).  The plain re-run was stopped after its
+  first levels to give the extracted run the cores.
 
 ## What was built
 
