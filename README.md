@@ -24,16 +24,16 @@ Which netlist's model is in which library, at typ 1.20 V 25 C:
 |---|---|---|
 | sg13g2_dfrbp_1 | written | written |
 | sg13g2_dfrbpq_2 | written | written |
-| sg13g2_sdfrbpq_1 | left out: CLK->Q 11.2% against 10% (unmet list U53) | written |
-| sg13g2_sdfbbp_1 | left out: CLK->Q 13.4% against 10% (unmet list U52) | written |
-| sg13g2_dlhq_1 | left out: GATE->Q 16.4% against 10% (unmet list U04) | written |
-| sg13g2_dllrq_1 | left out: GATE_N->Q 12.2% against 10% (unmet list U51) | written |
+| sg13g2_sdfrbpq_1 | left out: CLK->Q 11.31% against 10% (unmet list U53) | written |
+| sg13g2_sdfbbp_1 | left out: CLK->Q 13.45% against 10% (unmet list U52) | written |
+| sg13g2_dlhq_1 | left out: GATE->Q 16.41% against 10% (unmet list U04) | written |
+| sg13g2_dllrq_1 | left out: GATE_N->Q 12.22% against 10% (unmet list U51) | written |
 | sg13g2_slgcp_1 | written | written |
 
 The extracted netlist is simulated with the kit model's layout allowance still on, so its
 parasitics count twice and its delays come out slower than the kit's tables, which track the
 plain netlist; until that is removed, a team should take the plain library for the cells the
-extracted one leaves out (figures: the issue 6 report).  A listed table of a written cell is
+extracted one leaves out (figures: the integrity report's CI run).  A listed table of a written cell is
 left out of its file in the same way (constraint tables, below).
 Constraint arcs (the issue 7 report): every table judged on the plain netlist (75 of 80
 within the kit median's 25%, 79 of 80 at the unseen pairs, unmet list U50), one table of every

@@ -26,10 +26,10 @@ one (README, section "CI and its sample"); `make sample` runs every gate on both
 
 | id | area | item | state | reason |
 |---|---|---|---|---|
-| U04 | cell | sg13g2_dlhq_1 (latch), extracted netlist, typ 1.20 V 25 C | model misses: left out of the written library | kit median against the specification's 10% (issue 6 report): GATE->Q cell_fall 16.4%, cell_rise 14.4%, D->Q cell_rise 11.3%, cell_fall 10.1%; the plain netlist is within 1-6% of the kit's tables, and the extracted netlist is simulated with the model's layout allowance (pre_layout) still on, so its parasitics count twice (the issue on values a team can trust removes that); until then the misses are listed, not hidden by a wider bound (the integrity issue removed the 15% bound of the extracted clock arcs).  etwave's tables agree with ngspice of the layout all the same: the unseen-point and sense gates judge the cell's check copy, and the OpenSTA checks time it from that copy.  Listed in etwave.job.LISTED_MISSES: every run judges it again, the "listed misses" gate fails once it passes.  The plain-netlist model is written (`make sample`) |
-| U51 | cell | sg13g2_dllrq_1 (latch), extracted netlist, typ 1.20 V 25 C | model misses: left out of the written library | kit median against the specification's 10% (issue 6 report, then judged at the removed 15% bound): GATE_N->Q 12.2% (worst table); the plain netlist is within 1-6% of the kit's tables, and the extracted netlist is simulated with the model's layout allowance (pre_layout) still on, so its parasitics count twice (the issue on values a team can trust removes that); until then the misses are listed, not hidden by a wider bound (the integrity issue removed the 15% bound of the extracted clock arcs).  etwave's tables agree with ngspice of the layout all the same: the unseen-point and sense gates judge the cell's check copy, and the OpenSTA checks time it from that copy.  Listed in etwave.job.LISTED_MISSES: every run judges it again, the "listed misses" gate fails once it passes.  The plain-netlist model is written (`make sample`) |
-| U52 | cell | sg13g2_sdfbbp_1 (scan flop), extracted netlist, typ 1.20 V 25 C | model misses: left out of the written library | kit median against the specification's 10% (issue 6 report, then judged at the removed 15% bound): CLK->Q 13.4%, CLK->Q_N 11.1% (worst tables); the plain netlist is within 1-6% of the kit's tables, and the extracted netlist is simulated with the model's layout allowance (pre_layout) still on, so its parasitics count twice (the issue on values a team can trust removes that); until then the misses are listed, not hidden by a wider bound (the integrity issue removed the 15% bound of the extracted clock arcs).  etwave's tables agree with ngspice of the layout all the same: the unseen-point and sense gates judge the cell's check copy, and the OpenSTA checks time it from that copy.  Listed in etwave.job.LISTED_MISSES: every run judges it again, the "listed misses" gate fails once it passes.  The plain-netlist model is written (`make sample`) |
-| U53 | cell | sg13g2_sdfrbpq_1 (scan flop), extracted netlist, typ 1.20 V 25 C | model misses: left out of the written library | kit median against the specification's 10% (issue 6 report, then judged at the removed 15% bound): CLK->Q 11.2% (worst table); the plain netlist is within 1-6% of the kit's tables, and the extracted netlist is simulated with the model's layout allowance (pre_layout) still on, so its parasitics count twice (the issue on values a team can trust removes that); until then the misses are listed, not hidden by a wider bound (the integrity issue removed the 15% bound of the extracted clock arcs).  etwave's tables agree with ngspice of the layout all the same: the unseen-point and sense gates judge the cell's check copy, and the OpenSTA checks time it from that copy.  Listed in etwave.job.LISTED_MISSES: every run judges it again, the "listed misses" gate fails once it passes.  The plain-netlist model is written (`make sample`) |
+| U04 | cell | sg13g2_dlhq_1 (latch), extracted netlist, typ 1.20 V 25 C | model misses: left out of the written library | kit median against the specification's 10% (issue 6 report; the integrity report's CI run): GATE->Q cell_fall 16.41%, cell_rise 14.4%, D->Q cell_rise 11.3%, cell_fall 10.1%; the plain netlist is within 1-6% of the kit's tables, and the extracted netlist is simulated with the model's layout allowance (pre_layout) still on, so its parasitics count twice (the issue on values a team can trust removes that); until then the misses are listed, not hidden by a wider bound (the integrity issue removed the 15% bound of the extracted clock arcs).  etwave's tables agree with ngspice of the layout all the same: the unseen-point and sense gates judge the cell's check copy, and the OpenSTA checks time it from that copy.  Listed in etwave.job.LISTED_MISSES: every run judges it again, the "listed misses" gate fails once it passes.  The plain-netlist model is written (`make sample`) |
+| U51 | cell | sg13g2_dllrq_1 (latch), extracted netlist, typ 1.20 V 25 C | model misses: left out of the written library | kit median against the specification's 10% (issue 6 report, then judged at the removed 15% bound; the integrity report's CI run): GATE_N->Q cell_rise 12.22% (worst table); the plain netlist is within 1-6% of the kit's tables, and the extracted netlist is simulated with the model's layout allowance (pre_layout) still on, so its parasitics count twice (the issue on values a team can trust removes that); until then the misses are listed, not hidden by a wider bound (the integrity issue removed the 15% bound of the extracted clock arcs).  etwave's tables agree with ngspice of the layout all the same: the unseen-point and sense gates judge the cell's check copy, and the OpenSTA checks time it from that copy.  Listed in etwave.job.LISTED_MISSES: every run judges it again, the "listed misses" gate fails once it passes.  The plain-netlist model is written (`make sample`) |
+| U52 | cell | sg13g2_sdfbbp_1 (scan flop), extracted netlist, typ 1.20 V 25 C | model misses: left out of the written library | kit median against the specification's 10% (issue 6 report, then judged at the removed 15% bound; the integrity report's CI run): CLK->Q when SCE cell_fall 13.45% (worst table), CLK->Q_N 11.1%; the plain netlist is within 1-6% of the kit's tables, and the extracted netlist is simulated with the model's layout allowance (pre_layout) still on, so its parasitics count twice (the issue on values a team can trust removes that); until then the misses are listed, not hidden by a wider bound (the integrity issue removed the 15% bound of the extracted clock arcs).  etwave's tables agree with ngspice of the layout all the same: the unseen-point and sense gates judge the cell's check copy, and the OpenSTA checks time it from that copy.  Listed in etwave.job.LISTED_MISSES: every run judges it again, the "listed misses" gate fails once it passes.  The plain-netlist model is written (`make sample`) |
+| U53 | cell | sg13g2_sdfrbpq_1 (scan flop), extracted netlist, typ 1.20 V 25 C | model misses: left out of the written library | kit median against the specification's 10% (issue 6 report, then judged at the removed 15% bound; the integrity report's CI run): CLK->Q when SCE cell_fall 11.31% (worst table); the plain netlist is within 1-6% of the kit's tables, and the extracted netlist is simulated with the model's layout allowance (pre_layout) still on, so its parasitics count twice (the issue on values a team can trust removes that); until then the misses are listed, not hidden by a wider bound (the integrity issue removed the 15% bound of the extracted clock arcs).  etwave's tables agree with ngspice of the layout all the same: the unseen-point and sense gates judge the cell's check copy, and the OpenSTA checks time it from that copy.  Listed in etwave.job.LISTED_MISSES: every run judges it again, the "listed misses" gate fails once it passes.  The plain-netlist model is written (`make sample`) |
 | U07 | corner | typ 1.50 V 25 C | not built | only typ 1.20 V 25 C is defined in etwave/corner.py |
 | U08 | corner | slow 1.08 V 125 C | not built | as U07 |
 | U09 | corner | slow 1.35 V 125 C | not built | as U07 |

@@ -44,12 +44,12 @@ on the extracted netlist and are left out of its written library, listed by name
 U04, U51 to U53; figures of the issue 6 report's run, where they were judged at 15%, and of
 this change's CI run below):
 
-| cell (extracted) | worst arc (worst table) | kit median | plain netlist, same arc (worst table) |
-|---|---|---|---|
-| sg13g2_dlhq_1 | GATE->Q cell_fall | 16.41% | 2.44% |
-| sg13g2_dllrq_1 | GATE_N->Q | 12.18% | 3.28% |
-| sg13g2_sdfbbp_1 | CLK->Q | 13.42% | 3.59% |
-| sg13g2_sdfrbpq_1 | CLK->Q | 11.23% | 3.55% |
+| cell (extracted) | worst table (this CI run) | kit median (this CI run) | issue 6 run | plain netlist, same arc (issue 6 run) |
+|---|---|---|---|---|
+| sg13g2_dlhq_1 | GATE->Q cell_fall | 16.41% | 16.41% | 2.44% |
+| sg13g2_dllrq_1 | GATE_N->Q cell_rise | 12.22% | 12.18% | 3.28% |
+| sg13g2_sdfbbp_1 | CLK->Q when SCE cell_fall | 13.45% | 13.42% | 3.59% |
+| sg13g2_sdfrbpq_1 | CLK->Q when SCE cell_fall | 11.31% | 11.23% | 3.55% |
 
 sg13g2_dfrbp_1 (CLK->Q 9.5%), sg13g2_dfrbpq_2 (8.8%) and sg13g2_slgcp_1 (3.0%) pass at 10% and
 stay in the extracted library.  A left-out cell is still judged against ngspice: its file is
@@ -100,3 +100,27 @@ scored yet.
   KB limit per file (unmet list U54).
 - A full disk is not made with a real small filesystem in the tests (simulated at the job's
   entry); `make sample` is not run with a full disk.
+
+## CI
+
+`.ci/run` on a clean clone of main with an empty HOME:
+
+- at 32b422f (the final code; after it, documents only): on 6 cores (`taskset -c 2-7`, while a
+  2-core CI ran on the other two) 1,519 s, 1,948 passed, 1 xfailed (the kit finding U39), every
+  gate of the sample job passed, the unmet list printed last.  The sample job inside it: 9,477
+  points (3,560 from the cache the fault tests filled), 2,909 worker CPU seconds, 611 s.
+- at d5213f3 (the same code but for comments and documents): on 2 cores (`taskset -c 0,1`), see
+  below.
+- at 48217bf (eleven constraint sample tables, three tests since fixed): on 2 cores 4,648 s of
+  wall time, about 1,000 s of it with every process held stopped (a SIGSTOP meant for another
+  run), so about 3,650 s running; not a clean measurement.
+
+The final figures of the sample job at 32b422f, worst per gate (fraction of the limit): kit
+median extracted 0.946 (sg13g2_dfrbp_1 CLK->Q, 9.46% of 10%), plain 0.459; unseen points 0.863;
+constraint kit median 0.961; constraint unseen pairs 0.996; ECSM playback 0.340; pin
+capacitance 0.666; OpenSTA paths 0.667; OpenSTA latch paths 0.618 (with the latches' check
+copies); OpenSTA constraint checks 20 of 20 cases agree; listed misses: the four cells above and
+the seven listed constraint tables of the sample still miss as listed.
+
+The constraints issue's 20 minutes on 8 cores is not met (1,519 s on 6 cores), and whether the
+specification's 60 minutes on 2 cores is met is said below (unmet list U47).
