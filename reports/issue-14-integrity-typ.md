@@ -109,8 +109,9 @@ scored yet.
   2-core CI ran on the other two) 1,519 s, 1,948 passed, 1 xfailed (the kit finding U39), every
   gate of the sample job passed, the unmet list printed last.  The sample job inside it: 9,477
   points (3,560 from the cache the fault tests filled), 2,909 worker CPU seconds, 611 s.
-- at d5213f3 (the same code but for comments and documents): on 2 cores (`taskset -c 0,1`), see
-  below.
+- at d5213f3 (the same code but for comments and documents): on 2 cores (`taskset -c 0,1`)
+  3,715 s, 1,948 passed, 1 xfailed, the unmet list printed last; for its first half an hour the
+  other six cores ran the extracted constraint run, for its last the 6-core CI above.
 - at 48217bf (eleven constraint sample tables, three tests since fixed): on 2 cores 4,648 s of
   wall time, about 1,000 s of it with every process held stopped (a SIGSTOP meant for another
   run), so about 3,650 s running; not a clean measurement.
@@ -122,5 +123,6 @@ capacitance 0.666; OpenSTA paths 0.667; OpenSTA latch paths 0.618 (with the latc
 copies); OpenSTA constraint checks 20 of 20 cases agree; listed misses: the four cells above and
 the seven listed constraint tables of the sample still miss as listed.
 
-The constraints issue's 20 minutes on 8 cores is not met (1,519 s on 6 cores), and whether the
-specification's 60 minutes on 2 cores is met is said below (unmet list U47).
+So CI ends about two minutes past the specification's 60 minutes on 2 cores (3,715 s) and past
+the constraints issue's 20 minutes on 6 of the 8 cores (1,519 s): unmet list U47, the plan being
+the issue on half the simulation per model.
