@@ -160,11 +160,12 @@ SLEW_PAIRS: tuple[tuple[str, float, float], ...] = (("inside", 0.2137, 0.8121),
                                                      ("last", 1.871, 2.116))
 # (name, ns): the clock transitions of a pulse width case: the table's first grid point, where
 # the written value is the pulse the search found (not a floor, etwave.constraint), and one off
-# the grid in the first interval of the pulse axis (etwave.conjob.pulse_axis: a point every 10
-# ps there, both ends searched values, not floors, at the fast slews).  Slower slews are not
-# cases: there the written value is the floor, the pulse whose two ramps meet, and a pulse
-# narrower by the allowance cannot be made with full-swing ramps of that slew (measured by
-# direct searches at off-grid slews of sg13g2_dfrbp_1's clock, December 2026).
+# the grid in the first interval of the pulse axis (etwave.conjob.pulse_axis, a point every 10
+# ps there; the off-grid case passed on sg13g2_dfrbp_1's clock table in the
+# integrity report's CI run, and the unseen-slew gate probes every interval of that axis).
+# Slower slews are not cases: there the written value is the floor, the pulse whose two ramps
+# meet, and a pulse narrower by the allowance cannot be made with full-swing ramps of that slew
+# (measured by direct searches at off-grid slews of sg13g2_dfrbp_1's clock, December 2026).
 PULSE_SLEWS: tuple[tuple[str, float], ...] = (("grid", 0.0186), ("off-grid", 0.0236))
 SIDES = ("met", "missed")       # the separation C + a, C - a
 TABLES = ("rise_constraint", "fall_constraint")

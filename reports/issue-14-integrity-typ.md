@@ -81,7 +81,8 @@ the kit and the extracted table's shift against the plain one.
   README says which limits are the specification's and which the project's own choice, with
   the reason (playback, pin capacitance, OpenSTA single-arc checks: the unseen-point limit).
 - OpenSTA min_pulse_width cases run at an off-grid slew (0.0236 ns, inside the pulse axis's
-  first interval) beside the grid point.
+  first interval) beside the grid point; on sg13g2_dfrbp_1's clock both sides agreed with
+  ngspice in the CI run below (the sample holds no other pulse-width table).
 
 ## A fresh-seed score
 
