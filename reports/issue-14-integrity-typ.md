@@ -106,6 +106,9 @@ scored yet.
 
 `.ci/run` on a clean clone of main with an empty HOME:
 
+- at f1365ea (the final commit before this report's last figures): on all 8 cores, nothing
+  else running, 1,120 s, 1,948 passed, 1 xfailed, the unmet list printed last.
+
 - at 32b422f (the final code; after it, documents only): on 6 cores (`taskset -c 2-7`, while a
   2-core CI ran on the other two) 1,519 s, 1,948 passed, 1 xfailed (the kit finding U39), every
   gate of the sample job passed, the unmet list printed last.  The sample job inside it: 9,477
@@ -124,6 +127,6 @@ capacitance 0.666; OpenSTA paths 0.667; OpenSTA latch paths 0.618 (with the latc
 copies); OpenSTA constraint checks 20 of 20 cases agree; listed misses: the four cells above and
 the seven listed constraint tables of the sample still miss as listed.
 
-So CI ends about two minutes past the specification's 60 minutes on 2 cores (3,715 s) and past
-the constraints issue's 20 minutes on 6 of the 8 cores (1,519 s): unmet list U47, the plan being
-the issue on half the simulation per model.
+So CI ends within the constraints issue's 20 minutes on 8 cores (1,120 s, one run) and about two
+minutes past the specification's 60 minutes on 2 cores (3,715 s, with other work on the other six
+cores): unmet list U47, the plan being the issue on half the simulation per model.
