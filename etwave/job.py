@@ -1041,9 +1041,9 @@ def constraint_checks(kind, ctables, wcells, libs, info, nets, shipped, corner, 
 
 def verdict(gate_list: list[GateResult]) -> str:
     """Three outcomes: 'could not run: ...' when any gate could not decide (a probe or a check
-    that did not run, a missing report section...), else 'a gate missed: ...', else 'every
+    that did not run, a missing report section..., or nothing judged at all), else 'a gate missed: ...', else 'every
     gate passed'.  A gate that could not run is never counted as a pass or as a miss."""
-    cnr = [g.name for g in gate_list if g.problems]
+    cnr = [g.name for g in gate_list if g.problems or not g.figures]     # nothing judged: undecided
     if cnr:
         return f"could not run: {', '.join(cnr)}"
     missed = [g.name for g in gate_list if not g.ok]
@@ -1053,7 +1053,7 @@ def verdict(gate_list: list[GateResult]) -> str:
 def exit_status(results: dict) -> int:
     """0 every gate passed, 1 a gate missed, 2 could not run."""
     v = results.get("verdict", "")
-    if v.startswith("could not run") or v.startswith("failed"):
+    if v.startswith("could not run"):
         return 2
     return 0 if results.get("ok") and v == "every gate passed" else 1
 

@@ -1800,7 +1800,8 @@ def test_three_outcomes_of_a_run(order):
     runs = [([_g("a", [ok]), _g("b", [ok])], 0, "every gate passed"),
             ([_g("a", [ok]), _g("b", [bad])], 1, "a gate missed: b"),
             ([_g("a", [ok]), _g("b", [ok], ["a probe could not run"])], 2, "could not run: b"),
-            ([_g("a", [bad]), _g("b", [ok], ["a probe could not run"])], 2, "could not run: b")]
+            ([_g("a", [bad]), _g("b", [ok], ["a probe could not run"])], 2, "could not run: b"),
+            ([_g("a", [ok]), _g("b")], 2, "could not run: b")]          # a gate that judged nothing
     for gl, status, verdict in runs:
         gl = gl[::-1] if order else gl
         res = {"ok": all(g.ok for g in gl), "verdict": job.verdict(gl)}
