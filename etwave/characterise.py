@@ -38,11 +38,15 @@ from .stimulus import RAMP_FAST, SETTLE_BASE, SETTLE_PER_F, Plan
 
 DECKS = Path(__file__).resolve().parent / "decks"
 # Voltage points of the ECSM waveforms, as fractions of VDD, in the order the output crosses them.
-# Nine points: with eleven (0.05 and 0.95 added) the file of sg13g2_sdfbbp_1 on a 7x8 grid
-# measured 51-53 KB on made-up values of the written precision, over the 50 KB per file of the
-# etwave specification, section "Release 1: parse, subset, merge and write"; with nine, on the
-# 7x9 grid used, it is 43.2 KB (report "Issue 5 figures").
-ECSM_RISE = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+# Six points, symmetric about 50 %: every arc of Q and GCLK carries waveforms, the scan flops'
+# unconditional CLK->Q arcs included, and sg13g2_sdfbbp_1's file with them and all its
+# constraint tables must stay under the 50 KB per file of the etwave specification, section
+# "Release 1: parse, subset, merge and write" (nine points, 0.1 to 0.9, would make it about
+# 55 KB).  Chosen by the ECSM playback of sg13g2_dfrbpq_2 and sg13g2_slgcp_1 (extracted, 1,260
+# crossings) against nine points: worst crossing error unchanged (5.56 ps), median 0.52 ps
+# against 0.32, 95th percentile 3.09 ps against 2.76; five points (0.1 to 0.9 by 0.2) gave a
+# worst of 8.34 ps (the issue 14 report, section "ECSM on the unconditional scan arcs").
+ECSM_RISE = (0.1, 0.3, 0.45, 0.55, 0.7, 0.9)
 ECSM_FALL = tuple(reversed(ECSM_RISE))
 ECSM_FRACTIONS = {"rise": ECSM_RISE, "fall": ECSM_FALL}
 QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")

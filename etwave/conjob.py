@@ -83,9 +83,13 @@ UNSEEN_MARGIN = 0.15
 # table misses both).  A listed table is left out of the written library; every run that holds
 # it judges it again (kit median: "constraint listed misses"; unseen pairs: "constraint listed
 # unseen misses"), and that gate fails once it passes.
-# Extracted netlist, kit median against 10% (report "Issue 7 figures", the types run): the
-# plain netlist's tables of the same arcs are within 0.98% to 22.7% of the kit's (limit 25%),
-# the extracted netlist's constraints are moved by the layout's parasitics.
+# Extracted netlist, kit median against 10%: the first nine from the types run (report "Issue 7
+# figures"); the rest from the full extracted run (section "Every table on the extracted
+# netlist", `python -m etwave sample --constraints all --kinds extracted` at 379e8fb), which
+# judged 80 tables: 61 miss the kit median (the nine above among them) and one of those also
+# misses its unseen pairs.  The plain netlist's tables of the same arcs are mostly within the
+# plain limit of 25%, so the extracted netlist's layout moves the constraints (the issue on values
+# a team can trust measures a double count of parasitics in it).
 # Plain netlist (report "Issue 7 figures", section "Every table on the plain netlist", run
 # `python -m etwave sample --constraints all --kinds plain` at 9d99fa4): the scan-enable tables
 # of the scan flops miss the kit median's 25%, and one recovery table misses its unseen pairs.
@@ -100,6 +104,58 @@ LISTED_MISSES: dict[tuple, str] = {
     ("extracted", "sg13g2_dllrq_1", "D", "GATE_N", "hold_rising", "fall_constraint"): "kit median 12.8%",
     ("extracted", "sg13g2_dllrq_1", "RESET_B", "GATE_N", "recovery_rising", "rise_constraint"): "kit median 30.5%",
     ("extracted", "sg13g2_dllrq_1", "RESET_B", "GATE_N", "removal_rising", "rise_constraint"): "kit median 33.1%",
+    ('extracted', 'sg13g2_dfrbp_1', 'D', 'CLK', 'hold_rising', 'rise_constraint'): "kit median 14.5%",
+    ('extracted', 'sg13g2_dfrbp_1', 'D', 'CLK', 'setup_rising', 'fall_constraint'): "kit median 30.4%",
+    ('extracted', 'sg13g2_dfrbp_1', 'RESET_B', 'CLK', 'recovery_rising', 'rise_constraint'): "kit median 32.9%",
+    ('extracted', 'sg13g2_dfrbp_1', 'RESET_B', 'CLK', 'removal_rising', 'rise_constraint'): "kit median 25.9%",
+    ('extracted', 'sg13g2_dfrbpq_2', 'D', 'CLK', 'hold_rising', 'fall_constraint'): "kit median 10.3%",
+    ('extracted', 'sg13g2_dfrbpq_2', 'D', 'CLK', 'hold_rising', 'rise_constraint'): "kit median 10.1%",
+    ('extracted', 'sg13g2_dfrbpq_2', 'D', 'CLK', 'setup_rising', 'fall_constraint'): "kit median 27.2%",
+    ('extracted', 'sg13g2_dfrbpq_2', 'D', 'CLK', 'setup_rising', 'rise_constraint'): "kit median 44.9%",
+    ('extracted', 'sg13g2_dfrbpq_2', 'RESET_B', 'CLK', 'recovery_rising', 'rise_constraint'): "kit median 33.0%",
+    ('extracted', 'sg13g2_dfrbpq_2', 'RESET_B', 'CLK', 'removal_rising', 'rise_constraint'): "kit median 22.5%",
+    ('extracted', 'sg13g2_dlhq_1', 'D', 'GATE', 'hold_falling', 'fall_constraint'): "kit median 29.8%",
+    ('extracted', 'sg13g2_dlhq_1', 'D', 'GATE', 'setup_falling', 'rise_constraint'): "kit median 19.1%",
+    ('extracted', 'sg13g2_dllrq_1', 'D', 'GATE_N', 'hold_rising', 'rise_constraint'): "kit median 17.4%",
+    ('extracted', 'sg13g2_dllrq_1', 'D', 'GATE_N', 'setup_rising', 'fall_constraint'): "kit median 14.7%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'D', 'CLK', 'hold_rising', 'fall_constraint'): "kit median 27.0%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'D', 'CLK', 'hold_rising', 'rise_constraint'): "kit median 26.8%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'D', 'CLK', 'setup_rising', 'fall_constraint'): "kit median 29.4%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'D', 'CLK', 'setup_rising', 'rise_constraint'): "kit median 27.7%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'RESET_B', 'CLK', 'recovery_rising', 'rise_constraint'): "kit median 13.4%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'RESET_B', 'CLK', 'removal_rising', 'rise_constraint'): "kit median 24.1%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'SCD', 'CLK', 'hold_rising', 'fall_constraint'): "kit median 16.5%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'SCD', 'CLK', 'hold_rising', 'rise_constraint'): "kit median 18.1%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'SCD', 'CLK', 'setup_rising', 'fall_constraint'): "kit median 21.9%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'SCD', 'CLK', 'setup_rising', 'rise_constraint'): "kit median 20.4%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'SCE', 'CLK', 'hold_rising', 'fall_constraint'): "kit median 68.5%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'SCE', 'CLK', 'hold_rising', 'rise_constraint'): "kit median 40.7%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'SCE', 'CLK', 'setup_rising', 'fall_constraint'): "kit median 38.7%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'SCE', 'CLK', 'setup_rising', 'rise_constraint'): "kit median 28.5%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'SET_B', 'CLK', 'recovery_rising', 'rise_constraint'): "kit median 22.6%; unseen pairs 1.013",
+    ('extracted', 'sg13g2_sdfbbp_1', 'SET_B', 'CLK', 'removal_rising', 'rise_constraint'): "kit median 25.5%",
+    ('extracted', 'sg13g2_sdfrbpq_1', 'D', 'CLK', 'hold_rising', 'fall_constraint'): "kit median 16.2%",
+    ('extracted', 'sg13g2_sdfrbpq_1', 'D', 'CLK', 'hold_rising', 'rise_constraint'): "kit median 14.8%",
+    ('extracted', 'sg13g2_sdfrbpq_1', 'D', 'CLK', 'setup_rising', 'fall_constraint'): "kit median 28.8%",
+    ('extracted', 'sg13g2_sdfrbpq_1', 'D', 'CLK', 'setup_rising', 'rise_constraint'): "kit median 31.8%",
+    ('extracted', 'sg13g2_sdfrbpq_1', 'RESET_B', 'CLK', 'recovery_rising', 'rise_constraint'): "kit median 25.2%",
+    ('extracted', 'sg13g2_sdfrbpq_1', 'RESET_B', 'CLK', 'removal_rising', 'rise_constraint'): "kit median 21.9%",
+    ('extracted', 'sg13g2_sdfrbpq_1', 'SCD', 'CLK', 'hold_rising', 'fall_constraint'): "kit median 20.3%",
+    ('extracted', 'sg13g2_sdfrbpq_1', 'SCD', 'CLK', 'hold_rising', 'rise_constraint'): "kit median 10.8%",
+    ('extracted', 'sg13g2_sdfrbpq_1', 'SCD', 'CLK', 'setup_rising', 'fall_constraint'): "kit median 29.5%",
+    ('extracted', 'sg13g2_sdfrbpq_1', 'SCD', 'CLK', 'setup_rising', 'rise_constraint'): "kit median 31.9%",
+    ('extracted', 'sg13g2_sdfrbpq_1', 'SCE', 'CLK', 'hold_rising', 'fall_constraint'): "kit median 13.6%",
+    ('extracted', 'sg13g2_sdfrbpq_1', 'SCE', 'CLK', 'hold_rising', 'rise_constraint'): "kit median 21.7%",
+    ('extracted', 'sg13g2_sdfrbpq_1', 'SCE', 'CLK', 'setup_rising', 'fall_constraint'): "kit median 72.3%",
+    ('extracted', 'sg13g2_sdfrbpq_1', 'SCE', 'CLK', 'setup_rising', 'rise_constraint'): "kit median 26.3%",
+    ('extracted', 'sg13g2_slgcp_1', 'GATE', 'CLK', 'hold_rising', 'fall_constraint'): "kit median 23.9%",
+    ('extracted', 'sg13g2_slgcp_1', 'GATE', 'CLK', 'hold_rising', 'rise_constraint'): "kit median 29.3%",
+    ('extracted', 'sg13g2_slgcp_1', 'GATE', 'CLK', 'setup_rising', 'fall_constraint'): "kit median 21.8%",
+    ('extracted', 'sg13g2_slgcp_1', 'GATE', 'CLK', 'setup_rising', 'rise_constraint'): "kit median 38.9%",
+    ('extracted', 'sg13g2_slgcp_1', 'SCE', 'CLK', 'hold_rising', 'fall_constraint'): "kit median 21.4%",
+    ('extracted', 'sg13g2_slgcp_1', 'SCE', 'CLK', 'hold_rising', 'rise_constraint'): "kit median 23.1%",
+    ('extracted', 'sg13g2_slgcp_1', 'SCE', 'CLK', 'setup_rising', 'fall_constraint'): "kit median 20.9%",
+    ('extracted', 'sg13g2_slgcp_1', 'SCE', 'CLK', 'setup_rising', 'rise_constraint'): "kit median 33.6%",
     ("plain", "sg13g2_sdfbbp_1", "SCE", "CLK", "setup_rising", "rise_constraint"): "kit median 46.5%",
     ("plain", "sg13g2_sdfbbp_1", "SCE", "CLK", "hold_rising", "rise_constraint"): "kit median 45.3%",
     ("plain", "sg13g2_sdfbbp_1", "SCE", "CLK", "hold_rising", "fall_constraint"): "kit median 30.8%",

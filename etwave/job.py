@@ -757,11 +757,25 @@ def playback_kind(kind, cells, info, nets, written, rx_net, rx_cap, corner, head
             if not any(e.arc.key in cl.arcs and e.out_edge in cl.arcs[e.arc.key].ecsm for e in plan.events):
                 continue
             batches.append(playback.playback_jobs(plan, nets[cell], kind, rx_net, corner, header, wr, rx_cap, pts))
-    jobs = [j for b in batches for j in b.jobs]
+    # an unconditional arc that stands for conditional ones in the same file (the scan flops'
+    # CLK->Q): its own PWL runs, compared with its conditional arcs' driver runs
+    defaults = []
+    for cell in cells:
+        cl = written[cell]
+        wr = dict(time_unit_s=cl.time_unit_s, cap_unit_f=cl.cap_unit_f, vdd=cl.vdd)
+        for key, r in cl.arcs.items():
+            conds = [c for k, c in cl.arcs.items() if k[:3] == key[:3] and k[3] is not None]
+            if key[3] is None and r.ecsm and conds:
+                defaults.append(playback.default_jobs(r, conds, rx_net, corner, wr, rx_cap))
+    jobs = [j for b in batches + defaults for j in b.jobs]
     res = simulate(jobs, run_root, workers=workers, stats=stats)
     rows, k = [], 0
     for b in batches:
         rows += b.rows(res[k:k + len(b.jobs)])
+        k += len(b.jobs)
+    plan_rows = list(rows)
+    for b in defaults:
+        rows += b.rows(res[k:k + len(b.jobs)], plan_rows)
         k += len(b.jobs)
     return rows
 

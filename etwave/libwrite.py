@@ -57,9 +57,9 @@ Layout of a written file (one library, one cell)
   indent per level, one row per line with continuations, the 0s) is over it
   (tests/test_libwrite_constraints.py, test_size_of_the_largest_cell, prints both sizes).
 
-ECSM voltage waveforms (on the arcs of the pins in ECSM_PINS, Q and GCLK; other pins' waveforms
-are not written, nor those of an unconditional arc that stands for conditional ones: its
-waveforms are the conditional arcs', written there; writes_ecsm).  Inside rise_transition (rising output) and fall_transition (falling
+ECSM voltage waveforms (on every arc of the pins in ECSM_PINS, Q and GCLK, the unconditional
+arc that stands for conditional ones included, whose waveform at each point is that of the
+conditional arc its delay table took; other pins' waveforms are not written; writes_ecsm).  Inside rise_transition (rising output) and fall_transition (falling
 output), one group per table:
 
     ecsm_waveform_set (etwave_delay_<n1>x<n2>) {
@@ -293,10 +293,11 @@ def _check_axis(name: str, axis, where: str) -> list[float]:
 
 
 def writes_ecsm(arc: Arc, ecsm_pins) -> bool:
-    """Whether the arc's ECSM waveforms are written: arcs of the ECSM pins, except an
-    unconditional arc that stands for conditional ones (Arc.default_of), whose waveforms are
-    those of the conditional arcs, written there."""
-    return arc.pin in ecsm_pins and not arc.default_of
+    """Whether the arc's ECSM waveforms are written: every arc of the ECSM pins, an
+    unconditional arc that stands for conditional ones (Arc.default_of) too (at each point the
+    waveform of the conditional arc whose delay its table took: a tool without case analysis
+    reads that arc)."""
+    return arc.pin in ecsm_pins
 
 
 def _check_result(r: ArcResult, cell: str, dirs: dict[str, str], grid, ecsm_pins) -> None:

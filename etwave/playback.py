@@ -183,6 +183,45 @@ class PlaybackBatch:
         return out
 
 
+def pwl_sequence(pieces, vdd: float) -> tuple[list[tuple[float, float]], list[float], float]:
+    """The PWL (time, volt) points that play ECSM waveforms one after the other, their time
+    zeros and the stop time.  pieces: (crossing times in s from the waveform's time zero,
+    voltage fractions, rising) per waveform, in the order played.  The first waveform's zero
+    is T0; each next one starts GAP after the previous one ends, and where its start level is
+    not the previous end level (a state change between two measured events) the source rests
+    GAP, moves to the new level in MOVE, and the waveform starts GAP later."""
+    if not pieces:
+        raise PlaybackError("no waveform to play")
+    pts: list[tuple[float, float]] = [(0.0, 0.0 if pieces[0][2] else vdd)]
+    zeros = []
+    t0 = T0
+    for times, fractions, rising in pieces:
+        seg = pwl_points(times, fractions, vdd, rising, t0)
+        if abs(seg[0][1] - pts[-1][1]) > 1e-9:
+            # the state changed between two measured events (an unmeasured clock edge):
+            # the source moves to the next waveform's start level in MOVE, then rests GAP
+            pts.append((pts[-1][0] + GAP, pts[-1][1]))
+            pts.append((pts[-1][0] + MOVE, seg[0][1]))
+        if seg[0][0] <= pts[-1][0] + GAP:
+            t0 += pts[-1][0] + GAP - seg[0][0]
+            seg = pwl_points(times, fractions, vdd, rising, t0)
+        zeros.append(t0)
+        pts += seg
+        t0 = seg[-1][0] + GAP
+    return pts, zeros, t0
+
+
+def pwl_job(receiver_netlist: Path, corner: Corner, pts, tstop: float, vdd: float, label: str):
+    """(deck, point) of one PWL run: the receiver alone, its D pin driven by the points."""
+    pwl = " ".join(f"{a!r} {b!r}" for a, b in pts)
+    deck = pwl_deck(receiver_netlist, corner, pwl, f"playback_pwl_{hashlib.sha256(pwl.encode()).hexdigest()[:12]}")
+    # maximum step PWL_TMAX (or tstop / 20000 for very long runs, so that a waveform in a
+    # wrong unit still runs in a bounded number of steps)
+    tmax = max(PWL_TMAX, tstop / 20000.0)
+    return deck, Point(label=label, params=(("vdd", vdd),), tran=f"tran 1p {tstop!r} 0 {tmax:.3g}", tstop=tstop,
+                       vectors=("time", "v(dq)", "v(x2.db)"))
+
+
 def playback_jobs(plan: Plan, netlist: Path, kind: str, receiver_netlist: Path, corner: Corner, header,
                   written: dict, rx_cap: dict[str, float], points_xy) -> PlaybackBatch:
     """The driver and PWL runs of one plan at every (slew, load) point (library units).
@@ -204,34 +243,86 @@ def playback_jobs(plan: Plan, netlist: Path, kind: str, receiver_netlist: Path, 
                           vectors=("time", "v(dq)", "v(x2.db)",
                                    *sorted({f"v({e.arc.related_pin.lower()})" for e in events})))
         jobs.append((ddeck, ref_point))
-        pts: list[tuple[float, float]] = [(0.0, 0.0 if events[0].out_edge == "rise" else vdd)]
-        zeros = []
-        t0 = T0
+        pieces = []
         for e in events:
             r = written[e.arc.key]
             extra = rx_cap[e.out_edge] / cu
             times = waveform_at(r, e.out_edge, slew, load + extra) * tu
-            seg = pwl_points(times, r.ecsm_fractions[e.out_edge], vdd, e.out_edge == "rise", t0)
-            if abs(seg[0][1] - pts[-1][1]) > 1e-9:
-                # the state changed between two measured events (an unmeasured clock edge):
-                # the source moves to the next waveform's start level in MOVE, then rests GAP
-                pts.append((pts[-1][0] + GAP, pts[-1][1]))
-                pts.append((pts[-1][0] + MOVE, seg[0][1]))
-            if seg[0][0] <= pts[-1][0] + GAP:
-                t0 += pts[-1][0] + GAP - seg[0][0]
-                seg = pwl_points(times, r.ecsm_fractions[e.out_edge], vdd, e.out_edge == "rise", t0)
-            zeros.append(t0)
-            pts += seg
-            t0 = seg[-1][0] + GAP
-        tstop = t0
-        pwl = " ".join(f"{a!r} {b!r}" for a, b in pts)
-        deck = pwl_deck(receiver_netlist, corner, pwl,
-                        f"playback_pwl_{hashlib.sha256(pwl.encode()).hexdigest()[:12]}")
-        # maximum step PWL_TMAX (or tstop / 20000 for very long runs, so that a waveform in a
-        # wrong unit still runs in a bounded number of steps)
-        tmax = max(PWL_TMAX, tstop / 20000.0)
-        jobs.append((deck, Point(label=f"pwl {plan.cell}/{plan.pin} slew={slew:g} load={load:g}", params=(("vdd", vdd),),
-                                 tran=f"tran 1p {tstop!r} 0 {tmax:.3g}", tstop=tstop,
-                                 vectors=("time", "v(dq)", "v(x2.db)"))))
+            pieces.append((times, r.ecsm_fractions[e.out_edge], e.out_edge == "rise"))
+        pts, zeros, tstop = pwl_sequence(pieces, vdd)
+        jobs.append(pwl_job(receiver_netlist, corner, pts, tstop, vdd,
+                            f"pwl {plan.cell}/{plan.pin} slew={slew:g} load={load:g}"))
         meta.append((slew, load, dict(ref_point.params), zeros, tstop))
+    return batch
+
+
+@dataclass
+class DefaultBatch:
+    """The PWL runs of an unconditional arc that stands for conditional ones (its waveform at
+    each grid point and edge is that of the conditional arc with the larger cell delay there,
+    etwave.characterise.combine_default).  At each grid point its written waveforms are
+    played one after the other, and the reference of each is the driver run of the
+    conditional arc whose written waveform it carries at that point (those runs are the
+    conditional arcs' own playback, so no driver run is added)."""
+    label: str
+    key: tuple
+    corner: Corner
+    edges: tuple
+    jobs: list = field(default_factory=list)
+    meta: list = field(default_factory=list)
+
+    def rows(self, res: list[dict], plan_rows: list[dict]) -> list[dict]:
+        if len(res) != len(self.jobs):
+            raise PlaybackError(f"{len(res)} results for {len(self.jobs)} playback runs of {self.label}")
+        refs = {(r["arc"], r["edge"], r["slew"], r["load"]): r["ref"] for r in plan_rows}
+        out = []
+        for k, (slew, load, zeros, source) in enumerate(self.meta):
+            pw = res[k]
+            tp = pw["time"]
+            for n, edge in enumerate(self.edges):
+                ref = refs.get((source[edge], edge, slew, load))
+                if ref is None:
+                    raise PlaybackError(f"{self.label} {edge}: no driver run of {source[edge]} at slew {slew} "
+                                        f"load {load} to compare with")
+                p_end = zeros[n + 1] if n + 1 < len(zeros) else tp[-1]
+                p_c = _crossings(tp, pw["v(dq)"], pw["v(x2.db)"], self.corner.vdd, zeros[n], edge == "rise", p_end)
+                out.append(dict(arc=self.label, key=self.key, edge=edge, slew=slew, load=load, ref=ref, pwl=p_c,
+                                source=source[edge]))
+        return out
+
+
+def source_condition(default, conditional: list, edge: str, i: int, j: int) -> str:
+    """The label of the conditional arc whose written waveform the unconditional arc carries
+    at grid point (i, j): equal in every voltage point (both are written from the same
+    numbers); the first such arc if several are equal.  PlaybackError if none is."""
+    mine = np.asarray(default.ecsm[edge], dtype=float)[i, j]
+    for c in conditional:
+        if edge in c.ecsm and c.ecsm_fractions.get(edge) == default.ecsm_fractions.get(edge) \
+                and np.array_equal(np.asarray(c.ecsm[edge], dtype=float)[i, j], mine):
+            return c.arc.label
+    raise PlaybackError(f"{default.arc.label} {edge}: its waveform at grid point ({i}, {j}) is none of its "
+                        f"conditional arcs' ({', '.join(c.arc.label for c in conditional)})")
+
+
+def default_jobs(default, conditional: list, receiver_netlist: Path, corner: Corner, written: dict,
+                 rx_cap: dict[str, float]) -> DefaultBatch:
+    """The PWL runs of an unconditional arc (an ArcResult read back, with waveforms) that
+    stands for the conditional ones (read back too) at every grid point of its file; see
+    DefaultBatch.  written: 'time_unit_s', 'cap_unit_f' and 'vdd' as for playback_jobs."""
+    tu, cu, vdd = written["time_unit_s"], written["cap_unit_f"], written["vdd"]
+    edges = tuple(e for e in ("rise", "fall") if e in default.ecsm)
+    if not edges:
+        raise PlaybackError(f"{default.arc.label}: no written waveform to play back")
+    if not conditional:
+        raise PlaybackError(f"{default.arc.label}: no conditional arc whose driver runs it could be compared with")
+    batch = DefaultBatch(default.arc.label, default.arc.key, corner, edges)
+    for i, slew in enumerate(default.index_1):
+        for j, load in enumerate(default.index_2):
+            source = {e: source_condition(default, conditional, e, i, j) for e in edges}
+            pieces = [(waveform_at(default, e, slew, load + rx_cap[e] / cu) * tu, default.ecsm_fractions[e], e == "rise")
+                      for e in edges]
+            pts, zeros, tstop = pwl_sequence(pieces, vdd)
+            batch.jobs.append(pwl_job(receiver_netlist, corner, pts, tstop, vdd,
+                                      f"pwl {default.arc.label} slew={slew:g} load={load:g}"))
+            batch.meta.append((slew, load, zeros, source))
     return batch

@@ -151,7 +151,14 @@ HIGH_NS = 5.0             # the setup/hold clock's waveform is {0 HIGH_NS}
 PASS1_DELAY_NS = 1.0      # input delay of pass 1 (any value: the separation is read back)
 PULSE_PASS1_NS = HIGH_NS  # pass 1 of a pulse width: the waveform {0 HIGH_NS}
 MAX_PULSE_BLOCKS = 8      # report_check_types -max_count
-TIME_TOL_NS = 2e-6        # -digits 6: two printed numbers that must agree, within this
+# Two printed times that must agree (a sum or difference of other printed times), within this.
+# Each printed time is OpenSTA's single-precision value (seconds) printed with -digits 6: near
+# the 10 ns of these checks one float32 step is 2**-50 s (0.89e-6 ns), so a time carries up to
+# 0.45e-6 ns from the float and 0.5e-6 ns from printing, and a difference of two compared with
+# a third up to about 2.9e-6 ns.  Measured: sg13g2_sdfrbpq_1 CLK->SCD setup, required 9.826919,
+# arrival 9.835571, slack printed -0.008654 (2.0e-6 from required - arrival; the fixture
+# sdfrbpq_1_scd_setup_float32_slack.txt).  An error of parsing is off by far more.
+TIME_TOL_NS = 4e-6
 SLEW_TOL_NS = 2e-6
 # (name, constrained pin transition ns, related pin transition ns): one pair strictly inside
 # the kit's 4x4 constraint grid (0.0186, 0.51636, 1.263, 2.5074 ns; first interval of index_1,

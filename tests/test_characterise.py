@@ -477,7 +477,7 @@ def test_tables_from_events_places_row_major():
             assert r.tables["rise_transition"][i, j] == 500 + 10 * k + 0
             assert r.tables["cell_fall"][i, j] == 100 + 10 * k + 1
             assert r.tables["fall_transition"][i, j] == 500 + 10 * k + 1
-            np.testing.assert_array_equal(r.ecsm["rise"][i, j], np.arange(9) + 1000 * (k + 1))
+            np.testing.assert_array_equal(r.ecsm["rise"][i, j], np.arange(len(ECSM_FRACTIONS["rise"])) + 1000 * (k + 1))
     assert r.ecsm_fractions == {"rise": ECSM_RISE, "fall": ECSM_FALL}
     rq = found[RN_Q.key]
     assert set(rq.tables) == {"cell_fall", "fall_transition"}
@@ -550,7 +550,7 @@ def _cond(when, cell_rise, cell_fall, tag, i1=I1, i2=I2):
     r = ArcResult(replace(DFLT, when=when, default_of=()), list(i1), list(i2))
     r.tables = {"cell_rise": np.array(cell_rise, float), "rise_transition": np.full((2, 3), tag + 1.0),
                 "cell_fall": np.array(cell_fall, float), "fall_transition": np.full((2, 3), tag + 2.0)}
-    r.ecsm = {"rise": np.full((2, 3, 9), tag + 3.0), "fall": np.full((2, 3, 9), tag + 4.0)}
+    r.ecsm = {"rise": np.full((2, 3, len(ECSM_RISE)), tag + 3.0), "fall": np.full((2, 3, len(ECSM_FALL)), tag + 4.0)}
     r.ecsm_fractions = {"rise": ECSM_RISE, "fall": ECSM_FALL}
     return r
 

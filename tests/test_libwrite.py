@@ -11,8 +11,8 @@ The arc lists are typed here from the task's list of delay arcs (per output: CLK
 rising_edge non_unate, on the scan flops three times: when SCE, when !SCE and
 unconditional, the unconditional one standing for the two (Arc.default_of, as
 etwave.derive makes it); RESET_B clear/preset; on sg13g2_sdfbbp_1 also SET_B
-preset/clear).  ECSM waveforms are written on pin Q's arcs except the unconditional arc
-that stands for conditional ones (etwave.libwrite.writes_ecsm).
+preset/clear).  ECSM waveforms are written on every arc of pin Q, the unconditional arc that
+stands for conditional ones included (etwave.libwrite.writes_ecsm).
 The OpenSTA and Yosys tests run `sta` and `yosys` from PATH (a missing tool fails).
 No ngspice run is made.
 """
@@ -199,12 +199,12 @@ def test_roundtrip(shipped, written, cell):
         for f in ("pin", "related_pin", "timing_type", "timing_sense", "when", "sdf_cond", "out_edges"):
             assert getattr(got.arc, f) == getattr(r.arc, f), (r.arc.label, f)
         assert set(got.tables) == set(r.tables)
-        if r.arc.pin == "Q" and not r.arc.default_of:
+        if r.arc.pin == "Q":
             assert set(got.ecsm) == set(r.arc.out_edges)
             for e in r.arc.out_edges:
                 assert got.ecsm_fractions[e] == pytest.approx(r.ecsm_fractions[e], abs=1e-12)
         else:
-            # waveforms on pin Q only, and not on the arc standing for conditional ones
+            # waveforms on pin Q only
             assert got.ecsm == {} and got.ecsm_fractions == {}
     assert set(back.pincaps) == set(caps)
     worst = worst_rel_error(res, caps, back)
@@ -373,9 +373,9 @@ def test_one_template_and_no_table_indices(written):
     assert text.count("index_2") == 1                   # the template's only
     # index_1: the template's and one per ECSM set (the voltage points)
     assert text.count("index_1") == 1 + text.count("ecsm_waveform_set (etwave_delay_7x7)")
-    # Q: the 2 conditional clock arcs x 2 edges, clear, preset (the unconditional clock arc,
-    # standing for the two, has none)
-    assert text.count("ecsm_waveform_set (") == 6
+    # Q: the 2 conditional clock arcs and the unconditional one standing for the two, x 2
+    # edges, clear, preset
+    assert text.count("ecsm_waveform_set (") == 8
 
 
 def test_ecsm_rows_are_row_major(written):
@@ -588,7 +588,7 @@ def _default_and_conditionals(cell, pin="Q"):
 @pytest.mark.parametrize("arc,want", [
     (dict(pin="Q"), True),
     (dict(pin="Q", when="SCE"), True),
-    (dict(pin="Q", default_of=("SCE", "!SCE")), False),
+    (dict(pin="Q", default_of=("SCE", "!SCE")), True),
     (dict(pin="Q_N"), False),
     (dict(pin="Q_N", when="!SCE"), False),
 ], ids=["Q", "Q-conditional", "Q-default", "Q_N", "Q_N-conditional"])
@@ -596,15 +596,17 @@ def test_writes_ecsm(arc, want):
     a = Arc(cell="sg13g2_sdfbbp_1", related_pin="CLK", timing_type="rising_edge", timing_sense="non_unate",
             out_edges=("rise", "fall"), **arc)
     assert libwrite.writes_ecsm(a, libwrite.ECSM_PINS) is want
-    # with Q_N among the ECSM pins, its arcs are written too, except the default one
-    assert libwrite.writes_ecsm(a, ("Q", "Q_N")) is (not a.default_of)
+    # with Q_N among the ECSM pins, its arcs are written too, the default one included
+    assert libwrite.writes_ecsm(a, ("Q", "Q_N")) is True
     assert libwrite.writes_ecsm(a, ()) is False
 
 
 @pytest.mark.parametrize("cell", SCAN)
-def test_default_arc_written_without_waveforms(written, cell):
-    # in the file: the unconditional CLK->Q group has its four tables and no ECSM set; the
-    # SCE and !SCE groups have one set in each transition table
+def test_default_arc_written_with_the_waveforms_of_its_slower_condition(written, cell):
+    # in the file: the unconditional CLK->Q group and the SCE and !SCE groups each have one
+    # ECSM set in each transition table; read back, the unconditional arc's waveforms are the
+    # ones it was given (etwave.characterise.combine_default's, which take at each point the
+    # waveform of the slower condition), within the writing bound
     dflt, conds = _default_and_conditionals(cell)
     assert len(dflt) == 1 and dflt[0].ecsm and sorted(r.arc.when for r in conds) == ["!SCE", "SCE"]
     lib = parse_file(written[cell])
@@ -619,38 +621,32 @@ def test_default_arc_written_without_waveforms(written, cell):
             g = t.find(q)
             assert len(g) == 1, (when, q)
             n_sets = len(g[0].find("ecsm_waveform_set"))
-            assert n_sets == (1 if when is not None and q.endswith("_transition") else 0), (when, q)
-    # read back: the default arc has its tables and no waveform; the conditional arcs keep
-    # theirs, within the writing bound
+            assert n_sets == (1 if q.endswith("_transition") else 0), (when, q)
     back = libwrite.read_cell(written[cell], cell)
-    got = back.arcs[dflt[0].arc.key]
-    assert got.ecsm == {} and got.ecsm_fractions == {}
-    for q, t in dflt[0].tables.items():
-        np.testing.assert_allclose(got.tables[q], t, rtol=BOUND)
-    for r in conds:
+    for r in dflt + conds:
         g = back.arcs[r.arc.key]
         assert set(g.ecsm) == {"rise", "fall"}
         for e in ("rise", "fall"):
             assert g.ecsm_fractions[e] == pytest.approx(r.ecsm_fractions[e], abs=1e-12)
             assert g.ecsm[e].shape == r.ecsm[e].shape
             np.testing.assert_allclose(g.ecsm[e], r.ecsm[e], rtol=BOUND)
+    for q, t in dflt[0].tables.items():
+        np.testing.assert_allclose(back.arcs[dflt[0].arc.key].tables[q], t, rtol=BOUND)
 
 
-@pytest.mark.parametrize("given", ["none", "rise only", "fall only"])
+@pytest.mark.parametrize("drop", ["both", "rise", "fall"])
 @pytest.mark.parametrize("cell", SCAN)
-def test_writer_does_not_require_waveforms_on_a_default_arc(shipped, written, tmp_path, cell, given):
-    # the default arc given no waveforms, or one edge's only (which the writer refuses on
-    # any other Q arc): the file is the same as with its full waveforms
+def test_writer_requires_waveforms_on_a_default_arc(shipped, tmp_path, cell, drop):
+    # the default arc given no waveforms, or one edge's only: nothing is written, as for any
+    # other Q arc
     res = made_up_results(cell)
-    for r in res:
-        if r.arc.default_of:
-            if given == "none":
-                r.ecsm, r.ecsm_fractions = {}, {}
-            else:
-                drop = "fall" if given == "rise only" else "rise"
-                del r.ecsm[drop], r.ecsm_fractions[drop]
-    p = write(shipped, cell, tmp_path / f"{cell}.lib", results=res)
-    assert p.read_text() == written[cell].read_text()
+    r = next(x for x in res if x.arc.default_of)
+    for e in (("rise", "fall") if drop == "both" else (drop,)):
+        del r.ecsm[e], r.ecsm_fractions[e]
+    p = tmp_path / "bad.lib"
+    with pytest.raises(LibWriteError, match="ECSM waveforms"):
+        write(shipped, cell, p, results=res)
+    assert not p.exists()
 
 
 @pytest.mark.parametrize("cell,when", [("sg13g2_dfrbp_1", None), ("sg13g2_dfrbpq_2", None),
@@ -671,30 +667,25 @@ def test_writer_still_requires_waveforms_on_other_q_arcs(shipped, tmp_path, cell
 
 def test_size_of_the_job_grid_under_limit(shipped, tmp_path, capsys):
     # sg13g2_sdfbbp_1 on the job's grid: the kit's 7 slews x the kit's 7 loads and the 2 that
-    # split the first load interval (etwave.job.our_grid), with the job's 9 ECSM voltage
-    # points; made-up numbers written as the writer writes them.  The unconditional clock
-    # arcs carry no waveform; with them (the arcs written as if they stood for no other,
-    # default_of cleared) the file would be larger by two waveform sets of 63 rows each
-    assert FR9 == characterise.ECSM_RISE and tuple(reversed(FR9)) == characterise.ECSM_FALL
+    # split the first load interval (etwave.job.our_grid), with the job's ECSM voltage points
+    # (etwave.characterise.ECSM_RISE); made-up numbers written as the writer writes them.
+    # Every arc of Q carries waveforms, the two unconditional clock arcs too: eight sets
+    fr = characterise.ECSM_RISE
+    assert len(fr) == 6 and characterise.ECSM_FALL == tuple(reversed(fr))
     ki1, ki2 = job.kit_axes(shipped, SIZE_CELL)
     i1, i2 = job.our_grid(ki1, ki2)
     assert (len(ki1), len(ki2)) == (7, 7) and (len(i1), len(i2)) == (7, 9)
-    res = made_up_results(SIZE_CELL, i1, i2, FR9)
+    res = made_up_results(SIZE_CELL, i1, i2, fr)
     p = write(shipped, SIZE_CELL, tmp_path / f"{SIZE_CELL}.lib", results=res)
     size = p.stat().st_size
     back = libwrite.read_cell(p, SIZE_CELL)
     assert (back.index_1, back.index_2) == (i1, i2)
     assert worst_rel_error(res, made_up_pincaps(shipped, SIZE_CELL), back) <= BOUND
-    assert p.read_text().count("ecsm_waveform_set (") == 6
-    as_if = [dataclasses.replace(r, arc=dataclasses.replace(r.arc, default_of=())) for r in res]
-    with_default = len(libwrite.library_text(libwrite.library(
-        shipped, CORNER, SIZE_CELL, as_if, made_up_pincaps(shipped, SIZE_CELL))).encode())
+    assert p.read_text().count("ecsm_waveform_set (") == 8
     with capsys.disabled():
-        print(f"\n[size] {SIZE_CELL} on {len(i1)}x{len(i2)} with {len(FR9)} ECSM voltage points: "
-              f"{size} bytes (limit {libwrite.MAX_BYTES}); with waveforms on the unconditional "
-              f"clock arcs it would be {with_default} bytes")
+        print(f"\n[size] {SIZE_CELL} on {len(i1)}x{len(i2)} with {len(fr)} ECSM voltage points: "
+              f"{size} bytes (limit {libwrite.MAX_BYTES})")
     assert size < libwrite.MAX_BYTES
-    assert with_default > size
 
 
 # ---------------------------------------------------------------- garbled files

@@ -40,12 +40,12 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from etwave import constraint, derive, job, kit, libwrite, logic, tools
+from etwave import characterise, constraint, derive, job, kit, libwrite, logic, tools
 from etwave.arcs import CONSTRAINT_TYPES
 from etwave.libwrite import LibWriteError
 from etwave.liberty import Attr, Group, Value, parse, parse_file
 from etwave.measure import interp1, table_lookup
-from test_libwrite import (CELLS, CORNER, FR9, LEVEL, _cut_last_number, _group_end, _nth_row_after, _with_row,
+from test_libwrite import (CELLS, CORNER, LEVEL, _cut_last_number, _group_end, _nth_row_after, _with_row,
                            level_results, made_up_pincaps, made_up_results)
 
 ALL = CELLS + LEVEL
@@ -528,7 +528,7 @@ def _old_layout(text: str) -> str:
 @pytest.fixture(scope="module")
 def big_inputs(shipped):
     """sg13g2_sdfbbp_1's made-up delay results on the job's delay grid (etwave.job.our_grid
-    of the kit's axes, 9 ECSM voltage points), its pin capacitances and every derived
+    of the kit's axes, the job's ECSM voltage points), its pin capacitances and every derived
     constraint table on the refined grids."""
     from etwave import conjob
     ki1, ki2 = job.kit_axes(shipped, BIG)
@@ -538,7 +538,7 @@ def big_inputs(shipped):
     pulse = conjob.pulse_axis(k1)
     assert len(pulse) == 30
     specs = specs_of(shipped, BIG)
-    return made_up_results(BIG, i1, i2, FR9), realistic_constraints(specs, AX9, pulse), pulse
+    return made_up_results(BIG, i1, i2, characterise.ECSM_RISE), realistic_constraints(specs, AX9, pulse), pulse
 
 
 def test_realistic_constraints_as_described(shipped, big_inputs):

@@ -1,6 +1,8 @@
-"""etwave.playback helpers on made-up numbers: waveform_at, pwl_points, and the PWL that
-run_playback builds (its simulation replaced by a stand-in that records the decks, so no
-ngspice run is made here).
+"""etwave.playback helpers on made-up numbers: waveform_at, pwl_points, the PWL that
+run_playback builds, and the playback of an unconditional arc that stands for conditional
+ones (default_jobs: its PWL, the conditional arc whose driver run it is compared with at
+each point); simulations are replaced by stand-ins that record the decks or return made-up
+crossings, so no ngspice run is made here.
 
 waveform_at: a 3 x 3 grid with three voltage points; every voltage point's table has all
 corners different and is not bilinear, so a wrong interval, swapped axes, clamping or a
@@ -9,6 +11,7 @@ formula written out below (interval named literally), and one value is worked ou
 """
 from __future__ import annotations
 
+import dataclasses
 import re
 from pathlib import Path
 
@@ -16,11 +19,11 @@ import numpy as np
 import pytest
 
 from etwave import netlists, playback
-from etwave.arcs import Arc, ArcResult
-from etwave.characterise import ECSM_FALL, ECSM_RISE
+from etwave.arcs import EDGE_TABLES, Arc, ArcResult
+from etwave.characterise import ECSM_FALL, ECSM_RISE, combine_default
 from etwave.corner import Corner
 from etwave.liberty import parse_file, read_header
-from etwave.playback import PlaybackError, pwl_points, run_playback, waveform_at
+from etwave.playback import PlaybackError, default_jobs, pwl_points, run_playback, source_condition, waveform_at
 from etwave.stimulus import build
 
 CASES = Path(__file__).parent / "cases" / "characterise"
@@ -70,7 +73,7 @@ def test_waveform_at_bilinear_per_voltage_point(slew, load, i, j):
     assert np.all(np.abs(np.array(got) - other) > 1e-3)
 
 
-def test_waveform_at_worked_by_hand():
+def test_waveform_at_worked_out():
     # voltage point 0 at slew 0.55, load 8.75: cell [0.4, 1.0] x [5, 20], f1 = 0.15/0.6 = 0.25,
     # f2 = 3.75/15 = 0.25; corners 10 (0.4, 5), 30 (1.0, 5), 20 (0.4, 20), 50 (1.0, 20):
     # 10 x 0.75 x 0.75 + 30 x 0.25 x 0.75 + 20 x 0.75 x 0.25 + 50 x 0.25 x 0.25
@@ -239,3 +242,116 @@ def test_run_playback_refuses_nothing_to_play(tmp_path):
     with pytest.raises(PlaybackError, match="no written waveform to play back"):
         run_playback(plan, CASES / "etw_dffr.sp", "plain", rx_net, CORNER, header, written,
                      {"rise": 1e-15, "fall": 1e-15}, [(0.4, 5.0)], tmp_path / "run")
+
+
+# ---------------------------------------------------------------- the unconditional arc's playback
+
+SE_ON = Arc("etw_dffr", "Q", "CLK", "rising_edge", "non_unate", when="SE", related_edge="rise",
+            out_edges=("rise", "fall"), data_pin="D", side_inputs=(("RN", 1),))
+SE_OFF = dataclasses.replace(SE_ON, when="!SE")
+DFLT = dataclasses.replace(SE_ON, when=None, default_of=("SE", "!SE"))
+
+
+def _default_and_conditions(order):
+    """Two conditional arcs with different waveforms everywhere, and the unconditional arc
+    that takes, per point and edge, the one with the larger cell delay (combine_default):
+    SE slower at slew index 0 for a rising output and at load index 2 for a falling one,
+    !SE elsewhere."""
+    on, off = _arc_result(SE_ON, ("rise", "fall"), 5.0), _arc_result(SE_OFF, ("rise", "fall"), 7.0)
+    for r, slow in ((on, "SE"), (off, "!SE")):
+        for e in ("rise", "fall"):
+            first = np.zeros((3, 3), bool)
+            if e == "rise":
+                first[0, :] = True
+            else:
+                first[:, 2] = True
+            wins = first if slow == "SE" else ~first
+            r.tables[EDGE_TABLES[e][0]] = np.where(wins, 2.0, 1.0)
+            r.tables[EDGE_TABLES[e][1]] = np.ones((3, 3))
+    conds = [on, off] if order == "SE first" else [off, on]
+    return combine_default(DFLT, conds), conds
+
+
+@pytest.mark.parametrize("order", ["SE first", "!SE first"])
+def test_source_condition_is_the_one_whose_waveform_the_default_carries(order):
+    dflt, conds = _default_and_conditions(order)
+    for i in range(3):
+        for j in range(3):
+            assert source_condition(dflt, conds, "rise", i, j) == (SE_ON.label if i == 0 else SE_OFF.label)
+            assert source_condition(dflt, conds, "fall", i, j) == (SE_ON.label if j == 2 else SE_OFF.label)
+
+
+def test_source_condition_refuses_a_waveform_of_no_condition():
+    dflt, conds = _default_and_conditions("SE first")
+    dflt.ecsm["rise"] = dflt.ecsm["rise"].copy()
+    dflt.ecsm["rise"][1, 1, 2] += 1e-6
+    with pytest.raises(PlaybackError, match=r"at grid point \(1, 1\) is none of its conditional arcs"):
+        source_condition(dflt, conds, "rise", 1, 1)
+    assert source_condition(dflt, conds, "rise", 1, 0) == SE_OFF.label
+
+
+def test_default_jobs_play_its_waveforms_and_compare_with_the_source_condition(tmp_path):
+    """At each grid point one PWL run plays the unconditional arc's rising and falling
+    waveforms at the load plus the receiver's capacitance; each edge's crossings are compared
+    with the driver run of the conditional arc it carries there."""
+    dflt, conds = _default_and_conditions("!SE first")
+    rx_net = netlists.plain(playback.RECEIVER, tmp_path / "rx")
+    tu, cu, vdd = 10 * PS, 1e-15, 0.95
+    rx_cap = {"rise": 1.3e-15, "fall": 2.9e-15}
+    b = default_jobs(dflt, conds, rx_net, CORNER, {"time_unit_s": tu, "cap_unit_f": cu, "vdd": vdd}, rx_cap)
+    assert len(b.jobs) == 9 and b.edges == ("rise", "fall")
+    for (deck, point), (slew, load, zeros, source) in zip(b.jobs, b.meta):
+        i, j = I1.index(slew), I2.index(load)
+        assert source == {"rise": SE_ON.label if i == 0 else SE_OFF.label,
+                          "fall": SE_ON.label if j == 2 else SE_OFF.label}
+        assert "etwave_receiver" in deck.text and "driver" not in deck.name
+        m = re.search(r"^VP DQ 0 PWL\((.*)\)$", deck.text, re.M)
+        nums = [float(x) for x in m[1].split()]
+        pts = list(zip(nums[0::2], nums[1::2]))
+        for e, z in zip(("rise", "fall"), zeros):
+            times = waveform_at(dflt, e, slew, load + rx_cap[e] / cu) * tu
+            seg = pwl_points(times, dflt.ecsm_fractions[e], vdd, e == "rise", z)
+            k = pts.index(seg[0])
+            np.testing.assert_allclose(pts[k:k + len(seg)], seg, rtol=0, atol=1e-18)
+    # rows: each edge's reference is the source condition's driver crossings at that point
+    plan_rows = []
+    for c in conds:
+        for s in I1:
+            for l in I2:
+                for e in ("rise", "fall"):
+                    plan_rows.append(dict(arc=c.arc.label, edge=e, slew=s, load=l,
+                                          ref={n: hash((c.arc.label, e, s, l, n)) % 997 * PS for n in playback.NAMES}))
+    res = []
+    for (deck, point), (slew, load, zeros, source) in zip(b.jobs, b.meta):
+        t = np.arange(0.0, point.tstop, 1 * PS)
+        # a 20 ps ramp up after the rising waveform's zero, one down after the falling one's:
+        # each crosses 50 % 30 ps after its zero
+        def up(z):
+            return np.clip((t - z - 20 * PS) / (20 * PS), 0.0, 1.0)
+        d = vdd * (up(zeros[0]) - up(zeros[1]))
+        res.append({"time": t, "v(dq)": d, "v(x2.db)": vdd - d})
+    rows = b.rows(res, plan_rows)
+    assert len(rows) == 18
+    for r in rows:
+        i, j = I1.index(r["slew"]), I2.index(r["load"])
+        want = SE_ON.label if (i == 0 if r["edge"] == "rise" else j == 2) else SE_OFF.label
+        assert r["arc"] == DFLT.label and r["source"] == want
+        assert r["ref"] == next(p["ref"] for p in plan_rows if (p["arc"], p["edge"], p["slew"], p["load"])
+                                == (want, r["edge"], r["slew"], r["load"]))
+        assert r["pwl"]["D@50%"] == pytest.approx(30 * PS, abs=0.1 * PS)
+    # a missing driver run of the source condition is an error, never a row
+    short = [p for p in plan_rows if not (p["arc"] == SE_OFF.label and p["slew"] == I1[1])]
+    with pytest.raises(PlaybackError, match="no driver run of"):
+        b.rows(res, short)
+
+
+def test_default_jobs_refuse_nothing_to_play(tmp_path):
+    dflt, conds = _default_and_conditions("SE first")
+    rx_net = netlists.plain(playback.RECEIVER, tmp_path / "rx")
+    w = {"time_unit_s": 10 * PS, "cap_unit_f": 1e-15, "vdd": 0.95}
+    cap = {"rise": 1e-15, "fall": 1e-15}
+    with pytest.raises(PlaybackError, match="no conditional arc"):
+        default_jobs(dflt, [], rx_net, CORNER, w, cap)
+    dflt.ecsm, dflt.ecsm_fractions = {}, {}
+    with pytest.raises(PlaybackError, match="no written waveform"):
+        default_jobs(dflt, conds, rx_net, CORNER, w, cap)

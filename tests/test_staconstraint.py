@@ -536,3 +536,37 @@ def test_end_to_end_every_verdict_is_the_one_the_search_predicts(e2e):
             assert abs(w.constraint_ns * 1e-9 - truth.value) > w.allowance_ns * 1e-9, where
         if c.pair == "last":
             assert f.ok, where
+
+
+# ---------------------------------------------------------------- OpenSTA's single-precision times
+
+FLOAT32_FIXTURE = Path(__file__).parent / "fixtures" / "sta" / "sdfrbpq_1_scd_setup_float32_slack.txt"
+FLOAT32_KEY = ("sg13g2_sdfrbpq_1", "SCD", "CLK", "setup_rising", "fall_constraint")
+
+
+@pytest.fixture(scope="module")
+def float32_case():
+    shipped = parse_file(kit.liberty(get_corner("typ_1p20V_25C").kit_lib))
+    return FLOAT32_FIXTURE.read_text(), sc.roles(logic.cell_logic(shipped, FLOAT32_KEY[0]), FLOAT32_KEY)
+
+
+@pytest.mark.parametrize("slack,ok", [("-0.008654", True), ("-0.008655", True), ("-0.008649", True),
+                                      ("-0.008657", False), ("-0.008647", False)],
+                         ids=["as printed (2.0e-6 off)", "3.0e-6 below", "3.0e-6 above", "5.0e-6 below",
+                              "5.0e-6 above"])
+def test_slack_of_single_precision_times(float32_case, slack, ok):
+    """OpenSTA's own output (sg13g2_sdfrbpq_1 CLK->SCD setup, extracted netlist; the fixture):
+    required 9.826919 - arrival 9.835571 = -0.008652, slack printed -0.008654, a float32
+    rounding (TIME_TOL_NS).  A slack within TIME_TOL_NS of required - arrival parses, on
+    either side; one past it on either side is refused."""
+    text, r = float32_case
+    assert sc.TIME_TOL_NS == 4e-6
+    assert "-0.008654   slack (VIOLATED)" in text
+    edited = text.replace("-0.008654   slack", f"{slack}   slack")
+    if ok:
+        rd = sc.parse_output(edited, r, 0.2137, 0.8121)
+        assert rd.slack == float(slack) and rd.separation == pytest.approx(10.0 - 9.835571, abs=1e-9)
+        assert rd.constraint == pytest.approx(0.173082, abs=1e-9)     # the setup time, printed subtracted
+    else:
+        with pytest.raises(sc.StaConstraintError, match="is not required - arrival"):
+            sc.parse_output(edited, r, 0.2137, 0.8121)
