@@ -147,10 +147,13 @@ the reports (reports/).
 - `etwave/characterise.py`: every plan at every (input slew, load) point.  The related pin
   is a linear 0-100% ramp whose 20-80% time equals the table's slew index (thresholds and
   derate from the shipped header).  cell_rise/cell_fall, rise_transition/fall_transition and
-  the ECSM voltage waveform (the times at which the output crosses 10, 20, ..., 90% of VDD)
-  come from the output waveform by crossing-time interpolation; the simulated edge
-  directions are kept for the sense gate.  The unconditional CLK arc of a scan flop takes,
-  at each point and edge, the conditional arc with the larger delay.  The other output is
+  the ECSM voltage waveform (the times at which the output crosses 10, 30, 45, 55, 70 and 90%
+  of VDD: six points, so that the largest file stays under 50 KB; the measured cost against
+  nine is in the integrity report) come from the output waveform by crossing-time
+  interpolation; the simulated edge directions are kept for the sense gate.  The
+  unconditional CLK arc of a scan flop takes, at each point and edge, the conditional arc
+  with the larger delay, its transition and its waveform; the playback gate plays that
+  waveform against the driver run of the condition it came from.  The other output is
   left open while one output is measured.
 - `etwave/pincap.py`: input pin capacitance: the charge into the pin up to the library's
   input threshold, over the swing to it, with the cell in a stated state (clock idle, or a
@@ -227,8 +230,8 @@ model with a direct ngspice run at points that the tables were not made from (it
 - sense: each written timing_sense and timing_type against the edges of the simulation that
   measured the arc;
 - ECSM playback: every written waveform (every grid point, both edges, every arc of pins Q
-  and GCLK),
-  interpolated at the load the driver sees (grid load plus the receiver's D-pin capacitance)
+  and GCLK, a scan flop's unconditional CLK arc against the driver run of the condition whose
+  waveform it carries at that point), interpolated at the load the driver sees (grid load plus the receiver's D-pin capacitance)
   and played as a PWL source into the D pin of an sg13g2_dfrbp_1, against the same receiver
   driven by the transistor-level cell: crossing times of the D node (10, 50, 90%) and of the
   receiver's internal node Db within 5% or 2 ps;
