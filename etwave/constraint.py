@@ -1,5 +1,6 @@
 """Constraint arcs: setup, hold, recovery, removal, non_seq_setup, non_seq_hold and
-min_pulse_width, each found by bisection (etwave.search) with one push-out criterion.
+min_pulse_width, each found by one search (etwave.search: bisection with false-position
+steps) with one push-out criterion.
 
 Every constraint is one separation between two timed input transitions of one transient:
 
@@ -55,12 +56,15 @@ and every gate that reads it cannot decide.  Nothing gets a default value.
 
 The search (etwave.search.bisect): bracket [lo, hi] with lo = -(r1 + r2)/2 - LEAD and
 hi = (r1 + r2)/2 + RELAX (r1, r2 the two full ramps), resolution RESOLUTION_S, at most
-MAX_PROBES probes.  For a pulse the lower end is the pulse whose two ramps meet (its
+MAX_PROBES probes; each probe's verdict goes with its score (score: ln(PUSHOUT / metric)),
+which the search uses for false-position steps between halvings.  For a pulse the lower end is the pulse whose two ramps meet (its
 threshold-to-threshold width equals the ramp, plus FLOOR_EXTRA): a pulse cannot be
 narrower than its own edges at that slew, so a pass there is the answer, marked as a floor
 (SearchResult.floor), and counted in the report.
 """
 from __future__ import annotations
+
+import math
 
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -534,6 +538,18 @@ def evaluate(spec: ProbeSpec, g: Geometry, value: float, res: dict, vdd: float, 
     return ProbeOutcome(True, delay, "", push)
 
 
+SCORE_FLOOR = 1e-4        # a push-out (or glitch) below this scores as this (a finite score)
+
+
+def score(o: ProbeOutcome) -> float | None:
+    """The search's score of a probe (etwave.search, the false-position steps): ln(PUSHOUT /
+    metric), >= 0 exactly where the metric meets the criterion, growing as the probe gets
+    easier; None where the probe has no metric (no output crossing, wrong end level)."""
+    if o.metric is None:
+        return None
+    return math.log(PUSHOUT / max(o.metric, SCORE_FLOOR))
+
+
 # ------------------------------------------------------------------------------- searches
 
 @dataclass
@@ -606,7 +622,7 @@ def _round(jobs, gens, pending, header, corner, run_root, pool, stats, progress)
                 j.ref_delay = o.delay
             ok = o.passed
             try:
-                nxt[i] = gens[i].send(ok)
+                nxt[i] = gens[i].send((ok, score(o)))
             except StopIteration as stop:
                 j.result = stop.value
             except SearchError as e:

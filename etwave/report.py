@@ -170,7 +170,8 @@ def constraint_section(r: dict) -> list[str]:
     if scope == "none" or not r.get("constraints"):
         return out + [f"Scope {scope}: no constraint arc was characterised in this run."]
     out += [f"Scope `{scope}` (etwave.conjob: `sample` is CI's fixed sample, `all` every table the logic "
-            f"derives).  Each value: bisection (etwave.search) to {RESOLUTION_S * 1e12:g} ps, at most "
+            f"derives).  Each value: bisection with false-position steps on the push-out (etwave.search) to "
+            f"{RESOLUTION_S * 1e12:g} ps, at most "
             f"{MAX_PROBES} probes, push-out criterion {PUSHOUT:.0%} (etwave.constraint).  Unseen pairs: "
             f"the worst side ratio (the criterion's measure over its limit on the side that must pass, "
             f"the limit over the measure on the side that must fail; at most 1 passes).", "",

@@ -3,6 +3,8 @@ stimulus derived from it, the constrained edges against the shipped tables, the 
 probe, and the push-out criterion on made-up waveforms just either side of its limits."""
 from __future__ import annotations
 
+import math
+
 import numpy as np
 import pytest
 
@@ -321,3 +323,19 @@ def test_a_direct_check_that_could_not_run_carries_its_error(typ, header, monkey
     con.run_checks(cs, tmp_path / "net.spice", "extracted", get("typ_1p20V_25C"), header, tmp_path)
     assert cs[0].outcome.error is not None and "50.000 ps could not run" in cs[0].outcome.error
     assert cs[1].outcome.error is None and cs[1].outcome.passed
+
+
+@pytest.mark.parametrize("metric,want", [(0.10, 0.0), (0.05, math.log(2.0)), (0.20, -math.log(2.0)),
+                                         (0.0, math.log(0.10 / 1e-4)), (-0.03, math.log(0.10 / 1e-4)),
+                                         (None, None)])
+def test_score_of_a_probe(metric, want):
+    """The search's score: ln(PUSHOUT / metric), 0 at the criterion, >= 0 exactly where the
+    probe passes it, larger for an easier probe; a metric below SCORE_FLOOR (a push-out of 0 or
+    below) scores as the floor; no metric, no score."""
+    assert con.PUSHOUT == 0.10 and con.SCORE_FLOOR == 1e-4
+    got = con.score(con.ProbeOutcome(metric is not None and metric <= 0.10, None, "", metric))
+    if want is None:
+        assert got is None
+    else:
+        assert got == pytest.approx(want, rel=1e-12, abs=1e-15)
+        assert (got >= 0) == (metric <= con.PUSHOUT)

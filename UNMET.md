@@ -63,4 +63,3 @@ one (README, section "CI and its sample"); `make sample` runs every gate on both
 | U49 | tool | OpenSTA 3.1.0 reads a cell's min_pulse_width tables as 0 when the cell has no setup or hold timing group | found in a tool the project cannot change | measured by tests/test_staconstraint.py (the required pulse width reads 0 for both polarities); the OpenSTA constraint check reports it as a problem, never a pass; the written files that hold a pulse width also hold the cell's hold tables |
 | U50 | arc | plain netlist, typ 1.20 V 25 C, constraint tables that miss (full plain run of the issue 7 report, at 9d99fa4): kit median against 25%: sg13g2_sdfbbp_1 CLK->SCE setup_rising rise_constraint 46.5%; sg13g2_sdfbbp_1 CLK->SCE hold_rising rise_constraint 45.3%; sg13g2_sdfbbp_1 CLK->SCE hold_rising fall_constraint 30.8%; sg13g2_sdfrbpq_1 CLK->SCE setup_rising fall_constraint 28.0%; sg13g2_sdfrbpq_1 CLK->SCE hold_rising rise_constraint 27.8%; unseen pairs (worst side ratio against 1): sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint 1.004 | model misses: left out of the written library | listed in etwave.conjob.LISTED_MISSES with the gate that misses: every run that holds one judges it again (gates "constraint listed misses" and "constraint listed unseen misses"), which fails once it passes; CI's sample holds none of them, `make constraints` judges them.  Whether the kit measured the scan-enable tables with other side inputs (etwave's probe holds D and SCD at different levels, the logic's first such configuration) is not known yet |
 | U55 | arc | extracted netlist, typ 1.20 V 25 C, constraint tables of the full extracted run that miss (run `python -m etwave sample --constraints all --kinds extracted` at 379e8fb; besides the nine of U48): kit median against 10%: sg13g2_sdfrbpq_1 CLK->SCE setup_rising fall_constraint 72.3%; sg13g2_sdfbbp_1 CLK->SCE hold_rising fall_constraint 68.5%; sg13g2_dfrbpq_2 CLK->D setup_rising rise_constraint 44.9%; sg13g2_sdfbbp_1 CLK->SCE hold_rising rise_constraint 40.7%; sg13g2_slgcp_1 CLK->GATE setup_rising rise_constraint 38.9%; sg13g2_sdfbbp_1 CLK->SCE setup_rising fall_constraint 38.7%; sg13g2_slgcp_1 CLK->SCE setup_rising rise_constraint 33.6%; sg13g2_dfrbpq_2 CLK->RESET_B recovery_rising rise_constraint 33.0%; sg13g2_dfrbp_1 CLK->RESET_B recovery_rising rise_constraint 32.9%; sg13g2_sdfrbpq_1 CLK->SCD setup_rising rise_constraint 31.9%; sg13g2_sdfrbpq_1 CLK->D setup_rising rise_constraint 31.8%; sg13g2_dfrbp_1 CLK->D setup_rising fall_constraint 30.4%; sg13g2_dlhq_1 GATE->D hold_falling fall_constraint 29.8%; sg13g2_sdfrbpq_1 CLK->SCD setup_rising fall_constraint 29.5%; sg13g2_sdfbbp_1 CLK->D setup_rising fall_constraint 29.4%; sg13g2_slgcp_1 CLK->GATE hold_rising rise_constraint 29.3%; sg13g2_sdfrbpq_1 CLK->D setup_rising fall_constraint 28.8%; sg13g2_sdfbbp_1 CLK->SCE setup_rising rise_constraint 28.5%; sg13g2_sdfbbp_1 CLK->D setup_rising rise_constraint 27.7%; sg13g2_dfrbpq_2 CLK->D setup_rising fall_constraint 27.2%; sg13g2_sdfbbp_1 CLK->D hold_rising fall_constraint 27.0%; sg13g2_sdfbbp_1 CLK->D hold_rising rise_constraint 26.8%; sg13g2_sdfrbpq_1 CLK->SCE setup_rising rise_constraint 26.3%; sg13g2_dfrbp_1 CLK->RESET_B removal_rising rise_constraint 25.9%; sg13g2_sdfbbp_1 CLK->SET_B removal_rising rise_constraint 25.5%; sg13g2_sdfrbpq_1 CLK->RESET_B recovery_rising rise_constraint 25.2%; sg13g2_sdfbbp_1 CLK->RESET_B removal_rising rise_constraint 24.1%; sg13g2_slgcp_1 CLK->GATE hold_rising fall_constraint 23.9%; sg13g2_slgcp_1 CLK->SCE hold_rising rise_constraint 23.1%; sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint 22.6%; sg13g2_dfrbpq_2 CLK->RESET_B removal_rising rise_constraint 22.5%; sg13g2_sdfbbp_1 CLK->SCD setup_rising fall_constraint 21.9%; sg13g2_sdfrbpq_1 CLK->RESET_B removal_rising rise_constraint 21.9%; sg13g2_slgcp_1 CLK->GATE setup_rising fall_constraint 21.8%; sg13g2_sdfrbpq_1 CLK->SCE hold_rising rise_constraint 21.7%; sg13g2_slgcp_1 CLK->SCE hold_rising fall_constraint 21.4%; sg13g2_slgcp_1 CLK->SCE setup_rising fall_constraint 20.9%; sg13g2_sdfbbp_1 CLK->SCD setup_rising rise_constraint 20.4%; sg13g2_sdfrbpq_1 CLK->SCD hold_rising fall_constraint 20.3%; sg13g2_dlhq_1 GATE->D setup_falling rise_constraint 19.1%; sg13g2_sdfbbp_1 CLK->SCD hold_rising rise_constraint 18.1%; sg13g2_dllrq_1 GATE_N->D hold_rising rise_constraint 17.4%; sg13g2_sdfbbp_1 CLK->SCD hold_rising fall_constraint 16.5%; sg13g2_sdfrbpq_1 CLK->D hold_rising fall_constraint 16.2%; sg13g2_sdfrbpq_1 CLK->D hold_rising rise_constraint 14.8%; sg13g2_dllrq_1 GATE_N->D setup_rising fall_constraint 14.7%; sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint 14.5%; sg13g2_sdfrbpq_1 CLK->SCE hold_rising fall_constraint 13.6%; sg13g2_sdfbbp_1 CLK->RESET_B recovery_rising rise_constraint 13.4%; sg13g2_sdfrbpq_1 CLK->SCD hold_rising rise_constraint 10.8%; sg13g2_dfrbpq_2 CLK->D hold_rising fall_constraint 10.3%; sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint 10.1%; unseen pairs (worst side ratio against 1): sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint 1.013 | model misses: left out of the written library | listed in etwave.conjob.LISTED_MISSES with the gate that misses: every run that holds one judges it again (gates "constraint listed misses" and "constraint listed unseen misses"), which fails once it passes; CI's sample holds none of them, `make constraints` judges them.  Of the run's 80 extracted tables, 61 miss the kit median (these 52 and the nine of U48) and 19 pass (the 18 pulse widths, whose shipped values are mostly the ramp floor, and sg13g2_dfrbp_1 CLK->D hold_rising fall_constraint at 9.61%); every table's unseen pairs pass but the one named.  The extracted netlist is simulated with the model's layout allowance on (parasitics counted twice), which the issue on values a team can trust removes; the plain netlist's tables of the same arcs mostly pass the plain limit (U50 lists its misses) |
-| U54 | proof | ECSM waveforms on the scan flops' unconditional CLK->Q arcs (at each point the waveform of the condition whose delay the table took), played back by the playback gate (the integrity issue, item 5) | not built | etwave.characterise.combine_default already picks them; the writer does not write them (etwave.libwrite.writes_ecsm) because of the 50 KB limit per file: sg13g2_sdfbbp_1 with all its constraint tables measured 47,951 bytes (issue 7 report, on made-up constraint values), and two more waveform sets of 56 points (3.8 KB each in the sample files of commit 9fe2333) would put it over; a more compact waveform form or fewer voltage points is not chosen yet.  A tool without case analysis that reads these files finds no waveform on the unconditional arc |

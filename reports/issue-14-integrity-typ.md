@@ -95,10 +95,55 @@ at 0.354 to 0.426 of the allowance (worst rise_transition at slew 1.931 ns, load
 table 72.73 ps, ngspice 74.31 ps).  The other cells and the constraint pairs have not been
 scored yet.
 
+## ECSM on the unconditional scan arcs (item 5)
+
+Built at 4634b59.  The writer puts ECSM waveforms on every arc of Q and GCLK, the scan flops'
+unconditional CLK->Q arcs included: at each point and edge the waveform of the conditional arc
+whose delay the table took (etwave.characterise.combine_default, unchanged).  The playback gate
+plays such an arc's waveform at every grid point against the driver run of the conditional arc
+whose written waveform it carries there (equal in every voltage point; etwave.playback,
+default_jobs), so no driver run is added; a grid point whose waveform is none of its conditions'
+is an error, never a row.
+
+Room in the file.  With nine voltage points (0.1 to 0.9) the two more waveform sets put
+sg13g2_sdfbbp_1 over the specification's 50 KB (54,867 bytes on the made-up values of
+tests/test_libwrite_constraints.py with all its constraint tables; 7 points 49,446, 6 points
+46,766, 5 points 44,028).  So the waveforms now have six points, 10, 30, 45, 55, 70 and 90% of
+VDD.  Their cost was measured by the playback of sg13g2_dfrbpq_2 and sg13g2_slgcp_1 on the
+extracted netlist (their files written with each set of points, every crossing of every grid
+point compared with the same driver runs; 1,260 crossings; one run each, at 379e8fb's code with
+the points changed):
+
+| voltage points | median error | 95th percentile | worst | worst gate ratio (dfrbpq_2 / slgcp_1) |
+|---|---|---|---|---|
+| 0.1 to 0.9 by 0.1 (nine, before) | 0.317 ps | 2.758 ps | 5.564 ps | 0.173 / 0.340 |
+| 0.1, 0.3, 0.45, 0.55, 0.7, 0.9 (chosen) | 0.519 ps | 3.091 ps | 5.564 ps | 0.167 / 0.329 |
+| 0.1 to 0.9 by 0.2 | 0.434 ps | 3.900 ps | 8.336 ps | 0.169 / 0.331 |
+| 0.1, 0.35, 0.5, 0.65, 0.9 | 0.449 ps | 4.556 ps | 5.564 ps | |
+| 0.1, 0.2, 0.4, 0.6, 0.8, 0.9 | 0.864 ps | 4.243 ps | 7.952 ps | 0.171 / 0.333 |
+| 0.1, 0.4, 0.5, 0.6, 0.9 | 0.451 ps | 8.123 ps | 9.255 ps | |
+
+The worst crossing (5.56 ps, sg13g2_dfrbpq_2 at slew 0.0186 ns, load 0.6 pF, against an
+allowance of 5% of a much larger time) and every gate figure stay where they were; the median
+and the 95th percentile grow by 0.2 and 0.3 ps.  The gate's limit is unchanged.
+
+Figures with the six points:
+
+- sg13g2_sdfbbp_1 extracted, with every constraint table and eight waveform sets: 46,347 bytes
+  (the check copy of the full extracted run of the constraints report, 4634b59).
+- The unconditional arcs played back on the plain netlist (`python -m etwave sample --cells
+  sg13g2_sdfrbpq_1,sg13g2_sdfbbp_1 --kinds plain --plain full --constraints none`, 4634b59;
+  both cells are left out of the extracted library, so the extracted playback does not play
+  them): sg13g2_sdfbbp_1 CLK->Q rise 0.157, fall 0.138; sg13g2_sdfrbpq_1 CLK->Q rise 0.224, fall
+  0.203 (fractions of the 5%-or-2-ps limit; the conditional arcs' figures are the same to 0.001).
+  That run's Yosys gate missed: the design of async-reset flops cannot be mapped with only the
+  two scan flops in the library (the run's cell list, not a fault of the files).
+- CI does not play a scan flop's waveforms: its extracted library leaves both scan flops out
+  (listed misses) and its plain netlist runs the kit-median and sense gates only.  The test of
+  default_jobs (tests/test_playback.py) builds the PWL and the rows on made-up waveforms.
+
 ## Not done
 
-- ECSM waveforms on the scan flops' unconditional CLK->Q arcs (item 5): not written, for the 50
-  KB limit per file (unmet list U54).
 - A full disk is not made with a real small filesystem in the tests (simulated at the job's
   entry); `make sample` is not run with a full disk.
 

@@ -2,6 +2,132 @@
 
 Runs named below, all on this project's machine kind (8 cores), 17 December 2026.
 
+## At the third stop (18 December 2026)
+
+The extracted netlist's full run finished.  Run: `python -m etwave sample --constraints all
+--kinds extracted`, at 379e8fb (6 workers; its probes mostly from the cache of the stopped run
+of the second stop), then again at 4634b59 (3 workers, 272 s of wall time, 58,459 of 60,233
+points from the cache) with its misses listed; the figures below are the second one's, and
+every constraint value is the same in both.
+
+- 80 extracted tables (every constraint arc of the seven cells), 5,562 table points, 53,780
+  probes: 9.67 probes per point, median 7 per search, at most 22 (the limit is 24).  No probe's
+  run failed in ngspice and no point could not run.
+- Kit median against 10%: 19 tables pass (the 18 pulse widths, whose shipped values are mostly
+  the ramp floor, and sg13g2_dfrbp_1 CLK->D hold_rising fall_constraint at 9.61%); 61 miss, from
+  10.09% to 72.3%: the nine listed at the first stop and 52 more.  The 52 are listed by name with
+  their figures (`etwave.conjob.LISTED_MISSES`; unmet list U55) and left out of the written
+  library; the gate "constraint listed misses" judged all 61 again in the second run and each
+  still misses.  The plain netlist's tables of the same arcs mostly pass the plain limit of 25%
+  (U50 lists the six that do not), so the layout moves the constraints: the extracted netlist
+  is simulated with the model's layout allowance still on, the double count the issue on values
+  a team can trust measures and removes.
+- Unseen pairs: 79 tables pass (worst side ratio 0.998, sg13g2_dfrbp_1 CLK->D hold_rising
+  rise_constraint); sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint misses (1.013:
+  at slews 1.492/1.054 ns the probe at the written value minus the allowance, 150.38 ps,
+  recovered in time, so the written value is more than the allowance above the need there).
+  The plain netlist's table of the same arc misses in the same way (1.004, U50).  It is listed
+  with both figures ("kit median 22.6%; unseen pairs 1.013") and judged again by the gate
+  "constraint listed unseen misses".
+- OpenSTA constraint checks: 200 cases on 50 tables (setup and hold of every flop, latch and
+  clock-gate table and the clock and enable pulses; recovery, removal, non_seq and the
+  asynchronous pulses are not covered by the check), every case agrees with ngspice.  The first
+  run could not decide one case: OpenSTA printed slack -0.008654 where required 9.826919 minus
+  arrival 9.835571 is -0.008652, a difference of 2.0e-6 ns, just past the parser's consistency
+  tolerance of 2e-6 ns.  OpenSTA keeps times in single precision (one float step near 10 ns is
+  0.89e-6 ns), so that tolerance was tighter than the numbers it compares; it is 4e-6 ns now,
+  with that output as a test fixture and cases just inside and just past it on both sides
+  (tests/test_staconstraint.py).  This is a check that the report was read right, not an
+  accuracy limit.
+- Every other gate of the run passed (delay kit median worst 9.46% of 10%, unseen points 0.864,
+  ECSM playback 0.329, pin capacitance 0.666, OpenSTA paths 0.667, latch paths 0.618).
+
+Per table (the run's report; "probes (per point)" counts every ngspice run of the table's
+searches):
+
+| netlist | table | kit median | unseen pairs | probes (per point) | floors | could not run |
+|---|---|---|---|---|---|---|
+| extracted | sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint | 45.21% of 10% MISS (listed miss: not written) | 0.906x | 848 (10.5) | 0 | 0 |
+| extracted | sg13g2_dfrbp_1 CLK->D setup_rising fall_constraint | 30.39% of 10% MISS (listed miss: not written) | 0.978x | 857 (10.6) | 0 | 0 |
+| extracted | sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint | 14.48% of 10% MISS (listed miss: not written) | 0.998x | 819 (10.1) | 0 | 0 |
+| extracted | sg13g2_dfrbp_1 CLK->D hold_rising fall_constraint | 9.61% of 10% | 0.996x | 849 (10.5) | 0 | 0 |
+| extracted | sg13g2_dfrbp_1 CLK->RESET_B recovery_rising rise_constraint | 32.85% of 10% MISS (listed miss: not written) | 0.902x | 776 (9.6) | 0 | 0 |
+| extracted | sg13g2_dfrbp_1 CLK->RESET_B removal_rising rise_constraint | 25.91% of 10% MISS (listed miss: not written) | 0.007x | 669 (8.3) | 0 | 0 |
+| extracted | sg13g2_dfrbp_1 CLK->CLK min_pulse_width rise_constraint | 1.00% of 10% | 0.279x | 283 (9.4) | 23 | 0 |
+| extracted | sg13g2_dfrbp_1 CLK->CLK min_pulse_width fall_constraint | 1.00% of 10% | 0.767x | 298 (9.9) | 20 | 0 |
+| extracted | sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint | 1.00% of 10% | 0.615x | 296 (9.9) | 17 | 0 |
+| extracted | sg13g2_dfrbpq_2 CLK->D setup_rising rise_constraint | 44.86% of 10% MISS (listed miss: not written) | 0.930x | 849 (10.5) | 0 | 0 |
+| extracted | sg13g2_dfrbpq_2 CLK->D setup_rising fall_constraint | 27.15% of 10% MISS (listed miss: not written) | 0.997x | 858 (10.6) | 0 | 0 |
+| extracted | sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint | 10.09% of 10% MISS (listed miss: not written) | 0.983x | 790 (9.8) | 0 | 0 |
+| extracted | sg13g2_dfrbpq_2 CLK->D hold_rising fall_constraint | 10.28% of 10% MISS (listed miss: not written) | 0.989x | 859 (10.6) | 0 | 0 |
+| extracted | sg13g2_dfrbpq_2 CLK->RESET_B recovery_rising rise_constraint | 33.01% of 10% MISS (listed miss: not written) | 0.928x | 776 (9.6) | 0 | 0 |
+| extracted | sg13g2_dfrbpq_2 CLK->RESET_B removal_rising rise_constraint | 22.52% of 10% MISS (listed miss: not written) | 0.007x | 669 (8.3) | 0 | 0 |
+| extracted | sg13g2_dfrbpq_2 CLK->CLK min_pulse_width rise_constraint | 1.00% of 10% | 0.209x | 273 (9.1) | 24 | 0 |
+| extracted | sg13g2_dfrbpq_2 CLK->CLK min_pulse_width fall_constraint | 1.00% of 10% | 0.756x | 299 (10.0) | 20 | 0 |
+| extracted | sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint | 1.00% of 10% | 0.587x | 296 (9.9) | 17 | 0 |
+| extracted | sg13g2_sdfrbpq_1 CLK->D setup_rising rise_constraint | 31.77% of 10% MISS (listed miss: not written) | 0.759x | 766 (9.5) | 0 | 0 |
+| extracted | sg13g2_sdfrbpq_1 CLK->D setup_rising fall_constraint | 28.77% of 10% MISS (listed miss: not written) | 0.925x | 767 (9.5) | 0 | 0 |
+| extracted | sg13g2_sdfrbpq_1 CLK->D hold_rising rise_constraint | 14.81% of 10% MISS (listed miss: not written) | 0.879x | 736 (9.1) | 0 | 0 |
+| extracted | sg13g2_sdfrbpq_1 CLK->D hold_rising fall_constraint | 16.25% of 10% MISS (listed miss: not written) | 0.929x | 726 (9.0) | 0 | 0 |
+| extracted | sg13g2_sdfrbpq_1 CLK->SCD setup_rising rise_constraint | 31.93% of 10% MISS (listed miss: not written) | 0.755x | 766 (9.5) | 0 | 0 |
+| extracted | sg13g2_sdfrbpq_1 CLK->SCD setup_rising fall_constraint | 29.55% of 10% MISS (listed miss: not written) | 0.917x | 776 (9.6) | 0 | 0 |
+| extracted | sg13g2_sdfrbpq_1 CLK->SCD hold_rising rise_constraint | 10.78% of 10% MISS (listed miss: not written) | 0.880x | 888 (11.0) | 0 | 0 |
+| extracted | sg13g2_sdfrbpq_1 CLK->SCD hold_rising fall_constraint | 20.29% of 10% MISS (listed miss: not written) | 0.932x | 726 (9.0) | 0 | 0 |
+| extracted | sg13g2_sdfrbpq_1 CLK->SCE setup_rising rise_constraint | 26.28% of 10% MISS (listed miss: not written) | 0.772x | 766 (9.5) | 0 | 0 |
+| extracted | sg13g2_sdfrbpq_1 CLK->SCE setup_rising fall_constraint | 72.28% of 10% MISS (listed miss: not written) | 0.716x | 806 (10.0) | 0 | 0 |
+| extracted | sg13g2_sdfrbpq_1 CLK->SCE hold_rising rise_constraint | 21.74% of 10% MISS (listed miss: not written) | 0.923x | 766 (9.5) | 0 | 0 |
+| extracted | sg13g2_sdfrbpq_1 CLK->SCE hold_rising fall_constraint | 13.62% of 10% MISS (listed miss: not written) | 0.924x | 726 (9.0) | 0 | 0 |
+| extracted | sg13g2_sdfrbpq_1 CLK->RESET_B recovery_rising rise_constraint | 25.20% of 10% MISS (listed miss: not written) | 0.897x | 953 (11.8) | 0 | 0 |
+| extracted | sg13g2_sdfrbpq_1 CLK->RESET_B removal_rising rise_constraint | 21.89% of 10% MISS (listed miss: not written) | 0.012x | 660 (8.1) | 0 | 0 |
+| extracted | sg13g2_sdfrbpq_1 CLK->CLK min_pulse_width rise_constraint | 1.00% of 10% | 0.228x | 273 (9.1) | 25 | 0 |
+| extracted | sg13g2_sdfrbpq_1 CLK->CLK min_pulse_width fall_constraint | 1.00% of 10% | 0.755x | 298 (9.9) | 20 | 0 |
+| extracted | sg13g2_sdfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint | 1.00% of 10% | 0.355x | 289 (9.6) | 20 | 0 |
+| extracted | sg13g2_sdfbbp_1 CLK->D setup_rising rise_constraint | 27.70% of 10% MISS (listed miss: not written) | 0.713x | 849 (10.5) | 0 | 0 |
+| extracted | sg13g2_sdfbbp_1 CLK->D setup_rising fall_constraint | 29.38% of 10% MISS (listed miss: not written) | 0.985x | 878 (10.8) | 0 | 0 |
+| extracted | sg13g2_sdfbbp_1 CLK->D hold_rising rise_constraint | 26.81% of 10% MISS (listed miss: not written) | 0.758x | 832 (10.3) | 0 | 0 |
+| extracted | sg13g2_sdfbbp_1 CLK->D hold_rising fall_constraint | 27.02% of 10% MISS (listed miss: not written) | 0.988x | 846 (10.4) | 0 | 0 |
+| extracted | sg13g2_sdfbbp_1 CLK->SCD setup_rising rise_constraint | 20.35% of 10% MISS (listed miss: not written) | 0.629x | 866 (10.7) | 0 | 0 |
+| extracted | sg13g2_sdfbbp_1 CLK->SCD setup_rising fall_constraint | 21.87% of 10% MISS (listed miss: not written) | 0.994x | 859 (10.6) | 0 | 0 |
+| extracted | sg13g2_sdfbbp_1 CLK->SCD hold_rising rise_constraint | 18.10% of 10% MISS (listed miss: not written) | 0.668x | 827 (10.2) | 0 | 0 |
+| extracted | sg13g2_sdfbbp_1 CLK->SCD hold_rising fall_constraint | 16.52% of 10% MISS (listed miss: not written) | 0.961x | 847 (10.5) | 0 | 0 |
+| extracted | sg13g2_sdfbbp_1 CLK->SCE setup_rising rise_constraint | 28.51% of 10% MISS (listed miss: not written) | 0.984x | 811 (10.0) | 0 | 0 |
+| extracted | sg13g2_sdfbbp_1 CLK->SCE setup_rising fall_constraint | 38.73% of 10% MISS (listed miss: not written) | 0.622x | 806 (10.0) | 0 | 0 |
+| extracted | sg13g2_sdfbbp_1 CLK->SCE hold_rising rise_constraint | 40.71% of 10% MISS (listed miss: not written) | 0.838x | 806 (10.0) | 0 | 0 |
+| extracted | sg13g2_sdfbbp_1 CLK->SCE hold_rising fall_constraint | 68.48% of 10% MISS (listed miss: not written) | 0.639x | 777 (9.6) | 0 | 0 |
+| extracted | sg13g2_sdfbbp_1 CLK->RESET_B recovery_rising rise_constraint | 13.37% of 10% MISS (listed miss: not written) | 0.981x | 776 (9.6) | 0 | 0 |
+| extracted | sg13g2_sdfbbp_1 CLK->RESET_B removal_rising rise_constraint | 24.06% of 10% MISS (listed miss: not written) | 0.265x | 731 (9.0) | 0 | 0 |
+| extracted | sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint | 22.58% of 10% MISS (listed miss: not written) | 1.013x FAIL (listed miss: not written) | 978 (12.1) | 0 | 0 |
+| extracted | sg13g2_sdfbbp_1 CLK->SET_B removal_rising rise_constraint | 25.52% of 10% MISS (listed miss: not written) | 0.002x | 702 (8.7) | 0 | 0 |
+| extracted | sg13g2_sdfbbp_1 CLK->CLK min_pulse_width rise_constraint | 1.00% of 10% | 0.421x | 282 (9.4) | 22 | 0 |
+| extracted | sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint | 1.00% of 10% | 0.719x | 319 (10.6) | 17 | 0 |
+| extracted | sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint | 1.00% of 10% | 0.143x | 306 (10.2) | 19 | 0 |
+| extracted | sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint | 1.00% of 10% | 0.487x | 290 (9.7) | 21 | 0 |
+| extracted | sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_setup_rising rise_constraint | 24.47% of 10% MISS (listed miss: not written) | 0.936x | 963 (11.9) | 0 | 0 |
+| extracted | sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_hold_rising rise_constraint | 16.38% of 10% MISS (listed miss: not written) | 0.297x | 637 (7.9) | 0 | 0 |
+| extracted | sg13g2_dlhq_1 GATE->D setup_falling rise_constraint | 19.06% of 10% MISS (listed miss: not written) | 0.920x | 714 (8.8) | 0 | 0 |
+| extracted | sg13g2_dlhq_1 GATE->D setup_falling fall_constraint | 29.05% of 10% MISS (listed miss: not written) | 0.880x | 806 (10.0) | 0 | 0 |
+| extracted | sg13g2_dlhq_1 GATE->D hold_falling rise_constraint | 14.45% of 10% MISS (listed miss: not written) | 0.146x | 689 (8.5) | 0 | 0 |
+| extracted | sg13g2_dlhq_1 GATE->D hold_falling fall_constraint | 29.83% of 10% MISS (listed miss: not written) | 0.260x | 729 (9.0) | 0 | 0 |
+| extracted | sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint | 1.00% of 10% | 0.231x | 273 (9.1) | 24 | 0 |
+| extracted | sg13g2_dllrq_1 GATE_N->D setup_rising rise_constraint | 14.26% of 10% MISS (listed miss: not written) | 0.898x | 806 (10.0) | 0 | 0 |
+| extracted | sg13g2_dllrq_1 GATE_N->D setup_rising fall_constraint | 14.66% of 10% MISS (listed miss: not written) | 0.919x | 723 (8.9) | 0 | 0 |
+| extracted | sg13g2_dllrq_1 GATE_N->D hold_rising rise_constraint | 17.44% of 10% MISS (listed miss: not written) | 0.303x | 729 (9.0) | 0 | 0 |
+| extracted | sg13g2_dllrq_1 GATE_N->D hold_rising fall_constraint | 12.83% of 10% MISS (listed miss: not written) | 0.227x | 689 (8.5) | 0 | 0 |
+| extracted | sg13g2_dllrq_1 GATE_N->RESET_B recovery_rising rise_constraint | 30.54% of 10% MISS (listed miss: not written) | 0.919x | 777 (9.6) | 0 | 0 |
+| extracted | sg13g2_dllrq_1 GATE_N->RESET_B removal_rising rise_constraint | 33.08% of 10% MISS (listed miss: not written) | 0.775x | 722 (8.9) | 0 | 0 |
+| extracted | sg13g2_dllrq_1 GATE_N->GATE_N min_pulse_width fall_constraint | 1.00% of 10% | 0.607x | 281 (9.4) | 23 | 0 |
+| extracted | sg13g2_dllrq_1 RESET_B->RESET_B min_pulse_width fall_constraint | 1.00% of 10% | 0.418x | 269 (9.0) | 25 | 0 |
+| extracted | sg13g2_slgcp_1 CLK->GATE setup_rising rise_constraint | 38.92% of 10% MISS (listed miss: not written) | 0.922x | 826 (10.2) | 0 | 0 |
+| extracted | sg13g2_slgcp_1 CLK->GATE setup_rising fall_constraint | 21.79% of 10% MISS (listed miss: not written) | 0.946x | 749 (9.2) | 0 | 0 |
+| extracted | sg13g2_slgcp_1 CLK->GATE hold_rising rise_constraint | 29.27% of 10% MISS (listed miss: not written) | 0.016x | 681 (8.4) | 0 | 0 |
+| extracted | sg13g2_slgcp_1 CLK->GATE hold_rising fall_constraint | 23.90% of 10% MISS (listed miss: not written) | 0.591x | 792 (9.8) | 0 | 0 |
+| extracted | sg13g2_slgcp_1 CLK->SCE setup_rising rise_constraint | 33.55% of 10% MISS (listed miss: not written) | 0.918x | 836 (10.3) | 0 | 0 |
+| extracted | sg13g2_slgcp_1 CLK->SCE setup_rising fall_constraint | 20.93% of 10% MISS (listed miss: not written) | 0.929x | 660 (8.1) | 0 | 0 |
+| extracted | sg13g2_slgcp_1 CLK->SCE hold_rising rise_constraint | 23.14% of 10% MISS (listed miss: not written) | 0.016x | 689 (8.5) | 0 | 0 |
+| extracted | sg13g2_slgcp_1 CLK->SCE hold_rising fall_constraint | 21.35% of 10% MISS (listed miss: not written) | 0.565x | 733 (9.0) | 0 | 0 |
+| extracted | sg13g2_slgcp_1 CLK->CLK min_pulse_width rise_constraint | 1.00% of 10% | 0.143x | 271 (9.0) | 25 | 0 |
+| extracted | sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint | 1.00% of 10% | 0.698x | 296 (9.9) | 21 | 0 |
+
 ## At the second stop (18 December 2026)
 
 What changed since the first stop, and what was run:
@@ -30,7 +156,7 @@ What changed since the first stop, and what was run:
   process of the machine held stopped by a SIGSTOP meant for another run), its level 3 rounds
   about 15 minutes each, while a plain re-run and a 2-core CI shared the machine.  It gave no figure (the job
   writes results.json at its end); the extracted tables outside CI's sample are still not
-  judged (unmet list U15, U16, U37, U38, U41 to U43).  The plain re-run was stopped after its
+  judged (then unmet list U15, U16, U37, U38, U41 to U43; the third stop judged them and the rows are gone).  The plain re-run was stopped after its
   first levels to give the extracted run the cores.
 
 ## What was built
@@ -226,18 +352,21 @@ stop was stopped after its first levels, for time (the extracted run below had t
 
 ## Not done
 
-- The extracted netlist's tables were not all judged: the types run judged one table of every
-  timing_type there, and every table was judged on the plain netlist only (above; the full
-  plain run took 24,488 worker CPU seconds; unmet list U15, U16, U37, U38, U41 to U43 name the
-  rest).  A first `make constraints` on both netlists was stopped during its first level.
-- CI's sample is three tables, not one per timing_type (U47).
+As of the third stop:
+
+- Every table is judged on both netlists (the full plain run of the first stop, the full
+  extracted run of the third).  CI judges its sample of nine tables, one of every timing_type;
+  `make constraints` judges every table.
 - The OpenSTA constraint check covers setup, hold and the clock's and enables' pulse widths;
   recovery, removal, non_seq and asynchronous pulse widths are judged by the kit median and
   the unseen pairs only (the job lists them as not judged by OpenSTA).
-- A pulse width is checked by OpenSTA at the grid slew 0.0186 ns only: off the grid at slower
-  slews the written value is the floor, and a pulse narrower than it cannot be made.
-- The extracted netlist's listed misses: no wider bound was raised; the kit's tables track the
-  plain netlist.
+- A pulse width is checked by OpenSTA at the grid slew 0.0186 ns and at 0.0236 ns off the grid
+  (the integrity issue added the second); at slower slews the written value is the floor, and a
+  pulse narrower than it cannot be made.
+- 61 extracted tables and 6 plain ones miss and are left out of the written library (unmet list
+  U48, U50, U55); no wider bound was raised.  The kit's tables track the plain netlist.
+- The plain netlist's per-table figures of the first stop's full run are counted above, not
+  listed table by table (that run's results.json was not kept).
 
 ## Noticed and left alone
 
@@ -247,5 +376,9 @@ stop was stopped after its first levels, for time (the extracted run below had t
 - OpenSTA looks a high pulse up at the clock's fall slew and a low pulse at its rise slew;
   our probes use one slew for both edges of a pulse.
 - Reading a written file and writing it again can shorten a number once more (1.181 to 1.18).
-- sg13g2_dfrbp_1's extracted hold table passes at 9.61% of 10%: a small change of the layout
-  extraction or of the criterion could make it a listed miss.
+- sg13g2_dfrbp_1's extracted hold table passes at 9.61% of 10% (the only setup or hold table of
+  the extracted netlist that passes): a small change of the layout extraction or of the
+  criterion could make it a listed miss.
+- A listed table's unseen pairs are probed at its values before writing, a written table's at
+  the values read back from the file (at most 0.05 ps apart): the two runs of the third stop
+  probed the same pairs 0.009 ps apart where a table moved from written to listed.
