@@ -102,8 +102,12 @@ GUARD = 0.1e-9            # s: between the last set-up transition's gap and the 
 TMAX_PER_RAMP = 0.1
 TMAX_MIN, TMAX_MAX = 1.9e-12, 9.7e-12
 # s: the first bracket's half width around the guess, by level of characterise (the coarse
-# axis's points, then the rest, whose guess from the finer grid is closer)
-GUESS_HALF_WIDTH_S = {1: 32e-12, 2: 16e-12, 3: 8e-12}
+# axis's points, then every other point, then the rest, whose guess from the finer grid is
+# closer).  Sized by the guesses' measured errors (the full extracted run of the issue on half
+# the simulation, 80 tables): level 1 median 55 ps, 90th percentile 79 ps; level 2 17.5 and 67
+# ps; level 3 3.9 and 7.2 ps.  A bracket that does not hold the boundary moves by doubling,
+# which costs more probes than a wider first bracket (at 32 and 16 ps, 71% and 54% moved).
+GUESS_HALF_WIDTH_S = {1: 96e-12, 2: 48e-12, 3: 8e-12}
 CROSS_TOL_S = 0.5e-12     # s: a simulated separation must be the one asked for within this
 
 FIRST_IS_CONSTRAINED = {"setup": True, "recovery": True, "non_seq_setup": True,

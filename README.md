@@ -14,7 +14,7 @@ enabling edge to Q, D->Q through the open latch, its clear and the clear's relea
 open latch; the clock gate's CLK->GCLK), with NLDM tables, ECSM voltage waveforms on the arcs
 of Q and GCLK and input pin capacitances, and every constraint arc the cells' logic derives
 (setup, hold, recovery, removal, non_seq_setup, non_seq_hold and min_pulse_width, found by
-bisection with a push-out criterion), from the kit's plain netlist and from the netlist
+a bracketing search with a push-out criterion), from the kit's plain netlist and from the netlist
 that Magic extracts from the kit's layout (LVS with netgen against the kit's CDL; the
 extracted one is the product).  Every table is judged at the specification's limits, none
 widened: a cell whose model misses is left out of that netlist's library and listed by name.
@@ -176,9 +176,12 @@ the reports (reports/).
   quoted number lists (format in the module's docstring; OpenSTA reads the same numbers as
   from the earlier layout, a test compares them).  Each file's library is named
   `etwave_<corner>__<cell>`.
-- `etwave/search.py`: the one bisection routine of the constraints (a generator, so that
-  every search of a run advances by one probe per round of parallel simulation), tested on
-  made-up probe functions with known answers, monotonic-the-wrong-way and no-crossing inputs.
+- `etwave/search.py`: the one search routine of the constraints (a generator, so that
+  every search of a run advances by one probe per round of parallel simulation): a bracket
+  with a probed fail and a probed pass, narrowed by halving and, where the probes carry a
+  score (ln(PUSHOUT / push-out)), by false-position steps, to 0.25 ps, with at most two
+  probes more than halving would spend; tested on made-up probe functions with known answers
+  (a smooth push-out, a kink, a flat region), monotonic-the-wrong-way and no-crossing inputs.
 - `etwave/constraint.py`: a constraint is the least separation between two timed input
   transitions (their input-threshold crossings) at which a probe passes; the transient's
   stimulus comes from the logic (the two orders of the transitions must end differently; the
