@@ -854,6 +854,22 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
                      "listed_misses": [], "left_out": {}, "check_copies": {},
                      "files": {}, "pincaps": {}, "parasitics": {}}
     gate_list: list[GateResult] = []
+    parts: dict[str, dict] = {}          # simulation spent per part of the run (results["run"]["parts"])
+    current: list = [None, None]
+
+    def part(name: str | None, msg: str | None = None) -> None:
+        """Close the running part (its points, cached points, worker CPU and wall seconds) and
+        open the next one, logging msg."""
+        now = (stats.points, stats.cached, stats.cpu_seconds, time.perf_counter())
+        if current[0] is not None:
+            d = parts.setdefault(current[0], dict(points=0, cached=0, cpu_seconds=0.0, wall_seconds=0.0))
+            for k, a, b in zip(("points", "cached", "cpu_seconds", "wall_seconds"), current[1], now):
+                d[k] += b - a
+        current[:] = [name, now]
+        if msg:
+            log(msg)
+
+    part("receiver pin capacitance")
     rx_net = netlists.plain(playback.RECEIVER, out / "receiver")
     rx_lg = logic.cell_logic(shipped, playback.RECEIVER)
     rx_caps = pincap.measure_pin_caps(playback.RECEIVER, rx_net, "plain", corner, header,
@@ -865,7 +881,7 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
     written_by_kind: dict[str, dict] = {}
     for kind in sorted(kinds, key=lambda k: k != "plain"):     # plain first: its shift is reported
         kdir = out / kind
-        log(f"{kind}: preparing the netlists of {len(cells)} cells")
+        part(f"{kind} netlists and LVS", f"{kind}: preparing the netlists of {len(cells)} cells")
         nets = {}
         lvs_g = GateResult("LVS (extracted)")
         for cell in cells:
@@ -885,8 +901,8 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
         grids = {c: info[c]["kit_grid"] if kit_only else info[c]["grid"] for c in cells}
         unseen = {c: [] if kit_only else info[c]["unseen"] for c in cells}
         npts = sum(len(info[c]["plans"]) * (len(grids[c][0]) * len(grids[c][1]) + len(unseen[c])) for c in cells)
-        log(f"{kind}: characterising {sum(len(info[c]['plans']) for c in cells)} stimulus plans, "
-            f"{npts} transients ({'the kit grid only' if kit_only else 'grid and unseen points'})")
+        part(f"{kind} delay arcs", f"{kind}: characterising {sum(len(info[c]['plans']) for c in cells)} stimulus "
+             f"plans, {npts} transients ({'the kit grid only' if kit_only else 'grid and unseen points'})")
         res, direct, observed = characterise_kind(kind, cells, info, nets, corner, header, kdir / "runs",
                                                   workers, stats, grids, unseen)
         left: dict[str, Tables] = {}
@@ -911,12 +927,12 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
             continue
         ctables, cleft = [], []
         if constraints != "none":
-            log(f"{kind}: constraint arcs ({constraints})")
+            part(f"{kind} constraint tables", f"{kind}: constraint arcs ({constraints})")
             ctables, cgates, cleft = conjob.characterise_kind(kind, cells, info, nets, corner, header, shipped,
                                                               kdir / "runs", workers, stats, constraints, results)
             gate_list += cgates
             results["constraints_left_out"][kind] = [conjob.label(k) for k in cleft]
-        log(f"{kind}: pin capacitances")
+        part(f"{kind} pin capacitances", f"{kind}: pin capacitances")
         caps: dict[str, dict[str, PinCap]] = {}
         inv_rows = {}
         for cell in cells:             # a left-out cell too: its check copy below needs them
@@ -933,8 +949,8 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
                     "rise_range": c.rise_range, "fall_range": c.fall_range,
                     "shipped": list(shipped_c[p]), "rel_error": rel[p]} for p, c in caps[cell].items()}
         gate_list.append(gate_pincap(kind, inv_rows))
-        log(f"{kind}: writing {len(wcells)} Liberty files" + (f" ({', '.join(left)} left out: listed misses)"
-                                                                if left else ""))
+        part(f"{kind} writing and judging", f"{kind}: writing {len(wcells)} Liberty files" +
+             (f" ({', '.join(left)} left out: listed misses)" if left else ""))
         libs, written = {}, {}
         for cell in wcells:
             mine = [t for t in ctables if t.spec.arc.cell == cell and conjob.table_key(t) not in cleft]
@@ -963,18 +979,18 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
         gate_list.append(gate_unseen(kind, {**written, **copies}, direct, {c: info[c]["unseen"] for c in cells}))
         gate_list.append(gate_sense(kind, {**written, **copies}, observed))
         if ctables:
-            log(f"{kind}: constraint tables at unseen slew pairs")
+            part(f"{kind} constraint unseen pairs", f"{kind}: constraint tables at unseen slew pairs")
             coarse = conjob.kit_axes(shipped, ctables[0].spec.arc.cell)[0]
             gate_list += conjob.unseen_kind(kind, ctables, {**written, **copies}, nets, corner, header, kdir / "runs",
                                             workers, stats, results, coarse=coarse, left=cleft)
-            log(f"{kind}: OpenSTA constraint checks")
+            part(f"{kind} OpenSTA constraint checks", f"{kind}: OpenSTA constraint checks")
             gate_list.append(constraint_checks(kind, ctables, tcells, timed, info, nets, shipped, corner, header,
                                                kdir, workers, stats, results["not_judged"]))
-        log(f"{kind}: ECSM playback of every written waveform")
+        part(f"{kind} ECSM playback", f"{kind}: ECSM playback of every written waveform")
         rows = playback_kind(kind, wcells, info, nets, written, rx_net, rx_cap, corner, header,
                              kdir / "runs", workers, stats)
         gate_list.append(gate_playback(kind, rows, written))
-        log(f"{kind}: OpenSTA and Yosys")
+        part(f"{kind} OpenSTA and Yosys", f"{kind}: OpenSTA and Yosys (paths against ngspice)")
         gate_list.append(gate_sta_read(kind, libs, kdir / "sta_read"))
         def flop_paths():
             specs = [info[c]["spec"] for c in tcells if info[c]["spec"] is not None]
@@ -991,6 +1007,7 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
                                     mappable=[c for c in wcells if info[c]["logic"].ff is not None
                                               and len(info[c]["logic"].ff.next_state.variables()) == 1],
                                     latches=latches))
+    part(None)
     results["gates"] = [dict(name=g.name, ok=g.ok, problems=g.problems,
                              figures=[asdict(f) for f in g.figures]) for g in gate_list]
     results["ok"] = all(g.ok for g in gate_list)
@@ -998,7 +1015,7 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
     results["verdict"] = verdict(gate_list)
     results["run"] = dict(points=stats.points, cached=stats.cached, workers=stats.workers, retries=stats.retries,
                           cpu_seconds=stats.cpu_seconds, solve_seconds=stats.solve_seconds,
-                          wall_seconds=time.perf_counter() - t_start)
+                          wall_seconds=time.perf_counter() - t_start, parts=parts)
     (out / "results.json").write_text(json.dumps(results, indent=1, default=_json))
     from .report import write_report
     write_report(results, out / "report.md")

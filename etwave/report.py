@@ -46,6 +46,19 @@ def _arc_of(subject: str, kind: str) -> str:
     return s
 
 
+def parts_table(parts: dict) -> list[str]:
+    """The simulation spent per part of the run (results["run"]["parts"]), a table and a blank
+    line; nothing for a run that recorded no parts."""
+    if not parts:
+        return []
+    total = sum(p["cpu_seconds"] for p in parts.values()) or 1.0
+    out = ["| part of the run | points (from the cache) | worker CPU s | share | wall s |", "|---|---|---|---|---|"]
+    for name, p in parts.items():
+        out.append(f"| {name} | {p['points']} ({p['cached']}) | {p['cpu_seconds']:.1f} | "
+                   f"{p['cpu_seconds'] / total:.1%} | {p['wall_seconds']:.1f} |")
+    return out + [""]
+
+
 def write_report(results: dict, path: Path) -> None:
     r = results
     run = r.get("run", {})
@@ -59,6 +72,7 @@ def write_report(results: dict, path: Path) -> None:
         f"{run.get('retries', 0)} runs repeated with a smaller maximum step after 'Timestep too small', "
         f"{run.get('wall_seconds', 0):.1f} s wall for the whole job.",
         "",
+        *parts_table(run.get("parts") or {}),
         f"Verdict: {r.get('verdict') or ('every gate passed' if r['ok'] else 'at least one gate FAILED')}.",
         "",
         LIMITS,

@@ -1839,3 +1839,15 @@ def test_gate_or_problem():
         assert g.name == "OpenSTA latch paths (plain)" and not g.ok and g.problems == [str(e)]
     with pytest.raises(tools.ToolMissingError):
         job.gate_or_problem("x", boom(tools.ToolMissingError("sta is not on PATH")))
+
+
+def test_parts_table_of_the_report():
+    """The report's table of simulation per part: each part's points, cached points, CPU and
+    its share of the CPU, in the order the run recorded them; nothing without parts."""
+    from etwave.report import parts_table
+    assert parts_table({}) == []
+    t = parts_table({"extracted delay arcs": dict(points=10, cached=4, cpu_seconds=30.0, wall_seconds=5.0),
+                     "extracted ECSM playback": dict(points=3, cached=0, cpu_seconds=10.0, wall_seconds=2.5)})
+    assert t[2] == "| extracted delay arcs | 10 (4) | 30.0 | 75.0% | 5.0 |"
+    assert t[3] == "| extracted ECSM playback | 3 (0) | 10.0 | 25.0% | 2.5 |"
+    assert t[-1] == ""

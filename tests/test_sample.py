@@ -246,3 +246,17 @@ def test_second_run_hits_the_cache(sample, tmp_path):
                   command="pytest tests/test_sample.py::test_second_run_hits_the_cache")
     assert res["ok"]
     assert res["run"]["points"] > 0 and res["run"]["cached"] == res["run"]["points"], res["run"]
+
+
+def test_run_records_the_simulation_per_part(sample):
+    """results["run"]["parts"]: the points and worker CPU of each part of the run (issue on
+    half the simulation, item 6), which add up to the run's."""
+    run = sample["run"]
+    parts = run["parts"]
+    assert {"receiver pin capacitance", "plain delay arcs", "extracted delay arcs", "extracted constraint tables",
+            "extracted pin capacitances", "extracted constraint unseen pairs", "extracted OpenSTA constraint checks",
+            "extracted ECSM playback", "extracted OpenSTA and Yosys"} <= set(parts)
+    assert sum(p["points"] for p in parts.values()) == run["points"]
+    assert sum(p["cached"] for p in parts.values()) == run["cached"]
+    assert sum(p["cpu_seconds"] for p in parts.values()) == pytest.approx(run["cpu_seconds"], rel=1e-9)
+    assert all(p["points"] > 0 for n, p in parts.items() if n.endswith(("delay arcs", "ECSM playback")))

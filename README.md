@@ -307,6 +307,9 @@ they are to be made again from the netlists of the issue on values a team can tr
 
 ## Speed
 
-`make bench` characterises sg13g2_dfrbp_1 (both outputs, plain netlist, its 7x8 grid) with
-an empty cache and prints points per core-second and the share of worker time spent outside
-ngspice's tran command.
+`make bench` simulates fixed counts of points of sg13g2_dfrbp_1 (plain netlist) with an empty
+cache and prints the worker CPU seconds per delay point (both outputs on its 7x9 grid, with
+points per core-second and the share of worker time outside ngspice's tran command), per
+constraint probe (D setup at four slews, three separations each, and their relaxed probes) and
+per playback driver run (four grid points); and, after `make test`, the CI sample job's worker
+CPU per part of the run (also in every run's report and results.json).
