@@ -86,7 +86,11 @@ DECKS = Path(__file__).resolve().parent / "decks"
 
 PUSHOUT = 0.10            # the push-out criterion's one constant (see the module docstring)
 RESOLUTION_S = 0.25e-12   # s: the search stops when its bracket is no wider than this
-MAX_PROBES = 24           # probes per search, the two ends included (a count, never a time)
+# Probes per search, the two ends included (a count, never a time).  A search that would need
+# more stops its run with an error.  The full extracted run at 474cf47 (80 tables) spent up to 24
+# on the few level-1 points whose guess was hundreds of ps off (a bracket that moves, doubling);
+# 32 leaves room for those.  The limit shapes no search that ends within it.
+MAX_PROBES = 32
 RELAX_S = 0.5e-9          # s: hi = (r1 + r2) / 2 + RELAX_S
 LEAD_S = 0.3e-9           # s: lo = -(r1 + r2) / 2 - LEAD_S
 FLOOR_EXTRA_S = 0.1e-12   # s: a pulse's lower end is its ramp plus this (PWL times must increase)

@@ -35,119 +35,142 @@ and 48 ps now (level 3 stays at 8 ps).
 
 ## Probes before and after, on the same tables
 
-Every extracted table (80), `python -m etwave sample --constraints all --kinds extracted`:
-before, halving, at 4634b59 (the constraints report's third stop); after, the scored search with
-the old brackets, at 46a8ab9 (6 workers, 3,886 s of wall time, 22,286 worker CPU seconds for
-36,159 simulated points: 0.62 CPU s per probe).
+Every extracted table (80 tables, 5,562 points), `python -m etwave sample --constraints all
+--kinds extracted`, 6 workers each:
 
-| | probes | per point | median per search | worst | level 0 | level 1 | level 2 | level 3 |
+- before: halving, at 4634b59 (the constraints report's third stop);
+- scored search, first brackets as before (32, 16, 8 ps), at 46a8ab9: 3,886 s of wall time,
+  22,286 worker CPU seconds for 36,159 simulated points (0.62 CPU s per probe);
+- scored search with the wider first brackets (96, 48, 8 ps), at 474cf47: 3,410 s of wall
+  time, 18,521 worker CPU seconds for 28,843 simulated points.
+
+| search | probes | per point | median per search | worst | level 0 | level 1 | level 2 | level 3 |
 |---|---|---|---|---|---|---|---|---|
 | halving (4634b59) | 53,780 | 9.67 | 7 | 22 | 15.4 | 16.3 | 11.9 | 7.35 |
 | scored (46a8ab9) | 47,827 | 8.60 | 6 | 22 | 12.3 | 15.7 | 11.2 | 6.25 |
+| scored, wider brackets (474cf47) | 40,485 | 7.28 | 6 | 24 | 12.3 | 8.7 | 8.8 | 6.25 |
 
-(levels: mean probes per point; 284, 780, 810 and 3,688 points.)  So the scored search saved
-11% of the probes, most of it on level 3; levels 1 and 2 spent their probes on brackets that
-moved, which the wider brackets above address (run at 474cf47: figures below when it ends).
+(levels: mean probes per point; 284, 780, 810 and 3,688 points.)  So the search spends 25% fewer
+probes than halving did: not half.  Most of what is left is level 3 (6.25 probes per point, of
+which one is the relaxed probe that gives the push-out its reference) and level 0 (the corner
+points, searched over the whole bracket).  The worst search spent 24 probes, the former limit:
+level-1 points of the scan flops' recovery tables and sg13g2_sdfbbp_1's non_seq_setup table,
+whose guesses were hundreds of ps off, so that their brackets moved several times.  MAX_PROBES
+is 32 now (a count; it shapes no search that ends within it, and a search that needs more stops
+the run with an error).
 
-Every gate of the after run passed, with the same listed misses; its worst figures: constraint
-kit median 9.63% of 10% (before 9.61%), unseen pairs 0.998 (0.998), OpenSTA constraint checks
-200 of 200 cases agree.
+Every gate of both after runs passed, with the same listed misses; worst figures at 474cf47:
+constraint kit median 9.58% of 10% (before 9.61%), unseen pairs 0.998 (0.998), OpenSTA
+constraint checks 200 of 200 cases agree.
 
-The written values' largest change: 0.417 ps (sg13g2_slgcp_1 CLK->SCE setup_rising
-rise_constraint at slews 2.5074/0.85 ns: 535.229 to 534.811 ps) and 0.405 ps (sg13g2_dfrbpq_2
-CLK->D hold_rising rise_constraint at 2.5074/1.263 ns: -326.437 to -326.032 ps); every other
-value moved by at most the 0.25 ps resolution.  Direct probes every 0.05 ps across both values
-(etwave.constraint.run_checks, extracted netlist) settle it: at the slowest constrained slew
-the push-out stays within 0.04% of the 10% criterion over a picosecond and the verdicts
-alternate (slgcp_1: fail up to 534.761, pass at 534.811 and 534.861, fail at 534.911 and
-534.961, pass from 535.011; dfrbpq_2: fail up to -326.487, pass -326.437 to -326.337, fail
--326.287 and -326.237, pass from -326.187).  Each written value is a pass with a fail within
-0.25 ps below it, as both searches promise; the boundary itself is not defined more closely
-than about half a picosecond there, far inside the unseen-pair allowance of 5% or 2 ps.
+The written values' largest changes against halving (474cf47): four points moved by more than
+the 0.25 ps resolution, every other one by at most that.
 
-Per table (probes and per point; median and worst probes per point; largest value change):
+| table | slews (ns) | halving | scored | change |
+|---|---|---|---|---|
+| sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint | 0.174 / 0.174 | -44.001 ps | -43.548 ps | 0.453 ps |
+| sg13g2_slgcp_1 CLK->SCE setup_rising rise_constraint | 2.5074 / 0.85 | 535.229 ps | 534.841 ps | 0.388 ps |
+| sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint | 2.5074 / 1.263 | -326.437 ps | -326.113 ps | 0.324 ps |
+| sg13g2_slgcp_1 CLK->GATE setup_rising rise_constraint | 0.3294 / 0.3294 | 199.268 ps | 199.014 ps | 0.254 ps |
+
+Direct probes every 0.05 ps across each pair of values (etwave.constraint.run_checks, extracted
+netlist, the relaxed probe of each point as the reference) settle them: near the boundary the
+push-out stays within 0.1% of the 10% criterion over about a picosecond and ngspice's numbers
+scatter by about 0.03% of push-out, so the verdicts alternate.  sg13g2_dfrbp_1 hold: fail to
+-44.051, pass -44.001 and -43.951, fail -43.901, pass -43.851 to -43.701, fail -43.651 and
+-43.601, pass from -43.551.  sg13g2_slgcp_1 SCE setup: fail to 534.761, pass 534.811 and 534.861,
+fail 534.911 and 534.961, pass from 535.011.  sg13g2_dfrbpq_2 hold: fail to -326.487, pass
+-326.437 to -326.337, fail -326.287 and -326.237, pass from -326.187.  sg13g2_slgcp_1 GATE setup:
+fail to 199.064 (199.014 at push-out 10.003%), pass from 199.114; the search's own pass at its
+written 199.014 ps had push-out just under 10%.  Each written value is a probed pass with a
+probed fail within 0.25 ps below it, as both searches promise; the boundary itself is not
+defined more closely than about half a picosecond at these points, far inside the unseen-pair
+allowance of 5% or 2 ps.
+
+Per table, halving against the scored search with the wider brackets (probes and per point;
+median and worst probes per point; largest value change):
 
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint | 848 (10.5) | 723 (8.9) | 7 / 20 | 6 / 20 | 0.219 ps |
-| sg13g2_dfrbp_1 CLK->D setup_rising fall_constraint | 857 (10.6) | 741 (9.1) | 7 / 20 | 6 / 20 | 0.190 ps |
-| sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint | 819 (10.1) | 712 (8.8) | 7 / 20 | 6 / 20 | 0.207 ps |
-| sg13g2_dfrbp_1 CLK->D hold_rising fall_constraint | 849 (10.5) | 739 (9.1) | 7 / 20 | 6 / 20 | 0.222 ps |
-| sg13g2_dfrbp_1 CLK->RESET_B recovery_rising rise_constraint | 776 (9.6) | 645 (8.0) | 7 / 20 | 6 / 20 | 0.202 ps |
-| sg13g2_dfrbp_1 CLK->RESET_B removal_rising rise_constraint | 669 (8.3) | 670 (8.3) | 6 / 19 | 6 / 19 | 0.000 ps |
-| sg13g2_dfrbp_1 CLK->CLK min_pulse_width rise_constraint | 283 (9.4) | 284 (9.5) | 9 / 18 | 9 / 18 | 0.188 ps |
-| sg13g2_dfrbp_1 CLK->CLK min_pulse_width fall_constraint | 298 (9.9) | 285 (9.5) | 9 / 19 | 8 / 19 | 0.115 ps |
-| sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint | 296 (9.9) | 276 (9.2) | 8 / 18 | 8 / 18 | 0.093 ps |
-| sg13g2_dfrbpq_2 CLK->D setup_rising rise_constraint | 849 (10.5) | 725 (9.0) | 7 / 20 | 6 / 20 | 0.224 ps |
-| sg13g2_dfrbpq_2 CLK->D setup_rising fall_constraint | 858 (10.6) | 738 (9.1) | 7 / 20 | 6 / 20 | 0.233 ps |
-| sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint | 790 (9.8) | 681 (8.4) | 7 / 20 | 6 / 20 | 0.405 ps |
-| sg13g2_dfrbpq_2 CLK->D hold_rising fall_constraint | 859 (10.6) | 730 (9.0) | 7 / 20 | 6 / 20 | 0.230 ps |
-| sg13g2_dfrbpq_2 CLK->RESET_B recovery_rising rise_constraint | 776 (9.6) | 646 (8.0) | 7 / 20 | 6 / 20 | 0.247 ps |
-| sg13g2_dfrbpq_2 CLK->RESET_B removal_rising rise_constraint | 669 (8.3) | 671 (8.3) | 6 / 19 | 6 / 19 | 0.235 ps |
-| sg13g2_dfrbpq_2 CLK->CLK min_pulse_width rise_constraint | 273 (9.1) | 274 (9.1) | 9 / 18 | 9.5 / 18 | 0.145 ps |
-| sg13g2_dfrbpq_2 CLK->CLK min_pulse_width fall_constraint | 299 (10.0) | 288 (9.6) | 9 / 20 | 9 / 20 | 0.005 ps |
-| sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint | 296 (9.9) | 280 (9.3) | 8 / 18 | 8 / 18 | 0.105 ps |
-| sg13g2_sdfrbpq_1 CLK->D setup_rising rise_constraint | 766 (9.5) | 625 (7.7) | 7 / 20 | 6 / 20 | 0.205 ps |
-| sg13g2_sdfrbpq_1 CLK->D setup_rising fall_constraint | 767 (9.5) | 627 (7.7) | 7 / 20 | 6 / 20 | 0.227 ps |
-| sg13g2_sdfrbpq_1 CLK->D hold_rising rise_constraint | 736 (9.1) | 629 (7.8) | 7 / 20 | 6 / 20 | 0.199 ps |
-| sg13g2_sdfrbpq_1 CLK->D hold_rising fall_constraint | 726 (9.0) | 574 (7.1) | 7 / 20 | 5 / 20 | 0.175 ps |
-| sg13g2_sdfrbpq_1 CLK->SCD setup_rising rise_constraint | 766 (9.5) | 632 (7.8) | 7 / 20 | 6 / 20 | 0.234 ps |
-| sg13g2_sdfrbpq_1 CLK->SCD setup_rising fall_constraint | 776 (9.6) | 634 (7.8) | 7 / 20 | 6 / 20 | 0.202 ps |
-| sg13g2_sdfrbpq_1 CLK->SCD hold_rising rise_constraint | 888 (11.0) | 810 (10.0) | 7 / 20 | 6 / 20 | 0.230 ps |
-| sg13g2_sdfrbpq_1 CLK->SCD hold_rising fall_constraint | 726 (9.0) | 574 (7.1) | 7 / 20 | 5 / 20 | 0.207 ps |
-| sg13g2_sdfrbpq_1 CLK->SCE setup_rising rise_constraint | 766 (9.5) | 631 (7.8) | 7 / 20 | 6 / 20 | 0.164 ps |
-| sg13g2_sdfrbpq_1 CLK->SCE setup_rising fall_constraint | 806 (10.0) | 669 (8.3) | 7 / 20 | 5 / 20 | 0.183 ps |
-| sg13g2_sdfrbpq_1 CLK->SCE hold_rising rise_constraint | 766 (9.5) | 617 (7.6) | 7 / 20 | 5 / 20 | 0.195 ps |
-| sg13g2_sdfrbpq_1 CLK->SCE hold_rising fall_constraint | 726 (9.0) | 580 (7.2) | 7 / 20 | 5 / 20 | 0.151 ps |
-| sg13g2_sdfrbpq_1 CLK->RESET_B recovery_rising rise_constraint | 953 (11.8) | 854 (10.5) | 8 / 22 | 6 / 22 | 0.206 ps |
-| sg13g2_sdfrbpq_1 CLK->RESET_B removal_rising rise_constraint | 660 (8.1) | 662 (8.2) | 6 / 19 | 6 / 19 | 0.000 ps |
-| sg13g2_sdfrbpq_1 CLK->CLK min_pulse_width rise_constraint | 273 (9.1) | 273 (9.1) | 9 / 18 | 9.5 / 18 | 0.207 ps |
-| sg13g2_sdfrbpq_1 CLK->CLK min_pulse_width fall_constraint | 298 (9.9) | 280 (9.3) | 9 / 19 | 8 / 19 | 0.162 ps |
-| sg13g2_sdfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint | 289 (9.6) | 289 (9.6) | 9 / 18 | 9 / 18 | 0.000 ps |
-| sg13g2_sdfbbp_1 CLK->D setup_rising rise_constraint | 849 (10.5) | 729 (9.0) | 7 / 20 | 6 / 20 | 0.217 ps |
-| sg13g2_sdfbbp_1 CLK->D setup_rising fall_constraint | 878 (10.8) | 768 (9.5) | 7 / 20 | 6 / 20 | 0.209 ps |
-| sg13g2_sdfbbp_1 CLK->D hold_rising rise_constraint | 832 (10.3) | 710 (8.8) | 7 / 20 | 6 / 21 | 0.222 ps |
-| sg13g2_sdfbbp_1 CLK->D hold_rising fall_constraint | 846 (10.4) | 745 (9.2) | 7 / 20 | 6 / 20 | 0.202 ps |
-| sg13g2_sdfbbp_1 CLK->SCD setup_rising rise_constraint | 866 (10.7) | 756 (9.3) | 7 / 20 | 6 / 20 | 0.227 ps |
-| sg13g2_sdfbbp_1 CLK->SCD setup_rising fall_constraint | 859 (10.6) | 742 (9.2) | 7 / 20 | 6 / 20 | 0.227 ps |
-| sg13g2_sdfbbp_1 CLK->SCD hold_rising rise_constraint | 827 (10.2) | 714 (8.8) | 7 / 20 | 6 / 20 | 0.228 ps |
-| sg13g2_sdfbbp_1 CLK->SCD hold_rising fall_constraint | 847 (10.5) | 746 (9.2) | 7 / 20 | 6 / 20 | 0.216 ps |
-| sg13g2_sdfbbp_1 CLK->SCE setup_rising rise_constraint | 811 (10.0) | 668 (8.2) | 7 / 20 | 5 / 20 | 0.223 ps |
-| sg13g2_sdfbbp_1 CLK->SCE setup_rising fall_constraint | 806 (10.0) | 694 (8.6) | 7 / 20 | 6 / 20 | 0.231 ps |
-| sg13g2_sdfbbp_1 CLK->SCE hold_rising rise_constraint | 806 (10.0) | 691 (8.5) | 7 / 20 | 6 / 20 | 0.224 ps |
-| sg13g2_sdfbbp_1 CLK->SCE hold_rising fall_constraint | 777 (9.6) | 656 (8.1) | 7 / 20 | 6 / 21 | 0.234 ps |
-| sg13g2_sdfbbp_1 CLK->RESET_B recovery_rising rise_constraint | 776 (9.6) | 646 (8.0) | 7 / 20 | 6 / 20 | 0.197 ps |
-| sg13g2_sdfbbp_1 CLK->RESET_B removal_rising rise_constraint | 731 (9.0) | 735 (9.1) | 6 / 19 | 6 / 19 | 0.236 ps |
-| sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint | 978 (12.1) | 897 (11.1) | 8 / 22 | 7 / 22 | 0.223 ps |
-| sg13g2_sdfbbp_1 CLK->SET_B removal_rising rise_constraint | 702 (8.7) | 701 (8.7) | 6 / 19 | 6 / 19 | 0.144 ps |
-| sg13g2_sdfbbp_1 CLK->CLK min_pulse_width rise_constraint | 282 (9.4) | 271 (9.0) | 9 / 18 | 8 / 18 | 0.150 ps |
-| sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint | 319 (10.6) | 298 (9.9) | 9.5 / 20 | 8.5 / 20 | 0.220 ps |
-| sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint | 306 (10.2) | 306 (10.2) | 9 / 19 | 9 / 19 | 0.000 ps |
-| sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint | 290 (9.7) | 287 (9.6) | 9 / 18 | 9 / 18 | 0.014 ps |
-| sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_setup_rising rise_constraint | 963 (11.9) | 930 (11.5) | 7 / 22 | 7 / 22 | 0.237 ps |
-| sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_hold_rising rise_constraint | 637 (7.9) | 510 (6.3) | 6 / 19 | 5 / 19 | 0.219 ps |
-| sg13g2_dlhq_1 GATE->D setup_falling rise_constraint | 714 (8.8) | 600 (7.4) | 7 / 20 | 6 / 20 | 0.234 ps |
-| sg13g2_dlhq_1 GATE->D setup_falling fall_constraint | 806 (10.0) | 694 (8.6) | 7 / 20 | 6 / 20 | 0.242 ps |
-| sg13g2_dlhq_1 GATE->D hold_falling rise_constraint | 689 (8.5) | 661 (8.2) | 6 / 19 | 6 / 19 | 0.233 ps |
-| sg13g2_dlhq_1 GATE->D hold_falling fall_constraint | 729 (9.0) | 741 (9.1) | 6 / 19 | 7 / 19 | 0.232 ps |
-| sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint | 273 (9.1) | 266 (8.9) | 9 / 18 | 9 / 18 | 0.147 ps |
-| sg13g2_dllrq_1 GATE_N->D setup_rising rise_constraint | 806 (10.0) | 727 (9.0) | 7 / 20 | 6 / 20 | 0.236 ps |
-| sg13g2_dllrq_1 GATE_N->D setup_rising fall_constraint | 723 (8.9) | 606 (7.5) | 7 / 20 | 6 / 20 | 0.204 ps |
-| sg13g2_dllrq_1 GATE_N->D hold_rising rise_constraint | 729 (9.0) | 729 (9.0) | 6 / 19 | 6 / 20 | 0.233 ps |
-| sg13g2_dllrq_1 GATE_N->D hold_rising fall_constraint | 689 (8.5) | 654 (8.1) | 6 / 19 | 6 / 19 | 0.240 ps |
-| sg13g2_dllrq_1 GATE_N->RESET_B recovery_rising rise_constraint | 777 (9.6) | 659 (8.1) | 7 / 20 | 6 / 20 | 0.237 ps |
-| sg13g2_dllrq_1 GATE_N->RESET_B removal_rising rise_constraint | 722 (8.9) | 678 (8.4) | 6 / 19 | 6 / 19 | 0.211 ps |
-| sg13g2_dllrq_1 GATE_N->GATE_N min_pulse_width fall_constraint | 281 (9.4) | 268 (8.9) | 9 / 18 | 8 / 18 | 0.046 ps |
-| sg13g2_dllrq_1 RESET_B->RESET_B min_pulse_width fall_constraint | 269 (9.0) | 267 (8.9) | 8.5 / 17 | 8.5 / 17 | 0.000 ps |
-| sg13g2_slgcp_1 CLK->GATE setup_rising rise_constraint | 826 (10.2) | 702 (8.7) | 7 / 20 | 6 / 20 | 0.219 ps |
-| sg13g2_slgcp_1 CLK->GATE setup_rising fall_constraint | 749 (9.2) | 662 (8.2) | 6 / 19 | 5 / 20 | 0.214 ps |
-| sg13g2_slgcp_1 CLK->GATE hold_rising rise_constraint | 681 (8.4) | 681 (8.4) | 6 / 19 | 6 / 19 | 0.000 ps |
-| sg13g2_slgcp_1 CLK->GATE hold_rising fall_constraint | 792 (9.8) | 764 (9.4) | 7 / 20 | 7 / 20 | 0.237 ps |
-| sg13g2_slgcp_1 CLK->SCE setup_rising rise_constraint | 836 (10.3) | 719 (8.9) | 7 / 20 | 6 / 20 | 0.417 ps |
-| sg13g2_slgcp_1 CLK->SCE setup_rising fall_constraint | 660 (8.1) | 533 (6.6) | 6 / 19 | 5 / 19 | 0.227 ps |
-| sg13g2_slgcp_1 CLK->SCE hold_rising rise_constraint | 689 (8.5) | 689 (8.5) | 6 / 19 | 6 / 19 | 0.000 ps |
-| sg13g2_slgcp_1 CLK->SCE hold_rising fall_constraint | 733 (9.0) | 701 (8.7) | 7 / 20 | 7 / 20 | 0.228 ps |
-| sg13g2_slgcp_1 CLK->CLK min_pulse_width rise_constraint | 271 (9.0) | 271 (9.0) | 9 / 17 | 9 / 17 | 0.000 ps |
-| sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint | 296 (9.9) | 287 (9.6) | 9 / 19 | 8.5 / 19 | 0.131 ps |
+| sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint | 848 (10.5) | 569 (7.0) | 7 / 20 | 6 / 16 | 0.217 ps |
+| sg13g2_dfrbp_1 CLK->D setup_rising fall_constraint | 857 (10.6) | 621 (7.7) | 7 / 20 | 6 / 19 | 0.189 ps |
+| sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint | 819 (10.1) | 596 (7.4) | 7 / 20 | 6 / 20 | 0.453 ps |
+| sg13g2_dfrbp_1 CLK->D hold_rising fall_constraint | 849 (10.5) | 606 (7.5) | 7 / 20 | 6 / 19 | 0.210 ps |
+| sg13g2_dfrbp_1 CLK->RESET_B recovery_rising rise_constraint | 776 (9.6) | 493 (6.1) | 7 / 20 | 6 / 15 | 0.188 ps |
+| sg13g2_dfrbp_1 CLK->RESET_B removal_rising rise_constraint | 669 (8.3) | 604 (7.5) | 6 / 19 | 6 / 18 | 0.241 ps |
+| sg13g2_dfrbp_1 CLK->CLK min_pulse_width rise_constraint | 283 (9.4) | 303 (10.1) | 9 / 18 | 10.5 / 20 | 0.188 ps |
+| sg13g2_dfrbp_1 CLK->CLK min_pulse_width fall_constraint | 298 (9.9) | 294 (9.8) | 9 / 19 | 9 / 21 | 0.137 ps |
+| sg13g2_dfrbp_1 RESET_B->RESET_B min_pulse_width fall_constraint | 296 (9.9) | 273 (9.1) | 8 / 18 | 7.5 / 20 | 0.148 ps |
+| sg13g2_dfrbpq_2 CLK->D setup_rising rise_constraint | 849 (10.5) | 563 (7.0) | 7 / 20 | 6 / 19 | 0.209 ps |
+| sg13g2_dfrbpq_2 CLK->D setup_rising fall_constraint | 858 (10.6) | 622 (7.7) | 7 / 20 | 6 / 16 | 0.203 ps |
+| sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint | 790 (9.8) | 569 (7.0) | 7 / 20 | 6 / 16 | 0.324 ps |
+| sg13g2_dfrbpq_2 CLK->D hold_rising fall_constraint | 859 (10.6) | 589 (7.3) | 7 / 20 | 6 / 16 | 0.191 ps |
+| sg13g2_dfrbpq_2 CLK->RESET_B recovery_rising rise_constraint | 776 (9.6) | 506 (6.2) | 7 / 20 | 6 / 20 | 0.206 ps |
+| sg13g2_dfrbpq_2 CLK->RESET_B removal_rising rise_constraint | 669 (8.3) | 602 (7.4) | 6 / 19 | 6 / 18 | 0.233 ps |
+| sg13g2_dfrbpq_2 CLK->CLK min_pulse_width rise_constraint | 273 (9.1) | 277 (9.2) | 9 / 18 | 9.5 / 12 | 0.129 ps |
+| sg13g2_dfrbpq_2 CLK->CLK min_pulse_width fall_constraint | 299 (10.0) | 299 (10.0) | 9 / 20 | 10 / 21 | 0.149 ps |
+| sg13g2_dfrbpq_2 RESET_B->RESET_B min_pulse_width fall_constraint | 296 (9.9) | 280 (9.3) | 8 / 18 | 8 / 20 | 0.110 ps |
+| sg13g2_sdfrbpq_1 CLK->D setup_rising rise_constraint | 766 (9.5) | 470 (5.8) | 7 / 20 | 6 / 14 | 0.205 ps |
+| sg13g2_sdfrbpq_1 CLK->D setup_rising fall_constraint | 767 (9.5) | 519 (6.4) | 7 / 20 | 6 / 15 | 0.185 ps |
+| sg13g2_sdfrbpq_1 CLK->D hold_rising rise_constraint | 736 (9.1) | 526 (6.5) | 7 / 20 | 6 / 19 | 0.193 ps |
+| sg13g2_sdfrbpq_1 CLK->D hold_rising fall_constraint | 726 (9.0) | 506 (6.2) | 7 / 20 | 5 / 16 | 0.175 ps |
+| sg13g2_sdfrbpq_1 CLK->SCD setup_rising rise_constraint | 766 (9.5) | 478 (5.9) | 7 / 20 | 6 / 14 | 0.157 ps |
+| sg13g2_sdfrbpq_1 CLK->SCD setup_rising fall_constraint | 776 (9.6) | 528 (6.5) | 7 / 20 | 6 / 16 | 0.160 ps |
+| sg13g2_sdfrbpq_1 CLK->SCD hold_rising rise_constraint | 888 (11.0) | 646 (8.0) | 7 / 20 | 6 / 19 | 0.189 ps |
+| sg13g2_sdfrbpq_1 CLK->SCD hold_rising fall_constraint | 726 (9.0) | 506 (6.2) | 7 / 20 | 5 / 16 | 0.208 ps |
+| sg13g2_sdfrbpq_1 CLK->SCE setup_rising rise_constraint | 766 (9.5) | 482 (6.0) | 7 / 20 | 6 / 13 | 0.180 ps |
+| sg13g2_sdfrbpq_1 CLK->SCE setup_rising fall_constraint | 806 (10.0) | 474 (5.9) | 7 / 20 | 5 / 13 | 0.183 ps |
+| sg13g2_sdfrbpq_1 CLK->SCE hold_rising rise_constraint | 766 (9.5) | 496 (6.1) | 7 / 20 | 5 / 13 | 0.164 ps |
+| sg13g2_sdfrbpq_1 CLK->SCE hold_rising fall_constraint | 726 (9.0) | 498 (6.1) | 7 / 20 | 5 / 19 | 0.148 ps |
+| sg13g2_sdfrbpq_1 CLK->RESET_B recovery_rising rise_constraint | 953 (11.8) | 773 (9.5) | 8 / 22 | 6 / 24 | 0.215 ps |
+| sg13g2_sdfrbpq_1 CLK->RESET_B removal_rising rise_constraint | 660 (8.1) | 606 (7.5) | 6 / 19 | 6 / 18 | 0.214 ps |
+| sg13g2_sdfrbpq_1 CLK->CLK min_pulse_width rise_constraint | 273 (9.1) | 271 (9.0) | 9 / 18 | 9.5 / 13 | 0.201 ps |
+| sg13g2_sdfrbpq_1 CLK->CLK min_pulse_width fall_constraint | 298 (9.9) | 294 (9.8) | 9 / 19 | 9 / 21 | 0.156 ps |
+| sg13g2_sdfrbpq_1 RESET_B->RESET_B min_pulse_width fall_constraint | 289 (9.6) | 284 (9.5) | 9 / 18 | 10 / 18 | 0.179 ps |
+| sg13g2_sdfbbp_1 CLK->D setup_rising rise_constraint | 849 (10.5) | 580 (7.2) | 7 / 20 | 6 / 16 | 0.227 ps |
+| sg13g2_sdfbbp_1 CLK->D setup_rising fall_constraint | 878 (10.8) | 627 (7.7) | 7 / 20 | 6 / 16 | 0.173 ps |
+| sg13g2_sdfbbp_1 CLK->D hold_rising rise_constraint | 832 (10.3) | 590 (7.3) | 7 / 20 | 6 / 16 | 0.196 ps |
+| sg13g2_sdfbbp_1 CLK->D hold_rising fall_constraint | 846 (10.4) | 656 (8.1) | 7 / 20 | 7 / 16 | 0.208 ps |
+| sg13g2_sdfbbp_1 CLK->SCD setup_rising rise_constraint | 866 (10.7) | 604 (7.5) | 7 / 20 | 6 / 17 | 0.226 ps |
+| sg13g2_sdfbbp_1 CLK->SCD setup_rising fall_constraint | 859 (10.6) | 620 (7.7) | 7 / 20 | 6 / 20 | 0.226 ps |
+| sg13g2_sdfbbp_1 CLK->SCD hold_rising rise_constraint | 827 (10.2) | 623 (7.7) | 7 / 20 | 6 / 16 | 0.223 ps |
+| sg13g2_sdfbbp_1 CLK->SCD hold_rising fall_constraint | 847 (10.5) | 644 (8.0) | 7 / 20 | 6 / 20 | 0.215 ps |
+| sg13g2_sdfbbp_1 CLK->SCE setup_rising rise_constraint | 811 (10.0) | 497 (6.1) | 7 / 20 | 5 / 14 | 0.224 ps |
+| sg13g2_sdfbbp_1 CLK->SCE setup_rising fall_constraint | 806 (10.0) | 508 (6.3) | 7 / 20 | 6 / 15 | 0.178 ps |
+| sg13g2_sdfbbp_1 CLK->SCE hold_rising rise_constraint | 806 (10.0) | 507 (6.3) | 7 / 20 | 6 / 13 | 0.194 ps |
+| sg13g2_sdfbbp_1 CLK->SCE hold_rising fall_constraint | 777 (9.6) | 507 (6.3) | 7 / 20 | 5 / 15 | 0.153 ps |
+| sg13g2_sdfbbp_1 CLK->RESET_B recovery_rising rise_constraint | 776 (9.6) | 503 (6.2) | 7 / 20 | 6 / 13 | 0.186 ps |
+| sg13g2_sdfbbp_1 CLK->RESET_B removal_rising rise_constraint | 731 (9.0) | 613 (7.6) | 6 / 19 | 6 / 18 | 0.224 ps |
+| sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint | 978 (12.1) | 840 (10.4) | 8 / 22 | 7 / 24 | 0.223 ps |
+| sg13g2_sdfbbp_1 CLK->SET_B removal_rising rise_constraint | 702 (8.7) | 603 (7.4) | 6 / 19 | 6 / 18 | 0.230 ps |
+| sg13g2_sdfbbp_1 CLK->CLK min_pulse_width rise_constraint | 282 (9.4) | 287 (9.6) | 9 / 18 | 9 / 20 | 0.234 ps |
+| sg13g2_sdfbbp_1 CLK->CLK min_pulse_width fall_constraint | 319 (10.6) | 318 (10.6) | 9.5 / 20 | 9.5 / 22 | 0.186 ps |
+| sg13g2_sdfbbp_1 RESET_B->RESET_B min_pulse_width fall_constraint | 306 (10.2) | 323 (10.8) | 9 / 19 | 10 / 21 | 0.204 ps |
+| sg13g2_sdfbbp_1 SET_B->SET_B min_pulse_width fall_constraint | 290 (9.7) | 271 (9.0) | 9 / 18 | 9 / 13 | 0.033 ps |
+| sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_setup_rising rise_constraint | 963 (11.9) | 813 (10.0) | 7 / 22 | 7 / 24 | 0.242 ps |
+| sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_hold_rising rise_constraint | 637 (7.9) | 440 (5.4) | 6 / 19 | 5 / 14 | 0.135 ps |
+| sg13g2_dlhq_1 GATE->D setup_falling rise_constraint | 714 (8.8) | 520 (6.4) | 7 / 20 | 6 / 15 | 0.193 ps |
+| sg13g2_dlhq_1 GATE->D setup_falling fall_constraint | 806 (10.0) | 528 (6.5) | 7 / 20 | 6 / 14 | 0.195 ps |
+| sg13g2_dlhq_1 GATE->D hold_falling rise_constraint | 689 (8.5) | 562 (6.9) | 6 / 19 | 6 / 18 | 0.206 ps |
+| sg13g2_dlhq_1 GATE->D hold_falling fall_constraint | 729 (9.0) | 618 (7.6) | 6 / 19 | 7 / 18 | 0.220 ps |
+| sg13g2_dlhq_1 GATE->GATE min_pulse_width rise_constraint | 273 (9.1) | 265 (8.8) | 9 / 18 | 8.5 / 12 | 0.073 ps |
+| sg13g2_dllrq_1 GATE_N->D setup_rising rise_constraint | 806 (10.0) | 567 (7.0) | 7 / 20 | 7 / 15 | 0.196 ps |
+| sg13g2_dllrq_1 GATE_N->D setup_rising fall_constraint | 723 (8.9) | 521 (6.4) | 7 / 20 | 6 / 15 | 0.208 ps |
+| sg13g2_dllrq_1 GATE_N->D hold_rising rise_constraint | 729 (9.0) | 591 (7.3) | 6 / 19 | 6 / 20 | 0.213 ps |
+| sg13g2_dllrq_1 GATE_N->D hold_rising fall_constraint | 689 (8.5) | 542 (6.7) | 6 / 19 | 6 / 16 | 0.226 ps |
+| sg13g2_dllrq_1 GATE_N->RESET_B recovery_rising rise_constraint | 777 (9.6) | 506 (6.2) | 7 / 20 | 6 / 16 | 0.208 ps |
+| sg13g2_dllrq_1 GATE_N->RESET_B removal_rising rise_constraint | 722 (8.9) | 561 (6.9) | 6 / 19 | 6 / 18 | 0.204 ps |
+| sg13g2_dllrq_1 GATE_N->GATE_N min_pulse_width fall_constraint | 281 (9.4) | 287 (9.6) | 9 / 18 | 9 / 20 | 0.080 ps |
+| sg13g2_dllrq_1 RESET_B->RESET_B min_pulse_width fall_constraint | 269 (9.0) | 269 (9.0) | 8.5 / 17 | 10 / 13 | 0.089 ps |
+| sg13g2_slgcp_1 CLK->GATE setup_rising rise_constraint | 826 (10.2) | 519 (6.4) | 7 / 20 | 6 / 16 | 0.255 ps |
+| sg13g2_slgcp_1 CLK->GATE setup_rising fall_constraint | 749 (9.2) | 501 (6.2) | 6 / 19 | 5 / 20 | 0.230 ps |
+| sg13g2_slgcp_1 CLK->GATE hold_rising rise_constraint | 681 (8.4) | 612 (7.6) | 6 / 19 | 6 / 18 | 0.219 ps |
+| sg13g2_slgcp_1 CLK->GATE hold_rising fall_constraint | 792 (9.8) | 706 (8.7) | 7 / 20 | 7 / 18 | 0.226 ps |
+| sg13g2_slgcp_1 CLK->SCE setup_rising rise_constraint | 836 (10.3) | 531 (6.6) | 7 / 20 | 6 / 16 | 0.388 ps |
+| sg13g2_slgcp_1 CLK->SCE setup_rising fall_constraint | 660 (8.1) | 429 (5.3) | 6 / 19 | 5 / 17 | 0.159 ps |
+| sg13g2_slgcp_1 CLK->SCE hold_rising rise_constraint | 689 (8.5) | 613 (7.6) | 6 / 19 | 6 / 18 | 0.187 ps |
+| sg13g2_slgcp_1 CLK->SCE hold_rising fall_constraint | 733 (9.0) | 659 (8.1) | 7 / 20 | 7 / 18 | 0.207 ps |
+| sg13g2_slgcp_1 CLK->CLK min_pulse_width rise_constraint | 271 (9.0) | 274 (9.1) | 9 / 17 | 10 / 13 | 0.135 ps |
+| sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint | 296 (9.9) | 307 (10.2) | 9 / 19 | 10 / 22 | 0.132 ps |
 
 ## Not done
 
@@ -156,9 +179,23 @@ Per table (probes and per point; median and worst probes per point; largest valu
   judge), item 4 (CI's sample as a fixed list chosen by count with its CPU in the README),
   item 5 (a quick `make sample`, one updating progress line), item 6 (`make bench` per part)
   and item 7's before/after of every gate: not started.
-- The scored search's probes per point are not halved: 8.6 against 9.67 on the full extracted
-  run with the old brackets.
+- The probes per constraint point are not halved: 7.28 against 9.67.  A further step was
+  tried and not landed: where the scores put the boundary beyond an end of a guess's bracket,
+  probe that end at once (on made-up push-outs it saved 4 of 16 probes for boundaries 30 ps
+  outside the bracket and nothing for those hundreds of ps away, where the push-out is flat
+  and a failed capture has no score); it was not run on the cells.
 
 ## CI
 
-See the integrity report for the CI runs of this stop.
+`.ci/run` on a clean clone of main with an empty HOME:
+
+- at 474cf47 (the scored search with the wider brackets), on 2 cores (`taskset -c 0,1`), while
+  the other six cores ran the full extracted constraint run above: 3,097 s, 1,991 passed, 1
+  xfailed (the kit finding U39), the unmet list printed last.  Inside it the sample job took
+  1,285 s and the fault tests 1,586 s (slowest: the latch timing-sense fault 430 s, the ECSM
+  time-unit fault 282 s, the NMOS-length fault 275 s).
+- at 2f6c753 (halving), the same way: 3,108 s, 1,958 passed, 1 xfailed.
+
+CI's constraint sample is nine tables of about 81 points, a small part of the CI's simulation,
+so the search's saving shows little there; the sample job and the planted faults are where
+CI's time goes (items 3 and 4, not done).
