@@ -9,7 +9,8 @@ empty cache, at typ 1.20 V 25 C on sg13g2_dfrbp_1's plain netlist:
 - ECSM playback driver runs (the cell driving the receiver's D pin: the expensive half of a
   playback point; the PWL run drives the receiver alone) at four grid points;
 
-and, where a CI sample run left build/test-sample/results.json, that run's worker CPU per part.
+and, where `make test` left build/test-sample/results.json, that sample job's worker CPU per part
+(a clean CI's figures come from a clean clone's run: its report gives the same table).
 
     python -m etwave.bench [--workers N]
 
@@ -24,7 +25,7 @@ import time
 from pathlib import Path
 
 from . import characterise as ch, constraint as con, derive, job, kit, logic, netlists, playback
-from .ngspice import simulate
+from .ngspice import Point, simulate
 from .report import parts_table
 from .stimulus import plans_for_cell
 from .corner import get
@@ -67,7 +68,9 @@ def main(argv=None) -> int:
         jobs = []
         for sl, ld in ((i1[0], i2[0]), (i1[2], i2[4]), (i1[4], i2[6]), (i1[-1], i2[-1])):
             pt = ch.plan_point(plan, sl, ld, header, corner, label="driver ")
-            jobs.append((deck, pt))
+            # the vectors of playback.playback_jobs' driver run
+            vec = ("time", "v(dq)", "v(x2.db)", *sorted({f"v({e.arc.related_pin.lower()})" for e in plan.events}))
+            jobs.append((deck, Point(label=pt.label, params=pt.params, tran=pt.tran, tstop=pt.tstop, vectors=vec)))
         pb_st = RunStats()
         simulate(jobs, Path(d) / "runs_p", workers=a.workers, stats=pb_st, progress=lambda *x: None)
     core_s = wall * st.workers
@@ -84,7 +87,8 @@ def main(argv=None) -> int:
     if ci.is_file():
         import json
         run = json.loads(ci.read_text()).get("run", {})
-        print(f"CI's sample job ({ci}): {run.get('cpu_seconds', 0):.1f} worker CPU s, by part:")
+        print(f"the sample job of the last `make test` in this checkout ({ci}; its cache may have held "
+              f"points): {run.get('cpu_seconds', 0):.1f} worker CPU s, by part:")
         print("\n".join(parts_table(run.get("parts") or {})) or "  (that run recorded no parts)")
     else:
         print(f"no CI sample run to split ({ci} is missing: `make test` makes it)")

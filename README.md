@@ -99,7 +99,8 @@ setup_falling fall_constraint and hold_falling rise_constraint; sg13g2_dllrq_1 R
 recovery_rising and removal_rising rise_constraint; sg13g2_sdfbbp_1 SET_B non_seq_setup_rising
 and non_seq_hold_rising rise_constraint) with every constraint gate; `make constraints` runs all
 80 tables on both netlists.  CI's wall times on 8 and 2
-cores are in the latest report in reports/ (unmet list U47 while they are over the limits).  Why: the
+cores are in the latest report in reports/: within 60 minutes on 2 cores (3,097 s at 474cf47),
+and about 20 minutes on 8 (1,183 s and 1,245 s at 907c0d8: unmet list U47).  Why: the
 plain netlist's remaining gates check the same code paths as the extracted one's, and every
 gate on both netlists roughly doubles the simulation (the issue 5 report measured 2,667
 points in 5,239 worker CPU seconds for the four flops).  The CI wall times measured are in

@@ -58,7 +58,7 @@ one (README, section "CI and its sample"); `make sample` runs every gate on both
 | U44 | kit | the shipped sg13g2_dlhr_1 and sg13g2_dlhrq_1 (latches with an active-low clear, not cells of the specification) declare no RESET_B->Q release arc through the open latch; sg13g2_dllrq_1 declares it | found in a file the project cannot change | etwave derives the release arc from the logic of all three (tests/test_statetable.py names the difference) |
 | U45 | tool | OpenSTA 3.1.0 builds a latch's D->Q arc with the sense of its latch group's data_in and does not read the timing group's timing_sense | found in a tool the project cannot change | so issue 6's planted wrong sense on a latch D->Q arc cannot be caught by an OpenSTA arrival (every arrival and slew stays the same, tests/test_stalatch.py); the sense gate catches it (tests/test_faults.py) |
 | U46 | proof | on the extracted library: Yosys dfflibmap of the latch design (a positive-enable latch to sg13g2_dlhq_1, a negative-enable latch with clear to sg13g2_dllrq_1) | not built | both latches are left out of the extracted library (U04, U51); the job says so in its not-judged list; `make sample` runs the mapping on the plain library, where both are written.  The OpenSTA latch paths through them are timed from their check copies |
-| U47 | proof | CI within 60 minutes on 2 cores and within the constraints issue's 20 minutes on 8, with its constraint sample of one table per timing_type | not met reliably | CI's sample is now one table of every timing_type (nine tables, etwave.conjob.SAMPLE; README, section "CI and its sample").  A clean-clone CI on 2 cores (taskset -c 0,1) at 48217bf, with eleven sample tables, took 4,648 s of wall time, of which about 1,000 s its processes were held stopped (a SIGSTOP meant for another run reached every process of the machine), so about 3,650 s running, not a clean measurement.  At d5213f3 (nine sample tables) a clean-clone CI took 3,715 s on 2 cores and, at 32b422f, 1,519 s on 6 (the integrity report): about two minutes past 60 on 2 cores and past 20 minutes on 6.  The issue on half the simulation per model is the plan to bring it well within the limits |
+| U47 | proof | CI within the constraints issue's 20 minutes on 8 cores, reliably (the specification's 60 minutes on 2 cores is met) | not met reliably | clean-clone `.ci/run` with an empty HOME: on 2 cores (taskset -c 0,1) 3,108 s at 2f6c753 and 3,097 s at 474cf47, each while the other six cores ran a full constraint run; on 8 cores, nothing else running, 1,245 s and 1,183 s, two runs at 907c0d8 (earlier runs 974 to 1,427 s: the constraints and integrity reports).  On 8 cores the sample job took 428 s and the planted faults about 540 s (each fault a job of its own, on its cell, in a copy of the project).  The issue on half the simulation per model (faults that simulate only what they judge, CI's sample fixed by count) is the plan |
 | U48 | arc | extracted netlist, typ 1.20 V 25 C, constraint tables: sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint 45.2%; sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_setup_rising rise_constraint 24.5%; sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_hold_rising rise_constraint 16.4%; sg13g2_dlhq_1 GATE->D setup_falling fall_constraint 29.1%; sg13g2_dlhq_1 GATE->D hold_falling rise_constraint 14.5%; sg13g2_dllrq_1 GATE_N->D setup_rising rise_constraint 14.3%; sg13g2_dllrq_1 GATE_N->D hold_rising fall_constraint 12.8%; sg13g2_dllrq_1 GATE_N->RESET_B recovery_rising rise_constraint 30.5%; sg13g2_dllrq_1 GATE_N->RESET_B removal_rising rise_constraint 33.1% | model misses: left out of the written library | kit median against 10% (etwave specification, CI paragraph; issue 7 report).  The plain netlist's tables of the same arcs are within 0.98% to 22.7% of the kit's (limit 25%), so the kit's tables track the plain netlist and the layout's parasitics move the constraints; etwave's tables agree with ngspice of the layout (unseen pairs, and OpenSTA's slack against ngspice).  Listed in etwave.conjob.LISTED_MISSES: every run that holds one judges it again and the gate "constraint listed misses" fails once it passes.  No wider bound was raised for constraints |
 | U49 | tool | OpenSTA 3.1.0 reads a cell's min_pulse_width tables as 0 when the cell has no setup or hold timing group | found in a tool the project cannot change | measured by tests/test_staconstraint.py (the required pulse width reads 0 for both polarities); the OpenSTA constraint check reports it as a problem, never a pass; the written files that hold a pulse width also hold the cell's hold tables |
 | U50 | arc | plain netlist, typ 1.20 V 25 C, constraint tables that miss (full plain run of the issue 7 report, at 9d99fa4): kit median against 25%: sg13g2_sdfbbp_1 CLK->SCE setup_rising rise_constraint 46.5%; sg13g2_sdfbbp_1 CLK->SCE hold_rising rise_constraint 45.3%; sg13g2_sdfbbp_1 CLK->SCE hold_rising fall_constraint 30.8%; sg13g2_sdfrbpq_1 CLK->SCE setup_rising fall_constraint 28.0%; sg13g2_sdfrbpq_1 CLK->SCE hold_rising rise_constraint 27.8%; unseen pairs (worst side ratio against 1): sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint 1.004 | model misses: left out of the written library | listed in etwave.conjob.LISTED_MISSES with the gate that misses: every run that holds one judges it again (gates "constraint listed misses" and "constraint listed unseen misses"), which fails once it passes; CI's sample holds none of them, `make constraints` judges them.  Whether the kit measured the scan-enable tables with other side inputs (etwave's probe holds D and SCD at different levels, the logic's first such configuration) is not known yet |

@@ -151,6 +151,21 @@ Figures with the six points:
 
 `.ci/run` on a clean clone of main with an empty HOME:
 
+At the second stop (ECSM on the unconditional arcs, the constraint search of the issue on half
+the simulation):
+
+- at 907c0d8, on all 8 cores, nothing else running: 1,245 s, and again 1,183 s; 1,993 passed,
+  1 xfailed (U39), the unmet list printed last.  In the second run the sample job took 428 s
+  and the planted faults about 540 s.
+- at 474cf47, on 2 cores (`taskset -c 0,1`) while the other six ran the full extracted
+  constraint run: 3,097 s, 1,991 passed, 1 xfailed; at 2f6c753 (before the search's change) the
+  same way 3,108 s, 1,958 passed, 1 xfailed.
+
+So CI ends within the specification's 60 minutes on 2 cores, and within the constraints issue's
+20 minutes on 8 in one run of two (unmet list U47).
+
+At the first stop:
+
 - at f1365ea (the final commit before this report's last figures): on all 8 cores, nothing
   else running, 1,120 s, 1,948 passed, 1 xfailed, the unmet list printed last.
 

@@ -42,6 +42,14 @@ every constraint value is the same in both.
 - Every other gate of the run passed (delay kit median worst 9.46% of 10%, unseen points 0.864,
   ECSM playback 0.329, pin capacitance 0.666, OpenSTA paths 0.667, latch paths 0.618).
 
+CI (`.ci/run`, clean clone, empty HOME, its sample of nine tables, one per timing_type): on 2
+cores 3,108 s at 2f6c753 and 3,097 s at 474cf47 (each while the other six cores ran a full
+extracted constraint run), within the specification's 60 minutes; on 8 cores, nothing else
+running, 1,245 s and 1,183 s at 907c0d8, about the issue's 20 minutes and not reliably within
+it (unmet list U47; the issue on half the simulation per model takes it on).  Probes per
+constraint point: 9.67 in the run above (halving); the false-position search of that issue
+brings it to 7.28 on the same 80 tables (its report).
+
 Per table (the run's report; "probes (per point)" counts every ngspice run of the table's
 searches):
 
@@ -231,7 +239,7 @@ values with the sample's real delay tables (59,061 in the earlier layout).
 
 ## CI
 
-CI runs three tables on the extracted netlist (`etwave.conjob.SAMPLE`: sg13g2_dfrbp_1 D
+(At the first stop; the third stop's CI is in its section above.)  CI runs three tables on the extracted netlist (`etwave.conjob.SAMPLE`: sg13g2_dfrbp_1 D
 setup_rising rise_constraint, hold_rising fall_constraint and CLK min_pulse_width
 rise_constraint), with every constraint gate; the setup table is a listed miss, so CI judges
 the listed-miss gate too.  They cost about 2,000 probes, and the unseen pairs, the OpenSTA
