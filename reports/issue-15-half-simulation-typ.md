@@ -172,13 +172,41 @@ median and worst probes per point; largest value change):
 | sg13g2_slgcp_1 CLK->CLK min_pulse_width rise_constraint | 271 (9.0) | 274 (9.1) | 9 / 17 | 10 / 13 | 0.135 ps |
 | sg13g2_slgcp_1 CLK->CLK min_pulse_width fall_constraint | 296 (9.9) | 307 (10.2) | 9 / 19 | 10 / 22 | 0.132 ps |
 
+## Simulation per part, and the benchmark (item 6, in part)
+
+Every run's results.json (`run.parts`) and report now give the points, points from the cache,
+worker CPU and wall seconds of each part of the run.  CI's sample job at 907c0d8 (8 cores, a
+clean clone; the fault tests before it had filled part of the cache):
+
+| part of the run | points (from the cache) | worker CPU s | share | wall s |
+|---|---|---|---|---|
+| plain delay arcs | 588 (294) | 362.6 | 14.5% | 46.5 |
+| extracted netlists and LVS | 0 (0) | 0.0 | 0.0% | 9.7 |
+| extracted delay arcs | 1332 (666) | 819.0 | 32.7% | 104.3 |
+| extracted constraint tables | 4888 (1478) | 1145.4 | 45.7% | 204.5 |
+| extracted pin capacitances | 100 (56) | 24.3 | 1.0% | 6.1 |
+| extracted constraint unseen pairs | 472 (166) | 112.1 | 4.5% | 14.8 |
+| extracted OpenSTA constraint checks | 30 (18) | 4.8 | 0.2% | 3.1 |
+| extracted ECSM playback | 378 (378) | 0.0 | 0.0% | 0.8 |
+| extracted OpenSTA and Yosys | 2 (1) | 35.5 | 1.4% | 36.8 |
+
+(parts with no simulation left out; 2,504 worker CPU s, 428 s of wall time in all.)  The nine
+constraint sample tables are the largest part of the sample job, and their searches keep 8
+workers busy only part of the time (1,145 CPU s in 205 s of wall time).  The ECSM playback's
+runs all came from the cache: the fault tests had made them.
+
+`make bench` at 6b96ffd (8 cores, empty cache): 1.270 worker CPU s per delay point (126 points
+of sg13g2_dfrbp_1's plain netlist; 7.3% of it outside ngspice's tran command), 0.449 s per
+constraint probe (16), 3.202 s per playback driver run (4).  The fault tests' simulation is not
+split by part: each is a job of its own in a copy of the project, with its own results.json.
+
 ## Not done
 
 - Item 2 (transients that end when the measurement does, measured settle windows, a closer
   crossing interpolation), item 3 (playback and fault tests that simulate only what they
   judge), item 4 (CI's sample as a fixed list chosen by count with its CPU in the README),
-  item 5 (a quick `make sample`, one updating progress line), item 6 (`make bench` per part)
-  and item 7's before/after of every gate: not started.
+  item 5 (a quick `make sample`, one updating progress line) and item 7's before/after of every
+  gate: not started.  Item 6 in part (above): the fault tests' CPU is not split.
 - The probes per constraint point are not halved: 7.28 against 9.67.  A further step was
   tried and not landed: where the scores put the boundary beyond an end of a guess's bracket,
   probe that end at once (on made-up push-outs it saved 4 of 16 probes for boundaries 30 ps
