@@ -1,4 +1,4 @@
-/* etwave test input: a made-up library with made-up numbers, written by hand for the
+/* etwave test input: a made-up library with made-up numbers, written for the
    OpenSTA/Yosys check tests; no value is taken from a kit file. */
 library (etwave_madeup_typ) {
   delay_model : table_lookup;

@@ -2,7 +2,7 @@
  (SDFVERSION "3.0")
  (DESIGN "top")
  (VENDOR "etwave test")
- (PROGRAM "hand written")
+ (PROGRAM "etwave test case")
  (DIVIDER /)
  (TIMESCALE 1ns)
  (CELL

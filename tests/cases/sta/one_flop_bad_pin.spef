@@ -2,7 +2,7 @@
 *DESIGN "top"
 *DATE "made up"
 *VENDOR "etwave test"
-*PROGRAM "hand written"
+*PROGRAM "etwave test case"
 *VERSION "0"
 *DESIGN_FLOW "NETLIST_TYPE_VERILOG"
 *DIVIDER /

@@ -1,6 +1,6 @@
 # Inputs for tests/test_layout.py
 
-Hand-written, small.  The `*.report` files are short texts shaped like the
+Written for these tests, small.  The `*.report` files are short texts shaped like the
 report netgen writes for `lvs` (only the parts the verdict reader looks at);
 they are not copies of a run.  The `magic_*.spice` files are tiny netlists
 shaped like Magic's sim-style output (an inverter), made to exercise the

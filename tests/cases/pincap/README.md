@@ -1,6 +1,6 @@
 # Inputs for tests/test_pincap.py
 
-Hand-written, small, with made-up names and numbers; none is a copy of a kit file.
+Written for these tests, small, with made-up names and numbers; none is a copy of a kit file.
 
 - etw_caps.sp.tpl: a made-up "cell" of linear capacitors (A: 2 fF, B: 5 fF; S: 2 fF plus
   3 fF behind an ideal switch that an internal source opens between the two measured
