@@ -339,3 +339,53 @@ def test_score_of_a_probe(metric, want):
     else:
         assert got == pytest.approx(want, rel=1e-12, abs=1e-15)
         assert (got >= 0) == (metric <= con.PUSHOUT)
+
+
+# ---------------------------------------------------------------- the interpolation of the level before
+# etwave.constraint._interp_guess: the centre of each narrow first bracket of levels 1 to 3
+# (bilinear on the sub-grid of the points solved so far; linear for a pulse width's one axis).
+# Off the grid in both axes, in the first and the last interval of each, on tables whose
+# corners all differ; a copy with the two axes' weights swapped fails here
+# (tests/patches/interp_guess_axes_swapped.patch, tests/test_faults.py).
+
+from etwave.constraint import _interp_guess  # noqa: E402
+
+AX1 = [0.1, 0.2, 0.5, 1.0, 2.0]          # sub-grid 0, 2, 4: index 1 in the first interval, 3 in the last
+AX2 = [0.05, 0.3, 0.9, 1.2, 1.7]         # sub-grid 0, 2, 4: index 1 in the first interval, 3 in the last
+SUB1, SUB2 = [0, 2, 4], [0, 2, 4]
+
+
+def _bilinear(x, y):
+    """A function that bilinear interpolation reproduces exactly, with unequal weights on
+    the two axes (so a swap of u and v changes every off-grid value)."""
+    return 3.0 + 5.0 * x + 11.0 * y + 7.0 * x * y
+
+
+@pytest.mark.parametrize("p", [(1, 1), (1, 3), (3, 1), (3, 3), (0, 3), (3, 0), (4, 1), (1, 4)])
+def test_interp_guess_bilinear_off_grid(p):
+    solved = {(i, j): _bilinear(AX1[i], AX2[j]) for i in SUB1 for j in SUB2}
+    assert len(set(solved.values())) == len(solved)          # every corner differs
+    got = _interp_guess(AX1, AX2, solved, SUB1, SUB2, p)
+    assert got == pytest.approx(_bilinear(AX1[p[0]], AX2[p[1]]), rel=1e-12)
+
+
+def test_interp_guess_one_cell_by_its_weights():
+    """One cell, corners 1, 2, 4, 8, at u = 0.25 (axis 1) and v = 0.75 (axis 2):
+    0.75*0.25*1 + 0.75*0.75*2 + 0.25*0.25*4 + 0.25*0.75*8 = 3.0625 (with u and v swapped it
+    would be 4.0625)."""
+    ax1, ax2 = [0.0, 0.25, 1.0], [0.0, 0.75, 1.0]
+    solved = {(0, 0): 1.0, (0, 2): 2.0, (2, 0): 4.0, (2, 2): 8.0}
+    assert _interp_guess(ax1, ax2, solved, [0, 2], [0, 2], (1, 1)) == pytest.approx(3.0625, rel=1e-12)
+    # on the sub-grid it gives the solved value itself
+    for (i, j), v in solved.items():
+        assert _interp_guess(ax1, ax2, solved, [0, 2], [0, 2], (i, j)) == pytest.approx(v, rel=1e-12)
+
+
+@pytest.mark.parametrize("i", [1, 3])
+def test_interp_guess_linear_off_grid(i):
+    """The one-axis form (a pulse width), in the first and the last interval."""
+    solved = {(k,): 2.0 + 9.0 * AX1[k] for k in SUB1}
+    got = _interp_guess(AX1, AX2, solved, SUB1, None, (i, 0))
+    assert got == pytest.approx(2.0 + 9.0 * AX1[i], rel=1e-12)
+    # and it reads axis 1, not axis 2
+    assert got != pytest.approx(2.0 + 9.0 * AX2[i], rel=1e-3)

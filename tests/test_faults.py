@@ -13,6 +13,7 @@ points that the fault changes are simulated again.
 from __future__ import annotations
 
 import json
+import re
 import os
 import shutil
 import subprocess
@@ -289,3 +290,22 @@ def test_the_unseen_side_that_must_fail_could_not_run(tmp_path):
     assert rc == 2 and res["verdict"] == "could not run: constraint unseen pairs (extracted)", res["verdict"]
     un = gate(res, "constraint unseen pairs (extracted)")
     assert [p for p in un["problems"] if p.startswith(f"{SETUP} (-allowance side): ")], un["problems"]
+
+
+def test_fault_interp_guess_axes_swapped(tmp_path):
+    """The constraint search's bilinear guess with its two axes' weights swapped: the
+    interpolation tests of tests/test_constraint.py fail in the patched copy, by their values
+    (off the grid in both axes), and pass in the project itself."""
+    copy = project_copy(tmp_path / "proj")
+    apply_patch(copy, "interp_guess_axes_swapped.patch")
+    cmd = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_constraint.py",
+           "-k", "interp_guess"]
+    env = {**os.environ, "PYTHONDONTWRITEBYTECODE": "1"}
+    r = subprocess.run(cmd, cwd=copy, capture_output=True, text=True, timeout=600, env=env)
+    out = r.stdout + r.stderr
+    assert r.returncode == 1, out
+    failed = sorted(set(re.findall(r"FAILED tests/test_constraint.py::(test_interp_guess\w+)", out)))
+    assert failed == ["test_interp_guess_bilinear_off_grid", "test_interp_guess_one_cell_by_its_weights"], out
+    assert "AssertionError" in out or "assert " in out, out
+    ok = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=600, env=env)
+    assert ok.returncode == 0, ok.stdout + ok.stderr
