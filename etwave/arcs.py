@@ -45,6 +45,10 @@ class Arc:
     side_inputs: tuple[tuple[str, int], ...] = ()   # (pin, 0/1) of every other input, sorted by pin
     default_of: tuple[str, ...] = ()       # the unconditional arc of a cell that also has conditional
     #                                        arcs of this key: the when strings it stands for
+    states: tuple[tuple[str, tuple[tuple[str, int], ...]], ...] = ()
+    #   (output edge, side-input levels) of every state of the logic in which the arc happens
+    #   (etwave.derive); each is measured and the table holds the worst (the largest delay and
+    #   the largest transition at each point).  Empty: side_inputs alone, for every edge.
 
     @property
     def key(self) -> tuple[str, str, str, str | None]:
@@ -62,6 +66,12 @@ class Arc:
     def side(self) -> dict[str, int]:
         return dict(self.side_inputs)
 
+    def states_of(self, edge: str) -> list[dict[str, int]]:
+        """The side-input levels of every state in which the arc's ``edge`` output edge is
+        measured (the first is side_inputs where that state gives the edge)."""
+        got = [dict(s) for e, s in self.states if e == edge]
+        return got or [self.side()]
+
 
 @dataclass
 class ArcResult:
@@ -73,6 +83,10 @@ class ArcResult:
     tables: dict[str, np.ndarray] = field(default_factory=dict)   # EDGE_TABLES names -> (n1, n2)
     ecsm: dict[str, np.ndarray] = field(default_factory=dict)     # 'rise'/'fall' -> (n1, n2, nv)
     ecsm_fractions: dict[str, tuple[float, ...]] = field(default_factory=dict)  # 'rise'/'fall' -> nv
+    # an arc measured in several states (Arc.states): per output edge, the states in the order
+    # measured and, per grid point, the index of the one whose delay (and waveform) was taken
+    states: dict[str, list[tuple[tuple[str, int], ...]]] = field(default_factory=dict)
+    state_pick: dict[str, np.ndarray] = field(default_factory=dict)   # 'rise'/'fall' -> (n1, n2) int
 
 
 @dataclass(frozen=True)

@@ -17,9 +17,12 @@ All values are in the library's time and capacitance units.  An output that does
 settle within its window, a missing crossing or an edge in the wrong direction is an
 error naming the deck and the point; nothing gets a default.
 
-An unconditional arc that stands for conditional ones (Arc.default_of) is not simulated:
-at each grid point and output edge it takes the conditional arc with the larger cell
-delay (its delay, transition and waveform together), see combine_default.
+An arc measured in several states of the logic (Arc.states: a clear with the clock at
+either level, a clock gate's clock with either enable) takes at each grid point and output
+edge the largest delay and the largest transition over its states, and the waveform of the
+state whose delay it took (worst_over_states).  An unconditional arc that stands for
+conditional ones (Arc.default_of) is not simulated: it takes the same worst over its
+conditional arcs (combine_default).
 """
 from __future__ import annotations
 
@@ -217,33 +220,48 @@ def run_plans(jobs: list[tuple[Plan, Path, list]], kind: str, corner: Corner, he
 
 
 def tables_from_events(arcs: list[Arc], plans: list[Plan], values, index_1, index_2) -> dict:
-    """ArcResults of every simulated arc from run_plans' values on the grid index_1 x index_2."""
+    """ArcResults of every simulated arc from run_plans' values on the grid index_1 x index_2.
+
+    An arc measured in several states (Arc.states; events tagged with their state) gets, at
+    each point and output edge, the LARGEST cell delay and the LARGEST transition over its
+    states, and the waveform of the state whose delay was taken (ArcResult.states and
+    state_pick say which); see worst_over_states."""
     n1, n2 = len(index_1), len(index_2)
-    found: dict[tuple, ArcResult] = {}
     if len(values) != len(plans):
         raise ValueError(f"{len(values)} lists of values for {len(plans)} plans")
+    measured: dict[tuple, dict] = {}          # (key, edge) -> {state: (cell, tr, ecsm) arrays}
+    arc_of: dict[tuple, Arc] = {}
     for plan, rows in zip(plans, values):
         if len(rows) != n1 * n2:
             raise ValueError(f"{plan.cell}/{plan.pin}: values of {len(rows)} points for a {n1}x{n2} grid "
                              f"({n1 * n2} points)")
         for ev_i, ev in enumerate(plan.events):
             key = ev.arc.key
-            r = found.get(key)
-            if r is None:
-                r = found[key] = ArcResult(ev.arc, list(index_1), list(index_2))
-            cell_q, tr_q = EDGE_TABLES[ev.out_edge]
-            if cell_q in r.tables:
-                raise ValueError(f"{ev.arc.label}: two plans measure its {ev.out_edge} edge")
-            r.tables[cell_q] = np.full((n1, n2), np.nan)
-            r.tables[tr_q] = np.full((n1, n2), np.nan)
-            r.ecsm[ev.out_edge] = np.full((n1, n2, len(ECSM_FRACTIONS[ev.out_edge])), np.nan)
-            r.ecsm_fractions[ev.out_edge] = ECSM_FRACTIONS[ev.out_edge]
+            arc_of[key] = ev.arc
+            per_state = measured.setdefault((key, ev.out_edge), {})
+            if ev.state in per_state:
+                raise ValueError(f"{ev.arc.label}: two events measure its {ev.out_edge} edge in the state "
+                                 f"{dict(ev.state) or 'of its side inputs'}")
+            cell = np.full((n1, n2), np.nan)
+            tr = np.full((n1, n2), np.nan)
+            wave = np.full((n1, n2, len(ECSM_FRACTIONS[ev.out_edge])), np.nan)
             for k, row in enumerate(rows):
                 i, j = divmod(k, n2)
                 v = row[ev_i]
-                r.tables[cell_q][i, j] = v.cell
-                r.tables[tr_q][i, j] = v.transition
-                r.ecsm[ev.out_edge][i, j] = v.ecsm
+                cell[i, j], tr[i, j], wave[i, j] = v.cell, v.transition, v.ecsm
+            per_state[ev.state] = (cell, tr, wave)
+    found: dict[tuple, ArcResult] = {}
+    for (key, edge), per_state in measured.items():
+        r = found.get(key)
+        if r is None:
+            r = found[key] = ArcResult(arc_of[key], list(index_1), list(index_2))
+        states = list(per_state)
+        cell_q, tr_q = EDGE_TABLES[edge]
+        cell, tr, wave, pick = worst_over_states([per_state[s] for s in states])
+        r.tables[cell_q], r.tables[tr_q], r.ecsm[edge] = cell, tr, wave
+        r.ecsm_fractions[edge] = ECSM_FRACTIONS[edge]
+        r.states[edge] = states
+        r.state_pick[edge] = pick
     for a in arcs:
         if not a.is_delay or a.default_of:
             continue
@@ -253,12 +271,36 @@ def tables_from_events(arcs: list[Arc], plans: list[Plan], values, index_1, inde
         for e in a.out_edges:
             if EDGE_TABLES[e][0] not in r.tables:
                 raise ValueError(f"{a.label}: its {e} edge was not measured")
+            if a.states:
+                want = {tuple(sorted(st.items())) for st in a.states_of(e)}
+                if set(r.states[e]) != want:
+                    raise ValueError(f"{a.label}: its {e} edge was measured in the states "
+                                     f"{[dict(s) for s in r.states[e]]}, not in every state of the logic "
+                                     f"{[dict(s) for s in sorted(want)]}")
     return found
+
+
+def worst_over_states(per_state: list) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarray]:
+    """(cell, transition, waveform, pick) over the states of one arc and output edge:
+    per_state holds one (cell (n1, n2), transition (n1, n2), waveform (n1, n2, nv)) per state.
+    At each point the LARGEST cell delay and the LARGEST transition (each its own worst), and
+    the waveform of the state with the largest cell delay (pick: its index, the first of
+    equal ones)."""
+    if not per_state:
+        raise ValueError("no state to take the worst of")
+    cells = np.stack([c for c, _, _ in per_state])                      # (k, n1, n2)
+    trs = np.stack([t for _, t, _ in per_state])
+    waves = np.stack([w for _, _, w in per_state])                      # (k, n1, n2, nv)
+    if np.isnan(cells).any() or np.isnan(trs).any():
+        raise ValueError("a state's table has a point that was not measured")
+    pick = np.argmax(cells, axis=0)
+    return (cells.max(axis=0), trs.max(axis=0), np.take_along_axis(waves, pick[None, :, :, None], 0)[0], pick)
 
 
 def combine_default(arc: Arc, conditional: list[ArcResult]) -> ArcResult:
     """The unconditional arc that stands for conditional ones: at each point and output edge,
-    the conditional arc with the LARGER cell delay gives cell delay, transition and waveform."""
+    the LARGEST cell delay and the LARGEST transition of the conditional arcs (each its own
+    worst), and the waveform of the conditional arc whose delay was taken."""
     if not conditional:
         raise ValueError(f"{arc.label}: no conditional arc to stand for")
     first = conditional[0]
@@ -271,7 +313,7 @@ def combine_default(arc: Arc, conditional: list[ArcResult]) -> ArcResult:
         delays = np.stack([c.tables[cell_q] for c in conditional])       # (k, n1, n2)
         pick = np.argmax(delays, axis=0)                                  # the slower condition
         r.tables[cell_q] = np.take_along_axis(delays, pick[None], 0)[0]
-        r.tables[tr_q] = np.take_along_axis(np.stack([c.tables[tr_q] for c in conditional]), pick[None], 0)[0]
+        r.tables[tr_q] = np.stack([c.tables[tr_q] for c in conditional]).max(axis=0)   # its own worst
         have = [e in c.ecsm for c in conditional]
         if any(have) and not all(have):
             raise ValueError(f"{arc.label}: some conditional arcs have a {e} waveform and some do not")
@@ -284,11 +326,10 @@ def combine_default(arc: Arc, conditional: list[ArcResult]) -> ArcResult:
 
 def default_values(arc: Arc, conditional: list[dict[str, float]]) -> dict[str, float]:
     """combine_default for single points: {quantity: value} dicts of the conditional arcs
-    (same order of points); the one with the larger cell delay per edge."""
+    (same order of points); per edge the largest cell delay and the largest transition."""
     out: dict[str, float] = {}
     for e in arc.out_edges:
         cell_q, tr_q = EDGE_TABLES[e]
-        k = int(np.argmax([c[cell_q] for c in conditional]))
-        out[cell_q] = conditional[k][cell_q]
-        out[tr_q] = conditional[k][tr_q]
+        out[cell_q] = max(c[cell_q] for c in conditional)
+        out[tr_q] = max(c[tr_q] for c in conditional)
     return out

@@ -45,6 +45,16 @@ the most significant) such that
   level, and with the related pin asserted this one is the only active async
   input, with it deasserted none is active.
 
+States (``Arc.states``): a delay arc's value can depend on inputs its table does not
+name, so every arc carries the states of the logic in which it happens, and each is
+measured (etwave.stimulus) and the table holds the worst (etwave.characterise).  A clear or
+preset arc of a flop: the ff group sees the inputs only through clocked_on, next_state,
+clear and preset, so its states are the four pairs (clock level, next_state's value) with
+the arc's pin the only active asynchronous input, each represented by the assignment that
+differs least from the arc's side_inputs (which come first).  A clock arc has one state
+(its side inputs: next_state is the data pin, clear and preset inactive).  A latch's or
+statetable's arc: every assignment of its other inputs under which it gives the edge.
+
 Constraint arcs (keys only: pin, related_pin, timing_type, when None), with the
 clock's edge as suffix (rising/falling): setup and hold of every input next_state
 depends on, against the clock; recovery and removal of the clear and preset pins
@@ -192,6 +202,47 @@ def _async_stimulus(cell: CellLogic, pin: str, level: int, clk: str, clk_before:
     raise DeriveError(f"cell {cell.name}: no side-input levels leave {pin} the only active asynchronous input")
 
 
+def _async_states(cell: CellLogic, pin: str, level: int, clk: str, clk_before: int,
+                  other: tuple[str, int] | None, own: Expr, other_expr: Expr | None,
+                  before: int, first: tuple[tuple[str, int], ...]) -> tuple[tuple[tuple[str, int], ...], ...]:
+    """Every state of the ff's logic in which the clear or preset arc can happen: the ff sees
+    the inputs only through clocked_on, next_state, clear and preset, so a state is a pair
+    (clock level, next_state's value) with this pin the only active asynchronous input when
+    asserted and none when deasserted.  Each state is represented by the assignment of the
+    other inputs that gives it and differs from ``first`` (the arc's side_inputs, which comes
+    first) in the fewest inputs besides the clock, the first such in the fixed order.  ``before``: the state variable's value before the arc (next_state is evaluated
+    with it, should it depend on the state)."""
+    ff = cell.ff
+    fixed_other = {} if other is None else {other[0]: 1 - other[1]}
+    rest = [p for p in cell.inputs if p not in (pin, clk) and p not in fixed_other]
+    stvals = {ff.iq: before, **({ff.iqn: 1 - before} if ff.iqn else {})}
+
+    def cls(vals: dict) -> tuple[int, int]:
+        return vals[clk], ff.next_state.evaluate({**vals, **stvals})
+
+    base = dict(first)
+    out = [first]
+    have = {cls(base)}
+    for c in (clk_before, 1 - clk_before):
+        for v in (0, 1):
+            if (c, v) in have:
+                continue
+            fits = []
+            for a in assignments(rest):
+                vals = {**a, **fixed_other, clk: c}
+                on, off = {**vals, pin: level}, {**vals, pin: 1 - level}
+                if (_eval(own, on) and not _eval(other_expr, on) and not _eval(own, off)
+                        and not _eval(other_expr, off) and cls(vals) == (c, v)):
+                    fits.append(vals)
+            if fits:
+                # the one that differs from ``first`` in the fewest inputs besides the clock
+                # (the first of those in the fixed order)
+                vals = min(fits, key=lambda f: sum(f[p] != base[p] for p in rest))
+                out.append(tuple(sorted(vals.items())))
+                have.add((c, v))
+    return tuple(out)
+
+
 def derive(cell: CellLogic) -> list[Arc]:
     """Delay arcs (with stimulus) and constraint arcs (keys only) of a flip-flop; order:
     delay arcs by output pin (sorted), for each the clock arcs (conditional ones first,
@@ -277,8 +328,12 @@ def derive(cell: CellLogic) -> list[Arc]:
                 raise DeriveError(f"cell {name}: {kind} {p} does not force {var} to 0 or 1")
             out_edge = "rise" if value else "fall"
             rel_edge = _edge(lvl)
+            # the state variable IQ before the arc: the output is at the other level
+            iq_to = forced[ff.iq]
+            states = _async_states(cell, p, lvl, clk, 1 - clk_level, oth, e, oth_e, 1 - iq_to, side)
             arcs.append(Arc(name, out, p, "preset" if value else "clear", _sense(rel_edge, out_edge),
-                            related_edge=rel_edge, out_edges=(out_edge,), side_inputs=side))
+                            related_edge=rel_edge, out_edges=(out_edge,), side_inputs=side,
+                            states=tuple((out_edge, st) for st in states)))
 
     # constraint arcs, keys only
     cons: list[Arc] = []
@@ -390,7 +445,8 @@ def derive_level(cell: CellLogic) -> list[Arc]:
                     (rel,) = rels
                     side = _level_side(cell, x, None, mine, (out_edge,))
                     arcs.append(Arc(name, o, x, tt, _sense(rel, out_edge), related_edge=rel,
-                                    out_edges=(out_edge,), side_inputs=side))
+                                    out_edges=(out_edge,), side_inputs=side,
+                                    states=_level_states(cell, x, None, mine, (out_edge,), side)))
                 continue
             rels = {e[2] for e in ev}
             outs = {e[3] for e in ev}
@@ -404,13 +460,15 @@ def derive_level(cell: CellLogic) -> list[Arc]:
                                       f"does not handle it")
                 side = _level_side(cell, x, None, ev, ("rise", "fall"))
                 arcs.append(Arc(name, o, x, "combinational", sense, related_edge=None,
-                                out_edges=("rise", "fall"), side_inputs=side))
+                                out_edges=("rise", "fall"), side_inputs=side,
+                                states=_level_states(cell, x, None, ev, ("rise", "fall"), side)))
             elif outs == {"rise", "fall"}:
                 (rel,) = rels
                 d, side = _level_data(cell, x, ev)
                 arcs.append(Arc(name, o, x, "rising_edge" if rel == "rise" else "falling_edge",
                                 "non_unate", related_edge=rel, out_edges=("rise", "fall"),
-                                data_pin=d, side_inputs=side))
+                                data_pin=d, side_inputs=side,
+                                states=_level_states(cell, x, d, ev, ("rise", "fall"), side)))
             else:
                 raise DeriveError(f"cell {name}: {x} moves {o} only {sorted(outs)} on its "
                                   f"{sorted(rels)} edge; derive does not handle it")
@@ -426,6 +484,23 @@ def _level_side(cell: CellLogic, x: str, d: str | None, ev, out_edges) -> tuple[
         if set(out_edges) <= got:
             return tuple(sorted(a.items()))
     raise DeriveError(f"cell {cell.name}: no side-input levels let {x} give {list(out_edges)}")
+
+
+def _level_states(cell: CellLogic, x: str, d: str | None, ev, out_edges,
+                  first: tuple[tuple[str, int], ...]) -> tuple[tuple[str, tuple[tuple[str, int], ...]], ...]:
+    """(output edge, side-input levels) of every state in which toggling x gives that output
+    edge from some state the cell can rest in: every assignment (in _order) of the inputs
+    but x and d, ``first`` (the arc's side_inputs) first for each edge.  A latch group's or
+    statetable's logic sees these inputs directly, so each assignment is a state of it."""
+    rest = [p for p in cell.inputs if p not in (x, d)]
+    out = []
+    for edge in out_edges:
+        out.append((edge, first))
+        for a in _order(cell, rest):
+            st = tuple(sorted(a.items()))
+            if st != first and any(e[3] == edge and all(e[4][p] == v for p, v in a.items()) for e in ev):
+                out.append((edge, st))
+    return tuple(out)
 
 
 def _level_data(cell: CellLogic, x: str, ev) -> tuple[str, tuple[tuple[str, int], ...]]:

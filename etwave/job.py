@@ -262,9 +262,24 @@ def flop_spec(lg, arcs) -> stapaths.FlopSpec:
         raise JobError(f"{lg.name}: no clock arc with when {want!r} for the OpenSTA paths check")
     side = tuple((p, v) for p, v in c.side_inputs if p not in (clk, cp, pp, c.data_pin))
     outs = [(o, output_inverted(lg, o)) for o in lg.outputs]
+    # the states of the logic in which the clear and the preset arcs happen (Arc.states): the
+    # written tables hold the worst over them, so the check's ngspice takes the worst too
+    o0 = lg.outputs[0]
+
+    def states(pin):
+        if pin is None:
+            return None
+        a = next((a for a in arcs if a.is_delay and a.pin == o0 and a.related_pin == pin), None)
+        if a is None:
+            raise JobError(f"{lg.name}: no arc {pin}->{o0} for the OpenSTA paths check")
+        return [tuple(sorted(st.items())) for st in a.states_of(a.out_edges[0])]
+    cst, pst = states(cp), states(pp)
+    if pst is not None and len(pst) != len(cst):
+        raise JobError(f"{lg.name}: {len(cst)} states of the clear and {len(pst)} of the preset")
+    async_states = tuple((cs, pst[k] if pst is not None else None) for k, cs in enumerate(cst))
     return stapaths.FlopSpec(cell=lg.name, clock=clk, clock_edge="rise" if active else "fall",
                              data=c.data_pin, clear=cp, clear_level=clv, preset=pp, preset_level=pl,
-                             side=side, outputs=tuple(outs))
+                             side=side, outputs=tuple(outs), async_states=async_states)
 
 
 def git_commit() -> str:
@@ -692,7 +707,9 @@ def gate_lvs(cell: str, result, same: bool, why: list[str]) -> list[Figure]:
 
 # ---------------------------------------------------------------- the job
 def _values_by_key(plans, vals) -> dict[tuple, list[dict]]:
-    """run_plans' values as {(cell, arc key): [{quantity: value, 'edges': (rel, out)}, per point]}."""
+    """run_plans' values as {(cell, arc key): [{quantity: value, 'edges': (rel, out)}, per point]};
+    an arc measured in several states (Arc.states) gets at each point the largest delay and
+    the largest transition over them, as its table does (characterise.worst_over_states)."""
     out: dict[tuple, list[dict]] = {}
     for plan, rows in zip(plans, vals):
         for ev_i, ev in enumerate(plan.events):
@@ -700,8 +717,8 @@ def _values_by_key(plans, vals) -> dict[tuple, list[dict]]:
             for k, row in enumerate(rows):
                 v = row[ev_i]
                 cq, tq = EDGE_TABLES[ev.out_edge]
-                lst[k][cq] = v.cell
-                lst[k][tq] = v.transition
+                lst[k][cq] = max(lst[k].get(cq, -np.inf), v.cell)
+                lst[k][tq] = max(lst[k].get(tq, -np.inf), v.transition)
                 lst[k].setdefault("edges", set()).add((v.observed_related, v.observed_out))
     return out
 
@@ -745,18 +762,23 @@ def characterise_kind(kind, cells, info, nets, corner, header, run_root, workers
     return results, direct, observed
 
 
-def playback_kind(kind, cells, info, nets, written, rx_net, rx_cap, corner, header, run_root, workers, stats):
-    """Every written waveform at every grid point, both edges, every ECSM arc: one parallel run."""
+def playback_kind(kind, cells, info, nets, written, rx_net, rx_cap, corner, header, run_root, workers, stats,
+                  *, results):
+    """Every written waveform at every grid point, both edges, every ECSM arc: one parallel run.
+    results[cell]: the characterised ArcResults, which say from which state each point's
+    waveform of an arc measured in several states comes (playback.state_keep)."""
     batches = []
     for cell in cells:
         cl = written[cell]
         wr = dict(cl.arcs)
         wr.update(time_unit_s=cl.time_unit_s, cap_unit_f=cl.cap_unit_f, vdd=cl.vdd)
         pts = [(a, b) for a in cl.index_1 for b in cl.index_2]
+        keep = playback.state_keep(results[cell], len(cl.index_2))
         for plan in info[cell]["plans"]:
             if not any(e.arc.key in cl.arcs and e.out_edge in cl.arcs[e.arc.key].ecsm for e in plan.events):
                 continue
-            batches.append(playback.playback_jobs(plan, nets[cell], kind, rx_net, corner, header, wr, rx_cap, pts))
+            batches.append(playback.playback_jobs(plan, nets[cell], kind, rx_net, corner, header, wr, rx_cap, pts,
+                                                  keep=keep))
     # an unconditional arc that stands for conditional ones in the same file (the scan flops'
     # CLK->Q): its own PWL runs, compared with its conditional arcs' driver runs
     defaults = []
@@ -988,7 +1010,7 @@ def run(out: Path, cells=CELLS, corner_name: str = DEFAULT_CORNER, kinds=("plain
                                                kdir, workers, stats, results["not_judged"]))
         part(f"{kind} ECSM playback", f"{kind}: ECSM playback of every written waveform")
         rows = playback_kind(kind, wcells, info, nets, written, rx_net, rx_cap, corner, header,
-                             kdir / "runs", workers, stats)
+                             kdir / "runs", workers, stats, results=res)
         gate_list.append(gate_playback(kind, rows, written))
         part(f"{kind} OpenSTA and Yosys", f"{kind}: OpenSTA and Yosys (paths against ngspice)")
         gate_list.append(gate_sta_read(kind, libs, kdir / "sta_read"))

@@ -164,10 +164,10 @@ class PlaybackBatch:
             raise PlaybackError(f"{len(res)} results for {len(self.jobs)} playback runs")
         plan, header, corner = self.plan, self.header, self.corner
         out = []
-        for k, (slew, load, prm, zeros, tstop) in enumerate(self.meta):
+        for k, (slew, load, prm, zeros, tstop, events) in enumerate(self.meta):
             ref, pw = res[2 * k], res[2 * k + 1]
             t, tp = ref["time"], pw["time"]
-            for n, e in enumerate(self.events):
+            for n, e in enumerate(events):
                 rising_in = e.related_edge == "rise"
                 thr = header.threshold_fractions(rise=rising_in)[0] * corner.vdd
                 x = ref[f"v({e.arc.related_pin.lower()})"]
@@ -223,11 +223,16 @@ def pwl_job(receiver_netlist: Path, corner: Corner, pts, tstop: float, vdd: floa
 
 
 def playback_jobs(plan: Plan, netlist: Path, kind: str, receiver_netlist: Path, corner: Corner, header,
-                  written: dict, rx_cap: dict[str, float], points_xy) -> PlaybackBatch:
+                  written: dict, rx_cap: dict[str, float], points_xy, keep=None) -> PlaybackBatch:
     """The driver and PWL runs of one plan at every (slew, load) point (library units).
 
     written: {arc key: ArcResult read back from the Liberty file}, with 'time_unit_s',
-    'cap_unit_f' and 'vdd' entries.  rx_cap: the receiver D pin's {'rise': F, 'fall': F}."""
+    'cap_unit_f' and 'vdd' entries.  rx_cap: the receiver D pin's {'rise': F, 'fall': F}.
+    keep(event, k): whether the event is played at the k-th point (default: every event).
+    An arc measured in several states carries at each grid point the waveform of one of
+    them (etwave.characterise.worst_over_states): its event in that state is played there,
+    against the driver run's event in the same state, and its other states' events are not
+    (see state_keep)."""
     tu = written["time_unit_s"]
     cu = written["cap_unit_f"]
     vdd = written["vdd"]
@@ -237,14 +242,17 @@ def playback_jobs(plan: Plan, netlist: Path, kind: str, receiver_netlist: Path, 
         raise PlaybackError(f"{plan.cell}/{plan.pin}: no written waveform to play back")
     batch = PlaybackBatch(plan, header, corner, events)
     jobs, meta = batch.jobs, batch.meta
-    for slew, load in points_xy:
+    for k, (slew, load) in enumerate(points_xy):
         p = plan_point(plan, slew, load, header, corner, label="driver ")
         ref_point = Point(label=p.label, params=p.params, tran=p.tran, tstop=p.tstop,
                           vectors=("time", "v(dq)", "v(x2.db)",
                                    *sorted({f"v({e.arc.related_pin.lower()})" for e in events})))
         jobs.append((ddeck, ref_point))
+        here = [e for e in events if keep is None or keep(e, k)]
+        if not here:
+            raise PlaybackError(f"{plan.cell}/{plan.pin}: no waveform to play at slew {slew} load {load}")
         pieces = []
-        for e in events:
+        for e in here:
             r = written[e.arc.key]
             extra = rx_cap[e.out_edge] / cu
             times = waveform_at(r, e.out_edge, slew, load + extra) * tu
@@ -252,8 +260,32 @@ def playback_jobs(plan: Plan, netlist: Path, kind: str, receiver_netlist: Path, 
         pts, zeros, tstop = pwl_sequence(pieces, vdd)
         jobs.append(pwl_job(receiver_netlist, corner, pts, tstop, vdd,
                             f"pwl {plan.cell}/{plan.pin} slew={slew:g} load={load:g}"))
-        meta.append((slew, load, dict(ref_point.params), zeros, tstop))
+        meta.append((slew, load, dict(ref_point.params), zeros, tstop, here))
     return batch
+
+
+def state_keep(results, n2: int):
+    """playback_jobs' keep for a cell's characterised arcs (ArcResults on the grid whose load
+    axis has n2 points): an event of an arc measured in several states is played at the
+    grid point (i, j) = divmod(k, n2) only in the state whose waveform the table took there."""
+    picks = {}
+    for r in results:
+        for e, states in r.states.items():
+            if len(states) > 1:
+                pick = np.asarray(r.state_pick[e])
+                if pick.shape[1] != n2:
+                    raise PlaybackError(f"{r.arc.label} {e}: state picks of shape {pick.shape} for a load "
+                                        f"axis of {n2} points")
+                picks[(r.arc.key, e)] = (states, pick)
+
+    def keep(ev, k: int) -> bool:
+        got = picks.get((ev.arc.key, ev.out_edge))
+        if got is None:
+            return True
+        states, pick = got
+        i, j = divmod(k, n2)
+        return states[int(pick[i, j])] == ev.state
+    return keep
 
 
 @dataclass

@@ -132,6 +132,16 @@ arrival is the output's crossing of the library's output threshold minus the lau
 input's crossing of its input threshold, the slew the time between the slew thresholds
 divided by slew_derate_from_library (thresholds from ``header``), as in etwave.stapaths.
 
+States: the written clear table of the flop holds the worst over the states of the logic in
+which its clear happens (etwave.derive, Arc.states: the clock at either level, the data at
+either level), so the ngspice side runs one transient per state (FlopRoles.clear_states) and
+takes per key the largest arrival and the largest slew (worst_of_runs).  In a state with the
+clock high the clock port's first fall comes at 2.6 instead of 1.5 (after the clear's
+release), so that transient does not measure the gated clock's fall; in a state with the
+data 0 the flop's data falls at 1.7 and rises again at 2.7.  The clock gate's CLK->GCLK
+table also holds the worst over its enable states; this check holds the enable at 1 and the
+test pin at 0 (one of them) and does not draw the others.
+
 What this check does not do: it judges one off-grid point per arc, the arcs above only
 (no constraint arc: setup, hold, recovery, removal, the clock gate's setup and hold on
 its enable; no RESET_B arc of a latch: the latch clear is held inactive); the D->Q slew is
@@ -239,6 +249,9 @@ class FlopRoles:
     q: str                      # the output whose function is the state
     outputs: tuple[str, ...]    # every output (the others are left open)
     q_related: tuple[str, ...]
+    # the states of the logic in which its clear arc happens (etwave.derive, Arc.states: the
+    # clock and data levels); the ngspice side runs one transient per state (see "States")
+    clear_states: tuple[tuple[tuple[str, int], ...], ...] = ()
 
 
 @dataclass(frozen=True)
@@ -330,7 +343,13 @@ def flop_roles(lib, cell: str) -> FlopRoles:
     extra = sorted(set(cl.inputs) - {clk, data, clr})
     if extra:
         raise StaLatchError(f"{cell}: input(s) {extra} have no role in this check")
-    return FlopRoles(cell, clk, data, clr, clv, q, cl.outputs, _delay_related(cl, q))
+    from .derive import DeriveError, derive
+    try:
+        arc = next(a for a in derive(cl) if a.is_delay and a.pin == q and a.related_pin == clr)
+    except (DeriveError, StopIteration) as e:
+        raise StaLatchError(f"{cell}: no clear arc {clr}->{q} derived ({e})") from None
+    states = tuple(tuple(sorted(st.items())) for st in arc.states_of(arc.out_edges[0]))
+    return FlopRoles(cell, clk, data, clr, clv, q, cl.outputs, _delay_related(cl, q), states)
 
 
 def latch_roles(lib, cell: str) -> LatchRoles:
@@ -1108,8 +1127,14 @@ class Plan:
     checkpoints: list[tuple[float, dict[str, int]]] = field(default_factory=list)
 
 
-def plan(r: Roles, header, off_grid: dict[str, OffGrid] = OFF_GRID) -> Plan:
-    """The stimulus of the one transient (see the module docstring)."""
+def state_count(r: Roles) -> int:
+    return max(1, len(r.flop.clear_states))
+
+
+def plan(r: Roles, header, off_grid: dict[str, OffGrid] = OFF_GRID, state: int | None = None) -> Plan:
+    """The stimulus of one transient (see the module docstring); ``state``: the index of the
+    flop's clear state (r.flop.clear_states) this transient asserts its clear in, None for
+    the clock low and the data 1 (see "States")."""
     _check(r, off_grid)
     d, f = Design(r), r.flop
     tu = header.time_unit
@@ -1124,12 +1149,19 @@ def plan(r: Roles, header, off_grid: dict[str, OffGrid] = OFF_GRID) -> Plan:
     P = math.ceil(2.0 * (max_ramp + settle) / SLOT_ROUND - 1e-9) * SLOT_ROUND
     pl = Plan(slot=P, stop=9.5 * P)
 
+    st = dict(f.clear_states[state]) if state is not None else {f.clock: 0, f.data: 1}
+    if set(st) != {f.clock, f.data} or any(v not in (0, 1) for v in st.values()):
+        raise StaLatchError(f"{f.cell}: clear state {st} does not give the clock and the data a level 0 or 1")
+    clock_high = st[f.clock] == 1        # the clear comes with the clock high: it falls at 2.6, not 1.5
     clk_moves = []
     for k in (1, 3, 4, 6, 8):
-        clk_moves += [(k * P, 1, ramp(d.clock, True)), ((k + 0.5) * P, 0, ramp(d.clock, False))]
+        fall = 2.6 if (k == 1 and clock_high) else k + 0.5
+        clk_moves += [(k * P, 1, ramp(d.clock, True)), (fall * P, 0, ramp(d.clock, False))]
     dport, cport = d.ff_port(f.data), d.ff_port(f.clear)
     d_moves = [(3.7 * P, 0, ramp(dport, False)), (5.2 * P, 1, ramp(dport, True)),
                (7.7 * P, 0, ramp(dport, False))]
+    if st[f.data] == 0:                  # the data 0 while the clear comes, 1 again before 3
+        d_moves += [(1.7 * P, 0, ramp(dport, False)), (2.7 * P, 1, ramp(dport, True))]
     off = 1 - f.clear_level
     c_moves = [(0.3 * P, off, ramp(cport, bool(off))), (2.0 * P, f.clear_level, ramp(cport, bool(f.clear_level))),
                (2.5 * P, off, ramp(cport, bool(off)))]
@@ -1152,8 +1184,9 @@ def plan(r: Roles, header, off_grid: dict[str, OffGrid] = OFF_GRID) -> Plan:
         s.update({n: lat_ for n in lq})
         return s
 
+    g_hi = 1 if clock_high else 0
     pl.checkpoints = [(t * P, state(*s)) for t, s in (
-        (1.0, (0, 0, 0)), (1.5, (1, 1, 1)), (2.0, (0, 1, 1)), (2.5, (0, 0, 0)), (3.0, (0, 0, 0)),
+        (1.0, (0, 0, 0)), (1.5, (1, 1, 1)), (2.0, (g_hi, 1, 1)), (2.5, (g_hi, 0, 0)), (3.0, (0, 0, 0)),
         (3.5, (1, 1, 1)), (4.0, (0, 1, 1)), (4.5, (1, 0, 0)), (5.0, (0, 0, 0)), (6.0, (0, 0, 0)),
         (6.5, (1, 1, 0)), (7.0, (0, 1, 0)), (7.5, (0, 1, 1)), (8.0, (0, 1, 1)), (8.5, (1, 0, 1)),
         (9.0, (0, 0, 1)), (9.5, (0, 0, 0)))]
@@ -1167,7 +1200,8 @@ def plan(r: Roles, header, off_grid: dict[str, OffGrid] = OFF_GRID) -> Plan:
                                          out_node=out, out_rising=out_rising))
 
     ev((inst(g.cell), g.out, g.clock, "rise"), d.clock, True, 1.0 * P, d.gclk, True)
-    ev((inst(g.cell), g.out, g.clock, "fall"), d.clock, False, 1.5 * P, d.gclk, False)
+    if not clock_high:                   # with the clock high at the clear its fall is elsewhere
+        ev((inst(g.cell), g.out, g.clock, "fall"), d.clock, False, 1.5 * P, d.gclk, False)
     ev((inst(f.cell), f.q, f.clock, "rise"), d.clock, True, 1.0 * P, d.ffq, True)
     ev((inst(f.cell), f.q, f.clock, "fall"), d.clock, True, 4.0 * P, d.ffq, False)
     ev((inst(f.cell), f.q, f.clear, "fall"), cport, clear_rising, 2.0 * P, d.ffq, False)
@@ -1181,8 +1215,8 @@ def plan(r: Roles, header, off_grid: dict[str, OffGrid] = OFF_GRID) -> Plan:
 
 
 def build_deck(netlists: dict[str, Path], kind: str, corner: Corner, header, r: Roles,
-               off_grid: dict[str, OffGrid] = OFF_GRID) -> tuple[Deck, Point, Plan]:
-    pl = plan(r, header, off_grid)
+               off_grid: dict[str, OffGrid] = OFF_GRID, state: int | None = None) -> tuple[Deck, Point, Plan]:
+    pl = plan(r, header, off_grid, state)
     d = Design(r)
     texts, insts = [], ["* stimulus"] + pl.sources
     for k, (cell, conns) in enumerate(d.instances()):
@@ -1216,7 +1250,8 @@ def build_deck(netlists: dict[str, Path], kind: str, corner: Corner, header, r: 
                           section=corner.mos_section, netlists="\n".join(texts), vdd=repr(corner.vdd),
                           temp=repr(corner.temp), instances="\n".join(insts))
     param_line = next(ln for ln in body.splitlines() if ln.startswith(".param vdd="))
-    deck = Deck(name=f"stalatch_{kind}_{corner.name}", text=body, param_line=param_line)
+    deck = Deck(name=f"stalatch_{kind}_{corner.name}" + ("" if state is None else f"_state{state}"),
+                text=body, param_line=param_line)
     min_load = min(_loads(r, off_grid).values()) * 1e-12
     tmax = min(max((20e-12 + 4.0e3 * min_load) / 10, TMAX_MIN), TMAX_MAX)
     vectors = ["time"]
@@ -1263,12 +1298,26 @@ def run_ngspice_full(netlists: dict[str, Path], kind: str, corner: Corner, heade
                      workers: int | None = None, off_grid: dict[str, OffGrid] = OFF_GRID, use_cache: bool = True,
                      stats: RunStats | None = None, progress=None) -> SpiceRun:
     stats = stats if stats is not None else RunStats()
-    deck, point, pl = build_deck(netlists, kind, corner, header, r, off_grid)
+    states = list(range(len(r.flop.clear_states))) or [None]
+    built = [build_deck(netlists, kind, corner, header, r, off_grid, k) for k in states]
     t0 = time.perf_counter()
-    (res,) = simulate([(deck, point)], Path(run_root), workers=workers, use_cache=use_cache, stats=stats,
-                      progress=progress)
+    res = simulate([(deck, point) for deck, point, _ in built], Path(run_root), workers=workers,
+                   use_cache=use_cache, stats=stats, progress=progress)
     seconds = time.perf_counter() - t0
-    return SpiceRun(measure_plan(res, pl, header, corner.vdd), seconds, stats, point.tstop, len(res["time"]))
+    values = worst_of_runs([measure_plan(x, pl, header, corner.vdd) for x, (_, _, pl) in zip(res, built)])
+    return SpiceRun(values, seconds, stats, max(p.tstop for _, p, _ in built), sum(len(x["time"]) for x in res))
+
+
+def worst_of_runs(runs: Sequence[dict[Key, tuple[float, float]]]) -> dict[Key, tuple[float, float]]:
+    """Per key the LARGEST arrival and the LARGEST slew over the transients that measured it
+    (one per state of the flop's clear; a transient with the clock high at the clear does not
+    measure the gated clock's fall at 1.5).  Some transient must measure every key."""
+    if not runs:
+        raise StaLatchError("no transient to take the worst of")
+    keys = set().union(*runs)
+    if not any(set(x) == keys for x in runs):
+        raise StaLatchError("no transient measured every key")
+    return {k: (max(x[k][0] for x in runs if k in x), max(x[k][1] for x in runs if k in x)) for k in sorted(keys)}
 
 
 # ---------------------------------------------------------------- the verdict

@@ -74,6 +74,16 @@ within 2% of VDD of its rail just before each of these times (etwave.measure.set
 an unsettled output or a missing crossing raises.  Every transition of a pin takes that
 pin's ramp (rising or falling).
 
+States: the written clear and preset tables hold the worst over the states of the logic in
+which those arcs happen (etwave.derive, Arc.states: the clock at either level, next_state at
+either value), so the ngspice side runs one transient per state (FlopSpec.async_states; a
+flop with fewer states repeats its last) and takes, per key, the largest arrival and the
+largest slew (worst_of_states).  In a transient whose state holds the clock at its active
+level, the clock does not go back to idle after the edge at 3 (so the clear and the preset
+come with the clock high); every other input moves to the clear's state at 3.6 and to the
+preset's at 4.7 (50 ps ramps, not measured; neither moves the state).  Without states (an
+empty async_states) one transient runs as described above.
+
 What this check does not do: it judges only the arcs OpenSTA reports for the stated
 case values (see above), at one off-grid point per flop; it does not check setup, hold,
 recovery or removal, nor any ECSM waveform (OpenSTA ignores them).
@@ -138,6 +148,11 @@ class FlopSpec:
     preset_level: int | None = None     # its active level
     side: tuple[tuple[str, int], ...] = ()       # (pin, level) of every other input
     outputs: tuple[tuple[str, bool], ...] = ()   # (pin, inverted): inverted shows the state's inverse
+    # the states of the logic in which the clear and preset arcs are measured, one transient
+    # each (see "states" in the module text): per state, the levels of the clock and every
+    # other input (not the clear and preset pins) while the clear is asserted, and while the
+    # preset is (None without a preset); empty: one transient, the clock idle and the data 1
+    async_states: tuple[tuple[tuple[tuple[str, int], ...], tuple[tuple[str, int], ...] | None], ...] = ()
 
     @property
     def instance(self) -> str:
@@ -597,7 +612,18 @@ def _pwl(name: str, node: str, initial: int, moves: list[tuple[float, int, float
     return f"{name} {node} 0 PWL({' '.join(pts)})"
 
 
-def plan_flop(spec: FlopSpec, i: int, header, off_grid: dict[str, OffGrid] = OFF_GRID) -> FlopPlan:
+STATE_RAMP = 50e-12       # s: an input moving to a state's level (not a measured transition)
+
+
+def state_count(specs: Sequence[FlopSpec]) -> int:
+    """How many transients the check runs: the most states of any flop (at least one)."""
+    return max([1] + [len(s.async_states) for s in specs])
+
+
+def plan_flop(spec: FlopSpec, i: int, header, off_grid: dict[str, OffGrid] = OFF_GRID,
+              state: int = 0) -> FlopPlan:
+    """The stimulus of one flop; ``state``: which of spec.async_states the clear and preset
+    are asserted in (a flop with fewer states takes its last one)."""
     og = off_grid[spec.cell]
     tu = header.time_unit
 
@@ -616,11 +642,41 @@ def plan_flop(spec: FlopSpec, i: int, header, off_grid: dict[str, OffGrid] = OFF
     active = 1 if spec.clock_edge == "rise" else 0
     idle = 1 - active
     clear_off = 1 - spec.clear_level
+    st_clear: dict[str, int] = {}
+    st_preset: dict[str, int] = {}
+    if spec.async_states:
+        cs, ps = spec.async_states[min(state, len(spec.async_states) - 1)]
+        st_clear = dict(cs)
+        st_preset = dict(ps) if ps is not None else {}
+        for d in (st_clear, st_preset):
+            for p in (spec.clear, spec.preset):
+                d.pop(p, None)
+        want = {p for p in spec.inputs if p not in (spec.clear, spec.preset)}
+        if set(st_clear) != want or (spec.preset and set(st_preset) != want) \
+                or any(v not in (0, 1) for v in [*st_clear.values(), *st_preset.values()]):
+            raise StaPathsError(f"{spec.cell}: state {state} {dict(cs)} / {ps} does not give a level 0 or 1 "
+                                f"to each of {sorted(want)}")
+        if spec.preset and st_preset[spec.clock] != st_clear[spec.clock]:
+            raise StaPathsError(f"{spec.cell}: state {state} holds the clock at {st_clear[spec.clock]} for the "
+                                f"clear and {st_preset[spec.clock]} for the preset")
+    stay = st_clear.get(spec.clock, idle) == active
     clk_moves = []
     for k in (1, 2, 3):
         clk_moves.append((k * P, active, ramp(spec.clock, bool(active))))
-        clk_moves.append(((k + 0.5) * P, idle, ramp(spec.clock, bool(idle))))
+        if not (k == 3 and stay):
+            clk_moves.append(((k + 0.5) * P, idle, ramp(spec.clock, bool(idle))))
     d_moves = [(1.7 * P, 0, ramp(spec.data, False)), (2.7 * P, 1, ramp(spec.data, True))]
+
+    def state_moves(pin: str, level: int) -> tuple[int, list[tuple[float, int, float]]]:
+        """(level after, moves) of an input that goes to the clear's state at 3.6 P and to
+        the preset's at 4.7 P (neither moves the state: the clock is idle or past its edge)."""
+        moves = []
+        for t, d in ((3.6 * P, st_clear), (4.7 * P, st_preset)):
+            if pin in d and d[pin] != level:
+                level = d[pin]
+                moves.append((t, level, STATE_RAMP))
+        return level, moves
+    d_moves += state_moves(spec.data, 1)[1]
     clr_moves = [(0.3 * P, clear_off, ramp(spec.clear, bool(clear_off))),
                  (4 * P, spec.clear_level, ramp(spec.clear, bool(spec.clear_level))),
                  (4.6 * P, clear_off, ramp(spec.clear, bool(clear_off)))]
@@ -633,7 +689,9 @@ def plan_flop(spec: FlopSpec, i: int, header, off_grid: dict[str, OffGrid] = OFF
                         [(5 * P, spec.preset_level, ramp(spec.preset, bool(spec.preset_level))),
                          (5.6 * P, pre_off, ramp(spec.preset, bool(pre_off)))]))
     for p, v in spec.side:
-        src.append(f"V{i}_{p} {nodes[p]} 0 {'{vdd}' if v else '0'}")
+        moves = state_moves(p, v)[1]
+        src.append(_pwl(f"V{i}_{p}", nodes[p], v, moves) if moves
+                   else f"V{i}_{p} {nodes[p]} 0 {'{vdd}' if v else '0'}")
     plan.sources = src
 
     # (time, state) that must hold (settled outputs) just before the time
@@ -658,9 +716,10 @@ def plan_flop(spec: FlopSpec, i: int, header, off_grid: dict[str, OffGrid] = OFF
 
 
 def build_deck(netlists: dict[str, Path], kind: str, corner: Corner, header,
-               specs: Sequence[FlopSpec], off_grid: dict[str, OffGrid] = OFF_GRID
+               specs: Sequence[FlopSpec], off_grid: dict[str, OffGrid] = OFF_GRID, state: int = 0
                ) -> tuple[Deck, Point, list[FlopPlan]]:
-    """The deck holding every flop, its one point, and each flop's plan."""
+    """The deck holding every flop, its one point, and each flop's plan (its clear and
+    preset in its state number ``state``)."""
     _check_specs(specs, off_grid)
     texts, insts, plans = [], [], []
     for i, s in enumerate(specs):
@@ -674,7 +733,7 @@ def build_deck(netlists: dict[str, Path], kind: str, corner: Corner, header,
             ports = subckt_ports(text, s.cell)
         except kit.KitError as e:
             raise StaPathsError(f"{path}: {e}") from None
-        plan = plan_flop(s, i, header, off_grid)
+        plan = plan_flop(s, i, header, off_grid, state)
         plans.append(plan)
         signal = {p.upper(): p for p in plan.nodes}
         conns = []
@@ -701,7 +760,7 @@ def build_deck(netlists: dict[str, Path], kind: str, corner: Corner, header,
                           netlists="\n".join(texts), vdd=repr(corner.vdd), temp=repr(corner.temp),
                           instances="\n".join(insts))
     param_line = next(ln for ln in body.splitlines() if ln.startswith(".param vdd="))
-    deck = Deck(name=f"stapaths_{kind}_{corner.name}", text=body, param_line=param_line)
+    deck = Deck(name=f"stapaths_{kind}_{corner.name}_state{state}", text=body, param_line=param_line)
     tstop = max(p.stop for p in plans)
     min_load = min(off_grid[s.cell].load(s.cell, p) for s in specs for p, _ in s.outputs) * 1e-12
     tmax = min(max((20e-12 + 4.0e3 * min_load) / 10, TMAX_MIN), TMAX_MAX)
@@ -797,12 +856,24 @@ def run_ngspice_full(netlists: dict[str, Path], kind: str, corner: Corner, heade
                      stats: RunStats | None = None, progress=None) -> SpiceRun:
     """run_ngspice, also giving the wall time and the run statistics."""
     stats = stats if stats is not None else RunStats()
-    deck, point, plans = build_deck(netlists, kind, corner, header, specs, off_grid)
+    built = [build_deck(netlists, kind, corner, header, specs, off_grid, k) for k in range(state_count(specs))]
     t0 = time.perf_counter()
-    (res,) = simulate([(deck, point)], Path(run_root), workers=workers, use_cache=use_cache,
-                      stats=stats, progress=progress)
+    res = simulate([(deck, point) for deck, point, _ in built], Path(run_root), workers=workers,
+                   use_cache=use_cache, stats=stats, progress=progress)
     seconds = time.perf_counter() - t0
-    return SpiceRun(measure_plans(res, plans, header, corner.vdd), seconds, stats, point.tstop)
+    values = worst_of_states([measure_plans(r, plans, header, corner.vdd) for r, (_, _, plans) in zip(res, built)])
+    return SpiceRun(values, seconds, stats, max(point.tstop for _, point, _ in built))
+
+
+def worst_of_states(runs: Sequence[dict[Key, tuple[float, float]]]) -> dict[Key, tuple[float, float]]:
+    """Per key the LARGEST arrival and the LARGEST slew over the transients (one per state,
+    the same keys in each), as the written tables hold the worst over the states."""
+    if not runs:
+        raise StaPathsError("no transient to take the worst of")
+    keys = set(runs[0])
+    if any(set(r) != keys for r in runs):
+        raise StaPathsError("the transients of the states measured different keys")
+    return {k: (max(r[k][0] for r in runs), max(r[k][1] for r in runs)) for k in sorted(keys)}
 
 
 def run_ngspice(netlists: dict[str, Path], kind: str, corner: Corner, header,

@@ -12,10 +12,14 @@ inputs), and optionally the clear and preset arcs of that pin.  In time order:
 2. clock edge E1 captures 1 - s0, clock edge E2 captures s0: the clock arc's two output
    edges (each a measured event).  Between edges the clock returns to its idle level and
    the data pin changes (fast ramps, together), 0.5 ns before the next active edge.
-3. for each asynchronous arc (clear, then preset): if the state is already the one the
-   arc drives to, one more clock edge captures the other value (not measured); then every
-   input moves to that arc's side-input levels (the clock stays idle), and the arc's pin
-   is asserted with the point's ramp (measured event) and released again (fast).
+3. for each asynchronous arc (clear, then preset), once in each state of the logic in
+   which it happens (Arc.states: the clock at either level, next_state at either value):
+   if the state is already the one the arc drives to, or the arc's state holds the clock
+   at its active level, one more clock edge (with the clock arc's side inputs) captures the
+   other value (not measured), and the clock stays at its active level if the state asks
+   for it; then every other input moves to that state's levels, and the arc's pin is
+   asserted with the point's ramp (measured event, tagged with its state) and released
+   again (fast).
 
 Measured transitions use the point's ramp (the input slew of the table index); set-up
 transitions use a fixed fast ramp RAMP_FAST.  Every transition's start time is a
@@ -57,6 +61,7 @@ class Event:
     related_edge: str   # 'rise' or 'fall'
     out_edge: str       # 'rise' or 'fall'
     param: str          # start-time param of the related pin's transition
+    state: tuple[tuple[str, int], ...] = ()   # the side-input levels it is measured in
 
 
 @dataclass(frozen=True)
@@ -189,7 +194,9 @@ def build(clock_arc: Arc, async_arcs: list[Arc], inputs: list[str], inverted: bo
     def out_level(st: int) -> int:
         return 1 - st if inverted else st
 
-    def clock_in(value: int, arc: Arc | None) -> None:
+    def clock_in(value: int, arc: Arc | None, stay: bool = False) -> None:
+        """The clock's active edge with the data pin at value (the clock arc's side inputs
+        set); it goes back to idle unless ``stay``."""
         nonlocal state
         prep({data: value})
         t = move(clk, 1 - clock_idle, fast=arc is None)
@@ -200,7 +207,8 @@ def build(clock_arc: Arc, async_arcs: list[Arc], inputs: list[str], inverted: bo
                 raise PlanError(f"{arc.label}: the captured value does not change the state")
             plan.events.append(Event(arc, a.related_edge, _edge(out_level(value)), t.param))
         state = value
-        prep({clk: clock_idle})
+        if not stay:
+            prep({clk: clock_idle})
 
     # the initial levels: the release happens on its own param
     if init is not None:
@@ -219,22 +227,37 @@ def build(clock_arc: Arc, async_arcs: list[Arc], inputs: list[str], inverted: bo
     for arc in async_arcs:
         if arc.pin != a.pin or arc.timing_type not in ("clear", "preset"):
             raise PlanError(f"{arc.label}: not an asynchronous arc of {a.pin}")
-        drives_pin_to = 0 if arc.timing_type == "clear" else 1
-        to_state = 1 - drives_pin_to if inverted else drives_pin_to
-        if state == to_state:
-            clock_in(1 - to_state, None)
-        aside = arc.side()
-        prep({p: aside[p] for p in inputs if p in aside and p != arc.related_pin})
         if arc.related_edge is None:
             raise PlanError(f"{arc.label}: no related edge")
+        drives_pin_to = 0 if arc.timing_type == "clear" else 1
+        to_state = 1 - drives_pin_to if inverted else drives_pin_to
         asserted = 1 if arc.related_edge == "rise" else 0
-        t = move(arc.related_pin, asserted, fast=False)
-        if t is None:
-            raise PlanError(f"{arc.label}: {arc.related_pin} is already asserted")
-        plan.steps.append(Step((t,), "measure"))
-        plan.events.append(Event(arc, arc.related_edge, _edge(drives_pin_to), t.param))
-        state = to_state
-        prep({arc.related_pin: 1 - asserted})
+        # every state of the logic in which the arc happens (Arc.states), one after the other
+        for aside in arc.states_of(_edge(drives_pin_to)):
+            want_clk = aside.get(clk, clock_idle)
+            if want_clk not in (0, 1):
+                raise PlanError(f"{arc.label}: no clock level in the state {aside}")
+            if state == to_state or want_clk != clock_idle:
+                # the stored state must be the other one, captured by a clock edge with the
+                # clock arc's side inputs; the clock stays at its active level if the state
+                # asks for it (no capture happens as the other inputs then move)
+                if levels[clk] != clock_idle:
+                    prep({clk: clock_idle})
+                prep({p: side[p] for p in side})
+                clock_in(1 - to_state, None, stay=want_clk != clock_idle)
+            elif levels[clk] != clock_idle:
+                prep({clk: clock_idle})
+            prep({p: aside[p] for p in inputs if p in aside and p not in (arc.related_pin, clk)})
+            t = move(arc.related_pin, asserted, fast=False)
+            if t is None:
+                raise PlanError(f"{arc.label}: {arc.related_pin} is already asserted")
+            plan.steps.append(Step((t,), "measure"))
+            plan.events.append(Event(arc, arc.related_edge, _edge(drives_pin_to), t.param,
+                                     tuple(sorted({**aside, clk: want_clk}.items()))))
+            state = to_state
+            prep({arc.related_pin: 1 - asserted})
+    if levels[clk] != clock_idle:
+        prep({clk: clock_idle})
     return plan
 
 
@@ -323,7 +346,8 @@ def _path_to(logic, levels: dict, state: dict, goal) -> list[str]:
 
 def plans_for_level_cell(logic, arcs: list[Arc]) -> list[Plan]:
     """One plan per output pin of a latch or statetable cell, measuring every delay arc of
-    that pin, each output edge of each arc once, in the order of the arcs.
+    that pin, each output edge of each arc once in each state of the logic in which it
+    happens (Arc.states), in the order of the arcs.
 
     The plan starts in the configuration of _start_levels.  Before each measured event the
     inputs are brought, one fast set-up transition per step (no two pins move together, so
@@ -350,33 +374,32 @@ def plans_for_level_cell(logic, arcs: list[Arc]) -> list[Plan]:
             n[0] += 1
             return Transition(x, new, f"t{n[0]}", fast)
 
-        for a in (a for a in delay if a.pin == pin):
-            side = a.side()
-            for out_edge in a.out_edges:
-                rel = a.related_pin
-                if a.related_edge is not None:
-                    before = 0 if a.related_edge == "rise" else 1
-                else:
-                    before = None
+        for a, out_edge, side in ((a, e, st) for a in delay if a.pin == pin
+                                  for e in a.out_edges for st in a.states_of(e)):
+            rel = a.related_pin
+            if a.related_edge is not None:
+                before = 0 if a.related_edge == "rise" else 1
+            else:
+                before = None
 
-                def goal(lv, st, a=a, side=side, rel=rel, before=before, out_edge=out_edge):
-                    if any(lv[p] != v for p, v in side.items()):
-                        return False
-                    if before is not None and lv[rel] != before:
-                        return False
-                    _, _, o0, o1 = _toggle_out(logic, pin, lv, st, rel)
-                    return o0 != o1 and _edge(o1) == out_edge
+            def goal(lv, st, a=a, side=side, rel=rel, before=before, out_edge=out_edge):
+                if any(lv[p] != v for p, v in side.items()):
+                    return False
+                if before is not None and lv[rel] != before:
+                    return False
+                _, _, o0, o1 = _toggle_out(logic, pin, lv, st, rel)
+                return o0 != o1 and _edge(o1) == out_edge
 
-                for x in _path_to(logic, levels, state, goal):
-                    b, t, o0, o1 = _toggle_out(logic, pin, levels, state, x)
-                    plan.steps.append(Step((trans(x, b[x], True),), "settle" if o0 != o1 else "prep"))
-                    levels, state = b, t
-                b, t, o0, o1 = _toggle_out(logic, pin, levels, state, rel)
-                if o0 == o1 or _edge(o1) != out_edge:
-                    raise PlanError(f"{a.label}: the planned change of {rel} does not give {pin} {out_edge}")
-                tr = trans(rel, b[rel], False)
-                plan.steps.append(Step((tr,), "measure"))
-                plan.events.append(Event(a, _edge(b[rel]), out_edge, tr.param))
+            for x in _path_to(logic, levels, state, goal):
+                b, t, o0, o1 = _toggle_out(logic, pin, levels, state, x)
+                plan.steps.append(Step((trans(x, b[x], True),), "settle" if o0 != o1 else "prep"))
                 levels, state = b, t
+            b, t, o0, o1 = _toggle_out(logic, pin, levels, state, rel)
+            if o0 == o1 or _edge(o1) != out_edge:
+                raise PlanError(f"{a.label}: the planned change of {rel} does not give {pin} {out_edge}")
+            tr = trans(rel, b[rel], False)
+            plan.steps.append(Step((tr,), "measure"))
+            plan.events.append(Event(a, _edge(b[rel]), out_edge, tr.param, tuple(sorted(side.items()))))
+            levels, state = b, t
         plans.append(plan)
     return plans

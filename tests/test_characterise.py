@@ -490,7 +490,7 @@ def test_tables_from_events_places_row_major():
 
 def test_tables_from_events_arc_measured_twice():
     plans = [plan_q(), plan_q()]
-    with pytest.raises(ValueError, match="two plans measure its rise edge"):
+    with pytest.raises(ValueError, match="two events measure its rise edge"):
         tables_from_events(ARCS, plans, [_rows(p) for p in plans], I1, I2)
 
 
@@ -564,6 +564,11 @@ B_FALL = [[1.0, 9.0, 2.0], [8.0, 0.5, 8.0]]
 @pytest.mark.parametrize("order", ["ab", "ba"])
 def test_combine_default_takes_larger_delay(order):
     a, b = _cond("SE", A_RISE, A_FALL, 10.0), _cond("!SE", B_RISE, B_FALL, 20.0)
+    # transitions that cross the delays: the larger transition is not always the slower arc's
+    a.tables["rise_transition"] = np.array(B_RISE) + 0.25
+    b.tables["rise_transition"] = np.array(A_RISE) + 0.5
+    a.tables["fall_transition"] = np.array(A_FALL) * 2.0
+    b.tables["fall_transition"] = np.array(B_FALL) * 3.0
     r = combine_default(DFLT, [a, b] if order == "ab" else [b, a])
     assert r.arc == DFLT and r.index_1 == I1 and r.index_2 == I2
     for cell_q, tr_q, edge, ta, tb in (("cell_rise", "rise_transition", "rise", A_RISE, B_RISE),
@@ -573,8 +578,11 @@ def test_combine_default_takes_larger_delay(order):
         np.testing.assert_array_equal(r.tables[cell_q], np.where(a_wins, ta, tb))
         # not the smaller one (inputs differ at every point)
         assert np.all(r.tables[cell_q] != np.minimum(ta, tb))
-        # transition and waveform come from the same conditional arc as the delay
-        np.testing.assert_array_equal(r.tables[tr_q], np.where(a_wins, a.tables[tr_q], b.tables[tr_q]))
+        # the transition is its own worst: the larger at each point, wherever the delay came from
+        xa, xb = np.array(a.tables[tr_q]), np.array(b.tables[tr_q])
+        np.testing.assert_array_equal(r.tables[tr_q], np.maximum(xa, xb))
+        assert np.all(r.tables[tr_q] != np.minimum(xa, xb))
+        # the waveform comes from the conditional arc whose delay was taken
         np.testing.assert_array_equal(r.ecsm[edge], np.where(a_wins[:, :, None], a.ecsm[edge], b.ecsm[edge]))
         assert r.ecsm_fractions[edge] == ECSM_FRACTIONS[edge]
     # the rise and fall winners differ at some point: picked per edge
@@ -596,7 +604,11 @@ def test_default_values_takes_larger_delay(order):
     a = {"cell_rise": 5.0, "rise_transition": 11.0, "cell_fall": 1.0, "fall_transition": 12.0}
     b = {"cell_rise": 4.0, "rise_transition": 21.0, "cell_fall": 3.0, "fall_transition": 22.0}
     out = default_values(DFLT, [a, b] if order == "ab" else [b, a])
-    assert out == {"cell_rise": 5.0, "rise_transition": 11.0, "cell_fall": 3.0, "fall_transition": 22.0}
+    # each quantity its own worst: the larger delay and the larger transition
+    assert out == {"cell_rise": 5.0, "rise_transition": 21.0, "cell_fall": 3.0, "fall_transition": 22.0}
+    c = {"cell_rise": 4.0, "rise_transition": 9.0, "cell_fall": 3.0, "fall_transition": 8.0}
+    out = default_values(DFLT, [a, c] if order == "ab" else [c, a])
+    assert out == {"cell_rise": 5.0, "rise_transition": 11.0, "cell_fall": 3.0, "fall_transition": 12.0}
 
 
 # ---------------------------------------------------------------- one ngspice run against a batch deck

@@ -123,7 +123,9 @@ def test_roles_from_the_cells_logic(base):
     r = base["roles"]
     assert r.gate == stalatch.GateRoles("sg13g2_slgcp_1", "CLK", "GATE", "SCE", "GCLK", ("CLK",))
     assert r.flop == stalatch.FlopRoles("sg13g2_dfrbp_1", "CLK", "D", "RESET_B", 0, "Q", ("Q", "Q_N"),
-                                        ("CLK", "RESET_B"))
+                                        ("CLK", "RESET_B"),
+                                        ((("CLK", 0), ("D", 0)), (("CLK", 0), ("D", 1)),
+                                         (("CLK", 1), ("D", 0)), (("CLK", 1), ("D", 1))))
     assert r.latches == (
         stalatch.LatchRoles(DLHQ, "GATE", 1, "D", None, None, None, None, "Q", ("D", "GATE")),
         stalatch.LatchRoles(DLLRQ, "GATE_N", 0, "D", "RESET_B", 0, None, None, "Q", ("D", "GATE_N", "RESET_B")))
@@ -701,18 +703,19 @@ def test_deck_errors(base, header, tmp_path):
 
 def test_whole_check_shipped_typ_library_plain_netlists(base, base_run, spice_run, header, tmp_path):
     """The four cells of the shipped typ Liberty (a test input, read at run time) against
-    the one direct ngspice transient of the kit's plain netlists: every key on both sides,
-    the table printed.  The verdict is reported, not asserted: the shipped tables are not
-    our characterisation.  Asserted: one transient, every row finite, and the spec's plain
+    the direct ngspice transients of the kit's plain netlists (one per state of the flop's
+    clear): every key on both sides, the table printed.  The verdict is reported, not
+    asserted: the shipped tables are not our characterisation.  Asserted: one transient per
+    state, every row finite, and the spec's plain
     kit-median bound on the median error (etwave specification, section "CI must run this
     check on every landing")."""
-    assert spice_run.stats.points == 1
+    assert spice_run.stats.points == stalatch.state_count(base["roles"]) == 4
     corner = get_corner("typ_1p20V_25C")
     nets = {c: netlists.plain(c, tmp_path / "net") for c in CELLS}
     t0 = time.perf_counter()
     c = stalatch.check([base["four"]], nets, KIND, corner, header, tmp_path / "w", workers=1, stats=RunStats())
     wall = time.perf_counter() - t0
-    assert c.spice.stats.cached == 1                      # the same transient as the fixture's
+    assert c.spice.stats.cached == 4                      # the same transients as the fixture's
     assert c.spice.values == spice_run.values and c.sta.values == base_run.values
     assert sorted({row.key for row in c.rows}) == sorted(expected_keys(base["roles"]))
     assert len(c.rows) == 26 and all(math.isfinite(row.ratio) for row in c.rows)
@@ -761,3 +764,41 @@ def test_capacitance_range_of_the_latch_pins_is_what_the_driver_slew_sees(base, 
     assert rows[2.0]["slew"].sta_ns > rows[1.0]["slew"].sta_ns
     assert not rows[2.0]["slew"].ok and rows[2.0]["slew"].ratio > 1.5, rows[2.0]["slew"]
     assert rows[1.0]["slew"].ratio < rows[2.0]["slew"].ratio / 2
+
+
+# ---------------------------------------------------------------- the flop's clear states
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_of_runs_takes_the_largest_in_both_orders(order):
+    k, g = ("u_f", "Q", "RESET_B", "fall"), ("u_g", "GCLK", "CLK", "fall")
+    lo = {k: (0.30, 0.09), g: (0.05, 0.02)}
+    hi = {k: (0.33, 0.08)}                       # the clock high at the clear: no gated clock fall
+    got = stalatch.worst_of_runs([lo, hi] if order == 0 else [hi, lo])
+    assert got == {k: (0.33, 0.09), g: (0.05, 0.02)}
+    with pytest.raises(stalatch.StaLatchError, match="every key"):
+        stalatch.worst_of_runs([{k: (0.3, 0.1)}, {g: (0.05, 0.02)}])
+    with pytest.raises(stalatch.StaLatchError):
+        stalatch.worst_of_runs([])
+
+
+def test_plan_of_each_clear_state(base, header):
+    """In a state with the clock high the clock port's first fall moves from 1.5 to 2.6 slots
+    (the clear at 2 comes with the clock high) and the gated clock's fall is not measured
+    there; in a state with the data 0 the flop's data falls at 1.7 and rises at 2.7."""
+    r = base["roles"]
+    for k, st in enumerate(r.flop.clear_states):
+        st = dict(st)
+        pl = stalatch.plan(r, header, state=k)
+        P = pl.slot
+        src = {ln.split()[0]: ln for ln in pl.sources}
+        clk = [float(t) for t in src["Vclk"][src["Vclk"].index("(") + 1:-1].split()[0::2]]
+        falls_at = [t for t in clk if abs(t - 1.5 * P) < 0.2 * P or abs(t - 2.6 * P) < 0.2 * P]
+        assert falls_at and (falls_at[0] > 2 * P) == (st["CLK"] == 1), (k, src["Vclk"])
+        keys = {e.key for e in pl.events}
+        assert (("u_sg13g2_slgcp_1", "GCLK", "CLK", "fall") in keys) == (st["CLK"] == 0)
+        d = [float(t) for t in src["Vff_d"][src["Vff_d"].index("(") + 1:-1].split()[0::2]]
+        assert any(abs(t - 1.7 * P) < 1e-15 for t in d) == (st["D"] == 0), (k, src["Vff_d"])
+    with pytest.raises(stalatch.StaLatchError, match="clear state"):
+        bad = dataclasses.replace(r, flop=dataclasses.replace(r.flop, clear_states=((("CLK", 2), ("D", 0)),)))
+        stalatch.plan(bad, header, state=0)

@@ -365,9 +365,10 @@ def plan_check(lg, plan):
             assert t.pin == e.arc.related_pin and not t.fast
             assert (before, after) == ((0, 1) if e.out_edge == "rise" else (1, 0)), e.arc.label
             if e.arc.timing_type == "combinational" or e.arc.timing_type in ("clear", "preset"):
-                # the side inputs hold during the event
-                assert all(levels[p] == v for p, v in e.arc.side_inputs), e.arc.label
-            seen.append((e.arc.label, e.out_edge))
+                # the event's state (its side inputs) holds during the event
+                assert all(levels[p] == v for p, v in e.state), e.arc.label
+            assert dict(e.state) in e.arc.states_of(e.out_edge), e.arc.label
+            seen.append((e.arc.label, e.out_edge, e.state))
         else:
             assert t.fast and t.param not in ev
             assert (step.window == "settle") == (before != after)
@@ -381,7 +382,8 @@ def test_plans_measure_every_edge_of_every_arc_once(typ, cell):
     plans = plans_for_cell(lg, arcs)
     assert len(plans) == 1
     seen = plan_check(lg, plans[0])
-    want = [(a.label, e) for a in arcs if a.is_delay for e in a.out_edges]
+    want = [(a.label, e, tuple(sorted(st.items()))) for a in arcs if a.is_delay for e in a.out_edges
+            for st in a.states_of(e)]
     assert seen == want
 
 
@@ -400,12 +402,16 @@ def test_plan_of_a_madeup_cell_and_refusals(cases, typ):
         lg = cell_logic(cases, n)
         arcs = derive(lg)
         (plan,) = plans_for_cell(lg, arcs)
-        assert plan_check(lg, plan) == [(a.label, e) for a in arcs if a.is_delay for e in a.out_edges]
+        assert plan_check(lg, plan) == [(a.label, e, tuple(sorted(st.items()))) for a in arcs if a.is_delay
+                                        for e in a.out_edges for st in a.states_of(e)]
     import dataclasses
     lg = cell_logic(typ, "sg13g2_dlhq_1")
     arcs = derive(lg)
     dq = arcs[0]
     with pytest.raises(PlanError, match="does not give Q|no sequence"):
-        plans_for_level_cell(lg, [dataclasses.replace(dq, side_inputs=(("GATE", 0),))])
+        plans_for_level_cell(lg, [dataclasses.replace(dq, side_inputs=(("GATE", 0),), states=())])
+    with pytest.raises(PlanError, match="does not give Q|no sequence"):
+        # one state of Arc.states that the logic does not allow (the latch closed)
+        plans_for_level_cell(lg, [dataclasses.replace(dq, states=dq.states + (("rise", (("GATE", 0),)),))])
     with pytest.raises(PlanError, match="standing for conditional ones"):
         plans_for_level_cell(lg, [dataclasses.replace(dq, default_of=("GATE",))])

@@ -13,9 +13,11 @@ state (ff.forced).  From that replay:
 - every measured event's related pin moves, in its related_edge direction, and alone;
 - the output (the pin's function of the state) changes across the event, to the edge the
   event names; an asynchronous event starts from the state opposite to the one it drives;
-- the arc's side inputs hold their levels across the event, and the output does not
-  change during a 'prep' step (one that has no settling window);
-- every (arc, output edge) that is simulated is measured exactly once over the cell's plans;
+- the event's state (the side inputs it is measured in) holds across the event, and the
+  output does not change during a 'prep' step (one that has no settling window);
+- every (arc, output edge, state of Arc.states) that is simulated is measured exactly once
+  over the cell's plans (a clear with the clock at either level and next_state at either
+  value, each a state of the ff's logic);
 - every pin's PWL in plan.sources() alternates levels, starts at plan.initial, uses the
   point's ramp exactly for measured transitions, and its times increase;
 - params are unique, their times increase in order, and measured windows grow with the
@@ -166,9 +168,11 @@ def test_one_plan_per_output_and_clock_condition(cells, name):
 @pytest.mark.parametrize("name", ALL)
 def test_every_simulated_edge_measured_once(cells, name):
     lg, arcs, plans = cells[name]
-    got = [(e.arc.key, e.out_edge) for p in plans for e in p.events]
-    want = [(a.key, e) for a in arcs if a.is_delay and not a.default_of for e in a.out_edges]
-    assert len(got) == len(set(got)), "an (arc, edge) measured twice"
+    # in every state of the logic in which the arc happens (Arc.states), each once
+    got = [(e.arc.key, e.out_edge, e.state or tuple(e.arc.side_inputs)) for p in plans for e in p.events]
+    want = [(a.key, e, tuple(sorted(st.items()))) for a in arcs if a.is_delay and not a.default_of
+            for e in a.out_edges for st in a.states_of(e)]
+    assert len(got) == len(set(got)), "an (arc, edge, state) measured twice"
     assert sorted(got, key=repr) == sorted(want, key=repr)
     # the unconditional arcs that stand for conditional ones are not simulated
     assert not any(e.arc.default_of for p in plans for e in p.events)
@@ -204,8 +208,8 @@ def test_events_follow_the_logic(cells, name):
             else:
                 # a clock edge captures the data pin's value
                 assert s1 == before[ev.arc.data_pin], where
-            # side inputs hold across the event
-            for p, v in ev.arc.side_inputs:
+            # the event's state (its side inputs) holds across the event
+            for p, v in (ev.state or ev.arc.side_inputs):
                 assert before[p] == v and after[p] == v, f"{where}: side input {p} is not {v}"
 
 
@@ -346,7 +350,10 @@ def test_build_good_call_for_reference(cells):
     # the call the bad ones below vary: it builds
     lg, get = _dfrbp(cells)
     p = build(get[("Q", "CLK")], [get[("Q", "RESET_B")]], list(lg.inputs), False, 0, ("RESET_B", 0, 0))
-    assert [e.out_edge for e in p.events] == ["rise", "fall", "fall"]
+    # the clear in each of its four states (clock at either level, next_state at either value)
+    assert [e.out_edge for e in p.events] == ["rise", "fall", "fall", "fall", "fall", "fall"]
+    assert [dict(e.state) for e in p.events[2:]] == [{"CLK": 0, "D": 0}, {"CLK": 0, "D": 1},
+                                                     {"CLK": 1, "D": 0}, {"CLK": 1, "D": 1}]
 
 
 def test_build_refuses_non_clock_arc_as_clock_arc(cells):
