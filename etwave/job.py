@@ -70,17 +70,12 @@ PLAIN_SCOPES = ("full", "kit")
 # written library ... and stands on the list by name with its measured error until it
 # passes").  Its tables are still judged against direct ngspice (unseen points) and by the
 # sense gate.  A cell not listed here that misses fails its gate as always.
-# Extracted netlist, typ 1.20 V 25 C, kit median against the specification's 10% (issue 6
-# report, where the extracted clock arcs were judged at a wider bound of 15% that the integrity
-# issue removed): sg13g2_dlhq_1 GATE->Q cell_fall 16.4%, D->Q cell_rise 11.3%; sg13g2_dllrq_1
-# GATE_N->Q 12.2%; sg13g2_sdfbbp_1 CLK->Q 13.4%; sg13g2_sdfrbpq_1 CLK->Q 11.2%.  The plain
-# netlist is within 1-6% of the kit's tables; the extracted netlist is simulated with the
-# model's layout allowance still on, so its parasitics count twice (the issue on values a team
-# can trust removes that).
-LISTED_MISSES = {("extracted", "sg13g2_dlhq_1"): "kit median",
-                 ("extracted", "sg13g2_dllrq_1"): "kit median",
-                 ("extracted", "sg13g2_sdfbbp_1"): "kit median",
-                 ("extracted", "sg13g2_sdfrbpq_1"): "kit median"}
+# None is listed now.  The four cells listed before (sg13g2_dlhq_1, sg13g2_dllrq_1,
+# sg13g2_sdfbbp_1 and sg13g2_sdfrbpq_1, extracted netlist, kit median against 10%) missed
+# while the extracted netlist was simulated with the model's layout allowance on; with
+# pre_layout=0 (etwave.layout.PRE_LAYOUT) each is within 2.5% to 5.0% of the kit's tables
+# (the issue 22/23 report).
+LISTED_MISSES: dict[tuple[str, str], str] = {}
 # The OpenSTA paths check holds each scan flop in one condition (its case analysis): the
 # two scan flops in different ones, so that both conditional clock arcs are judged once.
 STA_CONDITION = {"sg13g2_sdfrbpq_1": "!SCE", "sg13g2_sdfbbp_1": "SCE"}

@@ -6,7 +6,8 @@ netlist of one cell in one of two styles:
   "sim"  the netlist the characterisation simulates in ngspice: each transistor
          is an instance (X...) of the kit's model subcircuit sg13_lv_nmos or
          sg13_lv_pmos with w, l, ad, as, pd, ps as Magic measures them (metres,
-         square metres, with SPICE suffixes), plus the parasitic capacitors
+         square metres, with SPICE suffixes) and pre_layout=0 (the model's own
+         layout allowance off: PRE_LAYOUT), plus the parasitic capacitors
          Magic extracts (area, perimeter and coupling; `ext2spice cthresh 0`,
          so zero-valued ones are written too); no resistances.  The subcircuit
          is named as the cell, its ports are put in the order of the kit's
@@ -44,6 +45,13 @@ TIMEOUT_S = 300          # guard against a hung tool only; hitting it is a failu
 
 NMOS_MODELS = frozenset({"sg13_lv_nmos", "sg13_hv_nmos"})
 PMOS_MODELS = frozenset({"sg13_lv_pmos", "sg13_hv_pmos"})
+# Every transistor of the "sim" netlist is written with pre_layout=0.  The kit's MOS model
+# subcircuits take pre_layout (default 1): at 1 the model adds a layout allowance (a fringe
+# capacitance cfrw, a longer overlap lov and charge-model length dlq) that stands for the
+# layout a schematic lacks; a netlist that carries the capacitances extracted from the
+# layout counts the layout once only with it at 0 (the shared tool notes, section "ngspice
+# 45 with the IHP SG13G2 models"; tests/test_layout.py measures the difference).
+PRE_LAYOUT = "0"
 GROUND = "VSS"           # the kit's ground port name (the magicrc sets GND VSS)
 POWER = "VDD"            # the kit's supply port name (the magicrc sets VDD VDD)
 
@@ -438,7 +446,9 @@ def place_bulk_nodes(magic_text: str, cell: str, substrate: str, ports: list[str
            "* renamed nodes: " + (", ".join(f"{k} -> {v}" for k, v in sorted(node_map.items())) or "none"),
            f".subckt {cell} {' '.join(ports)}"]
     for d in devices:
-        params = " ".join(f"{k}={v}" for k, v in d.params.items())
+        # the netlist carries the layout's own capacitances: the model's layout allowance
+        # (pre_layout=1, its default) would count them a second time (PRE_LAYOUT)
+        params = " ".join(f"{k}={v}" for k, v in {**d.params, "pre_layout": PRE_LAYOUT}.items())
         out.append(f"{d.name} {' '.join(m(n) for n in d.nodes)} {d.model} {params}")
     dropped = 0
     kept = []

@@ -124,6 +124,8 @@ def test_sim_extraction_devices_are_kit_model_instances(extracted, cell):
         assert toks[5] in ("sg13_lv_nmos", "sg13_lv_pmos"), ln
         for p in ("w=", "l=", "ad=", "as=", "pd=", "ps="):
             assert f" {p}" in ln, (p, ln)
+        # the layout's capacitances are in the netlist: the model's allowance is off
+        assert re.findall(r"\bpre_layout=(\S+)", ln) == ["0"], ln
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -539,3 +541,30 @@ def test_sim_extraction_is_the_same_text_every_run(tmp_path, monkeypatch):
     texts = [Path(layout.extract("sg13g2_dfrbp_1", tmp_path / f"r{i}", style="sim").netlist).read_text()
              for i in range(3)]
     assert texts[0] == texts[1] == texts[2]
+
+
+def test_pre_layout_0_takes_effect_in_ngspice(sim, tmp_path, monkeypatch):
+    """The extracted netlist's pre_layout=0 is read by the kit's model: CLK->Q of the
+    extracted sg13g2_dfrbp_1 at 0.0966 ns / 5 fF is faster by more than 10% than the same
+    netlist with pre_layout=1 (the model's default, its layout allowance on top of the
+    extracted capacitances; the shared tool notes measured 207/205 ps against 254/244 ps),
+    and the netlist without the parameter gives the default's delays."""
+    from etwave import job
+    from etwave import characterise as ch
+    monkeypatch.setenv("ETWAVE_CACHE", str(tmp_path / "cache"))
+    c, shipped, header, info = job.inputs(job.DEFAULT_CORNER, [CELL])
+    plan = next(p for p in info[CELL]["plans"] if p.pin == "Q")
+    text = sim.netlist.read_text()
+    assert text.count(" pre_layout=0") == len(layout.device_summary(sim.netlist, CELL))
+    nets = {"0": sim.netlist}
+    for name, new in (("1", " pre_layout=1"), ("none", "")):
+        nets[name] = tmp_path / f"{CELL}_{name}.spice"
+        nets[name].write_text(text.replace(" pre_layout=0", new))
+    keys = ("0", "1", "none")
+    vals = ch.run_plans([(plan, nets[k], [(0.0966, 0.005)]) for k in keys], "extracted", c, header,
+                        tmp_path / "run", progress=lambda *a: None)
+    clk = {k: {e.out_edge: v.cell for e, v in zip(plan.events, rows[0]) if e.arc.related_pin == "CLK"}
+           for k, rows in zip(keys, vals)}
+    for edge in ("rise", "fall"):
+        assert clk["0"][edge] < 0.9 * clk["1"][edge], (edge, clk)
+        assert clk["none"][edge] == pytest.approx(clk["1"][edge], rel=1e-6), (edge, clk)

@@ -23,12 +23,14 @@ GATES = ("kit median", "unseen points", "sense", "ECSM playback", "pin capacitan
          "OpenSTA paths", "OpenSTA latch paths", "Yosys")
 PLAIN_KIT_GATES = ("kit median", "sense")
 CONSTRAINT_GATES = ("constraint kit median", "constraint unseen pairs", "OpenSTA constraint checks")
-EXPECTED_GATES = {"LVS (extracted)", "listed misses (extracted)", *(f"{g} (extracted)" for g in GATES),
+EXPECTED_GATES = {"LVS (extracted)", *(f"{g} (extracted)" for g in GATES),
+                  *(["listed misses (extracted)"] if any(k == "extracted" for k, _ in job.LISTED_MISSES) else []),
                   *(f"{g} (plain)" for g in PLAIN_KIT_GATES), *(f"{g} (extracted)" for g in CONSTRAINT_GATES),
                   *(f"{conjob.LISTED_GATE_NAMES[g]} (extracted)" for g in conjob.LISTED_GATES
                     if any(k[0] == "extracted" and k[1:] in conjob.SAMPLE and conjob.listed_for(k[0], k[1:], g)
                            for k in conjob.LISTED_MISSES))}
-LEFT_OUT = {"extracted": ["sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_sdfbbp_1", "sg13g2_sdfrbpq_1"]}  # job.LISTED_MISSES
+# the cells left out of the written library (job.LISTED_MISSES; none at present)
+LEFT_OUT = {k: sorted(c for kk, c in job.LISTED_MISSES if kk == k) for k in sorted({k for k, _ in job.LISTED_MISSES})}
 
 
 @pytest.fixture(scope="module")
@@ -104,12 +106,13 @@ def test_not_judged_is_exactly_the_kit_finding_and_the_listed_misses(sample):
     extracted library without latches; the OpenSTA constraint check does not cover recovery,
     removal and non_seq tables.  Left-out cells are still timed by the OpenSTA checks from
     check copies (results' check_copies)."""
+    left = LEFT_OUT.get("extracted", [])
     want = sorted([f"{k} sg13g2_sdfbbp_1 CLK->{p} rising_edge when !SCE: no shipped timing group of this key, "
                    f"so no kit median" for k in KINDS for p in ("Q", "Q_N")] + [
         "extracted Yosys latch mapping: the design's q0 latch (enable) is not mapped, its cell sg13g2_dlhq_1 "
-        "is left out of the written library (listed miss)",
+        "is left out of the written library (listed miss)"] * ("sg13g2_dlhq_1" in left) + [
         "extracted Yosys latch mapping: the design's q1 latch (enable active-low, clear active-low) is not "
-        "mapped, its cell sg13g2_dllrq_1 is left out of the written library (listed miss)"] + [
+        "mapped, its cell sg13g2_dllrq_1 is left out of the written library (listed miss)"] * ("sg13g2_dllrq_1" in left) + [
         f"extracted {conjob.label(k)}: the OpenSTA constraint check does not cover this timing_type "
         f"(recovery, removal, non_seq and asynchronous pulses)" for k in conjob.SAMPLE
         if k[3].startswith(("recovery", "removal", "non_seq"))])
@@ -133,12 +136,12 @@ def test_every_unseen_point_is_in_its_own_grid_cell(sample):
 def test_left_out_is_the_listed_miss(sample):
     assert sample["left_out"] == LEFT_OUT
     assert {(k, c) for k, cs in LEFT_OUT.items() for c in cs} == set(job.LISTED_MISSES)
-    for cell in LEFT_OUT["extracted"]:
+    for cell in LEFT_OUT.get("extracted", []):
         assert cell not in sample["files"]["extracted"]
         assert not (OUT / "extracted" / f"{cell}__typ_1p20V_25C.lib").exists()
     # each still misses by the kit median, and by nothing the specification compares with ngspice
     lm = [f for f in sample["listed_misses"] if not f["ok"] and not f["gate"].startswith("constraint")]
-    assert {f["subject"].split()[1] for f in lm} == set(LEFT_OUT["extracted"])
+    assert {f["subject"].split()[1] for f in lm} == set(LEFT_OUT.get("extracted", []))
     assert all(f["subject"].startswith("extracted ") and f["limit"] == 0.10 for f in lm)
     # the constraint tables listed (conjob.LISTED_MISSES) miss by the kit median, and pass at
     # the unseen pairs
@@ -150,7 +153,7 @@ def test_left_out_is_the_listed_miss(sample):
     un = {f["subject"]: f for f in _gate(sample, "constraint unseen pairs (extracted)")["figures"]}
     assert all(un[s]["ok"] for s in want)
     for name in ("unseen points (extracted)", "sense (extracted)"):
-        for cell in LEFT_OUT["extracted"]:
+        for cell in LEFT_OUT.get("extracted", []):
             subs = [f for f in _gate(sample, name)["figures"] if f" {cell} " in f["subject"]]
             assert subs and all(f["ok"] for f in subs), (name, cell)
 
@@ -201,7 +204,7 @@ def test_written_header_equals_shipped(sample, shipped):
 
 def test_written_area_equals_the_kits(sample, shipped):
     """The area we write (from the kit's LEF SIZE) against the area in the kit's shipped Liberty."""
-    for cell in [c for c in job.CELLS if c not in LEFT_OUT["extracted"]]:
+    for cell in [c for c in job.CELLS if c not in LEFT_OUT.get("extracted", [])]:
         written = parse_file(OUT / sample["files"]["extracted"][cell]["path"])
         a_w = written.cell(cell).get("area").as_float()
         a_s = shipped.cell(cell).get("area").as_float()
@@ -225,7 +228,7 @@ def test_the_constraint_sample_is_characterised_and_judged(sample):
     left = set(sample["constraints_left_out"]["extracted"])
     for key in conjob.SAMPLE:
         cell, pin, rel, tt, q = key
-        if cell in LEFT_OUT["extracted"]:
+        if cell in LEFT_OUT.get("extracted", []):
             continue
         cl = libwrite.read_cell(OUT / sample["files"]["extracted"][cell]["path"], cell)
         written = q in cl.constraints.get((pin, rel, tt), {})

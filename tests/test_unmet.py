@@ -58,7 +58,14 @@ def test_listed_miss_check_has_teeth(tmp_path, monkeypatch):
     from etwave import job
     p = tmp_path / "UNMET.md"
     p.write_text("| id | area | item | state | reason |\n|---|---|---|---|---|\n"
-                 "| U1 | cell | sg13g2_dlhq_1 (latch), plain netlist | not built | made up |\n")
+                 "| U1 | cell | sg13g2_dlhq_1 (latch), plain netlist | not built | made up |\n"
+                 "| U2 | cell | sg13g2_dllrq_1 (latch), extracted netlist | model misses: left out of the written "
+                 "library | made up |\n")
     rows = unmet.read(p)
-    assert not [r for r in rows for kind, cell in job.LISTED_MISSES
-                if cell in r["item"] and kind in r["item"] and "left out" in r["state"]]
+    # a listed miss (made up here: none is listed at present) whose row names another netlist
+    # kind and another state is not found; one whose row names it is
+    monkeypatch.setattr(job, "LISTED_MISSES", {("extracted", "sg13g2_dlhq_1"): "kit median",
+                                               ("extracted", "sg13g2_dllrq_1"): "kit median"})
+    found = {(kind, cell) for r in rows for kind, cell in job.LISTED_MISSES
+             if cell in r["item"] and kind in r["item"] and "left out" in r["state"]}
+    assert found == {("extracted", "sg13g2_dllrq_1")}

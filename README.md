@@ -106,6 +106,15 @@ gate on both netlists roughly doubles the simulation (the issue 5 report measure
 points in 5,239 worker CPU seconds for the four flops).  The CI wall times measured are in
 the reports (reports/).
 
+CI also runs the shared case c-01 (tests/test_case_c01.py, its decks copied into
+tests/fixtures/c-01-clear-side-state and compared with the shared copy where that sits beside
+the clone): the case's two decks of sg13g2_dfrbp_1 with the clear asserted while CLK is low
+and while it is high, run with `ngspice -b` and read from their raw files in the test; then
+the plain netlist's Liberty files of sg13g2_dfrbp_1, sg13g2_dfrbpq_2 and sg13g2_sdfrbpq_1
+written on the job's grid (most points from the cache of the sample's plain run) and looked
+up at the case's points: each within 5% or 2 ps of the slower state, and at the decks' point
+not within that allowance of the faster one.
+
 ## How it works
 
 - `etwave/liberty/`: a lark grammar, parser, writer and typed header for Liberty.  Every
@@ -122,7 +131,13 @@ the reports (reports/).
 - `etwave/derive.py`: the arcs of a flip-flop from its logic: clock arcs to every output that
   shows a state variable, conditional clock arcs where next_state is a mux (SCE), clear and
   preset arcs with their timing_type and timing_sense, the level of every other input while
-  each arc is measured, and the constraint arcs (their keys; etwave/constraint.py gives their stimulus).  A
+  each arc is measured, and the constraint arcs (their keys; etwave/constraint.py gives their stimulus).
+  Every delay arc also carries the states of the logic in which it happens (`Arc.states`):
+  a flop's clear or preset with the clock at either level and next_state at either value (the
+  ff group sees its inputs only through clocked_on, next_state, clear and preset; each state
+  is represented by the input levels that differ least from the arc's first ones), a latch's
+  or clock gate's arc in every level of its other inputs under which it gives its edge
+  (sg13g2_dllrq_1's clear: 3 states; sg13g2_slgcp_1's CLK->GCLK: 3 rising, 4 falling).  A
   latch's or a clock gate's arcs come from toggling each input in every configuration its
   logic allows (`derive_level`): an input that moves an output on both of its edges is
   combinational (D->Q, CLK->GCLK), one that moves it both ways on one edge is an edge arc
@@ -131,7 +146,9 @@ the reports (reports/).
   D high is a preset arc.  The derived sets equal the shipped cells'.
 - `etwave/stimulus.py`: from the arcs of one output, a stimulus plan: one transient that
   initialises the flop, clocks a 1 and a 0 in, then asserts the clear and the preset, with
-  every transition time a `.param`.  For a latch or a clock gate the plan starts where its
+  every transition time a `.param`; the clear and the preset are asserted once in each of
+  their states (a state with the clock high is reached by a capture edge of the value the
+  output must hold, the clock staying high).  For a latch or a clock gate the plan starts where its
   logic decides the state, and before each measured edge it moves one input at a time (the
   shortest way, found by breadth-first search over the logic) to where the arc happens: a
   latch's D->Q edges come with the latch held open since an earlier step, its enable edges
@@ -151,10 +168,12 @@ the reports (reports/).
   the ECSM voltage waveform (the times at which the output crosses 10, 30, 45, 55, 70 and 90%
   of VDD: six points, so that the largest file stays under 50 KB; the measured cost against
   nine is in the integrity report) come from the output waveform by crossing-time
-  interpolation; the simulated edge directions are kept for the sense gate.  The
-  unconditional CLK arc of a scan flop takes, at each point and edge, the conditional arc
-  with the larger delay, its transition and its waveform; the playback gate plays that
-  waveform against the driver run of the condition it came from.  The other output is
+  interpolation; the simulated edge directions are kept for the sense gate.  An arc
+  measured in several states takes, at each point and edge, the largest delay and the
+  largest transition over its states (each its own worst) and the waveform of the state
+  whose delay it took; the unconditional CLK arc of a scan flop takes the same worst over
+  its conditional arcs.  The playback gate plays each point's waveform against the driver
+  run of the state or condition it came from.  The other output is
   left open while one output is measured.
 - `etwave/pincap.py`: input pin capacitance: the charge into the pin up to the library's
   input threshold, over the swing to it, with the cell in a stated state (clock idle, or a
@@ -229,7 +248,9 @@ model with a direct ngspice run at points that the tables were not made from (it
   library), and the OpenSTA path and constraint checks time it from that copy;
 - unseen points: the written tables, read back and interpolated bilinearly as OpenSTA does,
   against direct ngspice at one off-grid point in every cell of the grid (positions drawn
-  once with a fixed seed): worst error at most 5% or 2 ps, whichever is larger.  The kit's
+  once with a fixed seed): worst error at most 5% or 2 ps, whichever is larger.  At each
+  point the direct run measures the arc in every one of its states and takes the worst (the
+  largest delay, the largest transition), as the table does.  The kit's
   load axis has one more point in its first interval (the transition tables missed there);
 - sense: each written timing_sense and timing_type against the edges of the simulation that
   measured the arc;
@@ -244,11 +265,14 @@ model with a direct ngspice run at points that the tables were not made from (it
 - OpenSTA reads each written file with no warning or error; on one netlist holding all four
   flops at off-grid slews and loads, with clear and preset arcs enabled, its arrival and
   slew at each Q and Q_N from CLK, RESET_B and SET_B agree with a direct ngspice run of the
-  same transistor-level netlist within 5% or 2 ps;
+  same transistor-level netlist within 5% or 2 ps (one transient per state of the clear and
+  preset, the worst of them taken);
 - OpenSTA on one netlist clock port -> sg13g2_slgcp_1 -> sg13g2_dfrbp_1 -> the written
   latches: arrival and slew at GCLK, at the flop's Q and at each latch's Q, through D->Q and
   through the enable arc, the D rise and fall launched at different times, against a direct
-  ngspice run of the same transistor-level netlist within 5% or 2 ps;
+  ngspice run of the same transistor-level netlist within 5% or 2 ps (in one state: the clock
+  gate's enable high and test pin low, where its CLK->GCLK table holds the worst of 3 or 4
+  enable states; not drawn over the other states);
 - Yosys imports exactly one cell from each file (a statetable cell with -lib, its table read
   by etwave), a design of three flops with an active-low asynchronous reset maps with
   dfflibmap to etwave's cells, and a design of a positive-enable latch and a negative-enable
@@ -295,7 +319,10 @@ sg13g2_dfrbpq_2 CLK->Q (both caught by the playback gate on that arc), a wrong t
 sense written on sg13g2_dfrbpq_2 RESET_B->Q and one on sg13g2_dllrq_1 D->Q (each caught by
 the sense gate on that arc; OpenSTA does not read a latch D->Q arc's sense, unmet list U45), and the
 output pull-down NMOS length doubled in the extracted sg13g2_dfrbp_1 netlist (caught by the
-extracted kit-median gate on Q falling).
+extracted kit-median gate on Q falling); and the constraint search's bilinear guess with its
+two axes' weights swapped (caught by the interpolation tests of tests/test_constraint.py, run
+in the patched copy: off the grid in both axes and in each axis's last interval, on tables
+whose corners all differ).
 
 The latest figures are in [reports/](reports/), each naming the command and commit that
 made it.  [samples/](samples/) holds the six extracted-netlist Liberty files that `make sample`
