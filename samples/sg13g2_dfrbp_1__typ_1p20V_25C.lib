@@ -1,436 +1,182 @@
 library (etwave_typ_1p20V_25C__sg13g2_dfrbp_1) {
- delay_model : table_lookup;
- time_unit : "1ns";
- voltage_unit : "1V";
- current_unit : "1uA";
- pulling_resistance_unit : "1kohm";
- leakage_power_unit : "1pW";
- capacitive_load_unit (1, pf);
- input_threshold_pct_rise : 50;
- input_threshold_pct_fall : 50;
- output_threshold_pct_rise : 50;
- output_threshold_pct_fall : 50;
- slew_lower_threshold_pct_rise : 20;
- slew_lower_threshold_pct_fall : 20;
- slew_upper_threshold_pct_rise : 80;
- slew_upper_threshold_pct_fall : 80;
- slew_derate_from_library : 1;
- nom_process : 1;
- nom_temperature : 25;
- nom_voltage : 1.2;
- default_max_transition : 2.5074;
- default_max_capacitance : 0.3;
- default_max_fanout : 8;
- default_fanout_load : 1;
- default_output_pin_cap : 0;
- operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
-  process : 1;
-  temperature : 25;
-  voltage : 1.2;
- }
- default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
- lu_table_template (etwave_delay_7x9) {
-  variable_1 : input_net_transition;
-  variable_2 : total_output_net_capacitance;
-  index_1 ("0.0186,0.0966,0.174,0.3294,0.6408,1.263,2.5074");
-  index_2 ("0.001,0.0029,0.0082,0.0234,0.039,0.0648,0.108,0.18,0.3");
- }
- cell (sg13g2_dfrbp_1) {
-  area : 52.6176;
-  ff (IQ, IQN) {
-   clear : "!RESET_B";
-   clocked_on : "CLK";
-   next_state : "D";
-  }
-  pin (Q) {
-   direction : "output";
-   function : "IQ";
-   timing () {
-    related_pin : "CLK";
-    timing_sense : non_unate;
-    timing_type : rising_edge;
-    cell_rise (etwave_delay_7x9) {
-     values ( \
-"0.206,0.213,0.2293,0.272,0.315,0.3865,0.505,0.704,1.034", \
-"0.2395,0.2467,0.263,0.306,0.349,0.4205,0.54,0.738,1.068", \
-"0.2686,0.276,0.292,0.335,0.3785,0.45,0.569,0.767,1.097", \
-"0.3136,0.321,0.337,0.38,0.4236,0.495,0.614,0.812,1.142", \
-"0.3786,0.386,0.402,0.445,0.488,0.56,0.679,0.877,1.207", \
-"0.47,0.477,0.494,0.537,0.58,0.651,0.77,0.969,1.3", \
-"0.597,0.604,0.62,0.663,0.707,0.778,0.897,1.095,1.426" \
-     );
-    }
-    rise_transition (etwave_delay_7x9) {
-     values ( \
-"0.02267,0.0285,0.0466,0.1053,0.1672,0.27,0.442,0.73,1.21", \
-"0.0227,0.0285,0.0466,0.1053,0.167,0.27,0.442,0.73,1.21", \
-"0.0227,0.0285,0.0467,0.1054,0.1672,0.27,0.442,0.73,1.21", \
-"0.0227,0.0285,0.0467,0.1054,0.1672,0.27,0.442,0.73,1.21", \
-"0.02274,0.0285,0.0468,0.1054,0.1672,0.27,0.442,0.73,1.21", \
-"0.02294,0.02867,0.0468,0.1054,0.1672,0.27,0.442,0.73,1.21", \
-"0.0239,0.02945,0.0473,0.1055,0.1673,0.27,0.442,0.73,1.21" \
-     );
-     ecsm_waveform_set (etwave_delay_7x9) {
-      index_1 ("0.1,0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9");
-      values ( \
-"0.189,0.1943,0.1986,0.2024,0.206,0.2093,0.213,0.217,0.223", \
-"0.1926,0.199,0.204,0.2087,0.213,0.2174,0.222,0.2275,0.2356", \
-"0.1994,0.208,0.2154,0.2224,0.2293,0.2367,0.245,0.255,0.27", \
-"0.211,0.2265,0.241,0.256,0.272,0.289,0.308,0.332,0.367", \
-"0.2206,0.2434,0.2664,0.29,0.315,0.3424,0.373,0.411,0.467", \
-"0.2347,0.2706,0.3076,0.346,0.3865,0.43,0.48,0.541,0.632", \
-"0.257,0.316,0.376,0.439,0.505,0.577,0.658,0.758,0.909", \
-"0.2945,0.391,0.491,0.594,0.704,0.822,0.956,1.12,1.37", \
-"0.356,0.516,0.681,0.853,1.034,1.23,1.452,1.725,2.138", \
-"0.2225,0.228,0.2323,0.236,0.2395,0.243,0.2465,0.2506,0.2566", \
-"0.2263,0.2327,0.238,0.2424,0.2467,0.251,0.2556,0.261,0.2693", \
-"0.233,0.242,0.249,0.256,0.263,0.2704,0.2785,0.2886,0.3036", \
-"0.245,0.2605,0.275,0.29,0.306,0.323,0.342,0.366,0.401", \
-"0.2546,0.2774,0.3003,0.324,0.349,0.376,0.407,0.4445,0.501", \
-"0.2686,0.3046,0.3416,0.38,0.4205,0.464,0.514,0.575,0.666", \
-"0.291,0.35,0.41,0.473,0.54,0.611,0.692,0.792,0.943", \
-"0.3284,0.425,0.525,0.628,0.738,0.856,0.99,1.155,1.404", \
-"0.39,0.55,0.715,0.887,1.068,1.264,1.486,1.76,2.17", \
-"0.2516,0.257,0.2614,0.265,0.2686,0.272,0.2756,0.28,0.286", \
-"0.2554,0.262,0.267,0.2715,0.276,0.28,0.285,0.2903,0.2983", \
-"0.2623,0.271,0.2783,0.285,0.292,0.2995,0.308,0.318,0.3326", \
-"0.2744,0.29,0.3044,0.3194,0.335,0.352,0.3715,0.395,0.4305", \
-"0.284,0.3066,0.3296,0.3534,0.3785,0.406,0.436,0.474,0.53", \
-"0.298,0.334,0.371,0.409,0.45,0.494,0.543,0.604,0.696", \
-"0.3205,0.379,0.44,0.502,0.569,0.64,0.722,0.822,0.972", \
-"0.358,0.454,0.554,0.657,0.767,0.885,1.02,1.184,1.433", \
-"0.4195,0.579,0.744,0.916,1.097,1.293,1.515,1.79,2.2", \
-"0.2965,0.302,0.3063,0.31,0.3136,0.317,0.3206,0.325,0.331", \
-"0.3003,0.307,0.312,0.3165,0.321,0.325,0.33,0.335,0.3434", \
-"0.307,0.316,0.323,0.33,0.337,0.3445,0.353,0.363,0.3776", \
-"0.3195,0.335,0.3494,0.3645,0.38,0.397,0.4165,0.44,0.476", \
-"0.329,0.352,0.3746,0.3985,0.4236,0.451,0.481,0.519,0.576", \
-"0.343,0.379,0.416,0.454,0.495,0.539,0.588,0.649,0.74", \
-"0.3655,0.424,0.485,0.547,0.614,0.686,0.767,0.867,1.017", \
-"0.403,0.499,0.599,0.702,0.812,0.93,1.064,1.23,1.478", \
-"0.4645,0.624,0.789,0.96,1.142,1.338,1.56,1.834,2.246", \
-"0.3615,0.367,0.371,0.375,0.3786,0.382,0.3856,0.39,0.396", \
-"0.365,0.372,0.377,0.3814,0.386,0.39,0.395,0.4,0.408", \
-"0.372,0.381,0.388,0.395,0.402,0.4095,0.418,0.428,0.443", \
-"0.384,0.4,0.414,0.429,0.445,0.462,0.481,0.505,0.54", \
-"0.394,0.4165,0.4395,0.463,0.488,0.516,0.546,0.584,0.64", \
-"0.408,0.444,0.481,0.519,0.56,0.603,0.653,0.714,0.806", \
-"0.43,0.489,0.55,0.612,0.679,0.75,0.832,0.931,1.082", \
-"0.468,0.564,0.664,0.767,0.877,0.995,1.13,1.294,1.543", \
-"0.529,0.689,0.854,1.026,1.207,1.403,1.625,1.9,2.31", \
-"0.453,0.4585,0.463,0.467,0.47,0.474,0.477,0.481,0.487", \
-"0.457,0.463,0.4685,0.473,0.477,0.482,0.486,0.492,0.5", \
-"0.464,0.473,0.48,0.487,0.494,0.501,0.509,0.519,0.534", \
-"0.476,0.491,0.506,0.521,0.537,0.554,0.573,0.597,0.632", \
-"0.485,0.508,0.531,0.555,0.58,0.607,0.638,0.675,0.732", \
-"0.499,0.535,0.572,0.611,0.651,0.695,0.745,0.805,0.897", \
-"0.522,0.581,0.641,0.704,0.77,0.842,0.923,1.023,1.174", \
-"0.559,0.656,0.755,0.859,0.969,1.087,1.22,1.386,1.635", \
-"0.621,0.78,0.946,1.117,1.3,1.495,1.717,1.99,2.402", \
-"0.578,0.584,0.589,0.593,0.597,0.6,0.604,0.608,0.614", \
-"0.582,0.589,0.595,0.6,0.604,0.609,0.613,0.619,0.627", \
-"0.59,0.599,0.607,0.614,0.62,0.628,0.636,0.646,0.661", \
-"0.602,0.618,0.633,0.648,0.663,0.68,0.7,0.723,0.759", \
-"0.612,0.635,0.658,0.682,0.707,0.734,0.764,0.802,0.859", \
-"0.626,0.662,0.699,0.737,0.778,0.822,0.871,0.932,1.024", \
-"0.649,0.707,0.768,0.83,0.897,0.969,1.05,1.15,1.3", \
-"0.686,0.783,0.882,0.986,1.095,1.214,1.347,1.512,1.76", \
-"0.748,0.907,1.072,1.244,1.426,1.622,1.843,2.117,2.53" \
-      );
-     }
-    }
-    cell_fall (etwave_delay_7x9) {
-     values ( \
-"0.1977,0.204,0.2183,0.2533,0.288,0.345,0.4395,0.597,0.86", \
-"0.2318,0.238,0.2525,0.288,0.3224,0.379,0.474,0.632,0.894", \
-"0.2613,0.2677,0.282,0.3175,0.352,0.409,0.504,0.661,0.924", \
-"0.3056,0.312,0.3264,0.362,0.396,0.453,0.548,0.706,0.969", \
-"0.368,0.374,0.3885,0.424,0.458,0.515,0.61,0.768,1.03", \
-"0.451,0.457,0.472,0.507,0.542,0.598,0.693,0.85,1.114", \
-"0.559,0.565,0.58,0.615,0.65,0.706,0.801,0.959,1.222" \
-     );
-    }
-    fall_transition (etwave_delay_7x9) {
-     values ( \
-"0.0184,0.02345,0.0377,0.0808,0.1262,0.2023,0.33,0.544,0.9", \
-"0.01843,0.02343,0.0377,0.0807,0.1262,0.2023,0.33,0.544,0.9", \
-"0.0184,0.0234,0.0376,0.0807,0.1261,0.2023,0.33,0.544,0.9", \
-"0.0184,0.0234,0.0376,0.0806,0.1261,0.2023,0.33,0.544,0.9", \
-"0.0184,0.02345,0.03764,0.0807,0.126,0.2023,0.33,0.544,0.9", \
-"0.01838,0.0234,0.03765,0.0807,0.126,0.2023,0.33,0.544,0.9", \
-"0.01833,0.0234,0.03766,0.0806,0.126,0.2023,0.33,0.544,0.9" \
-     );
-     ecsm_waveform_set (etwave_delay_7x9) {
-      index_1 ("0.9,0.8,0.7,0.6,0.5,0.4,0.3,0.2,0.1");
-      values ( \
-"0.184,0.188,0.1917,0.1948,0.1977,0.2006,0.2035,0.2066,0.2107", \
-"0.187,0.192,0.1965,0.2004,0.204,0.2077,0.2115,0.2156,0.221", \
-"0.193,0.2,0.2065,0.2125,0.2183,0.2243,0.2306,0.238,0.2475", \
-"0.203,0.216,0.2285,0.241,0.2533,0.2665,0.2806,0.297,0.319", \
-"0.211,0.2303,0.249,0.268,0.288,0.3086,0.331,0.3565,0.392", \
-"0.223,0.2526,0.2825,0.313,0.345,0.378,0.414,0.455,0.512", \
-"0.2416,0.2894,0.338,0.388,0.4395,0.494,0.552,0.62,0.713", \
-"0.272,0.35,0.43,0.512,0.597,0.686,0.783,0.894,1.048", \
-"0.322,0.451,0.584,0.72,0.86,1.008,1.167,1.35,1.606", \
-"0.218,0.2222,0.2257,0.229,0.2318,0.2346,0.2375,0.2407,0.2447", \
-"0.2212,0.2263,0.2305,0.2344,0.238,0.242,0.2456,0.2497,0.255", \
-"0.227,0.2343,0.2406,0.2466,0.2525,0.2585,0.265,0.272,0.2817", \
-"0.237,0.2506,0.263,0.275,0.288,0.301,0.315,0.331,0.3536", \
-"0.2454,0.2647,0.2835,0.3027,0.3224,0.343,0.365,0.391,0.426", \
-"0.2573,0.287,0.317,0.3475,0.379,0.412,0.448,0.489,0.546", \
-"0.276,0.324,0.372,0.422,0.474,0.528,0.587,0.654,0.747", \
-"0.3064,0.385,0.4645,0.547,0.632,0.721,0.817,0.928,1.082", \
-"0.3566,0.486,0.618,0.754,0.894,1.042,1.202,1.386,1.64", \
-"0.2477,0.252,0.2553,0.2584,0.2613,0.264,0.267,0.27,0.2744", \
-"0.251,0.256,0.26,0.264,0.2677,0.2714,0.275,0.279,0.285", \
-"0.2565,0.264,0.27,0.276,0.282,0.288,0.2944,0.3015,0.311", \
-"0.267,0.28,0.2926,0.305,0.3175,0.3306,0.345,0.361,0.383", \
-"0.275,0.2944,0.313,0.3323,0.352,0.373,0.395,0.4205,0.456", \
-"0.287,0.317,0.3466,0.377,0.409,0.442,0.478,0.519,0.576", \
-"0.306,0.3535,0.402,0.452,0.504,0.558,0.616,0.684,0.777", \
-"0.336,0.414,0.494,0.576,0.661,0.75,0.847,0.958,1.112", \
-"0.386,0.516,0.648,0.784,0.924,1.072,1.231,1.415,1.67", \
-"0.292,0.296,0.2996,0.3027,0.3056,0.3085,0.3113,0.3145,0.3186", \
-"0.295,0.3,0.3044,0.308,0.312,0.3156,0.3194,0.3235,0.329", \
-"0.301,0.308,0.3145,0.3205,0.3264,0.3324,0.339,0.346,0.3555", \
-"0.311,0.3245,0.337,0.349,0.362,0.375,0.389,0.405,0.428", \
-"0.3195,0.339,0.3575,0.377,0.396,0.417,0.439,0.465,0.5", \
-"0.3313,0.361,0.391,0.4215,0.453,0.486,0.522,0.563,0.62", \
-"0.35,0.398,0.446,0.496,0.548,0.602,0.66,0.728,0.821", \
-"0.3804,0.459,0.539,0.621,0.706,0.795,0.891,1.003,1.156", \
-"0.431,0.56,0.692,0.828,0.969,1.116,1.276,1.46,1.715", \
-"0.354,0.358,0.3616,0.365,0.368,0.3705,0.3734,0.3766,0.381", \
-"0.357,0.362,0.3665,0.37,0.374,0.378,0.3815,0.386,0.391", \
-"0.363,0.37,0.3766,0.3826,0.3885,0.3944,0.401,0.408,0.418", \
-"0.373,0.3866,0.399,0.411,0.424,0.437,0.451,0.467,0.489", \
-"0.3815,0.401,0.4196,0.439,0.458,0.479,0.501,0.527,0.562", \
-"0.393,0.423,0.453,0.484,0.515,0.548,0.584,0.625,0.682", \
-"0.412,0.46,0.508,0.558,0.61,0.664,0.723,0.79,0.883", \
-"0.442,0.521,0.6,0.683,0.768,0.857,0.953,1.065,1.218", \
-"0.493,0.622,0.754,0.89,1.03,1.178,1.338,1.522,1.777", \
-"0.437,0.441,0.445,0.448,0.451,0.454,0.457,0.46,0.464", \
-"0.44,0.445,0.45,0.454,0.457,0.461,0.465,0.469,0.474", \
-"0.446,0.453,0.46,0.466,0.472,0.478,0.484,0.491,0.501", \
-"0.4565,0.47,0.482,0.494,0.507,0.52,0.534,0.55,0.573", \
-"0.465,0.484,0.503,0.522,0.542,0.562,0.584,0.61,0.645", \
-"0.4765,0.506,0.536,0.567,0.598,0.631,0.667,0.708,0.765", \
-"0.495,0.543,0.592,0.641,0.693,0.747,0.806,0.873,0.967", \
-"0.526,0.604,0.684,0.766,0.85,0.94,1.036,1.148,1.302", \
-"0.576,0.705,0.837,0.973,1.114,1.261,1.42,1.605,1.86", \
-"0.545,0.55,0.553,0.556,0.559,0.562,0.565,0.568,0.572", \
-"0.549,0.554,0.558,0.562,0.565,0.569,0.573,0.577,0.582", \
-"0.554,0.562,0.568,0.574,0.58,0.586,0.592,0.599,0.609", \
-"0.565,0.578,0.59,0.603,0.615,0.628,0.642,0.658,0.681", \
-"0.573,0.592,0.611,0.63,0.65,0.67,0.693,0.718,0.754", \
-"0.585,0.614,0.644,0.675,0.706,0.74,0.775,0.817,0.874", \
-"0.603,0.651,0.7,0.75,0.801,0.855,0.914,0.981,1.075", \
-"0.634,0.712,0.792,0.874,0.959,1.048,1.145,1.256,1.41", \
-"0.684,0.813,0.945,1.081,1.222,1.37,1.53,1.713,1.968" \
-      );
-     }
-    }
-   }
-   timing () {
-    related_pin : "RESET_B";
-    timing_sense : positive_unate;
-    timing_type : clear;
-    cell_fall (etwave_delay_7x9) {
-     values ( \
-"0.275,0.2817,0.2964,0.3316,0.366,0.423,0.518,0.676,0.939", \
-"0.309,0.3155,0.3304,0.366,0.401,0.458,0.552,0.71,0.973", \
-"0.34,0.3465,0.361,0.397,0.432,0.4885,0.583,0.741,1.004", \
-"0.387,0.394,0.409,0.444,0.479,0.536,0.631,0.788,1.051", \
-"0.455,0.462,0.476,0.512,0.547,0.604,0.698,0.856,1.12", \
-"0.549,0.556,0.571,0.606,0.641,0.698,0.793,0.95,1.213", \
-"0.681,0.688,0.702,0.738,0.773,0.83,0.924,1.082,1.345" \
-     );
-    }
-    fall_transition (etwave_delay_7x9) {
-     values ( \
-"0.02082,0.02564,0.03926,0.0816,0.1268,0.2026,0.33,0.544,0.9", \
-"0.02082,0.0256,0.0393,0.0816,0.1268,0.2026,0.3304,0.544,0.9", \
-"0.02082,0.0256,0.0393,0.0815,0.1267,0.2026,0.3304,0.544,0.9", \
-"0.02085,0.0256,0.0393,0.0816,0.1268,0.2026,0.3304,0.544,0.9", \
-"0.02085,0.02564,0.0393,0.0816,0.1267,0.2026,0.3304,0.544,0.9", \
-"0.0209,0.0257,0.0393,0.0816,0.1268,0.2026,0.3304,0.544,0.9", \
-"0.02104,0.0258,0.0394,0.0817,0.1268,0.2026,0.3304,0.544,0.9" \
-     );
-     ecsm_waveform_set (etwave_delay_7x9) {
-      index_1 ("0.9,0.8,0.7,0.6,0.5,0.4,0.3,0.2,0.1");
-      values ( \
-"0.259,0.264,0.268,0.2716,0.275,0.278,0.2813,0.285,0.289", \
-"0.2623,0.2684,0.2733,0.2776,0.2817,0.2856,0.2896,0.294,0.3", \
-"0.2687,0.277,0.284,0.29,0.2964,0.3025,0.309,0.316,0.326", \
-"0.2797,0.294,0.3064,0.319,0.3316,0.345,0.359,0.375,0.3975", \
-"0.2883,0.308,0.327,0.3465,0.366,0.387,0.409,0.435,0.47", \
-"0.301,0.331,0.361,0.3915,0.423,0.456,0.492,0.533,0.59", \
-"0.3197,0.368,0.416,0.466,0.518,0.572,0.63,0.698,0.791", \
-"0.35,0.429,0.509,0.591,0.676,0.765,0.861,0.972,1.126", \
-"0.4005,0.53,0.662,0.798,0.939,1.086,1.246,1.43,1.685", \
-"0.2926,0.298,0.302,0.3055,0.309,0.312,0.315,0.3186,0.323", \
-"0.296,0.302,0.307,0.3115,0.3155,0.3195,0.3235,0.328,0.3336", \
-"0.3027,0.311,0.318,0.324,0.3304,0.3365,0.343,0.35,0.36", \
-"0.314,0.328,0.341,0.353,0.366,0.379,0.3934,0.41,0.432", \
-"0.323,0.3426,0.362,0.381,0.401,0.4215,0.444,0.469,0.505", \
-"0.335,0.365,0.395,0.426,0.458,0.491,0.527,0.568,0.625", \
-"0.354,0.402,0.451,0.501,0.552,0.607,0.665,0.732,0.826", \
-"0.385,0.463,0.543,0.625,0.71,0.8,0.896,1.007,1.16", \
-"0.435,0.564,0.696,0.832,0.973,1.12,1.28,1.464,1.72", \
-"0.3236,0.329,0.333,0.3364,0.34,0.343,0.346,0.3496,0.354", \
-"0.327,0.333,0.338,0.3425,0.3465,0.3505,0.3545,0.359,0.3645", \
-"0.334,0.342,0.349,0.355,0.361,0.3675,0.374,0.381,0.391", \
-"0.345,0.359,0.372,0.384,0.397,0.41,0.424,0.4406,0.463", \
-"0.354,0.3736,0.393,0.412,0.432,0.452,0.475,0.5,0.536", \
-"0.366,0.396,0.426,0.457,0.4885,0.522,0.557,0.599,0.656", \
-"0.385,0.433,0.482,0.532,0.583,0.637,0.696,0.763,0.857", \
-"0.4156,0.494,0.574,0.656,0.741,0.83,0.927,1.038,1.192", \
-"0.466,0.595,0.727,0.863,1.004,1.152,1.31,1.495,1.75", \
-"0.371,0.376,0.38,0.384,0.387,0.39,0.3935,0.397,0.401", \
-"0.3745,0.3806,0.3855,0.39,0.394,0.398,0.402,0.406,0.412", \
-"0.381,0.389,0.396,0.4026,0.409,0.415,0.421,0.429,0.4385", \
-"0.392,0.4065,0.419,0.432,0.444,0.458,0.472,0.488,0.51", \
-"0.401,0.421,0.44,0.459,0.479,0.5,0.522,0.548,0.583", \
-"0.4135,0.4435,0.474,0.504,0.536,0.569,0.605,0.646,0.703", \
-"0.432,0.48,0.529,0.579,0.631,0.685,0.743,0.811,0.904", \
-"0.463,0.541,0.621,0.703,0.788,0.878,0.974,1.085,1.24", \
-"0.513,0.643,0.775,0.91,1.051,1.2,1.359,1.543,1.797", \
-"0.439,0.444,0.448,0.4515,0.455,0.458,0.461,0.465,0.469", \
-"0.442,0.448,0.453,0.4575,0.462,0.4655,0.4695,0.474,0.48", \
-"0.449,0.457,0.464,0.47,0.476,0.483,0.489,0.496,0.506", \
-"0.46,0.474,0.487,0.499,0.512,0.525,0.539,0.556,0.578", \
-"0.469,0.489,0.508,0.527,0.547,0.567,0.59,0.615,0.651", \
-"0.481,0.511,0.541,0.572,0.604,0.637,0.673,0.714,0.77", \
-"0.5,0.548,0.597,0.647,0.698,0.752,0.811,0.878,0.972", \
-"0.531,0.609,0.689,0.771,0.856,0.945,1.042,1.153,1.307", \
-"0.581,0.71,0.842,0.978,1.12,1.267,1.426,1.61,1.865", \
-"0.533,0.538,0.542,0.546,0.549,0.552,0.556,0.559,0.563", \
-"0.537,0.543,0.548,0.552,0.556,0.56,0.564,0.568,0.574", \
-"0.543,0.551,0.558,0.565,0.571,0.577,0.583,0.591,0.6", \
-"0.554,0.569,0.581,0.594,0.606,0.62,0.634,0.65,0.673", \
-"0.563,0.583,0.602,0.621,0.641,0.662,0.684,0.71,0.745", \
-"0.575,0.606,0.636,0.666,0.698,0.731,0.767,0.808,0.865", \
-"0.594,0.643,0.691,0.741,0.793,0.847,0.905,0.973,1.066", \
-"0.625,0.703,0.783,0.865,0.95,1.04,1.136,1.247,1.4", \
-"0.675,0.805,0.937,1.073,1.213,1.36,1.52,1.705,1.96", \
-"0.664,0.67,0.674,0.678,0.681,0.684,0.687,0.691,0.695", \
-"0.668,0.674,0.679,0.684,0.688,0.692,0.696,0.7,0.706", \
-"0.675,0.683,0.69,0.696,0.702,0.709,0.715,0.722,0.732", \
-"0.686,0.7,0.713,0.725,0.738,0.751,0.765,0.782,0.804", \
-"0.695,0.715,0.734,0.753,0.773,0.794,0.816,0.841,0.877", \
-"0.707,0.737,0.767,0.798,0.83,0.863,0.899,0.94,0.997", \
-"0.726,0.774,0.823,0.873,0.924,0.979,1.037,1.105,1.198", \
-"0.757,0.835,0.915,0.997,1.082,1.171,1.268,1.38,1.533", \
-"0.807,0.936,1.069,1.204,1.345,1.493,1.652,1.836,2.09" \
-      );
-     }
-    }
-   }
-  }
-  pin (Q_N) {
-   direction : "output";
-   function : "IQN";
-   timing () {
-    related_pin : "CLK";
-    timing_sense : non_unate;
-    timing_type : rising_edge;
-    cell_rise (etwave_delay_7x9) {
-     values ( \
-"0.1536,0.164,0.187,0.238,0.2836,0.356,0.475,0.673,1.004", \
-"0.1877,0.198,0.221,0.2724,0.318,0.39,0.509,0.708,1.038", \
-"0.2173,0.2275,0.251,0.302,0.348,0.42,0.539,0.737,1.068", \
-"0.2615,0.272,0.295,0.346,0.392,0.464,0.583,0.782,1.112", \
-"0.3237,0.334,0.357,0.408,0.454,0.526,0.645,0.844,1.174", \
-"0.407,0.417,0.44,0.491,0.537,0.609,0.728,0.927,1.257", \
-"0.515,0.525,0.548,0.599,0.645,0.717,0.836,1.035,1.365" \
-     );
-    }
-    rise_transition (etwave_delay_7x9) {
-     values ( \
-"0.02983,0.0388,0.0608,0.1172,0.175,0.2743,0.445,0.732,1.211", \
-"0.0298,0.03874,0.0607,0.1173,0.175,0.2743,0.445,0.732,1.211", \
-"0.0298,0.0387,0.0608,0.1172,0.175,0.2743,0.445,0.732,1.21", \
-"0.0298,0.0387,0.0608,0.1172,0.175,0.274,0.445,0.732,1.211", \
-"0.02973,0.03865,0.0607,0.1172,0.175,0.2743,0.445,0.732,1.211", \
-"0.0296,0.0385,0.0606,0.1171,0.175,0.2743,0.445,0.732,1.211", \
-"0.0296,0.0383,0.0603,0.1169,0.175,0.274,0.445,0.732,1.211" \
-     );
-    }
-    cell_fall (etwave_delay_7x9) {
-     values ( \
-"0.1546,0.167,0.194,0.2484,0.291,0.353,0.45,0.608,0.871", \
-"0.1882,0.2006,0.2277,0.2824,0.325,0.387,0.484,0.642,0.905", \
-"0.2174,0.2297,0.257,0.3117,0.3544,0.416,0.513,0.671,0.934", \
-"0.2624,0.2747,0.302,0.3566,0.399,0.461,0.558,0.716,0.98", \
-"0.327,0.3396,0.3666,0.421,0.464,0.526,0.623,0.781,1.044", \
-"0.418,0.431,0.458,0.513,0.556,0.617,0.714,0.873,1.136", \
-"0.541,0.555,0.584,0.64,0.683,0.745,0.842,1,1.263" \
-     );
-    }
-    fall_transition (etwave_delay_7x9) {
-     values ( \
-"0.03625,0.0458,0.0673,0.1123,0.1524,0.22,0.34,0.549,0.904", \
-"0.0363,0.0458,0.0673,0.1124,0.1524,0.22,0.34,0.549,0.904", \
-"0.03624,0.0458,0.0673,0.1124,0.1524,0.22,0.34,0.549,0.904", \
-"0.03635,0.0459,0.0674,0.1125,0.1524,0.22,0.34,0.549,0.904", \
-"0.0368,0.0463,0.0677,0.1126,0.1524,0.22,0.34,0.549,0.904", \
-"0.03894,0.0481,0.0689,0.1132,0.1527,0.22,0.34,0.549,0.904", \
-"0.0453,0.0541,0.0735,0.1156,0.1542,0.221,0.3407,0.55,0.904" \
-     );
-    }
-   }
-   timing () {
-    related_pin : "RESET_B";
-    timing_sense : negative_unate;
-    timing_type : preset;
-    cell_rise (etwave_delay_7x9) {
-     values ( \
-"0.2227,0.2358,0.2636,0.32,0.368,0.441,0.56,0.759,1.09", \
-"0.2566,0.2696,0.2976,0.3546,0.402,0.475,0.595,0.793,1.124", \
-"0.2876,0.3006,0.3286,0.3855,0.433,0.506,0.626,0.824,1.155", \
-"0.335,0.348,0.376,0.433,0.48,0.553,0.673,0.872,1.202", \
-"0.4025,0.416,0.4436,0.5,0.548,0.621,0.74,0.939,1.27", \
-"0.497,0.51,0.538,0.595,0.642,0.715,0.835,1.033,1.364", \
-"0.628,0.641,0.67,0.727,0.774,0.847,0.967,1.165,1.496" \
-     );
-    }
-    rise_transition (etwave_delay_7x9) {
-     values ( \
-"0.041,0.0508,0.0731,0.1275,0.183,0.2796,0.448,0.735,1.214", \
-"0.041,0.0508,0.0732,0.1275,0.183,0.2796,0.448,0.735,1.214", \
-"0.041,0.0508,0.073,0.1273,0.183,0.2796,0.448,0.735,1.214", \
-"0.041,0.0509,0.0732,0.1275,0.183,0.2796,0.448,0.735,1.214", \
-"0.0412,0.0511,0.0733,0.1274,0.183,0.2795,0.448,0.735,1.214", \
-"0.0419,0.0517,0.0738,0.1277,0.1832,0.2794,0.448,0.734,1.214", \
-"0.0434,0.0531,0.0748,0.1284,0.1835,0.28,0.448,0.734,1.213" \
-     );
-    }
-   }
-  }
-  pin (CLK) {
-   direction : "input";
-   clock : true;
-   capacitance : 0.003114;
-   rise_capacitance : 0.003154;
-   fall_capacitance : 0.003074;
-   rise_capacitance_range (0.003154, 0.00439);
-   fall_capacitance_range (0.003074, 0.0044);
-  }
-  pin (D) {
-   direction : "input";
-   nextstate_type : "data";
-   capacitance : 0.001762;
-   rise_capacitance : 0.001733;
-   fall_capacitance : 0.00179;
-   rise_capacitance_range (0.001733, 0.002533);
-   fall_capacitance_range (0.00179, 0.002534);
-  }
-  pin (RESET_B) {
-   direction : "input";
-   capacitance : 0.0067;
-   rise_capacitance : 0.00649;
-   fall_capacitance : 0.00692;
-   rise_capacitance_range (0.00649, 0.00684);
-   fall_capacitance_range (0.00684, 0.00692);
-  }
- }
+delay_model : table_lookup;
+time_unit : "1ns";
+voltage_unit : "1V";
+current_unit : "1uA";
+pulling_resistance_unit : "1kohm";
+leakage_power_unit : "1pW";
+capacitive_load_unit (1, pf);
+input_threshold_pct_rise : 50;
+input_threshold_pct_fall : 50;
+output_threshold_pct_rise : 50;
+output_threshold_pct_fall : 50;
+slew_lower_threshold_pct_rise : 20;
+slew_lower_threshold_pct_fall : 20;
+slew_upper_threshold_pct_rise : 80;
+slew_upper_threshold_pct_fall : 80;
+slew_derate_from_library : 1;
+nom_process : 1;
+nom_temperature : 25;
+nom_voltage : 1.2;
+default_max_transition : 2.5074;
+default_max_capacitance : 0.3;
+default_max_fanout : 8;
+default_fanout_load : 1;
+default_output_pin_cap : 0;
+operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
+process : 1;
+temperature : 25;
+voltage : 1.2;
+}
+default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
+lu_table_template (etwave_delay_7x9) {
+variable_1 : input_net_transition;
+variable_2 : total_output_net_capacitance;
+index_1 (".0186,.0966,.174,.3294,.6408,1.263,2.5074");
+index_2 (".001,.0029,.0082,.0234,.039,.0648,.108,.18,.3");
+}
+lu_table_template (etwave_constraint_9x9) {
+variable_1 : constrained_pin_transition;
+variable_2 : related_pin_transition;
+index_1 (".0186,.0966,.174,.3294,.51636,.85,1.263,1.8,2.5074");
+index_2 (".0186,.0966,.174,.3294,.51636,.85,1.263,1.8,2.5074");
+}
+lu_table_template (etwave_mpw_30) {
+variable_1 : constrained_pin_transition;
+index_1 (".0186,.0286,.0386,.0486,.0586,.0686,.0786,.0886,.0966,.1086,.1186,.1286,.1386,.1486,.1586,.1686,.174,.1886,.1986,.2086,.2186,.2286,.2386,.2486,.3294,.51636,.85,1.263,1.8,2.5074");
+}
+cell (sg13g2_dfrbp_1) {
+area : 52.6176;
+ff (IQ, IQN) {
+clear : "!RESET_B";
+clocked_on : "CLK";
+next_state : "D";
+}
+pin (Q) {
+direction : "output";
+function : "IQ";
+timing () {
+related_pin : "CLK";
+timing_sense : non_unate;
+timing_type : rising_edge;
+cell_rise (etwave_delay_7x9) {
+values (".1605,.1672,.183,.225,.2684,.3394,.458,.657,.987",".1936,.2003,.216,.2587,.302,.373,.492,.69,1.02",".2202,.227,.2427,.2854,.3286,.4,.519,.717,1.047",".2603,.267,.283,.3255,.369,.44,.559,.757,1.087",".318,.325,.3405,.383,.426,.497,.616,.815,1.145",".399,.406,.4214,.464,.507,.578,.697,.895,1.226",".509,.516,.532,.575,.618,.689,.808,1.006,1.336");
+}
+rise_transition (etwave_delay_7x9) {
+values (".0192,.02517,.044,.1034,.1654,.268,.441,.728,1.208",".01925,.0252,.044,.1033,.1654,.2683,.441,.728,1.208",".0192,.0252,.044,.1033,.1654,.2683,.441,.728,1.208",".01924,.0251,.044,.1034,.1654,.2683,.441,.728,1.208",".0193,.0252,.0441,.1034,.1654,.2683,.441,.728,1.208",".0196,.02535,.0441,.1034,.1654,.2683,.441,.728,1.208",".02083,.02635,.0446,.1035,.1655,.2683,.441,.728,1.208");
+ecsm_waveform_set (etwave_delay_7x9) {
+index_1 (".1,.3,.45,.55,.7,.9");
+values (".146,.1544,.159,.162,.1664,.175",".1495,.1594,.1653,.169,.175,.1874",".1555,.17,.1796,.1863,.1976,.2216",".1662,.195,.2173,.2334,.261,.319",".175,.22,.256,.2814,.3255,.419",".1887,.261,.319,.361,.432,.584",".211,.33,.425,.493,.611,.86",".2483,.444,.601,.714,.908,1.32",".31,.634,.895,1.082,1.404,2.09",".1792,.1875,.192,.195,.1995,.208",".1826,.1926,.1984,.2022,.2083,.2206",".1888,.203,.213,.2195,.231,.255",".1996,.2284,.251,.267,.2944,.3525",".2085,.2535,.289,.315,.359,.452",".222,.2946,.3525,.394,.466,.617",".2446,.363,.458,.527,.644,.894",".282,.477,.635,.748,.942,1.355",".3434,.668,.928,1.116,1.438,2.123",".206,.214,.2188,.2217,.226,.2347",".2092,.219,.225,.229,.235,.247",".2153,.2297,.2394,.246,.2575,.2814",".2264,.255,.2776,.2936,.321,.379",".2353,.28,.316,.342,.386,.479",".249,.321,.379,.421,.492,.644",".2713,.39,.485,.554,.671,.92",".3085,.504,.661,.774,.968,1.38",".37,.694,.955,1.143,1.464,2.15",".246,.254,.259,.262,.266,.275",".2493,.2593,.265,.269,.275,.2873",".2554,.27,.2795,.286,.2976,.3215",".2664,.295,.3176,.334,.361,.419",".2754,.32,.356,.382,.426,.519",".289,.3614,.419,.461,.532,.684",".3114,.43,.525,.594,.711,.96",".3486,.544,.701,.815,1.009,1.42",".41,.734,.995,1.183,1.505,2.19",".3035,.312,.3166,.3195,.324,.3326",".307,.317,.323,.3266,.333,.345",".313,.3275,.337,.344,.355,.379",".324,.353,.375,.391,.419,.477",".333,.378,.414,.439,.483,.577",".347,.419,.477,.519,.59,.742",".369,.488,.583,.651,.769,1.018",".406,.602,.759,.872,1.066,1.48",".468,.792,1.053,1.24,1.562,2.247",".384,.393,.3974,.4,.405,.4136",".3875,.398,.404,.4076,.414,.426",".394,.4084,.418,.425,.436,.46",".405,.434,.456,.472,.5,.558",".414,.459,.495,.52,.564,.658",".4276,.5,.558,.6,.671,.823",".45,.569,.664,.732,.85,1.1",".487,.683,.84,.953,1.147,1.56",".549,.873,1.134,1.321,1.643,2.33",".493,.503,.508,.511,.516,.525",".497,.508,.514,.518,.525,.537",".503,.519,.529,.536,.547,.571",".515,.544,.567,.583,.61,.668",".524,.569,.605,.631,.675,.768",".538,.61,.669,.71,.782,.933",".561,.679,.774,.843,.96,1.21",".598,.793,.95,1.064,1.258,1.67",".66,.984,1.244,1.432,1.754,2.44");
+}
+}
+cell_fall (etwave_delay_7x9) {
+values (".1595,.1655,.179,.2134,.248,.3044,.399,.557,.82",".193,.199,.213,.2474,.282,.3384,.433,.591,.854",".22,.226,.2397,.2744,.309,.3654,.46,.618,.88",".2594,.2653,.279,.314,.348,.405,.499,.657,.92",".314,.32,.334,.3684,.403,.459,.554,.712,.975",".387,.393,.407,.441,.476,.532,.627,.785,1.048",".482,.488,.501,.536,.57,.627,.722,.88,1.142");
+}
+fall_transition (etwave_delay_7x9) {
+values (".01588,.0209,.03514,.0787,.1244,.2007,.329,.542,.899",".01587,.0209,.0351,.0786,.1244,.2007,.329,.542,.899",".01586,.0209,.03515,.0787,.1244,.2007,.329,.542,.899",".01588,.0208,.03515,.0786,.1244,.2007,.329,.542,.899",".01586,.02084,.0352,.0785,.1244,.2007,.329,.542,.899",".01584,.02086,.0352,.0785,.1244,.2007,.329,.542,.899",".0158,.02082,.0351,.0787,.1244,.2007,.329,.542,.899");
+ecsm_waveform_set (etwave_delay_7x9) {
+index_1 (".9,.7,.55,.45,.3,.1");
+values (".1477,.1543,.1583,.1608,.1645,.1708",".1505,.1587,.164,.167,.172,.181",".1556,.168,.1763,.1818,.1906,.2066",".1647,.189,.207,.2197,.24,.278",".1724,.2095,.238,.258,.29,.35",".184,.2427,.2886,.3206,.373,.4705",".2023,.298,.373,.426,.511,.671",".2325,.39,.514,.601,.742,1.006",".2826,.544,.749,.892,1.126,1.565",".1813,.188,.192,.1944,.198,.2044",".184,.1924,.1975,.2008,.2058,.2145",".1893,.2018,.21,.2156,.2244,.2404",".1987,.2232,.241,.254,.274,.312",".2064,.2435,.272,.292,.324,.3844",".218,.277,.3226,.355,.407,.505",".2364,.332,.407,.46,.545,.705",".2666,.424,.548,.635,.776,1.04",".317,.578,.783,.926,1.16,1.6",".2082,.215,.2188,.2212,.225,.2313",".211,.2193,.2243,.2276,.2326,.2413",".216,.2286,.237,.2424,.251,.2673",".2257,.25,.268,.281,.301,.339",".2334,.2705,.299,.319,.351,.411",".245,.304,.3496,.3816,.434,.532",".2633,.359,.434,.487,.572,.732",".2935,.451,.575,.662,.803,1.067",".344,.605,.81,.953,1.187,1.626",".2476,.254,.258,.2606,.2643,.2706",".2503,.2586,.2637,.267,.272,.281",".2555,.268,.276,.282,.2906,.3066",".265,.2895,.3075,.32,.3404,.378",".273,.31,.338,.358,.3905,.451",".284,.343,.389,.421,.473,.571",".3026,.398,.473,.526,.612,.772",".333,.49,.614,.701,.842,1.107",".383,.644,.849,.993,1.227,1.665",".3024,.309,.313,.3154,.319,.3254",".305,.3134,.3185,.322,.327,.3355",".31,.323,.331,.3365,.345,.361",".3197,.344,.362,.375,.395,.433",".3274,.3645,.393,.413,.445,.505",".339,.398,.444,.476,.528,.625",".357,.453,.528,.581,.666,.827",".3876,.545,.669,.756,.897,1.162",".438,.699,.904,1.047,1.282,1.72",".375,.382,.386,.388,.392,.398",".378,.386,.3914,.395,.4,.408",".383,.396,.404,.4095,.418,.434",".3926,.417,.435,.448,.468,.506",".4,.4374,.466,.486,.518,.578",".412,.471,.516,.549,.601,.698",".43,.526,.601,.654,.739,.9",".4605,.618,.742,.829,.97,1.234",".511,.772,.977,1.12,1.354,1.793",".47,.477,.481,.483,.487,.493",".473,.481,.486,.489,.494,.503",".478,.49,.499,.504,.513,.529",".487,.512,.53,.542,.563,.6",".495,.532,.561,.58,.613,.673",".507,.565,.611,.643,.696,.793",".525,.621,.696,.748,.834,.994",".555,.713,.837,.923,1.065,1.33",".605,.866,1.071,1.215,1.45,1.887");
+}
+}
+}
+timing () {
+related_pin : "RESET_B";
+timing_sense : positive_unate;
+timing_type : clear;
+cell_fall (etwave_delay_7x9) {
+values (".2408,.2466,.26,.294,.3286,.385,.48,.638,.9",".2744,.28,.294,.328,.363,.419,.514,.672,.935",".308,.314,.3274,.362,.396,.453,.548,.706,.968",".37,.376,.3894,.424,.458,.515,.61,.768,1.03",".465,.471,.485,.519,.554,.61,.705,.863,1.126",".597,.603,.617,.651,.686,.742,.837,.995,1.258",".775,.78,.794,.829,.863,.92,1.015,1.172,1.435");
+}
+fall_transition (etwave_delay_7x9) {
+values (".01764,.02243,.0363,.0792,.1247,.201,.329,.542,.899",".01765,.02244,.0363,.0792,.1247,.201,.329,.542,.899",".01764,.02243,.0363,.0792,.1247,.201,.329,.542,.899",".01767,.0224,.0363,.0792,.1247,.201,.329,.542,.899",".01767,.02236,.0363,.0792,.1247,.201,.329,.542,.899",".01777,.02245,.03634,.0792,.1247,.201,.329,.542,.899",".01793,.02265,.0364,.0793,.1248,.201,.329,.542,.899");
+ecsm_waveform_set (etwave_delay_7x9) {
+index_1 (".9,.7,.55,.45,.3,.1");
+values (".2293,.2357,.2395,.242,.2456,.2517",".232,.24,.245,.248,.253,.262",".2367,.249,.2573,.263,.2715,.2873",".2457,.27,.288,.3005,.321,.3586",".2534,.2903,.319,.3386,.371,.431",".265,.3236,.3694,.4015,.454,.551",".283,.379,.454,.507,.592,.752",".3135,.471,.595,.682,.823,1.087",".364,.625,.83,.973,1.207,1.646",".263,.2693,.273,.2756,.279,.2854",".2656,.2736,.2786,.282,.287,.2955",".2705,.283,.291,.2965,.305,.321",".28,.304,.322,.3346,.355,.393",".2875,.3245,.353,.373,.405,.465",".299,.358,.4035,.4356,.488,.585",".3174,.413,.488,.541,.626,.786",".3476,.505,.629,.716,.857,1.122",".398,.659,.864,1.007,1.242,1.68",".2965,.303,.307,.309,.313,.319",".299,.307,.312,.3155,.3204,.329",".304,.3165,.325,.33,.339,.355",".3135,.338,.356,.368,.389,.4265",".321,.358,.3866,.4064,.439,.499",".3326,.391,.437,.469,.521,.619",".351,.447,.522,.574,.66,.82",".381,.539,.663,.75,.89,1.155",".4315,.692,.898,1.041,1.275,1.714",".3585,.365,.369,.371,.375,.381",".361,.369,.374,.3775,.3824,.391",".366,.3785,.387,.392,.401,.417",".3756,.4,.418,.43,.451,.489",".383,.42,.449,.468,.501,.561",".395,.453,.499,.531,.584,.681",".413,.509,.584,.636,.722,.882",".443,.601,.725,.811,.953,1.217",".494,.754,.96,1.103,1.337,1.776",".454,.46,.464,.466,.47,.476",".456,.464,.469,.473,.478,.486",".461,.474,.482,.487,.496,.512",".471,.495,.513,.525,.546,.584",".478,.515,.544,.564,.596,.656",".49,.549,.594,.626,.679,.776",".508,.604,.679,.732,.817,.977",".539,.696,.82,.907,1.048,1.312",".589,.85,1.055,1.198,1.433,1.87",".586,.592,.596,.598,.602,.608",".588,.596,.601,.605,.61,.618",".593,.606,.614,.62,.628,.644",".603,.627,.645,.658,.678,.716",".61,.647,.676,.696,.728,.788",".622,.68,.726,.759,.81,.908",".64,.736,.811,.864,.95,1.11",".671,.828,.952,1.039,1.18,1.445",".721,.982,1.187,1.33,1.565,2.003",".763,.77,.773,.776,.78,.786",".765,.774,.779,.782,.787,.796",".77,.783,.791,.797,.806,.822",".78,.804,.823,.835,.855,.893",".788,.825,.853,.873,.906,.966",".8,.858,.904,.936,.988,1.086",".818,.914,.989,1.041,1.127,1.287",".848,1.006,1.13,1.216,1.358,1.622",".898,1.16,1.365,1.508,1.742,2.18");
+}
+}
+}
+}
+pin (Q_N) {
+direction : "output";
+function : "IQN";
+timing () {
+related_pin : "CLK";
+timing_sense : non_unate;
+timing_type : rising_edge;
+cell_rise (etwave_delay_7x9) {
+values (".1263,.136,.1575,.2057,.25,.3215,.441,.639,.97",".16,.1695,.1913,.2397,.284,.3556,.475,.673,1.003",".187,.1964,.218,.2666,.311,.3825,.502,.7,1.03",".226,.2357,.2575,.306,.35,.422,.541,.739,1.07",".281,.2905,.312,.3606,.405,.476,.596,.794,1.124",".354,.3635,.385,.433,.478,.549,.668,.867,1.197",".449,.458,.48,.528,.572,.643,.763,.96,1.291");
+}
+rise_transition (etwave_delay_7x9) {
+values (".0255,.0342,.0554,.1114,.1702,.271,.442,.73,1.21",".0255,.0342,.0554,.1113,.1702,.271,.442,.73,1.21",".0255,.0342,.0554,.1113,.1702,.271,.442,.73,1.21",".02546,.0342,.0554,.1112,.17,.271,.442,.73,1.21",".02537,.03405,.0553,.1112,.1702,.271,.442,.73,1.21",".02523,.0339,.0551,.111,.17,.271,.442,.73,1.21",".02536,.0339,.0549,.111,.17,.271,.442,.73,1.21");
+}
+cell_fall (etwave_delay_7x9) {
+values (".1218,.133,.1577,.2075,.2474,.307,.4026,.561,.824",".155,.1662,.191,.241,.281,.3404,.436,.594,.857",".1816,.193,.2176,.268,.3076,.367,.463,.621,.884",".2217,.233,.2576,.308,.348,.407,.503,.661,.924",".279,.2905,.315,.365,.405,.465,.56,.718,.981",".359,.371,.396,.446,.486,.546,.641,.8,1.062",".466,.479,.506,.558,.598,.657,.753,.911,1.174");
+}
+fall_transition (etwave_delay_7x9) {
+values (".03014,.0393,.0598,.1028,.1428,.212,.335,.546,.901",".03014,.0393,.0598,.1027,.143,.212,.335,.546,.901",".0301,.0393,.0598,.1028,.1428,.212,.335,.546,.901",".0303,.0394,.0599,.1026,.1429,.212,.335,.546,.901",".031,.04,.0602,.1029,.1428,.212,.335,.546,.901",".03384,.0424,.0618,.1034,.1432,.212,.335,.546,.901",".0409,.0492,.0671,.106,.1445,.213,.335,.546,.901");
+}
+}
+timing () {
+related_pin : "RESET_B";
+timing_sense : negative_unate;
+timing_type : preset;
+cell_rise (etwave_delay_7x9) {
+values (".2087,.218,.2386,.2854,.3294,.401,.52,.718,1.048",".2423,.2516,.2724,.3195,.3635,.435,.554,.752,1.083",".276,.285,.306,.353,.397,.469,.588,.786,1.116",".338,.347,.368,.415,.459,.531,.65,.848,1.178",".433,.442,.463,.51,.554,.626,.745,.943,1.273",".564,.574,.595,.643,.686,.758,.877,1.075,1.406",".741,.751,.773,.82,.864,.936,1.055,1.253,1.583");
+}
+rise_transition (etwave_delay_7x9) {
+values (".0341,.0434,.0644,.1178,.175,.274,.4445,.732,1.21",".0341,.0434,.0644,.118,.175,.274,.4445,.732,1.21",".0341,.04335,.0644,.1179,.175,.274,.4445,.732,1.21",".0342,.0434,.0644,.118,.175,.274,.4445,.732,1.21",".03446,.0436,.0646,.1178,.1748,.2737,.444,.732,1.21",".03525,.04435,.0651,.1182,.175,.2737,.444,.731,1.21",".037,.0459,.0661,.1187,.1754,.274,.4445,.732,1.21");
+}
+}
+}
+pin (CLK) {
+direction : "input";
+clock : true;
+capacitance : 0.002314;
+rise_capacitance : 0.0023;
+fall_capacitance : 0.00233;
+rise_capacitance_range (0.0023, 0.00332);
+fall_capacitance_range (0.00233, 0.00332);
+timing () {
+related_pin : "CLK";
+timing_type : min_pulse_width;
+rise_constraint (etwave_mpw_30) {
+values (".1004,.1018,.1038,.1067,.11,.1147,.131,.1478,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
+}
+fall_constraint (etwave_mpw_30) {
+values (".1613,.1605,.1597,.1594,.159,.159,.1588,.1597,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
+}
+}
+}
+pin (D) {
+direction : "input";
+nextstate_type : "data";
+capacitance : 0.001413;
+rise_capacitance : 0.001378;
+fall_capacitance : 0.001448;
+rise_capacitance_range (0.001378, 0.002054);
+fall_capacitance_range (0.001448, 0.002054);
+timing () {
+related_pin : "CLK";
+timing_type : hold_rising;
+fall_constraint (etwave_constraint_9x9) {
+values ("-.0301,-.0068,.0112,.0388,.0641,.0986,.132,.167,.205","-.0633,-.0399,-.0217,.0061,.0315,.066,.0994,.1346,.1728","-.0921,-.0709,-.0531,-.0255,-.0003,.034,.0672,.1025,.1406","-.1337,-.1186,-.1046,-.0797,-.0558,-.022,.0108,.0458,.084","-.1702,-.1594,-.1497,-.1284,-.1065,-.0743,-.0426,-.008,.0297","-.2177,-.213,-.2086,-.1934,-.175,-.146,-.1164,-.083,-.0463","-.261,-.262,-.263,-.2536,-.239,-.214,-.187,-.1558,-.1208","-.304,-.311,-.318,-.315,-.305,-.2843,-.2605,-.232,-.1993","-.3484,-.3624,-.375,-.38,-.375,-.359,-.339,-.314,-.2843");
+}
+}
+}
+pin (RESET_B) {
+direction : "input";
+capacitance : 0.00563;
+rise_capacitance : 0.00543;
+fall_capacitance : 0.00583;
+rise_capacitance_range (0.00543, 0.00572);
+fall_capacitance_range (0.00572, 0.00583);
+timing () {
+related_pin : "RESET_B";
+timing_type : min_pulse_width;
+fall_constraint (etwave_mpw_30) {
+values (".117,.1237,.1308,.1381,.146,.1538,.162,.1707,.1777,.1884,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
+}
+}
+}
+}
 }

@@ -1,273 +1,143 @@
 library (etwave_typ_1p20V_25C__sg13g2_slgcp_1) {
- delay_model : table_lookup;
- time_unit : "1ns";
- voltage_unit : "1V";
- current_unit : "1uA";
- pulling_resistance_unit : "1kohm";
- leakage_power_unit : "1pW";
- capacitive_load_unit (1, pf);
- input_threshold_pct_rise : 50;
- input_threshold_pct_fall : 50;
- output_threshold_pct_rise : 50;
- output_threshold_pct_fall : 50;
- slew_lower_threshold_pct_rise : 20;
- slew_lower_threshold_pct_fall : 20;
- slew_upper_threshold_pct_rise : 80;
- slew_upper_threshold_pct_fall : 80;
- slew_derate_from_library : 1;
- nom_process : 1;
- nom_temperature : 25;
- nom_voltage : 1.2;
- default_max_transition : 2.5074;
- default_max_capacitance : 0.3;
- default_max_fanout : 8;
- default_fanout_load : 1;
- default_output_pin_cap : 0;
- operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
-  process : 1;
-  temperature : 25;
-  voltage : 1.2;
- }
- default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
- lu_table_template (etwave_delay_7x9) {
-  variable_1 : input_net_transition;
-  variable_2 : total_output_net_capacitance;
-  index_1 ("0.0186,0.0966,0.174,0.3294,0.6408,1.263,2.5074");
-  index_2 ("0.001,0.0029,0.0082,0.0234,0.039,0.0648,0.108,0.18,0.3");
- }
- cell (sg13g2_slgcp_1) {
-  area : 30.8448;
-  clock_gating_integrated_cell : "latch_posedge_precontrol";
-  dont_touch : true;
-  dont_use : true;
-  statetable ("CLK GATE SCE", "int_GATE") {
-   table : "L L L : - : L,\
+delay_model : table_lookup;
+time_unit : "1ns";
+voltage_unit : "1V";
+current_unit : "1uA";
+pulling_resistance_unit : "1kohm";
+leakage_power_unit : "1pW";
+capacitive_load_unit (1, pf);
+input_threshold_pct_rise : 50;
+input_threshold_pct_fall : 50;
+output_threshold_pct_rise : 50;
+output_threshold_pct_fall : 50;
+slew_lower_threshold_pct_rise : 20;
+slew_lower_threshold_pct_fall : 20;
+slew_upper_threshold_pct_rise : 80;
+slew_upper_threshold_pct_fall : 80;
+slew_derate_from_library : 1;
+nom_process : 1;
+nom_temperature : 25;
+nom_voltage : 1.2;
+default_max_transition : 2.5074;
+default_max_capacitance : 0.3;
+default_max_fanout : 8;
+default_fanout_load : 1;
+default_output_pin_cap : 0;
+operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
+process : 1;
+temperature : 25;
+voltage : 1.2;
+}
+default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
+lu_table_template (etwave_delay_7x9) {
+variable_1 : input_net_transition;
+variable_2 : total_output_net_capacitance;
+index_1 (".0186,.0966,.174,.3294,.6408,1.263,2.5074");
+index_2 (".001,.0029,.0082,.0234,.039,.0648,.108,.18,.3");
+}
+lu_table_template (etwave_constraint_9x9) {
+variable_1 : constrained_pin_transition;
+variable_2 : related_pin_transition;
+index_1 (".0186,.0966,.174,.3294,.51636,.85,1.263,1.8,2.5074");
+index_2 (".0186,.0966,.174,.3294,.51636,.85,1.263,1.8,2.5074");
+}
+lu_table_template (etwave_mpw_30) {
+variable_1 : constrained_pin_transition;
+index_1 (".0186,.0286,.0386,.0486,.0586,.0686,.0786,.0886,.0966,.1086,.1186,.1286,.1386,.1486,.1586,.1686,.174,.1886,.1986,.2086,.2186,.2286,.2386,.2486,.3294,.51636,.85,1.263,1.8,2.5074");
+}
+cell (sg13g2_slgcp_1) {
+area : 30.8448;
+clock_gating_integrated_cell : "latch_posedge_precontrol";
+dont_touch : true;
+dont_use : true;
+statetable ("CLK GATE SCE", "int_GATE") {
+table : "L L L : - : L,\
                L L H : - : H,\
                L H L : - : H,\
                L H H : - : H,\
                H - - : - : N";
-  }
-  pin (int_GATE) {
-   direction : "internal";
-   internal_node : "int_GATE";
-  }
-  pin (GCLK) {
-   direction : "output";
-   state_function : "CLK * int_GATE";
-   clock_gate_out_pin : true;
-   timing () {
-    related_pin : "CLK";
-    timing_sense : positive_unate;
-    timing_type : combinational;
-    cell_rise (etwave_delay_7x9) {
-     values ( \
-"0.0802,0.088,0.1056,0.1494,0.193,0.264,0.383,0.581,0.912", \
-"0.1063,0.114,0.1317,0.1757,0.219,0.2906,0.41,0.608,0.938", \
-"0.1291,0.1373,0.1554,0.1995,0.243,0.3144,0.434,0.632,0.962", \
-"0.1642,0.1733,0.1926,0.2377,0.2815,0.353,0.472,0.67,1", \
-"0.2137,0.2246,0.2465,0.2934,0.337,0.409,0.528,0.726,1.057", \
-"0.2804,0.294,0.321,0.3726,0.417,0.489,0.608,0.806,1.137", \
-"0.369,0.386,0.42,0.482,0.531,0.604,0.724,0.922,1.252" \
-     );
-    }
-    rise_transition (etwave_delay_7x9) {
-     values ( \
-"0.0223,0.0292,0.0488,0.1073,0.169,0.2716,0.444,0.732,1.211", \
-"0.0226,0.0295,0.0489,0.1074,0.169,0.2716,0.444,0.732,1.211", \
-"0.0248,0.03144,0.0501,0.1076,0.169,0.2716,0.444,0.732,1.211", \
-"0.02946,0.036,0.0538,0.1097,0.17,0.272,0.444,0.732,1.211", \
-"0.0383,0.04485,0.0615,0.1139,0.1727,0.274,0.445,0.732,1.211", \
-"0.0521,0.0597,0.0764,0.1236,0.1788,0.277,0.447,0.734,1.213", \
-"0.0721,0.0814,0.1012,0.1457,0.1953,0.2876,0.453,0.738,1.215" \
-     );
-     ecsm_waveform_set (etwave_delay_7x9) {
-      index_1 ("0.1,0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9");
-      values ( \
-"0.0646,0.0693,0.0732,0.0768,0.0802,0.0837,0.0873,0.0916,0.0978", \
-"0.0682,0.074,0.0789,0.0835,0.088,0.0925,0.0974,0.1032,0.1117", \
-"0.0748,0.0834,0.091,0.0983,0.1056,0.1133,0.1218,0.1322,0.1475", \
-"0.0868,0.1028,0.118,0.1333,0.1494,0.1667,0.186,0.21,0.246", \
-"0.0966,0.12,0.1434,0.1675,0.193,0.22,0.251,0.289,0.346", \
-"0.111,0.1475,0.1847,0.2233,0.264,0.308,0.358,0.419,0.511", \
-"0.1338,0.1927,0.2533,0.3165,0.383,0.455,0.537,0.637,0.787", \
-"0.171,0.2677,0.3676,0.472,0.581,0.7,0.834,1,1.248", \
-"0.2327,0.393,0.558,0.73,0.912,1.108,1.33,1.604,2.016", \
-"0.0903,0.095,0.0991,0.1028,0.1063,0.1098,0.1134,0.1177,0.124", \
-"0.0938,0.0998,0.1049,0.1095,0.114,0.1186,0.1235,0.1293,0.1379", \
-"0.1006,0.1094,0.117,0.1244,0.1317,0.1394,0.148,0.1583,0.1735", \
-"0.113,0.129,0.1443,0.1597,0.1757,0.193,0.2125,0.2364,0.272", \
-"0.123,0.1465,0.1698,0.194,0.219,0.2466,0.2774,0.3154,0.372", \
-"0.1375,0.174,0.211,0.25,0.2906,0.3346,0.384,0.446,0.538", \
-"0.1603,0.219,0.28,0.343,0.41,0.482,0.563,0.663,0.814", \
-"0.1975,0.294,0.394,0.498,0.608,0.727,0.86,1.026,1.275", \
-"0.259,0.419,0.584,0.757,0.938,1.135,1.357,1.63,2.043", \
-"0.111,0.1166,0.1212,0.1253,0.1291,0.133,0.137,0.1414,0.148", \
-"0.115,0.1218,0.1274,0.1325,0.1373,0.142,0.1472,0.1532,0.162", \
-"0.1224,0.132,0.1402,0.148,0.1554,0.1632,0.1718,0.182,0.1975", \
-"0.1358,0.1526,0.168,0.1834,0.1995,0.217,0.2363,0.26,0.296", \
-"0.1463,0.1702,0.1936,0.2177,0.243,0.2704,0.301,0.339,0.396", \
-"0.161,0.1978,0.235,0.2736,0.3144,0.3585,0.408,0.469,0.561", \
-"0.184,0.243,0.304,0.367,0.434,0.506,0.587,0.687,0.838", \
-"0.2214,0.318,0.418,0.522,0.632,0.75,0.885,1.05,1.3", \
-"0.283,0.443,0.608,0.78,0.962,1.159,1.38,1.655,2.067", \
-"0.1416,0.149,0.1546,0.1596,0.1642,0.1687,0.1733,0.1783,0.1855", \
-"0.1463,0.155,0.1617,0.1677,0.1733,0.1788,0.1844,0.191,0.2", \
-"0.1552,0.1668,0.176,0.1845,0.1926,0.201,0.21,0.2206,0.236", \
-"0.1706,0.189,0.2054,0.2213,0.2377,0.255,0.275,0.299,0.335", \
-"0.182,0.2075,0.2315,0.256,0.2815,0.309,0.34,0.378,0.4345", \
-"0.198,0.2357,0.273,0.312,0.353,0.397,0.447,0.508,0.6", \
-"0.222,0.2814,0.342,0.405,0.472,0.544,0.625,0.726,0.876", \
-"0.2596,0.3566,0.456,0.56,0.67,0.789,0.923,1.088,1.337", \
-"0.3216,0.482,0.647,0.819,1,1.197,1.42,1.693,2.105", \
-"0.183,0.193,0.201,0.2076,0.2137,0.2195,0.2252,0.2315,0.24", \
-"0.189,0.2007,0.2098,0.2175,0.2246,0.2313,0.238,0.2456,0.256", \
-"0.2002,0.2154,0.227,0.237,0.2465,0.256,0.2655,0.277,0.293", \
-"0.2197,0.2415,0.2595,0.2764,0.2934,0.311,0.331,0.3554,0.391", \
-"0.2333,0.2615,0.2865,0.3114,0.337,0.365,0.396,0.434,0.491", \
-"0.251,0.2905,0.3286,0.368,0.409,0.453,0.503,0.564,0.656", \
-"0.276,0.3365,0.398,0.461,0.528,0.6,0.682,0.782,0.933", \
-"0.3145,0.412,0.512,0.616,0.726,0.845,0.98,1.144,1.393", \
-"0.377,0.537,0.703,0.875,1.057,1.253,1.475,1.75,2.16", \
-"0.238,0.252,0.263,0.272,0.2804,0.2883,0.296,0.304,0.3145", \
-"0.245,0.2615,0.274,0.2845,0.294,0.303,0.312,0.321,0.3335", \
-"0.2595,0.28,0.296,0.309,0.321,0.332,0.344,0.357,0.3745", \
-"0.285,0.313,0.335,0.354,0.3726,0.3915,0.412,0.437,0.473", \
-"0.3024,0.3365,0.364,0.391,0.417,0.4455,0.477,0.515,0.573", \
-"0.324,0.368,0.408,0.447,0.489,0.533,0.584,0.645,0.737", \
-"0.352,0.415,0.477,0.541,0.608,0.68,0.762,0.862,1.014", \
-"0.3926,0.491,0.592,0.696,0.806,0.925,1.06,1.225,1.474", \
-"0.4555,0.616,0.782,0.955,1.137,1.333,1.555,1.83,2.24", \
-"0.31,0.3296,0.3444,0.357,0.369,0.38,0.391,0.402,0.415", \
-"0.318,0.341,0.358,0.3726,0.386,0.398,0.41,0.422,0.438", \
-"0.336,0.3646,0.386,0.404,0.42,0.435,0.45,0.466,0.487", \
-"0.369,0.407,0.436,0.46,0.482,0.504,0.527,0.553,0.591", \
-"0.392,0.437,0.471,0.502,0.531,0.56,0.593,0.632,0.69", \
-"0.42,0.475,0.519,0.561,0.604,0.649,0.7,0.762,0.855", \
-"0.4555,0.526,0.59,0.656,0.724,0.797,0.879,0.98,1.13", \
-"0.501,0.604,0.706,0.812,0.922,1.042,1.176,1.342,1.59", \
-"0.567,0.73,0.897,1.07,1.252,1.45,1.672,1.946,2.36" \
-      );
-     }
-    }
-    cell_fall (etwave_delay_7x9) {
-     values ( \
-"0.066,0.0726,0.0873,0.1225,0.1572,0.214,0.309,0.467,0.73", \
-"0.099,0.1056,0.1203,0.156,0.1907,0.2477,0.3426,0.5,0.763", \
-"0.127,0.134,0.1492,0.185,0.22,0.277,0.372,0.53,0.793", \
-"0.1662,0.1742,0.191,0.228,0.263,0.32,0.415,0.573,0.836", \
-"0.2178,0.2276,0.247,0.286,0.3217,0.379,0.474,0.632,0.895", \
-"0.2827,0.295,0.319,0.363,0.3995,0.457,0.552,0.71,0.973", \
-"0.3625,0.378,0.408,0.461,0.502,0.56,0.656,0.814,1.077" \
-     );
-    }
-    fall_transition (etwave_delay_7x9) {
-     values ( \
-"0.01792,0.02337,0.0382,0.0814,0.127,0.2033,0.331,0.545,0.901", \
-"0.01816,0.02363,0.0384,0.0816,0.127,0.2032,0.331,0.545,0.901", \
-"0.0211,0.02615,0.04,0.0821,0.1274,0.2034,0.3313,0.545,0.901", \
-"0.027,0.0318,0.0448,0.085,0.1293,0.2044,0.332,0.545,0.901", \
-"0.0367,0.0416,0.0535,0.0905,0.1327,0.2068,0.3335,0.546,0.902", \
-"0.0508,0.0565,0.0686,0.1017,0.1405,0.211,0.336,0.548,0.903", \
-"0.0713,0.0783,0.0925,0.1238,0.158,0.223,0.3435,0.553,0.907" \
-     );
-     ecsm_waveform_set (etwave_delay_7x9) {
-      index_1 ("0.9,0.8,0.7,0.6,0.5,0.4,0.3,0.2,0.1");
-      values ( \
-"0.0533,0.057,0.0602,0.0632,0.066,0.0688,0.0717,0.0749,0.079", \
-"0.0563,0.061,0.0651,0.0689,0.0726,0.0763,0.0801,0.0844,0.0899", \
-"0.0618,0.0689,0.0753,0.0813,0.0873,0.0934,0.0998,0.107,0.117", \
-"0.0714,0.0848,0.0974,0.1098,0.1225,0.1357,0.15,0.1662,0.189", \
-"0.0796,0.0991,0.118,0.1373,0.1572,0.178,0.2004,0.226,0.2616", \
-"0.0916,0.1215,0.1515,0.1823,0.214,0.2474,0.2833,0.325,0.382", \
-"0.1104,0.1583,0.207,0.257,0.309,0.363,0.422,0.49,0.583", \
-"0.1407,0.219,0.299,0.3815,0.467,0.556,0.653,0.764,0.918", \
-"0.191,0.32,0.453,0.589,0.73,0.877,1.037,1.221,1.476", \
-"0.0859,0.0898,0.0931,0.0962,0.099,0.102,0.1048,0.108,0.1122", \
-"0.0889,0.0937,0.098,0.1018,0.1056,0.1093,0.1131,0.1174,0.123", \
-"0.0945,0.1017,0.1082,0.1143,0.1203,0.1264,0.133,0.14,0.15", \
-"0.1049,0.1183,0.1308,0.1432,0.156,0.1692,0.1834,0.2,0.222", \
-"0.113,0.1327,0.1516,0.171,0.1907,0.2115,0.234,0.2597,0.295", \
-"0.1252,0.155,0.185,0.216,0.2477,0.281,0.317,0.3584,0.4154", \
-"0.144,0.192,0.2407,0.291,0.3426,0.397,0.456,0.523,0.617", \
-"0.1745,0.253,0.333,0.415,0.5,0.59,0.686,0.798,0.952", \
-"0.2246,0.354,0.4865,0.623,0.763,0.911,1.07,1.255,1.51", \
-"0.1107,0.1158,0.12,0.1236,0.127,0.1302,0.1334,0.137,0.1413", \
-"0.1142,0.1203,0.1253,0.1297,0.134,0.138,0.142,0.1465,0.1523", \
-"0.1208,0.1293,0.1364,0.143,0.1492,0.1555,0.162,0.1693,0.179", \
-"0.1326,0.147,0.1598,0.1724,0.185,0.1984,0.2127,0.229,0.2516", \
-"0.1416,0.1617,0.1808,0.2,0.22,0.241,0.263,0.289,0.3243", \
-"0.154,0.1843,0.2144,0.245,0.277,0.3103,0.346,0.388,0.445", \
-"0.1732,0.2213,0.27,0.32,0.372,0.426,0.485,0.553,0.646", \
-"0.2038,0.282,0.362,0.445,0.53,0.619,0.716,0.827,0.981", \
-"0.254,0.3835,0.516,0.652,0.793,0.94,1.1,1.285,1.54", \
-"0.1443,0.1515,0.157,0.1618,0.1662,0.1703,0.1743,0.1785,0.1837", \
-"0.1488,0.157,0.1636,0.169,0.1742,0.179,0.184,0.189,0.1954", \
-"0.1572,0.168,0.1763,0.1838,0.191,0.1978,0.205,0.2126,0.223", \
-"0.171,0.1876,0.2015,0.215,0.228,0.2416,0.256,0.2727,0.2954", \
-"0.1814,0.2033,0.223,0.243,0.263,0.284,0.307,0.3326,0.368", \
-"0.1952,0.2267,0.2573,0.2884,0.32,0.354,0.39,0.431,0.488", \
-"0.2152,0.264,0.313,0.363,0.415,0.47,0.528,0.596,0.689", \
-"0.2463,0.3254,0.4055,0.488,0.573,0.662,0.759,0.87,1.024", \
-"0.297,0.427,0.559,0.695,0.836,0.984,1.144,1.328,1.583", \
-"0.187,0.1975,0.2052,0.212,0.2178,0.2233,0.2287,0.234,0.2407", \
-"0.193,0.2046,0.2134,0.221,0.2276,0.234,0.24,0.246,0.254", \
-"0.204,0.2183,0.229,0.2385,0.247,0.255,0.263,0.272,0.283", \
-"0.222,0.242,0.258,0.272,0.286,0.3004,0.3153,0.332,0.355", \
-"0.2342,0.259,0.2806,0.301,0.3217,0.343,0.366,0.392,0.428", \
-"0.25,0.284,0.315,0.3465,0.379,0.4126,0.449,0.491,0.548", \
-"0.2716,0.3216,0.371,0.422,0.474,0.529,0.588,0.655,0.749", \
-"0.3035,0.383,0.464,0.547,0.632,0.721,0.818,0.93,1.083", \
-"0.3546,0.485,0.618,0.754,0.895,1.043,1.202,1.387,1.642", \
-"0.2397,0.2545,0.2653,0.2744,0.2827,0.2904,0.298,0.305,0.314", \
-"0.247,0.2634,0.2756,0.286,0.295,0.3035,0.3117,0.32,0.3296", \
-"0.261,0.281,0.2955,0.308,0.319,0.329,0.339,0.3495,0.3624", \
-"0.2846,0.3106,0.33,0.347,0.363,0.3785,0.3945,0.412,0.436", \
-"0.3006,0.331,0.3556,0.378,0.3995,0.422,0.445,0.472,0.508", \
-"0.32,0.3584,0.392,0.424,0.457,0.491,0.528,0.57,0.627", \
-"0.3445,0.398,0.448,0.499,0.552,0.607,0.666,0.734,0.828", \
-"0.379,0.46,0.541,0.624,0.71,0.8,0.897,1.008,1.162", \
-"0.431,0.562,0.695,0.831,0.973,1.12,1.28,1.465,1.72", \
-"0.302,0.323,0.338,0.351,0.3625,0.3734,0.384,0.394,0.406", \
-"0.3104,0.334,0.351,0.365,0.378,0.3895,0.401,0.412,0.425", \
-"0.328,0.356,0.376,0.393,0.408,0.422,0.435,0.448,0.464", \
-"0.359,0.394,0.42,0.442,0.461,0.48,0.498,0.518,0.543", \
-"0.38,0.4205,0.451,0.477,0.502,0.526,0.551,0.578,0.616", \
-"0.405,0.453,0.491,0.526,0.56,0.596,0.633,0.676,0.735", \
-"0.436,0.497,0.55,0.602,0.656,0.712,0.772,0.84,0.934", \
-"0.475,0.561,0.644,0.728,0.814,0.904,1.002,1.114,1.268", \
-"0.53,0.664,0.798,0.935,1.077,1.226,1.386,1.57,1.826" \
-      );
-     }
-    }
-   }
-  }
-  pin (CLK) {
-   direction : "input";
-   clock : true;
-   clock_gate_clock_pin : true;
-   capacitance : 0.00513;
-   rise_capacitance : 0.00503;
-   fall_capacitance : 0.00523;
-   rise_capacitance_range (0.00503, 0.00621);
-   fall_capacitance_range (0.00523, 0.00621);
-  }
-  pin (GATE) {
-   direction : "input";
-   clock_gate_enable_pin : true;
-   capacitance : 0.00243;
-   rise_capacitance : 0.00245;
-   fall_capacitance : 0.00241;
-   rise_capacitance_range (0.00245, 0.0035);
-   fall_capacitance_range (0.00241, 0.0035);
-  }
-  pin (SCE) {
-   direction : "input";
-   clock_gate_test_pin : "true";
-   capacitance : 0.002347;
-   rise_capacitance : 0.002398;
-   fall_capacitance : 0.002297;
-   rise_capacitance_range (0.002398, 0.00307);
-   fall_capacitance_range (0.002297, 0.00308);
-  }
- }
+}
+pin (int_GATE) {
+direction : "internal";
+internal_node : "int_GATE";
+}
+pin (GCLK) {
+direction : "output";
+state_function : "CLK * int_GATE";
+clock_gate_out_pin : true;
+timing () {
+related_pin : "CLK";
+timing_sense : positive_unate;
+timing_type : combinational;
+cell_rise (etwave_delay_7x9) {
+values (".0665,.0738,.0906,.1337,.177,.248,.367,.565,.896",".0924,.0997,.1165,.1597,.203,.274,.393,.592,.922",".1134,.1212,.1387,.1822,.2255,.297,.416,.614,.944",".145,.1538,.1724,.2165,.26,.331,.45,.649,.979",".1888,.1994,.2206,.266,.3096,.381,.5,.698,1.029",".2477,.261,.287,.337,.381,.4525,.571,.77,1.1",".3254,.342,.375,.4355,.483,.556,.676,.874,1.205");
+}
+rise_transition (etwave_delay_7x9) {
+values (".01924,.02607,.0457,.1047,.1666,.2695,.442,.73,1.21",".0198,.0265,.04585,.1048,.1666,.2696,.442,.73,1.21",".02215,.02867,.0473,.1053,.1668,.2695,.442,.73,1.21",".0267,.033,.0507,.1069,.1678,.27,.442,.73,1.21",".03506,.0415,.0577,.1103,.1697,.271,.443,.73,1.21",".0477,.0552,.0716,.119,.175,.274,.445,.731,1.21",".066,.0753,.0947,.1392,.19,.284,.451,.736,1.213");
+ecsm_waveform_set (etwave_delay_7x9) {
+index_1 (".1,.3,.45,.55,.7,.9");
+values (".053,.0605,.065,.068,.0727,.0815",".0562,.0658,.0718,.0758,.0823,.095",".0622,.077,.0872,.0942,.106,.1302",".0732,.103,.1257,.142,.1698,.2283",".0825,.1282,.1643,.19,.2344,.328",".0966,.1693,.2276,.2695,.341,.493",".119,.238,.3335,.402,.52,.77",".1562,.352,.51,.623,.818,1.23",".218,.543,.804,.992,1.314,2",".0781,.0861,.0908,.0939,.0986,.1076",".0815,.0915,.0976,.1017,.1082,.121",".0877,.1028,.113,.12,.1318,.156",".099,.129,.1517,.168,.1958,.2543",".1085,.1542,.1903,.2162,.2605,.354",".1227,.1954,.2537,.2956,.367,.52",".1452,.264,.3596,.428,.546,.796",".1824,.3784,.536,.65,.844,1.257",".244,.569,.83,1.018,1.34,2.025",".097,.1063,.1117,.1151,.1203,.1298",".1007,.1122,.119,.1234,.1303,.1435",".1077,.1244,.135,.1423,.1543,.1786",".1205,.1514,.1742,.1905,.218,.2766",".1304,.1767,.2128,.2387,.283,.377",".145,.218,.276,.318,.39,.542",".1677,.2866,.382,.451,.569,.819",".205,.401,.558,.672,.866,1.28",".2666,.591,.852,1.04,1.362,2.047",".124,.1362,.143,.147,.153,.1638",".1287,.143,.1513,.1563,.164,.178",".137,.1568,.1685,.1762,.1886,.2135",".1518,.185,.2084,.225,.253,.3115",".163,.2107,.247,.273,.3176,.411",".1782,.252,.311,.3526,.424,.577",".2015,.321,.4166,.485,.603,.853",".239,.435,.593,.706,.9,1.314",".301,.626,.887,1.075,1.397,2.08",".1603,.177,.186,.1914,.1993,.212",".166,.1857,.1962,.2025,.212,.228",".177,.2023,.2162,.225,.2384,.2644",".1955,.2335,.258,.2747,.303,.362",".2086,.26,.297,.323,.3676,.462",".2257,.3015,.36,.402,.474,.627",".25,.37,.466,.535,.653,.903",".288,.485,.643,.756,.95,1.364",".35,.675,.936,1.124,1.446,2.13",".2084,.2315,.244,.2513,.262,.2784",".2153,.2423,.2567,.265,.2774,.297",".2292,.2636,.2817,.2925,.3085,.337",".2536,.301,.328,.346,.375,.435",".2704,.3296,.368,.395,.44,.534",".291,.372,.432,.474,.546,.699",".318,.441,.538,.607,.725,.975",".358,.556,.714,.828,1.022,1.435",".42,.746,1.008,1.196,1.518,2.203",".271,.303,.32,.3305,.345,.367",".279,.316,.336,.348,.364,.39",".2964,.343,.368,.382,.403,.4375",".328,.391,.425,.446,.478,.54",".35,.4255,.469,.497,.544,.64",".377,.472,.534,.578,.651,.805",".411,.543,.641,.711,.83,1.08",".455,.659,.818,.933,1.128,1.54",".52,.85,1.112,1.3,1.623,2.31");
+}
+}
+cell_fall (etwave_delay_7x9) {
+values (".0545,.0607,.0746,.109,.144,.2043,.299,.456,.719",".087,.0932,.1072,.142,.1773,.2376,.332,.49,.752",".1117,.1184,.133,.1684,.2036,.264,.3586,.516,.779",".1457,.1536,.1697,.206,.241,.3015,.396,.554,.816",".19,.1995,.2184,.2565,.2916,.353,.448,.605,.867",".245,.257,.2805,.323,.359,.422,.516,.673,.935",".312,.3274,.357,.409,.448,.513,.607,.762,1.024");
+}
+fall_transition (etwave_delay_7x9) {
+values (".0155,.0209,.0357,.0804,.1292,.2052,.332,.543,.9",".0163,.0214,.036,.0805,.1293,.205,.332,.543,.9",".0195,.02437,.038,.0812,.1295,.2053,.332,.543,.9",".02517,.0298,.04246,.0834,.1312,.2062,.3326,.543,.9",".0341,.0389,.0506,.088,.135,.2087,.3346,.544,.9",".0469,.0526,.0646,.098,.1428,.213,.337,.546,.901",".0658,.0728,.0869,.1182,.1596,.223,.342,.551,.905");
+ecsm_waveform_set (etwave_delay_7x9) {
+index_1 (".9,.7,.55,.45,.3,.1");
+values (".0435,.0495,.0533,.0557,.0594,.0658",".0461,.054,.059,.0623,.0674,.0763",".0509,.0633,.0718,.0774,.0863,.1024",".0599,.0845,.1027,.1153,.1358,.174",".0675,.1048,.1338,.1548,.1895,.2504",".0791,.1386,.1878,.2207,.273,.37",".0975,.1976,.273,.3254,.411,.571",".128,.29,.414,.5,.641,.905",".181,.443,.648,.792,1.025,1.464",".0749,.0817,.0858,.0883,.0921,.0985",".0777,.0863,.0915,.0949,.1,.109",".083,.096,.1044,.11,.119,.1352",".0927,.1177,.136,.1485,.169,.207",".1005,.138,.167,.188,.2228,.284",".1123,.172,.221,.254,.306,.403",".1308,.231,.3064,.359,.444,.604",".1613,.3234,.447,.534,.675,.939",".2146,.477,.682,.825,1.059,1.497",".0963,.1051,.1101,.1132,.1176,.1247",".0998,.1104,.1165,.1203,.126,.1354",".1062,.121,.1302,.136,.1453,.1618",".1172,.1437,.162,.175,.1954,.2335",".1258,.1643,.1933,.2142,.249,.31",".1381,.198,.2473,.2803,.3324,.43",".157,.257,.333,.385,.47,.63",".1875,.35,.473,.56,.701,.965",".241,.503,.708,.851,1.085,1.523",".125,.137,.1437,.1476,.1532,.1617",".1294,.1435,.1512,.1558,.1625,.173",".1375,.156,.1664,.173,.183,.2",".151,.1802,.1994,.2124,.233,.2716",".1608,.2012,.2306,.252,.287,.348",".174,.2352,.285,.318,.37,.467",".1936,.2946,.37,.423,.508,.668",".2244,.387,.511,.597,.738,1.003",".278,.54,.745,.889,1.123,1.56",".161,.178,.187,.1925,.2,.211",".1667,.1863,.1965,.2025,.211,.224",".1774,.2016,.2144,.222,.2336,.2524",".1947,.229,.25,.2633,.285,.3236",".2067,.251,.281,.3025,.339,.4006",".2217,.285,.336,.37,.422,.52",".2426,.3457,.422,.474,.56,.72",".274,.4385,.562,.649,.79,1.054",".328,.592,.797,.94,1.174,1.612",".205,.229,.2413,.2486,.259,.2735",".212,.239,.253,.261,.2727,.289",".2256,.2585,.2754,.2853,.2995,.3214",".2484,.292,.316,.331,.3536,.394",".2636,.3165,.3486,.37,.404,.466",".282,.3516,.404,.439,.491,.589",".306,.413,.49,.543,.628,.788",".339,.506,.63,.717,.858,1.122",".394,.659,.864,1.008,1.242,1.68",".256,.2897,.307,.3174,.332,.352",".2645,.302,.3216,.333,.349,.371",".2817,.327,.35,.3635,.382,.41",".312,.37,.4,.418,.444,.488",".332,.399,.436,.46,.496,.56",".356,.438,.493,.531,.584,.681",".385,.502,.581,.633,.719,.879",".423,.596,.72,.806,.948,1.212",".48,.748,.953,1.097,1.33,1.77");
+}
+}
+}
+}
+pin (CLK) {
+direction : "input";
+clock : true;
+clock_gate_clock_pin : true;
+capacitance : 0.003806;
+rise_capacitance : 0.003675;
+fall_capacitance : 0.00394;
+rise_capacitance_range (0.003675, 0.00463);
+fall_capacitance_range (0.00394, 0.00463);
+timing () {
+related_pin : "CLK";
+timing_type : min_pulse_width;
+rise_constraint (etwave_mpw_30) {
+values (".0643,.0693,.0749,.0811,.0978,.1144,.131,.1478,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
+}
+fall_constraint (etwave_mpw_30) {
+values (".1325,.1323,.133,.1336,.1352,.1375,.1414,.1478,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
+}
+}
+}
+pin (GATE) {
+direction : "input";
+clock_gate_enable_pin : true;
+capacitance : 0.00186;
+rise_capacitance : 0.001844;
+fall_capacitance : 0.001872;
+rise_capacitance_range (0.001844, 0.002695);
+fall_capacitance_range (0.001872, 0.002684);
+}
+pin (SCE) {
+direction : "input";
+clock_gate_test_pin : "true";
+capacitance : 0.00176;
+rise_capacitance : 0.001755;
+fall_capacitance : 0.001765;
+rise_capacitance_range (0.001755, 0.0023);
+fall_capacitance_range (0.001765, 0.002296);
+timing () {
+related_pin : "CLK";
+timing_type : hold_rising;
+rise_constraint (etwave_constraint_9x9) {
+values ("-.0511,-.0369,-.0283,-.0163,-.0063,.006,.0156,.0235,.0288","-.0852,-.0703,-.0614,-.0492,-.039,-.0268,-.0168,-.0089,-.0031","-.116,-.0999,-.0903,-.0777,-.0674,-.0549,-.045,-.0366,-.0307","-.163,-.1452,-.1348,-.1213,-.1107,-.0979,-.0878,-.0795,-.0736","-.2055,-.187,-.176,-.1618,-.1505,-.1372,-.1268,-.1184,-.1126","-.263,-.244,-.2327,-.218,-.206,-.1918,-.1808,-.172,-.166","-.3174,-.2984,-.287,-.272,-.26,-.245,-.2336,-.2244,-.218","-.373,-.354,-.343,-.3285,-.316,-.3013,-.2896,-.28,-.273","-.432,-.413,-.402,-.388,-.377,-.362,-.3505,-.341,-.334");
+}
+fall_constraint (etwave_constraint_9x9) {
+values ("-.0837,-.0636,-.0406,-.0076,.021,.0581,.0905,.1213,.1503","-.1086,-.089,-.0662,-.0332,-.0048,.0317,.0643,.0952,.1246","-.1319,-.1134,-.0906,-.0576,-.029,.0077,.0403,.0715,.1016","-.169,-.1535,-.1335,-.1008,-.0717,-.0343,-.0011,.0308,.0621","-.2022,-.189,-.174,-.1415,-.1127,-.0749,-.041,-.0082,.0239","-.2466,-.237,-.23,-.1985,-.17,-.1322,-.098,-.0647,-.0317","-.2874,-.282,-.277,-.253,-.2256,-.1886,-.1546,-.1212,-.0881","-.328,-.327,-.325,-.31,-.2833,-.2476,-.2144,-.1813,-.1482","-.3694,-.3734,-.374,-.3675,-.344,-.3097,-.2775,-.2453,-.213");
+}
+}
+}
+}
 }

@@ -18,28 +18,25 @@ a bracketing search with a push-out criterion), from the kit's plain netlist and
 that Magic extracts from the kit's layout (LVS with netgen against the kit's CDL; the
 extracted one is the product).  Every table is judged at the specification's limits, none
 widened: a cell whose model misses is left out of that netlist's library and listed by name.
-Which netlist's model is in which library, at typ 1.20 V 25 C:
+At typ 1.20 V 25 C every one of the seven cells is written to both libraries, the extracted
+one (the product) and the plain one (`make sample`); their worst kit-median figures on the
+extracted netlist lie between 2.4% and 6.3% against the specification's 10% (the issue 22/23
+report, which names the run).  The extracted netlist is simulated with each transistor at
+pre_layout=0: the kit's MOS models otherwise add a layout allowance on top of the
+capacitances the extraction already holds, which counted the layout twice (before, four
+cells missed 10% that way and were left out).
 
-| cell | extracted library (the product) | plain library (`make sample`) |
-|---|---|---|
-| sg13g2_dfrbp_1 | written | written |
-| sg13g2_dfrbpq_2 | written | written |
-| sg13g2_sdfrbpq_1 | left out: CLK->Q 11.31% against 10% (unmet list U53) | written |
-| sg13g2_sdfbbp_1 | left out: CLK->Q 13.45% against 10% (unmet list U52) | written |
-| sg13g2_dlhq_1 | left out: GATE->Q 16.41% against 10% (unmet list U04) | written |
-| sg13g2_dllrq_1 | left out: GATE_N->Q 12.22% against 10% (unmet list U51) | written |
-| sg13g2_slgcp_1 | written | written |
-
-The extracted netlist is simulated with the kit model's layout allowance still on, so its
-parasitics count twice and its delays come out slower than the kit's tables, which track the
-plain netlist; until that is removed, a team should take the plain library for the cells the
-extracted one leaves out (figures: the integrity report's CI run).  A listed table of a written cell is
-left out of its file in the same way (constraint tables, below).
-Constraint arcs (the issue 7 report): every table judged on the plain netlist (75 of 80
-within the kit median's 25%, 79 of 80 at the unseen pairs, unmet list U50), one table of every
-timing_type on the extracted netlist, where nine tables miss the kit median's 10% (12.8% to
-45.2%) and are left out of the extracted library (unmet list U48); the extracted netlist's
-other tables have not been judged by a recorded run yet (the unmet list).  Everything else the
+Where a delay depends on inputs its table does not name, the table holds the worst over
+every state of the logic in which the arc happens: a clear or preset with the clock at
+either level and next_state at either value, a latch's clear with its enable and data at
+each level it allows, the clock gate's CLK->GCLK with each enable level (section "How it
+works").  The constraint tables do not do that yet (unmet list U56).  A listed table of a
+written cell is left out of its file in the same way (constraint tables, below).
+Constraint arcs: every table judged on the plain netlist (the issue 7 report: 75 of 80
+within the kit median's 25%, 79 of 80 at the unseen pairs, unmet list U50) and on the
+extracted netlist (the issue 22/23 report: 40 of 80 within the kit median's 10%, 79 of 80 at
+the unseen pairs; the 40 that miss are left out of the extracted library, unmet list U48;
+OpenSTA's constraint checks agree with ngspice in 199 of 200 cases, U57).  Everything else the
 specification asks for is on [the unmet list](UNMET.md), which CI prints at the
 end of every run.
 
@@ -65,10 +62,10 @@ ngspice results from the cache in `build/cache`.  `make sample ARGS="--cells sg1
 part, `OUT=...` into another folder.
 `make constraints` (`python -m etwave sample --constraints all --out out/constraints`) also
 characterises and judges every constraint table of the seven cells on both netlists; it is
-the long run (about 52,000 probes per netlist, each one ngspice transient; on the plain netlist
-alone, `--kinds plain`, it took 3,211 s on 8 workers; on the extracted netlist a run was
-stopped for time after 2.5 hours on 6 shared workers, in its last level; on both netlists it
-has not been run to its end yet, the unmet list).
+the long run (about 40,000 to 52,000 probes per netlist, each one ngspice transient; on the
+plain netlist alone, `--kinds plain`, it took 3,211 s on 8 workers; on the extracted netlist
+alone 4,470 s on 6 workers, the issue 22/23 report).  It fails today on the OpenSTA
+constraint check of one listed table (unmet list U57).
 
 Both commands stop with a message that names whatever is missing.
 
@@ -325,13 +322,13 @@ in the patched copy: off the grid in both axes and in each axis's last interval,
 whose corners all differ).
 
 The latest figures are in [reports/](reports/), each naming the command and commit that
-made it.  [samples/](samples/) holds the six extracted-netlist Liberty files that `make sample`
-wrote at commit 9fe2333, when the extracted clock arcs were still judged at a wider bound of
-15%: three of them (sg13g2_dllrq_1, sg13g2_sdfbbp_1, sg13g2_sdfrbpq_1) are no longer in the
-extracted library now that every table is judged at 10% (unmet list U51 to U53).  They are
-samples to read and the base files of the OpenSTA constraint check's tests (which write their
-own made-up constraint tables into copies), not references any test compares values with;
-they are to be made again from the netlists of the issue on values a team can trust.
+made it.  [samples/](samples/) holds the seven extracted-netlist Liberty files that the full extracted
+run of the issue 22/23 report wrote (`python -m etwave sample --constraints all --kinds
+extracted` on the code of c30c4f9, each transistor at pre_layout=0, clear and preset tables at
+their worst state), with every constraint table of that run except the 40 listed misses (unmet
+list U48).  They are samples to read and the base files of the OpenSTA constraint check's
+tests (which write their own made-up constraint tables into copies), not references any test
+compares values with.
 
 ## Speed
 

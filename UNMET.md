@@ -19,7 +19,7 @@ OpenSTA read, the four-flop and the clock gate -> flop -> latch path checks and 
 constraint checks against ngspice, Yosys import and mapping, LVS, the statetable at DC; every
 gate ends as pass, miss or could not run (exit 0, 1, 2); planted faults as README lists them.
 The models that miss are on this list by name with their measured errors and are left out of
-the written library: on the extracted netlist the constraint tables of U48 and U55; on the
+the written library: on the extracted netlist the constraint tables of U48; on the
 plain netlist the constraint tables of U50.  No cell is left out: the four cells that were
 (sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1, sg13g2_sdfrbpq_1, extracted netlist) missed
 the kit median while the extracted netlist counted the layout twice (the model's layout
@@ -58,8 +58,8 @@ one (README, section "CI and its sample"); `make sample` runs every gate on both
 | U44 | kit | the shipped sg13g2_dlhr_1 and sg13g2_dlhrq_1 (latches with an active-low clear, not cells of the specification) declare no RESET_B->Q release arc through the open latch; sg13g2_dllrq_1 declares it | found in a file the project cannot change | etwave derives the release arc from the logic of all three (tests/test_statetable.py names the difference) |
 | U45 | tool | OpenSTA 3.1.0 builds a latch's D->Q arc with the sense of its latch group's data_in and does not read the timing group's timing_sense | found in a tool the project cannot change | so issue 6's planted wrong sense on a latch D->Q arc cannot be caught by an OpenSTA arrival (every arrival and slew stays the same, tests/test_stalatch.py); the sense gate catches it (tests/test_faults.py) |
 | U47 | proof | CI within the constraints issue's 20 minutes on 8 cores, reliably (the specification's 60 minutes on 2 cores is met) | not met reliably | clean-clone `.ci/run` with an empty HOME: on 2 cores (taskset -c 0,1) 3,108 s at 2f6c753 and 3,097 s at 474cf47, each while the other six cores ran a full constraint run; on 8 cores, nothing else running, 1,245 s and 1,183 s, two runs at 907c0d8 (earlier runs 974 to 1,427 s: the constraints and integrity reports).  On 8 cores the sample job took 428 s and the planted faults about 540 s (each fault a job of its own, on its cell, in a copy of the project).  The issue on half the simulation per model (faults that simulate only what they judge, CI's sample fixed by count) is the plan |
-| U48 | arc | extracted netlist, typ 1.20 V 25 C, constraint tables: sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint 45.2%; sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_setup_rising rise_constraint 24.5%; sg13g2_sdfbbp_1 RESET_B->SET_B non_seq_hold_rising rise_constraint 16.4%; sg13g2_dlhq_1 GATE->D setup_falling fall_constraint 29.1%; sg13g2_dlhq_1 GATE->D hold_falling rise_constraint 14.5%; sg13g2_dllrq_1 GATE_N->D setup_rising rise_constraint 14.3%; sg13g2_dllrq_1 GATE_N->D hold_rising fall_constraint 12.8%; sg13g2_dllrq_1 GATE_N->RESET_B recovery_rising rise_constraint 30.5%; sg13g2_dllrq_1 GATE_N->RESET_B removal_rising rise_constraint 33.1% | model misses: left out of the written library | kit median against 10% (etwave specification, CI paragraph; issue 7 report).  The plain netlist's tables of the same arcs are within 0.98% to 22.7% of the kit's (limit 25%), so the kit's tables track the plain netlist and the layout's parasitics move the constraints; etwave's tables agree with ngspice of the layout (unseen pairs, and OpenSTA's slack against ngspice).  Listed in etwave.conjob.LISTED_MISSES: every run that holds one judges it again and the gate "constraint listed misses" fails once it passes.  No wider bound was raised for constraints |
+| U48 | arc | extracted netlist, typ 1.20 V 25 C, constraint tables that miss (full extracted run with pre_layout=0, `python -m etwave sample --constraints all --kinds extracted` on the code of c30c4f9; the issue 22/23 report): kit median against 10%: sg13g2_sdfrbpq_1 CLK->SCE setup_rising fall_constraint 47.2%; sg13g2_sdfbbp_1 CLK->SCE hold_rising fall_constraint 44.4%; sg13g2_sdfbbp_1 CLK->SCE hold_rising rise_constraint 43.6%; sg13g2_sdfbbp_1 CLK->SCE setup_rising rise_constraint 41.0%; sg13g2_sdfbbp_1 CLK->RESET_B removal_rising rise_constraint 38.7%; sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint 34.8%; sg13g2_dfrbpq_2 CLK->D setup_rising rise_constraint 34.0%; sg13g2_dlhq_1 GATE->D setup_falling fall_constraint 29.0%; sg13g2_dlhq_1 GATE->D hold_falling fall_constraint 27.5%; sg13g2_sdfbbp_1 CLK->RESET_B recovery_rising rise_constraint 26.2%; sg13g2_slgcp_1 CLK->GATE setup_rising rise_constraint 25.7%; sg13g2_dfrbp_1 CLK->RESET_B recovery_rising rise_constraint 23.8%; sg13g2_dfrbpq_2 CLK->RESET_B recovery_rising rise_constraint 23.7%; sg13g2_dfrbp_1 CLK->D setup_rising fall_constraint 22.4%; sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint 21.3%; sg13g2_slgcp_1 CLK->SCE setup_rising rise_constraint 20.4%; sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint 19.3%; sg13g2_dfrbpq_2 CLK->D setup_rising fall_constraint 19.1%; sg13g2_sdfbbp_1 CLK->SCE setup_rising fall_constraint 18.6%; sg13g2_sdfbbp_1 CLK->D setup_rising rise_constraint 17.5%; sg13g2_sdfbbp_1 CLK->D hold_rising rise_constraint 17.2%; sg13g2_dfrbp_1 CLK->RESET_B removal_rising rise_constraint 16.5%; sg13g2_sdfrbpq_1 CLK->SCE hold_rising rise_constraint 16.1%; sg13g2_sdfrbpq_1 CLK->RESET_B recovery_rising rise_constraint 15.8%; sg13g2_sdfbbp_1 CLK->D setup_rising fall_constraint 15.6%; sg13g2_dllrq_1 GATE_N->RESET_B recovery_rising rise_constraint 15.0%; sg13g2_sdfbbp_1 CLK->D hold_rising fall_constraint 14.7%; sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint 14.6%; sg13g2_dllrq_1 GATE_N->RESET_B removal_rising rise_constraint 14.6%; sg13g2_sdfrbpq_1 CLK->SCD setup_rising rise_constraint 14.2%; sg13g2_slgcp_1 CLK->GATE hold_rising rise_constraint 13.9%; sg13g2_sdfrbpq_1 CLK->D setup_rising rise_constraint 13.9%; sg13g2_slgcp_1 CLK->GATE hold_rising fall_constraint 12.8%; sg13g2_slgcp_1 CLK->GATE setup_rising fall_constraint 12.5%; sg13g2_dfrbpq_2 CLK->RESET_B removal_rising rise_constraint 12.2%; sg13g2_sdfrbpq_1 CLK->RESET_B removal_rising rise_constraint 12.0%; sg13g2_dfrbp_1 CLK->D hold_rising fall_constraint 11.6%; sg13g2_slgcp_1 CLK->SCE setup_rising fall_constraint 10.7%; sg13g2_dllrq_1 GATE_N->D setup_rising rise_constraint 10.6%; sg13g2_sdfbbp_1 CLK->SET_B removal_rising rise_constraint 10.1%; unseen pairs (worst side ratio against 1): sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint 1.013 | model misses: left out of the written library | listed in etwave.conjob.LISTED_MISSES with the gate that misses: every run that holds one judges it again (gates "constraint listed misses" and "constraint listed unseen misses"), which fails once it passes; CI's sample holds five of them (sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint and hold_rising fall_constraint, sg13g2_dlhq_1 GATE->D setup_falling fall_constraint, sg13g2_dllrq_1 GATE_N->RESET_B recovery and removal), `make constraints` judges all.  Of the run's 80 extracted tables 40 miss the kit median and 40 pass; 79 pass their unseen pairs.  The tables listed before (61, U48 and U55 of the earlier list) were measured with the layout counted twice; 22 of them pass now.  The plain netlist's tables of the same arcs mostly pass the plain limit (U50); the constraint probes hold their side inputs at one configuration (U56) |
 | U49 | tool | OpenSTA 3.1.0 reads a cell's min_pulse_width tables as 0 when the cell has no setup or hold timing group | found in a tool the project cannot change | measured by tests/test_staconstraint.py (the required pulse width reads 0 for both polarities); the OpenSTA constraint check reports it as a problem, never a pass; the written files that hold a pulse width also hold the cell's hold tables |
 | U50 | arc | plain netlist, typ 1.20 V 25 C, constraint tables that miss (full plain run of the issue 7 report, at 9d99fa4): kit median against 25%: sg13g2_sdfbbp_1 CLK->SCE setup_rising rise_constraint 46.5%; sg13g2_sdfbbp_1 CLK->SCE hold_rising rise_constraint 45.3%; sg13g2_sdfbbp_1 CLK->SCE hold_rising fall_constraint 30.8%; sg13g2_sdfrbpq_1 CLK->SCE setup_rising fall_constraint 28.0%; sg13g2_sdfrbpq_1 CLK->SCE hold_rising rise_constraint 27.8%; unseen pairs (worst side ratio against 1): sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint 1.004 | model misses: left out of the written library | listed in etwave.conjob.LISTED_MISSES with the gate that misses: every run that holds one judges it again (gates "constraint listed misses" and "constraint listed unseen misses"), which fails once it passes; CI's sample holds none of them, `make constraints` judges them.  Whether the kit measured the scan-enable tables with other side inputs (etwave's probe holds D and SCD at different levels, the logic's first such configuration) is not known yet |
-| U55 | arc | extracted netlist, typ 1.20 V 25 C, constraint tables of the full extracted run that miss (run `python -m etwave sample --constraints all --kinds extracted` at 379e8fb; besides the nine of U48): kit median against 10%: sg13g2_sdfrbpq_1 CLK->SCE setup_rising fall_constraint 72.3%; sg13g2_sdfbbp_1 CLK->SCE hold_rising fall_constraint 68.5%; sg13g2_dfrbpq_2 CLK->D setup_rising rise_constraint 44.9%; sg13g2_sdfbbp_1 CLK->SCE hold_rising rise_constraint 40.7%; sg13g2_slgcp_1 CLK->GATE setup_rising rise_constraint 38.9%; sg13g2_sdfbbp_1 CLK->SCE setup_rising fall_constraint 38.7%; sg13g2_slgcp_1 CLK->SCE setup_rising rise_constraint 33.6%; sg13g2_dfrbpq_2 CLK->RESET_B recovery_rising rise_constraint 33.0%; sg13g2_dfrbp_1 CLK->RESET_B recovery_rising rise_constraint 32.9%; sg13g2_sdfrbpq_1 CLK->SCD setup_rising rise_constraint 31.9%; sg13g2_sdfrbpq_1 CLK->D setup_rising rise_constraint 31.8%; sg13g2_dfrbp_1 CLK->D setup_rising fall_constraint 30.4%; sg13g2_dlhq_1 GATE->D hold_falling fall_constraint 29.8%; sg13g2_sdfrbpq_1 CLK->SCD setup_rising fall_constraint 29.5%; sg13g2_sdfbbp_1 CLK->D setup_rising fall_constraint 29.4%; sg13g2_slgcp_1 CLK->GATE hold_rising rise_constraint 29.3%; sg13g2_sdfrbpq_1 CLK->D setup_rising fall_constraint 28.8%; sg13g2_sdfbbp_1 CLK->SCE setup_rising rise_constraint 28.5%; sg13g2_sdfbbp_1 CLK->D setup_rising rise_constraint 27.7%; sg13g2_dfrbpq_2 CLK->D setup_rising fall_constraint 27.2%; sg13g2_sdfbbp_1 CLK->D hold_rising fall_constraint 27.0%; sg13g2_sdfbbp_1 CLK->D hold_rising rise_constraint 26.8%; sg13g2_sdfrbpq_1 CLK->SCE setup_rising rise_constraint 26.3%; sg13g2_dfrbp_1 CLK->RESET_B removal_rising rise_constraint 25.9%; sg13g2_sdfbbp_1 CLK->SET_B removal_rising rise_constraint 25.5%; sg13g2_sdfrbpq_1 CLK->RESET_B recovery_rising rise_constraint 25.2%; sg13g2_sdfbbp_1 CLK->RESET_B removal_rising rise_constraint 24.1%; sg13g2_slgcp_1 CLK->GATE hold_rising fall_constraint 23.9%; sg13g2_slgcp_1 CLK->SCE hold_rising rise_constraint 23.1%; sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint 22.6%; sg13g2_dfrbpq_2 CLK->RESET_B removal_rising rise_constraint 22.5%; sg13g2_sdfbbp_1 CLK->SCD setup_rising fall_constraint 21.9%; sg13g2_sdfrbpq_1 CLK->RESET_B removal_rising rise_constraint 21.9%; sg13g2_slgcp_1 CLK->GATE setup_rising fall_constraint 21.8%; sg13g2_sdfrbpq_1 CLK->SCE hold_rising rise_constraint 21.7%; sg13g2_slgcp_1 CLK->SCE hold_rising fall_constraint 21.4%; sg13g2_slgcp_1 CLK->SCE setup_rising fall_constraint 20.9%; sg13g2_sdfbbp_1 CLK->SCD setup_rising rise_constraint 20.4%; sg13g2_sdfrbpq_1 CLK->SCD hold_rising fall_constraint 20.3%; sg13g2_dlhq_1 GATE->D setup_falling rise_constraint 19.1%; sg13g2_sdfbbp_1 CLK->SCD hold_rising rise_constraint 18.1%; sg13g2_dllrq_1 GATE_N->D hold_rising rise_constraint 17.4%; sg13g2_sdfbbp_1 CLK->SCD hold_rising fall_constraint 16.5%; sg13g2_sdfrbpq_1 CLK->D hold_rising fall_constraint 16.2%; sg13g2_sdfrbpq_1 CLK->D hold_rising rise_constraint 14.8%; sg13g2_dllrq_1 GATE_N->D setup_rising fall_constraint 14.7%; sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint 14.5%; sg13g2_sdfrbpq_1 CLK->SCE hold_rising fall_constraint 13.6%; sg13g2_sdfbbp_1 CLK->RESET_B recovery_rising rise_constraint 13.4%; sg13g2_sdfrbpq_1 CLK->SCD hold_rising rise_constraint 10.8%; sg13g2_dfrbpq_2 CLK->D hold_rising fall_constraint 10.3%; sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint 10.1%; unseen pairs (worst side ratio against 1): sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint 1.013 | model misses: left out of the written library | listed in etwave.conjob.LISTED_MISSES with the gate that misses: every run that holds one judges it again (gates "constraint listed misses" and "constraint listed unseen misses"), which fails once it passes; CI's sample holds none of them, `make constraints` judges them.  Of the run's 80 extracted tables, 61 miss the kit median (these 52 and the nine of U48) and 19 pass (the 18 pulse widths, whose shipped values are mostly the ramp floor, and sg13g2_dfrbp_1 CLK->D hold_rising fall_constraint at 9.61%); every table's unseen pairs pass but the one named.  The extracted netlist is simulated with the model's layout allowance on (parasitics counted twice), which the issue on values a team can trust removes; the plain netlist's tables of the same arcs mostly pass the plain limit (U50 lists its misses) |
 | U56 | proof | constraint tables as the worst over the side-input states the logic allows (setup, hold, recovery, removal, non_seq and pulse-width probes with the other inputs at each level they may have) | not built | each constraint probe holds the other inputs at one configuration (the logic's first in which the two orders end differently, etwave.constraint); the delay arcs take the worst over their states (the issue on clear and preset tables), the constraint tables do not yet.  Whether the scan-enable tables' plain misses (U50) come from that is not known |
+| U57 | figure | OpenSTA constraint check against ngspice on every extracted table (`make constraints`) | not met | the full extracted run of U48: 199 of 200 cases agree; sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint (a listed table, timed from its check copy) at slews 0.2137/0.8121 ns: OpenSTA's interpolated constraint -36.911 ps, and at -38.911 ps (the constraint less the 2 ps allowance) ngspice passes with a push-out of 9.9% against the 10% criterion, where it must fail.  So `make constraints` fails on this gate; CI's sample does not hold this table.  The table's own unseen pairs pass; not investigated further |
