@@ -84,7 +84,7 @@ checks the tools, runs `make test`, and prints the unmet list last.
 ## CI and its sample
 
 `make test` runs the sample job once (tests/conftest.py) in a smaller scope than
-`make sample`, so that CI ends within 60 minutes on 2 cores: the extracted netlist (the
+`make sample`: the extracted netlist (the
 product) of all seven cells with every gate on every arc, and the plain netlist of all
 seven on the kit's 7x7 grid with the kit-median and sense gates only (its tables are not
 written).  `make sample` (`python -m etwave sample`, `--plain full`) also runs the unseen
@@ -95,13 +95,14 @@ and hold_rising fall_constraint and CLK min_pulse_width rise_constraint; sg13g2_
 setup_falling fall_constraint and hold_falling rise_constraint; sg13g2_dllrq_1 RESET_B
 recovery_rising and removal_rising rise_constraint; sg13g2_sdfbbp_1 SET_B non_seq_setup_rising
 and non_seq_hold_rising rise_constraint) with every constraint gate; `make constraints` runs all
-80 tables on both netlists.  CI's wall times on 8 and 2
-cores are in the latest report in reports/: within 60 minutes on 2 cores (3,097 s at 474cf47),
-and about 20 minutes on 8 (1,183 s and 1,245 s at 907c0d8: unmet list U47).  Why: the
-plain netlist's remaining gates check the same code paths as the extracted one's, and every
-gate on both netlists roughly doubles the simulation (the issue 5 report measured 2,667
-points in 5,239 worker CPU seconds for the four flops).  The CI wall times measured are in
-the reports (reports/).
+80 tables on both netlists.  CI's wall time on this machine's 8 cores is 1,447 s at 87b878a
+(the issue 22/23 report).  CI does not end within 60 minutes on a machine of 2 cores: the
+sample job alone spends about 7,700 worker CPU seconds since every clear and preset is
+simulated in four states and all seven cells are written and played back on the extracted
+netlist; a 2-core run was stopped after 72 minutes, unfinished (unmet list U47).  Why the
+plain netlist gets only two gates in CI: its remaining gates check the same code paths as the
+extracted one's, and every gate on both netlists roughly doubles the simulation (the issue 5
+report measured 2,667 points in 5,239 worker CPU seconds for the four flops).
 
 CI also runs the shared case c-01 (tests/test_case_c01.py, its decks copied into
 tests/fixtures/c-01-clear-side-state and compared with the shared copy where that sits beside
@@ -237,10 +238,9 @@ model with a direct ngspice run at points that the tables were not made from (it
   also gives, as information, the plain table's median against the kit and the shift of the
   extracted table against the plain one.  The kit lacks sg13g2_sdfbbp_1's CLK arcs
   "when !SCE", so those are not judged here (unmet list U39).  A cell whose model misses is
-  left out of the written library and listed by name (`etwave.job.LISTED_MISSES`, the unmet list
-  U04, U51 to U53: on the extracted netlist sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1 and
-  sg13g2_sdfrbpq_1); the gate "listed misses" judges it again in every run and fails once it
-  passes.  Its tables are still judged against ngspice: the unseen-point and sense gates read
+  left out of the written library and listed by name (`etwave.job.LISTED_MISSES`, with its
+  row on the unmet list; none is listed at present); the gate "listed misses" judges it again
+  in every run and fails once it passes.  Its tables are still judged against ngspice: the unseen-point and sense gates read
   a check copy of its file in the run folder (written by the same writer, not part of the
   library), and the OpenSTA path and constraint checks time it from that copy;
 - unseen points: the written tables, read back and interpolated bilinearly as OpenSTA does,

@@ -57,7 +57,7 @@ one (README, section "CI and its sample"); `make sample` runs every gate on both
 | U40 | tool | OpenSTA disables an unconditional arc when a conditional arc of the same pins is enabled by case analysis | found in a tool the project cannot change | so the four-flop OpenSTA check judges the scan flops' conditional CLK arcs (sg13g2_sdfrbpq_1 at !SCE, sg13g2_sdfbbp_1 at SCE) and not their unconditional ones, which the kit-median, unseen-point and playback gates judge |
 | U44 | kit | the shipped sg13g2_dlhr_1 and sg13g2_dlhrq_1 (latches with an active-low clear, not cells of the specification) declare no RESET_B->Q release arc through the open latch; sg13g2_dllrq_1 declares it | found in a file the project cannot change | etwave derives the release arc from the logic of all three (tests/test_statetable.py names the difference) |
 | U45 | tool | OpenSTA 3.1.0 builds a latch's D->Q arc with the sense of its latch group's data_in and does not read the timing group's timing_sense | found in a tool the project cannot change | so issue 6's planted wrong sense on a latch D->Q arc cannot be caught by an OpenSTA arrival (every arrival and slew stays the same, tests/test_stalatch.py); the sense gate catches it (tests/test_faults.py) |
-| U47 | proof | CI within the constraints issue's 20 minutes on 8 cores, reliably (the specification's 60 minutes on 2 cores is met) | not met reliably | clean-clone `.ci/run` with an empty HOME: on 2 cores (taskset -c 0,1) 3,108 s at 2f6c753 and 3,097 s at 474cf47, each while the other six cores ran a full constraint run; on 8 cores, nothing else running, 1,245 s and 1,183 s, two runs at 907c0d8 (earlier runs 974 to 1,427 s: the constraints and integrity reports).  On 8 cores the sample job took 428 s and the planted faults about 540 s (each fault a job of its own, on its cell, in a copy of the project).  The issue on half the simulation per model (faults that simulate only what they judge, CI's sample fixed by count) is the plan |
+| U47 | figure | CI within 60 minutes on a machine of 2 cores (and the constraints issue's 20 minutes on 8) | not met | clean-clone `.ci/run` with an empty HOME at 87b878a on this machine's 8 cores: 1,447 s (2,039 passed, 1 xfailed, every gate passed, the unmet list printed last); the sample job in it took 7,742 worker CPU seconds and 1,052 s of wall time (the extracted delay arcs 2,402 CPU s, the ECSM playback 2,659, the constraint sample 1,388, the plain delay arcs 1,039).  Since the issue on clear and preset tables every clear and preset is simulated in four states, and since the extracted netlist counts the layout once all seven cells are written and played back (three before), so the sample job costs about three times the CPU it did (2,504 s in the issue 15 report's CI run, part of it from the cache).  A 2-core run (`taskset -c 0,1`, at c30c4f9, the same simulation) was stopped after 72 minutes in its fault tests, so CI on 2 cores takes well over 60 minutes.  Earlier measurements: 3,097 s on 2 cores at 474cf47, 1,183 to 1,270 s on 8 cores (the constraints and integrity reports).  Not mended here: playback and fault tests that simulate only what they judge (the issue on half the simulation per model, items 2 to 4) are the plan |
 | U48 | arc | extracted netlist, typ 1.20 V 25 C, constraint tables that miss (full extracted run with pre_layout=0, `python -m etwave sample --constraints all --kinds extracted` on the code of c30c4f9; the issue 22/23 report): kit median against 10%: sg13g2_sdfrbpq_1 CLK->SCE setup_rising fall_constraint 47.2%; sg13g2_sdfbbp_1 CLK->SCE hold_rising fall_constraint 44.4%; sg13g2_sdfbbp_1 CLK->SCE hold_rising rise_constraint 43.6%; sg13g2_sdfbbp_1 CLK->SCE setup_rising rise_constraint 41.0%; sg13g2_sdfbbp_1 CLK->RESET_B removal_rising rise_constraint 38.7%; sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint 34.8%; sg13g2_dfrbpq_2 CLK->D setup_rising rise_constraint 34.0%; sg13g2_dlhq_1 GATE->D setup_falling fall_constraint 29.0%; sg13g2_dlhq_1 GATE->D hold_falling fall_constraint 27.5%; sg13g2_sdfbbp_1 CLK->RESET_B recovery_rising rise_constraint 26.2%; sg13g2_slgcp_1 CLK->GATE setup_rising rise_constraint 25.7%; sg13g2_dfrbp_1 CLK->RESET_B recovery_rising rise_constraint 23.8%; sg13g2_dfrbpq_2 CLK->RESET_B recovery_rising rise_constraint 23.7%; sg13g2_dfrbp_1 CLK->D setup_rising fall_constraint 22.4%; sg13g2_dfrbp_1 CLK->D hold_rising rise_constraint 21.3%; sg13g2_slgcp_1 CLK->SCE setup_rising rise_constraint 20.4%; sg13g2_dfrbpq_2 CLK->D hold_rising rise_constraint 19.3%; sg13g2_dfrbpq_2 CLK->D setup_rising fall_constraint 19.1%; sg13g2_sdfbbp_1 CLK->SCE setup_rising fall_constraint 18.6%; sg13g2_sdfbbp_1 CLK->D setup_rising rise_constraint 17.5%; sg13g2_sdfbbp_1 CLK->D hold_rising rise_constraint 17.2%; sg13g2_dfrbp_1 CLK->RESET_B removal_rising rise_constraint 16.5%; sg13g2_sdfrbpq_1 CLK->SCE hold_rising rise_constraint 16.1%; sg13g2_sdfrbpq_1 CLK->RESET_B recovery_rising rise_constraint 15.8%; sg13g2_sdfbbp_1 CLK->D setup_rising fall_constraint 15.6%; sg13g2_dllrq_1 GATE_N->RESET_B recovery_rising rise_constraint 15.0%; sg13g2_sdfbbp_1 CLK->D hold_rising fall_constraint 14.7%; sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint 14.6%; sg13g2_dllrq_1 GATE_N->RESET_B removal_rising rise_constraint 14.6%; sg13g2_sdfrbpq_1 CLK->SCD setup_rising rise_constraint 14.2%; sg13g2_slgcp_1 CLK->GATE hold_rising rise_constraint 13.9%; sg13g2_sdfrbpq_1 CLK->D setup_rising rise_constraint 13.9%; sg13g2_slgcp_1 CLK->GATE hold_rising fall_constraint 12.8%; sg13g2_slgcp_1 CLK->GATE setup_rising fall_constraint 12.5%; sg13g2_dfrbpq_2 CLK->RESET_B removal_rising rise_constraint 12.2%; sg13g2_sdfrbpq_1 CLK->RESET_B removal_rising rise_constraint 12.0%; sg13g2_dfrbp_1 CLK->D hold_rising fall_constraint 11.6%; sg13g2_slgcp_1 CLK->SCE setup_rising fall_constraint 10.7%; sg13g2_dllrq_1 GATE_N->D setup_rising rise_constraint 10.6%; sg13g2_sdfbbp_1 CLK->SET_B removal_rising rise_constraint 10.1%; unseen pairs (worst side ratio against 1): sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint 1.013 | model misses: left out of the written library | listed in etwave.conjob.LISTED_MISSES with the gate that misses: every run that holds one judges it again (gates "constraint listed misses" and "constraint listed unseen misses"), which fails once it passes; CI's sample holds five of them (sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint and hold_rising fall_constraint, sg13g2_dlhq_1 GATE->D setup_falling fall_constraint, sg13g2_dllrq_1 GATE_N->RESET_B recovery and removal), `make constraints` judges all.  Of the run's 80 extracted tables 40 miss the kit median and 40 pass; 79 pass their unseen pairs.  The tables listed before (61, U48 and U55 of the earlier list) were measured with the layout counted twice; 22 of them pass now.  The plain netlist's tables of the same arcs mostly pass the plain limit (U50); the constraint probes hold their side inputs at one configuration (U56) |
 | U49 | tool | OpenSTA 3.1.0 reads a cell's min_pulse_width tables as 0 when the cell has no setup or hold timing group | found in a tool the project cannot change | measured by tests/test_staconstraint.py (the required pulse width reads 0 for both polarities); the OpenSTA constraint check reports it as a problem, never a pass; the written files that hold a pulse width also hold the cell's hold tables |
 | U50 | arc | plain netlist, typ 1.20 V 25 C, constraint tables that miss (full plain run of the issue 7 report, at 9d99fa4): kit median against 25%: sg13g2_sdfbbp_1 CLK->SCE setup_rising rise_constraint 46.5%; sg13g2_sdfbbp_1 CLK->SCE hold_rising rise_constraint 45.3%; sg13g2_sdfbbp_1 CLK->SCE hold_rising fall_constraint 30.8%; sg13g2_sdfrbpq_1 CLK->SCE setup_rising fall_constraint 28.0%; sg13g2_sdfrbpq_1 CLK->SCE hold_rising rise_constraint 27.8%; unseen pairs (worst side ratio against 1): sg13g2_sdfbbp_1 CLK->SET_B recovery_rising rise_constraint 1.004 | model misses: left out of the written library | listed in etwave.conjob.LISTED_MISSES with the gate that misses: every run that holds one judges it again (gates "constraint listed misses" and "constraint listed unseen misses"), which fails once it passes; CI's sample holds none of them, `make constraints` judges them.  Whether the kit measured the scan-enable tables with other side inputs (etwave's probe holds D and SCD at different levels, the logic's first such configuration) is not known yet |
