@@ -712,6 +712,10 @@ def _values_by_key(plans, vals) -> dict[tuple, list[dict]]:
             for k, row in enumerate(rows):
                 v = row[ev_i]
                 cq, tq = EDGE_TABLES[ev.out_edge]
+                if not (np.isfinite(v.cell) and np.isfinite(v.transition)):
+                    # a state without a value must not drop out of the worst: it is an error
+                    raise ValueError(f"{ev.arc.label} {ev.out_edge} in state {dict(ev.state)}: no finite "
+                                     f"value at point {k}")
                 lst[k][cq] = max(lst[k].get(cq, -np.inf), v.cell)
                 lst[k][tq] = max(lst[k].get(tq, -np.inf), v.transition)
                 lst[k].setdefault("edges", set()).add((v.observed_related, v.observed_out))

@@ -272,3 +272,15 @@ def test_stapaths_plans_assert_the_clear_in_each_state(typ):
     bad = replace(spec, async_states=((spec.async_states[0][0], spec.async_states[2][1]),))
     with pytest.raises(stapaths.StaPathsError, match="holds the clock"):
         stapaths.plan_flop(bad, 0, header, state=0)
+
+
+def test_direct_values_refuse_a_state_without_a_value():
+    """A state whose value is not finite is an error, never dropped from the worst."""
+    from etwave.job import _values_by_key
+    plan = _plan()
+    rows = _rows(plan, "lo_first")
+    ev = rows[2][3]
+    rows[2][3] = EventValues(ev.arc, ev.out_edge, ev.related_edge, float("nan"), ev.transition, ev.ecsm,
+                             ev.observed_related, ev.observed_out)
+    with pytest.raises(ValueError, match="no finite value"):
+        _values_by_key([plan], [rows])
