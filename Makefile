@@ -6,7 +6,7 @@ VPY := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup sample constraints test unmet bench clean
+.PHONY: setup sample constraints samples test unmet bench clean
 
 $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -29,6 +29,15 @@ sample: $(VENV)/.installed
 # timing_type: etwave.conjob.SAMPLE), with the delay arcs and every gate on both netlists.
 constraints: setup
 	$(VPY) -m etwave sample --constraints all --out out/constraints
+
+# samples/: the extracted-netlist files of the seven cells with every constraint table, as the
+# full extracted run writes them (tables listed as misses left out).  The run's verdict may be a
+# miss (`make constraints` fails today: unmet list U57); a run that could not run copies nothing.
+# tests/test_samples.py and tests/test_sample.py fail when samples/ is not what the product writes.
+samples: setup
+	$(VPY) -m etwave sample --constraints all --kinds extracted --out out/samples; status=$$?; \
+	if [ $$status -ge 2 ]; then exit $$status; fi; \
+	cp out/samples/extracted/*__typ_1p20V_25C.lib samples/
 
 # The tests; the unmet list is printed last whatever they gave (under CI, .ci/run prints it).
 test: setup

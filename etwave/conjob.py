@@ -21,14 +21,16 @@ Gates, per netlist kind:
                             more in every interval of each refined axis, positions drawn with a
                             fixed seed; one slew in every interval for a pulse width): a
                             probe at the written value + the allowance (5% or 2 ps, whichever is
-                            larger) must pass the push-out criterion and one at the written value
-                            - the allowance must fail it; see side_ratio for the figure;
+                            larger) must pass the push-out criterion in every side state of the
+                            table (etwave.constraint.state_specs) and one at the written value
+                            - the allowance must fail it in at least one state (the worst); see
+                            side_ratio and side_of_states for the figure;
   constraint listed misses  the tables of LISTED_MISSES (left out of the written library), as the
                             cells' listed misses in etwave.job.
 """
 from __future__ import annotations
 
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -83,15 +85,18 @@ UNSEEN_MARGIN = 0.15
 # table misses both).  A listed table is left out of the written library; every run that holds
 # it judges it again (kit median: "constraint listed misses"; unseen pairs: "constraint listed
 # unseen misses"), and that gate fails once it passes.
-# Extracted netlist, kit median against 10%: the full extracted run with each transistor at
-# pre_layout=0 (the issue 22/23 report, `python -m etwave sample --constraints all --kinds
-# extracted` on the code of c30c4f9), which judged 80 tables: 40 miss the kit median (one of
-# them, sg13g2_sdfbbp_1 CLK->SET_B recovery, also its unseen pairs).  Of the 61 tables listed
-# before, measured with the layout counted twice, 22 pass now and are no longer listed;
-# sg13g2_dfrbp_1 CLK->D hold_rising fall_constraint, which passed then, misses now.
+# Extracted netlist: the full extracted run with every table the worst over its side states
+# (the issue 28/29 report, `python -m etwave sample --constraints all --kinds extracted`, each
+# transistor at pre_layout=0), which judged 80 tables: 41 miss the kit median's 10% (two of them,
+# sg13g2_sdfbbp_1 CLK->SCE setup_rising rise_constraint and CLK->SET_B recovery, also their unseen
+# pairs).  Against the run before the side states (the issue 22/23 report): sg13g2_sdfrbpq_1
+# CLK->D and CLK->SCD setup_rising fall_constraint miss now, sg13g2_sdfbbp_1 CLK->SCE hold_rising
+# fall_constraint passes now.
 # Plain netlist (report "Issue 7 figures", section "Every table on the plain netlist", run
-# `python -m etwave sample --constraints all --kinds plain` at 9d99fa4): the scan-enable tables
-# of the scan flops miss the kit median's 25%, and one recovery table misses its unseen pairs.
+# `python -m etwave sample --constraints all --kinds plain` at 9d99fa4, before the side states:
+# each table then held its first side state only; the plain netlist's full run was not made
+# again since, unmet list U50): the scan-enable tables of the scan flops miss the kit median's
+# 25%, and one recovery table misses its unseen pairs.
 LISTED_GATES = ("kit median", "unseen pairs")
 LISTED_MISSES: dict[tuple, str] = {
     ('extracted', 'sg13g2_dfrbp_1', 'D', 'CLK', 'hold_rising', 'fall_constraint'): "kit median 11.6%",
@@ -110,23 +115,24 @@ LISTED_MISSES: dict[tuple, str] = {
     ('extracted', 'sg13g2_dllrq_1', 'D', 'GATE_N', 'setup_rising', 'rise_constraint'): "kit median 10.6%",
     ('extracted', 'sg13g2_dllrq_1', 'RESET_B', 'GATE_N', 'recovery_rising', 'rise_constraint'): "kit median 15.0%",
     ('extracted', 'sg13g2_dllrq_1', 'RESET_B', 'GATE_N', 'removal_rising', 'rise_constraint'): "kit median 14.6%",
-    ('extracted', 'sg13g2_sdfbbp_1', 'D', 'CLK', 'hold_rising', 'fall_constraint'): "kit median 14.7%",
-    ('extracted', 'sg13g2_sdfbbp_1', 'D', 'CLK', 'hold_rising', 'rise_constraint'): "kit median 17.2%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'D', 'CLK', 'hold_rising', 'fall_constraint'): "kit median 14.6%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'D', 'CLK', 'hold_rising', 'rise_constraint'): "kit median 17.1%",
     ('extracted', 'sg13g2_sdfbbp_1', 'D', 'CLK', 'setup_rising', 'fall_constraint'): "kit median 15.6%",
     ('extracted', 'sg13g2_sdfbbp_1', 'D', 'CLK', 'setup_rising', 'rise_constraint'): "kit median 17.5%",
     ('extracted', 'sg13g2_sdfbbp_1', 'RESET_B', 'CLK', 'recovery_rising', 'rise_constraint'): "kit median 26.2%",
     ('extracted', 'sg13g2_sdfbbp_1', 'RESET_B', 'CLK', 'removal_rising', 'rise_constraint'): "kit median 38.7%",
-    ('extracted', 'sg13g2_sdfbbp_1', 'SCE', 'CLK', 'hold_rising', 'fall_constraint'): "kit median 44.4%",
-    ('extracted', 'sg13g2_sdfbbp_1', 'SCE', 'CLK', 'hold_rising', 'rise_constraint'): "kit median 43.6%",
-    ('extracted', 'sg13g2_sdfbbp_1', 'SCE', 'CLK', 'setup_rising', 'fall_constraint'): "kit median 18.6%",
-    ('extracted', 'sg13g2_sdfbbp_1', 'SCE', 'CLK', 'setup_rising', 'rise_constraint'): "kit median 41.0%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'SCE', 'CLK', 'hold_rising', 'rise_constraint'): "kit median 34.4%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'SCE', 'CLK', 'setup_rising', 'fall_constraint'): "kit median 17.9%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'SCE', 'CLK', 'setup_rising', 'rise_constraint'): "kit median 15.7%; unseen pairs 1.094",
     ('extracted', 'sg13g2_sdfbbp_1', 'SET_B', 'CLK', 'recovery_rising', 'rise_constraint'): "kit median 14.6%; unseen pairs 1.013",
-    ('extracted', 'sg13g2_sdfbbp_1', 'SET_B', 'CLK', 'removal_rising', 'rise_constraint'): "kit median 10.1%",
+    ('extracted', 'sg13g2_sdfbbp_1', 'SET_B', 'CLK', 'removal_rising', 'rise_constraint'): "kit median 10.2%",
+    ('extracted', 'sg13g2_sdfrbpq_1', 'D', 'CLK', 'setup_rising', 'fall_constraint'): "kit median 12.5%",
     ('extracted', 'sg13g2_sdfrbpq_1', 'D', 'CLK', 'setup_rising', 'rise_constraint'): "kit median 13.9%",
     ('extracted', 'sg13g2_sdfrbpq_1', 'RESET_B', 'CLK', 'recovery_rising', 'rise_constraint'): "kit median 15.8%",
     ('extracted', 'sg13g2_sdfrbpq_1', 'RESET_B', 'CLK', 'removal_rising', 'rise_constraint'): "kit median 12.0%",
+    ('extracted', 'sg13g2_sdfrbpq_1', 'SCD', 'CLK', 'setup_rising', 'fall_constraint'): "kit median 16.3%",
     ('extracted', 'sg13g2_sdfrbpq_1', 'SCD', 'CLK', 'setup_rising', 'rise_constraint'): "kit median 14.2%",
-    ('extracted', 'sg13g2_sdfrbpq_1', 'SCE', 'CLK', 'hold_rising', 'rise_constraint'): "kit median 16.1%",
+    ('extracted', 'sg13g2_sdfrbpq_1', 'SCE', 'CLK', 'hold_rising', 'rise_constraint'): "kit median 18.7%",
     ('extracted', 'sg13g2_sdfrbpq_1', 'SCE', 'CLK', 'setup_rising', 'fall_constraint'): "kit median 47.2%",
     ('extracted', 'sg13g2_slgcp_1', 'GATE', 'CLK', 'hold_rising', 'fall_constraint'): "kit median 12.8%",
     ('extracted', 'sg13g2_slgcp_1', 'GATE', 'CLK', 'hold_rising', 'rise_constraint'): "kit median 13.9%",
@@ -358,11 +364,44 @@ def side_ratio(outcome: con.ProbeOutcome, must_pass: bool) -> tuple[float, bool]
     return (con.PUSHOUT / m if m > 0 else float("inf")), not outcome.passed
 
 
-def gate_unseen(kind: str, checks_by_table: dict[tuple, list[tuple[con.Check, con.Check | None]]]) -> GateResult:
+def _states(side) -> list[con.Check]:
+    """One side of an unseen pair as a list of checks, one per side state (a single check is
+    a list of one)."""
+    return [side] if isinstance(side, con.Check) else list(side)
+
+
+def side_of_states(checks: list[con.Check], must_pass: bool) -> tuple[float, bool, con.Check]:
+    """(ratio, as required, the check that decides) of one side of an unseen pair over every
+    side state of its table (each check a state's probe at the same slews and value).
+
+    The table's value must be the least separation that passes in every state: on the side
+    that must pass every state must pass, so the side's ratio is the largest state's and it is
+    as required only when each state is; on the side that must fail the worst state must fail,
+    so the side's ratio is the smallest state's and it is as required when some state fails.
+    A state whose probe could not run, or was not judged, is an error (the gate makes it a
+    problem first)."""
+    if not checks:
+        raise ConJobError("an unseen pair's side without a probe")
+    got = []
+    for c in checks:
+        if c.outcome is None:
+            raise ConJobError(f"{c.spec.label} [{c.spec.state_label}]: a probe was not judged")
+        r, ok = side_ratio(c.outcome, must_pass)
+        got.append((r, ok, c))
+    if must_pass:
+        r, _, c = max(got, key=lambda x: x[0])
+        return r, all(ok for _, ok, _ in got), c
+    r, _, c = min(got, key=lambda x: x[0])
+    return r, any(ok for _, ok, _ in got), c
+
+
+def gate_unseen(kind: str, checks_by_table: dict[tuple, list[tuple]]) -> GateResult:
     """One figure per table: the worst side ratio over its pairs; ok when every probe at +a
-    passed and every probe at -a failed.  A pulse width whose written value minus the
-    allowance is narrower than the pulse's own edges at that slew (its floor, where the ramps
-    meet) has no -a probe: no such pulse exists; the figure's detail counts these pairs."""
+    passed in every side state and every probe at -a failed in some state (side_of_states).
+    Each side of a pair is a Check or a list of them, one per side state.  A pulse width whose
+    written value minus the allowance is narrower than the pulse's own edges at that slew (its
+    floor, where the ramps meet) has no -a probe: no such pulse exists; the figure's detail
+    counts these pairs."""
     g = GateResult(f"constraint unseen pairs ({kind})")
     for key, pairs in checks_by_table.items():
         if not pairs:
@@ -370,35 +409,40 @@ def gate_unseen(kind: str, checks_by_table: dict[tuple, list[tuple[con.Check, co
             continue
         worst, where, all_ok = -1.0, "", True
         floors = sum(1 for _, m in pairs if m is None)
-        if floors and not all(p.spec.floor for p, m in pairs if m is None):
+        if floors and not all(_states(p)[0].spec.floor for p, m in pairs if m is None):
             g.problems.append(f"{label(key)}: a pair without its -allowance probe that is not a pulse floor")
+        nstates = max(len(_states(p)) for p, _ in pairs)
         for plus, minus in pairs:
-            for c, must in ((plus, True), (minus, False)):
-                if c is None:
+            for side, must in ((plus, True), (minus, False)):
+                if side is None:
                     continue
-                if c.outcome is None:
-                    g.problems.append(f"{label(key)}: a probe was not judged")
-                    continue
-                if c.outcome.error is not None:     # neither side of the verdict: the gate cannot decide
-                    g.problems.append(f"{label(key)} ({'+' if must else '-'}allowance side): {c.outcome.error}")
+                cs = _states(side)
+                bad = [c for c in cs if c.outcome is None or c.outcome.error is not None]
+                if bad:                     # neither side of the verdict: the gate cannot decide
+                    for c in bad:
+                        g.problems.append(f"{label(key)} [{c.spec.state_label}] ({'+' if must else '-'}allowance "
+                                          f"side): {'a probe was not judged' if c.outcome is None else c.outcome.error}")
                     all_ok = False
                     continue
-                r, ok = side_ratio(c.outcome, must)
+                r, ok, c = side_of_states(cs, must)
                 all_ok &= ok
                 if r > worst:
                     worst = r
                     where = (f"slews {c.slew_c:g}/{c.slew_r:g} ns at {c.value * 1e12:.2f} ps "
-                             f"({'+' if must else '-'}allowance): {c.outcome.why or 'passed'}")
+                             f"({'+' if must else '-'}allowance, state {c.spec.state_label}): "
+                             f"{c.outcome.why or 'passed'}")
         fl = f" ({floors} at a pulse floor: no -allowance probe)" if floors else ""
         g.figures.append(Figure(g.name, f"{kind} {label(key)}", worst, 1.0, all_ok and worst <= 1.0,
-                                f"{len(pairs)} pairs{fl}; worst {where}"))
+                                f"{len(pairs)} pairs in {nstates} side state{'s' if nstates != 1 else ''}{fl}; "
+                                f"worst {where}"))
     return g
 
 
-def plan_unseen(tables: list, header, coarse=None, seed: int = UNSEEN_SEED) -> dict[tuple, list[tuple[con.Check, con.Check]]]:
-    """The +a/-a checks of every table at its unseen pairs (values from the table given:
-    the written one, read back); coarse: the kit's axis (unseen_pairs); seed: the draw's
-    (the gate's fixed one; the fresh-seed score passes its own)."""
+def plan_unseen(tables: list, header, coarse=None, seed: int = UNSEEN_SEED) -> dict[tuple, list[tuple]]:
+    """The +a/-a checks of every table at its unseen pairs, in every side state of the table
+    (values from the table given: the written one, read back); coarse: the kit's axis
+    (unseen_pairs); seed: the draw's (the gate's fixed one; the fresh-seed score passes its
+    own).  Each side of a pair is a list of checks, one per state (the table's states)."""
     tu = header.time_unit
     out = {}
     for t in tables:
@@ -406,16 +450,23 @@ def plan_unseen(tables: list, header, coarse=None, seed: int = UNSEEN_SEED) -> d
             pts = [(s, s) for s in unseen_slews(t.index_1, seed=seed + 1)]
         else:
             pts = unseen_pairs(t.index_1, t.index_2, seed=seed, coarse=coarse)
+        states = list(getattr(t, "states", None) or [t.spec])
         pairs = []
         for sc, sr in pts:
             c = lookup(t, sc, sr) * tu
             a = float(gates.allowance(c))
-            minus = con.Check(t.spec, sc, sr, c - a)
+            minus = [con.Check(s, sc, sr, c - a) for s in states]
             if t.spec.floor and c - a < con.geometry(t.spec, sc, sr, header).lo:
                 minus = None     # narrower than the pulse's own edges: no such pulse (see gate_unseen)
-            pairs.append((con.Check(t.spec, sc, sr, c + a), minus))
+            pairs.append(([con.Check(s, sc, sr, c + a) for s in states], minus))
         out[table_key(t)] = pairs
     return out
+
+
+def plan_checks(plan: dict[tuple, list[tuple]]) -> list[con.Check]:
+    """Every check of a plan (plan_unseen), every side and state, in order."""
+    return [c for pairs in plan.values() for pair in pairs for side in pair if side is not None
+            for c in _states(side)]
 
 
 def listed_figures(why: str) -> dict[str, str]:
@@ -476,20 +527,31 @@ def gate_listed_misses(kind: str, judged: GateResult, results: dict, run_keys,
 
 @dataclass
 class WrittenTable:
-    """A constraint table as written (read back from the file), with the spec it came from."""
+    """A constraint table as written (read back from the file), with the specs it came from
+    (spec: the first side state's; states: every side state's, spec first)."""
     spec: con.ProbeSpec
     index_1: list[float]
     index_2: list[float] | None
     values: np.ndarray
+    states: list[con.ProbeSpec] = field(default_factory=list)
+
+    def __post_init__(self):
+        if not self.states:
+            self.states = [self.spec]
 
 
 def record(t: con.ConstraintTable) -> dict:
+    pick = np.asarray(t.pick if t.pick is not None else np.zeros(np.shape(t.values), dtype=int))
     return {"table": label(table_key(t)), "index_1": t.index_1, "index_2": t.index_2,
             "values": np.where(np.isnan(t.values), None, np.asarray(t.values, dtype=object)).tolist(),
             "steps": np.asarray(t.steps).tolist(),
             "probes": int(np.sum(t.steps)), "floors": t.floors, "failed_runs": t.failed_runs,
             "could_not_run": list(t.errors),
-            "stimulus": t.spec.describe()}
+            "stimulus": t.spec.describe(),
+            "states": [s.state_label for s in t.states],
+            "state_stimulus": [s.describe() for s in t.states],
+            "worst_state": pick.tolist(),
+            "worst_state_points": {s.state_label: int(np.sum(pick == k)) for k, s in enumerate(t.states)}}
 
 
 def characterise_kind(kind: str, cells, info: dict, nets: dict, corner, header, shipped, run_root: Path,
@@ -552,7 +614,8 @@ def written_tables(tables: list[con.ConstraintTable], written: dict, problems: l
             problems.append(f"{label(table_key(t))}: not in the written file of {cell}")
             continue
         i1, i2, vals = got
-        out.append(WrittenTable(t.spec, list(i1), None if i2 is None else list(i2), np.asarray(vals, dtype=float)))
+        out.append(WrittenTable(t.spec, list(i1), None if i2 is None else list(i2), np.asarray(vals, dtype=float),
+                                list(t.states)))
     return out
 
 
@@ -563,7 +626,7 @@ def unseen_kind(kind: str, tables: list, written: dict, nets: dict, corner, head
     problems: list[str] = []
     use = written_tables(tables, written, problems, left)
     plan = plan_unseen(use, header, coarse)
-    checks = [c for pairs in plan.values() for pair in pairs for c in pair if c is not None]
+    checks = plan_checks(plan)
     if checks:
         con.run_checks(checks, nets, kind, corner, header, Path(run_root), workers=workers, stats=stats)
     listed = {k for k in plan if listed_for(kind, k, "unseen pairs")}

@@ -33,6 +33,16 @@ changes, evaluated with the logic) in which
 The output watched is the first output (by name) that shows the state itself (Q, or GCLK),
 with a fixed load PROBE_LOAD_PF.
 
+Side states (state_specs).  A table names two pins; the other inputs (the side inputs) may sit
+at any levels the logic allows, and the separation a cell needs depends on them (a scan flop's
+SCE setup with D=1, SCD=0 needs more than with D=0, SCD=1).  So every table is probed in every
+assignment of its side inputs under which some configuration the logic reaches serves the
+probe as above, each reached by the shortest set-up from the same start, and a point's value is
+the least separation that passes in all of them: the worst state's (characterise).  Within one
+side assignment the stored state before the timed transitions is the one that makes the output
+change where the logic allows one; the other stored state is not probed (unmet list).  The
+gates draw the same states: a separation passes only where it passes in every state.
+
 The push-out criterion (one constant, PUSHOUT = 0.10).  A probe at value v passes when the
 output ends at the level the logic gives for the relaxed order and
 
@@ -277,6 +287,8 @@ class ProbeSpec:
     launch: int | None                     # 1 or 2: the transition after which the output first
     #                                        changes; None: it does not (the glitch form)
     floor: bool                            # a pulse: its lower end is a floor
+    state: tuple[tuple[str, int], ...] = ()   # the side state: the levels of every input other
+    #                                        than the timed ones while they move (sorted by pin)
 
     @property
     def table(self) -> str:
@@ -286,10 +298,20 @@ class ProbeSpec:
     def label(self) -> str:
         return f"{self.arc.label} {self.table}"
 
+    @property
+    def state_label(self) -> str:
+        """The side state in words ('D=1 SCD=0'), 'no side input' where there is none."""
+        return " ".join(f"{p}={v}" for p, v in self.state) or "no side input"
+
+    @property
+    def group(self) -> tuple:
+        """What the specs of one table's states share: the arc and the constrained edge."""
+        return (self.arc, self.edge)
+
     def describe(self) -> str:
         init = dict(self.initial)
         form = (f"output {self.out} {'changes after the ' + ('first' if self.launch == 1 else 'second') + ' transition (push-out)' if self.launch else 'must not move (glitch)'}")
-        return (f"{self.label}: start {init}; set-up {[(p, l) for p, l, _ in self.prep]}; first "
+        return (f"{self.label} [{self.state_label}]: start {init}; set-up {[(p, l) for p, l, _ in self.prep]}; first "
                 f"{self.first.pin}->{self.first.level}, second {self.second.pin}->{self.second.level}; {form}")
 
 
@@ -301,46 +323,45 @@ def _outcome(cell, out, levels, state, order):
     return outs, levels, state
 
 
-def probe_spec(cell: CellLogic, arc: Arc, edge: str) -> ProbeSpec:
-    """The probe stimulus of one constraint table (see the module docstring)."""
+def _timed(cell: CellLogic, arc: Arc, edge: str) -> tuple[Timed, Timed]:
+    """The (first, second) timed transitions of a table in the relaxed order."""
     k = _kind(arc.timing_type)
     cons_new = 1 if edge == "rise" else 0
     if k == "min_pulse_width":
         if arc.pin != arc.related_pin:
             raise ConstraintError(f"{arc.label}: a pulse width's related pin must be its pin")
-        first = Timed(arc.pin, cons_new, True)
-        second = Timed(arc.pin, 1 - cons_new, True)
-    else:
-        if k not in FIRST_IS_CONSTRAINED:
-            raise ConstraintError(f"{arc.label}: not a constraint arc")
-        rel_edge = arc.timing_type.rsplit("_", 1)[1]
-        if rel_edge not in ("rising", "falling"):
-            raise ConstraintError(f"{arc.label}: no related edge in {arc.timing_type}")
-        c = Timed(arc.pin, cons_new, True)
-        r = Timed(arc.related_pin, 1 if rel_edge == "rising" else 0, False)
-        first, second = (c, r) if FIRST_IS_CONSTRAINED[k] else (r, c)
-    out = watched_output(cell)
+        return Timed(arc.pin, cons_new, True), Timed(arc.pin, 1 - cons_new, True)
+    if k not in FIRST_IS_CONSTRAINED:
+        raise ConstraintError(f"{arc.label}: not a constraint arc")
+    rel_edge = arc.timing_type.rsplit("_", 1)[1]
+    if rel_edge not in ("rising", "falling"):
+        raise ConstraintError(f"{arc.label}: no related edge in {arc.timing_type}")
+    c = Timed(arc.pin, cons_new, True)
+    r = Timed(arc.related_pin, 1 if rel_edge == "rising" else 0, False)
+    return (c, r) if FIRST_IS_CONSTRAINED[k] else (r, c)
+
+
+def _fits(cell, out, first: Timed, second: Timed, lv, st, need_change: bool) -> bool:
+    """Whether a configuration serves the probe: the timed pins at their levels before, the two
+    orders ending differently (a pulse: the pulse changes the output), and with need_change the
+    output changing in the relaxed order."""
     pulse = first.pin == second.pin
     order = [(first.pin, first.level), (second.pin, second.level)]
+    if lv[first.pin] != 1 - first.level or (not pulse and lv[second.pin] != 1 - second.level):
+        return False
+    outs, _, _ = _outcome(cell, out, lv, st, order)
+    if pulse:
+        return outs[1] != outs[0] or outs[2] != outs[1]
+    rev, _, _ = _outcome(cell, out, lv, st, order[::-1])
+    if outs[-1] == rev[-1]:
+        return False
+    return (outs[1] != outs[0] or outs[2] != outs[1]) if need_change else True
 
-    def fits(lv, st, need_change: bool):
-        if lv[first.pin] != 1 - first.level or (not pulse and lv[second.pin] != 1 - second.level):
-            return False
-        outs, _, _ = _outcome(cell, out, lv, st, order)
-        if pulse:
-            return outs[1] != outs[0] or outs[2] != outs[1]
-        rev, _, _ = _outcome(cell, out, lv, st, order[::-1])
-        if outs[-1] == rev[-1]:
-            return False
-        return (outs[1] != outs[0] or outs[2] != outs[1]) if need_change else True
 
-    levels, state = start(cell)
-    path = _path(cell, levels, state, lambda lv, st: fits(lv, st, True))
-    if path is None and not pulse:
-        path = _path(cell, levels, state, lambda lv, st: fits(lv, st, False))
-    if path is None:
-        raise ConstraintError(f"{arc.label} {CONSTRAINT_TABLES[edge]}: no configuration the logic "
-                              f"reaches makes the order of {first.pin} and {second.pin} matter")
+def _spec_along(cell, arc, edge, out, first, second, levels, state, path) -> ProbeSpec:
+    """The spec that starts at (levels, state) and takes the set-up toggles of path."""
+    pulse = first.pin == second.pin
+    order = [(first.pin, first.level), (second.pin, second.level)]
     init = dict(levels)
     prep = []
     for x in path:
@@ -349,8 +370,61 @@ def probe_spec(cell: CellLogic, arc: Arc, edge: str) -> ProbeSpec:
         prep.append((x, levels[x], output_value(cell, out, levels, state) != o0))
     outs, _, _ = _outcome(cell, out, levels, state, order)
     launch = 1 if outs[1] != outs[0] else (2 if outs[2] != outs[1] else None)
+    side = tuple(sorted((p, v) for p, v in levels.items() if p not in (first.pin, second.pin)))
     return ProbeSpec(arc, edge, out, tuple(cell.inputs), tuple(sorted(init.items())), tuple(prep),
-                     first, second, (outs[0], outs[1], outs[2]), launch, pulse)
+                     first, second, (outs[0], outs[1], outs[2]), launch, pulse, side)
+
+
+def probe_spec(cell: CellLogic, arc: Arc, edge: str) -> ProbeSpec:
+    """The probe stimulus of one constraint table in its first side state (see the module
+    docstring): the nearest configuration that serves; state_specs gives every side state."""
+    first, second = _timed(cell, arc, edge)
+    out = watched_output(cell)
+    pulse = first.pin == second.pin
+    levels, state = start(cell)
+    path = _path(cell, levels, state, lambda lv, st: _fits(cell, out, first, second, lv, st, True))
+    if path is None and not pulse:
+        path = _path(cell, levels, state, lambda lv, st: _fits(cell, out, first, second, lv, st, False))
+    if path is None:
+        raise ConstraintError(f"{arc.label} {CONSTRAINT_TABLES[edge]}: no configuration the logic "
+                              f"reaches makes the order of {first.pin} and {second.pin} matter")
+    return _spec_along(cell, arc, edge, out, first, second, levels, state, path)
+
+
+def state_specs(cell: CellLogic, arc: Arc, edge: str) -> list[ProbeSpec]:
+    """The probe of one constraint table in every side state the logic allows: every
+    assignment of the inputs other than the two timed ones (the side inputs) under which some
+    configuration the logic reaches serves the probe (the two orders end differently; a pulse
+    changes the output).  The first is probe_spec's (the nearest configuration); then the
+    other assignments in logic.assignments order, each reached by the shortest set-up from the
+    same start.  Within one side state the stored state before the timed transitions (the
+    history) is the one that makes the output change in the relaxed order where the logic
+    allows one (the push-out form), else one in which the order still matters (the glitch
+    form); the other stored state is not probed (the unmet list says so).
+
+    The table is the worst over these states: at each point the least separation that passes
+    in every one of them (etwave.constraint.characterise)."""
+    lead = probe_spec(cell, arc, edge)
+    first, second = lead.first, lead.second
+    timed = {first.pin, second.pin}
+    side = [p for p in cell.inputs if p not in timed]
+    out = lead.out
+    pulse = first.pin == second.pin
+    levels, state = start(cell)
+    specs = [lead]
+    for a in assignments(side):
+        if tuple(sorted(a.items())) == lead.state:
+            continue
+
+        def goal(lv, st, need, a=a):
+            return all(lv[p] == v for p, v in a.items()) and _fits(cell, out, first, second, lv, st, need)
+        path = _path(cell, levels, state, lambda lv, st: goal(lv, st, True))
+        if path is None and not pulse:
+            path = _path(cell, levels, state, lambda lv, st: goal(lv, st, False))
+        if path is None:
+            continue
+        specs.append(_spec_along(cell, arc, edge, out, first, second, levels, state, path))
+    return specs
 
 
 def _path(cell, levels, state, goal) -> list[str] | None:
@@ -359,15 +433,29 @@ def _path(cell, levels, state, goal) -> list[str] | None:
     return shortest_toggles(levels, state, goal, lambda lv, st, x, v: step(cell, lv, st, x, v))
 
 
-def probe_specs(cell: CellLogic, arcs: Sequence[Arc]) -> list[ProbeSpec]:
-    """One probe spec per constraint arc and constrained edge, in the order of the arcs."""
+def probe_specs(cell: CellLogic, arcs: Sequence[Arc], states: bool = True) -> list[ProbeSpec]:
+    """The probe specs of every constraint arc and constrained edge, in the order of the arcs:
+    one per side state (state_specs, the first state first), or with states False only the
+    first state's."""
     out = []
     for a in arcs:
         if a.is_delay:
             continue
         for e in constraint_edges(cell, a):
-            out.append(probe_spec(cell, a, e))
+            out += state_specs(cell, a, e) if states else [probe_spec(cell, a, e)]
     return out
+
+
+def table_groups(specs: Sequence[ProbeSpec]) -> list[list[ProbeSpec]]:
+    """The specs grouped by table (ProbeSpec.group), in the order of their first state; one
+    side state twice in a group is an error."""
+    groups: dict[tuple, list[ProbeSpec]] = {}
+    for s in specs:
+        g = groups.setdefault(s.group, [])
+        if any(x.state == s.state for x in g):
+            raise ConstraintError(f"{s.label}: the side state {s.state_label} is given twice")
+        g.append(s)
+    return list(groups.values())
 
 
 # ------------------------------------------------------------------------------- decks
@@ -419,7 +507,8 @@ def probe_deck(spec: ProbeSpec, netlist: Path, corner: Corner, kind: str) -> Dec
         netlist=text.strip(), params=params, temp=repr(corner.temp), sources="\n".join(lines),
         ports=" ".join(ports), cell=cell, load=f"CL {spec.out} 0 {{cl}}")
     param_line = next(line for line in body.splitlines() if line.startswith(".param vdd="))
-    name = "con_" + "".join(ch if ch.isalnum() else "_" for ch in f"{spec.label}_{kind}_{corner.name}")
+    st = "".join(f"_{p}{v}" for p, v in spec.state)
+    name = "con_" + "".join(ch if ch.isalnum() else "_" for ch in f"{spec.label}{st}_{kind}_{corner.name}")
     return Deck(name=name, text=body, param_line=param_line)
 
 
@@ -570,6 +659,8 @@ class SearchJob:
     label: str
     guess: float | None = None           # s: levels 1, 2: the bracket is guess +- GUESS_HALF_WIDTH_S[level]
     level: int = 0
+    known_fail: float | None = None      # s: a value this spec is known to fail at (a state probed at
+    #                                      the value another state needs): the search stays above it
     ref_delay: float | None = None
     failed_runs: int = 0                 # probes that could not run (the first one stops the search)
     result: SearchResult | None = None
@@ -580,12 +671,17 @@ class SearchJob:
         if self.guess is None:
             return bisect(g.lo, g.hi, RESOLUTION_S, MAX_PROBES, name=self.label, floor=self.spec.floor)
         w = GUESS_HALF_WIDTH_S[self.level]
-        lo = min(max(self.guess - w, g.lo), g.hi - 2 * RESOLUTION_S)
-        hi = max(min(self.guess + w, g.hi), lo + 2 * RESOLUTION_S)
+        least = g.lo if self.known_fail is None else self.known_fail
+        if not g.lo <= least < g.hi:
+            raise SearchError(f"{self.label}: the value known to fail, {least!r}, is outside [{g.lo!r}, {g.hi!r})")
+        lo = min(max(self.guess - w, least), g.hi - 2 * RESOLUTION_S)
+        if lo < least:                   # within two resolutions of the relaxed value
+            lo = least
+        hi = max(min(self.guess + w, g.hi), min(lo + 2 * RESOLUTION_S, g.hi))
         # the relaxed probe gives the push-out form its reference delay; the glitch form has none
         ref = g.hi if self.spec.launch is not None else None
-        return bisect(lo, hi, RESOLUTION_S, MAX_PROBES, name=self.label, floor=self.spec.floor,
-                      reference=ref, limits=(g.lo, g.hi), check_ends=False)
+        return bisect(lo, hi, RESOLUTION_S, MAX_PROBES, name=self.label, floor=self.spec.floor and least == g.lo,
+                      reference=ref, limits=(least, g.hi), check_ends=False)
 
 
 def run_searches(jobs: list[SearchJob], header, corner: Corner, run_root: Path,
@@ -640,14 +736,24 @@ def _round(jobs, gens, pending, header, corner, run_root, pool, stats, progress)
 
 @dataclass
 class ConstraintTable:
-    spec: ProbeSpec
+    spec: ProbeSpec                      # the first side state's (table_key, label, axes)
     index_1: list[float]                 # constrained pin transition (library time unit)
     index_2: list[float] | None          # related pin transition; None for a pulse width
-    values: np.ndarray                   # library time unit; (n1, n2) or (n1,)
-    steps: np.ndarray                    # probes per point
+    values: np.ndarray                   # library time unit; (n1, n2) or (n1,): the worst state's
+    steps: np.ndarray                    # probes per point (every state's)
     floors: int = 0                      # points whose value is the pulse's floor
     failed_runs: int = 0                 # probes whose run ngspice could not finish
     errors: list[str] = field(default_factory=list)   # points that could not run: no table to write
+    states: list[ProbeSpec] = field(default_factory=list)   # every side state (state_specs); the
+    #                                    first is spec; empty: spec alone
+    pick: np.ndarray | None = None       # per point, the index in states of the state whose search
+    #                                    gave the value (the worst)
+
+    def __post_init__(self):
+        if not self.states:
+            self.states = [self.spec]
+        if self.states[0] != self.spec:
+            raise ConstraintError(f"{self.spec.label}: the first state is not the table's spec")
 
 
 def _interp_guess(axis1, axis2, solved: dict, sub1: list[int], sub2: list[int] | None, p) -> float:
@@ -673,25 +779,35 @@ def characterise(specs: list[ProbeSpec], netlist: "Path | dict[str, Path]", kind
                  workers: int | None = None, stats: RunStats | None = None,
                  progress: Callable | None = None, coarse: Sequence[float] | None = None,
                  pulse_axis: Sequence[float] | None = None) -> list[ConstraintTable]:
-    """A table per spec over index_1 (constrained slew) x index_2 (related slew); a pulse
-    width over pulse_axis (default index_1) only.  netlist: one path, or {cell: path} (all cells' searches run
-    side by side).
+    """A table per table group of specs (table_groups: one spec per side state) over index_1
+    (constrained slew) x index_2 (related slew); a pulse width over pulse_axis (default
+    index_1) only.  netlist: one path, or {cell: path} (all cells' searches run side by side).
+    Each point's value is the least separation that passes in every side state (the worst
+    state's least passing separation), and the table records which state that was (pick).
 
     In levels.  First the ends of the axes (the corner points of every table) are searched
-    over the whole bracket.  Then the points of the coarse axis (the slews of ``coarse`` that
-    lie on the axes, e.g. the kit's), then every other point of the axes, then the rest; each
-    from a bracket of GUESS_HALF_WIDTH_S[level] either side of the interpolation (bilinear)
-    of the points of the level before, after a probe at the relaxed value (the whole
-    bracket's upper end) that gives the push-out form its reference delay.  Such a bracket's
-    ends are probed only where the halvings inside it did not show a pass and a fail; one that
-    does not hold the boundary moves, doubling, within the whole bracket (etwave.search.bisect,
-    check_ends False, limits).  Every answer is a bracket of RESOLUTION_S with a probed pass at
-    its upper end (the value) and a probed fail at its lower end.  A point whose probe could not
-    run stops its table: no later level is searched for it, and the table comes back with its
-    errors (each names the point, deck, separation and ngspice's message) and NaN values."""
+    over the whole bracket, in every state.  Then the points of the coarse axis (the slews of
+    ``coarse`` that lie on the axes, e.g. the kit's), then every other point of the axes, then
+    the rest; each from a bracket of GUESS_HALF_WIDTH_S[level] either side of the
+    interpolation (bilinear) of the table's values at the points of the level before, after a
+    probe at the relaxed value (the whole bracket's upper end) that gives the push-out form its
+    reference delay.  Such a bracket's ends are probed only where the halvings inside it did
+    not show a pass and a fail; one that does not hold the boundary moves, doubling, within
+    the whole bracket (etwave.search.bisect, check_ends False, limits).
+
+    At these later levels one state is searched first: the worst at the nearest point of the
+    level before.  Every other state is then probed at the value found (with its own relaxed
+    probe): where it passes there, the value holds for it too (a larger value passes wherever
+    a smaller one does, the search's own premise); where it fails, it is searched from that
+    value up, and the point takes the largest value found.  So every answer is a bracket of
+    RESOLUTION_S with a probed pass at its upper end in every state and a probed fail at its
+    lower end in the worst state.  A point whose probe could not run stops its table: no later
+    level is searched for it, and the table comes back with its errors (each names the point,
+    deck, separation and ngspice's message) and NaN values."""
     tu = header.time_unit
+    groups = table_groups(specs)
     nets = netlist if isinstance(netlist, dict) else {s.arc.cell: netlist for s in specs}
-    decks = [probe_deck(s, nets[s.arc.cell], corner, kind) for s in specs]
+    decks = {s: probe_deck(s, nets[s.arc.cell], corner, kind) for s in specs}
 
     def level_axes(ax):
         n = len(ax)
@@ -706,57 +822,149 @@ def characterise(specs: list[ProbeSpec], netlist: "Path | dict[str, Path]", kind
         return (list(pulse_axis) if s.floor and pulse_axis is not None else list(index_1),
                 None if s.floor else list(index_2))
 
-    def job(n, p, guess=None, level=0):
-        s = specs[n]
+    def slews(s, p):
         a1, a2 = axes(s)
         sc = a1[p[0]]
-        sr = a2[p[1]] if a2 is not None else sc
-        return SearchJob(s, decks[n], sc, sr, geometry(s, sc, sr, header),
-                         f"{s.label} {kind} slew_c={sc:g} slew_r={sr:g}", guess=guess, level=level)
+        return sc, (a2[p[1]] if a2 is not None else sc)
 
-    solved: list[dict] = [dict() for _ in specs]
-    done: list[tuple[int, tuple, SearchJob]] = []
+    def job(s, p, guess=None, level=0, known_fail=None):
+        sc, sr = slews(s, p)
+        return SearchJob(s, decks[s], sc, sr, geometry(s, sc, sr, header),
+                         f"{s.label} [{s.state_label}] {kind} slew_c={sc:g} slew_r={sr:g}", guess=guess,
+                         level=level, known_fail=known_fail)
+
+    # per group: point -> [value (s), picked state, probes, floor]
+    solved: list[dict] = [dict() for _ in groups]
+    failed = [0] * len(groups)
     stopped: dict[int, list[str]] = {}
+
+    def stop(n, msg):
+        stopped.setdefault(n, []).append(msg)
+
     for lvl in range(4):
-        batch = []
-        for n, s in enumerate(specs):
+        # the points of this level, and the states searched first at each
+        todo: list[tuple[int, tuple, float | None, list[int]]] = []
+        for n, grp in enumerate(groups):
             if n in stopped:
                 continue
-            a1, a2 = axes(s)
+            a1, a2 = axes(grp[0])
             L1 = level_axes(a1)
             L2 = level_axes(a2) if a2 is not None else None
             pts = [(i,) for i in L1[lvl]] if a2 is None else [(i, j) for i in L1[lvl] for j in L2[lvl]]
+            prev = list(solved[n])
             for p in pts:
                 if p in solved[n]:
                     continue
-                g = None if lvl == 0 else _interp_guess(a1, a2, solved[n], L1[lvl - 1],
-                                                        None if a2 is None else L2[lvl - 1], p)
-                batch.append((n, p, job(n, p, g, lvl)))
-        if batch:
-            run_searches([j for _, _, j in batch], header, corner, run_root, workers, stats, progress)
-        for n, p, j in batch:
+                if lvl == 0:
+                    todo.append((n, p, None, list(range(len(grp)))))
+                    continue
+                vals = {q: v[0] for q, v in solved[n].items()}
+                g = _interp_guess(a1, a2, vals, L1[lvl - 1], None if a2 is None else L2[lvl - 1], p)
+                near = min(prev, key=lambda q: sum(abs(x - y) for x, y in zip(q, p)))
+                todo.append((n, p, g, [solved[n][near][1]]))
+        if not todo:
+            continue
+        # 1. the first states' searches
+        batch = [(n, p, k, job(groups[n][k], p, g, lvl)) for n, p, g, ks in todo for k in ks]
+        run_searches([j for *_, j in batch], header, corner, run_root, workers, stats, progress)
+        found: dict[tuple, dict[int, SearchJob]] = {}
+        for n, p, k, j in batch:
+            failed[n] += j.failed_runs
             if j.error is not None:
-                stopped.setdefault(n, []).append(j.error)
-            else:
-                solved[n][p] = j.result.value
-        done += batch
+                stop(n, j.error)
+            found.setdefault((n, p), {})[k] = j
+        # 2. every other state at the value found (levels after the first)
+        later = [(n, p, k) for n, p, g, ks in todo if n not in stopped for k in range(len(groups[n]))
+                 if k not in ks]
+        best = {}
+        for (n, p), js in found.items():
+            if n in stopped:
+                continue
+            k, j = max(js.items(), key=lambda kj: (kj[1].result.value, -kj[0]))
+            best[(n, p)] = j.result.value
+        fails = []
+        if later:
+            outs = _probe_at([(groups[n][k], decks[groups[n][k]], *slews(groups[n][k], p), best[(n, p)])
+                              for n, p, k in later], kind, corner, header, run_root, workers, stats, progress)
+            for (n, p, k), (o, relaxed) in zip(later, outs):
+                if n in stopped:
+                    continue
+                if o.error is not None or relaxed.error is not None:
+                    failed[n] += 1
+                    stop(n, o.error or relaxed.error)
+                    continue
+                if not relaxed.passed:
+                    raise SearchError(f"{groups[n][k].label} [{groups[n][k].state_label}] {kind} at slews "
+                                      f"{slews(groups[n][k], p)}: the probe fails at the relaxed value "
+                                      f"({relaxed.why}): no value passes")
+                found[(n, p)][k] = None                  # passes at the value found: 2 probes
+                if not o.passed:
+                    fails.append((n, p, k))
+        # 3. the states that fail there, searched from that value up
+        if fails:
+            batch3 = [(n, p, k, job(groups[n][k], p, best[(n, p)] + GUESS_HALF_WIDTH_S[lvl], lvl,
+                                    known_fail=best[(n, p)])) for n, p, k in fails]
+            run_searches([j for *_, j in batch3], header, corner, run_root, workers, stats, progress)
+            for n, p, k, j in batch3:
+                failed[n] += j.failed_runs
+                if j.error is not None:
+                    stop(n, j.error)
+                found[(n, p)][k] = j
+        for (n, p), js in found.items():
+            if n in stopped:
+                continue
+            searched = {k: j for k, j in js.items() if j is not None}
+            k, j = max(searched.items(), key=lambda kj: (kj[1].result.value, -kj[0]))
+            probes = sum(j.result.steps for j in searched.values()) + 2 * sum(1 for j in js.values() if j is None)
+            solved[n][p] = [j.result.value, k, probes, bool(j.result.floor)]
     out = []
-    for n, s in enumerate(specs):
+    for n, grp in enumerate(groups):
+        s = grp[0]
         a1, a2 = axes(s)
         shape = (len(a1),) if a2 is None else (len(a1), len(a2))
         vals = np.full(shape, np.nan)
         steps = np.zeros(shape, dtype=int)
-        floors = failed = 0
-        for m, p, j in done:
-            if m != n:
-                continue
-            failed += j.failed_runs
-            if j.result is None:
-                continue
-            vals[p] = j.result.value / tu
-            steps[p] = j.result.steps
-            floors += int(j.result.floor)
-        out.append(ConstraintTable(s, a1, a2, vals, steps, floors, failed, stopped.get(n, [])))
+        pick = np.full(shape, -1, dtype=int)
+        floors = 0
+        for p, (v, k, probes, fl) in solved[n].items():
+            vals[p] = v / tu
+            steps[p] = probes
+            pick[p] = k
+            floors += int(fl)
+        if n in stopped:
+            vals[:] = np.nan
+        out.append(ConstraintTable(s, a1, a2, vals, steps, floors, failed[n], stopped.get(n, []),
+                                   list(grp), pick))
+    return out
+
+
+def _probe_at(items, kind, corner, header, run_root, workers, stats, progress) -> list[tuple[ProbeOutcome, ProbeOutcome]]:
+    """(outcome at the value, relaxed outcome) of each (spec, deck, slew_c, slew_r, value): one
+    relaxed probe and one at the value, judged with the push-out criterion; a run ngspice
+    could not finish gives an outcome with its error (could_not_run), never a verdict."""
+    sims = []
+    geoms = []
+    for spec, deck, sc, sr, value in items:
+        g = geometry(spec, sc, sr, header)
+        geoms.append(g)
+        lab = f"{spec.label} [{spec.state_label}] {kind} slew_c={sc:g} slew_r={sr:g}"
+        sims.append((deck, probe_point(spec, g, g.hi, corner, lab)))
+        sims.append((deck, probe_point(spec, g, value, corner, lab)))
+    res = simulate(sims, run_root, workers=workers, stats=stats, progress=progress, keep_errors=True)
+    out = []
+    for i, ((spec, deck, sc, sr, value), g) in enumerate(zip(items, geoms)):
+        where = f"{spec.label} [{spec.state_label}] {kind} slew_c={sc:g} slew_r={sr:g}"
+        rel, at = res[2 * i], res[2 * i + 1]
+        if isinstance(rel, SimulationError):
+            r = could_not_run(where, deck, g.hi, rel)
+            out.append((r, r))
+            continue
+        relaxed = evaluate(spec, g, g.hi, rel, corner.vdd, header, None)
+        if isinstance(at, SimulationError):
+            out.append((could_not_run(where, deck, value, at), relaxed))
+            continue
+        out.append((evaluate(spec, g, value, at, corner.vdd, header, relaxed.delay if relaxed.passed else None),
+                    relaxed))
     return out
 
 

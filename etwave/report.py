@@ -189,8 +189,11 @@ def constraint_section(r: dict) -> list[str]:
             f"{MAX_PROBES} probes, push-out criterion {PUSHOUT:.0%} (etwave.constraint).  Unseen pairs: "
             f"the worst side ratio (the criterion's measure over its limit on the side that must pass, "
             f"the limit over the measure on the side that must fail; at most 1 passes).", "",
-            "| netlist | table | kit median | unseen pairs | probes (per point) | floors | could not run |",
-            "|---|---|---|---|---|---|---|"]
+            "Each value is the worst over the table's side states (etwave.constraint.state_specs): the "
+            "states column gives how many, and at how many points each was the worst.", "",
+            "| netlist | table | kit median | unseen pairs | side states (worst at points) | probes (per point) | "
+            "floors | could not run |",
+            "|---|---|---|---|---|---|---|---|"]
     figs: dict = {}
     for gate in r["gates"]:
         base = gate["name"].rsplit(" (", 1)[0]
@@ -216,7 +219,9 @@ def constraint_section(r: dict) -> list[str]:
                     cells.append("-" if f is None else fmt(f))
             kmt, unt = cells
             n = len(rec["values"]) * (len(rec["values"][0]) if isinstance(rec["values"][0], list) else 1)
-            out.append(f"| {kind} | {rec['table']} | {kmt} | {unt} | {rec['probes']} ({rec['probes'] / n:.1f}) | "
+            wsp = rec.get("worst_state_points", {})
+            sts = f"{len(rec.get('states', []))}: " + ", ".join(f"{k} ({v})" for k, v in wsp.items() if v)
+            out.append(f"| {kind} | {rec['table']} | {kmt} | {unt} | {sts} | {rec['probes']} ({rec['probes'] / n:.1f}) | "
                        f"{rec['floors']} | {rec['failed_runs']} |")
     cnr = [e for recs in r["constraints"].values() for rec in recs for e in rec.get("could_not_run", [])]
     if cnr:

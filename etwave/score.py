@@ -53,7 +53,7 @@ def constraint_score(kind: str, cells, info, nets, corner, header, shipped, run_
         return None
     coarse = conjob.kit_axes(shipped, tables[0].spec.arc.cell)[0]
     plan = conjob.plan_unseen(tables, header, coarse, seed=seed)
-    checks = [c for pairs in plan.values() for pair in pairs for c in pair if c is not None]
+    checks = conjob.plan_checks(plan)
     conjob.con.run_checks(checks, nets, kind, corner, header, run_root, workers=workers, stats=stats)
     return conjob.gate_unseen(kind, plan)
 

@@ -45,8 +45,9 @@ The contract:
 How each case is timed.  One sta run per report (so nothing set for one case stays for the
 next); the Verilog top holds one instance ``u`` of the cell with a port per pin (``p_<pin>``);
 every input other than the two timed ones is held by set_case_analysis at the level the
-ngspice probe holds it (etwave.constraint.probe_spec: the levels after its set-up
-transitions).  Clock: ``create_clock -period PERIOD_NS -waveform {0 HIGH_NS}`` on the
+first side state's ngspice probe holds it (etwave.constraint.probe_spec: the levels after its
+set-up transitions; the written tables have no `when`, so OpenSTA's constraint does not
+depend on these levels).  Clock: ``create_clock -period PERIOD_NS -waveform {0 HIGH_NS}`` on the
 related pin's port, ``set_propagated_clock``, and ``set_input_transition`` on the clock and
 the data ports (with a propagated clock OpenSTA takes the clock pin's slew from
 set_input_transition; the report's slew column is checked).  The data port gets
@@ -62,7 +63,10 @@ the same C and that separation (within TIME_TOL_NS).  The separation is the cons
 module's value (etwave.constraint, the relaxed order's second threshold crossing minus the
 first): setup, clock edge minus data arrival; hold, data arrival minus clock edge; a pulse,
 its width.  The ngspice probe (etwave.constraint.run_checks) runs at that separation, at the
-same slews converted to library time units, and is judged with the push-out criterion.
+same slews converted to library time units, once in every side state the logic allows
+(etwave.constraint.state_specs), each judged with the push-out criterion; the separation
+passes only where every state passes (spice_row), as the table is the least separation that
+works in every state.
 
 What OpenSTA 3.1.0 does (measured on this machine, December 2026, with the kit's typ
 library and with written files):
@@ -134,7 +138,7 @@ from typing import Sequence
 import numpy as np
 
 from . import gates, kit, measure, stalatch, stapaths, tools
-from .constraint import Check, ConstraintError, ProbeSpec, geometry, probe_spec, run_checks
+from .constraint import Check, ConstraintError, ProbeSpec, geometry, run_checks, state_specs
 from .corner import Corner
 from .derive import derive
 from .gates import Figure, GateResult
@@ -358,6 +362,7 @@ class Roles:
     outputs: tuple[str, ...]
     latch: bool
     spec: ProbeSpec
+    states: tuple[ProbeSpec, ...] = ()     # every side state's probe (state_specs), spec first
 
     @property
     def kind(self) -> str:
@@ -384,7 +389,8 @@ def roles(cl: CellLogic, key: TableKey) -> Roles:
     if len(arcs) != 1:
         raise StaConstraintError(f"{key_label(key)}: the cell's logic derives {len(arcs)} such arcs")
     try:
-        spec = probe_spec(cl, arcs[0], "rise" if table == "rise_constraint" else "fall")
+        states = state_specs(cl, arcs[0], "rise" if table == "rise_constraint" else "fall")
+        spec = states[0]
     except (ConstraintError, LogicError) as e:
         raise StaConstraintError(f"{key_label(key)}: {e}") from None
     g = cl.ff if cl.ff is not None else cl.latch
@@ -401,7 +407,8 @@ def roles(cl: CellLogic, key: TableKey) -> Roles:
     if timed != ({pin, rel} if kind != "pulse" else {pin}):
         raise StaConstraintError(f"{key_label(key)}: the probe times {sorted(timed)}, not {pin} and {rel}")
     held = tuple(sorted((p, v) for p, v in levels.items() if p not in timed))
-    return Roles(tuple(key), pin, rel, held, tuple(cl.inputs), tuple(cl.outputs), cl.latch is not None, spec)
+    return Roles(tuple(key), pin, rel, held, tuple(cl.inputs), tuple(cl.outputs), cl.latch is not None, spec,
+                 tuple(states))
 
 
 def covered(cl: CellLogic, key: TableKey) -> bool:
@@ -1068,27 +1075,42 @@ def run(kind: str, cells: Sequence[TableKey], libs: Sequence[Path], nets: dict[s
             continue
         t0 = time.perf_counter()
         p0 = stats.points
-        checks = [Check(r.spec, c.slew_c * 1e-9 / tu, c.slew_r * 1e-9 / tu, rd.separation * 1e-9)
-                  for c, r, _, _, rd in items]
+        # one check per side state: the separation passes only where it passes in every state
+        checks = [[Check(st, c.slew_c * 1e-9 / tu, c.slew_r * 1e-9 / tu, rd.separation * 1e-9)
+                   for st in (r.states or (r.spec,))] for c, r, _, _, rd in items]
         try:
-            run_checks(checks, Path(nets[cell]), kind, corner, header, workdir / "ngspice", workers=workers,
-                       stats=stats, progress=progress)
+            run_checks([x for cs in checks for x in cs], Path(nets[cell]), kind, corner, header,
+                       workdir / "ngspice", workers=workers, stats=stats, progress=progress)
         except (ConstraintError, SimulationError, measure.MeasureError, LogicError, kit.KitError, OSError) as e:
             res.problems.append(f"{cell}: the ngspice probes could not be judged: {e}")
             continue
         finally:
             res.spice_seconds += time.perf_counter() - t0
             res.probes += stats.points - p0
-        for (c, r, cons, a, rd), ch in zip(items, checks):
-            o = ch.outcome
-            if o.error is not None:         # could not run: no verdict for OpenSTA to agree with
-                res.problems.append(f"{c.label}: the ngspice probe {o.error}")
+        for (c, r, cons, a, rd), chs in zip(items, checks):
+            errs = [ch.outcome.error for ch in chs if ch.outcome.error is not None]
+            if errs:                        # could not run: no verdict for OpenSTA to agree with
+                res.problems += [f"{c.label}: the ngspice probe {e}" for e in errs]
                 continue
-            push = (o.delay / ch.relaxed.delay - 1) if (o.delay is not None and ch.relaxed.delay) else None
-            res.rows.append(Row(c, cons, a, rd, bool(o.passed), o.why, push))
+            row = spice_row(chs)
+            res.rows.append(Row(c, cons, a, rd, row[0], row[1], row[2]))
     order = {c: i for i, c in enumerate(cases(keys, pairs, pulse_slews))}
     res.rows.sort(key=lambda w: order[w.case])
     return res
+
+
+def spice_row(checks: Sequence[Check]) -> tuple[bool, str, float | None]:
+    """(passes, why, push-out) of one separation over every side state's probe: it passes only
+    where every state passes (the table is the least separation that works in every state);
+    why names each failing state; the push-out is the largest state's (None where no state has
+    one)."""
+    if not checks:
+        raise StaConstraintError("no ngspice probe to judge")
+    fails = [ch for ch in checks if not ch.outcome.passed]
+    pushes = [(ch.outcome.delay / ch.relaxed.delay - 1) for ch in checks
+              if ch.outcome.delay is not None and ch.relaxed is not None and ch.relaxed.delay]
+    why = "; ".join(f"state {ch.spec.state_label}: {ch.outcome.why}" for ch in fails)
+    return not fails, why, (max(pushes) if pushes else None)
 
 
 def _dir(key: TableKey, pair: str, what: str) -> str:

@@ -35,12 +35,6 @@ variable_2 : total_output_net_capacitance;
 index_1 (".0186,.0966,.174,.3294,.6408,1.263,2.5074");
 index_2 (".001,.0029,.0082,.0234,.039,.0648,.108,.18,.3");
 }
-lu_table_template (etwave_constraint_9x9) {
-variable_1 : constrained_pin_transition;
-variable_2 : related_pin_transition;
-index_1 (".0186,.0966,.174,.3294,.51636,.85,1.263,1.8,2.5074");
-index_2 (".0186,.0966,.174,.3294,.51636,.85,1.263,1.8,2.5074");
-}
 lu_table_template (etwave_mpw_30) {
 variable_1 : constrained_pin_transition;
 index_1 (".0186,.0286,.0386,.0486,.0586,.0686,.0786,.0886,.0966,.1086,.1186,.1286,.1386,.1486,.1586,.1686,.174,.1886,.1986,.2086,.2186,.2286,.2386,.2486,.3294,.51636,.85,1.263,1.8,2.5074");
@@ -143,7 +137,7 @@ rise_constraint (etwave_mpw_30) {
 values (".1004,.1018,.1038,.1067,.11,.1147,.131,.1478,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
 }
 fall_constraint (etwave_mpw_30) {
-values (".1613,.1605,.1597,.1594,.159,.159,.1588,.1597,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
+values (".1648,.1643,.164,.1634,.163,.1627,.1622,.1623,.1627,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
 }
 }
 }
@@ -155,13 +149,6 @@ rise_capacitance : 0.001378;
 fall_capacitance : 0.001448;
 rise_capacitance_range (0.001378, 0.002054);
 fall_capacitance_range (0.001448, 0.002054);
-timing () {
-related_pin : "CLK";
-timing_type : hold_rising;
-fall_constraint (etwave_constraint_9x9) {
-values ("-.0301,-.0068,.0112,.0388,.0641,.0986,.132,.167,.205","-.0633,-.0399,-.0217,.0061,.0315,.066,.0994,.1346,.1728","-.0921,-.0709,-.0531,-.0255,-.0003,.034,.0672,.1025,.1406","-.1337,-.1186,-.1046,-.0797,-.0558,-.022,.0108,.0458,.084","-.1702,-.1594,-.1497,-.1284,-.1065,-.0743,-.0426,-.008,.0297","-.2177,-.213,-.2086,-.1934,-.175,-.146,-.1164,-.083,-.0463","-.261,-.262,-.263,-.2536,-.239,-.214,-.187,-.1558,-.1208","-.304,-.311,-.318,-.315,-.305,-.2843,-.2605,-.232,-.1993","-.3484,-.3624,-.375,-.38,-.375,-.359,-.339,-.314,-.2843");
-}
-}
 }
 pin (RESET_B) {
 direction : "input";
@@ -174,7 +161,7 @@ timing () {
 related_pin : "RESET_B";
 timing_type : min_pulse_width;
 fall_constraint (etwave_mpw_30) {
-values (".117,.1237,.1308,.1381,.146,.1538,.162,.1707,.1777,.1884,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
+values (".1233,.1315,.14,.1486,.1573,.1667,.1757,.1848,.192,.203,.2124,.2217,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
 }
 }
 }

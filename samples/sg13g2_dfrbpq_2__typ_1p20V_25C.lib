@@ -142,7 +142,7 @@ timing () {
 related_pin : "RESET_B";
 timing_type : min_pulse_width;
 fall_constraint (etwave_mpw_30) {
-values (".1133,.1201,.1272,.1347,.1424,.1507,.159,.168,.175,.1857,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
+values (".1206,.1288,.1373,.146,.155,.164,.173,.1822,.1897,.2006,.21,.2194,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
 }
 }
 }

@@ -173,7 +173,7 @@ timing () {
 related_pin : "GATE_N";
 timing_type : min_pulse_width;
 fall_constraint (etwave_mpw_30) {
-values (".1052,.1048,.1047,.1057,.1086,.1144,.131,.1478,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
+values (".1052,.1048,.1047,.1057,.1104,.1174,.131,.1478,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
 }
 }
 }
@@ -188,7 +188,7 @@ timing () {
 related_pin : "RESET_B";
 timing_type : min_pulse_width;
 fall_constraint (etwave_mpw_30) {
-values (".0584,.0655,.073,.082,.0978,.1144,.131,.1478,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
+values (".0748,.0798,.0859,.0926,.0998,.1144,.131,.1478,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
 }
 }
 }

@@ -303,10 +303,10 @@ timing () {
 related_pin : "CLK";
 timing_type : min_pulse_width;
 rise_constraint (etwave_mpw_30) {
-values (".1068,.108,.11,.113,.1167,.1216,.131,.1478,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
+values (".1068,.1081,.11,.113,.1167,.1216,.131,.1478,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
 }
 fall_constraint (etwave_mpw_30) {
-values (".2,.1993,.1986,.198,.1973,.197,.1967,.196,.1958,.1952,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
+values (".2,.1994,.1987,.198,.1974,.197,.1967,.196,.1958,.1953,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
 }
 }
 }
@@ -330,7 +330,7 @@ timing () {
 related_pin : "RESET_B";
 timing_type : min_pulse_width;
 fall_constraint (etwave_mpw_30) {
-values (".143,.1435,.1445,.146,.148,.1505,.1537,.158,.1618,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
+values (".1473,.1482,.1497,.1518,.1543,.1574,.161,.165,.1687,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
 }
 }
 }
@@ -349,17 +349,17 @@ rise_constraint (etwave_constraint_9x9) {
 values (".1763,.144,.1248,.1025,.085,.0622,.0405,.0176,-.0069",".2054,.173,.154,.1317,.1141,.0912,.0693,.0465,.0219",".2336,.2013,.1823,.1598,.142,.119,.097,.0741,.0496",".288,.256,.2365,.2137,.1954,.1718,.1496,.1266,.1018",".345,.3127,.293,.27,.251,.227,.2044,.1812,.1564",".428,.396,.375,.351,.332,.307,.284,.2606,.2357",".511,.479,.458,.433,.413,.388,.3646,.341,.3155",".6,.568,.547,.521,.501,.475,.452,.428,.402",".697,.665,.644,.617,.597,.572,.549,.524,.499");
 }
 fall_constraint (etwave_constraint_9x9) {
-values (".222,.1847,.1546,.1121,.074,.0227,-.025,-.0725,-.1207",".25,.2127,.1823,.1395,.1018,.0506,.0031,-.044,-.0922",".2745,.2374,.207,.164,.1264,.0753,.0278,-.0192,-.0674",".322,.2846,.254,.211,.173,.1221,.0749,.0275,-.0205",".371,.334,.304,.2606,.223,.1717,.1246,.0771,.029",".442,.405,.3745,.331,.293,.2425,.1952,.148,.0995",".511,.4735,.443,.4,.3626,.312,.265,.2176,.169",".583,.546,.516,.473,.435,.385,.3384,.291,.2426",".66,.623,.593,.55,.513,.463,.417,.37,.322");
+values (".2226,.1852,.1552,.1126,.0743,.0227,-.025,-.0725,-.1207",".2503,.213,.183,.14,.102,.0506,.0031,-.044,-.0922",".275,.238,.2077,.1645,.1267,.0753,.0278,-.0192,-.0674",".3224,.285,.255,.2117,.174,.1225,.075,.0274,-.0205",".3724,.335,.305,.2617,.224,.1725,.125,.0773,.0289",".443,.406,.376,.333,.295,.244,.1962,.1487,.1",".513,.476,.446,.4025,.3644,.314,.2665,.219,.1697",".586,.548,.518,.475,.438,.387,.34,.293,.2437",".664,.626,.596,.553,.516,.466,.419,.372,.3235");
 }
 }
 timing () {
 related_pin : "CLK";
 timing_type : hold_rising;
 rise_constraint (etwave_constraint_9x9) {
-values ("-.13,-.109,-.0969,-.0801,-.0651,-.0445,-.0241,-.0023,.0217","-.1593,-.1387,-.1263,-.1093,-.0941,-.0734,-.0532,-.0313,-.0072","-.1877,-.167,-.1546,-.1372,-.122,-.101,-.0807,-.0588,-.0347","-.2417,-.221,-.208,-.1905,-.1747,-.1535,-.133,-.111,-.087","-.296,-.2753,-.2626,-.245,-.229,-.2078,-.187,-.1652,-.1412","-.374,-.3534,-.341,-.3235,-.308,-.2865,-.2656,-.2437,-.22","-.451,-.431,-.418,-.402,-.387,-.366,-.345,-.323,-.299","-.533,-.513,-.501,-.485,-.471,-.451,-.43,-.4084,-.3845","-.622,-.602,-.591,-.577,-.564,-.545,-.525,-.504,-.48");
+values ("-.1267,-.1062,-.0943,-.078,-.0633,-.0431,-.0229,-.0012,.0227","-.1562,-.1358,-.1237,-.107,-.0923,-.0719,-.0519,-.03,-.0061","-.1845,-.164,-.152,-.1348,-.1198,-.0994,-.0793,-.0574,-.0335","-.238,-.217,-.2048,-.1874,-.172,-.1512,-.131,-.1091,-.0851","-.291,-.2706,-.258,-.241,-.2256,-.2046,-.1843,-.1627,-.1388","-.3675,-.347,-.335,-.318,-.303,-.282,-.262,-.24,-.2164","-.443,-.4226,-.411,-.395,-.3806,-.36,-.34,-.318,-.2945","-.522,-.503,-.491,-.477,-.4635,-.444,-.424,-.403,-.3794","-.609,-.59,-.579,-.566,-.554,-.537,-.518,-.497,-.474");
 }
 fall_constraint (etwave_constraint_9x9) {
-values ("-.14,-.1084,-.0842,-.0482,-.0158,.0273,.0681,.11,.1545","-.168,-.1368,-.112,-.0762,-.044,-.0011,.0396,.0814,.1258","-.193,-.1618,-.137,-.101,-.0689,-.0259,.0148,.0564,.101","-.24,-.2087,-.184,-.1482,-.116,-.0729,-.0322,.0098,.0544","-.2875,-.2566,-.2323,-.1967,-.1647,-.1215,-.0807,-.0385,.0064","-.354,-.323,-.2994,-.2643,-.233,-.1902,-.1494,-.107,-.062","-.418,-.3874,-.364,-.3296,-.2986,-.257,-.2165,-.1745,-.1296","-.483,-.454,-.431,-.397,-.367,-.326,-.287,-.245,-.2006","-.553,-.524,-.502,-.469,-.4395,-.4,-.3614,-.321,-.277");
+values ("-.14,-.1084,-.0842,-.0483,-.0158,.0273,.068,.1102,.155","-.168,-.1368,-.112,-.0762,-.044,-.001,.0395,.0816,.1262","-.193,-.1618,-.137,-.101,-.0689,-.0259,.0147,.0566,.1014","-.24,-.2087,-.184,-.1482,-.116,-.0728,-.0322,.0098,.0544","-.2875,-.2566,-.2323,-.1967,-.1647,-.1215,-.0806,-.0385,.0064","-.354,-.323,-.2994,-.2643,-.233,-.1902,-.1493,-.107,-.062","-.418,-.3874,-.364,-.3296,-.299,-.257,-.2165,-.1745,-.1296","-.483,-.454,-.431,-.397,-.367,-.326,-.287,-.245,-.2006","-.553,-.524,-.502,-.469,-.4395,-.4,-.3614,-.321,-.277");
 }
 }
 }
@@ -371,6 +371,13 @@ rise_capacitance : 0.00313;
 fall_capacitance : 0.003035;
 rise_capacitance_range (0.00313, 0.00361);
 fall_capacitance_range (0.003035, 0.003664);
+timing () {
+related_pin : "CLK";
+timing_type : hold_rising;
+fall_constraint (etwave_constraint_9x9) {
+values ("-.1105,-.0782,-.053,-.0144,.0197,.0652,.1084,.153,.2","-.136,-.104,-.0782,-.0401,-.0059,.0394,.0824,.127,.1743","-.16,-.128,-.1026,-.0646,-.0302,.0154,.0585,.1029,.1503","-.204,-.1727,-.1474,-.1099,-.0756,-.0294,.0141,.0589,.1067","-.2466,-.2155,-.1907,-.1537,-.12,-.0735,-.0296,.0156,.0638","-.295,-.274,-.25,-.214,-.1812,-.1356,-.0916,-.0461,.0026","-.329,-.308,-.295,-.272,-.2397,-.1956,-.1523,-.107,-.0582","-.363,-.342,-.3294,-.312,-.296,-.2573,-.2153,-.1707,-.1224","-.399,-.378,-.365,-.3475,-.332,-.311,-.281,-.238,-.1906");
+}
+}
 }
 pin (SET_B) {
 direction : input;
@@ -383,21 +390,21 @@ timing () {
 related_pin : "RESET_B";
 timing_type : non_seq_setup_rising;
 rise_constraint (etwave_constraint_9x9) {
-values (".104,.0902,.097,.134,.181,.266,.373,.512,.695",".1304,.116,.1136,.14,.175,.24,.322,.43,.572",".1547,.1387,.1337,.1436,.1674,.2137,.274,.353,.459",".1998,.1803,.1717,.1633,.1703,.196,.2323,.2823,.3506",".244,.222,.21,.198,.19,.196,.2176,.25,.296",".3073,.282,.267,.2504,.2385,.2262,.2222,.239,.266",".37,.3425,.3253,.305,.29,.274,.262,.253,.2654",".437,.4085,.3896,.3666,.349,.33,.315,.303,.2925",".511,.482,.462,.437,.418,.3956,.378,.3636,.3514");
+values (".1044,.0902,.097,.1342,.1814,.267,.374,.514,.698",".1308,.1159,.1138,.1398,.175,.24,.322,.43,.573",".155,.1386,.1338,.1435,.1673,.2137,.274,.353,.459",".2,.1804,.1718,.1635,.1714,.197,.233,.2825,.3505",".244,.222,.2103,.1982,.1904,.1982,.2195,.252,.298",".3076,.282,.267,.2507,.239,.227,.225,.2417,.2687",".37,.3426,.3255,.3055,.2907,.275,.2633,.254,.2695",".437,.409,.39,.367,.35,.3305,.316,.304,.2946",".511,.482,.462,.437,.418,.396,.379,.365,.353");
 }
 }
 timing () {
 related_pin : "RESET_B";
 timing_type : non_seq_hold_rising;
 rise_constraint (etwave_constraint_9x9) {
-values ("-.0726,-.066,-.066,-.0658,-.0655,-.0654,-.0655,-.066,-.0673","-.0993,-.09,-.0883,-.0871,-.0867,-.0869,-.0876,-.0886,-.0903","-.124,-.1112,-.107,-.1033,-.1018,-.101,-.1016,-.1027,-.1046","-.1654,-.1482,-.1402,-.1322,-.1277,-.1244,-.1233,-.1236,-.1252","-.2044,-.1838,-.173,-.161,-.1534,-.1465,-.143,-.142,-.143","-.2584,-.2347,-.221,-.205,-.1935,-.1817,-.174,-.1688,-.1665","-.3106,-.285,-.2693,-.251,-.2367,-.2215,-.2103,-.2015,-.195","-.366,-.3395,-.3223,-.302,-.286,-.268,-.2546,-.2435,-.2343","-.427,-.4,-.382,-.3595,-.3425,-.323,-.3077,-.295,-.284");
+values ("-.0722,-.0644,-.0628,-.06,-.0571,-.0532,-.0493,-.0453,-.0415","-.099,-.0888,-.086,-.0828,-.0801,-.0769,-.0736,-.0701,-.0667","-.1238,-.1106,-.1055,-.1002,-.0968,-.093,-.0899,-.0867,-.0837","-.1654,-.148,-.1397,-.1308,-.125,-.1193,-.115,-.1117,-.1088","-.2044,-.184,-.173,-.1605,-.152,-.1433,-.1376,-.1331,-.1301","-.2584,-.2346,-.221,-.205,-.193,-.1802,-.1707,-.163,-.1575","-.3106,-.285,-.2693,-.251,-.2367,-.221,-.2087,-.198,-.189","-.366,-.3395,-.3223,-.302,-.286,-.268,-.254,-.2416,-.2303","-.427,-.4,-.382,-.3595,-.3425,-.323,-.3077,-.294,-.282");
 }
 }
 timing () {
 related_pin : "SET_B";
 timing_type : min_pulse_width;
 fall_constraint (etwave_mpw_30) {
-values (".0868,.0927,.0991,.1073,.1167,.1262,.1357,.1478,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
+values (".0931,.0987,.1048,.1117,.1186,.1272,.1368,.1478,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
 }
 }
 }

@@ -191,10 +191,10 @@ timing () {
 related_pin : "CLK";
 timing_type : min_pulse_width;
 rise_constraint (etwave_mpw_30) {
-values (".0763,.0784,.0818,.087,.0978,.1144,.131,.1478,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
+values (".0765,.0786,.0819,.087,.0978,.1144,.131,.1478,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
 }
 fall_constraint (etwave_mpw_30) {
-values (".1588,.158,.1572,.1564,.156,.156,.156,.157,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
+values (".16,.1596,.1592,.1587,.1582,.1578,.1574,.158,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
 }
 }
 }
@@ -208,16 +208,9 @@ rise_capacitance_range (0.00225, 0.00311);
 fall_capacitance_range (0.002307, 0.003114);
 timing () {
 related_pin : "CLK";
-timing_type : setup_rising;
-fall_constraint (etwave_constraint_9x9) {
-values (".242,.2063,.1798,.1426,.11,.0668,.0262,-.0154,-.059",".269,.2335,.207,.17,.1373,.094,.0535,.0119,-.0317",".2966,.261,.2346,.1974,.1648,.1216,.081,.0395,-.0042",".339,.303,.2766,.2394,.2068,.1636,.123,.0815,.0379",".376,.34,.3137,.2765,.244,.2006,.16,.1185,.075",".4255,.39,.363,.326,.2935,.25,.2094,.168,.1245",".473,.437,.411,.3736,.341,.2975,.257,.2153,.1718",".523,.487,.46,.423,.391,.347,.3064,.265,.221",".576,.541,.514,.477,.444,.401,.36,.3185,.2747");
-}
-}
-timing () {
-related_pin : "CLK";
 timing_type : hold_rising;
 rise_constraint (etwave_constraint_9x9) {
-values ("-.1213,-.1083,-.1026,-.0918,-.0792,-.0603,-.0413,-.0207,.0019","-.154,-.1424,-.1348,-.1223,-.1097,-.0908,-.0716,-.051,-.0283","-.1816,-.17,-.1623,-.1495,-.1367,-.1179,-.0987,-.0782,-.0554","-.2218,-.2104,-.2025,-.19,-.177,-.1582,-.139,-.1184,-.0957","-.257,-.2454,-.238,-.2253,-.2124,-.1934,-.1742,-.1536,-.131","-.3035,-.292,-.2845,-.272,-.259,-.24,-.221,-.2,-.1774","-.346,-.335,-.3275,-.315,-.302,-.283,-.264,-.243,-.2203","-.389,-.378,-.3705,-.358,-.345,-.326,-.307,-.286,-.263","-.433,-.422,-.415,-.402,-.3895,-.3704,-.351,-.33,-.307");
+values ("-.1198,-.108,-.1012,-.0888,-.0762,-.0574,-.0384,-.0179,.0047","-.1496,-.139,-.1317,-.1192,-.1064,-.0876,-.0686,-.048,-.0252","-.176,-.165,-.158,-.145,-.1324,-.1137,-.0946,-.074,-.0513","-.214,-.2038,-.196,-.1833,-.1705,-.1517,-.1327,-.1122,-.0895","-.247,-.2364,-.2293,-.2167,-.2038,-.185,-.166,-.1453,-.1227","-.2906,-.28,-.273,-.2605,-.248,-.229,-.2096,-.189,-.1665","-.331,-.3205,-.3135,-.301,-.288,-.269,-.25,-.2294,-.2067","-.3714,-.361,-.354,-.342,-.329,-.31,-.2907,-.27,-.247","-.413,-.403,-.396,-.3836,-.371,-.352,-.3326,-.312,-.289");
 }
 fall_constraint (etwave_constraint_9x9) {
 values ("-.143,-.1177,-.0982,-.0685,-.0408,-.0026,.0345,.0734,.1153","-.17,-.1455,-.1258,-.096,-.0683,-.0301,.0071,.046,.088","-.1975,-.173,-.1533,-.1235,-.0958,-.0576,-.0204,.0184,.0603","-.2396,-.215,-.195,-.1654,-.1376,-.0994,-.0623,-.0235,.0183","-.2766,-.252,-.2324,-.2024,-.1746,-.1364,-.0993,-.0605,-.0186","-.326,-.3016,-.282,-.252,-.224,-.1857,-.1486,-.1098,-.0682","-.3735,-.349,-.329,-.299,-.2714,-.233,-.1957,-.157,-.115","-.423,-.3985,-.379,-.349,-.321,-.2826,-.2453,-.2063,-.1645","-.477,-.452,-.4324,-.4024,-.3746,-.336,-.299,-.26,-.2178");
@@ -235,7 +228,7 @@ timing () {
 related_pin : "RESET_B";
 timing_type : min_pulse_width;
 fall_constraint (etwave_mpw_30) {
-values (".0948,.1012,.1081,.1157,.1232,.1313,.1394,.1478,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
+values (".1031,.11,.1174,.1252,.133,.1413,.1496,.1582,.165,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
 }
 }
 }
@@ -247,13 +240,6 @@ rise_capacitance : 0.00259;
 fall_capacitance : 0.002364;
 rise_capacitance_range (0.00251, 0.00259);
 fall_capacitance_range (0.002364, 0.002605);
-timing () {
-related_pin : "CLK";
-timing_type : setup_rising;
-fall_constraint (etwave_constraint_9x9) {
-values (".246,.2105,.184,.1468,.1142,.071,.0304,-.0111,-.0547",".2725,.237,.2104,.173,.1406,.0974,.0569,.0153,-.0283",".3,.2644,.238,.2008,.168,.125,.0844,.0429,-.0008",".342,.3064,.28,.2427,.21,.167,.1262,.0848,.0412",".379,.343,.317,.2796,.247,.2037,.163,.1217,.0781",".4284,.393,.366,.329,.2964,.253,.2125,.171,.1275",".476,.44,.4135,.376,.344,.3003,.2597,.218,.1747",".525,.49,.463,.426,.393,.35,.309,.2674,.224",".579,.543,.517,.48,.447,.4035,.363,.321,.2775");
-}
-}
 timing () {
 related_pin : "CLK";
 timing_type : hold_rising;
@@ -277,14 +263,14 @@ timing () {
 related_pin : "CLK";
 timing_type : setup_rising;
 rise_constraint (etwave_constraint_9x9) {
-values (".2356,.201,.1817,.161,.146,.1272,.11,.092,.0727",".264,.2294,.21,.1892,.1743,.1556,.1383,.1204,.101",".288,.254,.2346,.2136,.1987,.18,.1627,.1448,.1255",".3256,.291,.272,.251,.236,.2173,.2,.182,.163",".3596,.325,.306,.285,.27,.251,.234,.216,.1966",".4054,.371,.352,.331,.3156,.297,.2795,.2616,.242",".449,.4145,.395,.374,.359,.34,.323,.305,.2855",".494,.459,.44,.419,.404,.385,.368,.3496,.33",".541,.507,.488,.4665,.451,.4325,.415,.397,.378");
+values (".2843,.2486,.222,.185,.1522,.1273,.11,.092,.0727",".3165,.281,.2544,.217,.1847,.1556,.1383,.1204,.101",".3404,.305,.2785,.2413,.2087,.18,.1627,.1448,.1255",".376,.34,.3137,.2764,.244,.2174,.2,.182,.163",".408,.372,.3456,.3085,.276,.251,.234,.216,.1966",".452,.417,.39,.353,.3203,.297,.2796,.2616,.242",".496,.46,.434,.3965,.364,.34,.323,.305,.2855",".542,.506,.48,.443,.41,.385,.368,.3496,.33",".592,.557,.53,.493,.46,.4325,.415,.397,.378");
 }
 }
 timing () {
 related_pin : "CLK";
 timing_type : hold_rising;
 fall_constraint (etwave_constraint_9x9) {
-values ("-.1446,-.119,-.0997,-.07,-.0424,-.0041,.0329,.0718,.1138","-.17,-.145,-.1254,-.0957,-.068,-.0298,.0073,.0463,.0882","-.1927,-.168,-.1483,-.1185,-.0909,-.0527,-.0156,.0233,.0652","-.2285,-.2036,-.1837,-.154,-.1261,-.088,-.051,-.0121,.0298","-.261,-.236,-.2164,-.1865,-.1588,-.1204,-.0833,-.0445,-.0026","-.306,-.281,-.261,-.231,-.2034,-.165,-.1278,-.0888,-.0469","-.349,-.324,-.304,-.274,-.2465,-.208,-.1708,-.1318,-.0898","-.394,-.369,-.349,-.319,-.291,-.253,-.2156,-.1765,-.1345","-.442,-.417,-.397,-.367,-.339,-.301,-.2635,-.2245,-.1824");
+values ("-.1446,-.119,-.0997,-.07,-.0424,-.0041,.0329,.0718,.1138","-.17,-.145,-.1254,-.0957,-.068,-.0298,.0073,.0463,.0882","-.1927,-.168,-.1483,-.1185,-.0909,-.0527,-.0156,.0233,.0652","-.2285,-.2036,-.1837,-.154,-.1261,-.088,-.051,-.0121,.0298","-.261,-.236,-.2164,-.1865,-.1588,-.1204,-.0833,-.0445,-.0026","-.306,-.281,-.261,-.231,-.2034,-.165,-.1278,-.0888,-.0469","-.349,-.324,-.304,-.274,-.2465,-.208,-.1708,-.1318,-.0898","-.394,-.369,-.349,-.319,-.291,-.253,-.2156,-.1765,-.1345","-.43,-.417,-.397,-.367,-.339,-.301,-.2634,-.2244,-.1824");
 }
 }
 }

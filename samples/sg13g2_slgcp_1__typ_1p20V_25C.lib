@@ -104,10 +104,10 @@ timing () {
 related_pin : "CLK";
 timing_type : min_pulse_width;
 rise_constraint (etwave_mpw_30) {
-values (".0643,.0693,.0749,.0811,.0978,.1144,.131,.1478,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
+values (".0645,.0696,.075,.0811,.0978,.1144,.131,.1478,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
 }
 fall_constraint (etwave_mpw_30) {
-values (".1325,.1323,.133,.1336,.1352,.1375,.1414,.1478,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
+values (".1325,.1324,.133,.1337,.1353,.1375,.1414,.1478,.161,.181,.1978,.2144,.231,.248,.2644,.281,.29,.3144,.331,.348,.3644,.381,.398,.4144,.549,.86,1.417,2.105,3,4.18");
 }
 }
 }

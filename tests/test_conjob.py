@@ -25,7 +25,7 @@ def typ():
 @pytest.fixture(scope="module")
 def specs(typ):
     lg = cell_logic(typ, "sg13g2_dfrbp_1")
-    return {(s.arc.pin, s.arc.timing_type, s.table): s for s in con.probe_specs(lg, derive(lg))}
+    return {(s.arc.pin, s.arc.timing_type, s.table): s for s in con.probe_specs(lg, derive(lg), states=False)}
 
 
 def table(spec, values):
@@ -187,6 +187,8 @@ def test_plan_unseen_brackets_the_interpolated_value_by_the_allowance(specs, typ
     t = table(s, KIT)
     plan = conjob.plan_unseen([t], header)[conjob.table_key(s)]
     for plus, minus in plan:
+        assert len(plus) == len(minus) == 1           # one side state (RESET_B=1)
+        plus, minus = plus[0], minus[0]
         c = conjob.lookup(t, plus.slew_c, plus.slew_r) * header.time_unit
         a = max(0.05 * abs(c), 2e-12)
         assert plus.value == pytest.approx(c + a) and minus.value == pytest.approx(c - a)
@@ -328,13 +330,14 @@ def test_a_table_that_could_not_be_characterised_is_not_judged_or_written(typ, s
 
     def characterise(sp, nets, kind, corner, header, i1, i2, root, **k):
         out = []
-        for s in sp:
+        for grp in con.table_groups(sp):          # one table per group of side states
+            s = grp[0]
             a1 = conjob.pulse_axis(AX) if s.floor else ax
             a2 = None if s.floor else ax
             kv = kit_tabs[conjob.table_key(s)]
             v = np.interp(a1, AX, kv) if a2 is None else np.array(
                 [[conjob.measure.table_lookup(AX, AX, kv, x, y) for y in a2] for x in a1])
-            t = con.ConstraintTable(s, a1, a2, v, np.ones(v.shape, dtype=int))
+            t = con.ConstraintTable(s, a1, a2, v, np.ones(v.shape, dtype=int), states=list(grp))
             if s.arc.timing_type == "hold_rising" and s.table == "fall_constraint":
                 t.values[1, 1] = np.nan
                 t.errors = ["sg13g2_dfrbp_1 hold: deck d at 12.000 ps could not run: Timestep too small"]
@@ -353,3 +356,47 @@ def test_a_table_that_could_not_be_characterised_is_not_judged_or_written(typ, s
     assert all(f.ok for f in km.figures) and len(km.figures) == 2
     rec = next(r for r in res["constraints"]["plain"] if r["table"] == conjob.label(bad))
     assert rec["could_not_run"] and rec["values"][1][1] is None
+
+
+# ---------------------------------------------------------------- side states at the unseen pairs
+
+# (side, two states' (passed, push-out) as required, the side's ratio; two states not as required, its ratio).
+# The side that must pass takes the largest state's ratio and needs every state to pass: push-outs
+# 0.03 and 0.08 give 0.8; one state at 0.1001 fails it.  The side that must fail takes the smallest
+# state's ratio and needs one state to fail: 0.4 (fails, ratio 0.25) with 0.05 (passes, ratio 2)
+# gives 0.25; 0.099 and 0.05 both passing fail it with ratio 0.1 / 0.099.
+SIDES_OF_STATES = [
+    (True, [(True, 0.03), (True, 0.08)], 0.8, [(True, 0.03), (False, 0.1001)], 1.001),
+    (False, [(False, 0.4), (True, 0.05)], 0.25, [(True, 0.099), (True, 0.05)], 0.1 / 0.099),
+]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("must,good,r_good,bad,r_bad", SIDES_OF_STATES)
+def test_a_side_over_states_in_either_order(specs, order, must, good, r_good, bad, r_bad):
+    s = specs[("D", "setup_rising", "rise_constraint")]
+    flip = slice(None, None, 1 if order == 0 else -1)
+    r, ok, c = conjob.side_of_states([check(s, p, m) for p, m in good][flip], must)
+    # either way the deciding state is the one with the larger push-out
+    assert ok and r == pytest.approx(r_good) and c.outcome.metric == max(m for _, m in good)
+    r, ok, _ = conjob.side_of_states([check(s, p, m) for p, m in bad][flip], must)
+    assert not ok and r == pytest.approx(r_bad)
+
+
+def test_unseen_gate_over_states_one_state_failing_on_each_side(specs):
+    """A table with two states: a pair where one state fails at +a fails the gate; a pair where
+    every state passes at -a fails it; a pair where one state fails at -a and every state passes
+    at +a passes."""
+    s = specs[("D", "setup_rising", "rise_constraint")]
+    key = conjob.table_key(s)
+    good = ([check(s, True, 0.02), check(s, True, 0.06)], [check(s, False, 0.3), check(s, True, 0.01)])
+    assert conjob.gate_unseen("extracted", {key: [good]}).ok
+    plus_bad = ([check(s, True, 0.02), check(s, False, 0.1001)], good[1])
+    assert not conjob.gate_unseen("extracted", {key: [good, plus_bad]}).ok
+    minus_bad = (good[0], [check(s, True, 0.0999), check(s, True, 0.01)])
+    assert not conjob.gate_unseen("extracted", {key: [good, minus_bad]}).ok
+    # a state whose probe could not run: the gate cannot decide
+    c = check(s, True, 0.02)
+    c.outcome = con.ProbeOutcome(False, None, "could not run", None, "deck x could not run")
+    g = conjob.gate_unseen("extracted", {key: [([check(s, True, 0.02), c], good[1])]})
+    assert not g.ok and g.problems

@@ -31,7 +31,7 @@ def header(typ):
 
 def specs_of(typ, cell):
     lg = cell_logic(typ, cell)
-    return lg, con.probe_specs(lg, derive(lg))
+    return lg, con.probe_specs(lg, derive(lg), states=False)
 
 
 def shipped_tables(typ, cell) -> set:
@@ -280,7 +280,8 @@ def _fake_searches(monkeypatch, boundary: dict, bad):
         return out
 
     def evaluate(s, g, v, res, vdd, header, ref):
-        ok = v >= boundary[s]
+        b = boundary[s]
+        ok = v >= (b(g) if callable(b) else b)     # a callable: the boundary at the point's geometry
         return con.ProbeOutcome(ok, 1e-10 if ok else None, "" if ok else "push-out", 0.0 if ok else 1.0)
     monkeypatch.setattr(con, "simulate", simulate)
     monkeypatch.setattr(con, "evaluate", evaluate)

@@ -228,6 +228,7 @@ def test_fault_wrong_timing_sense_on_a_latch_d_to_q(tmp_path):
 # simulated again.
 SETUP = "sg13g2_dfrbp_1 CLK->D setup_rising rise_constraint"
 HOLD = "sg13g2_dfrbp_1 CLK->D hold_rising fall_constraint"
+STATE = "[RESET_B=1]"            # the one side state of both tables: probes and problems name it
 
 
 def _first_unseen_pair() -> tuple[float, float]:
@@ -260,7 +261,7 @@ def test_a_search_an_unseen_side_and_an_opensta_case_that_could_not_run(tmp_path
     written; the job exits 2.  The delay gates are untouched and pass."""
     sc_, sr_ = _first_unseen_pair()
     rc, res, err = _could_not_run(tmp_path, [
-        f"{HOLD} extracted slew_c=2.5074 slew_r=2.5074 value=|first",
+        f"{HOLD} {STATE} extracted slew_c=2.5074 slew_r=2.5074 value=|first",
         f"{SETUP} extracted slew_c={sc_:g} slew_r={sr_:g} value=|mid",
         f"{SETUP} extracted slew_c=0.2137 slew_r=0.8121 value=|min"])
     assert rc == 2 and res["verdict"].startswith("could not run: "), (rc, res["verdict"])
@@ -270,7 +271,7 @@ def test_a_search_an_unseen_side_and_an_opensta_case_that_could_not_run(tmp_path
     rec = next(r for r in res["constraints"]["extracted"] if r["table"] == HOLD)
     assert rec["could_not_run"] and rec["failed_runs"] == 1
     un = gate(res, "constraint unseen pairs (extracted)")
-    assert [p for p in un["problems"] if p.startswith(f"{SETUP} (+allowance side): ")], un["problems"]
+    assert [p for p in un["problems"] if p.startswith(f"{SETUP} {STATE} (+allowance side): ")], un["problems"]
     assert not [p for p in un["problems"] if "-allowance side" in p]
     st = gate(res, "OpenSTA constraint checks (extracted)")
     assert [p for p in st["problems"] if "setup_rising" in p and "could not run" in p], st["problems"]
@@ -289,23 +290,41 @@ def test_the_unseen_side_that_must_fail_could_not_run(tmp_path):
     rc, res, err = _could_not_run(tmp_path, [f"{SETUP} extracted slew_c={sc_:g} slew_r={sr_:g} value=|min"])
     assert rc == 2 and res["verdict"] == "could not run: constraint unseen pairs (extracted)", res["verdict"]
     un = gate(res, "constraint unseen pairs (extracted)")
-    assert [p for p in un["problems"] if p.startswith(f"{SETUP} (-allowance side): ")], un["problems"]
+    assert [p for p in un["problems"] if p.startswith(f"{SETUP} {STATE} (-allowance side): ")], un["problems"]
+
+
+def _caught_by_tests(tmp_path, patch: str, test_file: str, k: str) -> list[str]:
+    """Apply a deliberate-bug patch to a copy of the project, run the tests of test_file selected
+    by k there and in the project itself; the copy's run must fail by an assertion and the
+    project's pass.  Returns the names of the tests that failed in the copy."""
+    copy = project_copy(tmp_path / "proj")
+    apply_patch(copy, patch)
+    cmd = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", test_file, "-k", k]
+    env = {**os.environ, "PYTHONDONTWRITEBYTECODE": "1"}
+    r = subprocess.run(cmd, cwd=copy, capture_output=True, text=True, timeout=600, env=env)
+    out = r.stdout + r.stderr
+    assert r.returncode == 1, out
+    assert "AssertionError" in out or "assert " in out, out
+    ok = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=600, env=env)
+    assert ok.returncode == 0, ok.stdout + ok.stderr
+    return sorted(set(re.findall(re.escape(f"FAILED {test_file}::") + r"(test_[\w\[\]]+)", out)))
 
 
 def test_fault_interp_guess_axes_swapped(tmp_path):
     """The constraint search's bilinear guess with its two axes' weights swapped: the
     interpolation tests of tests/test_constraint.py fail in the patched copy, by their values
     (off the grid in both axes), and pass in the project itself."""
-    copy = project_copy(tmp_path / "proj")
-    apply_patch(copy, "interp_guess_axes_swapped.patch")
-    cmd = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_constraint.py",
-           "-k", "interp_guess"]
-    env = {**os.environ, "PYTHONDONTWRITEBYTECODE": "1"}
-    r = subprocess.run(cmd, cwd=copy, capture_output=True, text=True, timeout=600, env=env)
-    out = r.stdout + r.stderr
-    assert r.returncode == 1, out
-    failed = sorted(set(re.findall(r"FAILED tests/test_constraint.py::(test_interp_guess\w+)", out)))
-    assert failed == ["test_interp_guess_bilinear_off_grid", "test_interp_guess_one_cell_by_its_weights"], out
-    assert "AssertionError" in out or "assert " in out, out
-    ok = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=600, env=env)
-    assert ok.returncode == 0, ok.stdout + ok.stderr
+    failed = _caught_by_tests(tmp_path, "interp_guess_axes_swapped.patch", "tests/test_constraint.py", "interp_guess")
+    assert sorted({f.split("[")[0] for f in failed}) == ["test_interp_guess_bilinear_off_grid",
+                                                         "test_interp_guess_one_cell_by_its_weights"]
+
+
+def test_fault_constraint_best_state_taken(tmp_path):
+    """A constraint table that takes the least separation over its side states (the best state)
+    where it must take the largest: the worst-state tests of tests/test_constraint_states.py
+    fail in the patched copy, by their values (the table below the worse state's boundary), and
+    pass in the project itself."""
+    failed = _caught_by_tests(tmp_path, "constraint_best_state_taken.patch", "tests/test_constraint_states.py",
+                              "worst_state_at_every_point")
+    assert failed == ["test_the_table_is_the_worst_state_at_every_point_in_either_order[0]",
+                      "test_the_table_is_the_worst_state_at_every_point_in_either_order[1]"]

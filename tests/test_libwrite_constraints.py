@@ -71,7 +71,7 @@ def _kind(timing_type: str) -> str:
 
 def specs_of(shipped, cell):
     cl = logic.cell_logic(shipped, cell)
-    return constraint.probe_specs(cl, derive.derive(cl))
+    return constraint.probe_specs(cl, derive.derive(cl), states=False)
 
 
 def made_up_constraints(specs, c1=C1, c2=C2) -> list[constraint.ConstraintTable]:
@@ -267,7 +267,8 @@ def test_related_pin_orders_groups_of_one_type(shipped, tmp_path):
     extra = []
     for t in cons[:2]:
         a = dataclasses.replace(t.spec.arc, related_pin="RESET_B")
-        extra.append(dataclasses.replace(t, spec=dataclasses.replace(t.spec, arc=a), values=t.values * 1.5))
+        s = dataclasses.replace(t.spec, arc=a)
+        extra.append(dataclasses.replace(t, spec=s, states=[s], values=t.values * 1.5))
     for order in (cons + extra, extra + cons):
         back = libwrite.read_cell(write(shipped, FLOP, tmp_path / "two.lib", order), FLOP)
         d = [k for k in back.constraints if k[0] == "D"]
@@ -622,7 +623,8 @@ def test_size_limit_counts_the_constraints(shipped, tmp_path, monkeypatch):
 # ---------------------------------------------------------------- refused tables
 
 def _with_arc(t, **kw):
-    return dataclasses.replace(t, spec=dataclasses.replace(t.spec, arc=dataclasses.replace(t.spec.arc, **kw)))
+    s = dataclasses.replace(t.spec, arc=dataclasses.replace(t.spec.arc, **kw))
+    return dataclasses.replace(t, spec=s, states=[s])
 
 
 def _bad(shipped, kind):

@@ -263,3 +263,38 @@ def test_run_records_the_simulation_per_part(sample):
     assert sum(p["cached"] for p in parts.values()) == run["cached"]
     assert sum(p["cpu_seconds"] for p in parts.values()) == pytest.approx(run["cpu_seconds"], rel=1e-9)
     assert all(p["points"] > 0 for n, p in parts.items() if n.endswith(("delay arcs", "ECSM playback")))
+
+
+SAMPLES = Path(__file__).resolve().parents[1] / "samples"
+
+
+def test_the_committed_samples_are_what_this_run_writes(sample):
+    """samples/ (written by the full extracted run, every constraint table) against the files
+    CI's run of the product just wrote (build/test-sample/extracted, CI's sample of constraint
+    tables): the same delay arcs with equal tables and waveforms, equal pin capacitances, and
+    every constraint table CI wrote equal in the sample; a committed file that the product no
+    longer writes fails here (tests/test_samples.py checks the constraint tables CI does not
+    run)."""
+    diffs = []
+    for cell in [c for c in job.CELLS if c not in LEFT_OUT.get("extracted", [])]:
+        ci = libwrite.read_cell(OUT / sample["files"]["extracted"][cell]["path"], cell)
+        ours = libwrite.read_cell(SAMPLES / f"{cell}__typ_1p20V_25C.lib", cell)
+        if (ours.index_1, ours.index_2) != (ci.index_1, ci.index_2) or set(ours.arcs) != set(ci.arcs):
+            diffs.append(f"{cell}: grid or arcs differ")
+            continue
+        for k, r in ci.arcs.items():
+            o = ours.arcs[k]
+            for q in set(r.tables) | set(o.tables):
+                if q not in r.tables or q not in o.tables or not np.array_equal(r.tables[q], o.tables[q]):
+                    diffs.append(f"{cell} {r.arc.label} {q}")
+            for e in set(r.ecsm) | set(o.ecsm):
+                if e not in r.ecsm or e not in o.ecsm or not np.array_equal(r.ecsm[e], o.ecsm[e]):
+                    diffs.append(f"{cell} {r.arc.label} ECSM {e}")
+        if {p: (c.rise, c.fall) for p, c in ci.pincaps.items()} != {p: (c.rise, c.fall) for p, c in ours.pincaps.items()}:
+            diffs.append(f"{cell}: pin capacitances")
+        for key, tabs in ci.constraints.items():
+            for q, (i1, i2, v) in tabs.items():
+                got = ours.constraints.get(key, {}).get(q)
+                if got is None or got[0] != i1 or got[1] != i2 or not np.array_equal(got[2], v):
+                    diffs.append(f"{cell} {key} {q}")
+    assert not diffs, f"samples/ differs from what the product writes: {diffs[:20]}"

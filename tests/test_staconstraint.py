@@ -485,7 +485,7 @@ def e2e(sample, tmp_path_factory, header):
     write_file(tree, stripped)
     lib = with_constraints(stripped, FLOP, written, d / "flop.lib", "etwave_test_e2e")
     cl = logic.cell_logic(parse_file(lib), FLOP)
-    specs = [s for s in constraint.probe_specs(cl, derive.derive(cl))
+    specs = [s for s in constraint.probe_specs(cl, derive.derive(cl), states=False)
              if (FLOP, s.arc.pin, s.arc.related_pin, s.arc.timing_type, s.table) in E2E_KEYS]
     corner = get_corner("typ_1p20V_25C")
     net = next((out / "extracted" / "netlist" / FLOP).rglob(f"{FLOP}_sim.spice"))
@@ -570,3 +570,61 @@ def test_slack_of_single_precision_times(float32_case, slack, ok):
     else:
         with pytest.raises(sc.StaConstraintError, match="is not required - arrival"):
             sc.parse_output(edited, r, 0.2137, 0.8121)
+
+
+# ---------------------------------------------------------------- side states on the ngspice side
+
+def _chk(spec, passed, push):
+    c = constraint.Check(spec, 0.3, 0.3, 1e-10)
+    c.relaxed = constraint.ProbeOutcome(True, 1e-10, "", 0.0)
+    c.outcome = constraint.ProbeOutcome(passed, 1e-10 * (1 + push), "" if passed else f"push-out {push:.1%}", push)
+    return c
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_separation_passes_only_where_every_state_passes(roles_of, order):
+    """spice_row over two states of sg13g2_dfrbp_1's CLK high pulse (D=1 and D=0): both pass
+    -> pass with the larger push-out; one fails -> fail naming that state; in either order."""
+    r = roles_of[FLOP_KEYS[4]]
+    assert len(r.states) == 2 and r.states[0] == r.spec
+    a, b = r.states
+    rows = [_chk(a, True, 0.02), _chk(b, True, 0.07)][::1 if order == 0 else -1]
+    ok, why, push = sc.spice_row(rows)
+    assert ok and why == "" and push == pytest.approx(0.07)
+    rows = [_chk(a, True, 0.02), _chk(b, False, 0.12)][::1 if order == 0 else -1]
+    ok, why, push = sc.spice_row(rows)
+    assert not ok and b.state_label in why and a.state_label not in why and push == pytest.approx(0.12)
+
+
+@pytest.mark.parametrize("bad_state", [0, 1])
+def test_one_state_failing_a_met_case_fails_the_check(libs, header, tmp_path, monkeypatch, roles_of, bad_state):
+    """OpenSTA runs for real on the CLK high pulse; the ngspice side is made up: a probe passes
+    at or above the file's constraint, except that one state (each in turn) fails everywhere.
+    With no bad state every row agrees; with one, every met row fails on that state alone and
+    the gate fails."""
+    key = FLOP_KEYS[4]
+    table = _madeup_tables([key])[key]
+    seen: dict = {}
+
+    def fake(bad):
+        def run_checks(checks, net, kind, corner, hdr, root, workers=None, stats=None, progress=None):
+            for ch in checks:
+                ch.relaxed = constraint.ProbeOutcome(True, 1e-10, "", 0.0)
+                cons = sc.table_value(table, ch.slew_c * hdr.time_unit * 1e9, ch.slew_r * hdr.time_unit * 1e9)
+                passes = ch.value >= cons * 1e-9 and ch.spec != bad
+                seen[ch.spec] = seen.get(ch.spec, 0) + 1
+                ch.outcome = constraint.ProbeOutcome(passes, 1e-10, "" if passes else "push-out 20.0%",
+                                                     0.0 if passes else 0.2)
+            return checks
+        return run_checks
+    monkeypatch.setattr(sc, "run_checks", fake(None))
+    res = sc.run("plain", [key], [libs[FLOP]], {FLOP: tmp_path / "net.spice"}, get_corner("typ_1p20V_25C"),
+                 header, tmp_path / "check", progress=lambda *a: None)
+    assert res.rows and sc.gate(res).ok and set(seen) == set(roles_of[key].states)
+    bad = roles_of[key].states[bad_state]
+    monkeypatch.setattr(sc, "run_checks", fake(bad))
+    res = sc.run("plain", [key], [libs[FLOP]], {FLOP: tmp_path / "net.spice"}, get_corner("typ_1p20V_25C"),
+                 header, tmp_path / "check2", progress=lambda *a: None)
+    met = [w for w in res.rows if w.case.side == "met"]
+    assert met and not any(w.spice_pass for w in met) and all(bad.state_label in w.spice_why for w in met)
+    assert not sc.gate(res).ok

@@ -30,13 +30,19 @@ Where a delay depends on inputs its table does not name, the table holds the wor
 every state of the logic in which the arc happens: a clear or preset with the clock at
 either level and next_state at either value, a latch's clear with its enable and data at
 each level it allows, the clock gate's CLK->GCLK with each enable level (section "How it
-works").  The constraint tables do not do that yet (unmet list U56).  A listed table of a
-written cell is left out of its file in the same way (constraint tables, below).
-Constraint arcs: every table judged on the plain netlist (the issue 7 report: 75 of 80
-within the kit median's 25%, 79 of 80 at the unseen pairs, unmet list U50) and on the
-extracted netlist (the issue 22/23 report: 40 of 80 within the kit median's 10%, 79 of 80 at
-the unseen pairs; the 40 that miss are left out of the extracted library, unmet list U48;
-OpenSTA's constraint checks agree with ngspice in 199 of 200 cases, U57).  Everything else the
+works").  So do the constraint tables: each is probed in every assignment of its other inputs
+under which the order of its two timed transitions matters (a scan flop's SCE setup with D=0,
+SCD=1 and with D=1, SCD=0; 260 such states in the 80 tables of the seven cells), and each
+point holds the least separation that passes in all of them; the gates draw the same states.
+The stored state before the timed transitions (the history) is not drawn: each state takes
+the one that makes the output change (unmet list U56).  A listed table of a written cell is
+left out of its file in the same way (constraint tables, below).
+Constraint arcs: every table judged on the extracted netlist, each the worst over its side
+states (the issue 28/29 report: 39 of 80 within the kit median's 10%, 78 of 80 at the unseen
+pairs; the 41 that miss are left out of the extracted library, unmet list U48; OpenSTA's
+constraint checks agree with ngspice in 199 of 200 cases, U57) and on the plain netlist (the
+issue 7 report, before the side states and not run again since: 75 of 80 within the kit
+median's 25%, 79 of 80 at the unseen pairs, unmet list U50).  Everything else the
 specification asks for is on [the unmet list](UNMET.md), which CI prints at the
 end of every run.
 
@@ -62,9 +68,10 @@ ngspice results from the cache in `build/cache`.  `make sample ARGS="--cells sg1
 part, `OUT=...` into another folder.
 `make constraints` (`python -m etwave sample --constraints all --out out/constraints`) also
 characterises and judges every constraint table of the seven cells on both netlists; it is
-the long run (about 40,000 to 52,000 probes per netlist, each one ngspice transient; on the
-plain netlist alone, `--kinds plain`, it took 3,211 s on 8 workers; on the extracted netlist
-alone 4,470 s on 6 workers, the issue 22/23 report).  It fails today on the OpenSTA
+the long run (on the extracted netlist alone, `--kinds extracted`, with the side states:
+64,999 probes for the tables and 14,963 at their unseen pairs, each one ngspice transient,
+7,942 s on 8 workers, the issue 28/29 report; on the plain netlist alone, before the side
+states, 3,211 s on 8 workers, the issue 7 report).  It fails today on the OpenSTA
 constraint check of one listed table (unmet list U57).
 
 Both commands stop with a message that names whatever is missing.
@@ -95,11 +102,12 @@ and hold_rising fall_constraint and CLK min_pulse_width rise_constraint; sg13g2_
 setup_falling fall_constraint and hold_falling rise_constraint; sg13g2_dllrq_1 RESET_B
 recovery_rising and removal_rising rise_constraint; sg13g2_sdfbbp_1 SET_B non_seq_setup_rising
 and non_seq_hold_rising rise_constraint) with every constraint gate; `make constraints` runs all
-80 tables on both netlists.  CI's wall time on this machine's 8 cores is 1,447 s at 87b878a
-(the issue 22/23 report).  CI does not end within 60 minutes on a machine of 2 cores: the
-sample job alone spends about 7,700 worker CPU seconds since every clear and preset is
-simulated in four states and all seven cells are written and played back on the extracted
-netlist; a 2-core run was stopped after 72 minutes, unfinished (unmet list U47).  Why the
+80 tables on both netlists.  CI's wall time on this machine's 8 cores was 2,851 s at 182fc3b
+(a clean clone with an empty HOME; two fault tests failed there on a probe label that the side
+states changed, mended in the next commit; the issue 28/29 report), of which the sample job took
+2,350 s and 17,545 worker CPU seconds, its constraint sample 8,112 of them (1,388 before the
+side states: sg13g2_sdfbbp_1's two non_seq tables have 16 side states each).  CI does not end
+within 60 minutes on a machine of 2 cores (unmet list U47).  Why the
 plain netlist gets only two gates in CI: its remaining gates check the same code paths as the
 extracted one's, and every gate on both netlists roughly doubles the simulation (the issue 5
 report measured 2,667 points in 5,239 worker CPU seconds for the four flops).
@@ -112,6 +120,17 @@ the plain netlist's Liberty files of sg13g2_dfrbp_1, sg13g2_dfrbpq_2 and sg13g2_
 written on the job's grid (most points from the cache of the sample's plain run) and looked
 up at the case's points: each within 5% or 2 ps of the slower state, and at the decks' point
 not within that allowance of the faster one.
+
+And the shared case c-02 (tests/test_case_c02.py, copied into
+tests/fixtures/c-02-scan-enable-side-state in the same way): the case's two decks of
+sg13g2_sdfrbpq_1 with SCE rising 235 ps before CLK, D=0, SCD=1 and D=1, SCD=0, run with
+`ngspice -b` (the first captures SCD, the second D); etwave's probes of CLK->SCE setup_rising
+rise_constraint have exactly those two states, its search at the case's slew pair on the plain
+netlist lies within 5% or 2 ps of the case's least passing separation in each (209.5 and 261.7
+ps), and its table on a 2x2 grid around the point takes the worse one there and is not within
+the allowance of the better; the committed extracted table (samples/, read by the test's own
+reader) lies within the allowance of the case's extracted values at its five pairs, and
+sg13g2_sdfrbpq_1 CLK->D setup_rising fall_constraint of the issue's pair too.
 
 ## How it works
 
@@ -209,7 +228,13 @@ not within that allowance of the faster one.
   latch's hold, a removal), the output may not move more than 10% of VDD from its rail; the
   output must end at the logic's level.  Searches run in levels (the axes' ends over the
   whole bracket, then the kit's points, every other point and the rest from a narrow bracket
-  around the interpolation of the level before), to 0.25 ps.  A pulse cannot be narrower
+  around the interpolation of the level before), to 0.25 ps.  Every table is searched in each
+  of its side states (the levels of its other inputs under which the order matters): at the
+  axes' ends every state is searched; at a later point the state that was the worst at the
+  nearest point is searched first, every other state is probed at the value found (with its
+  own relaxed probe), and a state that fails there is searched from that value up; the point
+  takes the largest value (tests/test_constraint_states.py, on made-up boundaries that cross,
+  in both orders of the states).  A pulse cannot be narrower
   than its own edges: where the cell needs less, the written width is that floor.
 - `etwave/conjob.py`: the constraint scope of a run, the refined axes (the kit's four slews
   and five more; a pulse width's axis also every 10 ps up to 0.25 ns), and the constraint
@@ -286,14 +311,17 @@ model with a direct ngspice run at points that the tables were not made from (it
 - constraint unseen pairs: at one off-grid slew pair in every cell of the kit's 4x4 grid and
   one more in every interval of each refined axis (a pulse width: one slew in every interval),
   a transient at the written value plus the allowance (5% or 2 ps, whichever is larger) must
-  pass the push-out criterion and one at the written value minus the allowance must fail it
+  pass the push-out criterion in every side state of the table and one at the written value
+  minus the allowance must fail it in at least one (the worst)
   (a pulse narrower than its own edges does not exist: there the minus side is not probed,
   and the figure counts those pairs).  A table that misses is left out of the written library
   and listed by name; the gate "constraint listed unseen misses" judges it again and fails
   once it passes;
 - OpenSTA constraint checks: report_checks setup and hold slack and the min_pulse_width check
   at two values either side of the written constraint, against the pass or fail of ngspice at
-  the same separations.
+  the same separations (ngspice passes a separation only where it passes in every side state;
+  OpenSTA holds the other inputs at the first state's levels by case analysis, which does not
+  change a table without `when`).
 
 Every gate ends as pass, miss or could not run.  A run ngspice cannot finish, a missing
 crossing that a measurement needs, a missing input, garbled input or a crash is never counted
@@ -319,16 +347,26 @@ output pull-down NMOS length doubled in the extracted sg13g2_dfrbp_1 netlist (ca
 extracted kit-median gate on Q falling); and the constraint search's bilinear guess with its
 two axes' weights swapped (caught by the interpolation tests of tests/test_constraint.py, run
 in the patched copy: off the grid in both axes and in each axis's last interval, on tables
-whose corners all differ).
+whose corners all differ); and a constraint table that takes the least separation over its
+side states instead of the largest (caught by the worst-state tests of
+tests/test_constraint_states.py, run in the patched copy, by their values, in both orders of
+the states).
 
 The latest figures are in [reports/](reports/), each naming the command and commit that
-made it.  [samples/](samples/) holds the seven extracted-netlist Liberty files that the full extracted
-run of the issue 22/23 report wrote (`python -m etwave sample --constraints all --kinds
-extracted` on the code of c30c4f9, each transistor at pre_layout=0, clear and preset tables at
-their worst state), with every constraint table of that run except the 40 listed misses (unmet
-list U48).  They are samples to read and the base files of the OpenSTA constraint check's
-tests (which write their own made-up constraint tables into copies), not references any test
-compares values with.
+made it.  [samples/](samples/) holds the seven extracted-netlist Liberty files that `make
+samples` wrote (the full extracted run, `python -m etwave sample --constraints all --kinds
+extracted`, its files copied; the issue 28/29 report names the commit), with every constraint
+table the product writes: each the worst over its side states, the 41 listed misses left out
+(unmet list U48).  Tests hold them to being what the product writes: tests/test_samples.py
+reads them with a reader of its own and fails where a listed miss is committed, a table the
+product writes is missing or a committed constraint table misses the kit median;
+tests/test_sample.py fails where their delay tables, waveforms, pin capacitances or the tables
+of CI's constraint sample differ from what CI's own run writes; tests/test_case_c02.py judges
+the scan-enable table against shared case c-02.  Until the issue on them, samples/ held one
+listed miss (sg13g2_dfrbp_1 CLK->D hold_rising fall_constraint, 11.6%): the list had been
+brought up to date from a run's figures after that run wrote the files, and no test compared
+the two.  The OpenSTA constraint check's tests also use samples/ as base files (they write
+their own made-up constraint tables into copies).
 
 ## Speed
 
