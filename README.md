@@ -70,7 +70,9 @@ part, `OUT=...` into another folder.
 characterises and judges every constraint table of the seven cells on both netlists; it is
 the long run (on the extracted netlist alone, `--kinds extracted`, with the side states:
 64,999 probes for the tables and 14,963 at their unseen pairs, each one ngspice transient,
-7,942 s on 8 workers, the issue 28/29 report; on the plain netlist alone, before the side
+7,942 s on 8 workers with a cache whose share was not recorded; from an empty cache it takes
+longer: a repeat on 8 workers was stopped after 10,161 s with its tables not finished; both in
+the issue 28/29 report; on the plain netlist alone, before the side
 states, 3,211 s on 8 workers, the issue 7 report).  It fails today on the OpenSTA
 constraint check of one listed table (unmet list U57).
 
@@ -102,12 +104,16 @@ and hold_rising fall_constraint and CLK min_pulse_width rise_constraint; sg13g2_
 setup_falling fall_constraint and hold_falling rise_constraint; sg13g2_dllrq_1 RESET_B
 recovery_rising and removal_rising rise_constraint; sg13g2_sdfbbp_1 SET_B non_seq_setup_rising
 and non_seq_hold_rising rise_constraint) with every constraint gate; `make constraints` runs all
-80 tables on both netlists.  CI's wall time on this machine's 8 cores was 2,851 s at 182fc3b
-(a clean clone with an empty HOME; two fault tests failed there on a probe label that the side
-states changed, mended in the next commit; the issue 28/29 report), of which the sample job took
-2,350 s and 17,545 worker CPU seconds, its constraint sample 8,112 of them (1,388 before the
-side states: sg13g2_sdfbbp_1's two non_seq tables have 16 side states each).  CI does not end
-within 60 minutes on a machine of 2 cores (unmet list U47).  Why the
+80 tables on both netlists.  CI's wall time on this machine's 8 cores at e944408 (a clean
+clone with an empty HOME, 19 and 20 December; the issue 28/29 report) was over 5,900 s (its tests had not ended when this was written), over the
+60 minutes: its sample job took 5,578 s and 34,908 worker CPU seconds for 17,722 points.  Each
+part took 1.8 to 2.3 times its CPU seconds in the earlier clean-clone run of the same code but
+docstrings and two fault tests (2,851 s for CI, 17,545 CPU s for the sample job, in the session
+whose commits did not land; the extracted delay arcs 6,691 against 2,973 CPU s); the cause was
+not traced further, and vmstat read 7% to 42% CPU steal during it (a shared host).  The
+constraint sample took 15,654 CPU s (8,112 in the earlier run, 1,388 before the side states:
+sg13g2_sdfbbp_1's two non_seq tables have 16 side states each).  CI does not end within 60
+minutes on a machine of 2 cores, nor on this one of 8 at that day's speed (unmet list U47).  Why the
 plain netlist gets only two gates in CI: its remaining gates check the same code paths as the
 extracted one's, and every gate on both netlists roughly doubles the simulation (the issue 5
 report measured 2,667 points in 5,239 worker CPU seconds for the four flops).
@@ -355,7 +361,8 @@ the states).
 The latest figures are in [reports/](reports/), each naming the command and commit that
 made it.  [samples/](samples/) holds the seven extracted-netlist Liberty files that `make
 samples` wrote (the full extracted run, `python -m etwave sample --constraints all --kinds
-extracted`, its files copied; the issue 28/29 report names the commit), with every constraint
+extracted`, its files copied, in a session whose commits did not land, on the code of the
+commit that holds them but for docstrings; the issue 28/29 report), with every constraint
 table the product writes: each the worst over its side states, the 41 listed misses left out
 (unmet list U48).  Tests hold them to being what the product writes: tests/test_samples.py
 reads them with a reader of its own and fails where a listed miss is committed, a table the

@@ -56,10 +56,16 @@ sg13g2_sdfrbpq_1 CLK->D setup_rising fall_constraint at (0.4377, 2.1918): needed
 written before 78.8 ps, now 84.4 ps.
 
 The full extracted run, `python -m etwave sample --out out/full_ext --constraints all --kinds
-extracted` (the code of 182fc3b but for docstrings and the listed misses, which were those of
-the issue 22/23 report and were brought up to date from this run; 8 workers):
-7,942 s wall, 61,506 worker CPU s; the tables 64,999 probes (5,728 s), their unseen pairs 14,963
-(1,670 s).  Its figures:
+extracted`, was made on 18 December 2026 by a session whose commits did not land (its machine was
+shut down before its hand-in); its work was recovered and committed as e944408.  The code it ran
+is that of e944408 but for docstrings and the listed misses, which were those of the issue 22/23
+report and were brought up to date from this run; 8 workers: 7,942 s wall, 61,506 worker CPU s;
+the tables 64,999 probes (5,728 s), their unseen pairs 14,963 (1,670 s).  How many of its points
+came from the cache of earlier runs was not recorded, so these times are not a cost from an empty
+cache: a repeat of `make samples` at e944408 from an empty cache on 19 December (8 workers) was
+stopped after 10,161 s of wall time (set-up, extraction and the delay arcs 855 s, then 9,306 s in
+the constraint tables, not yet finished), because the session's time would not hold both it and CI; it wrote no figures.  The
+figures of the 18 December run:
 
 - kit median (10%): 41 of 80 tables miss.  Against the run before the side states:
   sg13g2_sdfrbpq_1 CLK->D setup_rising fall_constraint (12.5%) and CLK->SCD setup_rising
@@ -95,9 +101,12 @@ figures after that run had written the files, the files were committed as they w
 compared samples/ with the list or with what the product writes.
 
 What changed: `make samples` runs the full extracted job and copies its written files into
-samples/; it wrote the files committed in 182fc3b, with the listed misses above (out/samples,
-the code of 182fc3b but for docstrings; 83,175 of its 83,311 points from the cache of the run
-above, 98 s; its verdict a miss of the OpenSTA constraint checks only, the case of U57).  Tests that fail when samples/ is not what the product
+samples/.  The files committed in e944408 are those it wrote on 18 December in the session whose
+commits did not land (out/samples, the code of e944408 but for docstrings, with the listed misses
+above; 83,175 of its 83,311 points from the cache of the run above, 98 s; its verdict a miss of
+the OpenSTA constraint checks only, the case of U57).  The repeat at e944408 above was stopped
+before it wrote files, so that samples/ equals what e944408 writes was not shown by a full run in
+this session; the tests below compare them with what CI's run writes where the two overlap.  Tests that fail when samples/ is not what the product
 writes: tests/test_samples.py (a reader of its own: every derived table present unless listed, no
 listed table present, every committed constraint table within the kit median, which finds the
 old file's 11.59%), and tests/test_sample.py (the samples' delay tables, waveforms, pin
@@ -105,9 +114,15 @@ capacitances and CI's constraint sample equal to what CI's run writes).
 
 ## CI
 
-Clean-clone `.ci/run` with an empty HOME at 182fc3b on this machine's 8 cores: 2,851 s; 2,087
-passed, 1 xfailed, 2 failed: two fault tests of tests/test_faults.py chose their failing runs by
-a probe label and looked for a problem text that the side states had changed (the search's label
-and the unseen gate's problems now name the state, `[RESET_B=1]`); mended in the next commit,
-and those two tests pass there.  The sample job inside it: every gate passed; 17,545 worker CPU s,
-2,350 s wall; its constraint sample 8,112 CPU s (1,388 at 87b878a, before the side states).
+Clean-clone `.ci/run` with an empty HOME and CI=true at e944408 on this machine's 8 cores, 19 and
+20 December: not ended after 5,900 s, when this was written (its sample job had ended, and pytest was at 10% of its tests).  The sample job inside it: "every gate passed"; 17,722 points (155 from
+its own cache), 34,908 worker CPU s, 5,578 s wall; the parts in CPU s: extracted constraint
+tables 15,654 (12,333 points), ECSM playback 7,319, extracted delay arcs 6,691 (1,332 points),
+plain delay arcs 2,809, constraint unseen pairs 2,020 (2,064 points).  Every part took 1.8 to 2.3
+times the CPU seconds of the same part in the earlier clean-clone run of the same code (but
+docstrings and two fault tests mended after it), made in the session whose commits did not land:
+CI 2,851 s (those two fault tests failed there on a probe label), the sample job 17,545 worker CPU s and 2,350 s wall, its constraint sample 8,112 CPU s
+(1,388 at 87b878a, before the side states), the extracted delay arcs 2,973, the playback 3,764,
+the plain delay arcs 1,330, the unseen pairs 1,143.  The extracted delay arcs are 1,332
+transients here, planned by the same code but for docstrings; the cause of the difference was not traced further, and vmstat read 7%
+to 42% CPU steal during this run (the host was shared).  Not run: CI on 2 cores (unmet list U47).
