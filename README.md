@@ -105,7 +105,7 @@ setup_falling fall_constraint and hold_falling rise_constraint; sg13g2_dllrq_1 R
 recovery_rising and removal_rising rise_constraint; sg13g2_sdfbbp_1 SET_B non_seq_setup_rising
 and non_seq_hold_rising rise_constraint) with every constraint gate; `make constraints` runs all
 80 tables on both netlists.  CI's wall time on this machine's 8 cores at e944408 (a clean
-clone with an empty HOME, 19 and 20 December; the issue 28/29 report) was over 5,900 s (its tests had not ended when this was written), over the
+clone with an empty HOME, 19 and 20 December; the issue 28/29 report) was 6,703 s, over the
 60 minutes: its sample job took 5,578 s and 34,908 worker CPU seconds for 17,722 points.  Each
 part took 1.8 to 2.3 times its CPU seconds in the earlier clean-clone run of the same code but
 docstrings and two fault tests (2,851 s for CI, 17,545 CPU s for the sample job, in the session

@@ -115,7 +115,7 @@ capacitances and CI's constraint sample equal to what CI's run writes).
 ## CI
 
 Clean-clone `.ci/run` with an empty HOME and CI=true at e944408 on this machine's 8 cores, 19 and
-20 December: not ended after 5,900 s, when this was written (its sample job had ended, and pytest was at 10% of its tests).  The sample job inside it: "every gate passed"; 17,722 points (155 from
+20 December: 6,703 s; 2,089 passed, 1 xfailed (the kit finding on sg13g2_sdfbbp_1's CLK arcs), make test exit status 0, the unmet list printed last (32 rows).  The sample job inside it: "every gate passed"; 17,722 points (155 from
 its own cache), 34,908 worker CPU s, 5,578 s wall; the parts in CPU s: extracted constraint
 tables 15,654 (12,333 points), ECSM playback 7,319, extracted delay arcs 6,691 (1,332 points),
 plain delay arcs 2,809, constraint unseen pairs 2,020 (2,064 points).  Every part took 1.8 to 2.3
