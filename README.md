@@ -70,8 +70,8 @@ part, `OUT=...` into another folder.
 characterises and judges every constraint table of the seven cells on both netlists; it is
 the long run (on the extracted netlist alone, `--kinds extracted`, with the side states:
 64,999 probes for the tables and 14,963 at their unseen pairs, each one ngspice transient,
-7,942 s on 8 workers with a cache whose share was not recorded; from an empty cache it takes
-longer: a repeat on 8 workers was stopped after 10,161 s with its tables not finished; both in
+7,942 s on 8 workers, how many of its points came from a cache not recorded; from an empty
+cache it takes longer: a repeat on 8 workers was stopped after 10,161 s with its tables not finished; both in
 the issue 28/29 report; on the plain netlist alone, before the side
 states, 3,211 s on 8 workers, the issue 7 report).  It fails today on the OpenSTA
 constraint check of one listed table (unmet list U57).
